@@ -1,0 +1,83 @@
+filter preset ladder and comparator threshold
+.option method=trap
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
+ccml vbn_cml 0 200f
+
+* STIMULUS
+* Codes 8, 32 and 56 in 3.2 us segments from 0.3 us. In each, preset is high for 0.6 us, then a
+* current into vint steps it 6 mV down and ramps it 12 mV up and 12 mV down at about 0.1 mV
+* a comparator cycle.
+vp0 p0_in 0 pwl(0 {vdd})
+vp1 p1_in 0 pwl(0 {vdd})
+vp2 p2_in 0 pwl(0 {vdd})
+vp3 p3_in 0 pwl(0 {vdd} 0.3000u {vdd} 0.3001u 0 3.5000u 0 3.5001u {vdd} 6.7000u {vdd} 6.7001u 0)
+vp4 p4_in 0 pwl(0 {vdd} 6.7000u {vdd} 6.7001u 0)
+vp5 p5_in 0 pwl(0 {vdd} 3.5000u {vdd} 3.5001u 0)
+vps ps_in 0 pwl(0 {vdd} 0.3000u {vdd} 0.3001u 0 0.9000u 0 0.9001u {vdd} 3.5000u {vdd} 3.5001u 0
++ 4.1000u 0 4.1001u {vdd} 6.7000u {vdd} 6.7001u 0 7.3000u 0 7.3001u {vdd})
+iramp 0 vint pwl(0 0 0.9200u 0 0.9201u -200n 1.0200u -200n 1.0201u 0 1.0500u 0 1.0501u 33n 2.2500u
++ 33n 2.2501u -33n 3.4500u -33n 3.4501u 0 4.1200u 0 4.1201u -200n 4.2200u -200n 4.2201u 0 4.2500u 0
++ 4.2501u 33n 5.4500u 33n 5.4501u -33n 6.6500u -33n 6.6501u 0 7.3200u 0 7.3201u -200n 7.4200u -200n
++ 7.4201u 0 7.4500u 0 7.4501u 33n 8.6500u 33n 8.6501u -33n 9.8500u -33n 9.8501u 0)
+xip0 p0_in 0 0 vdd vdd pre0 sky130_fd_sc_hd__inv_1
+xip1 p1_in 0 0 vdd vdd pre1 sky130_fd_sc_hd__inv_1
+xip2 p2_in 0 0 vdd vdd pre2 sky130_fd_sc_hd__inv_1
+xip3 p3_in 0 0 vdd vdd pre3 sky130_fd_sc_hd__inv_1
+xip4 p4_in 0 0 vdd vdd pre4 sky130_fd_sc_hd__inv_1
+xip5 p5_in 0 0 vdd vdd pre5 sky130_fd_sc_hd__inv_1
+xips ps_in 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1
+vck ck_in 0 pulse({vdd} 0 0.1u 100p 100p 4.9n 10n)
+xick ck_in 0 0 vdd vdd ck_cmp sky130_fd_sc_hd__inv_2
+
+* FILTER WITH ITS PUMPS IDLE
+xlf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset ck_cmp vcmp vddl 0 lf
+xint 0 vdd 0 vdd vint vbn_cp vbp_cp vdd 0 cp_int
+xprop 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 vprop vbn_cp vbp_cp vdd 0 cp_prop
+cwi vint 0 20f
+cwp vprop 0 20f
+xload vcmp 0 0 vdd vdd vcmp_buf sky130_fd_sc_hd__buf_2
+
+.tran 0.1n 9.9u
+.control
+run
+meas tran vdd_a avg v(vddl) from=0.3u to=3.5u
+meas tran idd_a avg i(vddl) from=0.3u to=3.5u
+let power_uw = -idd_a*vdd_a*1e6
+let k = 0
+foreach code 8 32 56
+  let ts = 0.3u + k*3.2u
+  let tp = ts + 0.59u
+  let tp1 = ts + 0.6u
+  let tr = ts + 0.75u
+  let tf = ts + 1.95u
+  meas tran vint_$code avg v(vint) from=$&tp to=$&tp1
+  meas tran tup_$code when v(vcmp)=0.9 rise=1 td=$&tr
+  meas tran tdn_$code when v(vcmp)=0.9 fall=1 td=$&tf
+  let tu = tup_$code - 1n
+  let td = tdn_$code - 1n
+  let te = ts + 3.15u
+  meas tran vu_$code find v(vint) at=$&tu
+  meas tran vd_$code find v(vint) at=$&td
+  meas tran ref_$code avg v(xlf.tap) from=$&tr to=$&te
+  let k = k + 1
+end
+echo "power_uw = $&power_uw"
+foreach code 8 32 56
+  let ideal = vdd_a/4 + $code*vdd_a/128
+  let v = vint_$code
+  let err = (vint_$code - ideal)*1000
+  let up = (vu_$code - ref_$code)*1000
+  let dn = (vd_$code - ref_$code)*1000
+  let offset = (up + dn)/2
+  let hyst = up - dn
+  echo "preset_v_$code = $&v"
+  echo "preset_err_mv_$code = $&err"
+  echo "cmp_offset_mv_$code = $&offset"
+  echo "cmp_hyst_mv_$code = $&hyst"
+end
+.endc
+.end

@@ -1,0 +1,14 @@
+nukspur closed loop on transistors at a fractional channel
+.include $ROOT/benches/loop_rig.spice
+.param vint_set=0.9 vprop_set=0.9 tstop=2u t_close=300n
+.ic v(vint)={vint_set} v(vprop)={vprop_set}
+.tran {tmax} {tstop} 0 {tmax}
+.save v(ck_ref) v(ck_fb) v(ck_in) v(vint) v(vprop) i(vsupply)
+.meas tran i_supply avg i(vsupply) from={tstop-0.5u} to={tstop}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.txt ck_ref ck_fb ck_in vint vprop
+.endc
+.end

@@ -1,0 +1,64 @@
+.subckt bias vbn_cml vbn_cp vbp_cp vcm vdd vss
+
+* BETA MULTIPLIER
+* K = 4 with a res_high_po source resistor, 10 uA a branch
+XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN2 pb nb ns vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRS ns vss vss sky130_fd_pr__res_high_po_1p41 L=36.1
+XMP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* start-up
+XMS1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-up
+XMS2 kick nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMS3 pb kick nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* CML tail reference, 100 uA
+XMP3 vbn_cml pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 m=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3 vbn_cml vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* DIVIDER
+* six equal units, taps at vdd/6 (pump reference) and vdd/2 (vcm)
+XRD1 vss vsixth vss sky130_fd_pr__res_high_po_1p41 L=171.5
+XRD2 vsixth d2 vss sky130_fd_pr__res_high_po_1p41 L=171.5
+XRD3 d2 vhalf vss sky130_fd_pr__res_high_po_1p41 L=171.5
+XRD4 vhalf d4 vss sky130_fd_pr__res_high_po_1p41 L=171.5
+XRD5 d4 d5 vss sky130_fd_pr__res_high_po_1p41 L=171.5
+XRD6 d5 vdd vss sky130_fd_pr__res_high_po_1p41 L=171.5
+XCD1 vsixth vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCD2 vhalf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* V/R PUMP REFERENCE
+* Only vdd/6 is forced across R_b, because the pfet diode on the pass device drain needs 1.2 V.
+XMA1 ao rb at vdd sky130_fd_pr__pfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMA2 ad vsixth at vdd sky130_fd_pr__pfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMA3 ad ad vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMA4 ao ad vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMA5 at pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCA ao vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+
+* R_b is three 10 k units of the R_p width
+XMB vbp_cp ao rb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XRB1 rb rb1 vss sky130_fd_pr__res_high_po_1p41 L=42.22
+XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 L=42.22
+XRB3 rb2 vss vss sky130_fd_pr__res_high_po_1p41 L=42.22
+
+XMB1 vbp_cp vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMB2 vbn_cp vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMB3 vbn_cp vbn_cp vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCB1 vbp_cp vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XCB2 vbn_cp vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+
+* VCM BUFFER
+* two-stage Miller amplifier, class A output sinking up to 40 uA
+XMV1 vd vcm vt vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMV2 vo vhalf vt vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMV3 vd vd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV4 vo vd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV5 vt nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMV6 vcm vo vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMV7 vcm nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCV vo vcm sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCL vcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+.ends

@@ -1,0 +1,209 @@
+.subckt divcnt q qb en rst c0 c1 c2 c3 c4 vbn_cml vdd vss
+
+* MODULUS INPUTS
+* The B and E latches have no function here. They stay so that q and qb
+* carry the same six clock pairs as i and ib in the chain.
+XM1 modinb vss vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM2 modinb vss vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM3 pb vss vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM4 pb vss vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM5 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM6 enb en vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM7 togu enb vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM8 tog rst togu vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM9 tog enb vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM10 tog rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM11 holdu en vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM12 hold rst holdu vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM13 hold en vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM14 hold rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+
+* A FLIP-FLOP
+* 150 uA tails (1.5 x the bias diode) into 3 k loads give about 0.45 V of swing.
+* The clock switches see rail-to-rail gates and work in triode.
+XR1 vdd amp vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XR2 vdd amn vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XM15 amtg tog amt vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM16 amp asp amtg vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM17 amn asn amtg vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM18 amtk hold amt vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM19 amn asp amtk vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM20 amp asn amtk vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM21 amp rst amt vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM22 amp amn amh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM23 amn amp amh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM24 amt qb ams vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM25 amh q ams vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM26 ams vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Cwamp amp vss 2f $ wire estimate
+Cwamn amn vss 2f $ wire estimate
+XR3 vdd asp vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XR4 vdd asn vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XM27 asn amp ast vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM28 asp amn ast vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM29 asp asn ash vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM30 asn asp ash vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM31 ast q ass vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM32 ash qb ass vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM33 ass vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Cwasp asp vss 2f $ wire estimate
+Cwasn asn vss 2f $ wire estimate
+
+* B FLIP-FLOP
+* CMOS inputs sit at the bottom of the series stack, where they act as switches.
+XR5 vdd bmp vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XR6 vdd bmn vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XM34 bmp asn bmt vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM35 bmp modinb bmt vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM36 bmp pb bmt vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM37 bmn asp bmtm0 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM38 bmtm0 vss bmtm1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM39 bmtm1 vss bmt vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM40 bmp bmn bmh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM41 bmn bmp bmh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM42 bmt qb bms vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM43 bmh q bms vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM44 bms vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Cwbmp bmp vss 2f $ wire estimate
+Cwbmn bmn vss 2f $ wire estimate
+XR7 vdd bsp vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XR8 vdd bsn vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XM45 bsn bmp bst vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM46 bsp bmn bst vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM47 bsp bsn bsh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM48 bsn bsp bsh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM49 bst q bss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM50 bsh qb bss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM51 bss vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Cwbsp bsp vss 2f $ wire estimate
+Cwbsn bsn vss 2f $ wire estimate
+
+* E FLIP-FLOP
+XR9 vdd emp vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XR10 vdd emn vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XM52 emp asn emt vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM53 emp modinb emt vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM54 emn asp emtm0 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM55 emtm0 vss emt vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM56 emp emn emh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM57 emn emp emh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM58 emt qb ems vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM59 emh q ems vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM60 ems vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Cwemp emp vss 2f $ wire estimate
+Cwemn emn vss 2f $ wire estimate
+XR11 vdd esp vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XR12 vdd esn vss sky130_fd_pr__res_high_po W=0.35 L=2.25
+XM61 esn emp est vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM62 esp emn est vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM63 esp esn esh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM64 esn esp esh vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM65 est q ess vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM66 esh qb ess vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM67 ess vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Cwesp esp vss 2f $ wire estimate
+Cwesn esn vss 2f $ wire estimate
+
+* CML TO CMOS
+* lvt followers drop the CML levels by about 0.6 V to leave headroom for the pair tail
+XM68 vdd asp coa vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM69 coa vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+XM70 vdd asn cob vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM71 cob vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
+XM72 com coa coc vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM73 cox cob coc vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM74 coc vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM75 com com vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM76 cox com vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM77 k1 cox vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM78 k1 cox vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM79 c0 k1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM80 c0 k1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* RIPPLE STAGES
+* A keeper of L=4 holds each count bit after the gate closes. It must stay weak against
+* the stacked pull-up at the fast corner. Clear also pulls x low and y high, so that its
+* release with the stage clock high cannot toggle the bit.
+XM81 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM82 rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM83 r1x k1 r1u vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM84 r1u z1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM85 r1x z1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM86 r1y k1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM87 r1y r1x r1w vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM88 r1w k1 r1e vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM89 r1e rstb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM90 r1r rst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM91 z1 r1y r1r vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM92 z1 rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM93 r1y rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM94 r1x rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM95 z1 k1 r1v vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM96 r1v r1y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM97 k2 z1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM98 k2 z1 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM99 z1 k2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM100 z1 k2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM101 c1 k2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM102 c1 k2 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM103 r2x k2 r2u vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM104 r2u z2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM105 r2x z2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM106 r2y k2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM107 r2y r2x r2w vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM108 r2w k2 r2e vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM109 r2e rstb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM110 r2r rst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM111 z2 r2y r2r vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM112 z2 rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM113 r2y rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM114 r2x rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM115 z2 k2 r2v vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM116 r2v r2y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM117 k3 z2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM118 k3 z2 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM119 z2 k3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM120 z2 k3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM121 c2 k3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM122 c2 k3 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM123 r3x k3 r3u vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM124 r3u z3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM125 r3x z3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM126 r3y k3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM127 r3y r3x r3w vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM128 r3w k3 r3e vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM129 r3e rstb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM130 r3r rst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM131 z3 r3y r3r vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM132 z3 rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM133 r3y rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM134 r3x rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM135 z3 k3 r3v vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM136 r3v r3y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM137 k4 z3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM138 k4 z3 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM139 z3 k4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM140 z3 k4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM141 c3 k4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM142 c3 k4 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM143 r4x k4 r4u vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM144 r4u z4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM145 r4x z4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM146 r4y k4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM147 r4y r4x r4w vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM148 r4w k4 r4e vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM149 r4e rstb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM150 r4r rst vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM151 z4 r4y r4r vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM152 z4 rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM153 r4y rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM154 r4x rst vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM155 z4 k4 r4v vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM156 r4v r4y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM157 k5 z4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM158 k5 z4 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+XM159 z4 k5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM160 z4 k5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XM161 c4 k5 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XM162 c4 k5 vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
+.ends

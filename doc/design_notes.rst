@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each failure met while the loop was first closed, with its cause and fix. Notes on single blocks are in
+``doc/notes/``.
+
+Closing the loop
+----------------
+
+Logic clocked twice on each edge
+   The first stand-in loop divided by about 11 where the MASH asked for 23. The adc_bridge models had two
+   thresholds, so each clock edge passed through the unknown state, and Verilog's ``posedge`` fires on 0 to X and
+   again on X to 1. Every bridge into the logic now has one threshold at vdd/2.
+
+Initial condition across the coil
+   An ``.ic`` on the tank nodes, meant to start the oscillator, was enforced through the coil's inductance at the
+   operating point and left 2e9 A in it, so the first step failed. The decks now start the tank with one 100 ps,
+   1 mA current kick across it, the same in every run.
+
+Frequency read through a digital bridge
+   The stand-in divider passed its edges through XSPICE bridges, which place each edge on a time point, so the
+   preset search saw no change for a 2 mV step of V_int. The preset now reads the tank's own zero crossings, over
+   48 periods.
+
+MASH idle until the FCW lands
+   The MASH holds the integer ratio until the FCW handshake lands, which takes about ten feedback cycles after reset.
+   At FCW = 47 + 1/64 each idle cycle moves the feedback edge 216 ps early, so the loop started 2 ns off and was
+   still 150 ps off after 1.2 us. The pumps now stay off (``cp_en`` low, which holds the PFD in reset) until the
+   MASH runs. The bench first runs the loop open at the preset, measures the settled phase, and moves the reference
+   so that the loop closes with the reference 50 ps ahead.
+
+MASH error taken over idle cycles
+   The lock measurement takes out the mean of the MASH's accumulated error. Cycles before the MASH runs shift that
+   mean by about 50 ps, so they are now left out of it (``settled``).
+
+One co-simulation for each run
+   ngspice's Icarus bridge runs one Verilog simulation in a process, and a second d_cosim instance stops with "This
+   VVP simulation has already run". The counting stand-in for the 2/3 chain therefore runs inside the logic's own
+   co-simulation (``benches/standins/standin_top.v``), and reaches the loop on a global node.

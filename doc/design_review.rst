@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it at the worst
+corner and reported only faults they could show. A second reading of the plan and the specification added the cases
+marked S1 to S6. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the
+covering test belongs to later work, the row says so and names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The closed loop's -3 dB point, not the crossover, is judged. With I_p = 370 uA the loop reached 3.26 MHz
+       against a limit of 2.6 MHz.
+     - serious
+     - I_p 220 uA, I_i 40 uA, C_i 3.3 pF, C_p 1.2 pF: crossover 1.27 MHz, -3 dB point 1.94 MHz, 63 deg margin.
+     - Model rows ``bandwidth`` and ``phase_margin``. Not built yet (``model``).
+   * - R2
+     - A beta-multiplier pump current makes I_p R_p follow mobility, which moves the bandwidth across the whole
+       window between -40 and 125 C.
+     - serious
+     - Pumps and DAC take V/R currents from a res_high_po resistor matched to R_p. K_vp is held within +-20 %.
+     - ``bias`` cell and its bench; K_vp printed by bench ``osc`` at every corner. The bandwidth row at ss and ff
+       waits for the model (``model``).
+   * - R3
+     - Counting ``ck_fb`` over 48 reference cycles resolves 2 %, or 2.5 band steps, and no kit flop counts the
+       2.4 GHz phase.
+     - serious
+     - ``divcnt``, a gated divide-by-32 prescaler on Q whose low bits the logic reads after the gate closes.
+     - ``divcnt`` cell and bench ``divcnt`` (run outside CI). The cold-start row waits for the band search
+       (``logic``, ``model``).
+   * - R4
+     - A plain binary band search can end a full step from the target while a band reaches only 2/3 of a step.
+     - serious
+     - The search ends on the nearer of its last two bands, and each band reaches 0.6 of a step either side of the
+       preset voltage.
+     - Own row ``band_reach`` on bench ``osc`` at every corner; the loop bench's preset search ends on the nearer
+       band. The logic's search case waits for ``logic``.
+   * - R5
+     - A window bounded by reference edges counts 31, 32 or 33 feedback edges in lock, so lock would drop every
+       few microseconds.
+     - serious
+     - Gray-coded count sampled on the falling reference edge, and loss of lock only on two counts in one window
+       or one count in two windows.
+     - Lock detection is later work (``logic``).
+   * - R6
+     - The PFD's early/late bit has a sawtooth mean in the fractional phase, so it can't drive the sign-LMS.
+     - serious
+     - The LMS correlates the latch comparator on V_int, with a (1 - z^-1) r dither on the MASH's second stage
+       while it runs.
+     - The comparator is in ``lf`` and the dither behind ``cal_dither`` in the MASH (logic bench in Icarus). The
+       LMS and its bench cases are later work (``logic``).
+   * - R7
+     - A dither of non-zero mean, or an FCW that reaches the MASH and the pattern accumulator on different cycles,
+       turns the pattern away from the oscillator's phase.
+     - serious
+     - Zero-mean first-differenced dither, the pattern accumulator adding the MASH's mean input exactly, and one
+       agreed reference cycle for a new FCW.
+     - Icarus bench of the logic (pattern accumulator against 2 acc1 every cycle, and the handshake). The hop row
+       waits for ``model``.
+   * - R8
+     - Only the I phase drives the chain, which adds 10 to 18 fF to it and skews the quadrature by about 2 ps.
+     - serious
+     - Equal loads on all four phases; ``divcnt`` on Q is the load twin of the chain's first cell.
+     - Bench ``qdiv`` (run outside CI). The spacing rows wait for ``spine`` and ``spacing_meter``.
+   * - R9
+     - The reference buffer kicks the tank on both edges, and the falling edge's term flips sign with the parity
+       of FCW's integer part.
+     - serious
+     - The buffer draws its rail charge mainly on the rising edge; calibration runs at both parities.
+     - Own row ``refbuf_fall_share`` on bench ``refbuf``. The spur row waits for ``model``.
+   * - R10
+     - A hop that presets V_int to mid-range starts up to half a band off and needs up to 3.2 us to settle.
+     - serious
+     - A 6-bit V_int preset per channel through a res_high_po ladder, captured after first lock.
+     - Ladder, switch and comparator in ``lf``. The hop row waits for ``model`` and ``logic``.
+   * - R11
+     - A 1.5 us closed-loop run can't settle to 10 ppm, because trapezoidal integration at 4.25 ps runs the tank
+       slow against a preset taken at a finer step.
+     - serious
+     - The preset comes from a run at the same maximum step, and the run is 2 us.
+     - Bench ``loop``: its preset search runs the loop opened at the same step, and its points and CPU time are
+       in the README.
+   * - M1
+     - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
+     - minor
+     - Plan corrected.
+     - Figure only.
+   * - M2
+     - The first coupling estimate, -37 dBc, was the oscillator's level; at the quadrature outputs it is -39 to
+       -43 dBc.
+     - minor
+     - The DAC's range is sized for ten times the estimate.
+     - ``cp_prop`` DAC range (bench ``dac``).
+   * - M3
+     - The DAC code changed inside its pulse at the slow corner.
+     - minor
+     - ``cp_prop`` latches the code on the falling edge of ``ck_ref``.
+     - Bench ``dac`` (run outside CI).
+   * - M4
+     - ``ck_fb``'s period falls to 9.17 ns at N = 22 and 4.8 GHz.
+     - minor
+     - ``ck_fb`` is constrained as its own clock at 8 ns.
+     - Later work (``logic_flow``).
+   * - M5
+     - At \|F\| = 1/2 the rescale asks for 7.6 times the amplitude.
+     - minor
+     - The amplitude is clamped there without raising ``cal_sat``.
+     - Later work (``logic``).
+   * - S1
+     - A 6-bit ladder has 13 mV steps, while the calibration dither moves V_int by about +-5 mV. At a channel whose
+       mean V_int lies 6 mV from a tap the comparator gives one bit and the LMS can't converge.
+     - serious
+     - A fine threshold trim under the ladder, servoed to a balanced comparator bit during the LMS, and the
+       quantised threshold in the model.
+     - Not built yet: the trim goes with the LMS (``review_s1_threshold``).
+   * - S2
+     - A matched oscillator has no fundamental of its kick response, so a spur row fitted to matched benches passes
+       with the DAC off.
+     - serious
+     - Fit the kick response on an oscillator with a stated imbalance (3-sigma mismatch and unequal wire loads) at
+       every corner, and print the uncancelled spur beside the row.
+     - Not built yet (``review_s2_imbalance``).
+   * - S3
+     - A plain +-1 LSB dither accumulates, so the oscillator's phase walks away from the pattern accumulator within
+       minutes.
+     - serious
+     - The LSB dither is first-differenced, b[n] - b[n-1], so its sum stays bounded.
+     - Built in ``nukspur_mash``; the Icarus bench checks the bounded sum.
+   * - S4
+     - A band search or a cycle slip shifts acc1 against the pattern accumulator, which then cancels at the wrong
+       phase on every later channel.
+     - serious
+     - After each relock, and before cancellation or LMS is enabled, reload the pattern accumulator from 2 acc1
+       through the handshake, with the pipeline delay corrected.
+     - Not built yet: the sequencer (``review_s4_reload``).
+   * - S5
+     - A balanced early/late test never declares lock on an integer channel, where acc1 stands still, and comes
+       late near one.
+     - serious
+     - Declare lock on a phase window: every feedback edge within about +-1 ns of its reference edge in all four
+       windows.
+     - Not built yet: lock detection (``review_s5_lock_window``).
+   * - S6
+     - Loss of lock is missed for frequency errors under 1/64, because the rule restarts its count every window.
+     - serious
+     - Keep a running difference of reference and feedback counts from the moment of lock, and clear ``locked``
+       when it persistently differs by one.
+     - Not built yet: lock detection (``review_s6_running_count``).

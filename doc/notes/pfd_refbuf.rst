@@ -1,0 +1,316 @@
+Reference buffer and PFD
+========================
+
+Reference buffer
+----------------
+
+The reference enters through a 0.5 pF MIM capacitor onto a self-biased inverter, whose 100 k res_high_po
+feedback resistor holds the input at the trip point. Two inverters follow and drive ``ck_ref``. The cell
+has three inversions, so ``ck_ref`` is the inverse of the pad signal. Every edge named below is an edge
+of ``ck_ref``, because its rising edge is the one that the PFD, the DAC pulse and the spur model use.
+
+``ck_ref`` and the first stage output rise, and take their charge from the rail, on the rising edge
+of ``ck_ref``. The second stage output rises on the falling edge. To keep the falling-edge kick on
+``vdd_osc`` small we:
+
+- run the input stage and the second inverter from ``vpre``, a copy of ``vdd_osc`` behind 5 k and 3.9 pF
+  (20 ns), so their current reaches the shared rail as a near-DC current;
+- let only the output driver draw from ``vdd_osc`` directly. It charges ``ck_ref`` and its load on the
+  rising edge, and its crossbar current is small because the second inverter drives only this gate;
+- skew the driver (pfet 2 um, nfet 0.65 um), since the rising edge sets the timing.
+
+The filter matters more than the pre-driver gate charge suggests. The coupling capacitor droops by about
+90 mV in each half period, which leaves the input stage partly on in one half and off in the other. With
+``vpre`` shorted to ``vdd_osc`` in a scratch copy of the cell (one tt run of the refbuf bench) the rail
+current was 12 to 16 uA during the half period after the rising edge and under 0.2 uA in the other, a
+square-wave component of about 60 fC a cycle, and the falling-edge share was 3.8 %. With the filter the
+two half periods differ by 0.6 uA.
+
+With a 0.8 V sine the input stage spends roughly 2 ns of each edge with both devices on (a hand estimate). That current also
+flows from ``vpre`` and does not reach the edge windows. The sine drive delays the rising edge of
+``ck_ref`` more than the falling edge, so its duty cycle drops below 50 %. The loop uses the rising edge
+and ``cp_prop`` latches on the falling edge, so neither is affected.
+
+.. list-table:: refbuf ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``in``
+     - input
+     - 100 MHz reference from a 50 ohm source, AC-coupled inside
+   * - ``out``
+     - output
+     - ``ck_ref``, CMOS, inverse of ``in``
+   * - ``vdd_osc``
+     - supply
+     - shared rail, fed from ``vdd`` through ``rrail``
+   * - ``vss``
+     - ground
+     -
+
+The cell has 6 MOSFETs, 2 res_high_po resistors and 2 MIM capacitors.
+
+PFD
+---
+
+The core is a precharged tri-state PFD. On each side a rising clock discharges node ``b``, which sets
+``up`` or ``dn``. When both ``b`` nodes are low, a NOR gate and two inverters raise ``rst``, the first
+inverter at L = 0.25 um to set the reset delay. ``rst`` pulls node ``a`` low, which recharges ``b``, and
+``a`` stays low until its clock falls, so a reset inside the high phase gives no second pulse. The reset
+delay is long enough for both pump switches to turn fully on at zero phase error, so there is no dead
+zone.
+
+Each ``b`` node drives its outputs through two matched paths. The true output goes through an always-on
+pass gate and one inverter, and the complement through two inverters, so ``up`` and ``upb`` (``dn`` and
+``dnb``) switch together.
+
+The early bit comes from a NAND latch on the two input pins that records which clock rose first. If
+``ck_fb`` is still high from an earlier edge when ``ck_ref`` rises, the latch already holds the feedback
+side, so its state equals ``ck_fb`` sampled on the rising edge of ``ck_ref``. The latch is symmetric, so
+its offset comes from mismatch alone. A TSPC flop captures it on ``late``, the output of the DAC pulse
+delay line, and ``early`` holds that value for the rest of the reference cycle. The logic should sample
+``early`` on the falling edge of ``ck_ref`` or on the next rising edge.
+
+``dac_pulse`` is ``ck_ref`` AND NOT ``late``, where ``late`` is ``ck_ref`` through an 11 k res_high_po and
+76 fF MIM RC. It starts a fixed delay after the rising edge of ``ck_ref`` (two inverters, a NAND and the
+output inverter). The width moves with R*C over corners. The DAC current is k*vdd/R_b of the same
+resistor type, so the resistor corner mostly cancels in the DAC charge. From the kit's sheet-resistance
+corners and the widths below, the charge per code should stay within +13 % and -11 % of typical. That
+figure is an estimate and was not simulated with ``cp_prop``.
+
+.. list-table:: pfd ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ck_ref``
+     - input
+     - reference clock from ``refbuf``
+   * - ``ck_fb``
+     - input
+     - feedback clock from the divider chain
+   * - ``up``, ``upb``
+     - output
+     - pump up and its complement, 5 fF each
+   * - ``dn``, ``dnb``
+     - output
+     - pump down and its complement, 5 fF each
+   * - ``early``
+     - output
+     - 1 when the ``ck_fb`` edge came before the ``ck_ref`` edge, updated once a cycle after the
+       ``ck_ref`` rising edge
+   * - ``dac_pulse``
+     - output
+     - 1 ns pulse after each ``ck_ref`` rising edge, 10 fF of DAC switch gates
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Both clock pins see the same gate load. ``ck_fb`` drives a dummy inverter that matches the ``ck_ref``
+input buffer, and each latch output carries an equal inverter. The cell has 75 MOSFETs, one
+res_high_po resistor and one MIM capacitor.
+
+Benches
+-------
+
+``benches/refbuf.sp`` drives two buffers, one from a 0/1.8 V square with 100 ps edges and one from a
+0.8 V amplitude sine, each through 50 ohm and each on its own ``rrail``. Each ``ck_ref`` drives a real
+PFD held in lock, 15 fF for the ``cp_prop`` latch clock and the logic input, and 5 fF of route. The run
+is 300 ns and the figures come from the 28th edge, after the coupling capacitor has settled. The charge
+of an edge is the rail current integrated from 1 ns before to 1 ns after the 50 % crossing of
+``ck_ref``, less the quiet current (the mean over 2 to 4 ns after each edge) times 2 ns. Figures of the
+sine drive carry the suffix ``_sine``.
+
+``benches/pfd.sp`` drives both clocks from 100 ps edge sources through ``sky130_fd_sc_hd__inv_2``. After a
+warm-up cycle the feedback edge steps through -500, -50, -5, 0, 5, 50 and 500 ps, one offset a cycle.
+The offset is the ``ck_fb`` edge minus the ``ck_ref`` edge at the pins, so a positive offset should give
+a positive net width (``up`` minus ``dn``) and ``early`` = 0.
+
+Results
+-------
+
+The figures come from the schematics (with junction areas) through the sign-off tool's designer mode,
+one run per bench and corner.
+
+.. list-table:: refbuf, square drive
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - rising-edge charge ``q_rise_fc`` (fC)
+     - 49.9
+     - 46.7
+     - 51.6
+   * - falling-edge charge ``q_fall_fc`` (fC)
+     - 0.51
+     - 0.16
+     - 1.04
+   * - ``fall_share``
+     - 0.010
+     - 0.003
+     - 0.020
+   * - quiet current (uA)
+     - 9.3
+     - 8.0
+     - 10.9
+   * - pad to ``ck_ref`` rise / fall delay (ps)
+     - 237 / 224
+     - 304 / 312
+     - 189 / 165
+   * - ``ck_ref`` 20-80 % rise / fall (ps)
+     - 111 / 123
+     - 126 / 175
+     - 101 / 89
+   * - ``ck_ref`` duty cycle (%)
+     - 49.9
+     - 50.1
+     - 49.8
+   * - rail power (uW)
+     - 25.7
+     - 21.5
+     - 30.3
+
+.. list-table:: refbuf, sine drive
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``q_rise_fc_sine`` (fC)
+     - 48.3
+     - 46.7
+     - 49.9
+   * - ``q_fall_fc_sine`` (fC)
+     - -0.32
+     - -0.43
+     - 0.00
+   * - ``fall_share_sine``
+     - -0.007
+     - -0.009
+     - 0.000
+   * - pad to ``ck_ref`` rise / fall delay (ps)
+     - 618 / 280
+     - 700 / 478
+     - 487 / 79
+   * - ``ck_ref`` 20-80 % rise / fall (ps)
+     - 112 / 123
+     - 130 / 177
+     - 101 / 91
+   * - ``ck_ref`` duty cycle (%)
+     - 46.6
+     - 47.8
+     - 45.9
+   * - rail power (uW)
+     - 21.3
+     - 18.4
+     - 25.2
+
+The falling edge takes at most 2.0 % of the rising edge's charge in these runs. A negative charge
+means that the edge window drew less than the quiet current.
+
+.. list-table:: pfd
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - net width at -500 ps (ps)
+     - -501.2
+     - -503.9
+     - -499.6
+   * - net width at -50 ps (ps)
+     - -51.2
+     - -52.8
+     - -50.1
+   * - net width at -5 ps (ps)
+     - -5.4
+     - -6.4
+     - -4.6
+   * - net width at 0 ps (ps)
+     - -1.2
+     - -2.2
+     - -0.4
+   * - net width at +5 ps (ps)
+     - 3.4
+     - 2.5
+     - 4.2
+   * - net width at +50 ps (ps)
+     - 48.3
+     - 47.8
+     - 49.0
+   * - net width at +500 ps (ps)
+     - 498.3
+     - 498.6
+     - 498.9
+   * - ``early`` at -500, -50, -5 ps
+     - 1 1 1
+     - 1 1 1
+     - 1 1 1
+   * - ``early`` at 0, +5, +50, +500 ps
+     - 0 0 0 0
+     - 0 0 0 0
+     - 0 0 0 0
+   * - ``up`` / ``dn`` pulse at 0 ps (ps)
+     - 274 / 275
+     - 359 / 362
+     - 213 / 214
+   * - reset delay, ``b_dn`` to ``rst`` (ps)
+     - 147
+     - 196
+     - 113
+   * - ``upb`` minus ``up``, set / reset edge (ps)
+     - 1.0 / 5.4
+     - -2.3 / 13.3
+     - 1.4 / 6.4
+   * - ``dnb`` minus ``dn``, set edge (ps)
+     - 1.1
+     - -2.3
+     - 1.5
+   * - ``dac_pulse`` width (ps)
+     - 1030
+     - 1483
+     - 719
+   * - ``ck_ref`` to ``dac_pulse`` delay (ps)
+     - 174
+     - 237
+     - 135
+   * - ``ck_ref`` to ``early`` delay (ps)
+     - 1187
+     - 1687
+     - 841
+   * - power (uW)
+     - 69
+     - 67
+     - 72
+
+Design notes
+------------
+
+- The first coupling network (1 pF, 190 k) took about 150 ns per time constant to centre a square
+  input, and the bench had not settled after 400 ns. We moved to 0.5 pF and 100 k (50 ns), which
+  droops by about 90 mV per half period.
+- A TSPC flop sampling ``ck_fb`` on a buffered ``ck_ref`` gave ``early`` = 1 at +5 and +50 ps. Its clock
+  buffer carried the DAC pulse RC and the flop clock, so it lagged the data buffer. We replaced it with
+  a latch that records which clock rose first, followed by a flop clocked by ``late``.
+- A NOR latch on the buffered clocks still read ``early`` = 0 at -5 ps, because the two buffers drove
+  unequal loads. The latch moved to the pins as a NAND latch.
+- That latch then read ``early`` = 1 at +5 ps, because only the reference-side output drove the flop.
+  An equal inverter on each latch output fixed it.
+- The first DAC pulse RC (20 um of res_high_po) gave 1.39 ns at tt. It is now 11 um, for 1.03 ns.
+
+Open items
+----------
+
+- The 15 fF on ``ck_ref`` stands in for the ``cp_prop`` latch clock and the logic input until those
+  cells exist.
+- The MIM bottom-plate capacitance is not in the kit model and is not added. The coupling capacitor's
+  bottom plate is on the pad side, and the filter capacitor's on ``vss``.
+- No mismatch run, no crossing run (slow and cold, fast and hot at low supply) and no layout yet. The
+  early bit's offset at 5 ps relies on the latch symmetry, so a mismatch run should check it.
