@@ -96,9 +96,11 @@ foreach hold 1n 2n
     let tprev=tcur
     let k=k+1
   end
-  let tfrom=tlast-0.9*ti
+  let tfrom=tlast-1.9*ti
   meas tran to1 when v(o1)=0.9 rise=1 td=$&tfrom
-  let tfrom=to1-ti
+  let tfrom=to1-1.9*ti
+  meas tran tas when v(x1.asp)=v(x1.asn) rise=1 td=$&tfrom
+  let tfrom=tas-0.9*ti
   meas tran tin when v(i)=0.9 rise=1 td=$&tfrom
   let delay_fb=(tlast-tin)*1e12
   let delay_o1=(to1-tin)*1e12

@@ -21,6 +21,8 @@ F_REF = 100e6
 AMPLITUDE = 16                # DAC pattern amplitude register, LSB
 THETA = 64                    # DAC pattern phase register, 1/256 of a turn
 PHASE_ERROR = 50e-12          # the reference leads the feedback edge when the loop closes
+PHASE_TOLERANCE = 20e-12
+OPEN_TRIES = 4
 
 # STEPS
 # The oscillator's search and the transistor run take T_VCO/50, the step that sets the tank's trapezoidal error.
@@ -31,9 +33,9 @@ SETTLE_STEP = 20e-12
 # RUN LENGTHS
 SEARCH_RUN = 20e-9
 REF_DELAY = 5e-9
-SETTLED = 120e-9              # the MASH runs from here on
-CLOSE = 320e-9                # the settling run's pumps turn on, after 20 open cycles give its phase
-TRANSISTOR_CLOSE = 130e-9     # the transistor run's pumps turn on
+SETTLED = 150e-9              # the MASH runs from here on, whatever the reference delay
+OPEN_END = 350e-9             # 20 open cycles give the phase at the preset
+CLOSE = 160e-9                # the pumps turn on
 RUN = 2e-6                    # settling run after the loop closes
 WINDOW = 0.5e-6
 TRANSISTOR_CYCLES = 10
@@ -44,6 +46,8 @@ LOGIC_DELAY = 500e-12         # clock to output of the logic's flops; the counti
 LOGIC_TOP = "nukspur_logic_cosim"
 COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
+# The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
+TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
 FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 RIG = "benches/loop_rig.spice"
@@ -83,7 +87,7 @@ def with_params(text, params):
     return "\n".join(lines[:1] + extra + lines[1:])
 
 
-def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG):
+def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=()):
     """Run one deck with the corner's header and the bench's cells, and return its measures and CPU time."""
     text = (ROOT / "benches" / deck).read_text().replace(f"$ROOT/{RIG}", f"$ROOT/{rig}")
     title, body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
@@ -96,7 +100,7 @@ def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RI
         arguments = ", ".join(f'"{word}"' for word in [f"./{vvp}", *plusargs])
         top.append(f'.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY:.3g} sim_args=[{arguments}]')
     path = folder / f"{name}.sp"
-    path.write_text(with_params("\n".join(top + [body]), params))
+    path.write_text(with_params("\n".join(top + list(lines) + [body]), params))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -209,22 +213,28 @@ def main():
         return full(folder, vdd, preset, plusargs, tmax, args.run)
 
     # SETTLING RUN, OPEN FIRST
-    # The loop opened at the preset gives the phase; the reference then moves so that the loop closes with it
-    # PHASE_ERROR ahead.
-    simulate(folder, "settle_open", "loop.sp", base | {"ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{CLOSE:.6g}",
-                                                         "t_close": "1"},
-             FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG)
-    start = open_phase(folder / "loop.txt", vdd, SETTLED, CLOSE, folder / "chain_counts.txt")
-    ref_delay = REF_DELAY + start - PHASE_ERROR
-    ref_delay += 10e-9 * (ref_delay < 1e-9)
+    # The loop opened at the preset gives the phase, and the reference moves so that the loop closes with it
+    # PHASE_ERROR ahead. A move can shift the cycle on which the FCW handshake lands, and so the MASH's start,
+    # by one idle cycle, so the open run repeats at the new place until the phase holds.
+    ref_delay, opened = REF_DELAY, []
+    for _ in range(OPEN_TRIES):
+        simulate(folder, f"settle_open{len(opened)}", "loop.sp", base | {
+            "ref_delay": f"{ref_delay:.6g}", "tstop": f"{OPEN_END:.6g}", "t_close": "1"},
+            FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG)
+        opened.append(open_phase(folder / "loop.txt", vdd, SETTLED, OPEN_END, folder / "chain_counts.txt"))
+        if abs(opened[-1] - PHASE_ERROR) < PHASE_TOLERANCE:
+            break
+        ref_delay += opened[-1] - PHASE_ERROR
+        ref_delay += 10e-9 * (ref_delay < 1e-9)
+    else:
+        raise BenchError(f"the open loop's phase did not settle at the reference delays tried: {opened}")
     values, settle_cpu, settle_points = simulate(
         folder, "settle", "loop.sp", base | {"ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + args.run:.6g}",
-                                             "t_close": f"{CLOSE - 2e-9:.6g}"},
+                                             "t_close": f"{CLOSE:.6g}"},
         FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG)
     (folder / "loop.txt").rename(folder / "settle.txt")
     logged = np.loadtxt(folder / "chain_counts.txt", ndmin=2)
     found = lock.from_table(folder / "settle.txt", FCW, F_REF, WINDOW, vdd / 2, SETTLED, logged)
-    closing = open_phase(folder / "settle.txt", vdd, SETTLED, CLOSE, folder / "chain_counts.txt")
 
     print(f"preset_band = {preset['band']}")
     print(f"preset_vint = {preset['vint']:.6f}")
@@ -232,7 +242,9 @@ def main():
     print(f"preset_runs = {preset['runs']}")
     print(f"fit_kvi_mhz_v = {preset['kvi'] / 1e6:.4g}")
     print(f"fit_kvp_mhz_v = {preset['kvp'] / 1e6:.4g}")
-    print(f"settle_start_phase_ps = {closing * 1e12:.2f}")
+    print(f"open_phase_ps = {opened[-1] * 1e12:.2f}")
+    print(f"open_runs = {len(opened)}")
+    print(f"ref_delay_ns = {ref_delay * 1e9:.4f}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"settle_time_points = {settle_points}")
@@ -242,11 +254,12 @@ def main():
 
     # TEN CYCLES ON TRANSISTORS
     logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
-    stop = TRANSISTOR_CLOSE + TRANSISTOR_CYCLES / F_REF
+    stop = CLOSE + TRANSISTOR_CYCLES / F_REF
     params = band_params(preset["band"]) | {"tmax": f"{tmax:.6g}", "vint_set": f"{preset['vint']:.6f}",
                                             "vprop_set": f"{preset['vcm']:.6f}", "ref_delay": f"{ref_delay:.6g}",
-                                            "tstop": f"{stop:.6g}", "t_close": f"{TRANSISTOR_CLOSE:.6g}"}
-    values, cpu, points = simulate(folder, "transistor", "loop.sp", params, (), TRANSISTOR_LEVELS, logic)
+                                            "tstop": f"{stop:.6g}", "t_close": f"{CLOSE:.6g}"}
+    values, cpu, points = simulate(folder, "transistor", "loop.sp", params, (), TRANSISTOR_LEVELS, logic,
+                                   lines=TRANSISTOR_START)
     (folder / "loop.txt").rename(folder / "transistor.txt")
     check = ten_cycles(folder / "transistor.txt", folder / "nukspur_logic_n.txt", vdd)
     for name, value in check.items():
@@ -262,15 +275,15 @@ def full(folder, vdd, preset, plusargs, tmax, run):
     logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
     base = band_params(preset["band"]) | {"tmax": f"{tmax:.6g}", "vint_set": f"{preset['vint']:.6f}",
                                           "vprop_set": f"{preset['vcm']:.6f}"}
-    simulate(folder, "full_open", "loop.sp", base | {"ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{CLOSE:.6g}",
-                                                      "t_close": "1"}, (), TRANSISTOR_LEVELS, logic)
-    ref_delay = REF_DELAY + open_phase(folder / "loop.txt", vdd, SETTLED, CLOSE) - PHASE_ERROR
+    simulate(folder, "full_open", "loop.sp", base | {"ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{OPEN_END:.6g}",
+                                                      "t_close": "1"}, (), TRANSISTOR_LEVELS, logic,
+             lines=TRANSISTOR_START)
+    ref_delay = REF_DELAY + open_phase(folder / "loop.txt", vdd, SETTLED, OPEN_END) - PHASE_ERROR
     ref_delay += 10e-9 * (ref_delay < 1e-9)
     values, cpu, points = simulate(folder, "full", "loop.sp", base | {
-        "ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + run:.6g}", "t_close": f"{CLOSE - 2e-9:.6g}"},
-        (), TRANSISTOR_LEVELS, logic)
+        "ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + run:.6g}", "t_close": f"{CLOSE:.6g}"},
+        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START)
     found = lock.from_table(folder / "loop.txt", FCW, F_REF, WINDOW, vdd / 2, SETTLED)
-    print(f"full_start_phase_ps = {open_phase(folder / 'loop.txt', vdd, SETTLED, CLOSE) * 1e12:.2f}")
     for name, value in found.items():
         print(f"full_{name} = {value:.6g}")
     print(f"full_power_mw = {abs(values['i_supply']) * vdd * 1e3:.4g}")
@@ -290,13 +303,13 @@ def ten_cycles(table, ratios_logged, vdd):
     # The chain takes each ratio a fixed count of cycles after the logic writes it; the best of three is kept.
     wrong = min(int(np.sum((counted[lag:] != asked[:len(asked) - lag])[running[lag:]])) for lag in range(3))
 
-    closed = t_fb > TRANSISTOR_CLOSE
+    closed = t_fb > CLOSE
     nearest = np.clip(np.searchsorted(t_ref, t_fb), 1, len(t_ref) - 1)
     before, after = t_ref[nearest - 1], t_ref[nearest]
     error = t_fb - np.where(t_fb - before < after - t_fb, before, after)
     asked_charge = np.sum(error[closed])
     moved = (np.interp(t_fb[closed][-1] + 2e-9, wave["time"], wave["vint"])
-             - np.interp(TRANSISTOR_CLOSE, wave["time"], wave["vint"]))
+             - np.interp(CLOSE, wave["time"], wave["vint"]))
     return {"transistor_cycles": int(closed.sum()), "transistor_ratio_errors": wrong,
             "transistor_start_phase_ps": error[closed][0] * 1e12, "transistor_error_sum_ps": asked_charge * 1e12,
             "transistor_dvint_mv": moved * 1e3,

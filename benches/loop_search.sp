@@ -27,6 +27,8 @@ clib ck_inb 0 10f
 clq ck_q 0 10f
 clqb ck_qb 0 10f
 
+.ic v(xqdiv.l1p)={vdd-0.1} v(xqdiv.l1n)={vdd-0.5}
+
 * PROBE
 btank tank 0 v = v(tp) - v(tn)
 

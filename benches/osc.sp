@@ -27,7 +27,7 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-* The coil is a short in the initial solution, so these 5 mV also set about 2 mA in each half of the coil,
+* The coil is a short in the initial solution, so these 5 mV also set about 4 mA in each half of the coil,
 * which kicks the tank by about 0.1 V when released. Larger offsets start the tank at several volts.
 .ic v(vdd_osc)={vdd} v(tp)={vdd+0.005} v(tn)={vdd-0.005}
 

@@ -57,6 +57,8 @@ foreach f 4.6e9 4.8e9
   let tag=floor($f/1e8+0.5)
   echo spacing_err_ps_$&tag = $&spacing
   echo duty_err_pct_$&tag = $&duty
+  let current=-iq*1e3
+  echo current_ma_$&tag = $&current
   echo power_mw_$&tag = $&power
 end
 .endc

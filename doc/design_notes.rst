@@ -37,3 +37,21 @@ One co-simulation for each run
    ngspice's Icarus bridge runs one Verilog simulation in a process, and a second d_cosim instance stops with "This
    VVP simulation has already run". The counting stand-in for the 2/3 chain therefore runs inside the logic's own
    co-simulation (``benches/standins/standin_top.v``), and reaches the loop on a global node.
+
+Closed loop too slow on transistors
+   Ten nanoseconds of the whole loop on transistors (about 700 devices with the kit buffers) took 2,384 time points,
+   7,730 Newton iterations and 54 s of CPU at tt, or 22.5 ms a point. A 2.3 us settling run at T_VCO/50 is about
+   550,000 points, or some 3.4 hours a corner, well past the 30 minutes that a corner may take. The lock rows
+   therefore take the two-run form: a settling run with the oscillator and dividers behavioural, fitted at the
+   corner, and ten reference cycles on transistors started in lock. The whole run on transistors stays a make
+   target (``make loop-full``).
+
+Integrated phase node stalls Newton
+   The first fitted oscillator integrated its phase on a capacitor and drove a sine from it. With the controls
+   acting on that node the run took 23 Newton iterations a point at 0.7 ps steps, 350 s for 20 ns. The fitted
+   oscillator is now an XSPICE ``d_osc`` whose control is the fitted frequency, and its divide-by-two output stays
+   digital into the counting chain, so its edges place no analog time points.
+
+Co-simulation output delay
+   d_cosim delays its outputs by 1 ns unless told otherwise, which moved the counting chain's feedback edge 1 ns from
+   the count it logged. The delay is now set to 500 ps, the clock to output of the logic's flops, in every deck.

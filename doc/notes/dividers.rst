@@ -67,22 +67,22 @@ Feedback clock and modulus timing
 
 ``ck_fb`` is the ``modout`` of the first ``div23_tspc`` cell (the second cell of the chain). Its
 rising edge is the timing edge. It follows the ``i`` rising edge that launches it by 352 ps at
-typical (272 ps to ``o`` of the first cell, then the TSPC flop) and stays high for 2 or 3 periods
-of ``i``, 0.8 to 1.3 ns. We took it one cell down from the first cell's ``modout`` because that
-output is high for a single period of ``i`` (0.42 ns), which is short for kit flops at the slow
-corner.
+typical, 561 ps at ss and 237 ps at ff, and stays high for 2 or 3 periods of ``i`` (0.8 to 1.3 ns).
+We took it one cell down from the first cell's ``modout`` because that output is high for a single
+period of ``i`` (0.42 ns), which is short for kit flops at the slow corner.
 
 The moduli written after a ``ck_fb`` rising edge set the length of the next full period, every
-time. The cells sample their ``p`` only near the end of each period, so the chain needs no
-retiming of ``p``. The window follows from the sample points:
+time. The cells sample their ``p`` only at fixed points of each period, so the chain needs no
+retiming of ``p``. The window follows from those points:
 
-- The first cell samples m0 one period of ``i`` after the launching edge, 65 ps after ``ck_fb``
-  at typical. The bits must not change before about 0.2 ns after ``ck_fb``.
+- The first cell samples m0 one period of ``i`` after the launching edge. That is 180 ps after
+  ``ck_fb`` at ff and before it at ss, so the bits must not change earlier than 0.3 ns after
+  ``ck_fb``.
 - The last cell samples m3 (N_min − 6) periods of ``i`` after the launching edge. With N ≥ 20
   and f_VCO ≤ 4.9 GHz the bits must settle within 5.0 ns of ``ck_fb``.
 
 The logic's 1 to 2 ns (clock-to-output plus a ``sky130_fd_sc_hd__buf_2``) sits inside that window.
-``benches/chain.sp`` checks both ends of it at 1 ns and 2 ns.
+``benches/chain.sp`` runs the pattern with the moduli changing 1 ns and 2 ns after ``ck_fb``.
 
 Counter
 -------
@@ -169,15 +169,15 @@ spine bench.
      - 1.99
      - 0.30
    * - ss
-     - SS_CHAIN
-     - SS_DELAY
-     - SS_PC
-     - SS_PT
+     - 0 / 0 of 12
+     - 561
+     - 1.60
+     - 0.28
    * - ff
-     - FF_CHAIN
-     - FF_DELAY
-     - FF_PC
-     - FF_PT
+     - 0 / 0 of 12
+     - 237
+     - 2.29
+     - 0.32
 
 .. list-table:: Counter at 4.8 GHz, gate open 20 ns (``benches/divcnt.sp``)
    :header-rows: 1
@@ -191,20 +191,26 @@ spine bench.
      - 48
      - 0
      - 0
-     - 1.89
+     - 1.87
    * - ss
      - 48
      - 0
      - 0
-     - SS_PN
+     - 1.48
    * - ff
      - 48
      - 0
      - 0
-     - FF_PN
+     - 2.16
 
 The power of ``divcnt`` is taken from the chain bench, where it sits gated as in the loop. The
-budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``.
+budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``. Note that ``divcnt``
+draws 2.16 mW at ff, above its budget, because its CML stage keeps running while gated.
+
+The 12 periods of the chain bench cover every ratio of the pattern (20, 22 to 26 and 28). The ss
+and ff runs of the full chain bench came before its delay measurement was made unambiguous, and at
+ss it read one period of ``i`` short. The ss delay above comes from a 40 ns run of the current deck
+with one modulus delay.
 
 Not run
 -------

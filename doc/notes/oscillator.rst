@@ -48,7 +48,8 @@ diode-connected nfet_01v8 W=2 L=0.5, its four outputs loaded by 10 fF each) and 
 - all 32 bands at V_int = 0.45, 0.9 and 1.35 V with V_prop = 0.9 V,
 - V_int at 0.85 and 0.95 V and V_prop at 0.85 and 0.95 V on the band nearest 4.7 GHz at 0.9 V.
 
-Each run starts from ``.ic`` offsets of +-5 mV on the tank nodes, settles for 40 cycles and counts the
+The divider divides in this bench without an ``.ic`` of its own, because the tank's kick breaks its
+symmetry (checked at band 16, typical). Each run starts from ``.ic`` offsets of +-5 mV on the tank nodes, settles for 40 cycles and counts the
 next 32 rising zero crossings of v(tp) - v(tn). The maximum step is 4.25 ps with trapezoidal integration,
 as in the closed loop, because trap at 50 points a cycle runs the tank slow and the loop's preset must
 agree with this bench. The deck writes ``bands.txt`` into its run folder and ``benches/osc_post.py``
@@ -69,34 +70,36 @@ Bench ``osc``, schematic, one run at each corner.
 =====================  ========  ========  ========  =====================
 Figure                 tt        ss        ff        Row
 =====================  ========  ========  ========  =====================
-f_low_ghz              4.223     4.004     FF_LOW    at most 4.60
-f_high_ghz             5.448     5.253     FF_HIGH   at least 4.80
-overlap_min            0.771     0.386     FF_OVER   at least 0.3334
-reach_min              0.874     0.620     FF_REACH  at least 0.6
-kvi_mhz_v              76.5      65.8      FF_KVI
-kvp_mhz_v              79.7      68.5      FF_KVP    80 +-20 %
-gain_band              16        11        FF_BAND
-step_pct (mean)        0.78      0.84      FF_STEP
-CPU time (s)           660       CPU_SS    CPU_FF
+f_low_ghz              4.223     4.004     4.462     at most 4.60
+f_high_ghz             5.448     5.253     5.624     at least 4.80
+overlap_min            0.771     0.386     0.889     at least 0.3334
+reach_min              0.874     0.620     0.894     at least 0.6
+kvi_mhz_v              76.5      65.8      67.9
+kvp_mhz_v              79.7      68.5      70.7      80 +-20 %
+gain_band              16        11        23
+step_pct (mean)        0.78      0.84      0.70
 =====================  ========  ========  ========  =====================
 
 At typical the tank sits at 4.7015625 GHz (FCW = 47 + 1/64) on band 16 with V_int = 0.867 V, interpolated
 from the sweep. K_vi is higher than the 60 MHz/V of the loop plan, because at the slow corner the tuning
 range must still cover 4/3 of a step. The loop takes K_vi and K_vp from this bench.
 
-Operating point and stress, typical unless stated (separate transient of the same cell, band 0, which has
-the largest swing):
+The bench takes about 11 minutes of CPU a corner (660 s at typical), most of it in the divider.
 
-==================================  ==========
-Quantity                            Value
-==================================  ==========
-vdd_osc current                     OP_I
-differential peak swing, band 0     OP_SWING
-peak gate-drain voltage of the pair OP_VGD
-peak drain-source voltage           OP_VDS
-same three at ff, band 0            OP_FF
-startup gain at ss, band 31         1.6
-==================================  ==========
+A separate transient of the same cell, with the divider load, gives the operating point and the stress on
+the pair. Band 0 has the largest swing.
+
+======================================  ========  ========  ========
+Quantity                                tt        ss        ff
+======================================  ========  ========  ========
+vdd_osc current (mA), band 16           4.14      3.18      5.37
+differential peak swing (V), band 0     0.68      0.50      0.94
+differential peak swing (V), band 31    0.48      0.29      0.74
+peak gate-drain voltage (V)             0.68      0.50      0.94
+peak drain-source voltage (V)           0.98      0.95      1.02
+peak drain voltage to vss (V)           2.09      1.92      2.30
+startup gain, band 31 (small signal)    2.1       1.6       4.0
+======================================  ========  ========  ========
 
 The pair sees its largest gate-drain voltage when one drain is at its minimum and the other at its
 maximum, which equals the differential peak. It stays well inside the 1.8 V rating at every corner.

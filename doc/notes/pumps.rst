@@ -86,6 +86,14 @@ lf       51            ladder drivers 24, preset 4, comparator 11, output invert
 Results
 -------
 
+The bias bench ramps vdd from zero over 1 us, reads one copy of each reference device (drains held at 0.6 V
+for ``vbn_cml`` and 0.9 V for the pump references) and loads ``vcm`` with the real filter. The pump bench holds
+each output at 0.45, 0.9 and 1.35 V and switches up and dn on for 0.4 us each through kit inverters, then
+drives both pumps into the real filter with matched 300 ps up and dn pulses every 10 ns. The DAC bench holds
+each code for six reference cycles and integrates the current into ``vprop`` over the last four pulses. The
+filter bench presets ``vint`` to codes 8, 32 and 56, then ramps it past the tap at about 0.1 mV a comparator
+cycle, up and then down. That step is the resolution of the offset figures.
+
 RESULTS_TABLE
 
 Design failures
