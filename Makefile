@@ -27,7 +27,7 @@ signoff: build
 
 plots:
 	$(PYTHON) scripts/plot_tuning.py build/signoff/nukspur.sim.osc/spec/osc/tt/bands.txt doc/plots/tuning.png
-	$(PYTHON) scripts/plot_lock.py build/signoff/nukspur.sim.loop/spec/loop/tt/loop.txt doc/plots/lock.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/nukspur.sim.loop/spec/loop/tt doc/plots/lock.png
 
 clean:
 	rm -rf build

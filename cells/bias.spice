@@ -9,9 +9,11 @@ XMP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * start-up
-XMS1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-up
-XMS2 kick nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMS3 pb kick nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The kick device pulls pb to vss rather than into nb. Tied to nb it held both gates together in
+* a stable low state at ff and -40 C.
+XMS1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-up
+XMS2 kick nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMS3 pb kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * CML tail reference, 100 uA
 XMP3 vbn_cml pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 m=10 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -94,7 +94,68 @@ each code for six reference cycles and integrates the current into ``vprop`` ove
 filter bench presets ``vint`` to codes 8, 32 and 56, then ramps it past the tap at about 0.1 mV a comparator
 cycle, up and then down. That step is the resolution of the offset figures.
 
-RESULTS_TABLE
+=============================================== ====== ======== ======== ========
+Figure                                          Bench        tt       ss       ff
+=============================================== ====== ======== ======== ========
+vbn_cml copy current (uA)                       bias       98.2     95.9    100.4
+vbn_cp copy current at 0.9 V (uA)               bias      10.06     8.02    12.61
+vbp_cp copy current at 0.9 V (uA)               bias       9.85     7.83    12.38
+R_p (k)                                         bias      20.00    23.97    16.70
+22 x vbn_cp copy x R_p (V)                      bias      4.425    4.227    4.633
+vcm (V)                                         bias     0.8990   0.8538   0.9441
+vcm shift, 22 uA in through R_p (mV)            bias       0.91     1.13     0.75
+vcm shift, 22 uA out through R_p (mV)           bias      -0.80    -1.02    -0.64
+vcm peak, +-220 uA 2 ns pulses on vprop (mV)    bias       40.0     32.2     48.5
+bias power (uW)                                 bias        366      336      404
+90 % of vbn_cml current after ramp start (ns)   bias        876      899      854
+cp_int up at 0.9 V (uA)                         pump       39.1     31.0     49.2
+cp_int dn at 0.9 V (uA)                         pump       39.6     31.3     49.9
+cp_int mismatch at 0.45 V (%)                   pump       2.74     2.83     3.05
+cp_int mismatch at 0.9 V (%)                    pump      -1.22    -0.93    -1.46
+cp_int mismatch at 1.35 V (%)                   pump      -3.68    -4.86    -3.78
+cp_prop up at 0.9 V (uA)                        pump      214.7    170.4    270.0
+cp_prop dn at 0.9 V (uA)                        pump      217.7    172.4    274.3
+cp_prop mismatch at 0.45 V (%)                  pump       2.69     2.73     2.95
+cp_prop mismatch at 0.9 V (%)                   pump      -1.36    -1.18    -1.56
+cp_prop mismatch at 1.35 V (%)                  pump      -4.03    -6.05    -4.08
+cp_int net charge, matched 300 ps pulses (fC)   pump      0.076    0.037   -0.087
+cp_prop net charge, matched 300 ps pulses (fC)  pump      0.719    0.462    0.095
+vint ripple in one such cycle (mV)              pump       0.77     0.62     1.06
+vprop ripple in one such cycle (mV)             pump      10.39     8.14    14.55
+DAC charge at -63 (fC)                          dac      -4.078   -3.173   -5.092
+DAC charge at -32 (fC)                          dac      -2.183   -1.682   -2.693
+DAC charge at -1 (fC)                           dac      -0.254   -0.140   -0.274
+DAC charge at 0 (fC)                            dac      -0.184   -0.053   -0.232
+DAC charge at 1 (fC)                            dac      -0.120   -0.003   -0.150
+DAC charge at 32 (fC)                           dac       1.828    1.457    2.324
+DAC charge at 63 (fC)                           dac       3.766    2.963    4.783
+DAC LSB, 63 to -63 (fC)                         dac      0.0623   0.0487   0.0784
+DAC LSB, 1 to -1 (fC)                           dac      0.0672   0.0684   0.0620
+preset at code 8 (V)                            lf       0.5646   0.5304   no run
+preset at code 32 (V)                           lf       0.8946   0.8434   no run
+preset at code 56 (V)                           lf       1.2316   1.1642   no run
+preset error at code 32 (mV)                    lf        -5.43   -11.59   no run
+comparator offset at code 8 (mV)                lf        -0.24  no flip   no run
+comparator offset at code 32 (mV)               lf         0.32  no flip   no run
+comparator offset at code 56 (mV)               lf         0.47  no flip   no run
+comparator up minus down crossing, code 8 (mV)  lf         0.14  no flip   no run
+comparator up minus down crossing, code 32 (mV) lf        -3.39  no flip   no run
+comparator up minus down crossing, code 56 (mV) lf         0.08  no flip   no run
+filter power (uW)                               lf           59       46   no run
+=============================================== ====== ======== ======== ========
+
+I_p R_p follows vdd alone. Divided by vdd, the 22 x copy current times R_p reads 2.458 V/V at tt, 2.472 at ss
+and 2.451 at ff, a spread of 0.8 % while R_p moves by 36 %. The DAC LSB scales with the pump current (0.049 to
+0.078 fC), and the LSB times R_p (1.25, 1.17 and 1.31 fC k) follows vdd within 2 %. The charge at code 0
+(-0.05 to -0.23 fC a pulse) is the injection of the pulse switches, which toggle in every cycle. At ss the mismatch of
+``cp_prop`` reaches -6.1 % at 1.35 V, which is outside the few percent aimed at. At the other corners and
+voltages both pumps stay within 5 %.
+
+The pump and DAC runs were made before the start-up change below. They start from the DC operating point,
+which had the bias in its normal state at every corner, and the change does not move that state.
+
+At ss the comparator made no decision change over the ramp at any code, and the ff run of the filter bench
+stopped without results. Neither is resolved yet (see below).
 
 Design failures
 ---------------
@@ -131,6 +192,19 @@ Comparator offset from kickback on the tap
    ladder node (20 k, tens of fF) by tens of millivolts, and the hold latch loaded the two latch nodes unequally.
    The tap now has 2 pF and the latch nodes drive equal inverters.
 
+Start-up held in a low state at ff
+   At ff and -40 C the first start-up device, which tied pb to nb, stayed on after the supply ramp and held the
+   core at a quarter of its current (``vbn_cml`` at 23 uA), while the vcm amplifier could then sink only 9 uA.
+   The kick device now pulls pb to vss, the pull-up is weaker (L = 20) and the sense device wider (W = 4). All
+   three corners start within 900 ns of the start of the 1 us ramp.
+
+Comparator slow at ss, low inputs
+   At ss and 125 C, with both inputs near 0.53 V, one latch node falls only to 0.4 V in the 5 ns evaluation
+   phase, because the lvt input pair carries little current at that common mode. The decision is still read
+   correctly from the inverter threshold, but the bench's ramp (6 mV either side of the released preset)
+   never crossed the threshold at any code, and no offset was read. A wider input pair and tail and a wider
+   ramp are the next steps. This is open.
+
 Not yet done
 ------------
 
@@ -138,3 +212,4 @@ Not yet done
 - The settling of a DAC code step after a code change was not measured. The benches hold each code for six
   cycles.
 - The crossings of corners (slow and cold, fast and hot at low supply) were not run.
+- The filter bench has no result at ss or ff, and the ff run stopped without a message in its log.
