@@ -32,7 +32,7 @@ SETTLE_STEP = 20e-12
 
 # RUN LENGTHS
 SEARCH_RUN = 20e-9
-REF_DELAY = 5e-9
+REF_DELAY = 9.66e-9            # first guess, near the closing place of the typical corner
 SETTLED = 150e-9              # the MASH runs from here on, whatever the reference delay
 OPEN_END = 350e-9             # 20 open cycles give the phase at the preset
 CLOSE = 160e-9                # the pumps turn on

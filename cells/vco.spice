@@ -2,7 +2,7 @@
 * Junction areas assume 0.29 um of diffusion per finger, with drains shared between finger pairs.
 
 * CROSS-COUPLED PAIR
-XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 W=192 L=0.15 nf=48 ad=27.8 pd=206 as=29 ps=214 $ startup gain 1.6 at ss on band 31, where the bank loads the tank most
+XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 W=192 L=0.15 nf=48 ad=27.8 pd=206 as=29 ps=214 $ startup gain 1.5 at ss on band 31, where the bank loads the tank most
 XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 W=192 L=0.15 nf=48 ad=27.8 pd=206 as=29 ps=214
 
 * TAIL AND BIAS

@@ -11,15 +11,16 @@ Circuit
 
 - The pair is nfet_01v8 W=192 L=0.15 (48 fingers) on a tail of 4.0 mA at typical. The tail mirrors a
   res_high_po reference into a diode (x35), so the cell needs no bias port.
-- The tank rests at ``vdd_osc``. The swing is limited by the pair entering triode once the differential
-  peak passes about one threshold, so the amplitude hardly follows the tail current.
+- The tank rests at ``vdd_osc``. The swing is limited partly by the tail current and partly by the on
+  device entering triode once the differential peak passes about one threshold. It runs from 0.29 V
+  (ss, band 31) to 0.94 V (ff, band 0) differential peak.
 - The varactors are cap_var_lvt (W=5 L=0.5 fingers), gates on the tank side through 410 fF MIM couplers and
   wells on ``vint`` or ``vprop``. Raising either control lowers the gate-to-well voltage, lowers the
   capacitance and raises the frequency.
 - The varactors sit in three equal groups whose gates are biased at 0.97, 0.72 and 0.46 of ``vdd_osc`` by a
   res_high_po string. Each group holds 2.4 units on ``vint`` and 2.5 units on ``vprop``. The staggered
   C-V curves add up to a gain that stays within about 10 % of its mean from 0.45 to 1.35 V at typical.
-- Each bank bit is 2^k copies of one cell: a MIM (W=L=4.37) from each tank node to a nfet switch
+- Each bank bit is 2^k copies of one cell: a MIM (W=L=4.37) from each tank node to an nfet switch
   (W=16 L=0.15), with 81 k res_high_po pulling the switch nodes to 0 V when the bit is on and to
   ``vdd_osc`` when it is off (a local inverter drives them). b = 31 is the lowest frequency.
 - A fixed MIM of 450 fF across the tank puts 4.70 GHz on band 16 at typical.
@@ -48,9 +49,9 @@ diode-connected nfet_01v8 W=2 L=0.5, its four outputs loaded by 10 fF each) and 
 - all 32 bands at V_int = 0.45, 0.9 and 1.35 V with V_prop = 0.9 V,
 - V_int at 0.85 and 0.95 V and V_prop at 0.85 and 0.95 V on the band nearest 4.7 GHz at 0.9 V.
 
-The divider divides in this bench without an ``.ic`` of its own, because the tank's kick breaks its
-symmetry (checked at band 16, typical). Each run starts from ``.ic`` offsets of +-5 mV on the tank nodes, settles for 40 cycles and counts the
-next 32 rising zero crossings of v(tp) - v(tn). The maximum step is 4.25 ps with trapezoidal integration,
+Each run starts from ``.ic`` offsets of +-5 mV on the tank nodes, settles for 40 cycles and counts the
+next 32 rising zero crossings of v(tp) - v(tn). The divider divides without an ``.ic`` of its own,
+because the kick breaks its symmetry (checked at band 16, typical). The maximum step is 4.25 ps with trapezoidal integration,
 as in the closed loop, because trap at 50 points a cycle runs the tank slow and the loop's preset must
 agree with this bench. The deck writes ``bands.txt`` into its run folder and ``benches/osc_post.py``
 reduces it through ``nukspur.bands``:
@@ -86,8 +87,10 @@ range must still cover 4/3 of a step. The loop takes K_vi and K_vp from this ben
 
 The bench takes about 11 minutes of CPU a corner (660 s at typical), most of it in the divider.
 
-A separate transient of the same cell, with the divider load, gives the operating point and the stress on
-the pair. Band 0 has the largest swing.
+Separate runs of the same cell give the operating point, the stress on the pair and the startup gain.
+The swing and stress come from transients with the divider load, and band 0 has the largest swing. The
+startup gain is the pair's negative conductance over the tank's loss, from an AC analysis with 20 fF in
+place of the divider.
 
 ======================================  ========  ========  ========
 Quantity                                tt        ss        ff
@@ -98,7 +101,7 @@ differential peak swing (V), band 31    0.48      0.29      0.74
 peak gate-drain voltage (V)             0.68      0.50      0.94
 peak drain-source voltage (V)           0.98      0.95      1.02
 peak drain voltage to vss (V)           2.09      1.92      2.30
-startup gain, band 31 (small signal)    2.1       1.6       4.0
+startup gain, band 31 (small signal)    2.4       1.5       4.7
 ======================================  ========  ========  ========
 
 The pair sees its largest gate-drain voltage when one drain is at its minimum and the other at its
@@ -110,13 +113,13 @@ Design failures
 Pair that did not start
    The first cut (W=40, 2.9 mA) had a small-signal loop gain just above one, and the tank decayed from
    its kick. The tank Q with varactors, bank and couplers is near 7, not 10. The pair is now W=192 and the
-   tail 4.0 mA, which leaves a gain of 1.6 at ss on band 31.
+   tail 4.0 mA, which leaves a small-signal gain of 1.5 at ss on band 31.
 
 Swing limited by triode
    A current-limited swing of 1.3 V was expected, but the tank stopped near 0.65 V differential whatever
    the tail current, because the on device enters triode once the gate-drain voltage passes its
-   threshold and shorts the tank to the tail node. We kept it, since the swing then barely moves with the
-   tail current and the varactor gain follows less.
+   threshold and shorts the tank to the tail node. We kept the limited swing at this power and sized the
+   varactors for it.
 
 S-shaped tuning
    With one gate bias the small swing hardly smears the varactor C-V curve, and K_vi ran from 25 to
@@ -136,14 +139,14 @@ Slow gate bias
 Bank steps at the corners
    Bits scaled by area alone stepped 12 % heavier at the most significant bit at typical, and the MIM edge
    term moved the bit weights by 3 % between the capacitor corners. Every bit is now made of unit cells
-   (MIM, switch and pull resistors each with m = 2^k), which gives weights within 0.2 % of binary at tt,
+   (MIM, switch and pull resistors each with m = 2^k), which gives weights within 0.3 % of binary at tt,
    ss and ff.
 
 Open points
 -----------
 
 - The slow corner keeps 0.05 of overlap and 0.02 of reach above their rows. Its steps are 8 % larger and
-  its varactors 15 % weaker than at typical. A smaller bank unit (W=L=4.2) and taps 25 mV higher would
+  its varactor gain 14 % lower than at typical. A smaller bank unit (W=L=4.2) and taps 25 mV higher would
   add margin. This has not been run.
 - K_vp is measured on one band at each corner. Across the bands that cover 4.6 to 4.8 GHz it moves with
   the cube of the frequency, about +-6 %.
@@ -155,4 +158,5 @@ Planted fault
 -------------
 
 ``tests/faults/bank_weight.patch`` gives bit 4 the MIM count of bit 3 (m = 8). Band 16 then lands next to
-band 8, above band 15, and ``band_overlap`` fails at typical (FAULT_RESULT).
+band 8, above band 15, and ``band_overlap`` fails at typical. Applied to a copy of the tree, the bench
+printed overlap_min = -1.22 and reach_min = -0.12 at tt, with the range rows still met.
