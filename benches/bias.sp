@@ -78,5 +78,7 @@ echo "vcm_source_mv = $&vcm_source_mv"
 echo "rp_kohm = $&rp_kohm"
 echo "ip_rp_v = $&ip_rp_v"
 echo "start_ns = $&start_ns"
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

@@ -123,5 +123,7 @@ foreach hold 1n 2n
   echo power_div23_tspc_mw_$&tag = $&pt
   echo power_divcnt_mw_$&tag = $&pn
 end
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

@@ -82,5 +82,7 @@ let n_in_bound = abs(n_error) le n_bound
 let time_points = np
 print fb_cycles mean_cycles n_mean n_target n_error n_bound n_in_bound dac_min dac_max time_points
 rusage time
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

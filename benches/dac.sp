@@ -71,5 +71,7 @@ echo "lsb_sink_fc = $&neg"
 echo "lsb_at_1_fc = $&step1"
 echo "lsb_at_32_fc = $&mid"
 echo "vprop_v = $&vprop_v"
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

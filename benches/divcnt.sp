@@ -72,5 +72,7 @@ echo count_read = $&count
 echo count_err = $&error
 echo gate_edge_margin_ps = $&margin_ps
 echo count_after_clear = $&cleared
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

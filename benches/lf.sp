@@ -79,5 +79,7 @@ foreach code 8 32 56
   echo "cmp_offset_mv_$code = $&offset"
   echo "cmp_hyst_mv_$code = $&hyst"
 end
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

@@ -48,6 +48,9 @@ COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
 # The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
 TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
+# The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps and once
+# stopped a run with a time step too small. More iterations a point ride out the pump edges.
+SETTLE_OPTIONS = [".option method=gear itl4=40"]
 FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 RIG = "benches/loop_rig.spice"
@@ -113,8 +116,9 @@ def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RI
         raise BenchError(f"ngspice run {name} failed: {(errors + failed + [f'exit {done.returncode}'])[0]}; see {path.with_suffix('.log')}")
     values = {key.lower(): float(value) for key, value in
               re.findall(r"(?m)^(\w+)\s+=\s+([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", log)}
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    return values, cpu, int(points[1]) if points else 0
+    table = folder / "loop.txt"
+    points = sum(1 for _ in open(table)) - 1 if deck == "loop.sp" and table.exists() else 0
+    return values, cpu, points
 
 
 def band_params(band):
@@ -220,7 +224,7 @@ def main():
     for _ in range(OPEN_TRIES):
         simulate(folder, f"settle_open{len(opened)}", "loop.sp", base | {
             "ref_delay": f"{ref_delay:.6g}", "tstop": f"{OPEN_END:.6g}", "t_close": "1"},
-            FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG)
+            FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS)
         opened.append(open_phase(folder / "loop.txt", vdd, SETTLED, OPEN_END, folder / "chain_counts.txt"))
         if abs(opened[-1] - PHASE_ERROR) < PHASE_TOLERANCE:
             break
@@ -231,7 +235,7 @@ def main():
     values, settle_cpu, settle_points = simulate(
         folder, "settle", "loop.sp", base | {"ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + args.run:.6g}",
                                              "t_close": f"{CLOSE:.6g}"},
-        FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG)
+        FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS)
     (folder / "loop.txt").rename(folder / "settle.txt")
     logged = np.loadtxt(folder / "chain_counts.txt", ndmin=2)
     found = lock.from_table(folder / "settle.txt", FCW, F_REF, WINDOW, vdd / 2, SETTLED, logged)

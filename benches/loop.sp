@@ -10,5 +10,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.txt ck_ref ck_fb ck_in vint vprop
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

@@ -99,5 +99,7 @@ echo "q_prop_fc = $&q_prop_fc"
 echo "glitch_int_mv = $&glitch_int_mv"
 echo "glitch_prop_mv = $&glitch_prop_mv"
 echo "dum_int_mv = $&dum_int_mv"
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

@@ -61,5 +61,7 @@ foreach f 4.6e9 4.8e9
   echo current_ma_$&tag = $&current
   echo power_mw_$&tag = $&power
 end
+* Quit here, or batch mode runs the .tran card a second time.
+quit
 .endc
 .end

@@ -2,7 +2,7 @@
 
 .subckt nukspur_loop ref_in ck_ref ck_fb ck_in
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
-+ b0 b1 b2 b3 b4 pre0 pre1 pre2 pre3 pre4 pre5 preset cp_en early vcmp vint vprop tp tn vdd vdd_osc vss
++ b0 b1 b2 b3 b4 pre0 pre1 pre2 pre3 pre4 pre5 preset cp_en_l early vcmp vint vprop tp tn vdd vdd_osc vss
 
 * REFERENCE AND PHASE DETECTION
 xrefbuf ref_in ck_ref vdd_osc vss refbuf
@@ -23,7 +23,8 @@ xqdiv tp tn ck_in ck_inb ck_q ck_qb vbn_cml vdd vss qdiv
 xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd vss chain
 
 * LOGIC TO ANALOG
-* The logic's own outputs come in on mod_l and dac_l; a kit buffer drives each into its block.
+* The logic's own outputs come in on cp_en_l, mod_l and dac_l; a kit buffer drives each into its block.
+xben cp_en_l vss vss vdd vdd cp_en sky130_fd_sc_hd__buf_2
 xbm0 mod_l0 vss vss vdd vdd m0 sky130_fd_sc_hd__buf_2
 xbm1 mod_l1 vss vss vdd vdd m1 sky130_fd_sc_hd__buf_2
 xbm2 mod_l2 vss vss vdd vdd m2 sky130_fd_sc_hd__buf_2
