@@ -18,7 +18,10 @@ from nukspur.waves import WaveError  # noqa: E402
 # CHANNEL
 FCW = 47 + 1 / 64
 F_REF = 100e6
-AMPLITUDE = 16                # DAC pattern amplitude register, LSB
+# The fitted oscillator carries no rail coupling for the pattern to cancel, so the pattern only modulates the
+# phase, with a period of 64 reference cycles at this channel, longer than the window. Two LSB keep that under a
+# few ppm of slope over the window while the DAC still acts every cycle.
+AMPLITUDE = 2                 # DAC pattern amplitude register, LSB
 THETA = 64                    # DAC pattern phase register, 1/256 of a turn
 PHASE_ERROR = 50e-12          # the reference leads the feedback edge when the loop closes
 PHASE_TOLERANCE = 20e-12

@@ -55,3 +55,13 @@ Integrated phase node stalls Newton
 Co-simulation output delay
    d_cosim delays its outputs by 1 ns unless told otherwise, which moved the counting chain's feedback edge 1 ns from
    the count it logged. The delay is now set to 500 ps, the clock to output of the logic's flops, in every deck.
+
+Batch decks ran twice
+   ngspice in batch mode runs a deck's ``.tran`` card again after its ``.control`` block, which had already run
+   it. The settling run thus cost double, and its second pass, with the co-simulated logic already spent, stopped
+   with a time step too small. Every deck that has both now ends its ``.control`` block with ``quit``.
+
+Time step too small in the settling run
+   The first pass of the tt settling run also stopped, at 1.589 us, with a time step too small at the ideal source
+   that drove the PFD's enable. The enable now comes through a kit buffer like every other logic output, and the
+   settling run, which has no tank, integrates with Gear and up to 40 iterations a point.

@@ -85,8 +85,9 @@ covering test belongs to later work, the row says so and names its key in ``sign
        slow against a preset taken at a finer step.
      - serious
      - The preset comes from a run at the same maximum step, and the run is 2 us.
-     - Bench ``loop``: its preset search runs the loop opened at the same step, and its points and CPU time are
-       in the README.
+     - Bench ``loop``: its preset search runs the transistor oscillator at the same step. The whole run on
+       transistors would take hours a corner, so the lock rows take the two-run form, and the points and CPU time
+       of each run are in the README.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor
