@@ -65,3 +65,33 @@ Time step too small in the settling run
    The first pass of the tt settling run also stopped, at 1.589 us, with a time step too small at the ideal source
    that drove the PFD's enable. The enable now comes through a kit buffer like every other logic output, and the
    settling run, which has no tank, integrates with Gear and up to 40 iterations a point.
+
+Frequency error of the settling run
+   The tt settling run holds the phase (7 ps) but not the frequency row, because its residue wanders with the
+   channel's 64-cycle period (0.64 us), longer than the 0.5 us window, so the least-squares slope reads the wander.
+   Attempts so far, each a whole settling run at tt:
+
+   ========  =========================================  ============  ===============================
+   Attempt   Change                                     Slope (ppm)   Wander at 64 cycles (ps peak)
+   ========  =========================================  ============  ===============================
+   1         DAC pattern at 16 LSB                      30.3          6.3
+   2         DAC pattern at 2 LSB                       12.8          4.2
+   ========  =========================================  ============  ===============================
+
+   The pattern accounted for about a third of the wander. What remains is not explained yet; pump mismatch
+   (up to 4 % at the rails) folding the MASH's +-425 ps error into a tone at the channel offset is the likely
+   cause, and a small pump offset current, which keeps one pump always on, is the next attempt.
+
+Ten transistor cycles count 22 for 23
+   In the ten cycles on transistors every period that the logic asks for as 23 counts 22 on the divider input, at
+   tt before and after the MASH runs, while 22 and 24 count right. The chain bench counts every ratio from 20 to 28
+   right at every corner, so the loop adds something the bench lacks. The first suspect is the PFD's load on
+   ``ck_fb``, which is also the first cell's ``modin`` and sets when it may swallow. A buffer between the chain and
+   the PFD is the next attempt, to be checked on the chain bench with the PFD as its load.
+
+Transistor run placed from the fitted run
+   The ten cycles on transistors take the reference delay that the fitted settling run found. The transistor
+   chain's delay differs from the counting chain's, and its ratio error shifts the edges too, so the first closed
+   cycle saw 995 ps at tt and -3.9 ns at ss, not 50 ps. The sign check holds (V_int moved -4.6 mV for -420 ps of
+   summed error at tt), but the run does not start in lock until the reference is placed from the transistor
+   chain itself.

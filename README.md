@@ -24,7 +24,60 @@ divider are later work, and each stands in `signoff/pending`.
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that `.ci/run`
+makes) of the circuits, logic and benches in this commit, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
+capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written cells with junction areas and
+stated wire loads; no block is drawn yet.
+
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency reached (GHz) | ≤ 4.60 | 4.223 | 4.004 | 4.462 | osc, schematic |
+| Highest frequency reached (GHz) | ≥ 4.80 | 5.448 | 5.253 | 5.624 | osc, schematic |
+| Least band overlap (share of a step) | ≥ 0.3334 | 0.771 | 0.386 | 0.889 | osc, schematic |
+| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic |
+| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 67.9, 70.7 | osc, schematic |
+| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
+| Phase error held, last 0.5 us (ps) | ≤ 20 (tt row); ≤ 20 every corner | 7.0 | 28.2 | 13.1 | loop, settling run |
+| Frequency error held, last 0.5 us (ppm) | ≤ 10 | 12.8 | 23.1 | 15.6 | loop, settling run |
+| Cycles whose ratio differs from the logic's, of 11 after the MASH runs | 0 (own row) | 6 | 3 | (ff run not finished) | loop, ten cycles on transistors |
+| V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | (ff run not finished) | loop, ten cycles on transistors |
+| Loop power, no spine (mW) | spine not built | 15.9 | 12.4 | (ff run not finished) | loop, ten cycles on transistors |
+
+The loop holds its phase at tt but misses the frequency row at every corner and the phase row at ss, and the ten
+transistor cycles count 22 where the logic asks 23. Each miss stands in `signoff/pending` with its figure, and
+`doc/design_notes.rst` gives what is known of its cause.
+
+The rows of the model, the jitter budget, the quadrature spacing and the logic's flow are not built yet; they
+stand in `signoff/pending` with their reasons, as do the parts not built.
+
+## How the loop is judged
+
+The whole loop on transistors (about 700 devices with the kit buffers) costs 22.5 ms of CPU a time point at
+T_VCO/50: 10 ns took 2,384 points and 54 s at tt. A 2.3 us run is about 550,000 points, some 3.4 hours a corner,
+far past 30 minutes. The lock rows therefore take the two-run form, and each figure names its run:
+
+- **Settling run.** The reference buffer, PFD, both pumps with the DAC, the filter, the bias and the kit buffers
+  are transistors, and the logic runs in Icarus through d_cosim. The oscillator and its divide-by-two are an
+  XSPICE oscillator whose frequency is linear in V_int and V_prop, with the gains and the preset fitted to the
+  transistor oscillator at the same corner by the bench's own search runs. The 2/3 chain counts inside the
+  logic's co-simulation. The run closes at 160 ns with the reference 50 ps ahead and runs 2 us more; the phase
+  and frequency errors come from its last 0.5 us (`nukspur.lock`).
+- **Ten cycles on transistors.** Every block is transistors, with the same preset and reference placement. The
+  run closes at 160 ns and runs ten reference cycles. It shows that every feedback cycle counts the ratio the logic
+  asked for, and that V_int moves with the sign of the PFD's summed error.
+- The whole settling run on transistors is `make loop-full`. It has not been run yet.
+
+## Simulation time
+
+CPU time of one thread on this machine, from the loop bench's own report at each corner:
+
+| Run | tt points | tt CPU | ss CPU | ff CPU |
+|---|---|---|---|---|
+| Settling run, 2.16 us (fitted oscillator and dividers) | 120,075 | 607 s | 551 s | 607 s (settle) |
+| Ten cycles on transistors, 260 ns | 61,638 | 1,725 s | 1,630 s | FF_TEN |
+| Search and open runs before them | about 14 runs of 20 ns and 1 or 2 of 350 ns | | | |
+
+The whole bench takes about 50 minutes a corner, and the three corners run side by side in `signoff run`.
 
 ## Commands
 
