@@ -95,3 +95,8 @@ Transistor run placed from the fitted run
    cycle saw 995 ps at tt and -3.9 ns at ss, not 50 ps. The sign check holds (V_int moved -4.6 mV for -420 ps of
    summed error at tt), but the run does not start in lock until the reference is placed from the transistor
    chain itself.
+
+Ten transistor cycles at ff run past the bench's time
+   At ff the ten cycles on transistors took over 3,300 s of CPU and were still running when the loop bench reached
+   its 75 minutes, where tt and ss took 1,725 s and 1,630 s. The cause is not looked into yet. The bench keeps its
+   75 minutes so that a whole sign-off stays well inside CI's two hours, and the ff loop rows stay pending.

@@ -37,11 +37,14 @@ stated wire loads; no block is drawn yet.
 | Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic |
 | K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 67.9, 70.7 | osc, schematic |
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
-| Phase error held, last 0.5 us (ps) | ≤ 20 (tt row); ≤ 20 every corner | 7.0 | 28.2 | 13.1 | loop, settling run |
-| Frequency error held, last 0.5 us (ppm) | ≤ 10 | 12.8 | 23.1 | 15.6 | loop, settling run |
-| Cycles whose ratio differs from the logic's, of 11 after the MASH runs | 0 (own row, tt) | 6 | 3 | (ff run not finished) | loop, ten cycles on transistors |
-| V_int moves with the PFD's summed error | 1 (own row, tt) | 1 | 1 | (ff run not finished) | loop, ten cycles on transistors |
-| Loop power, no spine (mW) | spine not built | 15.9 | 12.4 | (ff run not finished) | loop, ten cycles on transistors |
+| Phase error held, last 0.5 us (ps) | ≤ 20 (tt row); ≤ 20 every corner | 7.0 | 28.2 | 13.1 * | loop, settling run |
+| Frequency error held, last 0.5 us (ppm) | ≤ 10 | 12.8 | 23.1 | 15.6 * | loop, settling run |
+| Cycles whose ratio differs from the logic's, of 11 after the MASH runs | 0 (own row, tt) | 6 | 3 | past 75 min * | loop, ten cycles on transistors |
+| V_int moves with the PFD's summed error | 1 (own row, tt) | 1 | 1 | past 75 min * | loop, ten cycles on transistors |
+| Loop power, no spine (mW) | spine not built | 15.9 | 12.4 | past 75 min * | loop, ten cycles on transistors |
+
+\* At ff the bench's ten transistor cycles run past its 75 minutes, so the bench prints nothing there. The ff
+settling-run figures were read from that run's own waveform with `nukspur.lock`, outside the sign-off.
 
 The loop holds its phase at tt but misses the frequency row at every corner and the phase row at ss, and the ten
 transistor cycles count 22 where the logic asks 23. Each miss stands in `signoff/pending` with its figure, and
@@ -73,11 +76,12 @@ CPU time of one thread on this machine, from the loop bench's own report at each
 
 | Run | tt points | tt CPU | ss CPU | ff CPU |
 |---|---|---|---|---|
-| Settling run, 2.16 us (fitted oscillator and dividers) | 120,075 | 607 s | 551 s | 607 s (settle) |
-| Ten cycles on transistors, 260 ns | 61,638 | 1,725 s | 1,630 s | FF_TEN |
+| Settling run, 2.16 us (fitted oscillator and dividers) | 120,075 | 607 s | 551 s | not printed |
+| Ten cycles on transistors, 260 ns | 61,638 | 1,725 s | 1,630 s | over 3,300 s |
 | Search and open runs before them | about 14 runs of 20 ns and 1 or 2 of 350 ns | | | |
 
-The whole bench takes about 50 minutes a corner, and the three corners run side by side in `signoff run`.
+The whole bench takes about 50 minutes at tt and ss and runs past its 75 minutes at ff; the three corners run
+side by side in `signoff run`.
 
 ## Commands
 
