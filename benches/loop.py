@@ -307,8 +307,9 @@ def ten_cycles(table, ratios_logged, vdd):
     asked = np.array([logged[np.argmin(np.abs(logged[:, 0] - edge)), 1] for edge in t_fb[1:]])
     running = t_fb[1:] > SETTLED
 
-    # The chain takes each ratio a fixed count of cycles after the logic writes it; the best of three is kept.
-    wrong = min(int(np.sum((counted[lag:] != asked[:len(asked) - lag])[running[lag:]])) for lag in range(3))
+    # The logic logs each ratio at the edge that ends its cycle, and the chain takes the ratio written at the
+    # edge before, so the two pair with no lag.
+    wrong = int(np.sum((counted != asked)[running]))
 
     closed = t_fb > CLOSE
     nearest = np.clip(np.searchsorted(t_ref, t_fb), 1, len(t_ref) - 1)

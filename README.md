@@ -39,7 +39,7 @@ stated wire loads; no block is drawn yet.
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
 | Phase error held, last 0.5 us (ps) | ≤ 20 (tt row); ≤ 20 every corner | 7.0 | 28.2 | 13.1 * | loop, settling run |
 | Frequency error held, last 0.5 us (ppm) | ≤ 10 | 12.8 | 23.1 | 15.6 * | loop, settling run |
-| Cycles whose ratio differs from the logic's, of 11 after the MASH runs | 0 (own row, tt) | 6 | 3 | past 75 min * | loop, ten cycles on transistors |
+| Cycles whose ratio differs from the logic's, of 11 after the MASH runs | 0 (own row, tt) | 9 | 7 | past 75 min * | loop, ten cycles on transistors |
 | V_int moves with the PFD's summed error | 1 (own row, tt) | 1 | 1 | past 75 min * | loop, ten cycles on transistors |
 | Loop power, no spine (mW) | spine not built | 15.9 | 12.4 | past 75 min * | loop, ten cycles on transistors |
 
