@@ -2,30 +2,48 @@ CONFIG := signoff/nukspur.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build test loop loop-full osc signoff plots clean
+.PHONY: all build setup test loop loop-full loop-bypass osc chain signoff plots clean
 
 all: build test
+
+# PYTHON PACKAGES
+# A fresh machine has no pytest or matplotlib, so the first test or bench installs what the project imports.
+PACKAGES := pytest numpy matplotlib
+SETUP := build/setup.done
+
+setup: $(SETUP)
+
+$(SETUP):
+	$(PYTHON) -c "import pytest, numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q $(PACKAGES)
+	mkdir -p build
+	touch $@
 
 -include mk/rtl.mk
 
 build: rtl
 
-test: build rtl-test
+test: setup build rtl-test
 	$(PYTHON) -m pytest -q tests
 
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-loop-full:
+loop-full: setup
 	signoff sim $(CONFIG) loop_full --corner $(CORNER)
+
+loop-bypass: setup
+	signoff sim $(CONFIG) loop_bypass --corner $(CORNER)
 
 osc:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
-signoff: build
+chain:
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+signoff: setup build
 	signoff run $(CONFIG)
 
-plots:
+plots: setup
 	$(PYTHON) scripts/plot_tuning.py build/signoff/nukspur.sim.osc/spec/osc/tt/bands.txt doc/plots/tuning.png
 	$(PYTHON) scripts/plot_lock.py build/signoff/nukspur.sim.loop/spec/loop/tt doc/plots/lock.png
 
