@@ -90,20 +90,23 @@ Cwesp esp vss 2f $ wire estimate
 Cwesn esn vss 2f $ wire estimate
 
 * CML TO CMOS
-* lvt followers drop the CML levels by about 0.6 V to leave headroom for the pair tail
-XM55 vdd asp coa vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* lvt followers drop the CML levels by 0.6 to 0.9 V to leave headroom for the pair tail.
+* The o path sets the feedback loop's delay, so its followers are wide (less drop at ss)
+* and its pair runs at 200 uA. Narrow followers left the pair tail at 50 mV at ss and
+* the converter took 390 ps.
+XM55 vdd asp coa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM56 coa vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-XM57 vdd asn cob vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM57 vdd asn cob vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM58 cob vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
-XM59 com coa coc vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM60 cox cob coc vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM61 coc vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM62 com com vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM63 cox com vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM64 ob cox vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
-XM65 ob cox vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88
-XM66 o ob vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XM67 o ob vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM59 com coa coc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM60 cox cob coc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM61 coc vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM62 com com vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM63 cox com vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM64 ob cox vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM65 ob cox vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM66 o ob vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
+XM67 o ob vss vss sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 as=0.652 ad=0.652 ps=5.08 pd=5.08
 XM68 vdd esp cea vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XM69 cea vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
 XM70 vdd esn ceb vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
