@@ -10,8 +10,8 @@ module nukspur_fcw_cdc #(
   input  logic        fcw_write,
   output logic        fcw_busy,
   output logic [25:0] fcw,        // held from the write to the next accepted write
-  output logic        apply_ref,  // ck_ref cycle before the agreed edge
-  output logic        load_fb     // ck_fb cycle before the agreed edge
+  output logic        apply_ref,  // ck_ref cycle before the agreed rising edge
+  output logic        load_fb     // ck_fb cycle before the agreed falling edge
 );
 
   logic       accept;
@@ -42,22 +42,24 @@ module nukspur_fcw_cdc #(
 
   assign apply_ref = stage[2];
 
-  // The request leaves on the falling edge of ck_ref. In lock every ck_fb edge lies within
-  // about 0.5 ns of a rising ck_ref edge, so the first synchroniser flop samples it half a
-  // period from its change and the load lands on a known cycle. Half-cycle path.
+  // The request leaves on the falling edge of ck_ref. In lock every falling ck_fb edge lies
+  // 0.4 to 1.8 ns after a rising ck_ref edge, so the first synchroniser flop samples it at
+  // least 3 ns from its change and the load lands on a known cycle. Half-cycle path.
   always_ff @(negedge ck_ref or negedge rst_ref_n)
     if (!rst_ref_n) request_launch <= 1'b0;
     else            request_launch <= request;
 
   // FEEDBACK SIDE
-  nukspur_sync u_request_sync (
+  nukspur_sync #(
+    .FALLING (1'b1)
+  ) u_request_sync (
     .clk   (ck_fb),
     .rst_n (rst_fb_n),
     .d     (request_launch),
     .q     (request_fb)
   );
 
-  always_ff @(posedge ck_fb or negedge rst_fb_n)
+  always_ff @(negedge ck_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
       request_seen <= 1'b0;
       fb_alive     <= 1'b0;

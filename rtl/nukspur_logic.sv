@@ -29,7 +29,10 @@ module nukspur_logic #(
     .rst_sync_n (rst_ref_n)
   );
 
-  nukspur_reset_sync u_reset_fb (
+  // The whole ck_fb domain runs on the falling edge, so that no path inside it is a half cycle.
+  nukspur_reset_sync #(
+    .FALLING (1'b1)
+  ) u_reset_fb (
     .clk        (ck_fb),
     .rst_n      (rst_n),
     .rst_sync_n (rst_fb_n)
@@ -52,7 +55,9 @@ module nukspur_logic #(
   );
 
   // MASH
-  nukspur_sync u_cal_sync (
+  nukspur_sync #(
+    .FALLING (1'b1)
+  ) u_cal_sync (
     .clk   (ck_fb),
     .rst_n (rst_fb_n),
     .d     (cal_dither),

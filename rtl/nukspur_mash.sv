@@ -1,16 +1,20 @@
-// Dithered MASH 1-1 that sets the moduli of the 2/3 chain on ck_fb.
+// Dithered MASH 1-1 that sets the moduli of the 2/3 chain on the falling edge of ck_fb.
 module nukspur_mash #(
-  parameter logic [25:0] FCW_RESET = 26'd47 << 20
+  parameter logic [25:0] FCW_RESET = 26'd47 << 20,
+  parameter int          N_LOW     = 22,   // lock range of the chain
+  parameter int          N_HIGH    = 26
 ) (
   input  logic        ck_fb,
   input  logic        rst_n,
   input  logic [25:0] fcw,         // FCW, read here as FCW/2 with 21 fraction bits
   input  logic        load,
-  input  logic        cal_dither,
+  input  logic        cal_dither,  // N not limited
   output logic [3:0]  mod
 );
 
   localparam int FRAC = 21;
+  localparam logic signed [7:0] LOW  = 8'(N_LOW);
+  localparam logic signed [7:0] HIGH = 8'(N_HIGH);
   localparam logic [30:0] BIT_SEED  = 31'h2A5C_1F37;
   localparam logic [40:0] WORD_SEED = 41'h0B3_6D2E_95C1;
 
@@ -28,20 +32,23 @@ module nukspur_mash #(
     return t;
   endfunction
 
-  logic [25:0]       fcw_held;
-  logic [25:0]       fcw_now;
-  logic [4:0]        n_int;
-  logic [FRAC-1:0]   x;
-  logic              running;
-  logic              active;
-  logic [30:0]       bit_lfsr;
-  logic [40:0]       word_lfsr;
-  logic              dither_bit, dither_bit_prev;
-  logic [FRAC-1:0]   dither_word, dither_word_prev;
-  logic [FRAC-1:0]   acc1, acc2;
-  logic signed [23:0] sum1, sum2;
-  logic signed [6:0]  c1, c2, c2_prev;
-  logic signed [6:0]  n_next;
+  logic [25:0]          fcw_held;
+  logic [25:0]          fcw_now;
+  logic [4:0]           n_int;
+  logic [FRAC-1:0]      x;
+  logic                 running;
+  logic                 active;
+  logic [30:0]          bit_lfsr;
+  logic [40:0]          word_lfsr;
+  logic                 dither_bit, dither_bit_prev;
+  logic [FRAC-1:0]      dither_word, dither_word_prev;
+  logic [FRAC-1:0]      acc1;
+  logic signed [FRAC+3:0] acc2;      // leaves [0, 1) in lock
+  logic signed [FRAC+3:0] acc2_next;
+  logic signed [23:0]   sum1;
+  logic signed [FRAC+4:0] sum2;
+  logic signed [6:0]    c1, carry2, c2, c2_prev;
+  logic signed [7:0]    n_free, n_limited, n_next;
 
   // INPUT WORD
   assign fcw_now = load ? fcw : fcw_held;
@@ -49,23 +56,29 @@ module nukspur_mash #(
   assign active = running || load;
 
   // DITHER
-  // Both dithers enter first-differenced, so their running sums stay within one word and the
-  // mean of N is exactly FCW/2.
+  // Both dithers enter first-differenced, so their running sums stay within one word. The
+  // word dither runs in lock as well as in calibration.
   assign dither_bit  = active && bit_lfsr[30];
-  assign dither_word = (active && cal_dither) ? word_lfsr[FRAC-1:0] : '0;
+  assign dither_word = active ? word_lfsr[FRAC-1:0] : '0;
 
   // ACCUMULATORS
   assign sum1 = $signed({3'b0, acc1}) + $signed({3'b0, x})
               + $signed({23'b0, dither_bit}) - $signed({23'b0, dither_bit_prev});
-  assign sum2 = $signed({3'b0, acc2}) + $signed({3'b0, sum1[FRAC-1:0]})
-              + $signed({3'b0, dither_word}) - $signed({3'b0, dither_word_prev});
-  assign c1 = 7'(sum1 >>> FRAC);
-  assign c2 = 7'(sum2 >>> FRAC);
+  assign sum2 = $signed({acc2[FRAC+3], acc2}) + $signed({5'b0, sum1[FRAC-1:0]})
+              + $signed({5'b0, dither_word}) - $signed({5'b0, dither_word_prev});
+  assign c1     = 7'(sum1 >>> FRAC);
+  assign carry2 = 7'(sum2 >>> FRAC);
 
-  assign n_next = active ? $signed({2'b0, n_int}) + c1 + c2 - c2_prev
-                         : $signed({2'b0, n_int});
+  // RATIO
+  // In lock N is held inside N_LOW to N_HIGH. The second carry takes the difference and acc2
+  // keeps what was not carried, so the mean stays exact. The limit assumes FCW in 46.0 to 48.0.
+  assign n_free    = $signed({3'b0, n_int}) + c1 + carry2 - c2_prev;
+  assign n_limited = (n_free < LOW) ? LOW : (n_free > HIGH) ? HIGH : n_free;
+  assign n_next    = !active ? $signed({3'b0, n_int}) : cal_dither ? n_free : n_limited;
+  assign c2        = carry2 + 7'(n_next - n_free);
+  assign acc2_next = (FRAC+4)'(sum2 - {c2[4:0], {FRAC{1'b0}}});
 
-  always_ff @(posedge ck_fb or negedge rst_n)
+  always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) begin
       fcw_held         <= FCW_RESET;
       running          <= 1'b0;
@@ -86,10 +99,10 @@ module nukspur_mash #(
       dither_word_prev <= dither_word;
       if (active) begin
         acc1    <= sum1[FRAC-1:0];
-        acc2    <= sum2[FRAC-1:0];
+        acc2    <= acc2_next;
         c2_prev <= c2;
       end
-      mod <= 4'(n_next - 7'sd16);
+      mod <= 4'(n_next - 8'sd16);
     end
 
 endmodule

@@ -66,7 +66,7 @@ module nukspur_logic_cosim (digital_in, digital_out);
   assign digital_out = {mod, dac};
 
   // N LOG
-  // N is logged before the edge moves mod, so each line holds the ratio of the cycle that ends.
+  // One line a rising ck_fb edge: its time and 16 + mod, as set on the falling edge before it.
   always @(posedge ck_fb)
     $fwrite(n_file, "%.6e %0d\n", $realtime * 1.0e-12, mod + 16);
 

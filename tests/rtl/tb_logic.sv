@@ -6,6 +6,8 @@ module tb_logic;
   localparam int  T_REF      = 10000;
   localparam int  T_FREE     = 9170;
   localparam int  MAX_OFFSET = 450;
+  localparam int  HIGH_MID    = 1075;   // ck_fb falls 850 to 1300 ps after it rises
+  localparam int  HIGH_SPREAD = 225;
   localparam longint M       = 64'd1 << 21;
   localparam real TWO_PI     = 6.283185307179586;
 
@@ -52,6 +54,8 @@ module tb_logic;
   // In lock mode ck_fb edge k lies within MAX_OFFSET of ck_ref edge k, on either side.
   bit     locked_mode = 1;
   int     offset_seed = 20261;
+  int     high_seed   = 7717;
+  int     high_time;
   longint fb_index    = -1;
 
   initial begin
@@ -77,11 +81,12 @@ module tb_logic;
         #(target - $time);
         fb_index = k - 1;
       end else begin
-        #(T_FREE - T_REF * 4 / 10);
+        #(T_FREE - HIGH_MID);
         fb_index = -1;
       end
+      high_time = locked_mode ? HIGH_MID + $random(high_seed) % (HIGH_SPREAD + 1) : HIGH_MID;
       ck_fb = 1;
-      #(T_REF * 4 / 10) ck_fb = 0;
+      #(high_time) ck_fb = 0;
       if (!locked_mode) k = $time / T_REF + 1;
     end
   end
@@ -95,7 +100,8 @@ module tb_logic;
 
   // FCW WRITES AND LANDING
   // A write is taken on the rising ck_ref edge where fcw_busy is low. Both accumulators must
-  // take the new FCW on the third rising ck_ref edge after it.
+  // take the new FCW in the reference cycle of the third rising ck_ref edge after it, the MASH
+  // on the falling ck_fb edge of that cycle.
   longint write_index = -1;
   longint land_ref    = -1;
   longint land_fb     = -1;
@@ -105,7 +111,7 @@ module tb_logic;
     if (rst_n && fcw_write && !fcw_busy) write_index <= ref_edge();
 
   always @(posedge ck_ref) if (dut.u_pattern.apply) land_ref <= ref_edge();
-  always @(posedge ck_fb)  if (dut.u_mash.load)     land_fb  <= fb_index;
+  always @(negedge ck_fb)  if (dut.u_mash.load)     land_fb  <= fb_index;
 
   task automatic write_fcw(input logic [25:0] value);
     int waited;
@@ -199,7 +205,8 @@ module tb_logic;
   // Over a window every N is summed in 2^-21 units against FCW/2. The accumulated error must
   // equal, exactly, what the first accumulator, the dither bit and the second carry moved
   // since the window opened, and stay within the bound, so the mean is exact. Both dithers'
-  // running sums are tracked too.
+  // running sums are tracked too. The MASH moves on the falling ck_fb edge, so the window
+  // reads it on the rising edge, where mod holds the ratio the chain is given.
   typedef struct packed {
     longint acc1;
     longint dither_bit;
@@ -214,10 +221,12 @@ module tb_logic;
   longint      window_cycles, window_error, window_error_max;
   longint      bound;
   int          n_low, n_high;
+  longint      acc2_low, acc2_high;
   longint      bit_sum, bit_sum_max, bit_moves, word_sum, word_sum_max;
   int          g_window_mean, g_window_range, g_window_bit, g_window_word;
+  int          g_lock_range, g_acc2;
 
-  always @(negedge ck_fb) begin
+  always @(posedge ck_fb) begin
     int     n;
     longint d_word;
     longint moved;
@@ -245,6 +254,8 @@ module tb_logic;
                                          window_error, window_cycles));
       if (n < n_low)  n_low  = n;
       if (n > n_high) n_high = n;
+      if (longint'(dut.u_mash.acc2) < acc2_low)  acc2_low  = dut.u_mash.acc2;
+      if (longint'(dut.u_mash.acc2) > acc2_high) acc2_high = dut.u_mash.acc2;
       bit_sum += int'(dut.u_mash.dither_bit) - int'(dut.u_mash.dither_bit_prev);
       if (dut.u_mash.dither_bit != dut.u_mash.dither_bit_prev) bit_moves++;
       if (bit_sum > bit_sum_max)  bit_sum_max = bit_sum;
@@ -267,18 +278,24 @@ module tb_logic;
     g_window_mean  = new_group({"mash bounded error ", name});
     g_window_range = new_group({"mash range ", name});
     g_window_bit   = new_group({"dither sum ", name});
-    g_window_word  = new_group({"cal dither sum ", name});
+    g_window_word  = new_group({"word dither sum ", name});
+    if (!cal) begin
+      g_lock_range = new_group({"lock range 22 to 26 ", name});
+      g_acc2       = new_group({"acc2 inside (-2, 2) ", name});
+    end
     window_fcw       = value;
     window_cycles    = 0;
     window_error     = 0;
     window_error_max = 0;
-    bound            = cal ? 4 * M : 2 * M;
+    bound            = 4 * M;
     n_low = 99; n_high = 0;
+    acc2_low = 0; acc2_high = 0;
     bit_sum = 0; bit_sum_max = 0; bit_moves = 0; word_sum = 0; word_sum_max = 0;
-    @(posedge ck_fb);
+    // The window opens and closes between rising ck_fb edges, away from its own monitor.
+    @(negedge ck_fb);
     window_open = 0;
     window      = 1;
-    while (window_cycles < cycles) @(posedge ck_fb);
+    while (window_cycles < cycles) @(negedge ck_fb);
     window = 0;
 
     if (n_low >= low && n_high <= high) pass(g_window_range);
@@ -287,18 +304,24 @@ module tb_logic;
     if (n_low <= low + 1 && n_high >= high - 1) pass(g_window_range);
     else fail(g_window_range, $sformatf("N from %0d to %0d, should come near %0d and %0d",
                                         n_low, n_high, low, high));
+    if (!cal) begin
+      if (n_low >= 22 && n_high <= 26) pass(g_lock_range);
+      else fail(g_lock_range, $sformatf("N from %0d to %0d in lock", n_low, n_high));
+      if (acc2_low > -2 * M && acc2_high < 2 * M) pass(g_acc2);
+      else fail(g_acc2, $sformatf("acc2 from %0d to %0d", acc2_low, acc2_high));
+    end
     if (bit_sum_max <= 1) pass(g_window_bit);
     else fail(g_window_bit, $sformatf("LSB dither running sum reached %0d", bit_sum_max));
     if (bit_moves > cycles * 45 / 100 && bit_moves < cycles * 55 / 100) pass(g_window_bit);
     else fail(g_window_bit, $sformatf("LSB dither moved on %0d of %0d cycles", bit_moves, cycles));
     if (word_sum_max < M) pass(g_window_word);
     else fail(g_window_word, $sformatf("word dither running sum reached %0d", word_sum_max));
-    if (cal == (word_sum_max > M / 4)) pass(g_window_word);
-    else fail(g_window_word, $sformatf("word dither running sum peak %0d with cal_dither %0d",
-                                       word_sum_max, cal));
+    if (word_sum_max > M / 4) pass(g_window_word);
+    else fail(g_window_word, $sformatf("word dither running sum peaked at only %0d", word_sum_max));
     mean_error = real'(window_error) / real'(window_cycles);
-    $display("case %-22s cycles %6d  N %0d to %0d  mean error %9.3f (2^-21)  peak error %0.3f N",
-             name, window_cycles, n_low, n_high, mean_error, real'(window_error_max) / real'(M));
+    $display("case %-20s cycles %6d  N %0d to %0d  mean error %8.3f (2^-21)  peak error %0.3f N  acc2 %0.3f to %0.3f",
+             name, window_cycles, n_low, n_high, mean_error, real'(window_error_max) / real'(M),
+             real'(acc2_low) / real'(M), real'(acc2_high) / real'(M));
   endtask
 
   // SEQUENCE
@@ -344,13 +367,15 @@ module tb_logic;
     phase_check = 1;
     amp   = 40;
     theta = 0;
-    run_window("47+1/64",        {6'd47, 20'h04000}, 0, 100000, 22, 25);
-    run_window("46+2^-20",       {6'd46, 20'h00001}, 0, 20000,  22, 25);
-    run_window("47.5",           {6'd47, 20'h80000}, 0, 20000,  22, 25);
-    run_window("48-2^-20",       {6'd47, 20'hFFFFF}, 0, 20000,  22, 25);
-    run_window("46.0",           {6'd46, 20'h00000}, 0, 20000,  21, 25);
-    run_window("48.0",           {6'd48, 20'h00000}, 0, 20000,  22, 26);
-    run_window("46.73",          {6'd46, 20'hBB1C3}, 0, 20000,  22, 25);
+    run_window("47+1/64",        {6'd47, 20'h04000}, 0, 100000, 22, 26);
+    run_window("46.0",           {6'd46, 20'h00000}, 0, 100000, 22, 26);
+    run_window("46+1/1024",      {6'd46, 20'h00400}, 0, 100000, 22, 26);
+    run_window("47.5",           {6'd47, 20'h80000}, 0, 100000, 22, 26);
+    run_window("47+511/1024",    {6'd47, 20'h7FC00}, 0, 100000, 22, 26);
+    run_window("48.0",           {6'd48, 20'h00000}, 0, 100000, 22, 26);
+    run_window("46+2^-20",       {6'd46, 20'h00001}, 0, 20000,  22, 26);
+    run_window("48-2^-20",       {6'd47, 20'hFFFFF}, 0, 20000,  22, 26);
+    run_window("46.73",          {6'd46, 20'hBB1C3}, 0, 20000,  22, 26);
     run_window("47+1/64 cal",    {6'd47, 20'h04000}, 1, 100000, 20, 27);
     run_window("46.33 cal",      {6'd46, 20'h55555}, 1, 20000,  20, 27);
     run_window("48.0 cal",       {6'd48, 20'h00000}, 1, 20000,  20, 28);
@@ -386,7 +411,7 @@ module tb_logic;
     // Free-running ck_fb
     phase_check = 0;
     locked_mode = 0;
-    run_window("47.25 free ck_fb", {6'd47, 20'h40000}, 0, 20000, 22, 25);
+    run_window("47.25 free ck_fb", {6'd47, 20'h40000}, 0, 20000, 22, 26);
 
     // Reset in mid-run
     @(negedge ck_fb);
@@ -398,7 +423,7 @@ module tb_logic;
     #3210 rst_n = 1;
     locked_mode = 1;
     phase_check = 1;
-    run_window("47+1/64 after reset", {6'd47, 20'h04000}, 0, 20000, 22, 25);
+    run_window("47+1/64 after reset", {6'd47, 20'h04000}, 0, 20000, 22, 26);
 
     // SUMMARY
     $display("fcw_busy stayed high for at most %0d cycles after a write", busy_max + 1);
