@@ -19,38 +19,46 @@ from nukspur.waves import WaveError  # noqa: E402
 FCW = 47 + 1 / 64
 F_REF = 100e6
 # The fitted oscillator carries no rail coupling for the pattern to cancel, so the pattern only modulates the
-# phase, with a period of 64 reference cycles at this channel, longer than the window. Two LSB keep that under a
-# few ppm of slope over the window while the DAC still acts every cycle.
+# phase, with a period of 64 reference cycles at this channel. Two LSB keep that under a few ppm of slope over the
+# window while the DAC still acts every cycle.
 AMPLITUDE = 2                 # DAC pattern amplitude register, LSB
 THETA = 64                    # DAC pattern phase register, 1/256 of a turn
 PHASE_ERROR = 50e-12          # the reference leads the feedback edge when the loop closes
-PHASE_TOLERANCE = 20e-12
-OPEN_TRIES = 4
+PHASE_TOLERANCE = 5e-12
+OPEN_TRIES = 5
 
 # STEPS
-# The oscillator's search and the transistor run take T_VCO/50, the step that sets the tank's trapezoidal error.
+# The oscillator's search and the transistor runs take T_VCO/50, the step that sets the tank's trapezoidal error.
 # The settling run has no tank, so a coarser step serves and the pump edges set their own steps.
 POINTS_PER_CYCLE = 50
 SETTLE_STEP = 20e-12
 
 # RUN LENGTHS
-SEARCH_RUN = 20e-9
-REF_DELAY = 9.66e-9            # first guess, near the closing place of the typical corner
-SETTLED = 150e-9              # the MASH runs from here on, whatever the reference delay
-OPEN_END = 350e-9             # 20 open cycles give the phase at the preset
-CLOSE = 160e-9                # the pumps turn on
-RUN = 2e-6                    # settling run after the loop closes
-WINDOW = 0.5e-6
-TRANSISTOR_CYCLES = 10
+SEARCH_RUN = 25e-9
+REF_DELAY = 2e-9              # first guess; the open runs place the reference
+RESET_RELEASE = 1.1e-9        # the logic's reset, in the rigs
+ALIGN_FROM = 25e-9            # the transistor tank has settled; its divider input is fitted from here
+ALIGN_END = 45e-9             # end of the open transistor run, before the MASH runs
+CLOSE = 120e-9                # the pumps turn on, once the FCW handshake has landed
+OPEN_END = CLOSE + 110e-9       # ten cycles of the MASH before the loop would close
+RUN = 3.2e-6                  # settling run after the loop closes
+WINDOW_CYCLES = 128           # whole periods of the channel's MASH pattern
+TRANSISTOR_CYCLES = 20
+AGREE_LIMIT = 10e-12          # a fifth of the phase step
 PRESET_PPM = 5                # the V_int search stops inside this
 
 # NETLISTS
 LOGIC_DELAY = 500e-12         # clock to output of the logic's flops; the counting chain's output takes it too
+BRIDGE_DELAY = 30e-12         # the output bridge's 60 ps ramp to vdd/2
 LOGIC_TOP = "nukspur_logic_cosim"
 COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
+SEARCH_LEVELS = ["levels/chain.spice"]
 # The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
 TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
+# Device bypass skips a device whose terminals did not move; it was held against a run without it on the
+# transistor cycles at tt before use (see the README).
+TRANSISTOR_OPTIONS = [".option bypass=1"]
 # The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps and once
 # stopped a run with a time step too small. More iterations a point ride out the pump edges.
 SETTLE_OPTIONS = [".option method=gear itl4=40"]
@@ -58,6 +66,9 @@ FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 RIG = "benches/loop_rig.spice"
 COUNTED_RIG = "benches/standins/loop_rig_counted.spice"
+# The logic logs, at each rising edge of ck_fb, the ratio it gave the chain at the falling edge before. The chain
+# takes that ratio for the period that begins at the logged edge.
+LOG_LAG = 0
 
 
 class BenchError(Exception):
@@ -73,6 +84,7 @@ def setting(name):
 
 def build_logic(folder, name, top, extra=()):
     sources = sorted(map(str, (ROOT / "rtl").glob("*.sv"))) + [str(ROOT / "rtl/cosim/nukspur_logic_cosim.v"), *extra]
+    folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{name}.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target), *sources], capture_output=True, text=True)
     if done.returncode:
@@ -93,8 +105,8 @@ def with_params(text, params):
     return "\n".join(lines[:1] + extra + lines[1:])
 
 
-def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=()):
-    """Run one deck with the corner's header and the bench's cells, and return its measures and CPU time."""
+def write_deck(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=()):
+    """One deck with the corner's header and the bench's cells, written into folder."""
     text = (ROOT / "benches" / deck).read_text().replace(f"$ROOT/{RIG}", f"$ROOT/{rig}")
     title, body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
     top = [title, f'.include "{setting("SIGNOFF_HEADER")}"',
@@ -105,39 +117,70 @@ def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RI
         vvp, plusargs = logic
         arguments = ", ".join(f'"{word}"' for word in [f"./{vvp}", *plusargs])
         top.append(f'.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY:.3g} sim_args=[{arguments}]')
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(with_params("\n".join(top + list(lines) + [body]), params))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n")
-              if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "aborted" in line or "Timestep too small" in line]
-    failed = re.findall(r"(?m)^\s*(\w+)\s*=\s*failed", log) + re.findall(r"(?mi)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", log)
-    if done.returncode or errors or failed:
-        raise BenchError(f"ngspice run {name} failed: {(errors + failed + [f'exit {done.returncode}'])[0]}; see {path.with_suffix('.log')}")
-    values = {key.lower(): float(value) for key, value in
-              re.findall(r"(?m)^(\w+)\s+=\s+([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", log)}
-    table = folder / "loop.txt"
-    points = sum(1 for _ in open(table)) - 1 if deck == "loop.sp" and table.exists() else 0
-    return values, cpu, points
+    return path
+
+
+def run_decks(paths):
+    """Run decks side by side, one ngspice process each, and return each one's measures, CPU time and points."""
+    running = {}
+    for path in paths:
+        with open(path.with_suffix(".log"), "w") as log:
+            running[subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
+                                     stderr=subprocess.STDOUT)] = path
+    cpu = {}
+    for process in running:
+        _, status, usage = os.wait4(process.pid, 0)
+        cpu[process] = usage.ru_utime + usage.ru_stime
+        process.returncode = os.waitstatus_to_exitcode(status)
+    results = []
+    for process, path in running.items():
+        log = path.with_suffix(".log").read_text(errors="replace")
+        errors = [line for line in log.split("\n")
+                  if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "aborted" in line or "Timestep too small" in line]
+        failed = (re.findall(r"(?m)^\s*(\w+)\s*=\s*failed", log)
+                  + re.findall(r"(?mi)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", log))
+        if process.returncode or errors or failed:
+            raise BenchError(f"ngspice run {path.stem} failed: {(errors + failed + [f'exit {process.returncode}'])[0]}; "
+                             f"see {path.with_suffix('.log')}")
+        values = {key.lower(): float(value) for key, value in
+                  re.findall(r"(?m)^(\w+)\s+=\s+([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", log)}
+        table = path.parent / "loop.txt"
+        points = sum(1 for _ in open(table)) - 1 if "wrdata loop.txt" in path.read_text() else 0
+        results.append((values, cpu[process], points))
+    return results
+
+
+def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=()):
+    """Run one deck and return its measures, CPU time and time points."""
+    return run_decks([write_deck(folder, name, deck, params, first, levels, logic, rig, lines)])[0]
 
 
 def band_params(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
 
 
+def search_params(band, vint, vprop, tmax):
+    return band_params(band) | {"tmax": f"{tmax:.6g}", "vint_set": f"{vint:.6f}", "vprop_set": f"{vprop:.6f}",
+                                "tstop": f"{SEARCH_RUN:.6g}"}
+
+
+def tank_frequency(values):
+    return 80 / values["t_tank_span"]  # rises 33 to 113 of the tank
+
+
 def search(folder, f_target, tmax):
-    """Band and V_int that put the transistor oscillator on the channel, and its gains there."""
+    """Band and V_int that put the transistor oscillator on the channel."""
     runs = []
 
-    def frequency(band, vint, vprop=0.9):
-        params = band_params(band) | {"tmax": f"{tmax:.6g}", "vint_set": f"{vint:.6f}", "vprop_set": f"{vprop:.6f}",
-                                      "tstop": f"{SEARCH_RUN:.6g}"}
-        values, _, _ = simulate(folder, f"search{len(runs)}", "loop_search.sp", params)
+    def frequency(band, vint):
+        vprop = runs[0]["vcm_avg"] if runs else 0.9
+        values, _, _ = simulate(folder, f"search{len(runs)}", "loop_search.sp", search_params(band, vint, vprop, tmax),
+                                levels=SEARCH_LEVELS)
         runs.append(values)
-        return 48 / values["t_tank_span"], values  # rises 21 to 69 of the tank
+        return tank_frequency(values), values
 
     measured = {}
 
@@ -147,9 +190,8 @@ def search(folder, f_target, tmax):
         return measured[band]
 
     # BAND SEARCH AT THE MIDDLE OF V_INT
+    # A channel outside the bands ends on band 0 or 31, where the V_int search then fails.
     low, high = 0, 31
-    if not at_middle(low) > f_target > at_middle(high):
-        raise BenchError(f"no band reaches {f_target / 1e9:.6f} GHz at V_int = 0.9 V")
     while high - low > 1:
         middle = (low + high) // 2
         if at_middle(middle) > f_target:
@@ -173,25 +215,92 @@ def search(folder, f_target, tmax):
         vint = v1 + (f_target - f1) * (v1 - v0) / (f1 - f0)
     else:
         raise BenchError(f"the V_int search ended {(found / f_target - 1) * 1e6:.1f} ppm off")
-
-    # GAINS ABOUT THE PRESET
-    vcm = values["vcm_avg"]
-    up_int, _ = frequency(band, vint + 0.02, vcm)
-    down_int, _ = frequency(band, vint - 0.02, vcm)
-    centre, _ = frequency(band, vint, vcm)
-    up_prop, _ = frequency(band, vint, vcm + 0.02)
-    return {"band": band, "vint": vint, "vcm": vcm, "f": centre, "kvi": (up_int - down_int) / 0.04,
-            "kvp": (up_prop - centre) / 0.02, "runs": len(runs), "err_ppm": (found / f_target - 1) * 1e6}
+    return {"band": band, "vint": vint, "vcm": values["vcm_avg"], "runs": len(runs),
+            "err_ppm": (found / f_target - 1) * 1e6}
 
 
-def open_phase(table, vdd, start, end, logged=None):
-    """Mean PFD time error less the MASH's over the open loop's settled cycles, s.
+def gain_decks(folder, preset, tmax):
+    """Decks that step V_int and V_prop about the preset, for the fitted oscillator's gains."""
+    band, vint, vcm = preset["band"], preset["vint"], preset["vcm"]
+    steps = {"gain_int_up": (vint + 0.02, vcm), "gain_int_down": (vint - 0.02, vcm), "gain_centre": (vint, vcm),
+             "gain_prop_up": (vint, vcm + 0.02)}
+    return [write_deck(folder, name, "loop_search.sp", search_params(band, *point, tmax), levels=SEARCH_LEVELS)
+            for name, point in steps.items()]
 
-    The ratios are counted on ck_in, or taken from the counting chain's log where it is given.
+
+def gains(results):
+    up_int, down_int, centre, up_prop = (tank_frequency(values) for values, _, _ in results)
+    return {"f": centre, "kvi": (up_int - down_int) / 0.04, "kvp": (up_prop - centre) / 0.02}
+
+
+def mash_start(logged):
+    """Time of the first feedback edge at which the logic gives a ratio other than the idle 23, s."""
+    rows = np.loadtxt(logged, ndmin=2)
+    moved = np.nonzero(rows[:, 1] != 23)[0]
+    if len(moved) == 0:
+        raise BenchError("the MASH never ran in the open loop")
+    return rows[moved[0], 0]
+
+
+def transistor_edges(table, vdd):
+    """What the settling run takes from the open loop on transistors: the divider input's frequency and phase,
+    the controls, and every feedback edge after the logic's reset."""
+    (t_ref, t_fb, t_in), wave = lock.edges_of(table, vdd / 2, more=("vint", "vprop"))
+    chosen = t_in[(t_in > ALIGN_FROM) & (t_in < ALIGN_END)]
+    if len(chosen) < 40:
+        raise BenchError(f"only {len(chosen)} divider input edges between {ALIGN_FROM * 1e9:g} and {ALIGN_END * 1e9:g} ns")
+    index = np.arange(len(chosen))
+    period, _ = np.polyfit(index, chosen, 1)
+    half = len(chosen) // 2
+    early, _ = np.polyfit(index[:half], chosen[:half], 1)
+    late, _ = np.polyfit(index[half:], chosen[half:], 1)
+    inside = (wave["time"] > ALIGN_FROM) & (wave["time"] < ALIGN_END)
+    fb = t_fb[t_fb > RESET_RELEASE]
+    if len(fb) < 3:
+        raise BenchError(f"only {len(fb)} feedback edges on transistors after the logic's reset")
+    last = np.diff(fb[-2:])[0] / period
+    return {"f": 2 / period, "drift_ppm": (early / late - 1) * 1e6, "period": period,
+            "vint": wave["vint"][inside].mean(), "vprop": wave["vprop"][inside].mean(),
+            "fb": fb, "last_ratio": last}
+
+
+def counted_logic(folder, plusargs, edges, placement):
+    """The counting chain's logic image and its arguments, placed on the transistor chain's feedback edges.
+
+    A feedback edge of the settling run reaches the PFD placement (s) after the divider-input edge that launches it.
+    The stand-in launches each listed edge on the divider-input edge nearest the transistor edge less placement.
     """
-    (t_ref, t_fb, t_in), _ = lock.edges_of(table, vdd / 2)
+    half = edges["period"] / 2
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fb_edges.txt").write_text("".join(f"{(edge - placement - half) * 1e12:.3f}\n" for edge in edges["fb"]))
+    vvp = build_logic(folder, "counted", COUNTED_TOP, [str(ROOT / "benches/standins/standin_top.v")])
+    return vvp, [*plusargs, "+fb_edges=./fb_edges.txt", f"+log_offset_ps={placement * 1e12:.3f}"]
+
+
+def oscillator_phase(edges, placement):
+    """d_osc's initial phase (degrees) that puts its rising edges on the transistor feedback edges less placement.
+
+    d_osc rises at (k + 1/2 - phase/360) periods plus its 1 ps delay.
+    """
+    turns = 0.5 - (edges["fb"][-1] - placement - 1e-12) / edges["period"]
+    return 360 * (turns - np.floor(turns))
+
+
+def fb_difference(table, vdd, reference, start, end):
+    """Feedback edges of a run less the nearest of reference's, between start and end."""
+    (_, t_fb, _), _ = lock.edges_of(table, vdd / 2)
+    chosen = t_fb[(t_fb > start) & (t_fb < end)]
+    nearest = reference[np.argmin(np.abs(reference[None, :] - chosen[:, None]), axis=1)]
+    return chosen, chosen - nearest
+
+
+def open_phase(table, vdd, start, end, logged):
+    """Mean PFD time error less the MASH's over the open loop's cycles from start to end, s."""
+    (t_ref, t_fb, _), _ = lock.edges_of(table, vdd / 2)
     t_fb = t_fb[(t_fb > start) & (t_fb < end)]
-    counts = lock.ratios(t_fb, t_in) if logged is None else lock.paired(t_fb[1:], np.loadtxt(logged, ndmin=2))
+    if len(t_fb) < 4:
+        raise BenchError(f"only {len(t_fb)} feedback edges with the MASH running before the loop closes")
+    counts = lock.paired(t_fb[1:], np.loadtxt(logged, ndmin=2))
     _, residue = lock.residues(t_ref, t_fb, counts, FCW, F_REF, t_fb[0])
     return residue.mean()
 
@@ -199,129 +308,203 @@ def open_phase(table, vdd, start, end, logged=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=float, default=RUN, help="settling run after the loop closes, s")
-    parser.add_argument("--no-transistor-run", action="store_true", help="leave out the ten transistor cycles")
+    parser.add_argument("--no-transistor-run", action="store_true", help="leave out the transistor cycles")
     parser.add_argument("--full", action="store_true", help="the whole settling run on transistors instead")
+    parser.add_argument("--bypass-check", action="store_true",
+                        help="the transistor cycles with and without device bypass, compared")
     args = parser.parse_args()
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     f_target = FCW * F_REF
     tmax = 1 / f_target / POINTS_PER_CYCLE
     plusargs = [f"+fcw={FCW:.9f}", f"+amp={AMPLITUDE}", f"+theta={THETA}"]
-    counted = (build_logic(folder, "counted", COUNTED_TOP, [str(ROOT / "benches/standins/standin_top.v")]), plusargs)
 
-    # PRESET AND FIT ON THE TRANSISTOR OSCILLATOR
+    # PRESET ON THE TRANSISTOR OSCILLATOR
     preset = search(folder, f_target, tmax)
-    fit = {"osc_f": f"{preset['f']:.9g}", "osc_vint": f"{preset['vint']:.6f}", "osc_vprop": f"{preset['vcm']:.6f}",
-           "osc_kvi": f"{preset['kvi']:.6g}", "osc_kvp": f"{preset['kvp']:.6g}"}
-    base = fit | band_params(preset["band"]) | {"tmax": f"{SETTLE_STEP:.6g}", "vint_set": f"{preset['vint']:.6f}",
-                                                 "vprop_set": f"{preset['vcm']:.6f}"}
+    codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
-    if args.full:
-        return full(folder, vdd, preset, plusargs, tmax, args.run)
+    # GAINS, AND THE OPEN LOOP ON TRANSISTORS
+    # The transistor chain's feedback edges, and the tank's frequency once settled, come from a short open run,
+    # which runs beside the gain steps.
+    logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
+    opening = write_deck(folder, "transistor_open", "loop.sp", codes | {
+        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{ALIGN_END:.6g}", "t_close": "1"},
+        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
+    results = run_decks([*gain_decks(folder, preset, tmax), opening])
+    preset |= gains(results[:4])
+    align_cpu = results[4][1]
+    (folder / "loop.txt").rename(folder / "transistor_open.txt")
+    edges = transistor_edges(folder / "transistor_open.txt", vdd)
 
     # SETTLING RUN, OPEN FIRST
-    # The loop opened at the preset gives the phase, and the reference moves so that the loop closes with it
-    # PHASE_ERROR ahead. A move can shift the cycle on which the FCW handshake lands, and so the MASH's start,
-    # by one idle cycle, so the open run repeats at the new place until the phase holds.
-    ref_delay, opened = REF_DELAY, []
+    # The fitted oscillator runs at the transistor tank's frequency, and the counting chain repeats the transistor
+    # chain's edges. The loop opened there gives the phase, and the reference moves so that the loop closes with it
+    # PHASE_ERROR ahead. A move can shift the cycle on which the FCW handshake lands, and with it the MASH's start,
+    # so the open run repeats at the new place until the phase and the edges hold.
+    fit = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}", "osc_vprop": f"{edges['vprop']:.6f}",
+           "osc_kvi": f"{preset['kvi']:.6g}", "osc_kvp": f"{preset['kvp']:.6g}"}
+    placement, ref_delay, opened = LOGIC_DELAY + BRIDGE_DELAY, REF_DELAY, []
     for _ in range(OPEN_TRIES):
+        counted = counted_logic(folder, plusargs, edges, placement)
+        base = fit | codes | {"tmax": f"{SETTLE_STEP:.6g}", "osc_phase": f"{oscillator_phase(edges, placement):.6f}"}
         simulate(folder, f"settle_open{len(opened)}", "loop.sp", base | {
             "ref_delay": f"{ref_delay:.6g}", "tstop": f"{OPEN_END:.6g}", "t_close": "1"},
             FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS)
-        opened.append(open_phase(folder / "loop.txt", vdd, SETTLED, OPEN_END, folder / "chain_counts.txt"))
-        if abs(opened[-1] - PHASE_ERROR) < PHASE_TOLERANCE:
+        start = mash_start(folder / "nukspur_logic_n.txt")
+        if start > CLOSE - 0.5 / F_REF:
+            raise BenchError(f"the MASH starts at {start * 1e9:.1f} ns, too late for the loop to close at "
+                             f"{CLOSE * 1e9:g} ns")
+        _, moved = fb_difference(folder / "loop.txt", vdd, edges["fb"], ALIGN_FROM, ALIGN_END)
+        opened.append((open_phase(folder / "loop.txt", vdd, start, OPEN_END, folder / "chain_counts.txt"),
+                       moved.mean()))
+        if abs(opened[-1][0] - PHASE_ERROR) < PHASE_TOLERANCE and abs(opened[-1][1]) < 1e-12:
             break
-        ref_delay += opened[-1] - PHASE_ERROR
+        placement += opened[-1][1]
+        ref_delay += opened[-1][0] - PHASE_ERROR
         ref_delay += 10e-9 * (ref_delay < 1e-9)
     else:
-        raise BenchError(f"the open loop's phase did not settle at the reference delays tried: {opened}")
-    values, settle_cpu, settle_points = simulate(
-        folder, "settle", "loop.sp", base | {"ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + args.run:.6g}",
-                                             "t_close": f"{CLOSE:.6g}"},
-        FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS)
-    (folder / "loop.txt").rename(folder / "settle.txt")
-    logged = np.loadtxt(folder / "chain_counts.txt", ndmin=2)
-    found = lock.from_table(folder / "settle.txt", FCW, F_REF, WINDOW, vdd / 2, SETTLED, logged)
+        raise BenchError("the open loop's phase and edges did not settle at the placements tried: "
+                         + ", ".join(f"{phase * 1e12:.1f} ps and {edge * 1e12:.1f} ps" for phase, edge in opened))
+    settle_params = base | {"ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + args.run:.6g}",
+                            "t_close": f"{CLOSE:.6g}"}
+    transistor_params = codes | {"tmax": f"{tmax:.6g}", "ref_delay": f"{ref_delay:.6g}", "t_close": f"{CLOSE:.6g}",
+                                 "tstop": f"{CLOSE + (TRANSISTOR_CYCLES + 0.5) / F_REF:.6g}"}
 
     print(f"preset_band = {preset['band']}")
     print(f"preset_vint = {preset['vint']:.6f}")
     print(f"preset_err_ppm = {preset['err_ppm']:.3f}")
-    print(f"preset_runs = {preset['runs']}")
+    print(f"preset_runs = {preset['runs'] + 4}")
     print(f"fit_kvi_mhz_v = {preset['kvi'] / 1e6:.4g}")
     print(f"fit_kvp_mhz_v = {preset['kvp'] / 1e6:.4g}")
-    print(f"open_phase_ps = {opened[-1] * 1e12:.2f}")
+    print(f"open_tank_err_ppm = {(edges['f'] / f_target - 1) * 1e6:.3f}")
+    print(f"open_tank_drift_ppm = {edges['drift_ppm']:.3f}")
+    print(f"open_last_ratio = {edges['last_ratio']:.4f}")
+    print(f"open_transistor_cpu_s = {align_cpu:.1f}")
+    print(f"open_phase_ps = {opened[-1][0] * 1e12:.2f}")
+    print(f"open_edge_err_ps = {opened[-1][1] * 1e12:.2f}")
     print(f"open_runs = {len(opened)}")
+    print(f"chain_placement_ps = {placement * 1e12:.2f}")
+    print(f"mash_start_ns = {start * 1e9:.3f}")
     print(f"ref_delay_ns = {ref_delay * 1e9:.4f}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+
+    if args.full:
+        return full(folder, vdd, transistor_params, logic, args.run, start)
+    if args.bypass_check:
+        return bypass_check(folder, vdd, transistor_params, logic)
+
+    # SETTLING RUN AND TRANSISTOR CYCLES, SIDE BY SIDE
+    decks = [write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
+                        counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG, SETTLE_OPTIONS)]
+    if not args.no_transistor_run:
+        transistor_logic = (build_logic(folder / "transistor", "logic", LOGIC_TOP), plusargs)
+        decks.append(write_deck(folder / "transistor", "transistor", "loop.sp", transistor_params, (),
+                                TRANSISTOR_LEVELS, transistor_logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS))
+    results = run_decks(decks)
+
+    _, settle_cpu, settle_points = results[0]
+    settle = folder / "settle" / "loop.txt"
+    logged = np.loadtxt(folder / "settle" / "chain_counts.txt", ndmin=2)
+    found = lock.from_table(settle, FCW, F_REF, None, vdd / 2, start, logged, WINDOW_CYCLES)
     print(f"settle_time_points = {settle_points}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
     if args.no_transistor_run:
-        return 0
+        return report_lock(found, False)
 
-    # TEN CYCLES ON TRANSISTORS
-    logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
-    stop = CLOSE + TRANSISTOR_CYCLES / F_REF
-    params = band_params(preset["band"]) | {"tmax": f"{tmax:.6g}", "vint_set": f"{preset['vint']:.6f}",
-                                            "vprop_set": f"{preset['vcm']:.6f}", "ref_delay": f"{ref_delay:.6g}",
-                                            "tstop": f"{stop:.6g}", "t_close": f"{CLOSE:.6g}"}
-    values, cpu, points = simulate(folder, "transistor", "loop.sp", params, (), TRANSISTOR_LEVELS, logic,
-                                   lines=TRANSISTOR_START)
-    (folder / "loop.txt").rename(folder / "transistor.txt")
-    check = ten_cycles(folder / "transistor.txt", folder / "nukspur_logic_n.txt", vdd)
+    values, cpu, points = results[1]
+    check = transistor_cycles(folder / "transistor", settle, vdd, start)
     for name, value in check.items():
         print(f"{name} = {value:.6g}")
     print(f"loop_power_mw = {abs(values['i_supply']) * vdd * 1e3:.4g}")
     print(f"transistor_time_points = {points}")
     print(f"transistor_cpu_s = {cpu:.1f}")
+    agree = check["transistor_ratio_errors"] == 0 and check["transistor_settle_ratio_errors"] == 0 \
+        and check["agree_max_ps"] <= AGREE_LIMIT * 1e12
+    return report_lock(found, agree)
+
+
+def report_lock(found, agree):
+    """The settling run's lock figures, printed only where the transistor cycles agree with it."""
+    for name, value in found.items():
+        if name in ("phase_err_ps", "freq_err_ppm") and not agree:
+            print(f"loop bench: {name} is withheld, because the transistor cycles do not agree with the settling run",
+                  file=sys.stderr)
+            name = f"settle_{name}"
+        print(f"{name} = {value:.6g}")
     return 0
 
 
-def full(folder, vdd, preset, plusargs, tmax, run):
+def full(folder, vdd, params, logic, run, start):
     """The settling run with every block on transistors, for the record: hours of CPU, so never in CI."""
-    logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
-    base = band_params(preset["band"]) | {"tmax": f"{tmax:.6g}", "vint_set": f"{preset['vint']:.6f}",
-                                          "vprop_set": f"{preset['vcm']:.6f}"}
-    simulate(folder, "full_open", "loop.sp", base | {"ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{OPEN_END:.6g}",
-                                                      "t_close": "1"}, (), TRANSISTOR_LEVELS, logic,
-             lines=TRANSISTOR_START)
-    ref_delay = REF_DELAY + open_phase(folder / "loop.txt", vdd, SETTLED, OPEN_END) - PHASE_ERROR
-    ref_delay += 10e-9 * (ref_delay < 1e-9)
-    values, cpu, points = simulate(folder, "full", "loop.sp", base | {
-        "ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + run:.6g}", "t_close": f"{CLOSE:.6g}"},
-        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START)
-    found = lock.from_table(folder / "loop.txt", FCW, F_REF, WINDOW, vdd / 2, SETTLED)
+    values, cpu, points = simulate(folder, "full", "loop.sp", params | {"tstop": f"{CLOSE + run:.6g}"},
+                                   (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
+    logged = np.loadtxt(folder / "nukspur_logic_n.txt", ndmin=2)
+    (_, t_fb, t_in), _ = lock.edges_of(folder / "loop.txt", vdd / 2)
+    found = lock.from_table(folder / "loop.txt", FCW, F_REF, None, vdd / 2, start, None, WINDOW_CYCLES)
     for name, value in found.items():
         print(f"full_{name} = {value:.6g}")
+    print(f"full_ratio_errors = {ratio_errors(t_fb, t_in, logged, start)}")
     print(f"full_power_mw = {abs(values['i_supply']) * vdd * 1e3:.4g}")
     print(f"full_time_points = {points}")
     print(f"full_cpu_s = {cpu:.1f}")
     return 0
 
 
-def ten_cycles(table, ratios_logged, vdd):
-    """Ratio count against the logic's, and the integral node's move against the charge the PFD asked for."""
-    (t_ref, t_fb, t_in), wave = lock.edges_of(table, vdd / 2, more=("vint",))
-    counted = lock.ratios(t_fb, t_in)
-    logged = np.loadtxt(ratios_logged, ndmin=2)
-    asked = np.array([logged[np.argmin(np.abs(logged[:, 0] - edge)), 1] for edge in t_fb[1:]])
-    running = t_fb[1:] > SETTLED
+def bypass_check(folder, vdd, params, logic):
+    """The transistor cycles with and without device bypass, and the largest difference of their feedback edges."""
+    decks = []
+    for name, options in (("bypass", TRANSISTOR_OPTIONS), ("exact", [])):
+        image = (build_logic(folder / name, "logic", LOGIC_TOP), logic[1])
+        decks.append(write_deck(folder / name, name, "loop.sp", params, (), TRANSISTOR_LEVELS, image,
+                                lines=TRANSISTOR_START + options))
+    (_, bypass_cpu, bypass_points), (_, exact_cpu, exact_points) = run_decks(decks)
+    (_, reference, _), _ = lock.edges_of(folder / "exact" / "loop.txt", vdd / 2)
+    _, moved = fb_difference(folder / "bypass" / "loop.txt", vdd, reference, CLOSE - 0.5 / F_REF, np.inf)
+    print(f"bypass_fb_diff_max_ps = {np.abs(moved).max() * 1e12:.3f}")
+    print(f"bypass_cpu_s = {bypass_cpu:.1f}")
+    print(f"bypass_time_points = {bypass_points}")
+    print(f"exact_cpu_s = {exact_cpu:.1f}")
+    print(f"exact_time_points = {exact_points}")
+    return 0
 
-    # The logic logs each ratio at the edge that ends its cycle, and the chain takes the ratio written at the
-    # edge before, so the two pair with no lag.
-    wrong = int(np.sum((counted != asked)[running]))
+
+def ratio_errors(t_fb, t_in, logged, start):
+    """Feedback periods from start on whose count differs from the ratio the logic gave for them."""
+    t_fb = t_fb[t_fb > start - 1.5 / F_REF]
+    counted = lock.ratios(t_fb, t_in)
+    asked = lock.paired(t_fb[LOG_LAG:len(t_fb) - 1 + LOG_LAG], logged)
+    running = t_fb[:-1] >= start
+    return int(np.sum((counted != asked)[running]))
+
+
+def transistor_cycles(run, settle, vdd, start):
+    """The transistor cycles against the logic's ratios and the settling run's edges, and the integral node's
+    move against the charge that the PFD asked for."""
+    (t_ref, t_fb, t_in), wave = lock.edges_of(run / "loop.txt", vdd / 2, more=("vint",))
+    logged = np.loadtxt(run / "nukspur_logic_n.txt", ndmin=2)
+    wrong = ratio_errors(t_fb, t_in, logged, start)
+
+    # SETTLING RUN ON THE SAME CYCLES
+    # Both runs give the PFD the same reference edges, so the difference of their feedback edges is the
+    # difference of their PFD errors, and with equal ratios the MASH's part of it cancels.
+    (_, fb_settle, _), _ = lock.edges_of(settle, vdd / 2)
+    counts_settle = np.loadtxt(settle.parent / "chain_counts.txt", ndmin=2)
+    chosen, moved = fb_difference(run / "loop.txt", vdd, fb_settle, CLOSE - 0.5 / F_REF, np.inf)
+    ratio_settle = lock.paired(chosen[1:], counts_settle)
+    ratio_here = lock.ratios(chosen, t_in)
 
     closed = t_fb > CLOSE
     nearest = np.clip(np.searchsorted(t_ref, t_fb), 1, len(t_ref) - 1)
     before, after = t_ref[nearest - 1], t_ref[nearest]
     error = t_fb - np.where(t_fb - before < after - t_fb, before, after)
     asked_charge = np.sum(error[closed])
-    moved = (np.interp(t_fb[closed][-1] + 2e-9, wave["time"], wave["vint"])
-             - np.interp(CLOSE, wave["time"], wave["vint"]))
+    moved_vint = (np.interp(t_fb[closed][-1] + 2e-9, wave["time"], wave["vint"])
+                  - np.interp(CLOSE, wave["time"], wave["vint"]))
     return {"transistor_cycles": int(closed.sum()), "transistor_ratio_errors": wrong,
+            "transistor_settle_ratio_errors": int(np.sum(ratio_settle != ratio_here)),
             "transistor_start_phase_ps": error[closed][0] * 1e12, "transistor_error_sum_ps": asked_charge * 1e12,
-            "transistor_dvint_mv": moved * 1e3,
-            "transistor_correction_sign": float(np.sign(moved) == np.sign(asked_charge))}
+            "transistor_dvint_mv": moved_vint * 1e3,
+            "transistor_correction_sign": float(np.sign(moved_vint) == np.sign(asked_charge)),
+            "agree_start_ps": moved[0] * 1e12, "agree_max_ps": np.abs(moved).max() * 1e12}
 
 
 if __name__ == "__main__":

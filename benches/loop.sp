@@ -4,7 +4,7 @@ nukspur closed loop on transistors at a fractional channel
 .ic v(vint)={vint_set} v(vprop)={vprop_set}
 .tran {tmax} {tstop} 0 {tmax}
 .save v(ck_ref) v(ck_fb) v(ck_in) v(vint) v(vprop) i(vsupply)
-.meas tran i_supply avg i(vsupply) from={tstop-0.5u} to={tstop}
+.meas tran i_supply avg i(vsupply) from={max(min(t_close, tstop-1n), tstop-0.5u)} to={tstop}
 .control
 set wr_singlescale
 set wr_vecnames

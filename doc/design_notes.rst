@@ -100,3 +100,30 @@ Ten transistor cycles at ff run past the bench's time
    At ff the ten cycles on transistors took over 3,300 s of CPU and were still running when the loop bench reached
    its 75 minutes, where tt and ss took 1,725 s and 1,630 s. The cause is not looked into yet. The bench keeps its
    75 minutes so that a whole sign-off stays well inside CI's two hours, and the ff loop rows stay pending.
+
+Repairing the loop on transistors
+---------------------------------
+
+Settling run and transistor cycles on different edges
+   The transistor cycles took the reference delay found on the fitted run, but the fitted oscillator started at
+   full frequency at t = 0 and the counting chain counted from its own first edge, while the transistor tank and
+   chain start from the operating point. The two runs' feedback edges were unrelated, so the transistor loop closed
+   995 ps off at tt. The bench now runs the open loop on transistors to 45 ns first. The fitted oscillator takes the
+   tank's settled frequency from 25 to 45 ns and an initial phase that puts its edges on the transistor chain's
+   edges, and the counting chain launches its first edges on the transistor chain's own edge times
+   (``+fb_edges``). The fitted open run then repeats until its feedback edges sit within 1 ps of the transistor's
+   and its phase within 5 ps of the 50 ps step.
+
+Loop closing later than planned
+   The FCW handshake lands about ten reference cycles after reset (two cycles each for the reset synchroniser, the
+   ready synchroniser and the request synchroniser, plus the write itself), so the MASH first moves N at 100 to
+   110 ns at tt. The pumps stay off until then, so the loop closes at 120 ns and not within 60 ns. The pre-close
+   part is a third of the transistor run.
+
+File name taken for a parameter
+   A d_cosim argument ``+fb_edges=fb_edges.txt`` stopped the run with "Undefined parameter", because ngspice's
+   parameter parser read the file name as an expression. The name is now given as ``./fb_edges.txt``.
+
+Too few open cycles
+   With the loop closing at 120 ns, the open run's 60 ns after the close time held fewer than the eight edges that
+   the lock measurement needs. The open run now goes 110 ns past the close time.

@@ -4,6 +4,8 @@ The PFD time error of cycle k is e[k] = t_fb[k] - t_ref[k]. The MASH moves each 
 error q[k] = T_in * sum(N[j] - FCW/2), which is known from the division ratios counted on the divider input
 (T_in = 2 / (FCW * f_REF)). q is bounded with zero mean, so its mean over the whole record is taken out. The phase
 error is the mean of e - q over the final window, and the frequency error is the least-squares slope of e - q there.
+The line at f_SC = |FCW_frac,s| * f_REF is the amplitude of e - q at that offset, after its mean and slope, read also
+as dBc at the quadrature outputs, where a time error of amplitude A gives sidebands of pi * f_VCO * A / 2.
 """
 
 import argparse
@@ -45,8 +47,16 @@ def residues(t_ref, t_fb, counts, fcw, f_ref, start):
     return t_fb[chosen], t_fb[chosen] - t_ref[chosen + shift] - known[chosen]
 
 
-def figures(t_ref, t_fb, t_in, fcw, f_ref, window, settled=0.0, counts=None):
-    """Lock figures over the final window (s). Edge times in s.
+def offset_line(times, residue, frequency):
+    """Amplitude of residue's component at frequency, fitted with its mean and slope."""
+    x = times - times[0]
+    basis = np.column_stack([np.ones_like(x), x, np.cos(2 * np.pi * frequency * x), np.sin(2 * np.pi * frequency * x)])
+    solution, *_ = np.linalg.lstsq(basis, residue, rcond=None)
+    return float(np.hypot(solution[2], solution[3]))
+
+
+def figures(t_ref, t_fb, t_in, fcw, f_ref, window, settled=0.0, counts=None, cycles=None):
+    """Lock figures over the final window (s), or over the last cycles feedback edges where given. Edge times in s.
 
     Feedback edges before settled (s), while the MASH does not run yet, are left out of the MASH's error. The
     ratios come from the divider-input edges t_in, or are given as counts, one for each feedback cycle.
@@ -65,22 +75,35 @@ def figures(t_ref, t_fb, t_in, fcw, f_ref, window, settled=0.0, counts=None):
     for name, edges in (("reference", t_ref), ("feedback", t_fb)):
         if len(edges) < 8:
             raise LockError(f"only {len(edges)} {name} edges")
-    if window > t_fb[-1] - t_fb[0]:
+    if cycles is not None:
+        if cycles > len(t_fb) - 1:
+            raise LockError(f"the window of {cycles} cycles is longer than the record of {len(t_fb) - 1}")
+        start = t_fb[-cycles]
+    elif window > t_fb[-1] - t_fb[0]:
         raise LockError(f"the window of {window * 1e6:g} us is longer than the record")
+    else:
+        start = t_fb[-1] - window
 
-    times, residue = residues(t_ref, t_fb, counts, fcw, f_ref, t_fb[-1] - window)
-    slope, _ = np.polyfit(times - times[0], residue, 1)
-    return {
+    times, residue = residues(t_ref, t_fb, counts, fcw, f_ref, start)
+    (slope, _), covariance = np.polyfit(times - times[0], residue, 1, cov=True)
+    found = {
         "phase_err_ps": abs(residue.mean()) * 1e12,
         "phase_err_signed_ps": residue.mean() * 1e12,
         "freq_err_ppm": abs(slope) * 1e6,
         "freq_err_signed_ppm": -slope * 1e6,
+        "freq_err_stderr_ppm": float(np.sqrt(covariance[0, 0])) * 1e6,
         "residue_rms_ps": residue.std() * 1e12,
         "window_cycles": len(times),
         "ratio_min": int(counts.min()),
         "ratio_max": int(counts.max()),
         "ratio_mean": float(counts.mean()),
     }
+    offset = abs(fcw - np.floor(fcw + 0.5)) * f_ref
+    if offset > 0:
+        line = offset_line(times, residue, offset)
+        found["residue_fsc_ps"] = line * 1e12
+        found["residue_fsc_dbc"] = 20 * np.log10(np.pi * fcw * f_ref * line / 2)
+    return found
 
 
 def edges_of(path, level, names=("ck_ref", "ck_fb", "ck_in"), more=()):
@@ -89,12 +112,12 @@ def edges_of(path, level, names=("ck_ref", "ck_fb", "ck_in"), more=()):
     return [crossings(wave["time"], wave[name], level) for name in names], wave
 
 
-def from_table(path, fcw, f_ref, window, level, settled=0.0, counts=None):
+def from_table(path, fcw, f_ref, window, level, settled=0.0, counts=None, cycles=None):
     """Lock figures of a wrdata table; counts, where given, are (time, ratio) rows paired with the nearest edge."""
     (t_ref, t_fb, t_in), _ = edges_of(path, level)
     if counts is not None:
         counts = paired(t_fb[1:], counts)
-    return figures(t_ref, t_fb, t_in, fcw, f_ref, window, settled, counts)
+    return figures(t_ref, t_fb, t_in, fcw, f_ref, window, settled, counts, cycles)
 
 
 def paired(edges, rows):

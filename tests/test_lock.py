@@ -135,3 +135,43 @@ def test_given_ratios_match_counted_ones():
         lock.paired(t_fb[1:], rows + [5e-9, 0])
     with pytest.raises(lock.LockError, match="ratios for"):
         lock.figures(t_ref, t_fb, None, FCW, F_REF, 0.5e-6, counts=lock.ratios(t_fb, t_in)[1:])
+
+
+def channel_edges(fcw, cycles, line_ps=0.0, offset=0.0, noise_ps=0.0, seed=5):
+    """Edges of a loop on channel fcw whose feedback carries a tone of line_ps at offset (Hz) and white noise."""
+    t_in_period = 2.0 / (fcw * F_REF)
+    counts = mash11(fcw / 2, cycles)
+    total = np.concatenate([[0], np.cumsum(counts)])
+    t_in = np.arange(total[-1] + 1) * t_in_period
+    t_ref = np.arange(cycles + 1) / F_REF + 0.3 * t_in_period
+    wander = line_ps * 1e-12 * np.sin(2 * np.pi * offset * t_ref + 0.7)
+    wander += np.random.default_rng(seed).normal(0.0, noise_ps * 1e-12, len(t_ref))
+    t_fb = t_in[total] + 0.3 * t_in_period + wander
+    return t_ref, t_fb, t_in
+
+
+@pytest.mark.parametrize("fcw", [47 + 1 / 64, 47 - 1 / 64])
+def test_line_at_the_channel_offset(fcw):
+    offset = F_REF / 64
+    found = lock.figures(*channel_edges(fcw, 400, line_ps=3.0, offset=offset), fcw, F_REF, None, cycles=128)
+    assert found["window_cycles"] == 128
+    assert found["residue_fsc_ps"] == pytest.approx(3.0, abs=0.15)
+    expected = 20 * np.log10(np.pi * fcw * F_REF * 3e-12 / 2)
+    assert found["residue_fsc_dbc"] == pytest.approx(expected, abs=0.5)
+    away = lock.figures(*channel_edges(fcw, 400, line_ps=3.0, offset=2 * offset), fcw, F_REF, None, cycles=128)
+    assert away["residue_fsc_ps"] < 0.5
+
+
+def test_slope_standard_error_follows_the_noise():
+    cycles = 256
+    found = lock.figures(*channel_edges(FCW, 400, noise_ps=2.0), FCW, F_REF, None, cycles=cycles)
+    spread = np.arange(cycles) / F_REF
+    expected = 2e-12 / np.sqrt(np.sum((spread - spread.mean()) ** 2)) * 1e6
+    assert found["freq_err_stderr_ppm"] == pytest.approx(expected, rel=0.25)
+    quiet = lock.figures(*channel_edges(FCW, 400, noise_ps=1.0), FCW, F_REF, None, cycles=cycles)
+    assert quiet["freq_err_stderr_ppm"] == pytest.approx(found["freq_err_stderr_ppm"] / 2, rel=0.25)
+
+
+def test_window_longer_than_the_record_fails():
+    with pytest.raises(lock.LockError, match="128 cycles"):
+        lock.figures(*channel_edges(FCW, 100), FCW, F_REF, None, cycles=128)

@@ -21,7 +21,7 @@ vcpen cp_en_l 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd})
 * the transistor oscillator at the corner. It stays digital into the logic, so its 4.7 GHz of edges place no
 * analog time points, and XSPICE times each edge exactly.
 bcontrol control 0 v = (osc_f + osc_kvi*(v(vint) - osc_vint) + osc_kvp*(v(vprop) - osc_vprop)) / 2e9
-.model fit_osc d_osc(cntl_array=[0 10] freq_array=[1e3 10e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+.model fit_osc d_osc(cntl_array=[0 10] freq_array=[1e3 10e9] duty_cycle=0.5 init_phase={osc_phase} rise_delay=1p fall_delay=1p)
 aosc control d_ck_in fit_osc
 
 * LOGIC AND COUNTING CHAIN

@@ -1,4 +1,4 @@
-// Logic wrapper plus a counting stand-in for the 2/3 chain, for loops closed before the chain is transistors.
+// Logic wrapper plus a counting stand-in for the 2/3 chain, for the loop's settling run.
 `timescale 1ps / 1ps
 
 module standin_top (digital_in, digital_out);
@@ -12,30 +12,66 @@ module standin_top (digital_in, digital_out);
   wire [3:0] mod;
   wire [6:0] dac;
   reg        ck_fb;
-  reg  [4:0] count;
   reg  [5:0] cycles;
+  reg  [5:0] period;
+  integer    high_cycles;
   integer    counts_file;
+  integer    edges_file;
+  integer    listed;
+  real       next_listed;
+  real       log_offset;
+  reg [1023:0] edges_name;
 
+  // EDGES OF THE TRANSISTOR CHAIN
+  // Until its list runs out, the stand-in launches a feedback edge on the first ck_in edge at or after each
+  // listed time, so that the logic sees as many feedback edges as on transistors, however irregular the start.
+  // From the last listed edge on it counts 16 + mod periods of ck_in, with mod taken at the launching edge.
   initial begin
     ck_fb  = 1'b0;
-    count  = 5'd15;
     cycles = 6'd0;
+    period = 6'd23;
+    if (!$value$plusargs("fb_high=%d", high_cycles)) high_cycles = 2;
+    if (!$value$plusargs("log_offset_ps=%f", log_offset)) log_offset = 0.0;
     counts_file = $fopen("chain_counts.txt", "w");
+    edges_file = 0;
+    next_listed = -1.0;
+    if ($value$plusargs("fb_edges=%s", edges_name)) begin
+      edges_file = $fopen(edges_name, "r");
+      if (edges_file == 0) $fatal(1, "standin_top: cannot open the listed feedback edges");
+      read_listed();
+    end
   end
 
-  // CHAIN STAND-IN
-  // The period is 16 + mod periods of ck_in, with mod taken when the count reloads.
-  // Each line holds the time of a feedback edge and the ck_in periods of the cycle it ends.
-  always @(posedge ck_in) begin
-    cycles <= cycles + 6'd1;
-    if (count == 5'd0) begin
-      count <= 5'd15 + mod;
-      ck_fb <= 1'b1;
-      $fwrite(counts_file, "%.6e %0d\n", $realtime * 1.0e-12, cycles + 6'd1);
+  task read_listed;
+    begin
+      listed = $fscanf(edges_file, "%f\n", next_listed);
+      if (listed != 1) next_listed = -1.0;
+    end
+  endtask
+
+  task launch;
+    begin
+      ck_fb  <= 1'b1;
+      period <= 6'd16 + {2'b0, mod};
       cycles <= 6'd0;
+      // Each line holds the time of a feedback edge as the loop sees it and the ck_in periods it ends.
+      $fwrite(counts_file, "%.6e %0d\n", ($realtime + log_offset) * 1.0e-12, cycles + 6'd1);
+    end
+  endtask
+
+  // CHAIN STAND-IN
+  always @(posedge ck_in) begin
+    if (next_listed >= 0.0) begin
+      cycles <= cycles + 6'd1;
+      if ($realtime >= next_listed) begin
+        launch();
+        read_listed();
+      end else if (cycles + 6'd1 == high_cycles) ck_fb <= 1'b0;
+    end else if (cycles + 6'd1 >= period) begin
+      launch();
     end else begin
-      count <= count - 5'd1;
-      if (count == 5'd12) ck_fb <= 1'b0;
+      cycles <= cycles + 6'd1;
+      if (cycles + 6'd1 == high_cycles) ck_fb <= 1'b0;
     end
   end
 
