@@ -65,43 +65,69 @@ charge on the stack nodes leaked onto the dynamic nodes, and the cells swallowed
 Feedback clock and modulus timing
 ---------------------------------
 
-``ck_fb`` is the ``modout`` of the first ``div23_tspc`` cell (the second cell of the chain). Its
-rising edge is the timing edge. It follows the ``i`` rising edge that launches it by 352 ps at
-typical, 561 ps at ss and 237 ps at ff, and stays high for 2 or 3 periods of ``i`` (0.8 to 1.3 ns).
-We took it one cell down from the first cell's ``modout`` because that output is high for a single
-period of ``i`` (0.42 ns), which is short for kit flops at the slow corner.
+The first cell swallows only if its ``modin`` is high one period of ``i`` (T_in, 417 ps at 4.8 GHz)
+after the ``i`` edge that launches the feedback edge, or still high 3·T_in after it. ``modin`` is the
+second cell's ``modout``, so the loop from ``i`` through the first cell, its CML-to-CMOS converter
+and the second cell's E flop must close inside one T_in at every corner. We arranged the chain
+around that loop:
 
-The moduli written after a ``ck_fb`` rising edge set the length of the next full period, every
-time. The cells sample their ``p`` only at fixed points of each period, so the chain needs no
-retiming of ``p``. The window follows from those points:
+- The second cell's ``modout`` (net ``mfb`` inside ``chain``) drives the first cell's ``modin``, a
+  3 fF wire and one ``sky130_fd_sc_hd__buf_2``. Nothing else sits on it.
+- That buffer drives the chain's ``ck_fb`` port, which carries the PFD (4.6 um of gate) and the
+  logic's bridge. The port list of ``chain`` is unchanged.
+- The converter on the first cell's ``o`` has lvt followers of W = 4 (was 1), an lvt pair of
+  W = 4 on a 200 uA tail (was W = 2 on 100 uA), a PMOS mirror of W = 4 and inverters of
+  1/2 and 2.25/4.5. With W = 1 followers the CML levels dropped 0.9 V at ss, the pair tail sat at
+  50 mV and the converter alone took 390 ps.
+- The E flop's clocked stack in ``div23_tspc`` is W = 2 (was 1), which speeds the rising ``modout``.
+  All three TSPC cells carry it, since they share the subcircuit.
+- ``divcnt`` carries the same converter sizes, so it stays the first cell's twin. Its clock pairs are
+  unchanged, so the load on ``q``/``qb`` still matches ``i``/``ib``.
 
-- The first cell samples m0 one period of ``i`` after the launching edge. That is 180 ps after
-  ``ck_fb`` at ff and before it at ss, so the bits must not change earlier than 0.3 ns after
-  ``ck_fb``.
-- The last cell samples m3 (N_min − 6) periods of ``i`` after the launching edge. With N ≥ 20
-  and f_VCO ≤ 4.9 GHz the bits must settle within 5.0 ns of ``ck_fb``.
+``ck_fb``'s rising edge is the timing edge. The MASH updates the moduli on its falling edge, and the
+bits reach the chain through the logic's clock-to-output, the bridge and a kit buffer 0.5 to 0.8 ns
+later. The first cell's sampling instants are then over, and the last cell's sampling of ``m3`` for
+the next cascade is still 1.3 ns or more away.
 
-The logic's 1 to 2 ns (clock-to-output plus a ``sky130_fd_sc_hd__buf_2``) sits inside that window.
-``benches/chain.sp`` runs the pattern with the moduli changing 1 ns and 2 ns after ``ck_fb``.
+The bits written after the falling edge that follows rising edge k of ``ck_fb`` set the period that
+ends at rising edge k + 2. Every cell swallows once per output period, in a cascade from the last
+cell (``m3``, sampled 2.5 to 5 ns before a rising edge of ``ck_fb``) to the first (``m0``, sampled
+just after it), and each swallow lengthens the period that starts at that rising edge. Bits written
+after rising edge k miss cascade k and are taken by cascade k + 1. The chain testbench checks the
+lag bit by bit and prints it as ``pairing_lag``.
 
 Counter
 -------
 
 ``divcnt`` counts rising edges of ``q`` while ``en`` = 1. Its first stage is a copy of the CML core
 of ``div23_cml``, so ``q``/``qb`` see the same six clock pairs. Only the A master differs. It has
-toggle, hold and clear branches under the same clock switch, selected by ``en`` and ``rst``. The B
-and E latches have no function here and stay as load. The CML stage keeps running with ``en`` = 0,
-so the load on Q does not change between counting and idle.
+toggle, hold and clear branches under the same clock switch. The B and E latches have no function
+here and stay as load.
 
-Bit ``c0`` is A itself. Four TSPC toggle stages follow as a ripple counter (``c1`` to ``c4``), each
-with a weak keeper (L = 4) so that the bits hold after the gate closes. ``rst`` = 1 clears all five
-bits. The logic reads ``c4..c0`` as the count modulo 32 and counts the wraps itself.
+While ``en`` = 0 the stage is idle. One nfet switch (W = 40) sits under all nine tails, and ``en``
+turns it off, so nothing in the CML stage or the ripple stages toggles. The clock pairs' gates stay
+on ``q``/``qb``. Bit ``c0`` is held in a CMOS mux latch after the converter (``k1``), and the A
+master's hold branch takes its data from that latch instead of from its own slave. The gate timing
+inside the cell is:
+
+- ``en`` rising turns the tails on at once. ``run``, which is ``en`` delayed by three slow inverters
+  (about 1.7 ns at ss), then opens the latch and selects the toggle branch. By then the
+  hold branch has restored the A flop to the latched ``c0``.
+- ``en`` falling lets ``run`` fall after the same delay, which closes the latch, and two more slow
+  stages later the tails switch off.
+- ``rst`` = 1 forces ``k1`` high (``c0`` = 0) through the latch and clears the ripple stages,
+  whether the tails run or not.
+
+The counting window is the ``en`` window shifted by the ``run`` delay. A wake-up of the band search
+therefore costs nothing but that shift. Four TSPC toggle stages follow as a ripple counter (``c1`` to
+``c4``), each with a weak keeper (L = 4) so that the bits hold after the gate closes. The logic reads
+``c4..c0`` as the count modulo 32 and counts the wraps itself.
 
 =========  ===============================================================
 Port       Function
 =========  ===============================================================
 q, qb      Q phase and complement
-en         1 counts, 0 holds (the CML stage keeps toggling on its own clock)
+en         1 counts, 0 holds the count with the CML stage off
 rst        1 clears c0 to c4
 c0 to c4   count of ``q`` rising edges modulo 32, CMOS, LSB first
 =========  ===============================================================
@@ -155,69 +181,121 @@ spine bench.
      - 3.0 to 6.6 GHz
      - none up to 6.6 GHz
 
-.. list-table:: Chain at 4.8 GHz, N stepped 20 to 28 and back (``benches/chain.sp``)
+.. list-table:: Chain at 4.8 GHz with the PFD on ``ck_fb`` (``benches/chain.sp``, ``signoff sim``, schematic)
    :header-rows: 1
 
    * - Corner
-     - Wrong periods (1 ns / 2 ns)
-     - ck_fb delay from i (ps)
-     - div23_cml (mW)
-     - 3 x div23_tspc (mW)
+     - Wrong ratios
+     - Lag
+     - Slack on ``mfb`` (ps)
+     - Delay to ``ck_fb`` (ps)
+     - Early bits after the fall (ps)
+     - Late bits after the fall (ps)
+     - Chain with idle ``divcnt`` (mW)
+     - CPU (s)
    * - tt
-     - 0 / 0 of 12
-     - 352
-     - 1.99
-     - 0.30
+     - 0 of 21
+     - 2
+     - 128.4
+     - 379.8
+     - 458 to 498
+     - 759 to 799
+     - 2.49
+     - 487
    * - ss
-     - 0 / 0 of 12
-     - 561
-     - 1.60
-     - 0.28
+     - 0 of 21
+     - 2
+     - 16.3
+     - 524.8
+     - 485 to 522
+     - 784 to 823
+     - 2.04
+     - 397
    * - ff
-     - 0 / 0 of 12
-     - 237
-     - 2.29
-     - 0.32
+     - 0 of 21
+     - 2
+     - 193.1
+     - 294.5
+     - 445 to 476
+     - 742 to 776
+     - 2.87
+     - 554
 
-.. list-table:: Counter at 4.8 GHz, gate open 20 ns (``benches/divcnt.sp``)
+Each row is one run of ``signoff sim signoff/nukspur.toml chain --corner tt`` (or ``ss``, ``ff``) on
+the schematics.
+The testbench echoes one line per period with the ratio counted, the ratios set two and one rising
+edges before, the rise of ``mfb`` and the delay after the launching ``i`` edge, and the first and
+last bit to move after the fall. We checked every printed figure against those lines. At every
+corner each of the 21 periods counted the ratio set two rising edges before, and none matched the
+ratio set one edge before. The slack at ss is thin (16 ps).
+
+The ratio sequence is 22 23 22 24 22 25 22 26 23 24 23 25 23 26 24 25 24 26 25 26, which holds
+every transition among 22 to 26. Successive falls take the early and the late bit delay in turn, and
+the two bit columns give the range of each path over the run.
+The slack is T_in less the worst rise of ``mfb`` after its launching ``i`` edge, both at vdd/2. The
+delay runs from that ``i`` edge to the buffered ``ck_fb`` at vdd/2, averaged over the periods, and
+is the τ_d of the cancellation's rescale. Before the change, ``ck_fb`` itself rose 352 ps after
+``i`` at tt with the chain bench's load and 370 ps with the PFD on it, 561 to 579 ps at ss and
+237 ps at ff.
+
+The deck runs with ``bypass=1`` and an 8 ps maximum step over 235 ns. Against trap alone at 4 ps
+(the earlier deck's step) at tt, slack moved by 0.3 ps (128.7 to 128.4 ps) and the delay by
+0.6 ps (379.2 to 379.8 ps), and the CPU time fell from 1091 s to 545 s. Nearly every time point
+is set by the maximum step (29,920 accepted, none rejected, in 235 ns at 8 ps) and the sequencer's
+events add almost none, so the step is what sets the cost. The cost per time point was 18.4 ms
+without bypass at 4 ps and 18.8 ms with it at 8 ps, so bypass showed no gain of its own.
+
+The count starts at rise 3 of ``ck_fb``, because the two periods before it belong to the start
+(they counted 8 and 15 at tt). When that rise comes depends on how the chain starts: 9.8 ns at tt,
+12.8 ns at ff, 14.3 ns at ss and 22.9 ns in the 4 ps run without bypass. The 21st period then ends
+near 232 ns at the latest, so the run cannot be much shorter than 235 ns. A run too short for 21
+periods stops with an error.
+
+.. list-table:: Counter at 4.8 GHz, gate open 20 ns (``benches/divcnt.sp``, plain ngspice)
    :header-rows: 1
 
    * - Corner
      - Expected count
+     - Count read
      - Count error
      - After clear
-     - Power, gated (mW)
    * - tt
      - 48
+     - 16
      - 0
      - 0
-     - 1.87
    * - ss
-     - 48
+     - 47
+     - 15
      - 0
      - 0
-     - 1.48
    * - ff
      - 48
+     - 16
      - 0
      - 0
-     - 2.16
 
-The power of ``divcnt`` is taken from the chain bench, where it sits gated as in the loop. The
-budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``. Note that ``divcnt``
-draws 2.16 mW at ff, above its budget, because its CML stage keeps running while gated.
-
-The 12 periods of the chain bench cover every ratio of the pattern (20, 22 to 26 and 28). The ss
-and ff runs of the full chain bench came before its delay measurement was made unambiguous, and at
-ss it read one period of ``i`` short. The ss delay above comes from a 40 ns run of the current deck
-with one modulus delay.
+At ss one ``q`` edge falls within 0.2 ns of the gate's edge, which is why 47 edges are expected
+there. The chain's power in the table above includes ``divcnt`` idle, which draws only leakage. The
+budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``.
 
 Not run
 -------
 
 - No mismatch run. The spacing and duty figures above are nominal.
 - No run at the crossed corners (slow and cold, fast and hot at low supply).
-- The chain bench covers one pass of the ratio pattern (12 periods) at each modulus delay.
+- The quadrature divider bench was not rerun with the idle ``divcnt``. Its clock pairs now see a
+  tail that is off, so the load on ``q``/``qb`` may differ from that on ``i``/``ib`` in lock.
+- Each transition of the ratio sequence runs once, with one of the two bit delays, and 20 and 28
+  are left out.
+- Bypass and the 8 ps step were judged together against the 4 ps run without bypass. Runs with
+  bypass alone at 4 ps and with a 10 ps step were started and ended by a signal before they
+  finished.
+- The tt and ff rows come from runs that stopped at 222 ns, which held their 21 periods. Only ss
+  was run with the final stop of 235 ns. The figures cover the same periods, but the tt and ff
+  CPU times are about 5 % below what the final deck takes.
+- The chain bench took 397 s of CPU at ss (235 ns) and 487 s and 554 s at tt and ff (222 ns) on a
+  shared machine. The same tt deck took 545 s over 235 ns, so a corner can exceed 8 minutes.
 
 Design failures
 ---------------
@@ -241,3 +319,35 @@ Design failures
   pull-up devices twice as wide.
 - The first converter ratio (p/n = 2) gave a duty error of 3.1 % at 4.8 GHz. A ratio of 3.6 brings
   it under 0.7 % at every corner.
+- With the PFD on ``ck_fb`` the first cell's ``modin`` rose 370 ps after the launching ``i`` edge
+  at tt, within the cell's setup of T_in, so the cell never swallowed and every 23 counted 22. The
+  second cell's ``modout`` now drives the first cell alone, and a kit buffer carries ``ck_fb``.
+- The converter on the first cell's ``o`` took 390 ps at ss. Its W = 1 lvt followers dropped the
+  CML levels by 0.9 V, which left the pair tail at 50 mV and the pair nearly without current. Wider
+  followers and a 200 uA pair brought ``o`` from 455 to 311 ps after ``i``.
+- The first idle ``divcnt`` had an even number of inversions from ``en`` to ``run``, so it counted
+  while gated off and idled while counting. One stage of the delay line became a plain inverter.
+- The tail switch of ``divcnt`` left its narrow converter unable to lift ``cox`` above 1.38 V at ss,
+  and the counter read 1 for 47 edges. The converter took the first cell's new sizes.
+
+Testbench failures
+------------------
+
+- The counters in the chain bench's control script reused names of the deck's nodes (``s0`` to
+  ``s3``, ``g0`` to ``g3``), so the sums read waveforms and the printed figures were nonsense. The
+  counters were renamed.
+- The same renaming turned the probe on the first cell's output (``xchain.c1``) into
+  ``xchain.aft1``, a net that does not exist, and the trace back to the launching ``i`` edge
+  would have failed in the first period. It was found by reading the deck before the run and set
+  back to ``c1``.
+- A measure that fails inside the period loop leaves the previous period's vector in place, so a
+  missed edge would have gone on as a stale time. Every measure in the loop now deletes its vector
+  first, so that a miss stops the run with an error.
+- ``pairing_lag`` printed 0 when neither pairing held, and the bit delays printed their start
+  values when no bit moved. Both cases now stop the run with an error.
+- The bit delays were the minimum and maximum over all falls, which mixed the two paths. They are
+  now split by the parity of the fall, and an overlap between the paths stops the run.
+- The loop ran to the last rise before 235 ns (22 periods) and averaged the power over a fixed
+  window. It now counts exactly 21 periods and averages over them.
+- A stop at 222 ns held the 21 periods at tt and ff, but at ss rise 3 came 4.6 ns later than at
+  tt, the 21st period had no end, and the run stopped with an error. The stop went back to 235 ns.
