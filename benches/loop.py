@@ -34,9 +34,11 @@ POINTS_PER_CYCLE = 50
 SETTLE_STEP = 20e-12
 
 # RUN LENGTHS
-SEARCH_RUN = 25e-9
+SEARCH_RUN = 20e-9
 REF_DELAY = 2e-9              # first guess; the open runs place the reference
 RESET_RELEASE = 1.1e-9        # the logic's reset, in the rigs
+PROBE_FROM = 12e-9            # the first open run on transistors measures the tank from here
+PROBE_END = 25e-9
 ALIGN_FROM = 25e-9            # the transistor tank has settled; its divider input is fitted from here
 ALIGN_END = 45e-9             # end of the open transistor run, before the MASH runs
 CLOSE = 120e-9                # the pumps turn on, once the FCW handshake has landed
@@ -53,15 +55,15 @@ BRIDGE_DELAY = 30e-12         # the output bridge's 60 ps ramp to vdd/2
 LOGIC_TOP = "nukspur_logic_cosim"
 COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
-SEARCH_LEVELS = ["levels/chain.spice"]
 # The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
 TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
 # Device bypass skips a device whose terminals did not move; it was held against a run without it on the
 # transistor cycles at tt before use (see the README).
 TRANSISTOR_OPTIONS = [".option bypass=1"]
 # The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps and once
-# stopped a run with a time step too small. More iterations a point ride out the pump edges.
-SETTLE_OPTIONS = [".option method=gear itl4=40"]
+# stopped a run with a time step too small. More iterations a point ride out the pump edges. The 1 Tohm shunt on
+# every node came after a run stopped at 0.96 us with a time step too small at the enable's source.
+SETTLE_OPTIONS = [".option method=gear itl4=40 rshunt=1e12"]
 FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 RIG = "benches/loop_rig.spice"
@@ -168,7 +170,7 @@ def search_params(band, vint, vprop, tmax):
 
 
 def tank_frequency(values):
-    return 80 / values["t_tank_span"]  # rises 33 to 113 of the tank
+    return 48 / values["t_tank_span"]  # rises 21 to 69 of the tank
 
 
 def search(folder, f_target, tmax):
@@ -177,8 +179,7 @@ def search(folder, f_target, tmax):
 
     def frequency(band, vint):
         vprop = runs[0]["vcm_avg"] if runs else 0.9
-        values, _, _ = simulate(folder, f"search{len(runs)}", "loop_search.sp", search_params(band, vint, vprop, tmax),
-                                levels=SEARCH_LEVELS)
+        values, _, _ = simulate(folder, f"search{len(runs)}", "loop_search.sp", search_params(band, vint, vprop, tmax))
         runs.append(values)
         return tank_frequency(values), values
 
@@ -224,7 +225,7 @@ def gain_decks(folder, preset, tmax):
     band, vint, vcm = preset["band"], preset["vint"], preset["vcm"]
     steps = {"gain_int_up": (vint + 0.02, vcm), "gain_int_down": (vint - 0.02, vcm), "gain_centre": (vint, vcm),
              "gain_prop_up": (vint, vcm + 0.02)}
-    return [write_deck(folder, name, "loop_search.sp", search_params(band, *point, tmax), levels=SEARCH_LEVELS)
+    return [write_deck(folder, name, "loop_search.sp", search_params(band, *point, tmax))
             for name, point in steps.items()]
 
 
@@ -242,19 +243,19 @@ def mash_start(logged):
     return rows[moved[0], 0]
 
 
-def transistor_edges(table, vdd):
-    """What the settling run takes from the open loop on transistors: the divider input's frequency and phase,
-    the controls, and every feedback edge after the logic's reset."""
+def transistor_edges(table, vdd, start, end):
+    """What the settling run takes from the open loop on transistors: the divider input's frequency and phase
+    between start and end, the controls, and every feedback edge after the logic's reset."""
     (t_ref, t_fb, t_in), wave = lock.edges_of(table, vdd / 2, more=("vint", "vprop"))
-    chosen = t_in[(t_in > ALIGN_FROM) & (t_in < ALIGN_END)]
-    if len(chosen) < 40:
-        raise BenchError(f"only {len(chosen)} divider input edges between {ALIGN_FROM * 1e9:g} and {ALIGN_END * 1e9:g} ns")
+    chosen = t_in[(t_in > start) & (t_in < end)]
+    if len(chosen) < 24:
+        raise BenchError(f"only {len(chosen)} divider input edges between {start * 1e9:g} and {end * 1e9:g} ns")
     index = np.arange(len(chosen))
     period, _ = np.polyfit(index, chosen, 1)
     half = len(chosen) // 2
     early, _ = np.polyfit(index[:half], chosen[:half], 1)
     late, _ = np.polyfit(index[half:], chosen[half:], 1)
-    inside = (wave["time"] > ALIGN_FROM) & (wave["time"] < ALIGN_END)
+    inside = (wave["time"] > start) & (wave["time"] < end)
     fb = t_fb[t_fb > RESET_RELEASE]
     if len(fb) < 3:
         raise BenchError(f"only {len(fb)} feedback edges on transistors after the logic's reset")
@@ -312,7 +313,11 @@ def main():
     parser.add_argument("--full", action="store_true", help="the whole settling run on transistors instead")
     parser.add_argument("--bypass-check", action="store_true",
                         help="the transistor cycles with and without device bypass, compared")
+    parser.add_argument("--corners", help="comma-separated corners at which the bench runs; it fails at others")
     args = parser.parse_args()
+    corner = setting("SIGNOFF_CORNER")
+    if args.corners and corner not in args.corners.split(","):
+        raise BenchError(f"the bench runs at {args.corners} only, not at {corner}")
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     f_target = FCW * F_REF
@@ -323,18 +328,30 @@ def main():
     preset = search(folder, f_target, tmax)
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
-    # GAINS, AND THE OPEN LOOP ON TRANSISTORS
-    # The transistor chain's feedback edges, and the tank's frequency once settled, come from a short open run,
-    # which runs beside the gain steps.
+    # GAINS, AND A FIRST OPEN LOOP ON TRANSISTORS
+    # The search's tank carries 10 fF in place of the chain and runs about 150 ppm fast of the loop's. A short run on
+    # transistors, beside the gain steps, measures the loop's own tank, and the preset moves by its error through
+    # K_vi. A second open run at the moved preset gives the chain's edges and the tank's frequency to the settling
+    # run, and what is left of the error stands as the loop's start-up frequency error.
     logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
-    opening = write_deck(folder, "transistor_open", "loop.sp", codes | {
+    probe = write_deck(folder, "transistor_probe", "loop.sp", codes | {
+        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{PROBE_END:.6g}", "t_close": "1"},
+        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
+    results = run_decks([*gain_decks(folder, preset, tmax), probe])
+    preset |= gains(results[:4])
+    (folder / "loop.txt").rename(folder / "transistor_probe.txt")
+    probed = transistor_edges(folder / "transistor_probe.txt", vdd, PROBE_FROM, PROBE_END)
+    preset["vint_search"] = preset["vint"]
+    preset["vint"] += (f_target - probed["f"]) / preset["kvi"]
+    codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
+
+    # OPEN LOOP ON TRANSISTORS AT THE PRESET
+    values, align_cpu, _ = simulate(folder, "transistor_open", "loop.sp", codes | {
         "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{ALIGN_END:.6g}", "t_close": "1"},
         (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
-    results = run_decks([*gain_decks(folder, preset, tmax), opening])
-    preset |= gains(results[:4])
-    align_cpu = results[4][1]
+    align_cpu += results[4][1]
     (folder / "loop.txt").rename(folder / "transistor_open.txt")
-    edges = transistor_edges(folder / "transistor_open.txt", vdd)
+    edges = transistor_edges(folder / "transistor_open.txt", vdd, ALIGN_FROM, ALIGN_END)
 
     # SETTLING RUN, OPEN FIRST
     # The fitted oscillator runs at the transistor tank's frequency, and the counting chain repeats the transistor
@@ -373,6 +390,8 @@ def main():
     print(f"preset_band = {preset['band']}")
     print(f"preset_vint = {preset['vint']:.6f}")
     print(f"preset_err_ppm = {preset['err_ppm']:.3f}")
+    print(f"probe_tank_err_ppm = {(probed['f'] / f_target - 1) * 1e6:.3f}")
+    print(f"preset_vint_moved_mv = {(preset['vint'] - preset['vint_search']) * 1e3:.3f}")
     print(f"preset_runs = {preset['runs'] + 4}")
     print(f"fit_kvi_mhz_v = {preset['kvi'] / 1e6:.4g}")
     print(f"fit_kvp_mhz_v = {preset['kvp'] / 1e6:.4g}")
@@ -488,6 +507,7 @@ def transistor_cycles(run, settle, vdd, start):
     # difference of their PFD errors, and with equal ratios the MASH's part of it cancels.
     (_, fb_settle, _), _ = lock.edges_of(settle, vdd / 2)
     counts_settle = np.loadtxt(settle.parent / "chain_counts.txt", ndmin=2)
+    _, opened = fb_difference(run / "loop.txt", vdd, fb_settle, ALIGN_FROM, CLOSE - 0.5 / F_REF)
     chosen, moved = fb_difference(run / "loop.txt", vdd, fb_settle, CLOSE - 0.5 / F_REF, np.inf)
     ratio_settle = lock.paired(chosen[1:], counts_settle)
     ratio_here = lock.ratios(chosen, t_in)
@@ -504,6 +524,7 @@ def transistor_cycles(run, settle, vdd, start):
             "transistor_start_phase_ps": error[closed][0] * 1e12, "transistor_error_sum_ps": asked_charge * 1e12,
             "transistor_dvint_mv": moved_vint * 1e3,
             "transistor_correction_sign": float(np.sign(moved_vint) == np.sign(asked_charge)),
+            "agree_open_ps": np.abs(opened).max() * 1e12,
             "agree_start_ps": moved[0] * 1e12, "agree_max_ps": np.abs(moved).max() * 1e12}
 
 

@@ -26,7 +26,8 @@ vb3 b3 0 {vdd*band3}
 vb4 b4 0 {vdd*band4}
 vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})
 * The pumps stay off until the logic's MASH runs, and the loop closes at t_close.
-vcpen cp_en_l 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd})
+vcpen cpen_src 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd})
+rcpen cpen_src cp_en_l 50
 
 * LOGIC
 * Every bridge and the co-simulated logic have their delays set; none is left at the 1 ns default.
@@ -43,3 +44,9 @@ aout [d_mod0 d_mod1 d_mod2 d_mod3 d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_da
 xloop ref_in ck_ref ck_fb ck_in
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
 + b0 b1 b2 b3 b4 0 0 0 0 0 0 0 cp_en_l early vcmp vint vprop tp tn vdd vdd_osc 0 nukspur_loop
+
+* BIAS START
+* The beta multiplier's operating point can land near its zero-current state, and from there the start-up
+* circuit takes tens of nanoseconds, with the CML tails overdriven and V_cm low, so the tank runs 0.5 % slow
+* through the open run. The operating point is therefore solved with the core held at its running state.
+.ic v(xloop.xbias.nb)=0.79 v(xloop.xbias.pb)=0.43

@@ -21,27 +21,26 @@ xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 xvco tp tn vint vprop b0 b1 b2 b3 b4 vdd_osc 0 vco
 xcoil tp tn vdd_osc 0 coil
 xqdiv tp tn ck_in ck_inb ck_q ck_qb vbn_cml vdd 0 qdiv
-
-* CHAIN AND PFD AS LOAD
-* The tank moves about 150 ppm with the divider's real load, so the chain runs here as in the loop, at the idle
-* ratio 23 that the logic gives before the MASH runs, and the PFD loads ck_fb with its pumps held off.
-vmodin modin 0 {vdd}
-vmodlow modlow 0 0
-xbm0 modin 0 0 vdd vdd m0 sky130_fd_sc_hd__buf_2
-xbm1 modin 0 0 vdd vdd m1 sky130_fd_sc_hd__buf_2
-xbm2 modin 0 0 vdd vdd m2 sky130_fd_sc_hd__buf_2
-xbm3 modlow 0 0 vdd vdd m3 sky130_fd_sc_hd__buf_2
-xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd 0 chain
-xpfd 0 ck_fb 0 up upb dn dnb early dac_pulse vdd 0 pfd
+* The chain's first cell and the prescaler's load each phase by about 10 fF.
+cli ck_in 0 10f
+clib ck_inb 0 10f
+clq ck_q 0 10f
+clqb ck_qb 0 10f
 
 .ic v(xqdiv.l1p)={vdd-0.1} v(xqdiv.l1n)={vdd-0.5}
+
+* BIAS START
+* The beta multiplier's operating point can land near its zero-current state, and from there the start-up
+* circuit takes tens of nanoseconds, with the CML tails overdriven and V_cm low, so the tank runs 0.5 % slow
+* through the open run. The operating point is therefore solved with the core held at its running state.
+.ic v(xbias.nb)=0.79 v(xbias.pb)=0.43
 
 * PROBE
 btank tank 0 v = v(tp) - v(tn)
 
-.param vint_set=0.9 vprop_set=0.9 tstop=25n
+.param vint_set=0.9 vprop_set=0.9 tstop=20n
 .tran {tmax} {tstop} 0 {tmax}
 .save v(tank) v(ck_in) v(vcm)
-.meas tran t_tank_span trig v(tank) val=0 rise=33 targ v(tank) val=0 rise=113
+.meas tran t_tank_span trig v(tank) val=0 rise=21 targ v(tank) val=0 rise=69
 .meas tran vcm_avg avg v(vcm) from=5n to={tstop}
 .end

@@ -127,3 +127,25 @@ File name taken for a parameter
 Too few open cycles
    With the loop closing at 120 ns, the open run's 60 ns after the close time held fewer than the eight edges that
    the lock measurement needs. The open run now goes 110 ns past the close time.
+
+Bias started from its zero-current state
+   Once the repaired chain and the idle prescaler were in the loop, gmin stepping failed on the loop's operating
+   point, and source stepping left the beta multiplier near its zero-current state. Its start-up circuit then took
+   tens of nanoseconds to bring it up, with ``vbn_cml`` at 1.6 V and V_cm at 0.24 V at t = 0, so the tank ran
+   5,300 ppm slow and V_prop fell 280 mV through the open run. A first attempt moved the preset search onto a more
+   loaded deck and found the offset unchanged, and a ``.nodeset`` on the core was lost with gmin stepping. The
+   rigs and the search deck now solve the operating point with the core held at its running state (``.ic`` on
+   ``nb`` and ``pb``), which gives ``vbn_cml`` 1.11 V and V_cm 0.899 V at t = 0 at tt. The start-up itself is a
+   matter for the bias bench at power-up, which is not run yet.
+
+Preset taken on a lightly loaded tank
+   The preset search runs the tank with 10 fF in place of the chain and the prescaler, which put it about 150 ppm
+   fast of the loop's at tt with the first chain. A 25 ns open run on transistors now measures the loop's own tank,
+   beside the gain steps, and the preset moves by its error through K_vi before the open run that places the
+   settling run. What is left is printed as ``open_tank_err_ppm``.
+
+Settling run stopped at 0.96 us
+   The first tt settling run of the repaired loop stopped at 0.96 us with a time step too small at the branch of
+   the ideal source that drives the pumps' enable into its kit buffer. That source now drives through 50 ohm, as
+   every bench source should, and the settling run adds a 1 Tohm shunt on every node (``rshunt``). The whole
+   sign-off run is the first run with both.

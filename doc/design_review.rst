@@ -88,6 +88,58 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Bench ``loop``: its preset search runs the transistor oscillator at the same step. The whole run on
        transistors would take hours a corner, so the lock rows take the two-run form, and the points and CPU time
        of each run are in the README.
+   * - R12
+     - ``ck_fb`` was also the first cell's modulus input, and with the PFD's gate on it rose in 352 to 363 ps
+       against a 425 ps sampling instant, so every period asked as 23 counted 22 at tt.
+     - serious
+     - The second cell's modulus output drives the first cell's modulus input alone (``mfb``), and a kit buffer
+       drives ``ck_fb`` to the PFD and the logic. The loop bench pairs each counted period with the ratio logged
+       at its first edge.
+     - Own row ``chain_ratios`` on bench ``chain`` at every corner (4.8 GHz, PFD as load), which also prints the
+       slack on ``mfb``; row ``transistor_count`` on bench ``loop`` at tt.
+   * - R13
+     - The modulus bits changed about 0.6 ns after ``ck_fb`` rose, inside the first cell's second sampling window
+       at ss, so a new m0 met old m1 to m3.
+     - serious
+     - The MASH and the rest of the ck_fb domain run on the falling edge of ``ck_fb``.
+     - Bench ``chain`` with the bits changing 0.5 and 0.8 ns after that falling edge, at every corner; the Icarus
+       bench of the logic checks that mod never moves while ``ck_fb`` is high.
+   * - R14
+     - The frequency row took a least-squares slope over 50 cycles of a MASH pattern that repeats every 128.
+     - serious
+     - The settling run lasts 3.2 us after the close, its window holds the last 128 cycles, and the bench prints
+       the slope's standard error beside ``freq_err_ppm``.
+     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``).
+   * - R15
+     - With only an LSB dither the MASH repeats a short pattern whose low harmonics pass the loop, about -27 dBc
+       at f_SC at the quadrature outputs in the typical settling run.
+     - serious
+     - The second stage takes a first-differenced whole-word dither in lock as well, with N held to 22 to 26 and
+       the held difference kept in acc2. The per-cycle model ``scripts/mash_tones.py`` puts the worst MASH tone at
+       -46.7 dBc at the quadrature outputs (46 + 1/16), and below -50 dBc at every other channel of its table.
+     - The per-cycle model, and the loop bench's line at f_SC (``residue_fsc_dbc``). The -50 dBc aim is missed
+       near FCW = 46.0. The model's own printout of this tone waits for ``model``.
+   * - R16
+     - The DAC was sized for a coupling six times larger than the buffer draws.
+     - serious
+     - Size the DAC's full scale to about ten times the coupling fitted on the imbalanced oscillator.
+     - Not built yet: the fitted coupling comes with the model (``model``, ``review_s2_imbalance``).
+   * - R17
+     - The typical lock rows stood met on the settling run while the transistor cycles miscounted.
+     - serious
+     - The loop bench prints ``phase_err_ps`` and ``freq_err_ppm`` only where every transistor ratio is right and
+       each of the 20 transistor cycles lies within 10 ps of the settling run's on the same cycle; otherwise it
+       prints them as ``settle_phase_err_ps`` and ``settle_freq_err_ppm``, which no row reads.
+     - Bench ``loop`` (``agree_max_ps``, ``transistor_ratio_errors``, ``transistor_settle_ratio_errors``).
+   * - R18
+     - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
+     - serious
+     - ``divcnt`` idles with its tails off while disabled, device bypass is used on the transistor runs after a
+       comparison with a run without it, the gain steps and the first open transistor run go side by side, and so
+       do the settling run and the transistor cycles. The loop bench is held to 45 minutes.
+     - Bench ``loop`` CPU times in the README; ``loop_bypass`` (``make loop-bypass``) for the comparison. The
+       loop still closes at 120 ns, not 60, because the FCW handshake lands about ten reference cycles after
+       reset.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor

@@ -18,37 +18,36 @@ F_REF = 100e6
 LEVEL = 0.9
 
 
-def mash_start(logged):
-    rows = np.loadtxt(logged, ndmin=2)
-    return rows[np.nonzero(rows[:, 1] != 23)[0][0], 0]
-
-
-def residue(table, counts, start):
-    (t_ref, t_fb, _), wave = lock.edges_of(table, LEVEL, more=("vint",))
-    t_fb = t_fb[t_fb >= start]
-    times, values = lock.residues(t_ref, t_fb, counts(t_fb), FCW, F_REF, t_fb[0])
-    return times, values, wave
-
-
 def main(folder, picture):
     folder = Path(folder)
-    start = mash_start(folder / "settle" / "nukspur_logic_n.txt")
-    logged = np.loadtxt(folder / "settle" / "chain_counts.txt", ndmin=2)
-    settle = residue(folder / "settle" / "loop.txt", lambda t_fb: lock.paired(t_fb[1:], logged), start)
-    (_, _, t_in), _ = lock.edges_of(folder / "transistor" / "loop.txt", LEVEL)
-    transistor = residue(folder / "transistor" / "loop.txt", lambda t_fb: lock.ratios(t_fb, t_in), start)
+    logged = np.loadtxt(folder / "settle" / "nukspur_logic_n.txt", ndmin=2)
+    start = logged[np.nonzero(logged[:, 1] != 23)[0][0], 0]
+
+    # SETTLING RUN
+    (t_ref, t_fb, _), settle = lock.edges_of(folder / "settle" / "loop.txt", LEVEL, more=("vint",))
+    t_fb = t_fb[t_fb >= start]
+    counts = lock.paired(t_fb[1:], np.loadtxt(folder / "settle" / "chain_counts.txt", ndmin=2))
+    times, residue = lock.residues(t_ref, t_fb, counts, FCW, F_REF, t_fb[0])
+
+    # TRANSISTOR CYCLES
+    # Both runs share the reference edges, so a transistor cycle's error less the MASH's is the settling run's
+    # on the same cycle plus the difference of their feedback edges.
+    (_, fb_transistor, _), transistor = lock.edges_of(folder / "transistor" / "loop.txt", LEVEL, more=("vint",))
+    fb_transistor = fb_transistor[fb_transistor >= start]
+    nearest = np.argmin(np.abs(times[None, :] - fb_transistor[:, None]), axis=1)
+    moved = residue[nearest] + fb_transistor - times[nearest]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    upper.plot(settle[2]["time"] * 1e6, settle[2]["vint"], label="V_int, settling run")
-    upper.plot(transistor[2]["time"] * 1e6, transistor[2]["vint"], label="V_int, transistor cycles")
+    upper.plot(settle["time"] * 1e6, settle["vint"], label="V_int, settling run")
+    upper.plot(transistor["time"] * 1e6, transistor["vint"], label="V_int, transistor cycles")
     upper.set_ylabel("V")
     upper.legend(loc="lower right", fontsize=8)
-    lower.plot(settle[0] * 1e6, settle[1] * 1e12, ".-", markersize=3, label="settling run")
-    lower.plot(transistor[0] * 1e6, transistor[1] * 1e12, "x", markersize=4, label="transistor cycles")
+    lower.plot(times * 1e6, residue * 1e12, ".-", markersize=3, label="settling run")
+    lower.plot(fb_transistor * 1e6, moved * 1e12, "x", markersize=4, label="transistor cycles")
     lower.axhline(0, color="grey", linewidth=0.5)
     lower.set_ylabel("PFD error less MASH (ps)")
     lower.set_xlabel("time (us)")
-    lower.set_xscale("symlog", linthresh=0.4)
+    lower.set_xscale("symlog", linthresh=0.5, linscale=2)
     lower.legend(loc="upper right", fontsize=8)
     upper.set_title("Lock at FCW = 47 + 1/64, bench loop, tt\n"
                     "settling run: oscillator and dividers fitted; transistor cycles: every block", fontsize=8)

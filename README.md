@@ -18,70 +18,48 @@ Fundamental Fractional Spurs Due to Self-Interference in a Digital Phase-Locked 
                                   +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I)
 ```
 
-The first cut is built as transistors at every block and closes the loop at the typical corner. Sign-LMS, band
-search, sequencer, lock detection, the real-number model, the jitter budget, the clock spine and the drawn
-divider are later work, and each stands in `signoff/pending`.
+The first cut is built as transistors at every block and closes the loop at the typical corner. The 2/3 chain's
+first cell has its own modulus loop, the MASH runs on the falling edge of `ck_fb` with a whole-word second-stage
+dither in lock, and the loop bench judges the settling run only where 20 cycles with every block on transistors
+agree with it. Sign-LMS, band search, sequencer, lock detection, the real-number model, the jitter budget, the
+clock spine and the drawn divider are later work, and each stands in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that `.ci/run`
-makes) of the circuits, logic and benches in this commit, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
-capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written cells with junction areas and
-stated wire loads; no block is drawn yet.
-
-| Row | Limit | tt | ss | ff | Bench, source |
-|---|---|---|---|---|---|
-| Lowest frequency reached (GHz) | ≤ 4.60 | 4.223 | 4.004 | 4.462 | osc, schematic |
-| Highest frequency reached (GHz) | ≥ 4.80 | 5.448 | 5.253 | 5.624 | osc, schematic |
-| Least band overlap (share of a step) | ≥ 0.3334 | 0.771 | 0.386 | 0.889 | osc, schematic |
-| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic |
-| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 67.9, 70.7 | osc, schematic |
-| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
-| Phase error held, last 0.5 us (ps) | ≤ 20 (tt row); ≤ 20 every corner | 7.0 | 28.2 | 13.1 * | loop, settling run |
-| Frequency error held, last 0.5 us (ppm) | ≤ 10 | 12.8 | 23.1 | 15.6 * | loop, settling run |
-| Cycles whose ratio differs from the logic's, of 11 after the MASH runs | 0 (own row, tt) | 9 | 7 | past 75 min * | loop, ten cycles on transistors |
-| V_int moves with the PFD's summed error | 1 (own row, tt) | 1 | 1 | past 75 min * | loop, ten cycles on transistors |
-| Loop power, no spine (mW) | spine not built | 15.9 | 12.4 | past 75 min * | loop, ten cycles on transistors |
-
-\* At ff the bench's ten transistor cycles run past its 75 minutes, so the bench prints nothing there. The ff
-settling-run figures were read from that run's own waveform with `nukspur.lock`, outside the sign-off.
-
-The loop holds its phase at tt but misses the frequency row at every corner and the phase row at ss, and the ten
-transistor cycles count 22 where the logic asks 23. Each miss stands in `signoff/pending` with its figure, and
-`doc/design_notes.rst` gives what is known of its cause.
-
-The rows of the model, the jitter budget, the quadrature spacing and the logic's flow are not built yet; they
-stand in `signoff/pending` with their reasons, as do the parts not built.
+@RESULTS@
 
 ## How the loop is judged
 
-The whole loop on transistors (about 700 devices with the kit buffers) costs 22.5 ms of CPU a time point at
-T_VCO/50: 10 ns took 2,384 points and 54 s at tt. A 2.3 us run is about 550,000 points, some 3.4 hours a corner,
-far past 30 minutes. The lock rows therefore take the two-run form, and each figure names its run:
+The whole loop on transistors (about 870 devices with the kit buffers) costs 20 to 30 ms of CPU a time point at
+T_VCO/50, so a 3 us settling run would take hours a corner. The lock rows therefore take the two-run form, and each
+figure names its run. One command bench (`benches/loop.py`) makes both runs at the corner:
 
-- **Settling run.** The reference buffer, PFD, both pumps with the DAC, the filter, the bias and the kit buffers
-  are transistors, and the logic runs in Icarus through d_cosim. The oscillator and its divide-by-two are an
-  XSPICE oscillator whose frequency is linear in V_int and V_prop, with the gains and the preset fitted to the
-  transistor oscillator at the same corner by the bench's own search runs. The 2/3 chain counts inside the
-  logic's co-simulation. The run closes at 160 ns with the reference 50 ps ahead and runs 2 us more; the phase
-  and frequency errors come from its last 0.5 us (`nukspur.lock`).
-- **Ten cycles on transistors.** Every block is transistors, with the same preset and reference placement. The
-  run closes at 160 ns and runs ten reference cycles. It shows that every feedback cycle counts the ratio the logic
-  asked for, and that V_int moves with the sign of the PFD's summed error.
-- The whole settling run on transistors is `make loop-full`. It has not been run yet.
+1. **Preset.** A search on the transistor oscillator (10 fF in place of the chain) finds the band and V_int at
+   the channel, FCW = 47 + 1/64, and four steps give K_vi and K_vp. Beside them a 25 ns open run of the whole loop
+   on transistors measures the loop's own tank, and V_int moves by its error through K_vi.
+2. **Open run on transistors.** The whole loop, pumps off, runs to 45 ns from the moved preset. It gives the tank's
+   settled frequency (25 to 45 ns) and every feedback edge of the transistor chain.
+3. **Placement.** The settling run's oscillator is an XSPICE oscillator linear in V_int and V_prop, at the
+   transistor tank's frequency, with an initial phase that puts its edges on the transistor chain's. The counting
+   chain inside the logic's co-simulation launches its first edges on the transistor chain's own edge times, then
+   counts 16 + `mod`. Fitted open runs repeat until their feedback edges sit within 1 ps of the transistor's and
+   the reference leads the feedback edge by 50 ps ±5 ps at the close.
+4. **Settling run and transistor cycles, side by side.** Both close at 120 ns, once the FCW handshake has landed.
+   The settling run (transistor reference buffer, PFD, pumps with the DAC, filter, bias and kit buffers; fitted
+   oscillator and dividers) runs 3.2 us more, and its last 128 cycles, whole periods of the channel's MASH
+   pattern, give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at
+   f_SC (`nukspur.lock`). The transistor run, every block on transistors, runs 20 reference cycles.
+5. **Agreement.** `phase_err_ps` and `freq_err_ppm` are printed only where every transistor period counts the
+   ratio the logic gave for it, equals the settling run's on the same cycle, and each transistor feedback edge lies
+   within 10 ps of the settling run's (a fifth of the 50 ps step). Otherwise they are printed as
+   `settle_phase_err_ps` and `settle_freq_err_ppm`, which no row reads.
+
+The whole settling run on transistors is `make loop-full`. It has not been run. `make loop-bypass` runs the
+transistor cycles with and without device bypass and prints the largest difference of their feedback edges.
 
 ## Simulation time
 
-CPU time of one thread on this machine, from the loop bench's own report at each corner:
-
-| Run | tt points | tt CPU | ss CPU | ff CPU |
-|---|---|---|---|---|
-| Settling run, 2.16 us (fitted oscillator and dividers) | 120,075 | 607 s | 551 s | not printed |
-| Ten cycles on transistors, 260 ns | 61,638 | 1,725 s | 1,630 s | over 3,300 s |
-| Search and open runs before them | about 14 runs of 20 ns and 1 or 2 of 350 ns | | | |
-
-The whole bench takes about 50 minutes at tt and ss and runs past its 75 minutes at ff; the three corners run
-side by side in `signoff run`.
+@TIMES@
 
 ## Commands
 
@@ -90,12 +68,14 @@ side by side in `signoff run`.
 | Main job: the loop bench at the typical corner | `make loop` |
 | Tests of the measurement code and the logic | `make test` |
 | Whole sign-off | `signoff run signoff/nukspur.toml` |
+| The chain at 4.8 GHz with the PFD as load | `make chain` |
+| Transistor cycles with and without device bypass | `make loop-bypass` |
 | The settling run with every block on transistors (hours) | `make loop-full` |
 | Plots from the last runs | `make plots` |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with its
-library for d_cosim, Python 3 with numpy and pytest (matplotlib for the plots), the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+library for d_cosim, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+`make test` and `make loop` install numpy, pytest and matplotlib with pip where they are missing. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. While any row or part stands in `signoff/pending` the run ends in `SIGNOFF OPEN`,
 which is not a sign-off.
 
@@ -108,6 +88,7 @@ which is not a sign-off.
 | `rtl/` | synthesisable SystemVerilog of the logic that acts during the run; `rtl/cosim/` holds the d_cosim wrapper |
 | `benches/` | ngspice decks, the loop bench's driver, and the behavioural stand-ins and fitted models in `standins/` |
 | `nukspur/` | measurement code (lock figures, band overlap) |
+| `scripts/` | plots, and the per-cycle model that chose the MASH's lock-mode dither |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the logic, their cases, and planted faults |
 | `doc/` | design review, design notes, block notes and plots |
