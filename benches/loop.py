@@ -457,8 +457,9 @@ def full(folder, vdd, params, logic, run, start):
     values, cpu, points = simulate(folder, "full", "loop.sp", params | {"tstop": f"{CLOSE + run:.6g}"},
                                    (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
     logged = np.loadtxt(folder / "nukspur_logic_n.txt", ndmin=2)
-    (_, t_fb, t_in), _ = lock.edges_of(folder / "loop.txt", vdd / 2)
-    found = lock.from_table(folder / "loop.txt", FCW, F_REF, None, vdd / 2, start, None, WINDOW_CYCLES)
+    (t_ref, t_fb, t_in), _ = lock.edges_of(folder / "loop.txt", vdd / 2)
+    running = t_fb[t_fb > start - 1.5 / F_REF]
+    found = lock.figures(t_ref, running, None, FCW, F_REF, None, start, lock.ratios(running, t_in), WINDOW_CYCLES)
     for name, value in found.items():
         print(f"full_{name} = {value:.6g}")
     print(f"full_ratio_errors = {ratio_errors(t_fb, t_in, logged, start)}")

@@ -149,3 +149,9 @@ Settling run stopped at 0.96 us
    the ideal source that drives the pumps' enable into its kit buffer. That source now drives through 50 ohm, as
    every bench source should, and the settling run adds a 1 Tohm shunt on every node (``rshunt``). The whole
    sign-off run is the first run with both.
+
+Operating point lost again after the enable's resistor
+   With the 50 ohm resistor on the enable's source, gmin stepping failed again on the loop's operating point, and
+   true gmin stepping returned a point with ``nb`` and ``pb`` held but the start-up node at 0.64 V and
+   ``vbn_cml`` at 1.6 V, so the first whole sign-off run probed the tank 4,400 ppm slow. Holding the start-up node,
+   ``vbn_cml`` and V_cm as well lets dynamic gmin stepping converge, with the bias at its running state.
