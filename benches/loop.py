@@ -57,8 +57,8 @@ COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
 # The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
 TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
-# Device bypass skips a device whose terminals did not move; it was held against a run without it on the
-# transistor cycles at tt before use (see the README).
+# Device bypass skips a device whose terminals did not move. Its comparison with a run without it on the
+# transistor cycles (--bypass-check) has not finished yet (see the README).
 TRANSISTOR_OPTIONS = [".option bypass=1"]
 # The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps and once
 # stopped a run with a time step too small. More iterations a point ride out the pump edges. The 1 Tohm shunt on

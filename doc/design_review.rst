@@ -134,12 +134,13 @@ covering test belongs to later work, the row says so and names its key in ``sign
    * - R18
      - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
      - serious
-     - ``divcnt`` idles with its tails off while disabled, device bypass is used on the transistor runs after a
-       comparison with a run without it, the gain steps and the first open transistor run go side by side, and so
-       do the settling run and the transistor cycles. The loop bench is held to 45 minutes.
-     - Bench ``loop`` CPU times in the README; ``loop_bypass`` (``make loop-bypass``) for the comparison. The
-       loop still closes at 120 ns, not 60, because the FCW handshake lands about ten reference cycles after
-       reset.
+     - ``divcnt`` idles with its tails off while disabled, the gain steps and the first open transistor run go
+       side by side, and so do the settling run and the transistor cycles. The loop bench is held to 45 minutes
+       and runs at tt alone in the sign-off.
+     - Bench ``loop`` CPU times in the README. Device bypass is on in the transistor runs, but its comparison with
+       a run without it (``make loop-bypass``) was stopped unfinished, so it is not shown to hold the phase within
+       1 ps. The loop still closes at 120 ns, not 60, because the FCW handshake lands about ten reference cycles
+       after reset.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor
