@@ -68,7 +68,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Only the I phase drives the chain, which adds 10 to 18 fF to it and skews the quadrature by about 2 ps.
      - serious
      - Equal loads on all four phases; ``divcnt`` on Q is the load twin of the chain's first cell.
-     - Bench ``qdiv`` (run outside CI). The spacing rows wait for ``spine`` and ``spacing_meter``.
+     - Bench ``qdiv`` (run outside CI, and not rerun since ``divcnt`` idles with its tails off in lock, which may
+       move the load on Q against I). The spacing rows wait for ``spine`` and ``spacing_meter``.
    * - R9
      - The reference buffer kicks the tank on both edges, and the falling edge's term flips sign with the parity
        of FCW's integer part.
@@ -135,12 +136,12 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
      - serious
      - ``divcnt`` idles with its tails off while disabled, the gain steps and the first open transistor run go
-       side by side, and so do the settling run and the transistor cycles. The loop bench is held to 45 minutes
-       and runs at tt alone in the sign-off.
+       side by side, and so do the settling run and the transistor cycles. The loop bench runs at tt alone in the
+       sign-off, with 70 minutes.
      - Bench ``loop`` CPU times in the README. Device bypass is on in the transistor runs, but its comparison with
        a run without it (``make loop-bypass``) was stopped unfinished, so it is not shown to hold the phase within
-       1 ps. The loop still closes at 120 ns, not 60, because the FCW handshake lands about ten reference cycles
-       after reset.
+       1 ps. The 45-minute aim is missed at tt (README), and the loop still closes at 120 ns, not 60, because the FCW
+       handshake lands about ten reference cycles after reset.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor
