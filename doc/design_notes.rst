@@ -76,7 +76,12 @@ Frequency error of the settling run
    ========  =========================================  ============  ===============================
    1         DAC pattern at 16 LSB                      30.3          6.3
    2         DAC pattern at 2 LSB                       12.8          4.2
+   3         repaired chain, lock-mode MASH dither,     37.6          not read
+             128-cycle window; run stopped at 1.65 us
    ========  =========================================  ============  ===============================
+
+   Attempt 3 read its last 128 cycles before the stop, from 0.37 to 1.65 us, while the loop was still settling,
+   so it does not measure the held frequency.
 
    The pattern accounted for about a third of the wander. What remains is not explained yet; pump mismatch
    (up to 4 % at the rails) folding the MASH's +-425 ps error into a tone at the channel offset is the likely
@@ -147,8 +152,10 @@ Preset taken on a lightly loaded tank
 Settling run stopped at 0.96 us
    The first tt settling run of the repaired loop stopped at 0.96 us with a time step too small at the branch of
    the ideal source that drives the pumps' enable into its kit buffer. That source now drives through 50 ohm, as
-   every bench source should, and the settling run adds a 1 Tohm shunt on every node (``rshunt``). The whole
-   sign-off run is the first run with both.
+   every bench source should, and the settling run adds a 1 Tohm shunt on every node (``rshunt``). Neither cured
+   it: in the whole sign-off run the settling run stopped at 1.65 us with the same message at the same source, so
+   the loop bench prints nothing at tt. The cause is not found yet. The next steps are a settling run with its
+   waveforms saved up to the stop, to see which block switches there, and a smaller maximum step.
 
 Operating point lost again after the enable's resistor
    With the 50 ohm resistor on the enable's source, gmin stepping failed again on the loop's operating point, and

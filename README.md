@@ -18,15 +18,47 @@ Fundamental Fractional Spurs Due to Self-Interference in a Digital Phase-Locked 
                                   +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I)
 ```
 
-The first cut is built as transistors at every block and closes the loop at the typical corner. The 2/3 chain's
-first cell has its own modulus loop, the MASH runs on the falling edge of `ck_fb` with a whole-word second-stage
-dither in lock, and the loop bench judges the settling run only where 20 cycles with every block on transistors
-agree with it. Sign-LMS, band search, sequencer, lock detection, the real-number model, the jitter budget, the
+The first cut is built as transistors at every block. The 2/3 chain's first cell has its own modulus loop, the
+MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither in lock, and the loop bench judges
+the settling run only where 20 cycles with every block on transistors agree with it. The settling run does not
+reach its end yet, so no lock row is met (Results). Sign-LMS, band search, sequencer, lock detection, the real-number model, the jitter budget, the
 clock spine and the drawn divider are later work, and each stands in `signoff/pending`.
 
 ## Results
 
-@RESULTS@
+Every figure below comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that `.ci/run`
+makes) of the circuits, logic and benches in this commit, at the corners of the locked limits: tt (1.8 V, 27 °C),
+ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written
+cells with junction areas and stated wire loads; no block is drawn yet. The loop bench runs at tt alone in the
+sign-off.
+
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency reached (GHz) | ≤ 4.60 | 4.223 | 4.004 | 4.462 | osc, schematic |
+| Highest frequency reached (GHz) | ≥ 4.80 | 5.448 | 5.253 | 5.624 | osc, schematic |
+| Least band overlap (share of a step) | ≥ 0.3334 | 0.771 | 0.386 | 0.889 | osc, schematic |
+| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic |
+| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 67.9, 70.7 | osc, schematic |
+| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
+| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
+| Chain slack on the first cell's modulus input (ps) | > 0 | 128 | 16 | 193 | chain, schematic |
+| Chain delay, divider input to `ck_fb` (ps) | | 380 | 525 | 295 | chain, schematic |
+| Lock rows on transistors at tt | phase ≤ 20 ps, frequency ≤ 10 ppm, ratios 0 wrong, correction 1 | not printed | not run | not run | loop |
+
+The loop bench prints no figure at tt. Its settling run stops at 1.65 us with a time step too small at the
+pumps' enable source, and the bench fails once the transistor cycles end. Over the last 128 cycles before the stop
+(0.37 to 1.65 us, while the loop is still settling) the settling run held 21.2 ps and 37.6 ± 1.7 ppm, with the
+MASH's line at f_SC at 1.4 ps (−39.7 dBc at the quadrature outputs). These were read from that run's waveform with
+`nukspur.lock`, outside the sign-off, and judge nothing. The open transistor run placed the settling run's edges
+within 0.01 ps of the transistor chain's and the reference 50.5 ps ahead at the close, but the transistor tank was
+still drifting 120 ppm between 25 and 45 ns.
+
+The lock plot (`doc/plots/lock.png`) is still the first loop's settling run, from before the chain's repair;
+`make plots` redraws it with the transistor cycles once the settling run reaches its end.
+
+The chain now counts every ratio right at every corner with the PFD as load, and the oscillator rows hold at tt,
+ss and ff. Every unmet row and every part not built stands in `signoff/pending` with its figure or reason, and
+`doc/design_notes.rst` gives what is known of each failure.
 
 ## How the loop is judged
 
@@ -59,7 +91,21 @@ transistor cycles with and without device bypass and prints the largest differen
 
 ## Simulation time
 
-@TIMES@
+Wall time of each run in the whole sign-off run above, read from its files' times, with the benches sharing
+eight cores (one thread a run):
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Oscillator, 32 bands at three V_int | 14.5 min | | |
+| Chain at 4.8 GHz, 235 ns at an 8 ps step | 8.1 min | 8.0 min | 8.6 min |
+| Loop: search, 11 runs of 20 ns on the oscillator | 1.4 min | not run | not run |
+| Loop: gain steps beside the 25 ns open run on transistors | 3.0 min | not run | not run |
+| Loop: 45 ns open run on transistors | 6.0 min | not run | not run |
+| Loop: three fitted open runs of 230 ns | 4.6 min | not run | not run |
+| Loop: settling run, stopped at 1.65 us (91,957 points) | 9.5 min | not run | not run |
+| Loop: 20 transistor cycles, 325 ns, beside the settling run | @TRANSISTOR@ | not run | not run |
+
+The loop bench took @WALL@ minutes at tt, past the 45 minutes aimed at, and has 70 in the configuration.
 
 ## Commands
 
@@ -75,7 +121,8 @@ transistor cycles with and without device bypass and prints the largest differen
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with its
 library for d_cosim, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
-`make test` and `make loop` install numpy, pytest and matplotlib with pip where they are missing. Only a last line of `SIGNOFF PASS` from
+`make test` and `make loop` install numpy, pytest and matplotlib with pip where they are missing. Only a last
+line of `SIGNOFF PASS` from
 `signoff run` is signed off. While any row or part stands in `signoff/pending` the run ends in `SIGNOFF OPEN`,
 which is not a sign-off.
 
