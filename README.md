@@ -27,7 +27,8 @@ clock spine and the drawn divider are later work, and each stands in `signoff/pe
 ## Results
 
 Every figure below comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that `.ci/run`
-makes) of the circuits, logic and benches in this commit, at the corners of the locked limits: tt (1.8 V, 27 °C),
+makes) of the circuits, logic and benches in this commit, read from its benches' logs before the run ended (its
+loop bench and the planted fault's reruns had not finished then), at the corners of the locked limits: tt (1.8 V, 27 °C),
 ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written
 cells with junction areas and stated wire loads; no block is drawn yet. The loop bench runs at tt alone in the
 sign-off.
@@ -103,9 +104,11 @@ eight cores (one thread a run):
 | Loop: 45 ns open run on transistors | 6.0 min | not run | not run |
 | Loop: three fitted open runs of 230 ns | 4.6 min | not run | not run |
 | Loop: settling run, stopped at 1.65 us (91,957 points) | 9.5 min | not run | not run |
-| Loop: 20 transistor cycles, 325 ns, beside the settling run | @TRANSISTOR@ | not run | not run |
+| Loop: 20 transistor cycles, 325 ns, beside the settling run | over 34 min | not run | not run |
 
-The loop bench took @WALL@ minutes at tt, past the 45 minutes aimed at, and has 70 in the configuration.
+The loop bench ran for more than 50 minutes at tt, past the 45 minutes aimed at, and has 70 in the
+configuration. The transistor cycles were still running after 34 minutes, alone on the machine, when this
+table was written, so their points and CPU time are not recorded.
 
 ## Commands
 
