@@ -29,9 +29,12 @@ OPEN_TRIES = 5
 
 # STEPS
 # The oscillator's search and the transistor runs take T_VCO/50, the step that sets the tank's trapezoidal error.
-# The settling run has no tank, so a coarser step serves and the pump edges set their own steps.
+# The settling run has no tank, so a coarser step serves and the pump edges set their own steps. Its largest step
+# also sets ngspice's smallest (1e-11 of it), which must stay above a double's resolution of time at the run's end
+# (4.2e-22 s at 3.3 us). At 20 ps a fitted oscillator edge landed inside it and stopped the run with a time step
+# too small at 0.96 and at 1.65 us.
 POINTS_PER_CYCLE = 50
-SETTLE_STEP = 20e-12
+SETTLE_STEP = 50e-12
 
 # RUN LENGTHS
 SEARCH_RUN = 20e-9
@@ -60,9 +63,8 @@ TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.
 # Device bypass skips a device whose terminals did not move. Its comparison with a run without it on the
 # transistor cycles (--bypass-check) has not finished yet (see the README).
 TRANSISTOR_OPTIONS = [".option bypass=1"]
-# The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps and once
-# stopped a run with a time step too small. More iterations a point ride out the pump edges. The 1 Tohm shunt on
-# every node came after a run stopped at 0.96 us with a time step too small at the enable's source.
+# The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps. More
+# iterations a point ride out the pump edges, and a 1 Tohm shunt on every node keeps the switched-off ones defined.
 SETTLE_OPTIONS = [".option method=gear itl4=40 rshunt=1e12"]
 FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]

@@ -150,12 +150,25 @@ Preset taken on a lightly loaded tank
    settling run. What is left is printed as ``open_tank_err_ppm``.
 
 Settling run stopped at 0.96 us
-   The first tt settling run of the repaired loop stopped at 0.96 us with a time step too small at the branch of
-   the ideal source that drives the pumps' enable into its kit buffer. That source now drives through 50 ohm, as
-   every bench source should, and the settling run adds a 1 Tohm shunt on every node (``rshunt``). Neither cured
-   it: in the whole sign-off run the settling run stopped at 1.65 us with the same message at the same source, so
-   the loop bench prints nothing at tt. The cause is not found yet. The next steps are a settling run with its
-   waveforms saved up to the stop, to see which block switches there, and a smaller maximum step.
+   The first tt settling runs of the repaired loop stopped at 0.96 us and at 1.65 us with a time step too small,
+   blamed on the branch of the pumps' enable source. A 50 ohm source resistor and a 1 Tohm shunt on every node did
+   not cure it. A rerun with every node saved up to the stop showed a quiet circuit at 20 ps steps right up to it,
+   and the step then collapsed to 2.5e-23 s. We take the cause to be the time's resolution. ngspice's smallest step
+   is 1e-11 of the largest (2e-22 s at 20 ps), while a double resolves time near 1.65 us only to 2.1e-22 s and the
+   fitted oscillator's phase, some 4,000 turns by then, places its edges no closer than that. An edge that landed a
+   resolution step behind a time point would force a backup shorter than the smallest step. This was not traced
+   inside ngspice. The settling run now takes a 50 ps largest step, whose smallest step (5e-22 s) stays above the
+   resolution at the run's end (4.2e-22 s at 3.3 us). The same deck then ran its whole 3.3 us at 50 ps and at 40
+   ps, and reached 1.7 us at 10 ps and with the trapezoidal rule.
+
+Open tank drifting after the bias was held
+   With the bias core, ``vbn_cml`` and V_cm held as initial conditions, the open transistor tank still drifted
+   120 ppm between 25 and 45 ns. V_cm was held at 0.900 V, 1 mV off its own value, and its buffer's Miller loop
+   took 40 ns to recover, pulling V_cm down to 0.827 V on the way. V_prop follows V_cm through R_p and C_p
+   (24 ns), so it dipped by 24 mV and moved the tank through K_vp. The settling run showed the same dip. The rigs
+   now give those five nodes as a node set, which guides the operating point without holding it. Dynamic gmin
+   stepping converges on the settling rig and on the whole transistor loop, and V_cm starts at its own 0.899 V
+   with no dip.
 
 Operating point lost again after the enable's resistor
    With the 50 ohm resistor on the enable's source, gmin stepping failed again on the loop's operating point, and

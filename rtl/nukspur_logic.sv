@@ -1,26 +1,38 @@
-// Logic that runs during the closed loop: FCW register, MASH and cancellation pattern.
+// Whole on-chip logic: registers, sequencer, band search, lock detection, MASH and cancellation.
 module nukspur_logic #(
   parameter logic [25:0] FCW_RESET = 26'd47 << 20
 ) (
+  // register port, synchronous to ck_ref
+  input  logic        rst_n,
+  input  logic [4:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic        locked,
+  output logic        cal_sat,
+
+  // clocks and analog inputs
   input  logic        ck_ref,
   input  logic        ck_fb,
-  input  logic        rst_n,
-  input  logic [25:0] fcw_in,
-  input  logic        fcw_write,
-  output logic        fcw_busy,
-  input  logic [5:0]  amp,
-  input  logic [7:0]  theta,
-  input  logic        cal_dither,
+  input  logic        ck_cnt,      // divcnt bit 4
+  input  logic [4:0]  cnt_low,     // divcnt bits 4 to 0
+  input  logic        early,
+  input  logic        vcmp,
+
+  // analog controls
+  output logic [4:0]  band,
   output logic [3:0]  mod,
-  output logic [6:0]  dac
+  output logic [6:0]  dac,         // sign (1 sinks), magnitude
+  output logic [5:0]  vpre,
+  output logic [3:0]  vfine,       // comparator threshold above the ladder, 1/16 ladder step
+  output logic        preset,
+  output logic        cp_en,
+  output logic        cnt_en,
+  output logic [1:0]  pump_trim
 );
 
   logic        rst_ref_n;
   logic        rst_fb_n;
-  logic [25:0] fcw;
-  logic        apply_ref;
-  logic        load_fb;
-  logic        cal_dither_fb;
 
   // RESETS
   nukspur_reset_sync u_reset_ref (
@@ -29,7 +41,6 @@ module nukspur_logic #(
     .rst_sync_n (rst_ref_n)
   );
 
-  // The whole ck_fb domain runs on the falling edge, so that no path inside it is a half cycle.
   nukspur_reset_sync #(
     .FALLING (1'b1)
   ) u_reset_fb (
@@ -38,7 +49,204 @@ module nukspur_logic #(
     .rst_sync_n (rst_fb_n)
   );
 
-  // FCW HANDSHAKE
+  // COMPARATOR AND EARLY/LATE BITS
+  logic vcmp_ref;
+  logic early_ref;
+
+  nukspur_sync u_vcmp_sync (
+    .clk   (ck_ref),
+    .rst_n (rst_ref_n),
+    .d     (vcmp),
+    .q     (vcmp_ref)
+  );
+
+  nukspur_sync u_early_sync (
+    .clk   (ck_ref),
+    .rst_n (rst_ref_n),
+    .d     (early),
+    .q     (early_ref)
+  );
+
+  // REGISTERS
+  logic        start, hop, calibrate;
+  logic        manual, manual_cp_en, manual_preset, manual_cal_dither;
+  logic [4:0]  manual_band;
+  logic [9:0]  manual_threshold;
+  logic [25:0] fcw_target;
+  logic        fcw_commit;
+  logic [3:0]  block_log2, step_log2;
+  logic [7:0]  blocks;
+  logic [5:0]  quiet_index;
+  logic        code_valid;
+  logic [4:0]  code_band;
+  logic [5:0]  code_vint;
+  logic        code_store;
+  logic [5:0]  code_captured;
+  logic        amp_write, theta_write, entry_write;
+  logic [2:0]  entry_address;
+  logic [11:0] amp;
+  logic [15:0] theta;
+  logic [15:0] entry_rdata;
+  logic        busy;
+  logic        fcw_busy;
+  logic [3:0]  state_code;
+  logic [12:0] search_count;
+
+  nukspur_regs #(
+    .FCW_RESET (FCW_RESET)
+  ) u_regs (
+    .ck_ref            (ck_ref),
+    .rst_n             (rst_ref_n),
+    .reg_addr          (reg_addr),
+    .reg_wdata         (reg_wdata),
+    .reg_we            (reg_we),
+    .reg_rdata         (reg_rdata),
+    .start             (start),
+    .hop               (hop),
+    .calibrate         (calibrate),
+    .manual            (manual),
+    .manual_cp_en      (manual_cp_en),
+    .manual_preset     (manual_preset),
+    .manual_cal_dither (manual_cal_dither),
+    .manual_band       (manual_band),
+    .manual_threshold  (manual_threshold),
+    .fcw               (fcw_target),
+    .fcw_commit        (fcw_commit),
+    .pump_trim         (pump_trim),
+    .block_log2        (block_log2),
+    .step_log2         (step_log2),
+    .blocks            (blocks),
+    .quiet_index       (quiet_index),
+    .code_valid        (code_valid),
+    .code_band         (code_band),
+    .code_vint         (code_vint),
+    .code_store        (code_store),
+    .store_band        (band),
+    .store_vint        (code_captured),
+    .amp_write         (amp_write),
+    .theta_write       (theta_write),
+    .entry_write       (entry_write),
+    .entry_address     (entry_address),
+    .amp               (amp),
+    .theta             (theta),
+    .entry_rdata       (entry_rdata),
+    .locked            (locked),
+    .cal_sat           (cal_sat),
+    .busy              (busy),
+    .fcw_busy          (fcw_busy),
+    .early             (early_ref),
+    .vcmp              (vcmp_ref),
+    .state_code        (state_code),
+    .band              (band),
+    .vpre              (vpre),
+    .vfine             (vfine),
+    .search_count      (search_count)
+  );
+
+  // SEQUENCER
+  logic       fcw_write;
+  logic       search_start, search_busy;
+  logic [4:0] search_band;
+  logic       lock_enable;
+  logic       reload_request, reload_busy;
+  logic       rescale;
+  logic       cal_start, cal_stop, cal_busy;
+  logic       rescale_busy;
+  logic       sequencer_busy;
+  logic       threshold_up, threshold_down;
+  logic       cal_dither;
+  logic       cancel_on;
+
+  nukspur_sequencer u_sequencer (
+    .ck_ref            (ck_ref),
+    .rst_n             (rst_ref_n),
+    .start             (start),
+    .hop               (hop),
+    .calibrate         (calibrate),
+    .manual            (manual),
+    .manual_cp_en      (manual_cp_en),
+    .manual_preset     (manual_preset),
+    .manual_cal_dither (manual_cal_dither),
+    .manual_band       (manual_band),
+    .manual_threshold  (manual_threshold),
+    .fcw_commit        (fcw_commit),
+    .code_valid        (code_valid),
+    .code_band         (code_band),
+    .code_vint         (code_vint),
+    .code_store        (code_store),
+    .code_captured     (code_captured),
+    .fcw_busy          (fcw_busy),
+    .fcw_write         (fcw_write),
+    .search_start      (search_start),
+    .search_busy       (search_busy),
+    .search_band       (search_band),
+    .lock_enable       (lock_enable),
+    .locked            (locked),
+    .reload_request    (reload_request),
+    .reload_busy       (reload_busy),
+    .rescale           (rescale),
+    .cal_start         (cal_start),
+    .cal_stop          (cal_stop),
+    .cal_busy          (cal_busy),
+    .threshold_up      (threshold_up),
+    .threshold_down    (threshold_down),
+    .vcmp              (vcmp_ref),
+    .band              (band),
+    .vpre              (vpre),
+    .vfine             (vfine),
+    .preset            (preset),
+    .cp_en             (cp_en),
+    .cal_dither        (cal_dither),
+    .cancel_on         (cancel_on),
+    .busy              (sequencer_busy),
+    .state_code        (state_code)
+  );
+
+  assign busy = sequencer_busy || rescale_busy;
+
+  // BAND SEARCH
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [12:0] trial_count [5];   // kept for the bench and for debug
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  nukspur_band_search u_search (
+    .ck_ref       (ck_ref),
+    .rst_n        (rst_ref_n),
+    .start        (search_start),
+    .fcw          (fcw_target),
+    .ck_cnt       (ck_cnt),
+    .cnt_low      (cnt_low),
+    .busy         (search_busy),
+    .cnt_en       (cnt_en),
+    .band         (search_band),
+    .trial_count  (trial_count),
+    .chosen_count (search_count)
+  );
+
+  // LOCK DETECTION
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       edge_in_window;
+  logic [7:0] count_difference;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  nukspur_lock_detect u_lock (
+    .ck_ref         (ck_ref),
+    .rst_ref_n      (rst_ref_n),
+    .ck_fb          (ck_fb),
+    .rst_fb_n       (rst_fb_n),
+    .enable         (lock_enable),
+    .locked         (locked),
+    .edge_in_window (edge_in_window),
+    .difference     (count_difference)
+  );
+
+  // FCW HANDSHAKE AND MASH
+  logic [25:0] fcw;
+  logic        apply_ref;
+  logic        load_fb;
+  logic        cal_dither_fb;
+  logic [19:0] mash_phase;
+
   nukspur_fcw_cdc #(
     .FCW_RESET (FCW_RESET)
   ) u_fcw (
@@ -46,7 +254,7 @@ module nukspur_logic #(
     .rst_ref_n (rst_ref_n),
     .ck_fb     (ck_fb),
     .rst_fb_n  (rst_fb_n),
-    .fcw_in    (fcw_in),
+    .fcw_in    (fcw_target),
     .fcw_write (fcw_write),
     .fcw_busy  (fcw_busy),
     .fcw       (fcw),
@@ -54,7 +262,6 @@ module nukspur_logic #(
     .load_fb   (load_fb)
   );
 
-  // MASH
   nukspur_sync #(
     .FALLING (1'b1)
   ) u_cal_sync (
@@ -72,18 +279,67 @@ module nukspur_logic #(
     .fcw        (fcw),
     .load       (load_fb),
     .cal_dither (cal_dither_fb),
-    .mod        (mod)
+    .mod        (mod),
+    .phase      (mash_phase)
   );
 
-  // CANCELLATION PATTERN
+  // CANCELLATION
+  logic [19:0] pattern_phase;
+  logic        reload;
+  logic [19:0] reload_offset;
+
+  nukspur_phase_cdc u_phase (
+    .ck_ref        (ck_ref),
+    .rst_ref_n     (rst_ref_n),
+    .ck_fb         (ck_fb),
+    .rst_fb_n      (rst_fb_n),
+    .request       (reload_request),
+    .pattern_phase (pattern_phase),
+    .mash_phase    (mash_phase),
+    .busy          (reload_busy),
+    .reload        (reload),
+    .reload_offset (reload_offset)
+  );
+
   nukspur_pattern u_pattern (
-    .ck_ref  (ck_ref),
-    .rst_n   (rst_ref_n),
-    .step_in (fcw[19:0]),
-    .apply   (apply_ref),
-    .amp     (amp),
-    .theta   (theta),
-    .dac     (dac)
+    .ck_ref        (ck_ref),
+    .rst_n         (rst_ref_n),
+    .step_in       (fcw[19:0]),
+    .apply         (apply_ref),
+    .reload        (reload),
+    .reload_offset (reload_offset),
+    .amp           (cancel_on ? amp[11:6] : 6'd0),
+    .theta         (theta[15:8]),
+    .dac           (dac),
+    .phase         (pattern_phase)
+  );
+
+  nukspur_cancel u_cancel (
+    .ck_ref         (ck_ref),
+    .rst_n          (rst_ref_n),
+    .fcw            (fcw_target),
+    .amp_write      (amp_write),
+    .theta_write    (theta_write),
+    .entry_write    (entry_write),
+    .entry_address  (entry_address),
+    .wdata          (reg_wdata),
+    .entry_rdata    (entry_rdata),
+    .rescale        (rescale),
+    .cal_start      (cal_start),
+    .cal_stop       (cal_stop),
+    .cal_busy       (cal_busy),
+    .rescale_busy   (rescale_busy),
+    .block_log2     (block_log2),
+    .step_log2      (step_log2),
+    .blocks         (blocks),
+    .quiet_index    (quiet_index),
+    .vcmp           (vcmp_ref),
+    .pattern_index  (pattern_phase[19:12]),
+    .amp            (amp),
+    .theta          (theta),
+    .cal_sat        (cal_sat),
+    .threshold_up   (threshold_up),
+    .threshold_down (threshold_down)
   );
 
 endmodule

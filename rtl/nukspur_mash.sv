@@ -9,7 +9,8 @@ module nukspur_mash #(
   input  logic [25:0] fcw,         // FCW, read here as FCW/2 with 21 fraction bits
   input  logic        load,
   input  logic        cal_dither,  // N not limited
-  output logic [3:0]  mod
+  output logic [3:0]  mod,
+  output logic [19:0] phase        // 2 acc1 less the dither bit, phi_R,frac as the MASH sees it
 );
 
   localparam int FRAC = 21;
@@ -68,6 +69,8 @@ module nukspur_mash #(
               + $signed({5'b0, dither_word}) - $signed({5'b0, dither_word_prev});
   assign c1     = 7'(sum1 >>> FRAC);
   assign carry2 = 7'(sum2 >>> FRAC);
+
+  assign phase = acc1[19:0] - 20'(dither_bit_prev);
 
   // RATIO
   // In lock N is held inside N_LOW to N_HIGH. The second carry takes the difference and acc2

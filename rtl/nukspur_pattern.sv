@@ -4,9 +4,12 @@ module nukspur_pattern (
   input  logic        rst_n,
   input  logic [19:0] step_in,   // FCW fraction, 2^-20 units
   input  logic        apply,
+  input  logic        reload,
+  input  logic [19:0] reload_offset,
   input  logic [5:0]  amp,
   input  logic [7:0]  theta,     // 2 pi / 256 units
-  output logic [6:0]  dac        // sign (1 sinks), magnitude
+  output logic [6:0]  dac,       // sign (1 sinks), magnitude
+  output logic [19:0] phase      // phi_R,frac behind the code in dac
 );
 
   localparam int TABLE_BITS = 14;
@@ -30,7 +33,6 @@ module nukspur_pattern (
 
   logic [19:0]         step;
   logic [19:0]         step_now;
-  logic [19:0]         phase;
   logic [19:0]         phase_next;
   logic                running;
   logic                active;
@@ -44,7 +46,7 @@ module nukspur_pattern (
   // The unsigned fraction is added. Modulo 2^20 it equals the signed fraction in (-1/2, 1/2].
   assign active     = running || apply;
   assign step_now   = apply ? step_in : step;
-  assign phase_next = active ? phase + step_now : phase;
+  assign phase_next = active ? phase + step_now + (reload ? reload_offset : 20'd0) : phase;
 
   // TABLE AND SCALING
   // The code is computed from phase_next so that the registered code and phase belong together.

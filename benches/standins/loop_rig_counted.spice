@@ -40,7 +40,7 @@ xloop ref_in ck_ref ck_fb ck_in
 
 * BIAS START
 * The beta multiplier's operating point can land near its zero-current state, and from there the start-up
-* circuit takes tens of nanoseconds, with the CML tails overdriven and V_cm low, so the tank runs 0.5 % slow
-* through the open run. The operating point is therefore solved with the core, its start-up node, the CML
-* bias and V_cm held at their running state.
-.ic v(xloop.xbias.nb)=0.79 v(xloop.xbias.pb)=0.43 v(xloop.xbias.kick)=0 v(xloop.vbn_cml)=1.1 v(xloop.vcm)=0.9
+* circuit takes tens of nanoseconds, with the CML tails overdriven and V_cm low. The operating point is therefore
+* solved from the running state as a node set. Held there as an initial condition instead, V_cm's buffer took
+* 40 ns to recover its own 1 mV, and V_prop's 24 mV dip moved the open tank by 120 ppm.
+.nodeset v(xloop.xbias.nb)=0.79 v(xloop.xbias.pb)=0.43 v(xloop.xbias.kick)=0 v(xloop.vbn_cml)=1.1 v(xloop.vcm)=0.9

@@ -4,9 +4,9 @@ Closed-loop logic
 The logic that acts while the loop runs holds the FCW register, a dithered MASH 1-1 that sets the moduli of the 2/3
 chain, and the generator of the cancellation pattern for the DAC in ``cp_prop``. The MASH runs on the falling edge
 of ``ck_fb`` and everything else on ``ck_ref``. A handshake carries each new FCW from the ``ck_ref`` domain to the
-MASH, so that the MASH and the pattern's phase accumulator take it on the same reference cycle. Sign-LMS, band
-search, the sequencer, lock detection and the register block are later work. Until then ``amp``, ``theta``,
-``cal_dither`` and the FCW write are ports.
+MASH, so that the MASH and the pattern's phase accumulator take it on the same reference cycle. This part is
+``nukspur_core``, which the loop bench runs through d_cosim with ``amp``, ``theta``, ``cal_dither`` and the FCW write
+as ports. The whole on-chip logic, ``nukspur_logic``, is described under "Full logic" at the end of this note.
 
 Modules
 -------
@@ -17,9 +17,9 @@ Modules
    * - Module
      - Clock
      - Contents
-   * - ``nukspur_logic``
+   * - ``nukspur_core``
      - both
-     - top level, reset synchronisers, ``cal_dither`` synchroniser
+     - top level of the closed-loop part, reset synchronisers, ``cal_dither`` synchroniser
    * - ``nukspur_fcw_cdc``
      - both
      - FCW register, request and acknowledge toggles, agreed-cycle strobes
@@ -36,7 +36,7 @@ Modules
      - any, either edge
      - reset with asynchronous assertion and synchronous release
 
-.. list-table:: Ports of ``nukspur_logic``
+.. list-table:: Ports of ``nukspur_core``
    :header-rows: 1
 
    * - Port
@@ -311,7 +311,7 @@ Constraints for the flow
 d_cosim link
 ------------
 
-``rtl/cosim/nukspur_logic_cosim.v`` wraps the logic for ngspice's ``d_cosim`` with Icarus (``simulation="ivlng"``).
+``rtl/cosim/nukspur_logic_cosim.v`` wraps ``nukspur_core`` for ngspice's ``d_cosim`` with Icarus (``simulation="ivlng"``).
 It has one input vector ``digital_in[2:0]`` (``ck_ref``, ``ck_fb``, ``rst_n``) and one output vector
 ``digital_out[10:0]`` (``mod[3:0]``, ``dac[6:0]``). The shim maps the first node of a d_cosim vector to the most
 significant bit. After reset the wrapper writes the FCW once ``fcw_busy`` is low. On each rising ``ck_fb`` edge it
@@ -436,9 +436,9 @@ Commands, from the project root:
 
 - ``make -f mk/rtl.mk rtl`` builds ``build/rtl/nukspur_logic.vvp`` for d_cosim.
 - ``make rtl-test`` runs the bench (about 150 s) and leaves ``build/rtl/tb_logic.log``.
-- ``make rtl-synth`` reads the RTL with ``read_slang`` into Yosys, runs ``synth`` and fails on any latch. The last
-  run gave 2,118 generic cells, 271 of them flops (186 on the falling edge of ``ck_fb``, one on the falling edge of
-  ``ck_ref``), and no latch.
+- ``make rtl-synth`` reads the RTL with ``read_slang`` into Yosys, runs ``synth`` and fails on any latch. With
+  ``nukspur_core`` as the top it gave 2,118 generic cells, 271 of them flops (186 on the falling edge of ``ck_fb``,
+  one on the falling edge of ``ck_ref``), and no latch. The full logic's figures are under "Full logic".
 - ``make rtl-lint`` runs Verilator's lint with ``-Wall``, which is clean.
 - ``python3 scripts/mash_tones.py`` prints the lock-mode table above; ``--sweep`` compares dither sizes,
   ``--mismatch`` sets the pump mismatch and ``--record`` the record length.
@@ -491,3 +491,406 @@ Word-dither check failing in lock
    The first bench run with the lock-mode dither failed 8 of the word-dither checks, which asked the running sum to
    peak above 3/4 of a word. The peak of r[n] - r[0] depends on r[0] and can stay near one half. The check now asks
    for more than 1/4.
+
+Full logic
+----------
+
+``nukspur_logic`` is everything the chip holds in logic. It wraps the closed-loop part (FCW handshake, MASH and
+pattern, as in ``nukspur_core``) with a register block, a sequencer, the band search, lock detection, the phase
+reload and the cancellation engine. All of it runs on the rising edge of ``ck_ref`` except the MASH and the
+handshakes' far sides (falling ``ck_fb``), the feedback counter of the lock detector (falling ``ck_fb``), its phase
+samples (rising edge of a delayed ``ck_ref``) and the wrap counter of the band search (falling ``ck_cnt``). The
+register port is synchronous to ``ck_ref``. A model closes the loop around it through the ports below alone.
+
+.. list-table:: Modules added for the full logic
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``nukspur_logic``
+     - top level, reset synchronisers, synchronisers for ``vcmp``, ``early`` and ``cal_dither``
+   * - ``nukspur_regs``
+     - register map, code table of 8 channels
+   * - ``nukspur_sequencer``
+     - start-up, hop, SAR and calibration sequence, manual mode, comparator threshold
+   * - ``nukspur_band_search``
+     - binary search with ``divcnt``, wrap counter on ``ck_cnt``
+   * - ``nukspur_lock_detect``
+     - phase window, Gray-coded feedback count, running count difference
+   * - ``nukspur_delay``, ``nukspur_delay_cell``
+     - delay lines of the phase window
+   * - ``nukspur_phase_cdc``
+     - reload of φR,frac from 2·acc1
+   * - ``nukspur_cancel``
+     - A and θ, sign-LMS, threshold servo requests, stored phasors, hop rescale, ``cal_sat``
+   * - ``nukspur_rescale_table``
+     - \|H\|, 1/\|H\| and ψ against \|F\|, generated by ``scripts/rescale_table.py``
+
+Ports
+~~~~~
+
+.. list-table:: Ports of ``nukspur_logic``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``rst_n``
+     - in
+     - reset, active low, asynchronous assertion
+   * - ``reg_addr[4:0]``, ``reg_wdata[15:0]``, ``reg_we``
+     - in
+     - register write, taken on a rising ``ck_ref`` edge
+   * - ``reg_rdata[15:0]``
+     - out
+     - register read, combinational from ``reg_addr``
+   * - ``locked``, ``cal_sat``
+     - out
+     - lock and saturation flags
+   * - ``ck_ref``, ``ck_fb``
+     - in
+     - reference and feedback clocks
+   * - ``ck_cnt``
+     - in
+     - ``divcnt`` bit 4, which falls on every wrap of the count
+   * - ``cnt_low[4:0]``
+     - in
+     - ``divcnt`` bits 4 to 0, read while the gate is closed
+   * - ``early``
+     - in
+     - PFD early/late bit, readable in STATUS only
+   * - ``vcmp``
+     - in
+     - comparator bit, 1 when V_int is above the threshold
+   * - ``band[4:0]``
+     - out
+     - oscillator bank code
+   * - ``mod[3:0]``
+     - out
+     - chain moduli, N = 16 + ``mod``
+   * - ``dac[6:0]``
+     - out
+     - DAC code, sign (1 sinks) and magnitude
+   * - ``vpre[5:0]``
+     - out
+     - ladder code, the V_int preset and the comparator threshold
+   * - ``vfine[3:0]``
+     - out
+     - fine threshold trim above the ladder, 1/16 of a ladder step a code (new, for ``lf``)
+   * - ``preset``
+     - out
+     - connects V_int to the ladder
+   * - ``cp_en``
+     - out
+     - enables both pumps
+   * - ``cnt_en``
+     - out
+     - ``divcnt`` gate
+   * - ``pump_trim[1:0]``
+     - out
+     - pump trim from TRIM (new, for the pumps)
+
+``vfine`` and ``pump_trim`` have no counterpart in the cells yet.
+
+Registers
+~~~~~~~~~
+
+Every register is 16 bits. Bits not listed read 0. Control strobes read 0 and act for one cycle. A command is
+taken only in the states named below, so software should wait for ``busy`` to fall before the next one.
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Description
+   * - 0x00
+     - CONTROL
+     - [0] start, [1] hop, [2] calibrate (strobes); [3] manual, [4] manual ``cp_en``, [5] manual ``preset``,
+       [6] manual ``cal_dither``
+     - 0
+     - commands and manual mode
+   * - 0x01
+     - STATUS
+     - [0] locked, [1] cal_sat, [2] busy, [3] ``fcw_busy``, [4] early, [5] vcmp, [11:8] sequencer state
+     - read only
+     - flags
+   * - 0x02
+     - FCW_LOW
+     - [15:0] FCW[15:0]
+     - 0
+     - staged until FCW_HIGH is written; reads the committed FCW
+   * - 0x03
+     - FCW_HIGH
+     - [9:0] FCW[25:16]
+     - 47
+     - a write commits both halves
+   * - 0x04
+     - CHANNEL
+     - [2:0]
+     - 0
+     - code table entry used by start, SAR and hop
+   * - 0x05
+     - BAND
+     - [4:0]
+     - 16
+     - reads ``band``; writes the manual band
+   * - 0x06
+     - THRESHOLD
+     - [5:0] ``vpre``, [11:8] ``vfine``
+     - 32, 8
+     - reads the outputs; writes the manual values
+   * - 0x07
+     - AMP
+     - [11:0] A, 6 fraction bits
+     - 0
+     - DAC amplitude; written by the engine too, and a write clears ``cal_sat``
+   * - 0x08
+     - THETA
+     - [15:0] θ in 2^-16 turns
+     - 0
+     - pattern phase; written by the engine too
+   * - 0x09
+     - TRIM
+     - [1:0]
+     - 1
+     - pump trim
+   * - 0x0A
+     - LMS
+     - [3:0] b, [7:4] s, [15:8] blocks
+     - 4, 2, 64
+     - a step every 2^(8+b) cycles, of 2^s/64 LSB in A and 2^(s+2) in θ; blocks per calibration
+   * - 0x0B
+     - QUIET
+     - [5:0]
+     - 32
+     - \|F\| index (1/128 steps) from which a clamp of A leaves ``cal_sat`` low
+   * - 0x0C
+     - SEARCH
+     - [12:0]
+     - read only
+     - count of the band the last search chose
+   * - 0x10 to 0x17
+     - CODE0 to CODE7
+     - [15] valid, [10:5] V_int code, [4:0] band
+     - 0
+     - stored codes per channel, written by the SAR
+   * - 0x18 to 0x1F
+     - PHASOR
+     - 0x18 + 2e: [11:0] A; 0x19 + 2e: [15:0] θ
+     - 0
+     - stored phasor e = 2·(odd integer part) + (negative offset), referred to F = 0 and FCW = 0
+
+Sequences
+~~~~~~~~~
+
+The sequencer state reads as STATUS[11:8]:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Outputs
+   * - 0
+     - IDLE, after reset
+     - pumps off, ``preset`` low, ``band`` 16, ``vpre`` 32
+   * - 1, 2, 3
+     - FCW write, bias settling (50 cycles), preset (20 cycles)
+     - pumps off; ``preset`` high from state 3 with ``vpre`` 32
+   * - 4
+     - band search
+     - ``preset`` high, ``cnt_en`` from the search
+   * - 5, 6, 7
+     - wait for lock, phase reload, SAR
+     - ``cp_en`` high, lock detection on
+   * - 8, 9
+     - run, calibration
+     - DAC on; ``cal_dither`` high in 9
+   * - 10, 11
+     - hop: FCW write, then codes and preset (20 cycles)
+     - pumps on in 10, off in 11
+   * - 12
+     - manual
+     - every analog control from the registers, DAC on, lock detection follows manual ``cp_en``
+
+A cold start is a write of FCW_HIGH followed by start, taken in states 0, 5 and 8. It writes the FCW through the
+handshake, waits 0.5 µs for the bias, presets V_int to mid-range with the pumps off, searches the bank with
+``preset`` still high, then closes the loop. Once ``locked`` rises, φR,frac is reloaded, and after the first lock of
+a channel the SAR captures V_int's code into the code table with the band. The DAC runs from then on. A loss of
+lock in any closed state goes back to state 5, so the reload is repeated after every relock.
+
+A hop (taken in state 8) writes the new FCW while the old channel is still locked, so that it lands on the agreed
+cycle in both domains. Once it has landed the pumps go off, the channel's stored band and V_int code are loaded,
+V_int is preset for 20 cycles and A and θ are rescaled, and the loop closes. A channel without valid codes takes
+the search instead, and its codes are captured after lock.
+
+Calibrate (taken in state 8 with ``locked`` high) runs the LMS for the number of blocks in LMS with the
+second-stage dither on, then stores the phasor of the current parity and sign. The software calibrates once at each
+integer parity and each sign of FCW_frac,s, and the rescale serves every other channel. Loss of lock, start or hop
+ends a calibration without storing.
+
+Manual mode hands ``band``, ``vpre``, ``vfine``, ``preset``, ``cp_en`` and ``cal_dither`` to the registers, and A
+and θ come from AMP and THETA. Each FCW_HIGH write is sent through the handshake. The loop bench can run this way.
+
+Band search
+~~~~~~~~~~~
+
+Each trial sets the trial band, waits 4 cycles, reads the count, opens ``cnt_en`` for 48 cycles, waits 6 cycles
+and reads the count again, so a trial takes 60 cycles (0.6 µs) and the search 3 µs. The count is the wrap counter
+(clocked by the falling ``ck_cnt``) joined to ``cnt_low``, and the trial's count is the difference of the two
+reads, so ``divcnt`` needs no reset between trials. Both reads are taken while the gate is closed and nothing moves.
+The target is 24·FCW counts (about 1,128 at FCW = 47), compared in 1/16 of a count.
+
+A bank bit adds capacitance, so a count above the target keeps the bit. The last kept trial is then the final code
+k and the last rejected trial is k + 1, and the search ends on whichever of the two counted nearer the target. Every
+trial's count is kept. When every trial is rejected the search ends on band 0, which it never counted.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+The phase window uses two delay lines of ``nukspur_delay_cell``. A toggle flop on the rising ``ck_fb`` edge is
+sampled at the rising edge of ``ck_ref`` delayed by D, once directly and once through a delay of 2·D. The two
+samples differ exactly when one feedback edge falls within ±D of the reference edge. D is 8 cells, ±1.0 ns with the
+simulation's 125 ps a cell. The flow must keep the cells and set D in 0.8 to 1.2 ns at every corner, because the
+MASH alone moves the edges by up to ±425 ps. Lock is declared after four 32-cycle windows in a row in which every
+reference edge had its feedback edge.
+
+The feedback count is a binary counter on the falling ``ck_fb`` edge, registered Gray-coded and sampled on the
+falling ``ck_ref`` edge, then decoded. At lock the difference of this count and a reference count is stored, and
+from then on the difference is compared with it on every cycle. ``locked`` falls at once on a difference of two or
+more, or after 32 cycles in a row with a difference of one. A 1 % frequency error therefore takes about 100 cycles
+to build one count and 32 more to be seen.
+
+Phase reload
+~~~~~~~~~~~~
+
+The reload uses a second toggle handshake with the same timing as the FCW's. In lock the MASH's phase (2·acc1 less
+the dither bit) is snapped on the falling ``ck_fb`` edge of the third reference cycle after the request, and the
+pattern's phase is marked on that cycle's rising edge, where the two belong to the same cycle. When the
+acknowledge returns, the pattern adds the difference once. Only the difference is carried, so the acknowledge's
+own delay needs no correction.
+
+Cancellation engine
+~~~~~~~~~~~~~~~~~~~
+
+A is 12 bits with 6 fraction bits and θ 16 bits in 2^-16 turns. The pattern takes the top 6 and 8 bits.
+
+- LMS. Each cycle the synchronised ``vcmp`` is correlated with the signs of the sine and cosine of the pattern's own
+  index turned back by ψ(F), a square-wave form of e^(−j2πφR,frac). A block of 2^(8+b) cycles ends in one step of A
+  and one of θ against the sign of each sum. A residue along the pattern lowers A, and one along its cosine lowers
+  θ. An A that would pass zero turns θ by half a turn. The two cycles of ``vcmp``'s synchroniser turn the
+  correlation by 2·F of a turn, which ψ must absorb once the model's table replaces this one.
+- Threshold servo. The same block sums ``vcmp`` and moves the 10-bit threshold {``vpre``, ``vfine``} by one fine
+  step when the sum leaves ±2^(4+b), which is 1/16 of the block.
+- Stored phasors. At the end of a calibration A·(1/\|H\|) and θ − ψ − rotation are stored for the channel's parity and
+  sign. The rotation is 2π·FCW·f_REF·τ_d, so a rescale adds the rotation of the new FCW and the difference is
+  2π·Δf_VCO·τ_d. The rescale gives A = \|H\|·A_stored and θ = θ_stored + ψ + rotation. One serial 26 by 16 multiplier
+  does the products, so a rescale takes 34 cycles.
+- cal_sat. A rescale or an LMS step that asks for more than 63 63/64 LSB clamps A there, and raises ``cal_sat`` only
+  when the \|F\| index is below QUIET (1/4 by default). A new calibration, a rescale within range or a write of AMP
+  clears it.
+
+The table is the continuous-time guide of the architecture, H(F) = (1 + j·F·f_REF/f_p)·e^(j2π·F·f_REF·t_d) with
+f_p = 6.6 MHz and t_d = 1 ns, at the centre of each of 64 bins of \|F\| from 0 to 1/2, and τ_d = 0.5 ns. At the last
+bin it gives \|H\| = 7.58 and ψ = 100.3°. The fitted per-cycle model's table replaces it when that model exists.
+``python3 scripts/rescale_table.py --check`` fails if the committed file differs from the generator.
+
+The engine keeps one phasor per parity and sign and rescales each on its own. It does not split P_r from P_f, so
+the change of e^(jπ·FCW) with the fraction inside one parity is not followed.
+
+Constraints for the flow (full logic)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Yosys must read ``nukspur_delay_cell`` as a black box (``read_slang --blackboxed-module nukspur_delay_cell``), and
+  the flow must place a kit delay cell with dont-touch in each of the 24 instances. Read as logic, each line
+  collapses to one inverter and the window closes.
+- ``u_lock.ck_ref_late`` is a generated clock, ``ck_ref`` delayed by the line. The path from its second sample flops
+  into the ``ck_ref`` domain has one period less D.
+- The first flops of ``u_lock.sample_now``, ``u_lock.sample_before``, ``u_phase.u_request_sync``,
+  ``u_phase.u_ack_sync``, ``u_vcmp_sync`` and ``u_early_sync`` are synchronisers, and ``u_lock.gray_sampled`` samples
+  a Gray code.
+- ``ck_cnt`` is its own clock (about 73 MHz). The paths from ``u_search.wraps`` and ``cnt_low`` into the ``ck_ref``
+  domain are false paths, because they are read only while the gate is closed.
+- ``u_phase.snapshot`` into the ``ck_ref`` domain is read only after the acknowledge and needs no single-cycle
+  timing.
+
+Verification of the full logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/rtl/tb_control.sv`` runs ``nukspur_logic`` in Icarus against behavioural stand-ins for the analog side:
+
+- an oscillator whose band k runs at 4.70 GHz + (16 − k)·37.6 MHz at the preset voltage, counted by a ``divcnt``
+  model behind a 1.7 ns gate delay;
+- a ``ck_fb`` that runs free from that oscillator with the MASH's ratio while ``cp_en`` is low, and otherwise puts
+  edge k within ±425 ps of reference edge k (half a sawtooth at the channel's offset, half seeded uniform jitter),
+  or runs 1 % slow;
+- a comparator with V_int at 37.1 ladder steps, moved by 0.02 steps per LSB of the residue between the DAC code and
+  a stated coupling, plus ±0.8 steps of seeded uniform noise.
+
+It ends with ``N passed, N failed`` and exits with status 1 under ``vvp -N`` when a group fails.
+
+.. list-table:: Control bench (Icarus 13.0, 11 groups, 0 failed, 156 s)
+   :header-rows: 1
+
+   * - Group
+     - Case and result
+   * - lock declared after four windows
+     - manual mode at \|F\| = 1/1024: ``locked`` 162 cycles after the enable (128 to 170 allowed)
+   * - lock held 10,000 windows
+     - 320,000 cycles each at \|F\| = 1/1024 and 1/2 with ±425 ps of edge jitter, no loss
+   * - lock lost on a 1 % error
+     - ``ck_fb`` 1 % slow: ``locked`` falls 73 cycles later (60 to 250 allowed)
+   * - band search picks the nearer band
+     - cold starts at 47 + 1/64, 0.4 counts above band 16, where the decided bits give 15 and the search ends on
+       16; 3 MHz below band 15, where it ends on 15 and a search that keeps the band below the target would end on
+       16; and 10 MHz either side of the midpoint of bands 15 and 16 (16, then 15)
+   * - trial counts
+     - the chosen band's count within one of the model's, every trial's count kept
+   * - phase reload after a search
+     - φR,frac differs from 2·acc1 after the free-running search, and equals it exactly on every one of 2,000
+       cycles after the reload
+   * - SAR captures the V_int code
+     - code table entry 0 holds valid, V_int code 37 and band 16
+   * - hop rescale of A and θ
+     - stored A = 5.0 rescaled to 47.125: A = 10.969 (10.971 from \|H\| in real arithmetic), θ = 0.5438 turn
+       (ψ plus rotation, 0.5438)
+   * - cal_sat and its clamp
+     - no flag at A = 11.0; stored A = 40 at \|F\| = 1/8 clamps A and raises ``cal_sat``; at \|F\| = 1/2 it clamps A
+       without the flag
+   * - sign-LMS converges
+     - against a coupling of 30 LSB, 200 blocks of 256 cycles with 1/4 LSB steps end at A = 30.50 without the
+       flag; against 90 LSB A clamps and ``cal_sat`` rises
+   * - fine threshold servo
+     - during that calibration the threshold moves from 37 + 8/16 to 37 + 2/16 for V_int at 37.1
+
+``tests/rtl/tb_reset.sv`` applies reset with both clocks running, releases it, writes the FCW, gives a cold start
+and steps the read address through the whole map for 600 reference cycles. It prints one line,
+``unknown_outputs = N``, the number of output bits that were X or Z 1 ps after any clock edge from the start of
+reset on. The run gave ``unknown_outputs = 0``. A scratch copy in which TRIM had no reset value gave 4.
+
+``tests/rtl/tb_core_match.sv`` compares ``mod`` and ``dac`` of ``nukspur_core`` over 2,000 ``ck_fb`` cycles from
+reset (an FCW write, a change of A and θ, a hop and ``cal_dither``) with ``tests/cases/core_sequence.txt``. That
+file was recorded with ``+record=`` from the logic of commit fe1216d, before the rename and the reload ports. All
+2,000 cycles match. One changed code in a copy of the file made the bench fail.
+
+Commands and results:
+
+- ``make rtl-lint`` is clean with ``nukspur_logic`` as the top, and so is the same lint with ``nukspur_core``.
+- ``make rtl-synth`` with the delay cells as black boxes gave 9,559 generic cells, 1,116 of them flops and 24 of
+  them delay cells, and no latch. Without the black boxes it gave 9,427 cells, with each delay line collapsed.
+- A Verilator ``--binary --timing`` build of the reset bench runs and prints ``unknown_outputs = 0``. Verilator has
+  no X, so only the Icarus run counts.
+
+Not done
+~~~~~~~~
+
+- Nothing here has run with the model or in a closed loop. The sign of the LMS steps, ψ with the synchroniser's lag,
+  the lock window and the 32-cycle persistence are set from the architecture and the stand-ins above.
+- The rescale table is the continuous-time guide, not the fitted per-cycle model.
+- P_r and P_f are not separated (see "Cancellation engine").
+- The stock OpenROAD flow has not run, so the delay lines, the serial multiplier and the new ``ck_cnt`` domain have
+  no timing.
+- ``lf`` has no fine trim input and the pumps no trim input yet.

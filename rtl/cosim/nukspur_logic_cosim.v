@@ -1,4 +1,4 @@
-// Bench wrapper that runs nukspur_logic inside ngspice's d_cosim.
+// Bench wrapper that runs nukspur_core inside ngspice's d_cosim.
 `timescale 1ps / 1ps
 
 module nukspur_logic_cosim (digital_in, digital_out);
@@ -49,7 +49,7 @@ module nukspur_logic_cosim (digital_in, digital_out);
       if (fcw_write) fcw_done <= 1'b1;
     end
 
-  nukspur_logic u_logic (
+  nukspur_core u_logic (
     .ck_ref     (ck_ref),
     .ck_fb      (ck_fb),
     .rst_n      (rst_n),

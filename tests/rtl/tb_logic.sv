@@ -1,4 +1,4 @@
-// Self-checking testbench of nukspur_logic in Icarus.
+// Self-checking testbench of nukspur_core in Icarus.
 `timescale 1ps / 1ps
 
 module tb_logic;
@@ -22,7 +22,7 @@ module tb_logic;
   logic [3:0]  mod;
   logic [6:0]  dac;
 
-  nukspur_logic dut (.*);
+  nukspur_core dut (.*);
 
   // CHECK GROUPS
   string  group_name  [128];

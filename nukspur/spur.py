@@ -1,0 +1,188 @@
+from collections import namedtuple
+
+import numpy as np
+
+
+class SpurError(Exception):
+    """A phase record that is missing, garbled or unusable for the line asked for."""
+
+
+Line = namedtuple("Line", "dbc offset_hz")
+
+MIN_SAMPLES = 64
+STEP_TOLERANCE = 0.01  # of the mean sample step
+GRID = 16              # trial frequencies per bin
+SEARCH_BINS = 2.0      # each side of the expected offset
+
+# The Hann main lobe spans two bins each side. With 16 periods of the offset in the record, the MASH's own line at
+# half the offset (channels with an even integer part) sits 8 bins away, well clear of the search, and so does DC.
+MIN_PERIODS = 16
+
+
+def read_phase(path):
+    """Time (s) and excess phase (rad) from a text file of two numeric columns.
+
+    Blank lines and lines starting with # are skipped, and a header of two words may precede the first sample.
+    """
+    try:
+        with open(path) as table:
+            lines = table.readlines()
+    except OSError as error:
+        raise SpurError(f"can't read the phase record {path}: {error.strerror}") from None
+
+    rows = []
+    for number, text in enumerate(lines, start=1):
+        fields = text.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise SpurError(f"line {number} of {path} has {len(fields)} fields, not 2 (time, phase)")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if not rows and not any(_numeric(field) for field in fields):
+                continue
+            raise SpurError(f"line {number} of {path} is not numeric: {text.strip()}") from None
+        if not all(np.isfinite(rows[-1])):
+            raise SpurError(f"line {number} of {path} holds a value that is not finite: {text.strip()}")
+    if not rows:
+        raise SpurError(f"the phase record {path} holds no samples")
+
+    data = np.array(rows, dtype=float)
+    return data[:, 0], data[:, 1]
+
+
+def _numeric(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def offset(fcw, f_ref=100e6):
+    """Offset of the fundamental fractional spur, |FCW_frac,s| * f_ref, with FCW_frac,s in (-1/2, 1/2]."""
+    fraction = fcw - np.ceil(fcw - 0.5)
+    return float(abs(fraction) * f_ref)
+
+
+def _prepared(t, phase):
+    """Sample step, and the phase without its mean and slope, windowed; also the window's sum."""
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if t.ndim != 1 or t.shape != phase.shape:
+        raise SpurError(f"time and phase differ in shape ({t.shape} and {phase.shape})")
+    if len(t) < 2:
+        raise SpurError(f"the record holds {len(t)} samples, fewer than the {MIN_SAMPLES} needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(phase))):
+        where = int(np.nonzero(~(np.isfinite(t) & np.isfinite(phase)))[0][0])
+        raise SpurError(f"sample {where} is not finite (t = {t[where]}, phase = {phase[where]})")
+
+    # Time must be uniform, since the transform runs on the sample index
+    step = (t[-1] - t[0]) / (len(t) - 1)
+    if step <= 0:
+        raise SpurError("time does not rise over the record")
+    error = np.abs(np.diff(t) - step)
+    if error.max() > STEP_TOLERANCE * step:
+        where = int(np.argmax(error))
+        raise SpurError(f"time is not uniform: the step after sample {where} is {t[where + 1] - t[where]:.6g} s "
+                        f"against a mean of {step:.6g} s")
+    if len(t) < MIN_SAMPLES:
+        raise SpurError(f"the record holds {len(t)} samples, fewer than the {MIN_SAMPLES} needed")
+
+    index = np.arange(len(t)) - (len(t) - 1) / 2
+    slope, intercept = np.polyfit(index, phase, 1)
+    window = np.hanning(len(t))
+    return step, (phase - slope * index - intercept) * window, window.sum()
+
+
+def _check_resolved(frequency, step, count, what):
+    duration = step * count
+    rate = 1 / step
+    if frequency * duration < MIN_PERIODS * (1 - 1e-9):
+        raise SpurError(f"the record of {duration * 1e6:.6g} us is too short for {what} at {frequency / 1e3:.6g} kHz: "
+                        f"it holds {frequency * duration:.3g} periods, at least {MIN_PERIODS} are needed "
+                        f"({MIN_PERIODS / frequency * 1e6:.6g} us)")
+    if frequency > (rate / 2 - MIN_PERIODS / duration) * (1 + 1e-9):
+        raise SpurError(f"{what} at {frequency / 1e6:.6g} MHz is too close to the Nyquist frequency of "
+                        f"{rate / 2e6:.6g} MHz for a rate of {rate / 1e6:.6g} MS/s")
+
+
+def _amplitude(samples, step, frequency):
+    """Peak amplitude of the windowed samples' component at frequency, before the window's gain is divided out."""
+    phasor = np.exp(-2j * np.pi * frequency * step * np.arange(len(samples)))
+    return 2 * abs(np.dot(samples, phasor))
+
+
+def _peak(samples, step, low, high):
+    """Frequency and amplitude of the largest line between low and high (Hz), on a fine grid with a parabolic step."""
+    bin_width = 1 / (step * len(samples))
+    trials = np.linspace(low, high, max(3, int(np.ceil((high - low) / bin_width * GRID)) + 1))
+    index = np.arange(len(samples))
+    turned = samples * np.exp(-2j * np.pi * low * step * index)
+    turn = np.exp(-2j * np.pi * (trials[1] - trials[0]) * step * index)
+    levels = np.empty(len(trials))
+    for number in range(len(trials)):
+        levels[number] = 2 * abs(turned.sum())
+        turned *= turn
+
+    best = int(np.argmax(levels))
+    if 0 < best < len(trials) - 1:
+        before, at, after = np.log(levels[best - 1:best + 2] + 1e-300)
+        curvature = before - 2 * at + after
+        if curvature < 0:
+            refined = trials[best] + 0.5 * (before - after) / curvature * (trials[1] - trials[0])
+            level = _amplitude(samples, step, refined)
+            if level > levels[best]:
+                return refined, level
+    return trials[best], levels[best]
+
+
+def _line(amplitude, window_sum, frequency, divide):
+    # A phase tone of peak p gives sidebands of p/2 against the carrier (narrow-band, p << 1), and the divider
+    # divides the phase by its ratio before the quadrature outputs.
+    peak = amplitude / window_sum
+    if peak <= 0:
+        raise SpurError(f"no line at all near {frequency / 1e3:.6g} kHz (the record is flat)")
+    return Line(float(20 * np.log10(peak / (2 * divide))), float(frequency))
+
+
+def line(t, phase, fcw, f_ref=100e6, divide=2):
+    """The fundamental fractional spur of channel fcw, read within two bins of its offset."""
+    expected = offset(fcw, f_ref)
+    if expected == 0:
+        raise SpurError(f"FCW = {fcw!r} is an integer channel, which has no fractional spur")
+    step, samples, window_sum = _prepared(t, phase)
+    _check_resolved(expected, step, len(samples), "the spur")
+
+    bin_width = 1 / (step * len(samples))
+    frequency, amplitude = _peak(samples, step, expected - SEARCH_BINS * bin_width, expected + SEARCH_BINS * bin_width)
+    return _line(amplitude, window_sum, frequency, divide)
+
+
+def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
+    """The largest line from f_min to f_max (Hz).
+
+    By default the band runs from MIN_PERIODS bins above DC to f_ref/2. A band reaching closer to DC is refused,
+    because there the removed trend and the window's main lobe take part of a line with them.
+    """
+    step, samples, window_sum = _prepared(t, phase)
+    count = len(samples)
+    duration = step * count
+    low = MIN_PERIODS / duration if f_min is None else float(f_min)
+    high = min(f_ref / 2, 1 / (2 * step) - MIN_PERIODS / duration) if f_max is None else float(f_max)
+    if not low < high:
+        raise SpurError(f"the band from {low / 1e3:.6g} kHz to {high / 1e3:.6g} kHz is empty")
+    _check_resolved(low, step, count, "the band's lower edge")
+    _check_resolved(high, step, count, "the band's upper edge")
+
+    # Coarse search on the FFT, then the fine grid about its best bin
+    spectrum = np.abs(np.fft.rfft(samples))
+    frequencies = np.fft.rfftfreq(count, step)
+    inside = np.nonzero((frequencies >= low) & (frequencies <= high))[0]
+    if len(inside) == 0:
+        raise SpurError(f"the band from {low / 1e3:.6g} kHz to {high / 1e3:.6g} kHz holds no bin")
+    centre = frequencies[inside[np.argmax(spectrum[inside])]]
+    bin_width = 1 / duration
+    frequency, amplitude = _peak(samples, step, max(low, centre - bin_width), min(high, centre + bin_width))
+    return _line(amplitude, window_sum, frequency, divide)
