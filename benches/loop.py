@@ -66,6 +66,15 @@ TRANSISTOR_OPTIONS = [".option bypass=1"]
 # The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps. More
 # iterations a point ride out the pump edges, and a 1 Tohm shunt on every node keeps the switched-off ones defined.
 SETTLE_OPTIONS = [".option method=gear itl4=40 rshunt=1e12"]
+# BIAS START
+# Gmin stepping fails on the whole loop's operating point, and the other homotopies can leave the beta multiplier
+# near its zero-current state (V_cm 0.34 V at ss), from which the start-up circuit takes tens of nanoseconds. The
+# bias alone converges, and nothing draws DC from its outputs in the loop, so every run holds the bias's nodes at
+# the bias's own operating point at the corner. Held 1 mV off instead, V_cm's Miller loop took 40 ns to recover.
+BIAS_NODES = ["nb", "pb", "ns", "kick", "vsixth", "d2", "vhalf", "d4", "d5", "ao", "ad", "at", "rb", "rb1", "rb2",
+              "vd", "vo", "vt"]
+BIAS_PORTS = ["vbn_cml", "vbn_cp", "vbp_cp", "vcm"]
+BIAS = {}
 FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 RIG = "benches/loop_rig.spice"
@@ -123,8 +132,26 @@ def write_deck(folder, name, deck, params, first=(), levels=(), logic=None, rig=
         top.append(f'.model logic d_cosim simulation="ivlng" delay={LOGIC_DELAY:.3g} sim_args=[{arguments}]')
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(with_params("\n".join(top + list(lines) + [body]), params))
+    path.write_text(with_params("\n".join(top + bias_start(deck) + list(lines) + [body]), params))
     return path
+
+
+def bias_start(deck):
+    """The .ic card that holds the bias at its own operating point, for a deck that holds the bias."""
+    if not BIAS or deck == "loop_bias.sp":
+        return []
+    inside, outside = ("xbias.", "") if deck == "loop_search.sp" else ("xloop.xbias.", "xloop.")
+    held = [f"v({inside}{node})={BIAS[node]:.9g}" for node in BIAS_NODES]
+    held += [f"v({outside}{port})={BIAS[port]:.9g}" for port in BIAS_PORTS]
+    return [".ic " + " ".join(held)]
+
+
+def bias_point(folder):
+    values, _, _ = simulate(folder, "bias", "loop_bias.sp", {})
+    missing = [name for name in BIAS_NODES + BIAS_PORTS if f"bias_{name}" not in values]
+    if missing:
+        raise BenchError(f"the bias operating point lacks {', '.join(missing)}")
+    return {name: values[f"bias_{name}"] for name in BIAS_NODES + BIAS_PORTS}
 
 
 def run_decks(paths):
@@ -245,7 +272,7 @@ def mash_start(logged):
     return rows[moved[0], 0]
 
 
-def transistor_edges(table, vdd, start, end):
+def transistor_edges(table, vdd, start, end, feedback=True):
     """What the settling run takes from the open loop on transistors: the divider input's frequency and phase
     between start and end, the controls, and every feedback edge after the logic's reset."""
     (t_ref, t_fb, t_in), wave = lock.edges_of(table, vdd / 2, more=("vint", "vprop"))
@@ -258,13 +285,14 @@ def transistor_edges(table, vdd, start, end):
     early, _ = np.polyfit(index[:half], chosen[:half], 1)
     late, _ = np.polyfit(index[half:], chosen[half:], 1)
     inside = (wave["time"] > start) & (wave["time"] < end)
+    found = {"f": 2 / period, "drift_ppm": (early / late - 1) * 1e6, "period": period,
+             "vint": wave["vint"][inside].mean(), "vprop": wave["vprop"][inside].mean()}
+    if not feedback:
+        return found
     fb = t_fb[t_fb > RESET_RELEASE]
     if len(fb) < 3:
         raise BenchError(f"only {len(fb)} feedback edges on transistors after the logic's reset")
-    last = np.diff(fb[-2:])[0] / period
-    return {"f": 2 / period, "drift_ppm": (early / late - 1) * 1e6, "period": period,
-            "vint": wave["vint"][inside].mean(), "vprop": wave["vprop"][inside].mean(),
-            "fb": fb, "last_ratio": last}
+    return found | {"fb": fb, "last_ratio": np.diff(fb[-2:])[0] / period}
 
 
 def counted_logic(folder, plusargs, edges, placement):
@@ -326,7 +354,8 @@ def main():
     tmax = 1 / f_target / POINTS_PER_CYCLE
     plusargs = [f"+fcw={FCW:.9f}", f"+amp={AMPLITUDE}", f"+theta={THETA}"]
 
-    # PRESET ON THE TRANSISTOR OSCILLATOR
+    # BIAS, THEN PRESET ON THE TRANSISTOR OSCILLATOR
+    BIAS.update(bias_point(folder))
     preset = search(folder, f_target, tmax)
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
@@ -342,7 +371,7 @@ def main():
     results = run_decks([*gain_decks(folder, preset, tmax), probe])
     preset |= gains(results[:4])
     (folder / "loop.txt").rename(folder / "transistor_probe.txt")
-    probed = transistor_edges(folder / "transistor_probe.txt", vdd, PROBE_FROM, PROBE_END)
+    probed = transistor_edges(folder / "transistor_probe.txt", vdd, PROBE_FROM, PROBE_END, feedback=False)
     preset["vint_search"] = preset["vint"]
     preset["vint"] += (f_target - probed["f"]) / preset["kvi"]
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
@@ -389,6 +418,7 @@ def main():
     transistor_params = codes | {"tmax": f"{tmax:.6g}", "ref_delay": f"{ref_delay:.6g}", "t_close": f"{CLOSE:.6g}",
                                  "tstop": f"{CLOSE + (TRANSISTOR_CYCLES + 0.5) / F_REF:.6g}"}
 
+    print(f"bias_vcm_v = {BIAS['vcm']:.4f}")
     print(f"preset_band = {preset['band']}")
     print(f"preset_vint = {preset['vint']:.6f}")
     print(f"preset_err_ppm = {preset['err_ppm']:.3f}")

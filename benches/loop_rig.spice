@@ -44,10 +44,3 @@ aout [d_mod0 d_mod1 d_mod2 d_mod3 d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_da
 xloop ref_in ck_ref ck_fb ck_in
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
 + b0 b1 b2 b3 b4 0 0 0 0 0 0 0 cp_en_l early vcmp vint vprop tp tn vdd vdd_osc 0 nukspur_loop
-
-* BIAS START
-* The beta multiplier's operating point can land near its zero-current state, and from there the start-up
-* circuit takes tens of nanoseconds, with the CML tails overdriven and V_cm low. The operating point is therefore
-* solved from the running state as a node set. Held there as an initial condition instead, V_cm's buffer took
-* 40 ns to recover its own 1 mV, and V_prop's 24 mV dip moved the open tank by 120 ppm.
-.nodeset v(xloop.xbias.nb)=0.79 v(xloop.xbias.pb)=0.43 v(xloop.xbias.kick)=0 v(xloop.vbn_cml)=1.1 v(xloop.vcm)=0.9

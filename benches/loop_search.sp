@@ -29,13 +29,6 @@ clqb ck_qb 0 10f
 
 .ic v(xqdiv.l1p)={vdd-0.1} v(xqdiv.l1n)={vdd-0.5}
 
-* BIAS START
-* The beta multiplier's operating point can land near its zero-current state, and from there the start-up
-* circuit takes tens of nanoseconds, with the CML tails overdriven and V_cm low. The operating point is therefore
-* solved from the running state as a node set. Held there as an initial condition instead, V_cm's buffer took
-* 40 ns to recover its own 1 mV, and V_prop's 24 mV dip moved the open tank by 120 ppm.
-.nodeset v(xbias.nb)=0.79 v(xbias.pb)=0.43 v(xbias.kick)=0 v(vbn_cml)=1.1 v(vcm)=0.9
-
 * PROBE
 btank tank 0 v = v(tp) - v(tn)
 

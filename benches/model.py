@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from nukspur import fit, lock, spur  # noqa: E402
+
+# CHANNEL OF THE LOCK RUN
+# The same channel, phase step and closing time as the loop bench.
+FCW = loop.FCW
+F_REF = loop.F_REF
+PHASE_ERROR = loop.PHASE_ERROR
+CLOSE = loop.CLOSE
+OPEN_END = loop.OPEN_END
+RUN = loop.RUN
+WINDOW_CYCLES = loop.WINDOW_CYCLES
+
+# OSCILLATOR RUNS
+VINT_MIDDLE = 0.9
+GAIN_STEP = 0.02
+
+# SPUR SWEEP
+# Both integer parities, both signs of FCW_frac,s, from 1/1024 to 1/2.
+SWEEP = [46 + 1 / 1024, 46 + 1 / 64, 46 + 1 / 16, 46 + 1 / 4, 46.5, 47 - 1 / 4, 47 - 1 / 16, 47 - 1 / 64,
+         47 - 1 / 1024, 47 + 1 / 1024, 47 + 1 / 64, 47 + 1 / 16, 47 + 1 / 4, 47.5, 48 - 1 / 64, 48 - 1 / 1024]
+SWEEP_SETTLE = 10e-6          # closed loop before the record starts
+SWEEP_PERIODS = 20            # of the spur's offset in the record; the meter needs 16
+# The MASH's noise fills every bin, so the largest line is read on records long enough that a bin's share of the
+# noise stays well under the tones.
+SWEEP_MIN_RECORD = 100e-6
+
+MODEL_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_model_tb.sv"]
+MODEL_TOP = "nukspur_model_tb"
+
+# SEQUENCES
+# Cold starts at both ends of the range, then a hop back to the first with the codes its start stored.
+SYSTEM_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_system_tb.sv"]
+SYSTEM_TOP = "nukspur_system_tb"
+FIRST_CHANNEL = 46 + 1 / 64
+SECOND_CHANNEL = 48 - 1 / 64
+LOCK_PHASE = 20e-12           # the lock rows' phase and frequency bounds
+LOCK_PPM = 10
+WINDOW_STEP = 8               # cycles between the starts of successive windows
+
+
+class BenchError(Exception):
+    pass
+
+
+# OSCILLATOR
+def oscillator(folder, f_target, tmax):
+    """Band search at the middle of V_int on the transistor oscillator, then the gains at the chosen band."""
+    measured, cpu = {}, 0.0
+
+    def frequency(band, vint, vprop, name):
+        nonlocal cpu
+        deck = loop.write_deck(folder, name, "loop_search.sp", loop.search_params(band, vint, vprop, tmax))
+        (values, used, _), = loop.run_decks([deck])
+        cpu += used
+        return loop.tank_frequency(values), values["vcm_avg"]
+
+    vcm = None
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        measured[middle], found_vcm = frequency(middle, VINT_MIDDLE, VINT_MIDDLE, f"search_band{middle}")
+        vcm = found_vcm if vcm is None else vcm
+        if measured[middle] > f_target:
+            low = middle
+        else:
+            high = middle
+    for band in (low, high):
+        if band not in measured:
+            measured[band], _ = frequency(band, VINT_MIDDLE, VINT_MIDDLE, f"search_band{band}")
+    band = min((low, high), key=lambda one: abs(measured[one] - f_target))
+    up, _ = frequency(band, VINT_MIDDLE + GAIN_STEP, VINT_MIDDLE, "gain_int_up")
+    down, _ = frequency(band, VINT_MIDDLE - GAIN_STEP, VINT_MIDDLE, "gain_int_down")
+    prop, _ = frequency(band, VINT_MIDDLE, VINT_MIDDLE + GAIN_STEP, "gain_prop_up")
+    k_vi = (up - down) / (2 * GAIN_STEP)
+    k_vp = (prop - measured[band]) / GAIN_STEP
+
+    # BANK LAW
+    # The bank adds equal units of capacitance, so 1/f^2 is linear in the code. The fit fills the bands the search
+    # did not visit, and the chosen band keeps its own measurement.
+    codes = np.array(sorted(measured))
+    inverse = 1 / np.array([measured[code] for code in codes]) ** 2
+    slope, intercept = np.polyfit(codes, inverse, 1)
+    law = 1 / np.sqrt(intercept + slope * np.arange(32))
+    residue = max(abs(law[code] / measured[code] - 1) for code in codes)
+    bands = law.copy()
+    bands[band] = measured[band]
+    # V_prop rests at V_cm in the loop, a little off the 0.9 V of these runs.
+    bands += k_vp * (vcm - VINT_MIDDLE) * (bands / bands[band]) ** 3
+    return {"band": band, "f_bands": bands, "k_vi": k_vi, "k_vp": k_vp, "vcm": vcm, "law_ppm": residue * 1e6,
+            "runs": len(measured) + 3, "preset_vint": VINT_MIDDLE + (f_target - bands[band]) / k_vi}, cpu
+
+
+def channel_setting(osc, fcw):
+    """Band and V_int that put the model's oscillator on the channel."""
+    f_target = fcw * F_REF
+    scale = (osc["f_bands"] / osc["f_bands"][osc["band"]]) ** 3
+    vint = VINT_MIDDLE + (f_target - osc["f_bands"]) / (osc["k_vi"] * scale)
+    band = int(np.argmin(np.abs(vint - VINT_MIDDLE)))
+    return band, float(vint[band])
+
+
+# MODEL
+def build_model(folder, top=MODEL_TOP, sources=MODEL_SOURCES):
+    target = folder / f"{top}_obj"
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs", "-Wno-ZERODLY",
+               "--x-initial", "unique", "-y", str(ROOT / "rtl"), "--top-module", top, "-Mdir", str(target),
+               *(str(ROOT / source) for source in sources)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    except FileNotFoundError:
+        raise BenchError("verilator is not installed; the model can't run") from None
+    if done.returncode:
+        raise BenchError(f"verilator failed: {(done.stderr or done.stdout).strip()[-600:]}")
+    return target / f"V{top}"
+
+
+def run_model(binary, folder, name, params, settings, events=None):
+    """One closed-loop run of the model; its PFD and phase tables. Where events is given, it takes the run's event
+    lines and its count of broken assertions, which then do not stop the bench."""
+    pfd, phase = folder / f"{name}_pfd.txt", folder / f"{name}_phase.txt"
+    arguments = [f"+{key}={value}" for key, value in (params | settings).items()]
+    # Every flop starts at one, so that the reset's falling edge reaches the asynchronous resets behind the
+    # reset synchronisers in two-state simulation.
+    arguments += [f"+pfd_file={pfd}", f"+phase_file={phase}", "+verilator+rand+reset+1", "+verilator+seed+1"]
+    (folder / f"{name}.args").write_text("\n".join(arguments) + "\n")
+    done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    printed = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = float(words[2])
+    if done.returncode or "model_cycles" not in printed:
+        raise BenchError(f"model run {name} failed (exit {done.returncode}); see {folder / f'{name}.log'}")
+    errors = [line for line in done.stdout.split("\n") if "error" in line]
+    failures = int(printed.get("model_assert_failures", 1))
+    if events is not None:
+        events.update({words[1]: float(words[2]) for words in (line.split() for line in done.stdout.split("\n"))
+                       if len(words) == 3 and words[0] == "event"})
+        events |= {"assert_failures": failures, "first_error": errors[0] if errors else ""}
+    elif failures:
+        raise BenchError(f"model run {name} broke {failures} assertions: {errors[0] if errors else ''}")
+    return pfd, phase
+
+
+def pfd_edges(path, ref_delay):
+    """Reference edges, feedback edges and the ratio of the period ending at each feedback edge."""
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(rows) < 8:
+        raise BenchError(f"{path} holds {len(rows)} feedback edges")
+    t_fb, ratio = rows[:, 2], rows[:, 4].astype(int)
+    t_ref = ref_delay + np.arange(int(t_fb[-1] * F_REF) + 2) / F_REF
+    return t_ref, t_fb, ratio
+
+
+def open_phase(path, ref_delay, start, end):
+    """Mean PFD error less the MASH's over the open loop's feedback edges from start to end (s)."""
+    t_ref, t_fb, ratio = pfd_edges(path, ref_delay)
+    chosen = (t_fb > start) & (t_fb < end)
+    if chosen.sum() < 4:
+        raise BenchError(f"only {chosen.sum()} feedback edges in the open loop")
+    _, residue = lock.residues(t_ref, t_fb[chosen], ratio[chosen][1:], FCW, F_REF, t_fb[chosen][0])
+    return residue.mean()
+
+
+def lock_run(binary, folder, params, osc):
+    """The model closed at the loop bench's channel, preset and phase step."""
+    band, vint = channel_setting(osc, FCW)
+    ref_delay = first_edge(params, FCW)
+    settings = {"fcw": f"{FCW:.9f}", "band": band, "vint0": f"{vint:.9f}", "ref_delay": f"{ref_delay:.6e}",
+                "amp": loop.AMPLITUDE, "theta": loop.THETA, "coupling": 0, "osc_phase": "0"}
+
+    # PLACEMENT
+    # With the pumps off the model is exact in its initial phase. A move of the phase can shift the cycle on which
+    # the FCW handshake lands, and with it the MASH's start, so the open run repeats until the phase holds.
+    phase, opened = 0.0, []
+    for _ in range(loop.OPEN_TRIES):
+        path = run_model(binary, folder, f"lock_open{len(opened)}", params,
+                         settings | {"t_close": 1, "t_stop": f"{OPEN_END:.6e}"})[0]
+        start = first_mash_edge(path)
+        if start > CLOSE - 0.5 / F_REF:
+            raise BenchError(f"the model's MASH starts at {start * 1e9:.1f} ns, after the loop closes")
+        opened.append(open_phase(path, ref_delay, start, OPEN_END))
+        if abs(opened[-1] - PHASE_ERROR) < 0.1e-12:
+            break
+        phase -= (PHASE_ERROR - opened[-1]) * FCW * F_REF
+        settings["osc_phase"] = f"{phase:.12f}"
+    else:
+        raise BenchError("the model's open loop did not settle on the phase step: "
+                         + ", ".join(f"{one * 1e12:.2f} ps" for one in opened))
+
+    pfd, _ = run_model(binary, folder, "lock", params,
+                       settings | {"t_close": f"{CLOSE:.6e}", "t_stop": f"{CLOSE + RUN:.6e}"})
+    t_ref, t_fb, ratio = pfd_edges(pfd, ref_delay)
+    found = lock.figures(t_ref, t_fb, None, FCW, F_REF, None, settled=start, counts=ratio[1:],
+                         cycles=WINDOW_CYCLES)
+    return {"open_phase_ps": opened[-1] * 1e12, "open_runs": len(opened), "band": band, "vint": vint} | found, pfd
+
+
+def first_edge(params, fcw):
+    """Time of the model's first ck_fb edge, modulo the reference period, so that ck_ref starts on it."""
+    return (46 / (fcw * F_REF) + float(params["t_div"])) % (1 / F_REF)
+
+
+def first_mash_edge(path):
+    # The first two periods run before the chain's modulus leaves reset.
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)[2:]
+    moved = np.nonzero(rows[:, 4] != 23)[0]
+    if len(moved) == 0:
+        raise BenchError("the MASH never ran in the model's open loop")
+    return rows[moved[0], 2] - 1.5 / F_REF
+
+
+def sweep(binary, folder, params, osc, coupling):
+    """Phase records of the sweep's channels, DAC off; each channel closes at once from its preset."""
+    records = []
+    for fcw in SWEEP:
+        band, vint = channel_setting(osc, fcw)
+        record = max(SWEEP_PERIODS / spur.offset(fcw, F_REF), SWEEP_MIN_RECORD)
+        name = f"sweep_{fcw:.6f}_{'kick' if coupling else 'quiet'}"
+        settings = {"fcw": f"{fcw:.9f}", "band": band, "vint0": f"{vint:.9f}", "amp": 0, "theta": 0,
+                    "coupling": coupling, "t_close": "0", "ref_delay": f"{first_edge(params, fcw):.6e}",
+                    "record_from": f"{SWEEP_SETTLE:.6e}", "t_stop": f"{SWEEP_SETTLE + record:.6e}"}
+        _, phase = run_model(binary, folder, name, params, settings)
+        records.append((fcw, *spur.read_phase(phase)))
+    return records
+
+
+def settle_time(path, fcw, begin, end, phase_bound=LOCK_PHASE):
+    """Time from begin (s) to the end of the first 128-cycle window after which every window up to end holds the
+    phase and frequency bounds; None if the last window fails."""
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    rows = rows[(rows[:, 2] > begin) & (rows[:, 2] < end)]
+    t_fb, ratio = rows[:, 2], rows[:, 4].astype(int)
+    ref_delay = rows[0, 1] % (1 / F_REF)
+    t_ref = ref_delay + np.arange(int(t_fb[-1] * F_REF) + 2) / F_REF
+    passed = []
+    for start in range(0, len(t_fb) - WINDOW_CYCLES - 1, WINDOW_STEP):
+        window = t_fb[start:start + WINDOW_CYCLES + 1]
+        counts = ratio[start + 1:start + WINDOW_CYCLES + 1]
+        try:
+            found = lock.figures(t_ref, window, None, fcw, F_REF, None, counts=counts, cycles=WINDOW_CYCLES)
+        except lock.LockError:
+            passed.append((False, window[-1]))
+            continue
+        passed.append((found["phase_err_ps"] <= phase_bound * 1e12 and found["freq_err_ppm"] <= LOCK_PPM, window[-1]))
+    if not passed or not passed[-1][0]:
+        return None
+    failed = [index for index, (ok, _) in enumerate(passed) if not ok]
+    return passed[failed[-1] + 1 if failed else 0][1] - begin
+
+
+def sequences(folder, params):
+    """Cold-start and hop times of the whole logic around the model, or a reason why there are none."""
+    missing = [name for name in ("nukspur_logic.sv", "nukspur_sequencer.sv") if not (ROOT / "rtl" / name).exists()]
+    if missing:
+        return None, f"the logic has no sequencer yet ({', '.join(missing)} missing)"
+    binary = build_model(folder, SYSTEM_TOP, SYSTEM_SOURCES)
+    events = {}
+    pfd, _ = run_model(binary, folder, "sequences", params,
+                       {"fcw_first": f"{FIRST_CHANNEL:.9f}", "fcw_second": f"{SECOND_CHANNEL:.9f}"}, events)
+    if events["assert_failures"]:
+        return None, f"{int(events['assert_failures'])} assertions broke, the first: {events['first_error']}"
+    waited = [name for name in events if name.endswith("_timeout")]
+    if waited:
+        return None, f"the sequencer never stood ready and locked after {', '.join(waited)}"
+    spans = {"cold_first": (FIRST_CHANNEL, events["cold_first"], events["cold_second"]),
+             "cold_second": (SECOND_CHANNEL, events["cold_second"], events["hop"]),
+             "hop": (FIRST_CHANNEL, events["hop"], np.inf)}
+    times = {name: settle_time(pfd, *span) for name, span in spans.items()}
+    times |= {f"{name}_freq": settle_time(pfd, *span, phase_bound=np.inf) for name, span in spans.items()}
+    return times, None
+
+
+def model_params(blocks, osc, edges):
+    params = {f"f_band{b}": f"{osc['f_bands'][b]:.9e}" for b in range(32)}
+    params |= {"k_vi": f"{osc['k_vi']:.6e}", "k_vp": f"{osc['k_vp']:.6e}", "k_band": osc["band"],
+               "vint_ref": f"{VINT_MIDDLE}", "vdd": os.environ["SIGNOFF_VDD"], "vcm": f"{osc['vcm']:.6f}"}
+    params |= {key: f"{blocks[key]:.6e}" for key in
+               ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "c_i", "r_p", "c_p", "dac_lsb", "t_reset", "fb_high",
+                "preset_tau")}
+    params |= {"t_d": f"{blocks['t_dac']:.6e}", "dac_width": f"{blocks['dac_width']:.6e}",
+               "t_div": f"{blocks['t_qdiv'] + blocks['t_div']:.6e}"}
+    for name, terms in (("gamma_r", edges["gamma_rise"]), ("gamma_f", edges["gamma_fall"])):
+        params |= {f"{name}{k}": f"{value:.6e}" for k, value in enumerate(terms)}
+    return params
+
+
+def main():
+    folder = Path(loop.setting("SIGNOFF_DIR"))
+    vdd = float(loop.setting("SIGNOFF_VDD"))
+    f_target = FCW * F_REF
+    tmax = 1 / f_target / loop.POINTS_PER_CYCLE
+    cpu = {}
+
+    # BLOCKS
+    blocks, cpu["pumps"] = fit.pumps(folder)
+    filtered, cpu["filter"] = fit.lf_values(folder, vdd)
+    blocks |= filtered
+    chained, cpu["chain"] = fit.chain(folder, ROOT, vdd)
+    blocks |= chained
+    buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
+    osc, cpu["oscillator"] = oscillator(folder, f_target, tmax)
+
+    # COUPLING
+    codes = loop.band_params(osc["band"])
+    netlist = Path(loop.setting("SIGNOFF_NETLIST")).read_text()
+    steps, phases, qdiv_delay, cpu["kicks"] = fit.kicks(
+        folder, netlist, [codes[f"band{bit}"] * vdd for bit in range(5)], osc["preset_vint"], osc["vcm"], f_target,
+        buffer, vdd)
+    blocks["t_qdiv"] = qdiv_delay
+    rising, falling = steps[0::2], steps[1::2]
+    gamma_rise, rms_rise = fit.fit_gamma(rising, phases[0::2])
+    gamma_fall, rms_fall = fit.fit_gamma(falling, phases[1::2])
+    edges = {"gamma_rise": gamma_rise, "gamma_fall": gamma_fall}
+
+    values = {"i_p": (blocks["i_p_up"] + blocks["i_p_dn"]) / 2, "i_i": (blocks["i_i_up"] + blocks["i_i_dn"]) / 2,
+              "r_p": blocks["r_p"], "c_p": blocks["c_p"], "c_i": blocks["c_i"], "k_vp": osc["k_vp"],
+              "k_vi": osc["k_vi"], "fcw": FCW}
+    linear = fit.loop_figures(values)
+    params = model_params(blocks, osc, edges)
+    fit.write_params(folder / "model_params.txt", params)
+
+    print(f"fit_band = {osc['band']}")
+    print(f"fit_preset_vint = {osc['preset_vint']:.6f}")
+    print(f"fit_f_band_ghz = {osc['f_bands'][osc['band']] / 1e9:.6f}")
+    print(f"fit_bank_law_ppm = {osc['law_ppm']:.1f}")
+    print(f"fit_kvi_mhz_v = {osc['k_vi'] / 1e6:.4g}")
+    print(f"fit_kvp_mhz_v = {osc['k_vp'] / 1e6:.4g}")
+    print(f"fit_vcm = {osc['vcm']:.5f}")
+    for name in ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn"):
+        print(f"fit_{name}_ua = {blocks[name] * 1e6:.4g}")
+    print(f"fit_dac_lsb_fc = {blocks['dac_lsb'] * 1e15:.4g}")
+    print(f"fit_ci_pf = {blocks['c_i'] * 1e12:.4g}")
+    print(f"fit_rp_kohm = {blocks['r_p'] / 1e3:.4g}")
+    print(f"fit_cp_pf = {blocks['c_p'] * 1e12:.4g}")
+    print(f"fit_preset_tau_ns = {blocks['preset_tau'] * 1e9:.4g}")
+    print(f"fit_chain_delay_ps = {blocks['t_div'] * 1e12:.1f}")
+    print(f"fit_chain_periods = {blocks['chain_periods']:.3f}")
+    print(f"fit_qdiv_delay_ps = {blocks['t_qdiv'] * 1e12:.1f}")
+    print(f"fit_fb_high_ps = {blocks['fb_high'] * 1e12:.1f}")
+    print(f"fit_pfd_reset_ps = {blocks['t_reset'] * 1e12:.1f}")
+    print(f"fit_dac_delay_ps = {blocks['t_dac'] * 1e12:.1f}")
+    print(f"fit_refbuf_q_rise_fc = {buffer['q_rise'] * 1e15:.4g}")
+    print(f"fit_refbuf_q_fall_fc = {buffer['q_fall'] * 1e15:.4g}")
+    print(f"fit_pair_offset_mv = {fit.PAIR_OFFSET * 1e3:.3f}")
+    print(f"fit_wire_extra_ff = {fit.WIRE_EXTRA * 1e15:.3g}")
+    print(f"fit_kicks = {len(steps)}")
+    for name, terms, rms in (("rise", gamma_rise, rms_rise), ("fall", gamma_fall, rms_fall)):
+        print(f"fit_gamma_{name}_dc_urad = {terms[0] * 1e6:.4g}")
+        print(f"fit_gamma_{name}_first_urad = {np.hypot(terms[1], terms[2]) * 1e6:.4g}")
+        print(f"fit_gamma_{name}_second_urad = {np.hypot(terms[3], terms[4]) * 1e6:.4g}")
+        print(f"fit_gamma_{name}_residue_urad = {rms * 1e6:.4g}")
+    print(f"bw_mhz = {linear.bw_hz / 1e6:.4f}")
+    print(f"pm_deg = {linear.pm_deg:.2f}")
+    print(f"crossover_mhz = {linear.crossover_hz / 1e6:.4f}")
+    print(f"peaking_db = {linear.peaking_db:.3f}")
+
+    # MODEL RUNS
+    binary = build_model(folder)
+    found, pfd = lock_run(binary, folder, params, osc)
+    print(f"model_open_phase_ps = {found['open_phase_ps']:.3f}")
+    for name in ("phase_err_ps", "freq_err_ppm", "freq_err_stderr_ppm", "residue_rms_ps", "ratio_min", "ratio_max"):
+        print(f"model_{name} = {found[name]:.6g}")
+    print(f"model_pfd_cycles = {sum(1 for _ in open(pfd)) - 1}")
+
+    quiet = sweep(binary, folder, params, osc, 0)
+    kicked = sweep(binary, folder, params, osc, 1)
+    tones = [spur.largest(t, phase, F_REF) for _, t, phase in quiet]
+    worst_tone = max(range(len(tones)), key=lambda k: tones[k].dbc)
+    print(f"mash_tone_dbc = {tones[worst_tone].dbc:.2f}")
+    print(f"mash_tone_offset_mhz = {tones[worst_tone].offset_hz / 1e6:.4f}")
+    print(f"mash_tone_fcw = {SWEEP[worst_tone]:.6f}")
+    print(f"mash_fsc_dbc = {max(spur.line(t, phase, fcw, F_REF).dbc for fcw, t, phase in quiet):.2f}")
+    lines = [spur.line(t, phase, fcw, F_REF) for fcw, t, phase in kicked]
+    alone = [spur.line(t, kick - still, fcw, F_REF) for (fcw, t, kick), (_, _, still) in zip(kicked, quiet)]
+    worst = max(range(len(lines)), key=lambda k: lines[k].dbc)
+    print(f"spur_uncancelled_dbc = {lines[worst].dbc:.2f}")
+    print(f"spur_uncancelled_fcw = {SWEEP[worst]:.6f}")
+    print(f"spur_coupling_alone_dbc = {max(one.dbc for one in alone):.2f}")
+
+    timed, reason = sequences(folder, params)
+    if timed is None:
+        print(f"model bench: cold_lock_us and hop_relock_us are not printed: {reason}", file=sys.stderr)
+    else:
+        # Frequency alone, beside the rows, for the case where the phase bound is not held.
+        for name in ("cold_first", "cold_second", "hop"):
+            if timed[f"{name}_freq"] is not None:
+                print(f"{name}_freq_us = {timed[f'{name}_freq'] * 1e6:.3f}")
+        cold = [timed["cold_first"], timed["cold_second"]]
+        if None in cold:
+            print("model bench: cold_lock_us is not printed: the model's loop does not hold 20 ps and 10 ppm at the "
+                  "end of a cold start", file=sys.stderr)
+        else:
+            print(f"cold_lock_us = {max(cold) * 1e6:.3f}")
+        if timed["hop"] is None:
+            print("model bench: hop_relock_us is not printed: the model's loop does not hold 20 ps and 10 ppm at the "
+                  "end of the hop", file=sys.stderr)
+        else:
+            print(f"hop_relock_us = {timed['hop'] * 1e6:.3f}")
+    print("model bench: spur_worst_dbc is not printed: the calibrated sweep (sign-LMS over about a million cycles "
+          "a channel) is not run by this bench", file=sys.stderr)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    for stage, used in cpu.items():
+        print(f"cpu_{stage}_s = {used:.1f}")
+    print(f"ngspice_cpu_s = {sum(cpu.values()):.1f}")
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, fit.FitError, loop.BenchError, spur.SpurError, lock.LockError, OSError, KeyError) as error:
+        print(f"model bench: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,73 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model as bench  # noqa: E402
+from nukspur import fit  # noqa: E402
+
+
+# LINEAR LOOP
+def test_nominal_loop_figures():
+    figures = fit.loop_figures(fit.NOMINAL)
+    assert figures.bw_hz == pytest.approx(1.94e6, abs=0.02e6)
+    assert figures.pm_deg == pytest.approx(63, abs=0.5)
+    assert figures.crossover_hz == pytest.approx(1.27e6, abs=0.02e6)
+    assert figures.peaking_db == pytest.approx(1.5, abs=0.1)
+
+
+def test_more_gain_widens_the_loop():
+    wider = fit.loop_figures(fit.NOMINAL | {"k_vp": 1.25 * fit.NOMINAL["k_vp"]})
+    assert wider.bw_hz > fit.loop_figures(fit.NOMINAL).bw_hz
+
+
+# COUPLING FIT
+def test_gamma_fit_recovers_its_terms():
+    phases = np.random.default_rng(7).uniform(0, 2 * np.pi, 20)
+    terms = np.array([3e-6, 2e-6, -1e-6, 5e-6, 0.5e-6])
+    steps = (terms[0] + terms[1] * np.cos(phases) + terms[2] * np.sin(phases)
+             + terms[3] * np.cos(2 * phases) + terms[4] * np.sin(2 * phases))
+    found, residue = fit.fit_gamma(steps, phases)
+    assert found == pytest.approx(terms, abs=1e-12)
+    assert residue < 1e-12
+
+
+def test_gamma_fit_refuses_too_few_kicks():
+    with pytest.raises(fit.FitError, match="can't fit"):
+        fit.fit_gamma(np.zeros(6), np.linspace(0, 6, 6))
+
+
+def test_imbalance_lands_on_the_cross_pair():
+    text = fit.imbalanced_vco((ROOT / "cells/vco.spice").read_text())
+    assert ".subckt vco_imbalanced" in text
+    assert "XM1 tp tn_offset tail" in text
+    assert f"voffset tn_offset tn {fit.PAIR_OFFSET:.6e}" in text
+    assert fit.PAIR_OFFSET == pytest.approx(5.8e-3, abs=0.1e-3)
+
+
+def test_imbalance_refuses_an_unknown_oscillator():
+    with pytest.raises(fit.FitError, match="no vco"):
+        fit.imbalanced_vco(".subckt other a b\n.ends\n")
+
+
+# CLOSED LOOP IN VERILATOR
+def test_model_locks_with_the_core(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model can't run")
+    binary = bench.build_model(tmp_path)
+    f_channel = bench.FCW * bench.F_REF
+    osc = {"band": 16, "f_bands": f_channel * (1 - 0.008 * (np.arange(32) - 16)), "k_vi": 60e6, "k_vp": 80e6}
+    params = {f"f_band{b}": f"{osc['f_bands'][b]:.9e}" for b in range(32)} | {"t_div": "0.5e-9"}
+    found, pfd = bench.lock_run(binary, tmp_path, params, osc)
+    assert found["open_phase_ps"] == pytest.approx(50, abs=0.1)
+    assert found["freq_err_ppm"] < 5
+    assert found["phase_err_ps"] < 20
+    assert 22 <= found["ratio_min"] and found["ratio_max"] <= 26
+    samples = np.loadtxt(tmp_path / "lock_phase.txt")
+    assert np.allclose(np.diff(samples[:, 0]), 1.25e-9, rtol=1e-6)
