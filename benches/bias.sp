@@ -10,7 +10,7 @@ vddm vddm 0 {vdd}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 
 * FILTER LOAD ON VCM
-xlf vint vprop vcm 0 0 0 0 0 0 0 0 vcmp vddl 0 lf
+xlf vint vprop vcm 0 0 0 0 0 0 0 0 0 0 vddl 0 vcmp vddl 0 lf
 cvcmp vcmp 0 5f
 cwire vcm 0 30f
 

@@ -42,7 +42,7 @@ xidnb 0 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 xprop up upb dn dnb dac_pulse ck_ref d0 d1 d2 d3 d4 d5 dsign pout vbn_cp vbp_cp vdd 0 cp_prop
 vmeas pout vprop 0
 cwire vprop 0 20f
-xlf vint vprop vcm 0 0 0 0 0 0 0 0 vcmp vdd 0 lf
+xlf vint vprop vcm 0 0 0 0 0 0 0 0 0 0 vdd 0 vcmp vdd 0 lf
 cvcmp vcmp 0 5f
 
 .tran 20p 0.73u

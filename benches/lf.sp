@@ -8,17 +8,37 @@ xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 ccml vbn_cml 0 200f
 
 * STIMULUS
-* Codes 8, 32 and 56 in 3.2 us segments from 0.3 us. In each, preset is high for 0.6 us, then a
-* current into vint steps it 6 mV down and ramps it 12 mV up and 12 mV down at about 0.1 mV
-* a comparator cycle.
+* Codes 8, 32 and 56 in 3.2 us segments from 0.3 us, with the fine threshold at code 8. In each,
+* preset is high for 0.6 us, then a current into vint steps it 6 mV down and ramps it 12 mV up and
+* 12 mV down at about 0.1 mV a comparator cycle.
+* A fourth segment from 9.9 us presets code 32 and then lets vint track the threshold, with a
+* current of 50 nA against the last bit (0.15 mV a cycle), so vint's mean is where the bits balance.
+* The fine code is 0 up to 11.3 us and then steps through 1 to 15 every 0.3 us. The current is
+* 400 nA for the first 0.3 us, because at ss the preset leaves vint some 10 mV off the tap.
 vp0 p0_in 0 pwl(0 {vdd})
 vp1 p1_in 0 pwl(0 {vdd})
 vp2 p2_in 0 pwl(0 {vdd})
-vp3 p3_in 0 pwl(0 {vdd} 0.3000u {vdd} 0.3001u 0 3.5000u 0 3.5001u {vdd} 6.7000u {vdd} 6.7001u 0)
-vp4 p4_in 0 pwl(0 {vdd} 6.7000u {vdd} 6.7001u 0)
+vp3 p3_in 0 pwl(0 {vdd} 0.3000u {vdd} 0.3001u 0 3.5000u 0 3.5001u {vdd} 6.7000u {vdd} 6.7001u 0
++ 9.9000u 0 9.9001u {vdd})
+vp4 p4_in 0 pwl(0 {vdd} 6.7000u {vdd} 6.7001u 0 9.9000u 0 9.9001u {vdd})
 vp5 p5_in 0 pwl(0 {vdd} 3.5000u {vdd} 3.5001u 0)
 vps ps_in 0 pwl(0 {vdd} 0.3000u {vdd} 0.3001u 0 0.9000u 0 0.9001u {vdd} 3.5000u {vdd} 3.5001u 0
-+ 4.1000u 0 4.1001u {vdd} 6.7000u {vdd} 6.7001u 0 7.3000u 0 7.3001u {vdd})
++ 4.1000u 0 4.1001u {vdd} 6.7000u {vdd} 6.7001u 0 7.3000u 0 7.3001u {vdd} 9.9000u {vdd} 9.9001u 0
++ 10.5000u 0 10.5001u {vdd})
+vf0 f0_in 0 pwl(0 {vdd} 11.3000u {vdd} 11.3001u 0 11.6000u 0 11.6001u {vdd}
++ 11.9000u {vdd} 11.9001u 0 12.2000u 0 12.2001u {vdd} 12.5000u {vdd} 12.5001u 0
++ 12.8000u 0 12.8001u {vdd} 13.1000u {vdd} 13.1001u 0 13.4000u 0 13.4001u {vdd}
++ 13.7000u {vdd} 13.7001u 0 14.0000u 0 14.0001u {vdd} 14.3000u {vdd} 14.3001u 0
++ 14.6000u 0 14.6001u {vdd} 14.9000u {vdd} 14.9001u 0 15.2000u 0 15.2001u {vdd}
++ 15.5000u {vdd} 15.5001u 0)
+vf1 f1_in 0 pwl(0 {vdd} 11.6000u {vdd} 11.6001u 0 12.2000u 0 12.2001u {vdd}
++ 12.8000u {vdd} 12.8001u 0 13.4000u 0 13.4001u {vdd} 14.0000u {vdd} 14.0001u 0
++ 14.6000u 0 14.6001u {vdd} 15.2000u {vdd} 15.2001u 0)
+vf2 f2_in 0 pwl(0 {vdd} 12.2000u {vdd} 12.2001u 0 13.4000u 0 13.4001u {vdd}
++ 14.6000u {vdd} 14.6001u 0)
+vf3 f3_in 0 pwl(0 0 9.9000u 0 9.9001u {vdd} 13.4000u {vdd} 13.4001u 0)
+vtrack track 0 pwl(0 0 10.5000u 0 10.5001u 8 10.8000u 8 10.8001u 1)
+btrack 0 vint i = -50n*v(track)*tanh(20*(v(vcmp) - vdd/2))
 iramp 0 vint pwl(0 0 0.9200u 0 0.9201u -200n 1.0200u -200n 1.0201u 0 1.0500u 0 1.0501u 33n 2.2500u
 + 33n 2.2501u -33n 3.4500u -33n 3.4501u 0 4.1200u 0 4.1201u -200n 4.2200u -200n 4.2201u 0 4.2500u 0
 + 4.2501u 33n 5.4500u 33n 5.4501u -33n 6.6500u -33n 6.6501u 0 7.3200u 0 7.3201u -200n 7.4200u -200n
@@ -30,18 +50,22 @@ xip3 p3_in 0 0 vdd vdd pre3 sky130_fd_sc_hd__inv_1
 xip4 p4_in 0 0 vdd vdd pre4 sky130_fd_sc_hd__inv_1
 xip5 p5_in 0 0 vdd vdd pre5 sky130_fd_sc_hd__inv_1
 xips ps_in 0 0 vdd vdd preset sky130_fd_sc_hd__inv_1
+xif0 f0_in 0 0 vdd vdd fine0 sky130_fd_sc_hd__inv_1
+xif1 f1_in 0 0 vdd vdd fine1 sky130_fd_sc_hd__inv_1
+xif2 f2_in 0 0 vdd vdd fine2 sky130_fd_sc_hd__inv_1
+xif3 f3_in 0 0 vdd vdd fine3 sky130_fd_sc_hd__inv_1
 vck ck_in 0 pulse({vdd} 0 0.1u 100p 100p 4.9n 10n)
 xick ck_in 0 0 vdd vdd ck_cmp sky130_fd_sc_hd__inv_2
 
 * FILTER WITH ITS PUMPS IDLE
-xlf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset ck_cmp vcmp vddl 0 lf
+xlf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset fine0 fine1 fine2 fine3 ck_cmp vcmp vddl 0 lf
 xint 0 vdd 0 vdd vint vbn_cp vbp_cp vdd 0 cp_int
 xprop 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 vprop vbn_cp vbp_cp vdd 0 cp_prop
 cwi vint 0 20f
 cwp vprop 0 20f
 xload vcmp 0 0 vdd vdd vcmp_buf sky130_fd_sc_hd__buf_2
 
-.tran 0.1n 9.9u
+.tran 0.1n 15.8u
 .control
 run
 meas tran vdd_a avg v(vddl) from=0.3u to=3.5u
@@ -79,6 +103,37 @@ foreach code 8 32 56
   echo "cmp_offset_mv_$code = $&offset"
   echo "cmp_hyst_mv_$code = $&hyst"
 end
+
+* FINE THRESHOLD
+* Windows are the last 20 comparator cycles of each code.
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tw = 11.1u + $code*0.3u
+  let tw1 = tw + 0.2u
+  meas tran vth_$code avg v(vint) from=$&tw to=$&tw1
+  meas tran vtap_$code avg v(xlf.tap) from=$&tw to=$&tw1
+end
+let step_min = 1
+let step_max = -1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let th = (vth_$code - vtap_$code)*1000
+  echo "fine_th_mv_$code = $&th"
+  if $code > 0
+    let d = th - th_last
+    if d < step_min
+      let step_min = d
+    end
+    if d > step_max
+      let step_max = d
+    end
+  end
+  let th_last = th
+end
+let fine_step = (vth_15 - vtap_15 - vth_0 + vtap_0)*1000/15
+let shift = (vtap_15 - vtap_0)*1000
+echo "fine_step_mv = $&fine_step"
+echo "fine_step_min_mv = $&step_min"
+echo "fine_step_max_mv = $&step_max"
+echo "fine_preset_shift_mv = $&shift"
 * Quit here, or batch mode runs the .tran card a second time.
 quit
 .endc

@@ -60,9 +60,9 @@ COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
 # The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
 TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
-# Device bypass skips a device whose terminals did not move. Its comparison with a run without it on the
-# transistor cycles (--bypass-check) has not finished yet (see the README).
-TRANSISTOR_OPTIONS = [".option bypass=1"]
+# Device bypass (a device whose terminals did not move is skipped) saved 10 % of the transistor cycles' CPU at tt,
+# but moved their feedback edges by up to 5.6 ps (--bypass-check), against the 1 ps allowed, so it stays off.
+TRANSISTOR_OPTIONS = []
 # The settling run has no tank, so Gear integration serves; trapezoidal rings on the bridges' ramps. More
 # iterations a point ride out the pump edges, and a 1 Tohm shunt on every node keeps the switched-off ones defined.
 SETTLE_OPTIONS = [".option method=gear itl4=40 rshunt=1e12"]
@@ -504,7 +504,7 @@ def full(folder, vdd, params, logic, run, start):
 def bypass_check(folder, vdd, params, logic):
     """The transistor cycles with and without device bypass, and the largest difference of their feedback edges."""
     decks = []
-    for name, options in (("bypass", TRANSISTOR_OPTIONS), ("exact", [])):
+    for name, options in (("bypass", [".option bypass=1"]), ("exact", [])):
         image = (build_logic(folder / name, "logic", LOGIC_TOP), logic[1])
         decks.append(write_deck(folder / name, name, "loop.sp", params, (), TRANSISTOR_LEVELS, image,
                                 lines=TRANSISTOR_START + options))

@@ -46,7 +46,7 @@ cwpr vprop 0 20f
 * vint is preset to code 32 (0.9 V) until 3.35 us
 vpreset preset 0 pwl(0 {vdd} 3.35u {vdd} 3.3501u 0)
 vpre5 pre5 0 {vdd}
-xlf vint vprop vcm 0 0 0 0 0 pre5 preset 0 vcmp vdd 0 lf
+xlf vint vprop vcm 0 0 0 0 0 pre5 preset 0 0 0 vdd 0 vcmp vdd 0 lf
 cvcmp vcmp 0 5f
 
 .tran 50p 3.8u

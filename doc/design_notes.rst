@@ -162,13 +162,25 @@ Settling run stopped at 0.96 us
    ps, and reached 1.7 us at 10 ps and with the trapezoidal rule.
 
 Open tank drifting after the bias was held
-   With the bias core, ``vbn_cml`` and V_cm held as initial conditions, the open transistor tank still drifted
-   120 ppm between 25 and 45 ns. V_cm was held at 0.900 V, 1 mV off its own value, and its buffer's Miller loop
-   took 40 ns to recover, pulling V_cm down to 0.827 V on the way. V_prop follows V_cm through R_p and C_p
-   (24 ns), so it dipped by 24 mV and moved the tank through K_vp. The settling run showed the same dip. The rigs
-   now give those five nodes as a node set, which guides the operating point without holding it. Dynamic gmin
-   stepping converges on the settling rig and on the whole transistor loop, and V_cm starts at its own 0.899 V
-   with no dip.
+   With the bias core, vbn_cml and V_cm held as initial conditions, the open transistor tank still drifted 120 ppm
+   between 25 and 45 ns. V_cm was held at 0.900 V, 1 mV off its own value, and its buffer's Miller loop took 40 ns
+   to recover, pulling V_cm down to 0.827 V on the way. V_prop follows V_cm through R_p and C_p (24 ns), so it
+   dipped by 24 mV and moved the tank through K_vp. The settling run showed the same dip. Given as a node set
+   instead, the five values let dynamic gmin stepping converge at tt with no dip (drift 19 ppm, settling run 5.6 ps
+   and 0.4 ppm), but at ss true gmin stepping then left V_cm at 0.34 V and vbn_cml at 1.53 V. The bias alone
+   converges at every corner, and the loop draws no DC from its outputs, so the loop bench now solves the bias
+   alone at the corner first and holds all 22 of its nodes at that point as initial conditions in every run.
+   Dynamic gmin stepping then converges at ss with V_cm at its own 0.854 V.
+
+Too few feedback edges in the probe at ss
+   The 25 ns probe run on transistors is there for the tank's frequency, but it shared the open run's check of at
+   least three feedback edges after the logic's reset. At ss the tank starts later and the probe held two, so the
+   bench stopped. The probe now reads the tank alone.
+
+Device bypass moved the edges
+   With and without .option bypass=1, the 20 transistor cycles at tt placed their feedback edges up to 5.6 ps
+   apart, against the 1 ps allowed, while bypass saved only 10 % of their CPU (2,274 s against 2,524 s). Bypass is
+   off in every transistor run.
 
 Operating point lost again after the enable's resistor
    With the 50 ohm resistor on the enable's source, gmin stepping failed again on the loop's operating point, and

@@ -20,42 +20,46 @@ covering test belongs to later work, the row says so and names its key in ``sign
        against a limit of 2.6 MHz.
      - serious
      - I_p 220 uA, I_i 40 uA, C_i 3.3 pF, C_p 1.2 pF: crossover 1.27 MHz, -3 dB point 1.94 MHz, 63 deg margin.
-     - Model rows ``bandwidth`` and ``phase_margin``. Not built yet (``model``).
+     - Model rows ``bandwidth`` and ``phase_margin`` on bench ``model`` at every corner, from the blocks fitted
+       at the corner with the pump trim at its reset value.
    * - R2
      - A beta-multiplier pump current makes I_p R_p follow mobility, which moves the bandwidth across the whole
        window between -40 and 125 C.
      - serious
      - Pumps and DAC take V/R currents from a res_high_po resistor matched to R_p. K_vp is held within +-20 %.
-     - ``bias`` cell and its bench; K_vp printed by bench ``osc`` at every corner. The bandwidth row at ss and ff
-       waits for the model (``model``).
+     - ``bias`` cell and its bench; K_vp printed by bench ``osc`` at every corner; the bandwidth row on bench
+       ``model`` at ss and ff.
    * - R3
      - Counting ``ck_fb`` over 48 reference cycles resolves 2 %, or 2.5 band steps, and no kit flop counts the
        2.4 GHz phase.
      - serious
      - ``divcnt``, a gated divide-by-32 prescaler on Q whose low bits the logic reads after the gate closes.
-     - ``divcnt`` cell and bench ``divcnt`` (run outside CI). The cold-start row waits for the band search
-       (``logic``, ``model``).
+     - ``divcnt`` cell and bench ``divcnt`` (run outside CI); ``nukspur_band_search`` counts ``ck_cnt`` and the
+       low bits. The cold-start row on bench ``model`` is not met yet (``nukspur:spec:cold_lock``).
    * - R4
      - A plain binary band search can end a full step from the target while a band reaches only 2/3 of a step.
      - serious
      - The search ends on the nearer of its last two bands, and each band reaches 0.6 of a step either side of the
        preset voltage.
      - Own row ``band_reach`` on bench ``osc`` at every corner; the loop bench's preset search ends on the nearer
-       band. The logic's search case waits for ``logic``.
+       band; the Icarus bench ``tb_control`` runs a target 3 MHz below a band and two either side of a midpoint.
    * - R5
      - A window bounded by reference edges counts 31, 32 or 33 feedback edges in lock, so lock would drop every
        few microseconds.
      - serious
      - Gray-coded count sampled on the falling reference edge, and loss of lock only on two counts in one window
        or one count in two windows.
-     - Lock detection is later work (``logic``).
+     - ``nukspur_lock_detect``; the Icarus bench ``tb_control`` holds lock over 10,000 windows at
+       \|F\| = 1/1024 and 1/2 with behavioural feedback edges. The bench around the model waits for
+       ``nukspur:spec:logic_bench``.
    * - R6
      - The PFD's early/late bit has a sawtooth mean in the fractional phase, so it can't drive the sign-LMS.
      - serious
      - The LMS correlates the latch comparator on V_int, with a (1 - z^-1) r dither on the MASH's second stage
        while it runs.
-     - The comparator is in ``lf`` and the dither behind ``cal_dither`` in the MASH (logic bench in Icarus). The
-       LMS and its bench cases are later work (``logic``).
+     - The comparator is in ``lf``, the dither behind ``cal_dither`` in the MASH, and the sign-LMS in
+       ``nukspur_cancel``, checked in Icarus against a behavioural comparator (``tb_control``). The cases around
+       the model wait for ``nukspur:spec:logic_bench``.
    * - R7
      - A dither of non-zero mean, or an FCW that reaches the MASH and the pattern accumulator on different cycles,
        turns the pattern away from the oscillator's phase.
@@ -80,7 +84,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - A hop that presets V_int to mid-range starts up to half a band off and needs up to 3.2 us to settle.
      - serious
      - A 6-bit V_int preset per channel through a res_high_po ladder, captured after first lock.
-     - Ladder, switch and comparator in ``lf``. The hop row waits for ``model`` and ``logic``.
+     - Ladder, switch and comparator in ``lf``; the SAR in ``nukspur_sequencer`` (``tb_control`` stores code 37).
+       The hop row on bench ``model`` is not met yet (``nukspur:spec:hop_relock``).
    * - R11
      - A 1.5 us closed-loop run can't settle to 10 ppm, because trapezoidal integration at 4.25 ps runs the tank
        slow against a preset taken at a finer step.
@@ -124,7 +129,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - The DAC was sized for a coupling six times larger than the buffer draws.
      - serious
      - Size the DAC's full scale to about ten times the coupling fitted on the imbalanced oscillator.
-     - Not built yet: the fitted coupling comes with the model (``model``, ``review_s2_imbalance``).
+     - Not met: bench ``model`` fits the coupling on the imbalanced oscillator at about 50 dB below the plan's
+       estimate, so the DAC's full scale is some thousand times the coupling. The DAC has not been resized.
    * - R17
      - The typical lock rows stood met on the settling run while the transistor cycles miscounted.
      - serious
@@ -138,10 +144,10 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - ``divcnt`` idles with its tails off while disabled, the gain steps and the first open transistor run go
        side by side, and so do the settling run and the transistor cycles. The loop bench runs at tt alone in the
        sign-off, with 70 minutes.
-     - Bench ``loop`` CPU times in the README. Device bypass is on in the transistor runs, but its comparison with
-       a run without it (``make loop-bypass``) was stopped unfinished, so it is not shown to hold the phase within
-       1 ps. The 45-minute aim is missed at tt (README), and the loop still closes at 120 ns, not 60, because the FCW
-       handshake lands about ten reference cycles after reset.
+     - Bench ``loop`` CPU times in the README. ``make loop-bypass`` ran the transistor cycles with and without
+       device bypass at tt: bypass saved 10 % of their CPU but moved their feedback edges by up to 5.6 ps, so it
+       is off. The 45-minute aim is missed at tt (README), and the loop still closes at 120 ns, not 60, because
+       the FCW handshake lands about ten reference cycles after reset.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor
@@ -167,21 +173,25 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - At \|F\| = 1/2 the rescale asks for 7.6 times the amplitude.
      - minor
      - The amplitude is clamped there without raising ``cal_sat``.
-     - Later work (``logic``).
+     - ``nukspur_cancel`` with register QUIET; ``tb_control`` clamps at 1/2 with ``cal_sat`` low and raises it
+       at 1/8.
    * - S1
      - A 6-bit ladder has 13 mV steps, while the calibration dither moves V_int by about +-5 mV. At a channel whose
        mean V_int lies 6 mV from a tap the comparator gives one bit and the LMS can't converge.
      - serious
      - A fine threshold trim under the ladder, servoed to a balanced comparator bit during the LMS, and the
        quantised threshold in the model.
-     - Not built yet: the trim goes with the LMS (``review_s1_threshold``).
+     - The logic servoes a fine code ``vfine`` (``tb_control``). The trim in ``lf`` and its quantisation in the
+       model are not built yet (``review_s1_threshold``).
    * - S2
      - A matched oscillator has no fundamental of its kick response, so a spur row fitted to matched benches passes
        with the DAC off.
      - serious
      - Fit the kick response on an oscillator with a stated imbalance (3-sigma mismatch and unequal wire loads) at
        every corner, and print the uncancelled spur beside the row.
-     - Not built yet (``review_s2_imbalance``).
+     - Bench ``model`` fits the kick response on an oscillator with 5.8 mV of gate offset on one side of the
+       pair (3 sigma) and 2 fF more on ``tp``, and prints ``spur_uncancelled_dbc`` and the coupling's own line.
+       It is fitted at each corner's bench run.
    * - S3
      - A plain +-1 LSB dither accumulates, so the oscillator's phase walks away from the pattern accumulator within
        minutes.
@@ -194,17 +204,19 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - serious
      - After each relock, and before cancellation or LMS is enabled, reload the pattern accumulator from 2 acc1
        through the handshake, with the pipeline delay corrected.
-     - Not built yet: the sequencer (``review_s4_reload``).
+     - ``nukspur_cancel`` and ``nukspur_phase_cdc``; ``tb_control`` checks the pattern accumulator against
+       2 acc1 on 2,000 cycles after a reload.
    * - S5
      - A balanced early/late test never declares lock on an integer channel, where acc1 stands still, and comes
        late near one.
      - serious
      - Declare lock on a phase window: every feedback edge within about +-1 ns of its reference edge in all four
        windows.
-     - Not built yet: lock detection (``review_s5_lock_window``).
+     - ``nukspur_lock_detect`` with a delay-line window of about +-1 ns; ``tb_control`` declares lock after 162
+       cycles.
    * - S6
      - Loss of lock is missed for frequency errors under 1/64, because the rule restarts its count every window.
      - serious
      - Keep a running difference of reference and feedback counts from the moment of lock, and clear ``locked``
        when it persistently differs by one.
-     - Not built yet: lock detection (``review_s6_running_count``).
+     - ``nukspur_lock_detect``; ``tb_control`` drops lock 73 cycles into a 1 % error.

@@ -2,7 +2,8 @@
 
 .subckt nukspur_loop ref_in ck_ref ck_fb ck_in
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
-+ b0 b1 b2 b3 b4 pre0 pre1 pre2 pre3 pre4 pre5 preset cp_en_l early vcmp vint vprop tp tn vdd vdd_osc vss
++ b0 b1 b2 b3 b4 pre0 pre1 pre2 pre3 pre4 pre5 preset fine0 fine1 fine2 fine3 cp_en_l early vcmp vint vprop tp tn
++ vdd vdd_osc vss
 
 * REFERENCE AND PHASE DETECTION
 xrefbuf ref_in ck_ref vdd_osc vss refbuf
@@ -12,7 +13,7 @@ xpfd ck_ref ck_fb cp_en up upb dn dnb early dac_pulse vdd vss pfd
 xbias vbn_cml vbn_cp vbp_cp vcm vdd vss bias
 xcpi up upb dn dnb vint vbn_cp vbp_cp vdd vss cp_int
 xcpp up upb dn dnb dac_pulse ck_ref d0 d1 d2 d3 d4 d5 dsign vprop vbn_cp vbp_cp vdd vss cp_prop
-xlf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset ck_ref vcmp vdd vss lf
+xlf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset fine0 fine1 fine2 fine3 ck_ref vcmp vdd vss lf
 
 * OSCILLATOR
 xvco tp tn vint vprop b0 b1 b2 b3 b4 vdd_osc vss vco

@@ -182,7 +182,7 @@ vhold hold 0 0.9
 rhold hold vint 1e12
 iint 0 vint dc 0 ac 1
 iprop 0 vprop dc 0 ac 1
-xlf vint vprop vcm 0 0 0 0 0 0 0 0 vcmp vdd 0 lf
+xlf vint vprop vcm 0 0 0 0 0 0 0 0 0 0 vdd 0 vcmp vdd 0 lf
 cvcmp vcmp 0 5f
 .control
 set num_threads=1
@@ -207,7 +207,7 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 vpre5 pre5 0 {vdd}
 vpreset preset 0 pwl(0 0 1n 0 1.05n {vdd})
-xlf vint vprop vcm 0 0 0 0 0 pre5 preset 0 vcmp vdd 0 lf
+xlf vint vprop vcm 0 0 0 0 0 pre5 preset 0 0 0 vdd 0 vcmp vdd 0 lf
 cvcmp vcmp 0 5f
 .ic v(vint)={vdd/4}
 .control

@@ -46,7 +46,7 @@ bdac vss out i = 63n * (1 - 2*(v(dsign,vss) > 0.9)) * ((v(d0,vss) > 0.9) + 2*(v(
 .ends
 
 * FILTER
-.subckt lf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset ck_cmp vcmp vdd vss
+.subckt lf vint vprop vcm pre0 pre1 pre2 pre3 pre4 pre5 preset fine0 fine1 fine2 fine3 ck_cmp vcmp vdd vss
 ci vint vss 3.3p
 rp vprop vcm 20k
 cp vprop vss 1.2p

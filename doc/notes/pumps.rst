@@ -61,27 +61,60 @@ C_i is 3.3 pF and C_p 1.2 pF of cap_mim_m3_1, and R_p is one 20 k res_high_po un
 sets the geometry of R_b.
 
 The preset voltage comes from an R-2R ladder of 40 k res_high_po units. Each leg is driven to vdd or vss by two
-inverters, and a 2R pair from the output to each rail maps code n to vdd/4 + n vdd/128 (0.45 to 1.34 V at
-1.8 V, 14.1 mV a step) with a 20 k source resistance. A tapped string with an 8 x 8 selection tree needs over
-150 transistors with its decoders. The ladder needs 24. The tap has 2 pF of MIM, because the comparator's tail
-edge otherwise kicked the bare ladder node by tens of millivolts. ``preset`` connects ``vint`` to the tap
-through a transmission gate.
+inverters, and the two fine ladders below load the output as a 2R pair to each rail would, which maps code n
+to vdd/4 + n vdd/128 (0.45 to 1.34 V at 1.8 V, 14.1 mV a step) with a 20 k source resistance. A tapped string
+with an 8 x 8 selection tree needs over 150 transistors with its decoders. The ladder needs 24. ``preset``
+connects ``vint`` to the tap through a transmission gate.
 
 The comparator is a StrongARM latch with an lvt input pair, so that it still decides at 0.45 V, followed by two
-inverters and a NOR latch that holds ``vcmp`` for the whole cycle. ``vcmp`` is high when ``vint`` is above the
-tap, and it changes shortly after the rising edge of ``ck_cmp``.
+inverters and a NOR latch that holds ``vcmp`` for the whole cycle. ``vcmp`` is high when ``vint`` is above
+``ref``, and it changes shortly after the rising edge of ``ck_cmp``. ``ref`` has 2 pF of MIM, because the
+comparator's tail edge otherwise kicked the bare node by tens of millivolts.
+
+Fine threshold
+--------------
+
+The comparator's reference ``ref`` sits on the tap through R_x (0.62 k). Two 4-bit R-2R ladders of the preset
+ladder's 40 k unit take the place of the 2R pair. The main ladder runs on ``fine[3:0]`` and feeds the tap
+through R_c and R_x, 80 k in all. The spare ladder runs on the inverted code, has its termination at vdd
+instead of vss, and feeds the tap through one unit. Their two currents into the tap add up to the same at every
+code, so the preset voltage does not follow the fine code. ``ref`` then sits
+
+   ref - tap = (code - 16 tap/vdd) vdd/2048
+
+above the tap. A fine code moves the threshold by vdd/2048 (0.88 mV at 1.8 V), a sixteenth of a ladder step, at
+every tap voltage, and only resistor ratios set it. Code 8 sits on the tap at mid-range and about 3.5 mV above
+or below it at the ends of the ladder. Taken as the low four bits under the ladder code, the fine code gives a
+ten-bit threshold that rises at every count: by a fine step, or by 0.875 of one where the fine code wraps,
+because ``ref`` sees 127/128 of a ladder step. Note that fine code 0 lies 3.5 to 10.4 mV below the tap, so a
+SAR capture run at fine code 0 rounds V_int to the nearest ladder code at mid-range, and with a quarter step of
+bias either way at the ends of the ladder.
+
+We did not trim the latch itself. An extra input device or a current on its tap side moves the threshold by
+an amount that scales with the input pair's overdrive, and that changes several-fold between 0.45 and 1.34 V.
+The ``vint`` side of the comparator is unchanged.
+
+- The bit drivers (pfet W 3.78, nfet W 0.84) are about 0.3 k against the 80 k legs. At this 4.5 to 1 ratio a
+  leg pulled high and its spare twin pulled low load the tap alike. With 3 to 1 drivers the tap moved 0.7 mV
+  over the codes in the DC check at tt, and now 0.17 mV (0.65 mV at ss, 0.17 mV at ff).
+- R_c and the spare's series unit are 0.32 k short of a unit, so that with the drivers in their legs the tap
+  sits within 0.25 mV of where the 2R pair put it at codes 0, 8, 32, 56 and 63.
+- R_x and the 2 pF on ``ref`` have a 1.2 ns time constant, so the ladder's settling is that of the tap as
+  before.
+- The ladders add 16 transistors, take 28 units and R_x where the pair had 4 units, and add about 20 uW at
+  tt. At ff the filter then draws 103 uW, just above its 0.1 mW budget.
 
 Transistor counts
 -----------------
 
-======== ============= ===============================================================
+======== ============= =======================================================================================
 Cell     Transistors   Parts
-======== ============= ===============================================================
+======== ============= =======================================================================================
 bias     25            beta multiplier 4, start-up 3, CML reference 2, V/R 9, vcm 7
 cp_int   11            sources 2, switches 4, dummy amplifier 5
 cp_prop  59            pump 11, latches 16, DAC array 14, mirrors 10, steering 8
-lf       51            ladder drivers 24, preset 4, comparator 11, output inverters 4, latch 8
-======== ============= ===============================================================
+lf       67            ladder drivers 24, fine drivers 16, preset 4, comparator 11, output inverters 4, latch 8
+======== ============= =======================================================================================
 
 Results
 -------
@@ -92,7 +125,8 @@ each output at 0.45, 0.9 and 1.35 V and switches up and dn on for 0.4 us each th
 drives both pumps into the real filter with matched 300 ps up and dn pulses every 10 ns. The DAC bench holds
 each code for six reference cycles and integrates the current into ``vprop`` over the last four pulses. The
 filter bench presets ``vint`` to codes 8, 32 and 56, then ramps it past the tap at about 0.1 mV a comparator
-cycle, up and then down. That step is the resolution of the offset figures.
+cycle, up and then down, with the fine code at 8. That step is the resolution of the threshold figures, which
+include ``ref``'s own place at fine code 8 (2.6, 0 and -2.6 mV at tt from the formula above).
 
 =============================================== ====== ======== ======== ========
 Figure                                          Bench        tt       ss       ff
@@ -131,18 +165,64 @@ DAC charge at 32 (fC)                           dac       1.828    1.457    2.32
 DAC charge at 63 (fC)                           dac       3.766    2.963    4.783
 DAC LSB, 63 to -63 (fC)                         dac      0.0623   0.0487   0.0784
 DAC LSB, 1 to -1 (fC)                           dac      0.0672   0.0684   0.0620
-preset at code 8 (V)                            lf       0.5646   0.5304   no run
-preset at code 32 (V)                           lf       0.8946   0.8434   no run
-preset at code 56 (V)                           lf       1.2316   1.1642   no run
-preset error at code 32 (mV)                    lf        -5.43   -11.59   no run
-comparator offset at code 8 (mV)                lf        -0.24  no flip   no run
-comparator offset at code 32 (mV)               lf         0.32  no flip   no run
-comparator offset at code 56 (mV)               lf         0.47  no flip   no run
-comparator up minus down crossing, code 8 (mV)  lf         0.14  no flip   no run
-comparator up minus down crossing, code 32 (mV) lf        -3.39  no flip   no run
-comparator up minus down crossing, code 56 (mV) lf         0.08  no flip   no run
-filter power (uW)                               lf           59       46   no run
+preset at code 8 (V)                            lf       0.5649   0.5312   0.5915
+preset at code 32 (V)                           lf       0.8948   0.8442   0.9417
+preset at code 56 (V)                           lf       1.2318   1.1650   1.2952
+preset error at code 32 (mV)                    lf        -5.22   -10.79    -3.32
+threshold minus tap, code 8 (mV)                lf         2.39  no flip     2.55
+threshold minus tap, code 32 (mV)               lf         0.30  no flip     0.48
+threshold minus tap, code 56 (mV)               lf        -1.94  no flip    -2.04
+comparator up minus down crossing, code 8 (mV)  lf         0.05  no flip     0.04
+comparator up minus down crossing, code 32 (mV) lf        -3.39  no flip     0.07
+comparator up minus down crossing, code 56 (mV) lf         0.07  no flip     0.09
+filter power (uW)                               lf           79       61      103
 =============================================== ====== ======== ======== ========
+
+The filter bench then presets code 32 and lets ``vint`` track the threshold, with 50 nA against the last
+comparator bit (0.15 mV a cycle, and 400 nA for the first 0.3 us). The fine code steps from 0 to 15 every
+0.3 us, and the mean of ``vint`` less the mean of the tap over the last 20 cycles of each code is the threshold
+where the bits balance. The figures below come from one run of the filter bench at each corner through
+``signoff sim`` (schematic netlists), 15.8 us of simulated time, 12.8 min of CPU at tt. The first table gives
+the threshold less the tap in mV, at ladder code 32.
+
+============ ======== ======== ========
+Fine code          tt       ss       ff
+============ ======== ======== ========
+0               -5.25    -5.54    -7.58
+1               -4.40    -4.72    -6.64
+2               -3.54    -3.94    -5.73
+3               -2.67    -3.07    -4.81
+4               -1.78    -2.21    -3.85
+5               -0.94    -1.39    -2.96
+6               -0.05    -0.64    -1.89
+7                0.76     0.23    -1.01
+8                1.59     0.95    -0.22
+9                2.50     1.85     0.79
+10               3.31     2.58     1.93
+11               4.19     3.50     2.71
+12               5.03     4.30     3.76
+13               5.87     5.10     4.64
+14               6.79     5.92     5.42
+15               7.61     6.73     6.57
+============ ======== ======== ========
+
+======================================== ======== ======== ========
+Figure                                         tt       ss       ff
+======================================== ======== ======== ========
+mean step, codes 0 to 15 (mV)               0.857    0.818    0.944
+smallest step (mV)                          0.812    0.721    0.777
+largest step (mV)                           0.919    0.925    1.156
+tap at code 15 minus code 0 (mV)             0.03     0.23    -0.11
+======================================== ======== ======== ========
+
+Every step is positive at every corner, so the threshold is monotonic in the fine code. The mean step is
+vdd/2048 within 3 % (0.879, 0.835 and 0.923 mV). The DC check of the two ladders alone, at ladder codes 0, 8,
+32, 56 and 63, gives 0.878, 0.813 and 0.940 mV with the smallest step 0.84, 0.77 and 0.90 mV, so most of the
+spread above comes from the tracking. The preset voltage moves by 0.23 mV at most between fine codes 0 and 15.
+
+At ss a short deck that runs only the fourth segment, from the DC operating point, read every code about 2 mV
+lower than the full bench, with the same steps. The comparator's slow regeneration at ss (see below) is the
+likely cause, but this was not run down.
 
 I_p R_p follows vdd alone. Divided by vdd, the 22 x copy current times R_p reads 2.458 V/V at tt, 2.472 at ss
 and 2.451 at ff, a spread of 0.8 % while R_p moves by 36 %. The DAC LSB scales with the pump current (0.049 to
@@ -154,8 +234,9 @@ voltages both pumps stay within 5 %.
 The pump and DAC runs were made before the start-up change below. They start from the DC operating point,
 which had the bias in its normal state at every corner, and the change does not move that state.
 
-At ss the comparator made no decision change over the ramp at any code, and the ff run of the filter bench
-stopped without results. Neither is resolved yet (see below).
+At ss the comparator made no decision change over the ramp at any code. There the preset leaves ``vint``
+about 10 mV below the tap, so the ramp, 6 mV either side of the released preset, stays below the threshold.
+The bench still prints numbers for those rows, from crossings outside the ramp, and they mean nothing.
 
 Design failures
 ---------------
@@ -205,6 +286,12 @@ Comparator slow at ss, low inputs
    never crossed the threshold at any code, and no offset was read. A wider input pair and tail and a wider
    ramp are the next steps. This is open.
 
+Fine threshold switches starved at mid-range
+   The first fine threshold was a resistor string in the ladder's output pair, with ``ref`` inside it
+   and binary-weighted transmission gates shorting the segments. At a 0.9 V tap neither switch device had enough
+   gate drive, and with gates of 4 and 8 um the steps at ladder code 32 fell to 0.17 mV and one of them went
+   negative. The R-2R ladders above carry no switch in series with a signal.
+
 Not yet done
 ------------
 
@@ -212,4 +299,4 @@ Not yet done
 - The settling of a DAC code step after a code change was not measured. The benches hold each code for six
   cycles.
 - The crossings of corners (slow and cold, fast and hot at low supply) were not run.
-- The filter bench has no result at ss or ff, and the ff run stopped without a message in its log.
+- The filter bench's ramp rows have no result at ss, because the preset there is about 10 mV low.
