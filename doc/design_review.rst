@@ -181,8 +181,9 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - serious
      - A fine threshold trim under the ladder, servoed to a balanced comparator bit during the LMS, and the
        quantised threshold in the model.
-     - The logic servoes a fine code ``vfine`` (``tb_control``). The trim in ``lf`` and its quantisation in the
-       model are not built yet (``review_s1_threshold``).
+     - The logic servoes a fine code ``vfine`` (``tb_control``), and ``lf`` moves its comparator's threshold by
+       0.82 to 0.94 mV a code at tt, ss and ff (bench ``lf``). The model does not quantise the threshold yet
+       (``review_s1_threshold``).
    * - S2
      - A matched oscillator has no fundamental of its kick response, so a spur row fitted to matched benches passes
        with the DAC off.

@@ -20,18 +20,19 @@ Fundamental Fractional Spurs Due to Self-Interference in a Digital Phase-Locked 
 
 The first cut is built as transistors at every block. The 2/3 chain's first cell has its own modulus loop, the
 MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither in lock, and the loop bench judges
-the settling run only where 20 cycles with every block on transistors agree with it. The settling run does not
-reach its end yet, so no lock row is met (Results). Sign-LMS, band search, sequencer, lock detection, the real-number model, the jitter budget, the
-clock spine and the drawn divider are later work, and each stands in `signoff/pending`.
+the settling run only where 20 cycles with every block on transistors agree with it. The whole logic (registers,
+sequencer, band search, lock detection, sign-LMS with the hop rescale) is written and runs around a real-number
+model of the loop, fitted to the transistor blocks at each corner. The jitter budget, the clock spine and the drawn
+divider are later work, and each stands in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that `.ci/run`
-makes) of the circuits, logic and benches in this commit, read from its benches' logs (the planted fault's
-reruns had not finished then), at the corners of the locked limits: tt (1.8 V, 27 °C),
-ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written
-cells with junction areas and stated wire loads; no block is drawn yet. The loop bench runs at tt alone in the
-sign-off.
+Every figure in the table comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that
+`.ci/run` makes) of the circuits, logic and benches in this commit, read from its benches' logs, at the corners of
+the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C,
+low). Schematic means the hand-written cells with junction areas and stated wire loads; no block is drawn yet.
+Model means the real-number model with its blocks fitted on the schematic at the corner. The loop bench runs at tt
+alone in the sign-off.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -44,24 +45,36 @@ sign-off.
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
 | Chain slack on the first cell's modulus input (ps) | > 0 | 128 | 16 | 193 | chain, schematic |
 | Chain delay, divider input to `ck_fb` (ps) | | 380 | 525 | 295 | chain, schematic |
-| Lock rows on transistors at tt | phase ≤ 20 ps, frequency ≤ 10 ppm, ratios 0 wrong, correction 1 | not printed | not run | not run | loop |
+| Phase error held, last 128 cycles (ps) | ≤ 20 | @@PH@@ | not run | not run | loop, settling run agreed by transistors |
+| Frequency error, last 128 cycles (ppm) | ≤ 10 | @@FR@@ | not run | not run | loop, settling run agreed by transistors |
+| Transistor periods counted wrong, of 21 | 0 | @@TC@@ | not run | not run | loop, transistors |
+| V_int moves with the PFD's summed error | 1 | @@CS@@ | not run | not run | loop, transistors |
+| Largest transistor edge from the settling run's (ps) | ≤ 10 | @@AG@@ | not run | not run | loop, transistors against settling run |
+| Loop power without the spine (mW) | | @@PW@@ | not run | not run | loop, transistors |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 1.968 | 1.566 | 1.879 | model, schematic fits |
+| Phase margin (deg) | ≥ 55 | 59.6 | 60.2 | 56.4 | model, schematic fits |
+| Hop relock (us) | ≤ 3 | 5.44 | not printed | not printed | model, schematic fits |
+| Cold start to lock (us) | ≤ 10 | not printed | not printed | not printed | model, schematic fits |
+| Worst MASH tone, DAC off, no coupling (dBc) | −50 aim | −40.3 | −42.8 | −40.9 | model, schematic fits |
+| Uncancelled spur at f_SC, imbalanced oscillator (dBc) | | −43.9 | −45.3 | −43.9 | model, schematic fits |
+| Logic bench cases failed, of 13 | 0 | @@LB@@ | | | logic, model at tt |
+| Outputs unknown after reset | 0 | @@RS@@ | | | reset, Icarus |
 
-The loop bench prints no figure at tt. Its settling run stops at 1.65 us with a time step too small at the
-pumps' enable source, and the bench fails once the transistor cycles end. Over the last 128 cycles before the stop
-(0.37 to 1.65 us, while the loop is still settling) the settling run held 21.2 ps and 37.6 ± 1.7 ppm, with the
-MASH's line at f_SC at 1.4 ps (−39.7 dBc at the quadrature outputs). These were read from that run's waveform with
-`nukspur.lock`, outside the sign-off, and judge nothing. The open transistor run placed the settling run's edges
-within 0.01 ps of the transistor chain's and the reference 50.5 ps ahead at the close. The 20 transistor cycles
-of the same run, checked afterwards with the bench's own `transistor_cycles` against the settling run's waveform up
-to its stop, count every ratio right (0 of 21 wrong, and equal to the settling run's), move V_int with the sign of
-the PFD's summed error, and stay within 7.8 ps of the settling run (3.3 ps before the close), inside the 10 ps
-bound. These too were read outside the sign-off.
+The loop at ss and ff was run outside the sign-off (`signoff sim ... loop --corner ss` and `ff`, with the loop
+bench's corner check removed in a scratch copy), on the circuits before the fine threshold was added to `lf` and
+with device bypass still on. Both agreed with their transistor cycles: ss held 4.6 ps and 0.06 ± 1.18 ppm, ff held
+11.7 ps and 0.51 ± 1.58 ppm, with every transistor ratio right and the transistor edges within 7.5 ps (ss) and
+7.7 ps (ff) of the settling run. One corner takes 55 to 64 minutes with the machine shared, so the
+sign-off keeps the loop bench at tt, and rows `lock` and `lock_freq` stand in `signoff/pending` with these figures.
 
-The lock plot (`doc/plots/lock.png`) is still the first loop's settling run, from before the chain's repair;
-`make plots` redraws it with the transistor cycles once the settling run reaches its end.
+The model's own lock run at tt, closed from the loop bench's channel and phase step, holds 17.9 ps, against the
+settling run's @@PH@@ ps. Its pumps are fitted with a 5 % up/down mismatch, which the 291 ps overlap of the PFD turns
+into the static error. The sign-LMS cases fail at two negative offsets and the cold starts rail V_int before lock
+(`signoff/pending`). The DAC is still sized for the plan's coupling estimate, about a thousand times the coupling
+fitted on the imbalanced oscillator.
 
-The chain now counts every ratio right at every corner with the PFD as load, and the oscillator rows hold at tt,
-ss and ff. Every unmet row and every part not built stands in `signoff/pending` with its figure or reason, and
+The chain counts every ratio right at every corner with the PFD as load, and the oscillator rows hold at tt, ss
+and ff. Every unmet row and every part not built stands in `signoff/pending` with its figure or reason, and
 `doc/design_notes.rst` gives what is known of each failure.
 
 ## How the loop is judged
@@ -70,7 +83,8 @@ The whole loop on transistors (about 870 devices with the kit buffers) costs 20 
 T_VCO/50, so a 3 us settling run would take hours a corner. The lock rows therefore take the two-run form, and each
 figure names its run. One command bench (`benches/loop.py`) makes both runs at the corner:
 
-1. **Preset.** A search on the transistor oscillator (10 fF in place of the chain) finds the band and V_int at
+1. **Bias and preset.** The bias alone is solved at the corner, and every run holds its 22 nodes there at t = 0,
+   since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain) finds the band and V_int at
    the channel, FCW = 47 + 1/64, and four steps give K_vi and K_vp. Beside them a 25 ns open run of the whole loop
    on transistors measures the loop's own tank, and V_int moves by its error through K_vi.
 2. **Open run on transistors.** The whole loop, pumps off, runs to 45 ns from the moved preset. It gives the tank's
@@ -91,26 +105,12 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    `settle_phase_err_ps` and `settle_freq_err_ppm`, which no row reads.
 
 The whole settling run on transistors is `make loop-full`. It has not been run. `make loop-bypass` runs the
-transistor cycles with and without device bypass and prints the largest difference of their feedback edges.
+transistor cycles with and without device bypass and prints the largest difference of their feedback edges. At tt
+it read 5.6 ps against the 1 ps allowed, for a 10 % saving of CPU, so bypass is off in every transistor run.
 
 ## Simulation time
 
-Wall time of each run in the whole sign-off run above, read from its files' times, with the benches sharing
-eight cores (one thread a run):
-
-| Run | tt | ss | ff |
-|---|---|---|---|
-| Oscillator, 32 bands at three V_int | 14.5 min | | |
-| Chain at 4.8 GHz, 235 ns at an 8 ps step | 8.1 min | 8.0 min | 8.6 min |
-| Loop: search, 11 runs of 20 ns on the oscillator | 1.4 min | not run | not run |
-| Loop: gain steps beside the 25 ns open run on transistors | 3.0 min | not run | not run |
-| Loop: 45 ns open run on transistors | 6.0 min | not run | not run |
-| Loop: three fitted open runs of 230 ns | 4.6 min | not run | not run |
-| Loop: settling run, stopped at 1.65 us (91,957 points) | 9.5 min | not run | not run |
-| Loop: 20 transistor cycles, 325 ns (77,059 points), beside the settling run | 34.5 min | not run | not run |
-
-The loop bench took 49.5 minutes at tt, past the 45 minutes aimed at, and has 70 in the configuration. It ended
-on the settling run's error, so it printed no CPU time of its own.
+@@TIMES@@
 
 ## Commands
 
@@ -122,10 +122,12 @@ on the settling run's error, so it printed no CPU time of its own.
 | The chain at 4.8 GHz with the PFD as load | `make chain` |
 | Transistor cycles with and without device bypass | `make loop-bypass` |
 | The settling run with every block on transistors (hours) | `make loop-full` |
+| The real-number model at a corner | `signoff sim signoff/nukspur.toml model --corner tt` |
+| The logic around the model | `signoff sim signoff/nukspur.toml logic` |
 | Plots from the last runs | `make plots` |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with its
-library for d_cosim, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+library for d_cosim, Verilator 5, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 `make test` and `make loop` install numpy, pytest and matplotlib with pip where they are missing. Only a last
 line of `SIGNOFF PASS` from
 `signoff run` is signed off. While any row or part stands in `signoff/pending` the run ends in `SIGNOFF OPEN`,
@@ -137,9 +139,10 @@ which is not a sign-off.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
 | `levels/` | the chain and the closed loop (`nukspur_loop`), included by the decks |
-| `rtl/` | synthesisable SystemVerilog of the logic that acts during the run; `rtl/cosim/` holds the d_cosim wrapper |
+| `rtl/` | synthesisable SystemVerilog of the whole logic (`nukspur_logic`) and of its run-time core (`nukspur_core`); `rtl/cosim/` holds the d_cosim wrapper |
+| `model/` | the real-number model of the analog blocks and its Verilator testbenches |
 | `benches/` | ngspice decks, the loop bench's driver, and the behavioural stand-ins and fitted models in `standins/` |
-| `nukspur/` | measurement code (lock figures, band overlap) |
+| `nukspur/` | measurement code (lock figures, band overlap, spur meter) and the model's block fits |
 | `scripts/` | plots, and the per-cycle model that chose the MASH's lock-mode dither |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the logic, their cases, and planted faults |
