@@ -187,3 +187,29 @@ Operating point lost again after the enable's resistor
    true gmin stepping returned a point with ``nb`` and ``pb`` held but the start-up node at 0.64 V and
    ``vbn_cml`` at 1.6 V, so the first whole sign-off run probed the tank 4,400 ppm slow. Holding the start-up node,
    ``vbn_cml`` and V_cm as well lets dynamic gmin stepping converge, with the bias at its running state.
+
+Static phase error in the model
+   The model's lock run at tt holds 17.9 ps, against 5.6 ps in the settling run on transistor pumps. The model
+   takes the pumps' currents from a bench at 0.9 V, where up and down differ by about 5 % (39.1 against 37.3 uA on
+   the integral pump, 214.8 against 205.0 uA on the proportional one), and the PFD's 291 ps overlap turns that into
+   a static error. The settling run's pumps sit at their own voltages. The cold-start and hop rows of the model
+   read the 20 ps bound, so both miss. Not fixed yet: the model should take the pumps at the loop's V_int and
+   V_prop.
+
+Cold starts rail V_int in the model
+   After the band search the model closes the loop at whatever phase the feedback edge has, and on 7 of 12 cold
+   starts in the logic bench V_int ran into a rail for 7 to 29 cycles before lock, because the PFD paired each
+   feedback edge with the next reference edge and pumped the wrong way. At ss and ff the model bench's cold start
+   broke the same assertion, so it withholds cold_lock_us and hop_relock_us there. Not fixed yet: the sequencer
+   should close on a phase coincidence, with a time-out.
+
+Sign-LMS short at negative offsets
+   In the logic bench the sign-LMS settled 27 and 28 % below the kicks' fundamental at 47 - 1/64 and 48 - 1/64, and
+   within 11 % at the two positive offsets. With the fitted kicks' constant and second-harmonic terms removed it
+   came within 6 % at 47 - 1/64, so those terms bias the correlation at negative offsets. Not fixed yet.
+
+The chain's own tone
+   Over the model's sweep with the DAC off and no coupling, the largest line is the chain's tone at f_REF
+   frac(FCW/2) (0.78 MHz at 46 + 1/64): -40.3 dBc at tt, -42.8 at ss and -40.9 at ff, against the -50 dBc aim, and
+   the MASH's line at f_SC reaches -43.9 dBc. The MASH's lock-mode dither and the pumps' mismatch have not been
+   separated as causes yet. Not fixed yet.

@@ -115,7 +115,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - serious
      - The settling run lasts 3.2 us after the close, its window holds the last 128 cycles, and the bench prints
        the slope's standard error beside ``freq_err_ppm``.
-     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``).
+     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``): 0.25 +- 1.53 ppm over 128 cycles at tt in
+       the sign-off run.
    * - R15
      - With only an LSB dither the MASH repeats a short pattern whose low harmonics pass the loop, about -27 dBc
        at f_SC at the quadrature outputs in the typical settling run.
@@ -137,7 +138,9 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - The loop bench prints ``phase_err_ps`` and ``freq_err_ppm`` only where every transistor ratio is right and
        each of the 20 transistor cycles lies within 10 ps of the settling run's on the same cycle; otherwise it
        prints them as ``settle_phase_err_ps`` and ``settle_freq_err_ppm``, which no row reads.
-     - Bench ``loop`` (``agree_max_ps``, ``transistor_ratio_errors``, ``transistor_settle_ratio_errors``).
+     - Bench ``loop`` (``agree_max_ps``, ``transistor_ratio_errors``, ``transistor_settle_ratio_errors``): at tt
+       in the sign-off run every transistor ratio was right and the largest difference 4.07 ps, so rows
+       ``lock_typical`` and ``lock_typical_freq`` stand met at 5.61 ps and 0.25 ppm.
    * - R18
      - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
      - serious
@@ -146,7 +149,7 @@ covering test belongs to later work, the row says so and names its key in ``sign
        sign-off, with 70 minutes.
      - Bench ``loop`` CPU times in the README. ``make loop-bypass`` ran the transistor cycles with and without
        device bypass at tt: bypass saved 10 % of their CPU but moved their feedback edges by up to 5.6 ps, so it
-       is off. The 45-minute aim is missed at tt (README), and the loop still closes at 120 ns, not 60, because
+       is off. The 45-minute aim is missed at tt (55 minutes in the sign-off run), and the loop still closes at 120 ns, not 60, because
        the FCW handshake lands about ten reference cycles after reset.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
@@ -182,8 +185,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - A fine threshold trim under the ladder, servoed to a balanced comparator bit during the LMS, and the
        quantised threshold in the model.
      - The logic servoes a fine code ``vfine`` (``tb_control``), and ``lf`` moves its comparator's threshold by
-       0.82 to 0.94 mV a code at tt, ss and ff (bench ``lf``). The model does not quantise the threshold yet
-       (``review_s1_threshold``).
+       0.82 to 0.94 mV a code at tt, ss and ff (bench ``lf``, outside the sign-off). The model quantises the
+       threshold in the same 1/16 steps, with its code 0 on the ladder rather than the circuit's code 8.
    * - S2
      - A matched oscillator has no fundamental of its kick response, so a spur row fitted to matched benches passes
        with the DAC off.

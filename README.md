@@ -28,7 +28,8 @@ divider are later work, and each stands in `signoff/pending`.
 ## Results
 
 Every figure in the table comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that
-`.ci/run` makes) of the circuits, logic and benches in this commit, read from its benches' logs, at the corners of
+`.ci/run` makes) of commit 9fd0b1d, whose circuits, logic and benches this commit keeps unchanged, read from its
+benches' logs, at the corners of
 the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C,
 low). Schematic means the hand-written cells with junction areas and stated wire loads; no block is drawn yet.
 Model means the real-number model with its blocks fitted on the schematic at the corner. The loop bench runs at tt
@@ -45,20 +46,20 @@ alone in the sign-off.
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
 | Chain slack on the first cell's modulus input (ps) | > 0 | 128 | 16 | 193 | chain, schematic |
 | Chain delay, divider input to `ck_fb` (ps) | | 380 | 525 | 295 | chain, schematic |
-| Phase error held, last 128 cycles (ps) | ≤ 20 | @@PH@@ | not run | not run | loop, settling run agreed by transistors |
-| Frequency error, last 128 cycles (ppm) | ≤ 10 | @@FR@@ | not run | not run | loop, settling run agreed by transistors |
-| Transistor periods counted wrong, of 21 | 0 | @@TC@@ | not run | not run | loop, transistors |
-| V_int moves with the PFD's summed error | 1 | @@CS@@ | not run | not run | loop, transistors |
-| Largest transistor edge from the settling run's (ps) | ≤ 10 | @@AG@@ | not run | not run | loop, transistors against settling run |
-| Loop power without the spine (mW) | | @@PW@@ | not run | not run | loop, transistors |
+| Phase error held, last 128 cycles (ps) | ≤ 20 | 5.61 | not run | not run | loop, settling run agreed by transistors |
+| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.25 ± 1.53 | not run | not run | loop, settling run agreed by transistors |
+| Transistor periods counted wrong, of 21 | 0 | 0 | not run | not run | loop, transistors |
+| V_int moves with the PFD's summed error | 1 | 1 | not run | not run | loop, transistors |
+| Largest transistor edge from the settling run's (ps) | ≤ 10 | 4.07 | not run | not run | loop, transistors against settling run |
+| Loop power without the spine (mW) | | 14.4 | not run | not run | loop, transistors |
 | Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 1.968 | 1.566 | 1.879 | model, schematic fits |
 | Phase margin (deg) | ≥ 55 | 59.6 | 60.2 | 56.4 | model, schematic fits |
 | Hop relock (us) | ≤ 3 | 5.44 | not printed | not printed | model, schematic fits |
 | Cold start to lock (us) | ≤ 10 | not printed | not printed | not printed | model, schematic fits |
 | Worst MASH tone, DAC off, no coupling (dBc) | −50 aim | −40.3 | −42.8 | −40.9 | model, schematic fits |
 | Uncancelled spur at f_SC, imbalanced oscillator (dBc) | | −43.9 | −45.3 | −43.9 | model, schematic fits |
-| Logic bench cases failed, of 13 | 0 | @@LB@@ | | | logic, model at tt |
-| Outputs unknown after reset | 0 | @@RS@@ | | | reset, Icarus |
+| Logic bench cases failed, of 13 | 0 | 3 | | | logic, model at tt |
+| Outputs unknown after reset | 0 | 0 | | | reset, Icarus |
 
 The loop at ss and ff was run outside the sign-off (`signoff sim ... loop --corner ss` and `ff`, with the loop
 bench's corner check removed in a scratch copy), on the circuits before the fine threshold was added to `lf` and
@@ -68,10 +69,13 @@ with device bypass still on. Both agreed with their transistor cycles: ss held 4
 sign-off keeps the loop bench at tt, and rows `lock` and `lock_freq` stand in `signoff/pending` with these figures.
 
 The model's own lock run at tt, closed from the loop bench's channel and phase step, holds 17.9 ps, against the
-settling run's @@PH@@ ps. Its pumps are fitted with a 5 % up/down mismatch, which the 291 ps overlap of the PFD turns
+settling run's 5.61 ps. Its pumps are fitted with a 5 % up/down mismatch, which the 291 ps overlap of the PFD turns
 into the static error. The sign-LMS cases fail at two negative offsets and the cold starts rail V_int before lock
 (`signoff/pending`). The DAC is still sized for the plan's coupling estimate, about a thousand times the coupling
 fitted on the imbalanced oscillator.
+
+The lock plot (`doc/plots/lock.png`, drawn by `scripts/plot_lock.py` from this run's loop folder) shows the
+settling run and the transistor cycles on one time axis.
 
 The chain counts every ratio right at every corner with the PFD as load, and the oscillator rows hold at tt, ss
 and ff. Every unmet row and every part not built stands in `signoff/pending` with its figure or reason, and
@@ -110,7 +114,26 @@ it read 5.6 ps against the 1 ps allowed, for a 10 % saving of CPU, so bypass is 
 
 ## Simulation time
 
-@@TIMES@@
+Wall time of each bench in the sign-off run above, read from its files' times, with the benches sharing eight
+cores (one thread a run), and CPU time where the bench prints it:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Oscillator, 32 bands at three V_int | 16.8 min | 17.0 min | 19.6 min |
+| Chain at 4.8 GHz, 235 ns at an 8 ps step | 9.2 min | 8.9 min | 9.6 min |
+| Reference buffer | 2.9 min | 3.6 min | 3.4 min |
+| Model: block fits and model runs | 9.7 min | 9.5 min | 10.5 min |
+| Logic around the model, 3.0 million model cycles | 5.2 min | | |
+| Loop: bias, search (11 runs of 20 ns), gain steps beside the 25 ns probe on transistors | 5.6 min | not run | not run |
+| Loop: 45 ns open run on transistors | 8.5 min | not run | not run |
+| Loop: three fitted open runs of 230 ns | 3.9 min | not run | not run |
+| Loop: settling run, 3.32 us (104,490 points, 864 s CPU) | 14.9 min | not run | not run |
+| Loop: 20 transistor cycles, 325 ns (77,058 points, 2,193 s CPU), beside the settling run | 37.2 min | not run | not run |
+
+The loop bench took 55 minutes at tt, past the 45 minutes aimed at, and has 70 in the configuration. Its
+transistor cycles close at 120 ns, once the FCW handshake has landed, and device bypass is off. The whole
+`.ci/run` took 71 minutes (198 minutes of CPU) and ended `SIGNOFF OPEN`, with 16 of the 32 specification items
+met and every other one in `signoff/pending`.
 
 ## Commands
 
