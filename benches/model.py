@@ -295,6 +295,10 @@ def model_params(blocks, osc, edges):
                 "preset_tau")}
     params |= {"t_d": f"{blocks['t_dac']:.6e}", "dac_width": f"{blocks['dac_width']:.6e}",
                "t_div": f"{blocks['t_qdiv'] + blocks['t_div']:.6e}"}
+    # The model's PFD gives (up - down) t_reset at zero offset, and the offset carries the rest of the fitted charge.
+    for path in ("i", "p"):
+        share = (blocks[f"i_{path}_up"] - blocks[f"i_{path}_dn"]) * blocks["t_reset"]
+        params[f"q_{path}_off"] = f"{blocks[f'q_{path}_zero'] - share:.6e}"
     for name, terms in (("gamma_r", edges["gamma_rise"]), ("gamma_f", edges["gamma_fall"])):
         params |= {f"{name}{k}": f"{value:.6e}" for k, value in enumerate(terms)}
     return params
@@ -308,13 +312,14 @@ def main():
     cpu = {}
 
     # BLOCKS
-    blocks, cpu["pumps"] = fit.pumps(folder)
-    filtered, cpu["filter"] = fit.lf_values(folder, vdd)
-    blocks |= filtered
+    # The pumps are fitted at the oscillator's preset and V_cm, on the reference buffer's own edges.
+    blocks, cpu["filter"] = fit.lf_values(folder, vdd)
     chained, cpu["chain"] = fit.chain(folder, ROOT, vdd)
     blocks |= chained
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
     osc, cpu["oscillator"] = oscillator(folder, f_target, tmax)
+    pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], buffer)
+    blocks |= pumped
 
     # COUPLING
     codes = loop.band_params(osc["band"])
@@ -344,6 +349,12 @@ def main():
     print(f"fit_vcm = {osc['vcm']:.5f}")
     for name in ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn"):
         print(f"fit_{name}_ua = {blocks[name] * 1e6:.4g}")
+    for path in ("i", "p"):
+        print(f"fit_q_{path}_zero_fc = {blocks[f'q_{path}_zero'] * 1e15:.4g}")
+        print(f"fit_q_{path}_residue_fc = {blocks[f'q_{path}_residue'] * 1e15:.3g}")
+    # Feedback offset at which the integral pump's charge crosses zero, the loop's static phase error without the MASH
+    slope = blocks["i_i_up"] if blocks["q_i_zero"] < 0 else blocks["i_i_dn"]
+    print(f"fit_pump_balance_ps = {-blocks['q_i_zero'] / slope * 1e12:.2f}")
     print(f"fit_dac_lsb_fc = {blocks['dac_lsb'] * 1e15:.4g}")
     print(f"fit_ci_pf = {blocks['c_i'] * 1e12:.4g}")
     print(f"fit_rp_kohm = {blocks['r_p'] / 1e3:.4g}")

@@ -189,19 +189,49 @@ Operating point lost again after the enable's resistor
    ``vbn_cml`` and V_cm as well lets dynamic gmin stepping converge, with the bias at its running state.
 
 Static phase error in the model
-   The model's lock run at tt holds 17.9 ps, against 5.6 ps in the settling run on transistor pumps. The model
-   takes the pumps' currents from a bench at 0.9 V, where up and down differ by about 5 % (39.1 against 37.3 uA on
-   the integral pump, 214.8 against 205.0 uA on the proportional one), and the PFD's 291 ps overlap turns that into
-   a static error. The settling run's pumps sit at their own voltages. The cold-start and hop rows of the model
-   read the 20 ps bound, so both miss. Not fixed yet: the model should take the pumps at the loop's V_int and
-   V_prop.
+   The model's lock run at tt held -17.9 ps, against 5.6 ps in the settling run on transistor pumps. The pump fit
+   ran each pump for 100 ns at 0.9 V and read the down current 100 ns after the up pulse, while the bias lines were
+   still recovering from the dummy node reaching a rail, so the integral pump showed 39.1 uA up and 37.3 uA down.
+   The PFD's 291 ps overlap turned that 5 % into the error. The pumps are now fitted on the charge of each PFD
+   cycle, with the PFD driving them, the integral output held at the channel's preset, the proportional one in the
+   filter, ``ck_ref`` repeating the reference buffer's settled edges and ``ck_fb`` through a kit buffer, at feedback
+   offsets from -400 to 400 ps. At tt the integral pump's two slopes differ by 0.6 %, its charge crosses zero at
+   9.4 ps, and the model's lock run holds 9.3 ps. With it the model bench prints 6.18 us for the cold start and
+   2.64 us for the hop at tt, where the hop read 5.44 us and the cold start was withheld. The same cells driven by
+   ideal 50 ps edges balanced at -18.5 ps, so the PFD's balance depends on the shape of its input edges. The
+   settling run drives ``ck_fb`` straight from its bridge, without the chain's kit buffer.
+
+Static phase error at ss
+   With the pumps fitted as above, the integral pump's charge at ss crosses zero at 35.3 ps, at the lock run's
+   preset of 1.26 V, and the model's lock run holds 37.0 ps against the 20 ps bound. The settling run at ss held
+   4.6 ps, on the circuits before the fine threshold, with device bypass on and with ideal ``ck_fb`` edges. At ff
+   the same fit gives 0.8 ps with the kit buffer on ``ck_fb`` and 7.9 ps without it, against 11.7 ps in the ff
+   settling run. The model applies the lock run's balance to the cold starts and the hop, which run near 0.9 V, so
+   at ss it withholds both figures. Not fixed yet: the pumps' balance at ss needs a fit at the channels' own V_int
+   and a settling run with the chain's buffer, and then a fix in the PFD or the pumps if it holds.
+
+DAC LSB read during the pumps' recovery
+   The DAC's charge was read in the same deck as the pumps' long pulses and shared their bias, so it was read while
+   the bias lines recovered and gave 0.074 fC a code at tt, where the DAC bench gives 0.062 fC. It now has its own
+   deck with the output at V_cm and gives 0.066 fC.
 
 Cold starts rail V_int in the model
-   After the band search the model closes the loop at whatever phase the feedback edge has, and on 7 of 12 cold
-   starts in the logic bench V_int ran into a rail for 7 to 29 cycles before lock, because the PFD paired each
-   feedback edge with the next reference edge and pumped the wrong way. At ss and ff the model bench's cold start
-   broke the same assertion, so it withholds cold_lock_us and hop_relock_us there. Not fixed yet: the sequencer
-   should close on a phase coincidence, with a time-out.
+   After the band search the sequencer closed the loop at whatever phase the feedback edge had, and it released
+   the pumps on a reference edge, so a feedback edge just behind that edge started a down pulse of nearly a whole
+   period. On 7 of 12 cold starts in the logic bench V_int ran into a rail for 7 to 29 cycles before lock, and at
+   ss and ff the model bench's cold start broke the same assertion. The sequencer now aligns the phase first. With
+   the pumps off and V_int held on the ladder it adds one to a single ratio of the chain every 4 cycles, which moves
+   the feedback edge 0.43 ns later each time, until the lock window sees a feedback edge within 1 ns of a reference
+   edge. The pumps then come on at a falling edge of ``ck_ref``, so the PFD pairs the first feedback edge with the
+   nearer reference edge. The hop closes the same way. With plan values and the reference 8 ns late, the earlier
+   sequencer closed the first cold start 3 ns off and railed V_int, while the new one closes every start and the
+   hop within 1.1 ns and V_int overshoots its path to lock by 0.06 V at most. The logic bench's cold starts no
+   longer break the model's assertion, and the model bench's cold starts no longer rail V_int at ss and ff.
+
+Phase margin at ff with the pulse-fitted pumps
+   On PFD cycles the proportional pump's charge rises with the feedback offset at 200 uA at tt and 247 uA at ff,
+   7 to 8 % below its static current, and the linear loop now uses that slope. The phase margin at ff fell from 56.4 to 53.9 degrees,
+   against the 55 degree limit. Not fixed yet.
 
 Sign-LMS short at negative offsets
    In the logic bench the sign-LMS settled 27 and 28 % below the kicks' fundamental at 47 - 1/64 and 48 - 1/64, and

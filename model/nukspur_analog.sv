@@ -36,6 +36,8 @@ module nukspur_analog (
   real i_i_dn     = 40e-6;
   real i_p_up     = 220e-6;
   real i_p_dn     = 220e-6;
+  real q_i_off    = 0.0;       // C a PFD cycle beyond the currents' share, from switching
+  real q_p_off    = 0.0;
   real c_i        = 3.3e-12;
   real r_p        = 20e3;
   real c_p        = 1.2e-12;
@@ -206,8 +208,8 @@ module nukspur_analog (
   task automatic pfd_both(real t);
     real t_end, q_i, q_p;
     t_end = t + t_reset;
-    q_i   = i_i_up * (t_end - t_up) - i_i_dn * (t_end - t_dn);
-    q_p   = i_p_up * (t_end - t_up) - i_p_dn * (t_end - t_dn);
+    q_i   = i_i_up * (t_end - t_up) - i_i_dn * (t_end - t_dn) + q_i_off;
+    q_p   = i_p_up * (t_end - t_up) - i_p_dn * (t_end - t_dn) + q_p_off;
     t_packet = t_end;
     packet_int = q_i;
     packet_prop = q_p;
@@ -234,6 +236,8 @@ module nukspur_analog (
     read_real("i_i_dn", i_i_dn);
     read_real("i_p_up", i_p_up);
     read_real("i_p_dn", i_p_dn);
+    read_real("q_i_off", q_i_off);
+    read_real("q_p_off", q_p_off);
     read_real("c_i", c_i);
     read_real("r_p", r_p);
     read_real("c_p", c_p);

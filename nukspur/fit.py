@@ -119,7 +119,58 @@ def figure(values, name, deck):
 
 
 # PUMPS AND DAC
-PUMP_DECK = """pumps and DAC of the model: static currents at 0.9 V and the DAC's charge per pulse
+# In lock the PFD's pulses last a few hundred picoseconds, the outputs sit at V_int's preset and at V_cm, and the
+# PFD takes ck_ref from the reference buffer and ck_fb from the chain's kit buffer. The pumps are fitted on the
+# charge that each PFD cycle delivers under those conditions, against the feedback edge's offset at the PFD's pins.
+# Static pulses of 100 ns read the down current while the bias lines still recovered from the up pulse, and ideal
+# 50 ps edges on the PFD's pins moved its balance by 28 ps at tt.
+PUMP_OFFSETS = (0, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12, 400e-12, -400e-12)
+PUMP_WARM = 2                        # cycles at zero offset before the first one read
+PUMP_FIRST = 20e-9                   # first ck_ref edge
+PUMP_READ = (-3e-9, 7e-9)            # each cycle's charge is read over this span about its ck_ref edge
+# The kit buffer's delay at tt only places the edges; the fit takes each offset from the crossings.
+PUMP_BUFFER_DELAY = 105e-12
+
+PUMP_DECK = """pumps of the model: charge of each PFD cycle at the loop's operating point, against the feedback offset
+.option method=trap
+vdd vdd 0 {vdd}
+xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
+ccml vbn_cml 0 200f
+
+* PFD
+* ck_ref repeats the reference buffer's settled output edges, and ck_fb comes from a kit buffer, as in the loop.
+vref ck_ref 0 pwl(@REF@)
+vfb fb_in 0 pwl(@FB@)
+xfb fb_in 0 0 vdd vdd ck_fb sky130_fd_sc_hd__buf_2
+ven en 0 {vdd}
+xpfd ck_ref ck_fb en up upb dn dnb early dac_pulse vdd 0 pfd
+
+* PUMPS AND FILTER
+* V_int is held at the channel's preset. V_prop runs on the filter's R_p and C_p to V_cm, and the DAC's pulse
+* switches toggle at code 0 as they do in every cycle of the loop.
+xint up upb dn dnb oi vbn_cp vbp_cp vdd 0 cp_int
+vint_out oi 0 @VINT@
+xprop up upb dn dnb dac_pulse ck_ref 0 0 0 0 0 0 0 op vbn_cp vbp_cp vdd 0 cp_prop
+vprop_out op vprop 0
+vhold hold 0 @VINT@
+xlf hold vprop vcm 0 0 0 0 0 0 0 0 0 0 0 0 vcmp vdd 0 lf
+cvcmp vcmp 0 5f
+
+* The comparator's clock stays low, because V_int is held and the clock only adds time points. At a 50 ps
+* largest step the charge of a cycle scattered by 0.4 fC about the fit; at 20 ps the balance moved 0.1 ps from a
+* run at 10 ps.
+.control
+set num_threads=1
+tran 5p @TSTOP@ 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata pumps.txt i(vint_out) i(vprop_out) v(ck_ref) v(ck_fb)
+quit
+.endc
+.end
+"""
+
+DAC_DECK = """DAC of the model: charge per pulse at full scale, with the output at V_cm
 .option method=trap
 vdd vdd 0 {vdd}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
@@ -127,49 +178,81 @@ ccml vbn_cml 0 200f
 cwn vbn_cp 0 100f
 cwp vbp_cp 0 100f
 
-* PUMP DRIVE
-* up from 150 to 250 ns, dn from 300 to 400 ns
-vup up 0 pwl(0 0 150n 0 150.05n {vdd} 250n {vdd} 250.05n 0)
-vupb upb 0 pwl(0 {vdd} 150n {vdd} 150.05n 0 250n 0 250.05n {vdd})
-vdn dn 0 pwl(0 0 300n 0 300.05n {vdd} 400n {vdd} 400.05n 0)
-vdnb dnb 0 pwl(0 {vdd} 300n {vdd} 300.05n 0 400n 0 400.05n {vdd})
-vint_out oi 0 0.9
-vprop_out op 0 0.9
-xint up upb dn dnb oi vbn_cp vbp_cp vdd 0 cp_int
-xprop up upb dn dnb 0 0 0 0 0 0 0 0 0 op vbn_cp vbp_cp vdd 0 cp_prop
-
-* DAC AT FULL SCALE
 * A 1 ns pulse 0.3 ns after each ck_ref edge; the sign turns to sink at 227 ns, while ck_ref is low.
 vck ck 0 pulse(0 {vdd} 100n 50p 50p 4.95n 10n)
 vpl pl 0 pulse(0 {vdd} 100.3n 50p 50p 0.95n 10n)
 vmag mag 0 {vdd}
 vsg sg 0 pwl(0 0 227n 0 227.05n {vdd})
-vdac_out od 0 0.9
+vdac_out od 0 @VCM@
 xdac 0 {vdd} 0 {vdd} pl ck mag mag mag mag mag mag sg od vbn_cp vbp_cp vdd 0 cp_prop
 
 .control
 set num_threads=1
-tran 20p 450n 0 50p
-meas tran iup_int avg i(vint_out) from=200n to=250n
-meas tran idn_int avg i(vint_out) from=350n to=400n
-meas tran iup_prop avg i(vprop_out) from=200n to=250n
-meas tran idn_prop avg i(vprop_out) from=350n to=400n
+tran 20p 290n 0 50p
 meas tran q_source integ i(vdac_out) from=150n to=190n
 meas tran q_sink integ i(vdac_out) from=250n to=290n
-meas tran q_idle integ i(vdac_out) from=430n to=450n
 quit
 .endc
 .end
 """
 
 
-def pumps(folder):
-    """Pump currents (A) and the DAC's LSB (C), at 0.9 V on the outputs."""
-    values, cpu = run(write(folder, "pumps", PUMP_DECK))
-    idle = figure(values, "q_idle", "pumps") * 2
-    lsb = ((figure(values, "q_source", "pumps") - idle) - (figure(values, "q_sink", "pumps") - idle)) / (4 * 126)
-    return {"i_i_up": values["iup_int"], "i_i_dn": -values["idn_int"], "i_p_up": values["iup_prop"],
-            "i_p_dn": -values["idn_prop"], "dac_lsb": lsb}, cpu
+def pump_edges(vdd, edges):
+    """Points of the ck_ref and feedback sources, and the number of cycles."""
+    offsets = [0.0] * PUMP_WARM + list(PUMP_OFFSETS)
+    fb, ref = [(0.0, 0.0)], [(0.0, 0.0)]
+    (rise_t, rise_v), (fall_t, fall_v) = edges["wave_rise"], edges["wave_fall"]
+    for cycle, offset in enumerate(offsets):
+        start = PUMP_FIRST + cycle * 10e-9
+        ref += list(zip(start + rise_t, rise_v)) + list(zip(start + edges["high_time"] + fall_t, fall_v))
+        rise = start + offset - PUMP_BUFFER_DELAY
+        fb += [(rise, 0.0), (rise + 50e-12, vdd), (rise + 0.95e-9, vdd), (rise + 1e-9, 0.0)]
+    return tuple(" ".join(f"{t:.6e} {v:.4f}" for t, v in points) for points in (ref, fb)) + (len(offsets),)
+
+
+def charge_fit(offsets, charges):
+    """Charge at zero offset and the slopes for a late and an early feedback edge, which are the up and the down
+    current; and the rms residue (C)."""
+    matrix = np.stack([np.ones_like(offsets), np.maximum(offsets, 0), np.minimum(offsets, 0)], axis=1)
+    (zero, up, down), *_ = np.linalg.lstsq(matrix, charges, rcond=None)
+    return zero, up, down, float(np.sqrt(np.mean((charges - matrix @ [zero, up, down]) ** 2)))
+
+
+def pumps(folder, vdd, vint, vcm, edges):
+    """Pump currents (A) and charge at zero offset (C) of each pump, fitted on PFD cycles with the integral output at
+    vint, the proportional one in the filter and ck_ref's edges from the reference buffer's run (edges); and the
+    DAC's LSB (C) with its output at vcm."""
+    ref, fb, cycles = pump_edges(vdd, edges)
+    tstop = PUMP_FIRST + cycles * 10e-9
+    path = write(folder, "pumps", PUMP_DECK, {"REF": ref, "FB": fb, "VINT": f"{vint:.6f}",
+                                              "TSTOP": f"{tstop:.4e}"})
+    _, cpu = run(path)
+    rows = np.loadtxt(path.parent / "pumps.txt", skiprows=1)
+    time = rows[:, 0]
+    refs = rising_crossings(time, rows[:, 3], vdd / 2)
+    fbs = rising_crossings(time, rows[:, 4], vdd / 2)
+    refs, fbs = refs[refs > PUMP_FIRST / 2], fbs[fbs > PUMP_FIRST / 2]
+    if len(refs) < cycles or len(fbs) < cycles:
+        raise FitError(f"the pump run gave {len(refs)} ck_ref and {len(fbs)} ck_fb edges for {cycles} cycles")
+    refs, fbs = refs[PUMP_WARM:cycles], fbs[PUMP_WARM:cycles]
+    offsets = fbs - refs
+    if offsets.min() > -200e-12 or offsets.max() < 200e-12:
+        raise FitError(f"the pump run's feedback offsets span only {offsets.min() * 1e12:.0f} to "
+                       f"{offsets.max() * 1e12:.0f} ps")
+    found = {"pump_offset_min": offsets.min(), "pump_offset_max": offsets.max()}
+    for column, name in ((1, "i"), (2, "p")):
+        drawn = np.concatenate([[0.0], np.cumsum(np.diff(time) * (rows[1:, column] + rows[:-1, column]) / 2)])
+        charges = np.interp(refs + PUMP_READ[1], time, drawn) - np.interp(refs + PUMP_READ[0], time, drawn)
+        zero, up, down, residue = charge_fit(offsets, charges)
+        if not (0 < up and 0 < down):
+            raise FitError(f"the {'integral' if name == 'i' else 'proportional'} pump's fitted currents are "
+                           f"{up * 1e6:.2f} and {down * 1e6:.2f} uA")
+        found |= {f"i_{name}_up": up, f"i_{name}_dn": down, f"q_{name}_zero": zero, f"q_{name}_residue": residue}
+
+    values, used = run(write(folder, "dac", DAC_DECK, {"VCM": f"{vcm:.6f}"}))
+    # Four pulses at +63 less four at -63
+    found["dac_lsb"] = (figure(values, "q_source", "dac") - figure(values, "q_sink", "dac")) / (4 * 126)
+    return found, cpu + used
 
 
 # FILTER
@@ -332,12 +415,13 @@ quit
 .end
 """
 REFBUF_EDGE = 14                     # rising edge read, after the input's bias has settled
+EDGE_SPAN = 0.5e-9                   # ck_ref's waveform kept either side of each crossing, for the pump run
 SHAPE_FROM, SHAPE_TO, SHAPE_STEP = -0.3e-9, 0.5e-9, 10e-12
 
 
 def refbuf(folder, vdd):
-    """Rail charge of the rising and falling edges less the quiet current (C), and each edge's current against
-    time from the output's crossing (s, A)."""
+    """Rail charge of the rising and falling edges less the quiet current (C), each edge's current against time
+    from the output's crossing (s, A), the output's waveform about each crossing (s, V) and its high time (s)."""
     path = write(folder, "refbuf", REFBUF_DECK)
     _, cpu = run(path)
     rows = np.loadtxt(path.parent / "refbuf.txt", skiprows=1)
@@ -347,8 +431,12 @@ def refbuf(folder, vdd):
     if len(up) < REFBUF_EDGE or len(down) < REFBUF_EDGE:
         raise FitError(f"the reference buffer gave {len(up)} rising and {len(down)} falling edges")
     found = {}
-    for name, index in (("rise", up[REFBUF_EDGE - 1]), ("fall", down[REFBUF_EDGE - 1])):
+    crossed = {}
+    for name, index in (("rise", up[REFBUF_EDGE - 1]), ("fall", down[np.searchsorted(down, up[REFBUF_EDGE - 1])])):
         edge = time[index] + (vdd / 2 - out[index]) * (time[index + 1] - time[index]) / (out[index + 1] - out[index])
+        crossed[name] = edge
+        grid = np.arange(-EDGE_SPAN, EDGE_SPAN + SHAPE_STEP / 2, SHAPE_STEP)
+        found[f"wave_{name}"] = (grid, np.interp(edge + grid, time, out))
         quiet_mask = (time > edge + 2e-9) & (time < edge + 4e-9)
         quiet = np.trapezoid(current[quiet_mask], time[quiet_mask]) / (time[quiet_mask][-1] - time[quiet_mask][0])
         window = (time > edge - 1e-9) & (time < edge + 1e-9)
@@ -362,6 +450,7 @@ def refbuf(folder, vdd):
         grid = np.arange(SHAPE_FROM, SHAPE_TO + SHAPE_STEP / 2, SHAPE_STEP)
         binned = np.diff(np.interp(grid, shape_t, drawn)) / SHAPE_STEP
         found[f"shape_{name}"] = ((grid[1:] + grid[:-1]) / 2, binned)
+    found["high_time"] = crossed["fall"] - crossed["rise"]
     return found, cpu
 
 

@@ -156,6 +156,8 @@ module nukspur_logic #(
   logic       threshold_up, threshold_down;
   logic       cal_dither;
   logic       cancel_on;
+  logic       phase_hit;
+  logic       slip;
 
   nukspur_sequencer u_sequencer (
     .ck_ref            (ck_ref),
@@ -180,6 +182,8 @@ module nukspur_logic #(
     .search_start      (search_start),
     .search_busy       (search_busy),
     .search_band       (search_band),
+    .phase_hit         (phase_hit),
+    .slip              (slip),
     .lock_enable       (lock_enable),
     .locked            (locked),
     .reload_request    (reload_request),
@@ -225,7 +229,6 @@ module nukspur_logic #(
 
   // LOCK DETECTION
   /* verilator lint_off UNUSEDSIGNAL */
-  logic       edge_in_window;
   logic [7:0] count_difference;
   /* verilator lint_on UNUSEDSIGNAL */
 
@@ -236,12 +239,13 @@ module nukspur_logic #(
     .rst_fb_n       (rst_fb_n),
     .enable         (lock_enable),
     .locked         (locked),
-    .edge_in_window (edge_in_window),
+    .edge_in_window (phase_hit),
     .difference     (count_difference)
   );
 
   // FCW HANDSHAKE AND MASH
   logic [25:0] fcw;
+  logic [3:0]  mash_mod;
   logic        apply_ref;
   logic        load_fb;
   logic        cal_dither_fb;
@@ -279,9 +283,36 @@ module nukspur_logic #(
     .fcw        (fcw),
     .load       (load_fb),
     .cal_dither (cal_dither_fb),
-    .mod        (mod),
+    .mod        (mash_mod),
     .phase      (mash_phase)
   );
+
+  // PHASE ALIGNMENT
+  // Each toggle of slip adds one to a single ratio, one divider input period, while the pumps are off. The MASH
+  // and the pattern do not see it; the phase reload after lock takes it up with the search's own slips.
+  logic slip_fb;
+  logic slip_seen;
+  logic slip_now;
+
+  nukspur_sync #(
+    .FALLING (1'b1)
+  ) u_slip_sync (
+    .clk   (ck_fb),
+    .rst_n (rst_fb_n),
+    .d     (slip),
+    .q     (slip_fb)
+  );
+
+  always_ff @(negedge ck_fb or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      slip_seen <= 1'b0;
+      slip_now  <= 1'b0;
+    end else begin
+      slip_seen <= slip_fb;
+      slip_now  <= slip_fb ^ slip_seen;
+    end
+
+  assign mod = mash_mod + {3'b0, slip_now};
 
   // CANCELLATION
   logic [19:0] pattern_phase;

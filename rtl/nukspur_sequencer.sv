@@ -3,7 +3,9 @@ module nukspur_sequencer #(
   parameter int BIAS_CYCLES   = 50,
   parameter int PRESET_CYCLES = 20,
   parameter int SAR_SETTLE    = 16,   // ladder settling before each comparison
-  parameter int SAR_VOTES     = 16    // comparator bits summed for each decision
+  parameter int SAR_VOTES     = 16,   // comparator bits summed for each decision
+  parameter int ALIGN_STEP    = 4,    // cycles between steps of the feedback phase
+  parameter int ALIGN_LIMIT   = 63    // steps before the loop closes without a coincidence
 ) (
   input  logic        ck_ref,
   input  logic        rst_n,
@@ -34,6 +36,10 @@ module nukspur_sequencer #(
   input  logic        search_busy,
   input  logic [4:0]  search_band,
 
+  // phase alignment
+  input  logic        phase_hit,         // a feedback edge fell in the lock window of a recent reference edge
+  output logic        slip,              // toggles to stretch one feedback period by a divider input period
+
   // lock, phase reload and cancellation
   output logic        lock_enable,
   input  logic        locked,
@@ -60,7 +66,7 @@ module nukspur_sequencer #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, WRITE, BIAS, PRESET, SEARCH, CLOSE, RELOAD, SAR, RUN, CAL, HOP_WRITE, HOP_LOAD, MANUAL
+    IDLE, WRITE, BIAS, PRESET, SEARCH, CLOSE, RELOAD, SAR, RUN, CAL, HOP_WRITE, HOP_LOAD, MANUAL, ALIGN
   } state_t;
 
   state_t     state;
@@ -77,6 +83,8 @@ module nukspur_sequencer #(
   logic [5:0] sar_trial;
   logic       closed;
   logic       manual_mode;
+  logic [5:0] steps;
+  logic       pumps_armed;
 
   assign state_code  = state;
   assign manual_mode = state == MANUAL;
@@ -99,13 +107,22 @@ module nukspur_sequencer #(
   assign vpre        = manual_mode ? manual_threshold[9:4] : threshold[9:4];
   assign vfine       = manual_mode ? manual_threshold[3:0] : threshold[3:0];
   assign preset      = manual_mode ? manual_preset
-                                   : state == PRESET || state == SEARCH || state == HOP_LOAD;
-  assign cp_en       = manual_mode ? manual_cp_en : closed;
+                                   : state == PRESET || state == SEARCH || state == HOP_LOAD || state == ALIGN;
+  assign cp_en       = manual_mode ? manual_cp_en : pumps_armed;
   assign lock_enable = manual_mode ? manual_cp_en : closed;
   assign cal_dither  = manual_mode ? manual_cal_dither : state == CAL;
   assign cancel_on   = manual_mode || state == RUN || state == CAL;
 
   assign busy = !(state == IDLE || state == RUN || state == MANUAL);
+
+  // PUMP RELEASE
+  // The pumps come on at a falling edge of ck_ref, half a period from the reference edges, so the PFD's first
+  // edge pairs with the nearer reference edge. Released at a rising edge, a feedback edge just behind it would
+  // start a down pulse of nearly a whole period. They go off at a falling edge too, from a flop, so the PFD's
+  // enable can't glitch between two closed states.
+  always_ff @(negedge ck_ref or negedge rst_n)
+    if (!rst_n) pumps_armed <= 1'b0;
+    else        pumps_armed <= closed;
 
   // SEQUENCE
   always_ff @(posedge ck_ref or negedge rst_n)
@@ -117,6 +134,8 @@ module nukspur_sequencer #(
       sar_code      <= '0;
       sar_needed    <= 1'b1;
       sent          <= 1'b0;
+      steps         <= '0;
+      slip          <= 1'b0;
       manual_write  <= 1'b0;
       band_code     <= 5'd16;
       threshold     <= {6'd32, 4'd8};
@@ -162,8 +181,24 @@ module nukspur_sequencer #(
           SEARCH:
             if (!search_busy) begin
               band_code <= search_band;
-              state     <= CLOSE;
+              state     <= ALIGN;
+              timer     <= 6'(ALIGN_STEP - 1);
+              steps     <= '0;
               rescale   <= 1'b1;
+            end
+
+          // With the pumps off, the feedback edge is moved one divider input period later every ALIGN_STEP
+          // cycles until it falls in the lock window, so that the loop closes near phase coincidence. A loop
+          // closed at any phase after the search ran V_int into a rail. The window is seen three cycles late,
+          // so the edge moves one or two steps (0.43 ns each) past its first hit before the loop closes.
+          ALIGN:
+            if (start) state <= WRITE;
+            else if (timer != '0) timer <= timer - 6'd1;
+            else if (phase_hit || steps == 6'(ALIGN_LIMIT)) state <= CLOSE;
+            else begin
+              slip  <= ~slip;
+              steps <= steps + 6'd1;
+              timer <= 6'(ALIGN_STEP - 1);
             end
 
           CLOSE:
@@ -251,7 +286,9 @@ module nukspur_sequencer #(
               state <= PRESET;
               timer <= '0;
             end else begin
-              state <= CLOSE;
+              state <= ALIGN;
+              timer <= 6'(ALIGN_STEP - 1);
+              steps <= '0;
             end
 
           MANUAL:

@@ -56,6 +56,29 @@ def test_imbalance_refuses_an_unknown_oscillator():
         fit.imbalanced_vco(".subckt other a b\n.ends\n")
 
 
+# PUMP FIT
+def test_charge_fit_recovers_both_currents():
+    offsets = np.array([0, 50, -50, 100, -100, 200, -200, 400, -400]) * 1e-12
+    charges = -0.4e-15 + 39.5e-6 * np.maximum(offsets, 0) + 39.3e-6 * np.minimum(offsets, 0)
+    zero, up, down, residue = fit.charge_fit(offsets, charges)
+    assert zero == pytest.approx(-0.4e-15, abs=1e-19)
+    assert up == pytest.approx(39.5e-6, rel=1e-6)
+    assert down == pytest.approx(39.3e-6, rel=1e-6)
+    assert residue < 1e-20
+
+
+def test_pump_edges_place_each_offset():
+    wave = np.linspace(-0.5e-9, 0.5e-9, 11)
+    edges = {"wave_rise": (wave, np.linspace(0, 1.8, 11)), "wave_fall": (wave, np.linspace(1.8, 0, 11)),
+             "high_time": 5e-9}
+    ref, feedback, cycles = fit.pump_edges(1.8, edges)
+    assert cycles == fit.PUMP_WARM + len(fit.PUMP_OFFSETS)
+    times = np.array([float(word) for word in feedback.split()[0::2]])
+    rises = times[1::4] + fit.PUMP_BUFFER_DELAY - fit.PUMP_FIRST - 10e-9 * np.arange(cycles)
+    assert np.allclose(rises[fit.PUMP_WARM:], fit.PUMP_OFFSETS, atol=1e-15)
+    assert np.all(np.diff([float(word) for word in ref.split()[0::2]]) > 0)
+
+
 # CLOSED LOOP IN VERILATOR
 def test_model_locks_with_the_core(tmp_path):
     if shutil.which("verilator") is None:
@@ -71,3 +94,29 @@ def test_model_locks_with_the_core(tmp_path):
     assert 22 <= found["ratio_min"] and found["ratio_max"] <= 26
     samples = np.loadtxt(tmp_path / "lock_phase.txt")
     assert np.allclose(np.diff(samples[:, 0]), 1.25e-9, rtol=1e-6)
+
+
+def plan_params(f_channel):
+    bands = f_channel * (1 - 0.008 * (np.arange(32) - 16))
+    return {f"f_band{b}": f"{bands[b]:.9e}" for b in range(32)} | {"t_div": "0.5e-9"}
+
+
+# A loop closed at whatever phase the search left ran V_int into a rail on most cold starts. With the reference
+# 8 ns late the first cold start of the earlier sequencer closed 3 ns off and railed V_int. Each close must now
+# find its first feedback edges near their reference edges, and V_int must not overshoot its path to lock.
+def test_cold_starts_and_hop_close_near_coincidence(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model can't run")
+    times, reason = bench.sequences(tmp_path, plan_params(47 * bench.F_REF) | {"ref_delay": "8e-9"})
+    assert reason is None
+    assert None not in times.values()
+    assert max(times["cold_first"], times["cold_second"]) < 10e-6
+    assert times["hop"] < 3e-6
+    rows = np.loadtxt(tmp_path / "sequences_pfd.txt", skiprows=1)
+    closes = np.nonzero(np.diff(rows[:, 7]) > 0)[0] + 1
+    assert len(closes) == 3
+    for close in closes:
+        assert np.all(np.abs(rows[close:close + 3, 3]) < 1.5e-9)
+        v_int = rows[close:close + 400, 5]
+        start, end = v_int[0], v_int[-50:].mean()
+        assert max(v_int.max() - max(start, end), min(start, end) - v_int.min()) < 0.1

@@ -508,11 +508,12 @@ register port is synchronous to ``ck_ref``. A model closes the loop around it th
    * - Module
      - Contents
    * - ``nukspur_logic``
-     - top level, reset synchronisers, synchronisers for ``vcmp``, ``early`` and ``cal_dither``
+     - top level, reset synchronisers, synchronisers for ``vcmp``, ``early`` and ``cal_dither``, the slip of the
+       phase alignment
    * - ``nukspur_regs``
      - register map, code table of 8 channels
    * - ``nukspur_sequencer``
-     - start-up, hop, SAR and calibration sequence, manual mode, comparator threshold
+     - start-up, hop, phase alignment, SAR and calibration sequence, manual mode, comparator threshold
    * - ``nukspur_band_search``
      - binary search with ``divcnt``, wrap counter on ``ck_cnt``
    * - ``nukspur_lock_detect``
@@ -703,9 +704,12 @@ The sequencer state reads as STATUS[11:8]:
    * - 4
      - band search
      - ``preset`` high, ``cnt_en`` from the search
+   * - 13
+     - phase alignment
+     - pumps off, ``preset`` high, a step of the feedback phase every 4 cycles
    * - 5, 6, 7
      - wait for lock, phase reload, SAR
-     - ``cp_en`` high, lock detection on
+     - ``cp_en`` high from the next falling ``ck_ref`` edge, lock detection on
    * - 8, 9
      - run, calibration
      - DAC on; ``cal_dither`` high in 9
@@ -718,14 +722,14 @@ The sequencer state reads as STATUS[11:8]:
 
 A cold start is a write of FCW_HIGH followed by start, taken in states 0, 5 and 8. It writes the FCW through the
 handshake, waits 0.5 µs for the bias, presets V_int to mid-range with the pumps off, searches the bank with
-``preset`` still high, then closes the loop. Once ``locked`` rises, φR,frac is reloaded, and after the first lock of
+``preset`` still high, aligns the feedback phase (below), then closes the loop. Once ``locked`` rises, φR,frac is reloaded, and after the first lock of
 a channel the SAR captures V_int's code into the code table with the band. The DAC runs from then on. A loss of
 lock in any closed state goes back to state 5, so the reload is repeated after every relock.
 
 A hop (taken in state 8) writes the new FCW while the old channel is still locked, so that it lands on the agreed
 cycle in both domains. Once it has landed the pumps go off, the channel's stored band and V_int code are loaded,
-V_int is preset for 20 cycles and A and θ are rescaled, and the loop closes. A channel without valid codes takes
-the search instead, and its codes are captured after lock.
+V_int is preset for 20 cycles and A and θ are rescaled, and the loop closes after the phase alignment. A channel
+without valid codes takes the search instead, and its codes are captured after lock.
 
 Calibrate (taken in state 8 with ``locked`` high) runs the LMS for the number of blocks in LMS with the
 second-stage dither on, then stores the phasor of the current parity and sign. The software calibrates once at each
@@ -747,6 +751,29 @@ The target is 24·FCW counts (about 1,128 at FCW = 47), compared in 1/16 of a co
 A bank bit adds capacitance, so a count above the target keeps the bit. The last kept trial is then the final code
 k and the last rejected trial is k + 1, and the search ends on whichever of the two counted nearer the target. Every
 trial's count is kept. When every trial is rejected the search ends on band 0, which it never counted.
+
+Phase alignment
+~~~~~~~~~~~~~~~
+
+After a search or a hop the feedback edge stands at any phase against the reference. A loop closed there pumps up
+to a whole period of error into the filter, and the wrong way when the first edge the PFD sees after the release is
+a feedback edge just behind a reference edge. The sequencer therefore closes the loop only near phase coincidence.
+In state 13 the pumps stay off and V_int stays on the ladder. Every 4 cycles the sequencer reads the lock window's
+bit for a recent reference edge (``edge_in_window``, three cycles old). If it is clear, the sequencer toggles
+``slip``, and the ``ck_fb`` domain adds one to a single ratio, which moves every later feedback edge one divider
+input period (about 0.43 ns) later. Once the bit is set the loop closes. The window is seen late, so the edge
+moves one or two steps past its first hit. In the model's sequences with plan values every close found its first
+feedback edges within 1.1 ns of their reference edges, the MASH's own ±425 ps included. A whole period takes 24
+steps, about 1 µs, and more when the search left the oscillator drifting against the steps (up to 40 ps a cycle).
+After 63 steps the loop closes regardless.
+
+``cp_en`` comes from a flop on the falling edge of ``ck_ref``. It rises half a period after the loop closes, half a
+period from the reference edges, so the PFD pairs the first feedback edge with the nearer reference edge, and falls
+half a period after the loop opens. Decoded from the state, it glitched in Icarus between two closed states.
+
+The slip is synchronised into the ``ck_fb`` domain by two falling-edge flops, and an edge detector marks the cycle in
+which ``mod`` is the MASH's output plus one. The MASH and the pattern do not see the slips. They shift the
+oscillator's phase by whole cycles, as the search does, and the phase reload after lock takes them up.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -810,7 +837,7 @@ Constraints for the flow (full logic)
 - ``u_lock.ck_ref_late`` is a generated clock, ``ck_ref`` delayed by the line. The path from its second sample flops
   into the ``ck_ref`` domain has one period less D.
 - The first flops of ``u_lock.sample_now``, ``u_lock.sample_before``, ``u_phase.u_request_sync``,
-  ``u_phase.u_ack_sync``, ``u_vcmp_sync`` and ``u_early_sync`` are synchronisers, and ``u_lock.gray_sampled`` samples
+  ``u_phase.u_ack_sync``, ``u_vcmp_sync``, ``u_early_sync`` and ``u_slip_sync`` are synchronisers, and ``u_lock.gray_sampled`` samples
   a Gray code.
 - ``ck_cnt`` is its own clock (about 73 MHz). The paths from ``u_search.wraps`` and ``cnt_low`` into the ``ck_ref``
   domain are false paths, because they are read only while the gate is closed.
@@ -832,11 +859,14 @@ Verification of the full logic
 
 It ends with ``N passed, N failed`` and exits with status 1 under ``vvp -N`` when a group fails.
 
-.. list-table:: Control bench (Icarus 13.0, 11 groups, 0 failed, 156 s)
+.. list-table:: Control bench (Icarus 13.0, 12 groups, 0 failed)
    :header-rows: 1
 
    * - Group
      - Case and result
+   * - loop closes near phase coincidence
+     - at each of the 8 closes after a search or a hop, ``cp_en`` rose while ``ck_ref`` was low and the last
+       free-running feedback edge lay within 1.5 ns of a reference edge
    * - lock declared after four windows
      - manual mode at \|F\| = 1/1024: ``locked`` 162 cycles after the enable (128 to 170 allowed)
    * - lock held 10,000 windows

@@ -1,4 +1,4 @@
-// Self-checking testbench of nukspur_logic's control: band search, lock, phase reload, SAR and cal_sat.
+// Self-checking testbench of nukspur_logic's control: band search, phase alignment, lock, reload, SAR and cal_sat.
 `timescale 1ps / 1ps
 
 module tb_control;
@@ -228,8 +228,26 @@ module tb_control;
     else       fb_mode = FREE;
   end
 
+  int g_band, g_trials, g_align, g_lock, g_hold, g_loss, g_reload, g_sar, g_rescale, g_sat, g_lms, g_servo;
+
+  // PHASE AT THE CLOSE
+  // The pumps must come on while ck_ref is low, with the last free-running feedback edge near a reference edge.
+  // Rising ck_ref edges fall at T_REF/2 + k T_REF.
+  real last_fb    = 0.0;
+  real fb_at_close;
+  int  closes     = 0;
+
+  always @(posedge ck_fb) last_fb = $realtime;
+
+  always @(posedge cp_en) if (follow_loop && rst_n) begin
+    fb_at_close = last_fb - T_REF / 2 - T_REF * $floor((last_fb - T_REF / 2) / T_REF + 0.5);
+    closes++;
+    check(g_align, !ck_ref, "cp_en rose while ck_ref was high");
+    check(g_align, fb_at_close > -1500.0 && fb_at_close < 1500.0,
+          $sformatf("feedback edge %.0f ps from its reference edge when the loop closed", fb_at_close));
+  end
+
   // CASES
-  int g_band, g_trials, g_lock, g_hold, g_loss, g_reload, g_sar, g_rescale, g_sat, g_lms, g_servo;
 
   task automatic cold_start(input real fcw, input int expect_band, input string name);
     int          cycles;
@@ -271,6 +289,7 @@ module tb_control;
   initial begin
     g_band    = new_group("band search picks the nearer band");
     g_trials  = new_group("trial counts");
+    g_align   = new_group("loop closes near phase coincidence");
     g_lock    = new_group("lock declared after four windows");
     g_hold    = new_group("lock held 10,000 windows");
     g_loss    = new_group("lock lost on a 1 % error");
