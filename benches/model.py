@@ -38,6 +38,21 @@ SWEEP_PERIODS = 20            # of the spur's offset in the record; the meter ne
 # noise stays well under the tones.
 SWEEP_MIN_RECORD = 100e-6
 
+# CALIBRATED SWEEP
+# The whole logic starts each channel cold, runs the sign-LMS from A = 0, and keeps the DAC running through the
+# record. The LMS follows the MASH's own line of a few LSB, so the coarse A comes within 2 LSB of its last value in a
+# few blocks and then wanders about it (both counts are printed). The fine blocks then move it in quarter LSB steps.
+# From |F| = 1/32 up the engine holds A and theta, so those channels run one block of each.
+CAL_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_sweep_tb.sv"]
+CAL_TOP = "nukspur_sweep_tb"
+CAL_SETTLE = 5e-6             # lock-mode dither and the stored A before the record
+CAL_LMS = {"coarse_block_log2": 2, "coarse_step_log2": 6, "coarse_blocks": 32,
+           "fine_block_log2": 4, "fine_step_log2": 4, "fine_blocks": 16}
+CAL_HELD = {"coarse_blocks": 1, "fine_blocks": 1}
+CAL_HOLD_FROM = 1 / 32        # |F| from which the engine holds A and theta
+CAL_SETTLED_LSB = 2.0         # band about the coarse A's last value, for the reach and settle counts
+DAC_CODES = 63
+
 MODEL_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_model_tb.sv"]
 MODEL_TOP = "nukspur_model_tb"
 
@@ -225,6 +240,18 @@ def first_mash_edge(path):
     return rows[moved[0], 2] - 1.5 / F_REF
 
 
+def read_record(path):
+    """Time and phase of a model record. numpy reads it about five times faster than the spur meter's own reader,
+    which matters over the sweep's 48 records."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"can't read the phase record {path}: {error}") from None
+    if data.shape[1] != 2 or len(data) == 0 or not np.all(np.isfinite(data)):
+        raise BenchError(f"the phase record {path} does not hold two finite columns")
+    return data[:, 0], data[:, 1]
+
+
 def sweep(binary, folder, params, osc, coupling):
     """Phase records of the sweep's channels, DAC off; each channel closes at once from its preset."""
     records = []
@@ -236,8 +263,72 @@ def sweep(binary, folder, params, osc, coupling):
                     "coupling": coupling, "t_close": "0", "ref_delay": f"{first_edge(params, fcw):.6e}",
                     "record_from": f"{SWEEP_SETTLE:.6e}", "t_stop": f"{SWEEP_SETTLE + record:.6e}"}
         _, phase = run_model(binary, folder, name, params, settings)
-        records.append((fcw, *spur.read_phase(phase)))
+        records.append((fcw, *read_record(phase)))
     return records
+
+
+def calibrated_run(binary, folder, params, fcw, record, lms):
+    """One channel of the calibrated sweep; its phase record and the run's printed figures."""
+    name = f"calibrated_{fcw:.6f}"
+    phase = folder / f"{name}_phase.txt"
+    settings = {"fcw": f"{fcw:.9f}", "coupling": 1, "settle": f"{CAL_SETTLE:.6e}", "record": f"{record:.6e}",
+                "record_from": "1e3"} | lms
+    arguments = [f"+{key}={value}" for key, value in (params | settings).items()]
+    arguments += [f"+phase_file={phase}", "+verilator+rand+reset+1", "+verilator+seed+1"]
+    (folder / f"{name}.args").write_text("\n".join(arguments) + "\n")
+    done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    printed, events, amps = {}, {}, []
+    for words in (line.split() for line in done.stdout.split("\n")):
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = float(words[2])
+        elif len(words) == 3 and words[0] == "event":
+            events[words[1]] = float(words[2])
+        elif len(words) == 4 and words[0] == "lms_block":
+            amps.append(float(words[2]))
+    if done.returncode or "model_cycles" not in printed:
+        raise BenchError(f"calibrated run at {fcw:.6f} failed (exit {done.returncode}); see {folder / f'{name}.log'}")
+    waited = [name for name in events if name.endswith("_timeout")]
+    if waited:
+        raise BenchError(f"calibrated run at {fcw:.6f}: the sequencer did not end {', '.join(waited)} in lock")
+    if len(amps) != lms["coarse_blocks"] + lms["fine_blocks"]:
+        raise BenchError(f"calibrated run at {fcw:.6f} logged {len(amps)} LMS blocks, expected "
+                         f"{lms['coarse_blocks'] + lms['fine_blocks']}")
+    if printed["model_assert_failures"] != printed["start_assert_failures"]:
+        raise BenchError(f"calibrated run at {fcw:.6f} broke "
+                         f"{int(printed['model_assert_failures'] - printed['start_assert_failures'])} model "
+                         f"assertions after the cold start; see {folder / f'{name}.log'}")
+    if printed["record_lock_falls"] or not printed["record_locked"]:
+        raise BenchError(f"calibrated run at {fcw:.6f} lost lock during the record")
+    coarse = amps[:lms["coarse_blocks"]]
+    near = [abs(amp - coarse[-1]) <= CAL_SETTLED_LSB for amp in coarse]
+    away = [k for k, inside in enumerate(near) if not inside]
+    return phase, printed | {"reach_blocks": near.index(True) + 1, "settle_blocks": away[-1] + 1 if away else 0}
+
+
+def calibrated_sweep(folder, params):
+    """Spur line of every sweep channel after the sign-LMS, with the figures of each calibration."""
+    binary = build_model(folder, CAL_TOP, CAL_SOURCES)
+    found = []
+    for fcw in SWEEP:
+        record = max(SWEEP_PERIODS / spur.offset(fcw, F_REF), SWEEP_MIN_RECORD)
+        lms = CAL_LMS | (CAL_HELD if spur.offset(fcw, F_REF) >= CAL_HOLD_FROM * F_REF else {})
+        phase, printed = calibrated_run(binary, folder, params, fcw, record, lms)
+        t, values = read_record(phase)
+        found.append((fcw, spur.line(t, values, fcw, F_REF), printed))
+    return found
+
+
+def dac_and_coupling(blocks, osc, edges):
+    """Full scale of the DAC and the worst fundamental of the coupling, both as tank phase per reference cycle (rad).
+
+    A DAC packet's charge decays through R_p, so it turns the tank by 2 pi K_vp R_p Q in all. The coupling's
+    fundamental is P_r + P_f exp(j pi FCW), which takes P_r + P_f or P_r - P_f on the two integer parities.
+    """
+    full_scale = DAC_CODES * 2 * np.pi * osc["k_vp"] * blocks["r_p"] * blocks["dac_lsb"]
+    rise = edges["gamma_rise"][1] - 1j * edges["gamma_rise"][2]
+    fall = edges["gamma_fall"][1] - 1j * edges["gamma_fall"][2]
+    return full_scale, max(abs(rise + fall), abs(rise - fall))
 
 
 def settle_time(path, fcw, begin, end, phase_bound=LOCK_PHASE):
@@ -365,6 +456,10 @@ def main():
         print(f"fit_gamma_{name}_first_urad = {np.hypot(terms[1], terms[2]) * 1e6:.4g}")
         print(f"fit_gamma_{name}_second_urad = {np.hypot(terms[3], terms[4]) * 1e6:.4g}")
         print(f"fit_gamma_{name}_residue_urad = {rms * 1e6:.4g}")
+    full_scale, coupling = dac_and_coupling(blocks, osc, edges)
+    print(f"dac_full_scale_urad = {full_scale * 1e6:.1f}")
+    print(f"coupling_first_urad = {coupling * 1e6:.3f}")
+    print(f"dac_coupling_ratio = {full_scale / coupling:.0f}")
     print(f"bw_mhz = {linear.bw_hz / 1e6:.4f}")
     print(f"pm_deg = {linear.pm_deg:.2f}")
     print(f"crossover_mhz = {linear.crossover_hz / 1e6:.4f}")
@@ -412,8 +507,27 @@ def main():
                   "end of the hop", file=sys.stderr)
         else:
             print(f"hop_relock_us = {timed['hop'] * 1e6:.3f}")
-    print("model bench: spur_worst_dbc is not printed: the calibrated sweep (sign-LMS over about a million cycles "
-          "a channel) is not run by this bench", file=sys.stderr)
+
+    # CALIBRATED SWEEP
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    calibrated = calibrated_sweep(folder, params)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    worst = max(range(len(calibrated)), key=lambda k: calibrated[k][1].dbc)
+    print(f"spur_worst_dbc = {calibrated[worst][1].dbc:.2f}")
+    print(f"spur_worst_fcw = {calibrated[worst][0]:.6f}")
+    print(f"spur_worst_amp_lsb = {calibrated[worst][2]['cal_amp_lsb']:.2f}")
+    print(f"spur_cal_amp_max_lsb = {max(one[2]['cal_amp_lsb'] for one in calibrated):.2f}")
+    print(f"spur_cal_sat_channels = {sum(int(one[2]['cal_sat']) for one in calibrated)}")
+    print(f"lms_coarse_blocks = {CAL_LMS['coarse_blocks']}")
+    print(f"lms_coarse_reach_blocks = {max(one[2]['reach_blocks'] for one in calibrated)}")
+    print(f"lms_coarse_settle_blocks = {max(one[2]['settle_blocks'] for one in calibrated)}")
+    print(f"spur_cold_start_asserts = {int(sum(one[2]['start_assert_failures'] for one in calibrated))}")
+    for fcw, found, printed in calibrated:
+        print(f"model bench: calibrated {fcw:.6f}: {found.dbc:.2f} dBc, A {printed['cal_amp_lsb']:.2f} LSB, "
+              f"theta {printed['cal_theta_turn']:.4f} turn, coarse A near its end after {printed['reach_blocks']} "
+              f"blocks and for good after {printed['settle_blocks']}",
+              file=sys.stderr)
+    print(f"calibrated_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -204,12 +204,47 @@ Cold starts rail V_int in the model
    should close on a phase coincidence, with a time-out.
 
 Sign-LMS short at negative offsets
-   In the logic bench the sign-LMS settled 27 and 28 % below the kicks' fundamental at 47 - 1/64 and 48 - 1/64, and
-   within 11 % at the two positive offsets. With the fitted kicks' constant and second-harmonic terms removed it
-   came within 6 % at 47 - 1/64, so those terms bias the correlation at negative offsets. Not fixed yet.
+   In the logic bench the sign-LMS settled 27 and 28 % below the kicks' fundamental at 47 - 1/64 and 48 - 1/64. The
+   logic was not at fault. The bench multiplied every term of the fitted kicks by 3000, so the second harmonic kicked
+   the tank by 0.11 rad an edge and mixed with the tank's own phase at the offset. The line at the offset then
+   stopped being linear in A. With A and theta set by hand in the model at 47 - 1/64 (lock-mode dither, a grid of
+   five amplitudes and four phases), the tank's line was smallest near A = 14 LSB (23 mrad) and grew to 75 mrad at 17
+   LSB, the fundamental's own amplitude, so the LMS at 10.5 to 12 LSB sat near the real minimum. Correlating with
+   round(7 sin) in place of the square wave, which removes the third harmonic from the reference, left A where it
+   was. The LMS cases now scale only the fundamental and keep the other terms at their fitted size, and all four
+   settle within 6 % (22.5, 16.5, 16.5 and 18.5 LSB against 21.4, 16.5, 17.4 and 19.3).
 
+Sign-LMS ran away at \|F\| = 1/1024
+   In the first calibrated sweep A rose by one LSB every block at all four channels 1/1024 from an integer, to 36
+   LSB after 48 blocks, and the line there rose from -57 to -33 dBc. The correlation turned the pattern back by
+   arg H, the ratio of the DAC's path to the coupling's, where it needs the phase of the loop's transfer from the
+   DAC to the synchronised comparator bit. A per-cycle model of the loop puts that phase 162 degrees away from
+   arg H at 1/1024, 9 degrees at 1/64 and 119 degrees at 1/16. ``nukspur_cancel`` now takes the rotation from
+   that model with the typical fit, in half octaves of \|F\| below 1/32. At 1/1024 A now ends at 0.5 to 1 LSB.
+
+Comparator's null away from the output's above 1/32
+   With the rotation corrected, A climbed to 23 LSB at 47 - 1/16 and the line there rose from -54 to -43 dBc. Runs of
+   the model with the DAC at fixed codes (calibration dither, coupling 1) found V_int's line nulled at 15 LSB while
+   the tank's line was nulled at 2 LSB, and at 46 + 1/4 at 1053 and 14 LSB. The DAC barely reaches V_int through the
+   loop at these offsets. We have not traced what else puts the line into V_int. The pumps rectifying the MASH's
+   first-stage pattern are the likely source. The engine now holds A and theta from \|F\| = 1/32 up, so calibration
+   there stores the A and theta it started with.
+
+MASH's line out of the DAC's reach
+   The coupling fitted on the imbalanced oscillator (about 4 urad of fundamental, -96 dBc) is a hundredth of a
+   DAC LSB, so after calibration the line at f_SC is the MASH's own. The LMS sees that line through V_int in the
+   calibration dither, while the record runs in the lock-mode dither. At 46 + 1/64 the output's null lay at 0.75
+   LSB in the calibration dither and 0.41 LSB in lock, with V_int's null at 1.0 LSB. So calibration moves the worst
+   line by a few dB either way (-43.9 to -45.1 dBc at tt) and cannot remove it. Not fixed.
 The chain's own tone
    Over the model's sweep with the DAC off and no coupling, the largest line is the chain's tone at f_REF
    frac(FCW/2) (0.78 MHz at 46 + 1/64): -40.3 dBc at tt, -42.8 at ss and -40.9 at ff, against the -50 dBc aim, and
    the MASH's line at f_SC reaches -43.9 dBc. The MASH's lock-mode dither and the pumps' mismatch have not been
    separated as causes yet. Not fixed yet.
+
+DAC six thousand times the coupling
+   The review asks for a DAC full scale of about ten times the coupling's fundamental at the worst corner. Taken
+   both as the tank's phase per reference cycle, the full scale is 41,116 urad at ss against a coupling of 6.8 urad,
+   6,035 times over (10,412 at tt and 14,046 at ff). Ten times the coupling would need an LSB of 1.0e-19 C through
+   R_p, less than one electron, so ``cp_prop`` is unchanged. Not fixed: either the cancellation takes another form
+   or the coupling, at -94 dBc at its worst, is left uncancelled.

@@ -74,7 +74,7 @@ module nukspur_logic_tb;
   );
 
   // SETTINGS
-  // The couplings multiply the fitted kicks. At tt, 3000 gives a fundamental of 16 to 22 DAC LSB on
+  // The couplings multiply the fundamental of the fitted kicks. At tt, 3000 gives 16 to 22 DAC LSB on
   // the four calibrated channels and 15,000 gives 87 LSB, beyond the DAC's 63.
   real coupling_normal;
   real coupling_over;
@@ -157,10 +157,8 @@ module nukspur_logic_tb;
   // one DAC LSB gives through R_p C_p at the channel's offset, in DAC LSB.
   function automatic real expected_amp(real fcw, real coupling);
     real re, im, kick, lsb, a, offset, h_re, h_im, gain;
-    re   = u_analog.gamma_r[1] + u_analog.gamma_f[1] * $cos(TWO_PI * fcw / 2.0)
-         + u_analog.gamma_f[2] * $sin(TWO_PI * fcw / 2.0);
-    im   = -u_analog.gamma_r[2] + u_analog.gamma_f[1] * $sin(TWO_PI * fcw / 2.0)
-         - u_analog.gamma_f[2] * $cos(TWO_PI * fcw / 2.0);
+    re   = fitted_r[1] + fitted_f[1] * $cos(TWO_PI * fcw / 2.0) + fitted_f[2] * $sin(TWO_PI * fcw / 2.0);
+    im   = -fitted_r[2] + fitted_f[1] * $sin(TWO_PI * fcw / 2.0) - fitted_f[2] * $cos(TWO_PI * fcw / 2.0);
     kick = coupling * $sqrt(re * re + im * im) / TWO_PI;
     gain = u_analog.f_band[u_analog.band_state] / u_analog.f_band[u_analog.k_band];
     lsb  = u_analog.k_vp * gain * gain * gain * u_analog.r_p * u_analog.dac_lsb;
@@ -170,6 +168,22 @@ module nukspur_logic_tb;
     h_im   = a * $sin(TWO_PI * offset);
     return kick / (lsb * (1.0 - a) / $sqrt(h_re * h_re + h_im * h_im));
   endfunction
+
+  // KICK SCALING
+  // Only the fundamental is scaled, and the constant and second-harmonic terms keep their fitted
+  // size. Scaled 3000 times, the second harmonic kicks 0.11 rad an edge and mixes with the tank's
+  // own phase at the offset, so the line at the offset stops being linear in A and its minimum no
+  // longer sits at the fundamental's amplitude.
+  real fitted_r [5];
+  real fitted_f [5];
+
+  task automatic set_fundamental(real scale);
+    u_analog.coupling = 1.0;
+    for (int k = 1; k < 3; k++) begin
+      u_analog.gamma_r[k] = fitted_r[k] * scale;
+      u_analog.gamma_f[k] = fitted_f[k] * scale;
+    end
+  endtask
 
   // CALIBRATION
   task automatic run_lms(int block_log2, int step_log2, int blocks, output bit done);
@@ -192,10 +206,11 @@ module nukspur_logic_tb;
     amp         = 0.0;
     amp_drift   = 0.0;
     theta_drift = 0.0;
-    u_analog.coupling = coupling;
+    set_fundamental(coupling);
     start_channel(fcw, channel, done, cycles);
     if (!done) begin
       problem = $sformatf("no lock within %0d cycles of the start", start_limit);
+      set_fundamental(1.0);
       return;
     end
     write(AMP, 16'd0);
@@ -214,6 +229,7 @@ module nukspur_logic_tb;
     theta_drift = real'(u_logic.u_cancel.theta) / 65536.0 - theta_half;
     theta_drift = theta_drift - $floor(theta_drift + 0.5);
     if (!done) problem = "a calibration did not end in lock";
+    set_fundamental(1.0);
   endtask
 
   // CASES
@@ -377,6 +393,8 @@ module nukspur_logic_tb;
     #1099;
     rst_n = 1'b1;
     repeat (4) @(posedge ck_ref);
+    fitted_r = u_analog.gamma_r;
+    fitted_f = u_analog.gamma_f;
 
     case_lock_integer();
     case_band_boundary();

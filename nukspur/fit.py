@@ -34,7 +34,7 @@ PAIR_OFFSET = 3 * PAIR_SIGMA         # V, on the gate of XM1
 WIRE_EXTRA = 2e-15                   # F on tp alone, a tenth of the tank's 20 fF wiring estimate
 
 # KICK RUN
-KICK_EDGES = 32                      # alternately rising and falling
+KICK_EDGES = 24                      # alternately rising and falling, twelve of each for five terms
 KICK_SCALE = 20                      # the refbuf's edge current is drawn this many times over, response divided back
 KICK_SETTLE = 15e-9
 KICK_HARMONICS = 2

@@ -29,7 +29,8 @@ module nukspur_cancel #(
   output logic        threshold_down
 );
 
-  localparam logic [11:0] AMP_MAX = 12'hFFF;
+  localparam logic [11:0] AMP_MAX   = 12'hFFF;
+  localparam logic [5:0]  LMS_LIMIT = 6'd4;    // |F| index, 1/128 steps
 
   // OFFSET OF THE CHANNEL
   // Entry {odd integer part, negative offset}. An offset of exactly 1/2 counts as positive.
@@ -60,6 +61,77 @@ module nukspur_cancel #(
   );
 
   assign psi_signed = negative ? 16'(-psi) : psi;
+
+  // CORRELATION ROTATION
+  // The correlation needs the phase of the closed loop's transfer from the DAC to the synchronised
+  // comparator bit, not arg H, which at |F| = 1/1024 lies 160 degrees away from it. The phase comes
+  // from the per-cycle loop with the typical fit and two cycles of synchroniser.
+  localparam real PI     = 3.141592653589793;
+  localparam real T_REF  = 10e-9;
+  localparam real F_VCO  = 4.7e9;
+  localparam real K_VI   = 77.1e6;
+  localparam real K_VP   = 80.9e6;
+  localparam real I_INT  = 38.2e-6;
+  localparam real I_PROP = 209.9e-6;
+  localparam real C_INT  = 3.30e-12;
+  localparam real R_PROP = 20.0e3;
+  localparam real C_PROP = 1.21e-12;
+
+  function automatic real loop_turns(input real f);
+    real tau, a, g, a1, b1, w, c, s, d_re, d_im, m, p_re, p_im, q_re, q_im, turns;
+    tau  = R_PROP * C_PROP;
+    a    = $exp(-T_REF / tau);
+    g    = 1.0 / (2.0 * PI * F_VCO);
+    a1   = 2.0 * PI * K_VI * T_REF * I_INT * g / C_INT;
+    b1   = 2.0 * PI * K_VP * tau * (1.0 - a) * I_PROP * g / C_PROP;
+    w    = 2.0 * PI * f;
+    c    = $cos(w);
+    s    = $sin(w);
+    // 1 - 1/z and 1 - a/z at z = exp(jw)
+    p_re = 1.0 - c;
+    p_im = s;
+    q_re = 1.0 - a * c;
+    q_im = a * s;
+    // D = z - 1 + a1 / (1 - 1/z) + b1 / (1 - a/z)
+    m    = p_re * p_re + p_im * p_im;
+    d_re = c - 1.0 + a1 * p_re / m;
+    d_im = s - a1 * p_im / m;
+    m    = q_re * q_re + q_im * q_im;
+    d_re = d_re + b1 * q_re / m;
+    d_im = d_im - b1 * q_im / m;
+    turns = (PI - $atan2(q_im, q_re) - $atan2(d_im, d_re) - $atan2(p_im, p_re) - 2.0 * w) / (2.0 * PI);
+    return turns - $floor(turns);
+  endfunction
+
+  // Entry 2p + h covers |F| from (2 + h) 2^(p-21) to (3 + h) 2^(p-21), for the LMS's range below 1/32.
+  function automatic logic [7:0] rotation_entry(input int k);
+    real f;
+    f = (2.0 ** (k / 2)) * (1.25 + 0.5 * (k % 2)) / 1048576.0;
+    return 8'($rtoi(loop_turns(f) * 256.0 + 0.5));
+  endfunction
+
+  logic [7:0] rotation_table [30];
+
+  for (genvar k = 0; k < 30; k++) begin : g_rotation
+    localparam logic [7:0] ENTRY = rotation_entry(k);
+    assign rotation_table[k] = ENTRY;
+  end
+
+  function automatic logic [4:0] half_octave(input logic [14:0] value);
+    logic [4:0] found;
+    found = 5'd0;
+    for (int p = 1; p < 15; p++)
+      if (value[p]) found = 5'(2 * p + int'(value[p-1]));
+    return found;
+  endfunction
+
+  logic [4:0] rotation_index;
+  logic [7:0] rho;
+  logic [7:0] rho_signed;
+
+  assign rotation_index = offset[19:15] == '0 ? half_octave(offset[14:0]) : 5'd29;
+  assign rho        = rotation_table[rotation_index];
+  assign rho_signed = negative ? 8'(-rho) : rho;
 
   // SERIAL MULTIPLIER
   // One product a * b every 16 cycles, LSB of b first, shared by the rotation, the rescale
@@ -97,7 +169,7 @@ module nukspur_cancel #(
 
   // CORRELATION
   // The comparator bit is correlated with the signs of the sine and cosine of the pattern's
-  // own index turned back by arg H, a square-wave stand-in for exp(-j 2 pi phi_R,frac).
+  // own index turned back by rho, a square-wave stand-in for exp(-j 2 pi phi_R,frac).
   logic [7:0]  correlation_index;
   logic        sine_agrees;
   logic        cosine_agrees;
@@ -109,7 +181,7 @@ module nukspur_cancel #(
   logic [7:0]  blocks_left;
   logic signed [24:0] dead_zone;
 
-  assign correlation_index = pattern_index + theta[15:8] - psi_signed[15:8];
+  assign correlation_index = pattern_index + theta[15:8] - rho_signed;
   assign cosine_index      = correlation_index + 8'd64;
   assign sine_agrees       = vcmp ^ correlation_index[7] ^ POLARITY;
   assign cosine_agrees     = vcmp ^ cosine_index[7] ^ POLARITY;
@@ -250,16 +322,21 @@ module nukspur_cancel #(
           balance_sum <= '0;
           blocks_left <= blocks_left - 8'd1;
 
-          if (amp_next < 0) begin
-            amp   <= 12'(-amp_next);
-            theta <= theta + 16'h8000 - ((cosine_sum > 0) ? theta_step : -theta_step);
-          end else if (amp_clamped) begin
-            amp     <= AMP_MAX;
-            theta   <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
-            cal_sat <= cal_sat || index < quiet_index;
-          end else begin
-            amp   <= 12'(amp_next);
-            theta <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+          // From |F| = 1/32 up, A and theta hold. There V_int's line at the offset no longer follows the
+          // tank's: at 47 - 1/16 the comparator's null asked for 15 LSB where the output's null lay at 2,
+          // and the steps only made the output worse.
+          if (index < LMS_LIMIT) begin
+            if (amp_next < 0) begin
+              amp   <= 12'(-amp_next);
+              theta <= theta + 16'h8000 - ((cosine_sum > 0) ? theta_step : -theta_step);
+            end else if (amp_clamped) begin
+              amp     <= AMP_MAX;
+              theta   <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+              cal_sat <= cal_sat || index < quiet_index;
+            end else begin
+              amp   <= 12'(amp_next);
+              theta <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+            end
           end
 
           threshold_up   <= balance_sum > dead_zone;

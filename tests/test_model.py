@@ -71,3 +71,20 @@ def test_model_locks_with_the_core(tmp_path):
     assert 22 <= found["ratio_min"] and found["ratio_max"] <= 26
     samples = np.loadtxt(tmp_path / "lock_phase.txt")
     assert np.allclose(np.diff(samples[:, 0]), 1.25e-9, rtol=1e-6)
+
+
+# DAC AGAINST COUPLING
+def test_dac_full_scale_goes_through_r_p():
+    blocks = {"r_p": 20e3, "dac_lsb": 63e-18}
+    edges = {"gamma_rise": np.array([0, 4e-6, 0, 0, 0]), "gamma_fall": np.zeros(5)}
+    full_scale, coupling = bench.dac_and_coupling(blocks, {"k_vp": 80e6}, edges)
+    assert full_scale == pytest.approx(63 * 2 * np.pi * 80e6 * 20e3 * 63e-18)
+    assert coupling == pytest.approx(4e-6)
+
+
+def test_coupling_takes_the_worse_parity():
+    # The falling edge's phasor adds on one parity and subtracts on the other, whatever its phase.
+    blocks = {"r_p": 20e3, "dac_lsb": 63e-18}
+    edges = {"gamma_rise": np.array([1e-6, 0, 3e-6, 9e-6, 0]), "gamma_fall": np.array([0, 0, -1e-6, 0, 0])}
+    _, coupling = bench.dac_and_coupling(blocks, {"k_vp": 80e6}, edges)
+    assert coupling == pytest.approx(4e-6)

@@ -13,7 +13,8 @@ fitted Γ at both reference edges. The phase is written eight times a reference 
 
 The logic runs with it in Verilator. ``benches/model.py`` fits the blocks at the corner through the sign-off's
 header and netlist, with no cache, then runs the model: a lock run from the loop bench's channel and 50 ps step,
-a sweep of channels with the DAC off (quiet and with coupling), and the whole logic's cold starts and hop.
+a sweep of channels with the DAC off (quiet and with coupling), the whole logic's cold starts and hop, and the
+spur sweep after calibration.
 
 Fitted values
 -------------
@@ -61,17 +62,115 @@ commit (the sign-off run's own values are in its ``model`` logs).
      - 46.4, 0.4
      - 50.6, 2.0
    * - Kick fundamental, rising and falling edge (urad)
-     - 3.9, 2.3
-     - 6.1, 0.6
-     - 2.0, 2.2
+     - 3.7, 2.2
+     - 6.1, 0.7
+     - 2.2, 1.4
    * - Closed-loop bandwidth (MHz), phase margin (deg)
      - 1.97, 59.6
      - 1.57, 60.2
      - 1.88, 56.4
 
 The kicks are fitted on an oscillator with a stated imbalance: 5.8 mV of gate offset on one device of the cross
-pair (3 sigma of the pair from the kit's mismatch slope) and 2 fF more on ``tp``. Their fundamental is a few
+pair (3 sigma of the pair from the kit's mismatch slope) and 2 fF more on ``tp``. The fit takes 24 kicks, twelve
+on each edge, for its five terms. Their fundamental is a few
 microradians, some 50 dB under the plan's first estimate, while their second harmonic (25 to 37 urad) is larger.
+
+Spur sweep after calibration
+----------------------------
+
+The spur row is read on the whole logic around the model (``model/nukspur_sweep_tb.sv``), with one run for each
+of the sweep's sixteen channels: \|FCW_frac,s\| of 1/1024, 1/64, 1/16, 1/4 and 1/2, both signs and both integer
+parities. Each run starts the channel cold with the fitted coupling on, clears A and runs the sign-LMS: 32 coarse
+blocks of 1,024 cycles with 1 LSB steps, then 16 fine blocks of 4,096 cycles with steps of a quarter LSB. The
+DAC then runs on in the lock-mode dither, and after 5 us the tank's phase is recorded for 100 us, or for 20
+periods of the offset where that is longer. The line at f_SC is read as in the DAC-off sweep.
+
+The calibration length comes from the LMS's own counts. With the fitted coupling the LMS follows a line of a few
+LSB at most. The bench counts the coarse blocks until A first comes within 2 LSB of its value at the end of the
+coarse blocks (``lms_coarse_reach_blocks``, worst channel) and the block after which it never leaves that band
+again (``lms_coarse_settle_blocks``). A reached its band within 12 of the 32 blocks at every corner and then
+wandered about it by a step or two, so the last exit came as late as block 29. The fine blocks, at a quarter of
+the step, then set A within that band. From \|F\| = 1/32 up the engine holds A and theta (design notes), so
+those channels run one block of each, which keeps the bench within its 10 minutes (475 s of CPU at tt, 474 s at
+ss and 513 s at ff, one core each).
+
+.. list-table:: Spur sweep, fitted coupling (dBc at the quadrature outputs)
+   :header-rows: 1
+
+   * - Corner
+     - After calibration (channel, A)
+     - DAC off
+     - DAC off, no coupling, at f_SC
+     - Largest line, DAC off, no coupling
+     - Coarse blocks to reach, to settle
+   * - tt
+     - -45.08 (47 - 1/64, 2.5 LSB)
+     - -43.85
+     - -43.86
+     - -40.32 (0.78 MHz)
+     - 1, 23
+   * - ss
+     - -44.09 (47 - 1/64, 3.5 LSB)
+     - -45.26
+     - -45.26
+     - -42.81 (0.78 MHz)
+     - 4, 27
+   * - ff
+     - -45.79 (46 + 1/16, held at 0)
+     - -43.93
+     - -43.94
+     - -40.87 (0.78 MHz)
+     - 12, 29
+
+After calibration the worst line is the MASH's own, moved by a dB or two either way, so the row is met at every
+corner and the stretch is missed at ss. The coupling alone stays at -94 dBc or below, under a hundredth of a DAC
+LSB, and the LMS cannot remove the MASH's line, because it sees that line through V_int in the calibration dither
+while the record runs in the lock-mode dither (design notes). The lines read here include the MASH's noise in a
+10 kHz bin, which sits at -51 to -53 dBc near the 1/64 channels. Two runs of 47 + 1/64 at tt that ended
+calibration with A = 0, after 24 and 48 blocks, read -43.2 and -51.0 dBc. On 4 to 6 channels a corner the cold
+start breaks the model's V_int rail assertion before lock (the cold-start row's open item). The bench counts these
+(``spur_cold_start_asserts``) and fails a run only for assertions broken after the cold start.
+
+DAC against the coupling
+------------------------
+
+We compare the two as the tank's phase per reference cycle. A DAC packet of charge Q decays through R_p C_p and
+turns the tank by 2π K_vp R_p Q in all, so the full scale is 63 times that for the fitted LSB at the corner's K_vp
+and R_p. The coupling's fundamental is \|P_r + P_f\| or \|P_r - P_f\|, whichever integer parity is worse, from
+the fitted kicks. The bench prints ``dac_full_scale_urad``, ``coupling_first_urad`` and ``dac_coupling_ratio``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DAC LSB (fC)
+     - Full scale (urad)
+     - Coupling fundamental (urad)
+     - Ratio
+   * - tt
+     - 0.0739
+     - 47,374
+     - 4.55
+     - 10,412
+   * - ss
+     - 0.0637
+     - 41,116
+     - 6.81
+     - 6,035
+   * - ff
+     - 0.0882
+     - 41,181
+     - 2.93
+     - 14,046
+
+The full scale is about 6,000 times the coupling at ss, the worst corner, where the review asked for ten. A DAC
+of ten times that coupling would need an LSB of 1.1 urad, or 1.0e-19 C through R_p at ss, which is less than one
+electron, so the aim can't be met by scaling this DAC, and ``cp_prop`` is unchanged. The coupling needs no
+cancellation at this size (-94 dBc at its worst). At today's size one LSB moves the tank's line at \|F\| = 1/64
+by 7.5 mrad at tt, about as much as the MASH's own line there (3 to 7 mrad). With the model's DAC LSB scaled down
+eight times at tt and a shorter calibration (16 coarse and 8 fine blocks), the worst line after calibration was
+-40.2 dBc, against -38.8 dBc at full size with the same calibration, so a smaller DAC alone does not bring the
+MASH's line down.
 
 Limits
 ------
