@@ -120,3 +120,20 @@ def test_cold_starts_and_hop_close_near_coincidence(tmp_path):
         v_int = rows[close:close + 400, 5]
         start, end = v_int[0], v_int[-50:].mean()
         assert max(v_int.max() - max(start, end), min(start, end) - v_int.min()) < 0.1
+
+
+# DAC AGAINST COUPLING
+def test_dac_full_scale_goes_through_r_p():
+    blocks = {"r_p": 20e3, "dac_lsb": 63e-18}
+    edges = {"gamma_rise": np.array([0, 4e-6, 0, 0, 0]), "gamma_fall": np.zeros(5)}
+    full_scale, coupling = bench.dac_and_coupling(blocks, {"k_vp": 80e6}, edges)
+    assert full_scale == pytest.approx(63 * 2 * np.pi * 80e6 * 20e3 * 63e-18)
+    assert coupling == pytest.approx(4e-6)
+
+
+def test_coupling_takes_the_worse_parity():
+    # The falling edge's phasor adds on one parity and subtracts on the other, whatever its phase.
+    blocks = {"r_p": 20e3, "dac_lsb": 63e-18}
+    edges = {"gamma_rise": np.array([1e-6, 0, 3e-6, 9e-6, 0]), "gamma_fall": np.array([0, 0, -1e-6, 0, 0])}
+    _, coupling = bench.dac_and_coupling(blocks, {"k_vp": 80e6}, edges)
+    assert coupling == pytest.approx(4e-6)
