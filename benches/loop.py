@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +39,8 @@ SETTLE_STEP = 50e-12
 
 # RUN LENGTHS
 SEARCH_RUN = 20e-9
-REF_DELAY = 2e-9              # first guess; the open runs place the reference
+REF_DELAY = 2e-9              # the reference's edges until it moves
+REF_MOVE_FROM = 80e-9         # the reference moves at the end of its first fall after this
 RESET_RELEASE = 1.1e-9        # the logic's reset, in the rigs
 PROBE_FROM = 12e-9            # the first open run on transistors measures the tank from here
 PROBE_END = 25e-9
@@ -82,6 +84,11 @@ COUNTED_RIG = "benches/standins/loop_rig_counted.spice"
 # The logic logs, at each rising edge of ck_fb, the ratio it gave the chain at the falling edge before. The chain
 # takes that ratio for the period that begins at the logged edge.
 LOG_LAG = 0
+# The transistor run writes the open loop's table at ALIGN_END and goes on. It then waits at the reference's move
+# for the placement, which the fitted open runs find meanwhile; the bound is a count of one-second waits.
+OPEN_TABLE = "transistor_open.txt"
+OPEN_DONE = "open.done"
+MOVE_WAITS = 7200
 
 
 class BenchError(Exception):
@@ -118,9 +125,15 @@ def with_params(text, params):
     return "\n".join(lines[:1] + extra + lines[1:])
 
 
-def write_deck(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=()):
-    """One deck with the corner's header and the bench's cells, written into folder."""
+def write_deck(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=(), control=("run",)):
+    """One deck with the corner's header and the bench's cells, written into folder. A loop deck runs its control
+    lines in place of its plain run, then takes the supply's mean current."""
     text = (ROOT / "benches" / deck).read_text().replace(f"$ROOT/{RIG}", f"$ROOT/{rig}")
+    if deck == "loop.sp":
+        stop, close = float(params["tstop"]), float(params["t_close"])
+        begin = max(min(close, stop - 1e-9), stop - 0.5e-6)
+        control = [*control, f"meas tran i_supply avg i(vsupply) from={begin:.9g} to={stop:.9g}"]
+        text = text.replace("\nrun\n", "\n" + "\n".join(control) + "\n", 1)
     title, body = text.replace("$ROOT", str(ROOT)).split("\n", 1)
     top = [title, f'.include "{setting("SIGNOFF_HEADER")}"',
            *(f'.include "{ROOT / path}"' for path in first),
@@ -154,39 +167,118 @@ def bias_point(folder):
     return {name: values[f"bias_{name}"] for name in BIAS_NODES + BIAS_PORTS}
 
 
-def run_decks(paths):
-    """Run decks side by side, one ngspice process each, and return each one's measures, CPU time and points."""
-    running = {}
-    for path in paths:
+class Run:
+    """One ngspice process on a deck, started at once."""
+
+    def __init__(self, path):
+        self.path = path
         with open(path.with_suffix(".log"), "w") as log:
-            running[subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
-                                     stderr=subprocess.STDOUT)] = path
-    cpu = {}
-    for process in running:
-        _, status, usage = os.wait4(process.pid, 0)
-        cpu[process] = usage.ru_utime + usage.ru_stime
-        process.returncode = os.waitstatus_to_exitcode(status)
-    results = []
-    for process, path in running.items():
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
+                                            stderr=subprocess.STDOUT)
+        self.status = self.usage = None
+
+    def running(self):
+        if self.status is None:
+            pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if pid:
+                self.status, self.usage = status, usage
+        return self.status is None
+
+    def wait_for(self, path):
+        """Wait until the run writes path; fail if it ends first."""
+        while not path.exists():
+            if not self.running():
+                raise BenchError(f"ngspice run {self.path.stem} ended before it wrote {path.name}; "
+                                 f"see {self.path.with_suffix('.log')}")
+            time.sleep(1)
+
+    def finish(self):
+        """The run's measures, CPU time and time points, once it ends."""
+        if self.status is None:
+            _, self.status, self.usage = os.wait4(self.process.pid, 0)
+        path, code = self.path, os.waitstatus_to_exitcode(self.status)
         log = path.with_suffix(".log").read_text(errors="replace")
         errors = [line for line in log.split("\n")
                   if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "aborted" in line or "Timestep too small" in line]
         failed = (re.findall(r"(?m)^\s*(\w+)\s*=\s*failed", log)
                   + re.findall(r"(?mi)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", log))
-        if process.returncode or errors or failed:
-            raise BenchError(f"ngspice run {path.stem} failed: {(errors + failed + [f'exit {process.returncode}'])[0]}; "
+        if code or errors or failed:
+            raise BenchError(f"ngspice run {path.stem} failed: {(errors + failed + [f'exit {code}'])[0]}; "
                              f"see {path.with_suffix('.log')}")
         values = {key.lower(): float(value) for key, value in
                   re.findall(r"(?m)^(\w+)\s+=\s+([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", log)}
         table = path.parent / "loop.txt"
         points = sum(1 for _ in open(table)) - 1 if "wrdata loop.txt" in path.read_text() else 0
-        results.append((values, cpu[process], points))
-    return results
+        return values, self.usage.ru_utime + self.usage.ru_stime, points
+
+    def stop(self):
+        if self.status is None:
+            self.process.kill()
+            self.finish_quietly()
+
+    def finish_quietly(self):
+        _, self.status, self.usage = os.wait4(self.process.pid, 0)
 
 
-def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=()):
+def run_decks(paths):
+    """Run decks side by side, one ngspice process each, and return each one's measures, CPU time and points."""
+    runs = [Run(path) for path in paths]
+    try:
+        return [run.finish() for run in runs]
+    finally:
+        for run in runs:
+            run.stop()
+
+
+def simulate(folder, name, deck, params, first=(), levels=(), logic=None, rig=RIG, lines=(), control=("run",)):
     """Run one deck and return its measures, CPU time and time points."""
-    return run_decks([write_deck(folder, name, deck, params, first, levels, logic, rig, lines)])[0]
+    return run_decks([write_deck(folder, name, deck, params, first, levels, logic, rig, lines, control)])[0]
+
+
+# REFERENCE MOVE
+# The reference runs at REF_DELAY until a moment just after one of its falls, and its next rise then comes late by
+# the placement's shift, so one period stretches and none is cut short. The run stops there, reads the new edge
+# from move.raw and alters the source. Every lock deck moves the same way, so the transistor run can start before
+# the placement is known.
+def reference_switch():
+    cycles = np.ceil((REF_MOVE_FROM - REF_DELAY - 5.2e-9) * F_REF)
+    return REF_DELAY + cycles / F_REF + 5.2e-9
+
+
+def write_move(folder, moved):
+    """move.raw: the time of the reference's first rise after the move, as an ngspice constants plot."""
+    folder.mkdir(parents=True, exist_ok=True)
+    staged = folder / "move.part"
+    staged.write_text("Title: reference move\nDate: none\nPlotname: move\nFlags: real\nNo. Variables: 1\n"
+                      f"No. Points: 1\nVariables:\n\t0\tref_moved\tnotype\nValues:\n 0\t{moved:.15e}\n")
+    staged.rename(folder / "move.raw")
+
+
+def write_wait(folder):
+    """wait_move.sh, which waits for move.raw, a second at a time, at most MOVE_WAITS times."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wait_move.sh").write_text(
+        f"n=0\nwhile [ ! -f move.raw ] && [ $n -lt {MOVE_WAITS} ]; do sleep 1; n=$((n + 1)); done\n")
+
+
+def move_control(switch, vdd, opened=None, wait=False, end=True):
+    """Control lines that stop at the switch, move the reference and resume; with opened, the run first writes
+    the open loop's table there and goes on."""
+    lines = []
+    if opened is not None:
+        lines += [f"stop when time > {opened:.9g}", "run", f"wrdata {OPEN_TABLE} ck_ref ck_fb ck_in vint vprop",
+                  f"shell touch {OPEN_DONE}", "delete all"]
+        if not end:
+            return lines + ["quit"]
+        lines += [f"stop when time > {switch:.9g}", "resume"]
+    else:
+        lines += [f"stop when time > {switch:.9g}", "run"]
+    if wait:
+        lines += ["shell sh wait_move.sh"]
+    lines += ["set held = $curplot", "load move.raw", "let wave = vector(7)", "let wave[0] = 0", f"let wave[1] = {vdd}",
+              "let wave[2] = ref_moved", "let wave[3] = 100p", "let wave[4] = 100p", "let wave[5] = 4.9n",
+              "let wave[6] = 10n", "alter @vrefsrc[pulse] = wave", "setplot $held", "delete all", "resume"]
+    return lines
 
 
 def band_params(band):
@@ -376,47 +468,61 @@ def main():
     preset["vint"] += (f_target - probed["f"]) / preset["kvi"]
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
-    # OPEN LOOP ON TRANSISTORS AT THE PRESET
-    values, align_cpu, _ = simulate(folder, "transistor_open", "loop.sp", codes | {
-        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{ALIGN_END:.6g}", "t_close": "1"},
-        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
-    align_cpu += results[4][1]
-    (folder / "loop.txt").rename(folder / "transistor_open.txt")
-    edges = transistor_edges(folder / "transistor_open.txt", vdd, ALIGN_FROM, ALIGN_END)
-
-    # SETTLING RUN, OPEN FIRST
-    # The fitted oscillator runs at the transistor tank's frequency, and the counting chain repeats the transistor
-    # chain's edges. The loop opened there gives the phase, and the reference moves so that the loop closes with it
-    # PHASE_ERROR ahead. A move can shift the cycle on which the FCW handshake lands, and with it the MASH's start,
-    # so the open run repeats at the new place until the phase and the edges hold.
-    fit = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}", "osc_vprop": f"{edges['vprop']:.6f}",
-           "osc_kvi": f"{preset['kvi']:.6g}", "osc_kvp": f"{preset['kvp']:.6g}"}
-    placement, ref_delay, opened = LOGIC_DELAY + BRIDGE_DELAY, REF_DELAY, []
-    for _ in range(OPEN_TRIES):
-        counted = counted_logic(folder, plusargs, edges, placement)
-        base = fit | codes | {"tmax": f"{SETTLE_STEP:.6g}", "osc_phase": f"{oscillator_phase(edges, placement):.6f}"}
-        simulate(folder, f"settle_open{len(opened)}", "loop.sp", base | {
-            "ref_delay": f"{ref_delay:.6g}", "tstop": f"{OPEN_END:.6g}", "t_close": "1"},
-            FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS)
-        start = mash_start(folder / "nukspur_logic_n.txt")
-        if start > CLOSE - 0.5 / F_REF:
-            raise BenchError(f"the MASH starts at {start * 1e9:.1f} ns, too late for the loop to close at "
-                             f"{CLOSE * 1e9:g} ns")
-        _, moved = fb_difference(folder / "loop.txt", vdd, edges["fb"], ALIGN_FROM, ALIGN_END)
-        opened.append((open_phase(folder / "loop.txt", vdd, start, OPEN_END, folder / "chain_counts.txt"),
-                       moved.mean()))
-        if abs(opened[-1][0] - PHASE_ERROR) < PHASE_TOLERANCE and abs(opened[-1][1]) < 1e-12:
-            break
-        placement += opened[-1][1]
-        ref_delay += opened[-1][0] - PHASE_ERROR
-        ref_delay += 10e-9 * (ref_delay < 1e-9)
-    else:
-        raise BenchError("the open loop's phase and edges did not settle at the placements tried: "
-                         + ", ".join(f"{phase * 1e12:.1f} ps and {edge * 1e12:.1f} ps" for phase, edge in opened))
-    settle_params = base | {"ref_delay": f"{ref_delay:.6g}", "tstop": f"{CLOSE + args.run:.6g}",
-                            "t_close": f"{CLOSE:.6g}"}
-    transistor_params = codes | {"tmax": f"{tmax:.6g}", "ref_delay": f"{ref_delay:.6g}", "t_close": f"{CLOSE:.6g}",
+    # TRANSISTOR RUN, OPEN FIRST
+    # The transistor run starts at the moved preset with the pumps off. At ALIGN_END it writes the open loop's
+    # table, which gives the chain's edges and the tank's frequency to the settling run, and what is left of the
+    # error stands as the loop's start-up frequency error. It goes on to the reference's move and waits there for
+    # the placement.
+    switch = reference_switch()
+    transistor_params = codes | {"tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "t_close": f"{CLOSE:.6g}",
                                  "tstop": f"{CLOSE + (TRANSISTOR_CYCLES + 0.5) / F_REF:.6g}"}
+    pipelined = not (args.full or args.bypass_check or args.no_transistor_run)
+    here = folder / "transistor"
+    write_wait(here)
+    transistor = Run(write_deck(here, "transistor", "loop.sp", transistor_params, (), TRANSISTOR_LEVELS,
+                                (build_logic(here, "logic", LOGIC_TOP), plusargs),
+                                lines=TRANSISTOR_START + TRANSISTOR_OPTIONS,
+                                control=move_control(switch, vdd, ALIGN_END, wait=True, end=pipelined)))
+    try:
+        transistor.wait_for(here / OPEN_DONE)
+        edges = transistor_edges(here / OPEN_TABLE, vdd, ALIGN_FROM, ALIGN_END)
+
+        # SETTLING RUN, OPEN FIRST
+        # The fitted oscillator runs at the transistor tank's frequency, and the counting chain repeats the
+        # transistor chain's edges. The loop opened there gives the phase, and the reference's move shifts so that
+        # the loop closes with it PHASE_ERROR ahead. A shift can move the cycle on which the FCW handshake lands,
+        # and with it the MASH's start, so the open run repeats at the new place until the phase and the edges hold.
+        fit = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}", "osc_vprop": f"{edges['vprop']:.6f}",
+               "osc_kvi": f"{preset['kvi']:.6g}", "osc_kvp": f"{preset['kvp']:.6g}"}
+        placement, shift, opened = LOGIC_DELAY + BRIDGE_DELAY, 0.0, []
+        first_moved = switch + 4.8e-9
+        for _ in range(OPEN_TRIES):
+            counted = counted_logic(folder, plusargs, edges, placement)
+            base = fit | codes | {"tmax": f"{SETTLE_STEP:.6g}", "ref_delay": f"{REF_DELAY:.6g}",
+                                  "osc_phase": f"{oscillator_phase(edges, placement):.6f}"}
+            write_move(folder, first_moved + shift)
+            simulate(folder, f"settle_open{len(opened)}", "loop.sp", base | {"tstop": f"{OPEN_END:.6g}", "t_close": "1"},
+                     FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS, move_control(switch, vdd))
+            start = mash_start(folder / "nukspur_logic_n.txt")
+            if start > CLOSE - 0.5 / F_REF:
+                raise BenchError(f"the MASH starts at {start * 1e9:.1f} ns, too late for the loop to close at "
+                                 f"{CLOSE * 1e9:g} ns")
+            _, moved = fb_difference(folder / "loop.txt", vdd, edges["fb"], ALIGN_FROM, ALIGN_END)
+            opened.append((open_phase(folder / "loop.txt", vdd, start, OPEN_END, folder / "chain_counts.txt"),
+                           moved.mean()))
+            if abs(opened[-1][0] - PHASE_ERROR) < PHASE_TOLERANCE and abs(opened[-1][1]) < 1e-12:
+                break
+            placement += opened[-1][1]
+            shift = (shift + opened[-1][0] - PHASE_ERROR) % (1 / F_REF)
+        else:
+            raise BenchError("the open loop's phase and edges did not settle at the placements tried: "
+                             + ", ".join(f"{phase * 1e12:.1f} ps and {edge * 1e12:.1f} ps" for phase, edge in opened))
+        if pipelined:
+            write_move(here, first_moved + shift)
+    except BaseException:
+        transistor.stop()
+        raise
+    settle_params = base | {"tstop": f"{CLOSE + args.run:.6g}", "t_close": f"{CLOSE:.6g}"}
 
     print(f"bias_vcm_v = {BIAS['vcm']:.4f}")
     print(f"preset_band = {preset['band']}")
@@ -430,27 +536,34 @@ def main():
     print(f"open_tank_err_ppm = {(edges['f'] / f_target - 1) * 1e6:.3f}")
     print(f"open_tank_drift_ppm = {edges['drift_ppm']:.3f}")
     print(f"open_last_ratio = {edges['last_ratio']:.4f}")
-    print(f"open_transistor_cpu_s = {align_cpu:.1f}")
+    print(f"probe_cpu_s = {results[4][1]:.1f}")
     print(f"open_phase_ps = {opened[-1][0] * 1e12:.2f}")
     print(f"open_edge_err_ps = {opened[-1][1] * 1e12:.2f}")
     print(f"open_runs = {len(opened)}")
     print(f"chain_placement_ps = {placement * 1e12:.2f}")
     print(f"mash_start_ns = {start * 1e9:.3f}")
-    print(f"ref_delay_ns = {ref_delay * 1e9:.4f}")
+    print(f"ref_first_ns = {REF_DELAY * 1e9:.4f}")
+    print(f"ref_switch_ns = {switch * 1e9:.4f}")
+    print(f"ref_moved_ns = {(first_moved + shift) * 1e9:.4f}")
 
+    moved = {"switch": switch, "first": first_moved + shift}
+    if not pipelined:
+        transistor.finish()
     if args.full:
-        return full(folder, vdd, transistor_params, logic, args.run, start)
+        return full(folder, vdd, transistor_params, logic, args.run, start, moved)
     if args.bypass_check:
-        return bypass_check(folder, vdd, transistor_params, logic)
+        return bypass_check(folder, vdd, transistor_params, logic, moved)
 
     # SETTLING RUN AND TRANSISTOR CYCLES, SIDE BY SIDE
-    decks = [write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
-                        counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG, SETTLE_OPTIONS)]
-    if not args.no_transistor_run:
-        transistor_logic = (build_logic(folder / "transistor", "logic", LOGIC_TOP), plusargs)
-        decks.append(write_deck(folder / "transistor", "transistor", "loop.sp", transistor_params, (),
-                                TRANSISTOR_LEVELS, transistor_logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS))
-    results = run_decks(decks)
+    write_move(folder / "settle", moved["first"])
+    settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
+                              counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
+                              SETTLE_OPTIONS, move_control(switch, vdd)))
+    try:
+        results = [settling.finish()] + ([transistor.finish()] if pipelined else [])
+    finally:
+        settling.stop()
+        transistor.stop()
 
     _, settle_cpu, settle_points = results[0]
     settle = folder / "settle" / "loop.txt"
@@ -484,10 +597,12 @@ def report_lock(found, agree):
     return 0
 
 
-def full(folder, vdd, params, logic, run, start):
+def full(folder, vdd, params, logic, run, start, moved):
     """The settling run with every block on transistors, for the record: hours of CPU, so never in CI."""
+    write_move(folder, moved["first"])
     values, cpu, points = simulate(folder, "full", "loop.sp", params | {"tstop": f"{CLOSE + run:.6g}"},
-                                   (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
+                                   (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS,
+                                   control=move_control(moved["switch"], vdd))
     logged = np.loadtxt(folder / "nukspur_logic_n.txt", ndmin=2)
     (t_ref, t_fb, t_in), _ = lock.edges_of(folder / "loop.txt", vdd / 2)
     running = t_fb[t_fb > start - 1.5 / F_REF]
@@ -501,13 +616,14 @@ def full(folder, vdd, params, logic, run, start):
     return 0
 
 
-def bypass_check(folder, vdd, params, logic):
+def bypass_check(folder, vdd, params, logic, moved):
     """The transistor cycles with and without device bypass, and the largest difference of their feedback edges."""
     decks = []
     for name, options in (("bypass", [".option bypass=1"]), ("exact", [])):
         image = (build_logic(folder / name, "logic", LOGIC_TOP), logic[1])
+        write_move(folder / name, moved["first"])
         decks.append(write_deck(folder / name, name, "loop.sp", params, (), TRANSISTOR_LEVELS, image,
-                                lines=TRANSISTOR_START + options))
+                                lines=TRANSISTOR_START + options, control=move_control(moved["switch"], vdd)))
     (_, bypass_cpu, bypass_points), (_, exact_cpu, exact_points) = run_decks(decks)
     (_, reference, _), _ = lock.edges_of(folder / "exact" / "loop.txt", vdd / 2)
     _, moved = fb_difference(folder / "bypass" / "loop.txt", vdd, reference, CLOSE - 0.5 / F_REF, np.inf)

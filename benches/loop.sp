@@ -4,10 +4,10 @@ nukspur closed loop on transistors at a fractional channel
 .ic v(vint)={vint_set} v(vprop)={vprop_set}
 .tran {tmax} {tstop} 0 {tmax}
 .save v(ck_ref) v(ck_fb) v(ck_in) v(vint) v(vprop) i(vsupply)
-.meas tran i_supply avg i(vsupply) from={max(min(t_close, tstop-1n), tstop-0.5u)} to={tstop}
 .control
 set wr_singlescale
 set wr_vecnames
+* The bench puts its stops, the reference's move and the supply's mean here.
 run
 wrdata loop.txt ck_ref ck_fb ck_in vint vprop
 * Quit here, or batch mode runs the .tran card a second time.
