@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -555,6 +556,13 @@ def main():
         return bypass_check(folder, vdd, transistor_params, logic, moved)
 
     # SETTLING RUN AND TRANSISTOR CYCLES, SIDE BY SIDE
+    # The model's blocks are fitted meanwhile, for its own run from the same start.
+    point = {"band": preset["band"], "vint": edges["vint"], "vprop": edges["vprop"], "f": edges["f"],
+             "kvi": preset["kvi"], "kvp": preset["kvp"], "vcm": preset["vcm"]}
+    fitted = {}
+    fitting = threading.Thread(target=fit_model, args=(folder / "model", vdd, point | {"preset_vint": preset["vint"]},
+                                                       f_target, fitted))
+    fitting.start()
     write_move(folder / "settle", moved["first"])
     settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
                               counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
@@ -583,7 +591,50 @@ def main():
     print(f"transistor_cpu_s = {cpu:.1f}")
     agree = check["transistor_ratio_errors"] == 0 and check["transistor_settle_ratio_errors"] == 0 \
         and check["agree_max_ps"] <= AGREE_LIMIT * 1e12
-    return report_lock(found, agree)
+    report_lock(found, agree)
+
+    # MODEL ON THE SAME STEP
+    fitting.join()
+    import model
+    try:
+        if "error" in fitted:
+            raise fitted["error"]
+        compared = model.agreement(folder / "model", vdd, point, fitted["value"],
+                                   transistor_steps(folder / "transistor", vdd))
+    except (model.BenchError, model.loop.BenchError, model.fit.FitError, BenchError, lock.LockError, WaveError,
+            OSError) as error:
+        print(f"loop bench: agree_err_pct is not printed: {error}", file=sys.stderr)
+        return 0
+    for name, value in compared.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def fit_model(folder, vdd, point, f_target, fitted):
+    """The model's block fits, kept in fitted, or the error that stopped them."""
+    import model
+    try:
+        fitted["value"] = model.fit_blocks(folder, vdd, point, f_target)
+    except Exception as error:  # handed to the main thread, which reports it
+        fitted["error"] = error
+
+
+def transistor_steps(run, vdd):
+    """The transistor run's residues and ratios from the MASH's first period, and its first closed cycle."""
+    import model
+    (t_ref, t_fb, _), _ = lock.edges_of(run / "loop.txt", vdd / 2)
+    t_fb = t_fb[t_fb > RESET_RELEASE]
+    ratios = lock.paired(t_fb, np.loadtxt(run / "nukspur_logic_n.txt", ndmin=2))
+    paired = t_ref[np.argmin(np.abs(t_ref[None, :] - t_fb[:, None]), axis=1)]
+    running = np.nonzero(ratios != 23)[0]
+    # The enable's ramp crosses the middle 50 ps after CLOSE; a cycle is closed if both its edges come after.
+    enabled = CLOSE + 50e-12
+    closed = np.nonzero(np.minimum(paired, t_fb) > enabled)[0]
+    if len(running) == 0 or len(closed) == 0:
+        raise BenchError("the transistor run has no MASH cycle or no closed cycle")
+    first = int(running[0])
+    return {"residues": model.step_residues(t_fb - paired, ratios, first), "ratios": ratios[first:],
+            "close": int(closed[0]) - first, "t_first": t_fb[first], "t_close": enabled}
 
 
 def report_lock(found, agree):

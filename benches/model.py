@@ -300,21 +300,15 @@ def model_params(blocks, osc, edges):
     return params
 
 
-def main():
-    folder = Path(loop.setting("SIGNOFF_DIR"))
-    vdd = float(loop.setting("SIGNOFF_VDD"))
-    f_target = FCW * F_REF
-    tmax = 1 / f_target / loop.POINTS_PER_CYCLE
+def fit_blocks(folder, vdd, osc, f_target):
+    """Pumps, filter, chain and reference buffer at the corner, and the coupling at the oscillator's preset."""
     cpu = {}
-
-    # BLOCKS
     blocks, cpu["pumps"] = fit.pumps(folder)
     filtered, cpu["filter"] = fit.lf_values(folder, vdd)
     blocks |= filtered
     chained, cpu["chain"] = fit.chain(folder, ROOT, vdd)
     blocks |= chained
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
-    osc, cpu["oscillator"] = oscillator(folder, f_target, tmax)
 
     # COUPLING
     codes = loop.band_params(osc["band"])
@@ -323,10 +317,98 @@ def main():
         folder, netlist, [codes[f"band{bit}"] * vdd for bit in range(5)], osc["preset_vint"], osc["vcm"], f_target,
         buffer, vdd)
     blocks["t_qdiv"] = qdiv_delay
-    rising, falling = steps[0::2], steps[1::2]
-    gamma_rise, rms_rise = fit.fit_gamma(rising, phases[0::2])
-    gamma_fall, rms_fall = fit.fit_gamma(falling, phases[1::2])
+    gamma_rise, rms_rise = fit.fit_gamma(steps[0::2], phases[0::2])
+    gamma_fall, rms_fall = fit.fit_gamma(steps[1::2], phases[1::2])
     edges = {"gamma_rise": gamma_rise, "gamma_fall": gamma_fall}
+    return blocks, buffer, edges, (steps, gamma_rise, rms_rise, gamma_fall, rms_fall), cpu
+
+
+# AGREEMENT WITH THE TRANSISTOR LOOP
+def step_residues(error, ratios, first, fcw=FCW):
+    """PFD errors less the MASH's accumulated phase, from the MASH's first period on. ratios[k] is the ratio of the
+    period that begins at edge k, and the MASH's phase is zero at edge first."""
+    moved = (np.asarray(ratios[first:-1], float) - fcw / 2) * 2 / (fcw * F_REF)
+    return np.asarray(error[first:], float) - np.concatenate([[0.0], np.cumsum(moved)])
+
+
+def agreement(folder, vdd, point, fitted, transistor):
+    """The model started where the transistor loop starts, and its PFD error after the step against the
+    transistor's, cycle by cycle from the MASH's first period.
+
+    point holds the loop bench's band, V_int and V_prop, the transistor tank's frequency there, and the gains.
+    transistor holds the residues and ratios from the MASH's first period on, and the index of the first closed
+    cycle among them. The model's pumps turn on at the same cycle of the MASH, and its open-loop residue is placed
+    on the transistor's at the cycle before.
+    """
+    blocks, _, edges, _, _ = fitted
+    f_band = point["f"] - point["kvi"] * (point["vint"] - VINT_MIDDLE) - point["kvp"] * (point["vprop"] - point["vcm"])
+    osc = {"band": point["band"], "k_vi": point["kvi"], "k_vp": point["kvp"], "vcm": point["vcm"],
+           "f_bands": f_band * (1 + 0.01 * (point["band"] - np.arange(32)))}
+    params = model_params(blocks, osc, edges)
+    binary = build_model(folder)
+    ref_delay = first_edge(params, FCW)
+    settings = {"fcw": f"{FCW:.9f}", "band": point["band"], "vint0": f"{point['vint']:.9f}",
+                "ref_delay": f"{ref_delay:.6e}", "amp": loop.AMPLITUDE, "theta": loop.THETA, "coupling": 1,
+                "osc_phase": "0"}
+    close, target = transistor["close"], transistor["residues"]
+
+    def series(path):
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+        ratios = np.append(rows[1:, 4], 0)
+        moved = np.nonzero(ratios[2:] != 23)[0]
+        if len(moved) == 0:
+            raise BenchError("the MASH never ran in the model's open loop")
+        first = int(moved[0]) + 2
+        return rows, first, ratios, step_residues(rows[:, 3], ratios, first)
+
+    # PLACEMENT
+    phase, opened = 0.0, []
+    for _ in range(loop.OPEN_TRIES):
+        path = run_model(binary, folder, f"agree_open{len(opened)}", params,
+                         settings | {"t_close": 1, "t_stop": f"{OPEN_END:.6e}"})[0]
+        rows, first, _, residues = series(path)
+        if first + close >= len(rows):
+            raise BenchError("the model's open loop ends before the cycle on which the loop closes")
+        opened.append(residues[close - 1] - target[close - 1])
+        if abs(opened[-1]) < 0.1e-12:
+            break
+        phase += opened[-1] * FCW * F_REF
+        settings["osc_phase"] = f"{phase:.12f}"
+    else:
+        raise BenchError("the model's open loop did not settle on the transistor's phase: "
+                         + ", ".join(f"{one * 1e12:.2f} ps" for one in opened))
+
+    # STEP
+    t_close = transistor["t_close"] + rows[first, 2] - transistor["t_first"]
+    path = run_model(binary, folder, "agree", params, settings | {
+        "t_close": f"{t_close:.9e}", "t_stop": f"{t_close + (len(target) - close + 4) / F_REF:.9e}"})[0]
+    rows, first_closed, ratios, residues = series(path)
+    if first_closed != first:
+        raise BenchError("the model's MASH started on another cycle in the closed run")
+    closed = np.nonzero(rows[:, 7] > 0)[0]
+    if len(closed) == 0 or closed[0] != first + close:
+        raise BenchError("the model's pumps did not turn on at the transistor loop's first closed cycle")
+    count = min(len(target), len(residues)) - close
+    if np.any(ratios[first + close:first + close + count - 1] != transistor["ratios"][close:close + count - 1]):
+        raise BenchError("the model's ratios after the step differ from the transistor loop's")
+    difference = residues[close:close + count] - target[close:close + count]
+    return {"agree_err_pct": np.abs(difference).max() / loop.PHASE_ERROR * 100, "agree_cycles": count,
+            "agree_open_diff_ps": opened[-1] * 1e12, "agree_model_open_runs": len(opened),
+            "agree_first_diff_ps": difference[0] * 1e12}
+
+
+def main():
+    folder = Path(loop.setting("SIGNOFF_DIR"))
+    vdd = float(loop.setting("SIGNOFF_VDD"))
+    f_target = FCW * F_REF
+    tmax = 1 / f_target / loop.POINTS_PER_CYCLE
+    cpu = {}
+
+    # BLOCKS
+    osc, cpu["oscillator"] = oscillator(folder, f_target, tmax)
+    blocks, buffer, edges, kicked, fitted_cpu = fit_blocks(folder, vdd, osc, f_target)
+    cpu |= fitted_cpu
+    steps, gamma_rise, rms_rise, gamma_fall, rms_fall = kicked
 
     values = {"i_p": (blocks["i_p_up"] + blocks["i_p_dn"]) / 2, "i_i": (blocks["i_i_up"] + blocks["i_i_dn"]) / 2,
               "r_p": blocks["r_p"], "c_p": blocks["c_p"], "c_i": blocks["c_i"], "k_vp": osc["k_vp"],

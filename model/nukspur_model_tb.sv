@@ -81,9 +81,12 @@ module nukspur_model_tb;
     rst_n = 1'b1;
   end
 
-  // The pumps turn on with the first ck_ref edge at or after t_close, as the logic would switch them.
-  always @(posedge ck_ref)
-    if ($realtime * 1e-12 >= t_close) cp_en <= 1'b1;
+  // The pumps turn on at t_close, wherever it falls in the cycle, as the transistor loop bench's enable does.
+  initial begin
+    #1;
+    #((t_close * 1e12) - 1.0);
+    cp_en = 1'b1;
+  end
 
   // FCW WRITE
   // One write once the handshake is idle after reset, as in the loop bench.

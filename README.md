@@ -91,22 +91,31 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain) finds the band and V_int at
    the channel, FCW = 47 + 1/64, and four steps give K_vi and K_vp. Beside them a 25 ns open run of the whole loop
    on transistors measures the loop's own tank, and V_int moves by its error through K_vi.
-2. **Open run on transistors.** The whole loop, pumps off, runs to 45 ns from the moved preset. It gives the tank's
-   settled frequency (25 to 45 ns) and every feedback edge of the transistor chain.
+2. **Transistor run, open first.** The whole loop on transistors starts from the moved preset with the pumps off
+   and the reference's edges at 2 ns + k·10 ns. At 45 ns it writes its table so far, which gives the tank's settled
+   frequency (25 to 45 ns) and every feedback edge of the transistor chain, and goes on.
 3. **Placement.** The settling run's oscillator is an XSPICE oscillator linear in V_int and V_prop, at the
    transistor tank's frequency, with an initial phase that puts its edges on the transistor chain's. The counting
    chain inside the logic's co-simulation launches its first edges on the transistor chain's own edge times, then
-   counts 16 + `mod`. Fitted open runs repeat until their feedback edges sit within 1 ps of the transistor's and
-   the reference leads the feedback edge by 50 ps ±5 ps at the close.
+   counts 16 + `mod`. Every run moves the reference once, just after its fall near 87 ns: the next rise comes late
+   by a shift below one period, so one period stretches and none is cut short. Fitted open runs repeat until their
+   feedback edges sit within 1 ps of the transistor's and the reference leads the feedback edge by 50 ps ±5 ps at
+   the close. The transistor run stops at the move, reads the shift from a file and goes on, so it never waits
+   when the placement is done first.
 4. **Settling run and transistor cycles, side by side.** Both close at 120 ns, once the FCW handshake has landed.
    The settling run (transistor reference buffer, PFD, pumps with the DAC, filter, bias and kit buffers; fitted
-   oscillator and dividers) runs 3.2 us more, and its last 128 cycles, whole periods of the channel's MASH
-   pattern, give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at
-   f_SC (`nukspur.lock`). The transistor run, every block on transistors, runs 20 reference cycles.
+   oscillator and dividers) runs 3.2 us, and its last 128 cycles, whole periods of the channel's MASH pattern,
+   give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at f_SC
+   (`nukspur.lock`). The transistor run, every block on transistors, runs 20 reference cycles past the close.
 5. **Agreement.** `phase_err_ps` and `freq_err_ppm` are printed only where every transistor period counts the
    ratio the logic gave for it, equals the settling run's on the same cycle, and each transistor feedback edge lies
    within 10 ps of the settling run's (a fifth of the 50 ps step). Otherwise they are printed as
    `settle_phase_err_ps` and `settle_freq_err_ppm`, which no row reads.
+6. **Model.** Beside the two runs, the bench fits the model's blocks at the corner (`benches/model.py`, as the
+   `model` bench does) and runs the model from the transistor loop's band, V_int, tank frequency and gains. Its
+   open-loop residue (PFD error less the MASH's accumulated phase from the MASH's first period) is placed on the
+   transistor's at the cycle before the close, and its pumps turn on at the same cycle of the MASH. `agree_err_pct`
+   is the largest difference of the two residues over the closed cycles both run, as a share of the 50 ps step.
 
 The whole settling run on transistors is `make loop-full`. It has not been run. `make loop-bypass` runs the
 transistor cycles with and without device bypass and prints the largest difference of their feedback edges. At tt
