@@ -78,6 +78,12 @@ BIAS_NODES = ["nb", "pb", "ns", "kick", "vsixth", "d2", "vhalf", "d4", "d5", "ao
               "vd", "vo", "vt"]
 BIAS_PORTS = ["vbn_cml", "vbn_cp", "vbp_cp", "vcm"]
 BIAS = {}
+# OPERATING POINT
+# At ff the whole loop's operating point failed (gmin and source stepping, then a cosh overflow in a varactor),
+# while with device bypass true gmin stepping converged. A short run with bypass gives every node a starting
+# guess, and every transistor run then solves its own point from it, bypass off.
+START_RUN = 1.1e-9
+NODESET = []
 FITTED_FIRST = ["benches/standins/fitted.spice"]
 FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 RIG = "benches/loop_rig.spice"
@@ -158,6 +164,42 @@ def bias_start(deck):
     held = [f"v({inside}{node})={BIAS[node]:.9g}" for node in BIAS_NODES]
     held += [f"v({outside}{port})={BIAS[port]:.9g}" for port in BIAS_PORTS]
     return [".ic " + " ".join(held)]
+
+
+def initial_solution(log):
+    """Node voltages of the first 'Initial Transient Solution' table in an ngspice log."""
+    lines = log.split("\n")
+    try:
+        start = next(k for k, line in enumerate(lines) if "Initial Transient Solution" in line)
+    except StopIteration:
+        raise BenchError("the start run printed no initial solution") from None
+    found = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) != 2 or words[0] in ("Node", "----"):
+            if found and not words:
+                break
+            continue
+        if "#" not in words[0]:
+            found[words[0].lower()] = float(words[1])
+    if not found:
+        raise BenchError("the start run's initial solution is empty")
+    return found
+
+
+def start_guess(folder, tmax, plusargs):
+    """A short run of the transistor loop with device bypass, whose initial solution gives the node guesses."""
+    return write_deck(folder, "start", "loop.sp", band_params(16) | {
+        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{START_RUN:.6g}", "t_close": "1",
+        "vint_set": "0.9", "vprop_set": f"{BIAS['vcm']:.6f}"}, (), TRANSISTOR_LEVELS,
+        (build_logic(folder, "logic", LOGIC_TOP), plusargs), lines=TRANSISTOR_START + [".option bypass=1"])
+
+
+def nodeset(path, held):
+    """.nodeset lines from a run's initial solution, less the nodes held by .ic."""
+    found = initial_solution(path.with_suffix(".log").read_text(errors="replace"))
+    guesses = [f"v({node})={value:.9g}" for node, value in found.items() if node not in held]
+    return [(".nodeset " if k == 0 else "+ ") + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
 
 
 def bias_point(folder):
@@ -448,8 +490,16 @@ def main():
     plusargs = [f"+fcw={FCW:.9f}", f"+amp={AMPLITUDE}", f"+theta={THETA}"]
 
     # BIAS, THEN PRESET ON THE TRANSISTOR OSCILLATOR
+    # The start run for the loop's node guesses goes beside the search.
     BIAS.update(bias_point(folder))
-    preset = search(folder, f_target, tmax)
+    starting = Run(start_guess(folder / "start", tmax, plusargs))
+    try:
+        preset = search(folder, f_target, tmax)
+        starting.finish()
+    finally:
+        starting.stop()
+    held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
+    NODESET.extend(nodeset(starting.path, held | {"vint", "vprop", "xloop.xqdiv.l1p", "xloop.xqdiv.l1n"}))
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
     # GAINS, AND A FIRST OPEN LOOP ON TRANSISTORS
@@ -460,7 +510,7 @@ def main():
     logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
     probe = write_deck(folder, "transistor_probe", "loop.sp", codes | {
         "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{PROBE_END:.6g}", "t_close": "1"},
-        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS)
+        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET)
     results = run_decks([*gain_decks(folder, preset, tmax), probe])
     preset |= gains(results[:4])
     (folder / "loop.txt").rename(folder / "transistor_probe.txt")
@@ -482,7 +532,7 @@ def main():
     write_wait(here)
     transistor = Run(write_deck(here, "transistor", "loop.sp", transistor_params, (), TRANSISTOR_LEVELS,
                                 (build_logic(here, "logic", LOGIC_TOP), plusargs),
-                                lines=TRANSISTOR_START + TRANSISTOR_OPTIONS,
+                                lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET,
                                 control=move_control(switch, vdd, ALIGN_END, wait=True, end=pipelined)))
     try:
         transistor.wait_for(here / OPEN_DONE)
@@ -652,7 +702,7 @@ def full(folder, vdd, params, logic, run, start, moved):
     """The settling run with every block on transistors, for the record: hours of CPU, so never in CI."""
     write_move(folder, moved["first"])
     values, cpu, points = simulate(folder, "full", "loop.sp", params | {"tstop": f"{CLOSE + run:.6g}"},
-                                   (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS,
+                                   (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET,
                                    control=move_control(moved["switch"], vdd))
     logged = np.loadtxt(folder / "nukspur_logic_n.txt", ndmin=2)
     (t_ref, t_fb, t_in), _ = lock.edges_of(folder / "loop.txt", vdd / 2)
@@ -674,7 +724,8 @@ def bypass_check(folder, vdd, params, logic, moved):
         image = (build_logic(folder / name, "logic", LOGIC_TOP), logic[1])
         write_move(folder / name, moved["first"])
         decks.append(write_deck(folder / name, name, "loop.sp", params, (), TRANSISTOR_LEVELS, image,
-                                lines=TRANSISTOR_START + options, control=move_control(moved["switch"], vdd)))
+                                lines=TRANSISTOR_START + options + NODESET,
+                                control=move_control(moved["switch"], vdd)))
     (_, bypass_cpu, bypass_points), (_, exact_cpu, exact_points) = run_decks(decks)
     (_, reference, _), _ = lock.edges_of(folder / "exact" / "loop.txt", vdd / 2)
     _, moved = fb_difference(folder / "bypass" / "loop.txt", vdd, reference, CLOSE - 0.5 / F_REF, np.inf)

@@ -213,3 +213,13 @@ The chain's own tone
    frac(FCW/2) (0.78 MHz at 46 + 1/64): -40.3 dBc at tt, -42.8 at ss and -40.9 at ff, against the -50 dBc aim, and
    the MASH's line at f_SC reaches -43.9 dBc. The MASH's lock-mode dither and the pumps' mismatch have not been
    separated as causes yet. Not fixed yet.
+
+Loop bench time
+   At tt the loop bench took 55 minutes in the sign-off, against a 45-minute aim, and 55 to 64 at ss and ff. The
+   open transistor run to 45 ns (8.5 minutes) repeated the first 45 ns of the transistor run, which could not start
+   before the placement had fixed the reference. Device bypass saved 10 % but moved edges by 5.6 ps, and a close
+   before 120 ns needs the FCW handshake to land earlier. Fixed by letting the transistor run start at once and
+   place the reference later: every lock run moves its reference just after a fall near 87 ns, and the transistor
+   run writes its open table at 45 ns and stops at the move until the placement is written. At the first stop
+   ngspice reports "Too many iterations without convergence" in place of "pause requested" and then resumes as
+   usual; its edges from then on agree with the settling run's as before.
