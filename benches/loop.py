@@ -80,8 +80,8 @@ BIAS_PORTS = ["vbn_cml", "vbn_cp", "vbp_cp", "vcm"]
 BIAS = {}
 # OPERATING POINT
 # At ff the whole loop's operating point failed (gmin and source stepping, then a cosh overflow in a varactor),
-# while with device bypass true gmin stepping converged. A short run with bypass gives every node a starting
-# guess, and every transistor run then solves its own point from it, bypass off.
+# while with device bypass true gmin stepping converged. A short run at the preset with bypass gives every node a
+# starting guess, and every transistor run then solves its own point from it, bypass off.
 START_RUN = 1.1e-9
 NODESET = []
 FITTED_FIRST = ["benches/standins/fitted.spice"]
@@ -187,12 +187,13 @@ def initial_solution(log):
     return found
 
 
-def start_guess(folder, tmax, plusargs):
-    """A short run of the transistor loop with device bypass, whose initial solution gives the node guesses."""
-    return write_deck(folder, "start", "loop.sp", band_params(16) | {
-        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{START_RUN:.6g}", "t_close": "1",
-        "vint_set": "0.9", "vprop_set": f"{BIAS['vcm']:.6f}"}, (), TRANSISTOR_LEVELS,
-        (build_logic(folder, "logic", LOGIC_TOP), plusargs), lines=TRANSISTOR_START + [".option bypass=1"])
+def start_guess(folder, codes, tmax, plusargs):
+    """A short run of the transistor loop at the preset with device bypass, whose initial solution gives the node
+    guesses."""
+    return write_deck(folder, "start", "loop.sp", codes | {
+        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{START_RUN:.6g}", "t_close": "1"},
+        (), TRANSISTOR_LEVELS, (build_logic(folder, "logic", LOGIC_TOP), plusargs),
+        lines=TRANSISTOR_START + [".option bypass=1"])
 
 
 def nodeset(path, held):
@@ -490,17 +491,13 @@ def main():
     plusargs = [f"+fcw={FCW:.9f}", f"+amp={AMPLITUDE}", f"+theta={THETA}"]
 
     # BIAS, THEN PRESET ON THE TRANSISTOR OSCILLATOR
-    # The start run for the loop's node guesses goes beside the search.
     BIAS.update(bias_point(folder))
-    starting = Run(start_guess(folder / "start", tmax, plusargs))
-    try:
-        preset = search(folder, f_target, tmax)
-        starting.finish()
-    finally:
-        starting.stop()
-    held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
-    NODESET.extend(nodeset(starting.path, held | {"vint", "vprop", "xloop.xqdiv.l1p", "xloop.xqdiv.l1n"}))
+    preset = search(folder, f_target, tmax)
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
+    run_decks([start_guess(folder / "start", codes, tmax, plusargs)])
+    held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
+    NODESET.extend(nodeset(folder / "start" / "start.sp", held | {"vint", "vprop", "xloop.xqdiv.l1p",
+                                                                    "xloop.xqdiv.l1n"}))
 
     # GAINS, AND A FIRST OPEN LOOP ON TRANSISTORS
     # The search's tank carries 10 fF in place of the chain and runs about 150 ppm fast of the loop's. A short run on
