@@ -646,8 +646,9 @@ def main():
     try:
         if "error" in fitted:
             raise fitted["error"]
+        reference = {"first": REF_DELAY, "switch": switch, "shift": shift}
         compared = model.agreement(folder / "model", vdd, point, fitted["value"],
-                                   transistor_steps(folder / "transistor", vdd))
+                                   transistor_steps(folder / "transistor", vdd) | {"reference": reference})
     except (model.BenchError, model.loop.BenchError, model.fit.FitError, BenchError, lock.LockError, WaveError,
             OSError) as error:
         print(f"loop bench: agree_err_pct is not printed: {error}", file=sys.stderr)

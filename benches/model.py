@@ -346,10 +346,13 @@ def agreement(folder, vdd, point, fitted, transistor):
            "f_bands": f_band * (1 + 0.01 * (point["band"] - np.arange(32)))}
     params = model_params(blocks, osc, edges)
     binary = build_model(folder)
-    ref_delay = first_edge(params, FCW)
+    # The reference moves as the transistor run's does, so the logic counts the same edges from reset to the FCW
+    # load and the MASH's dither starts from the same state.
+    reference = transistor["reference"]
     settings = {"fcw": f"{FCW:.9f}", "band": point["band"], "vint0": f"{point['vint']:.9f}",
-                "ref_delay": f"{ref_delay:.6e}", "amp": loop.AMPLITUDE, "theta": loop.THETA, "coupling": 1,
-                "osc_phase": "0"}
+                "ref_delay": f"{reference['first']:.9e}", "ref_switch": f"{reference['switch']:.9e}",
+                "ref_shift": f"{reference['shift']:.9e}", "amp": loop.AMPLITUDE, "theta": loop.THETA,
+                "coupling": 1, "osc_phase": "0"}
     close, target = transistor["close"], transistor["residues"]
 
     def series(path):

@@ -223,3 +223,19 @@ Loop bench time
    run writes its open table at 45 ns and stops at the move until the placement is written. At the first stop
    ngspice reports "Too many iterations without convergence" in place of "pause requested" and then resumes as
    usual; its edges from then on agree with the settling run's as before.
+
+Operating point of the whole loop at ff
+   With the fine threshold in ``lf`` and device bypass off, the whole loop's operating point failed at ff: dynamic
+   and true gmin stepping and source stepping all failed, the matrix went singular at a varactor's internal node,
+   and the varactor's charge expression overflowed (cosh of 8391). Node guesses for the varactors' internal nodes
+   at their control voltages, and ngspice's transient operating point, did not help. With device bypass, true
+   gmin stepping converged at the preset's band and V_int, though not at band 16 and 0.9 V. The loop bench
+   therefore first runs the whole loop for 1.1 ns at the preset with bypass, and every transistor run takes that
+   run's initial solution as ``.nodeset`` (less the nodes held by ``.ic``) and solves its own point with bypass
+   off. The chain's latches may settle in another state than without the guesses, which is as valid a start.
+
+The ss settling run at 28.2 ps
+   Before the chain's repair an ss settling run held 28.2 ps against the 20 ps row. It has not recurred: with the
+   repaired chain, the held bias and the fine threshold, ss holds 4.7 ps. Its cause was not isolated; the pumps'
+   up/down mismatch at ss (31.0 against 29.8 uA on the integral pump in the model's fit) and leakage at 125 °C
+   were not separated.

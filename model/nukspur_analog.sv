@@ -25,6 +25,8 @@ module nukspur_analog (
   // Plan values until the fit's parameter file overrides them through plusargs.
   real f_ref      = 100e6;
   real ref_delay  = 2e-9;      // first ck_ref rising edge
+  real ref_switch = NEVER;     // ck_ref edges after this come ref_shift late
+  real ref_shift  = 0.0;
   real vdd        = 1.8;
   real f_band [32];            // oscillator at vint_ref with V_prop at V_cm, Hz
   real vint_ref   = 0.9;
@@ -223,6 +225,8 @@ module nukspur_analog (
     end
     read_real("f_ref", f_ref);
     read_real("ref_delay", ref_delay);
+    read_real("ref_switch", ref_switch);
+    read_real("ref_shift", ref_shift);
     read_real("vdd", vdd);
     for (int b = 0; b < 32; b++) read_real($sformatf("f_band%0d", b), f_band[b]);
     read_real("vint_ref", vint_ref);
@@ -349,6 +353,7 @@ module nukspur_analog (
           t_ref_fall = t_next + 0.5 / f_ref;
           cycle++;
           t_ref_next = ref_delay + real'(cycle) / f_ref;
+          if (t_ref_next > ref_switch) t_ref_next = t_ref_next + ref_shift;
           check(!$isunknown({band, vpre, preset, cp_en, cnt_en, vfine, dac}), "unknown input");
           check(v_int > 0.0 && v_int < vdd, "V_int outside the rails");
         end
