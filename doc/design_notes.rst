@@ -278,3 +278,29 @@ DAC six thousand times the coupling
    6,035 times over (10,412 at tt and 14,046 at ff). Ten times the coupling would need an LSB of 1.0e-19 C through
    R_p, less than one electron, so ``cp_prop`` is unchanged. Not fixed: either the cancellation takes another form
    or the coupling, at -94 dBc at its worst, is left uncancelled.
+
+Loop bench time
+   At tt the loop bench took 55 minutes in the sign-off, against a 45-minute aim, and 55 to 64 at ss and ff. The
+   open transistor run to 45 ns (8.5 minutes) repeated the first 45 ns of the transistor run, which could not start
+   before the placement had fixed the reference. Device bypass saved 10 % but moved edges by 5.6 ps, and a close
+   before 120 ns needs the FCW handshake to land earlier. Fixed by letting the transistor run start at once and
+   place the reference later: every lock run moves its reference just after a fall near 87 ns, and the transistor
+   run writes its open table at 45 ns and stops at the move until the placement is written. At the first stop
+   ngspice reports "Too many iterations without convergence" in place of "pause requested" and then resumes as
+   usual; its edges from then on agree with the settling run's as before.
+
+Operating point of the whole loop at ff
+   With the fine threshold in ``lf`` and device bypass off, the whole loop's operating point failed at ff: dynamic
+   and true gmin stepping and source stepping all failed, the matrix went singular at a varactor's internal node,
+   and the varactor's charge expression overflowed (cosh of 8391). Node guesses for the varactors' internal nodes
+   at their control voltages, and ngspice's transient operating point, did not help. With device bypass, true
+   gmin stepping converged at the preset's band and V_int, though not at band 16 and 0.9 V. The loop bench
+   therefore first runs the whole loop for 1.1 ns at the preset with bypass, and every transistor run takes that
+   run's initial solution as ``.nodeset`` (less the nodes held by ``.ic``) and solves its own point with bypass
+   off. The chain's latches may settle in another state than without the guesses, which is as valid a start.
+
+The ss settling run at 28.2 ps
+   Before the chain's repair an ss settling run held 28.2 ps against the 20 ps row. It has not recurred: with the
+   repaired chain, the held bias and the fine threshold, ss holds 4.7 ps. Its cause was not isolated; the pumps'
+   up/down mismatch at ss (31.0 against 29.8 uA on the integral pump in the model's fit) and leakage at 125 °C
+   were not separated.
