@@ -84,7 +84,7 @@ module nukspur_model_tb;
   // The pumps turn on at t_close, wherever it falls in the cycle, as the transistor loop bench's enable does.
   initial begin
     #1;
-    #((t_close * 1e12) - 1.0);
+    if (t_close * 1e12 > 1.0) #((t_close * 1e12) - 1.0);
     cp_en = 1'b1;
   end
 
