@@ -304,3 +304,16 @@ The ss settling run at 28.2 ps
    repaired chain, the held bias and the fine threshold, ss holds 4.7 ps. Its cause was not isolated; the pumps'
    up/down mismatch at ss (31.0 against 29.8 uA on the integral pump in the model's fit) and leakage at 125 °C
    were not separated.
+
+Model against the transistor loop after the step
+   The loop bench runs the model from the transistor run's band, V_int, tank frequency and reference moves, with
+   its open-loop residue placed on the transistor's and its pumps turned on at the same cycle of the MASH. Run on
+   the tt transistor run of the pipelined bench, it differed by 42 % of the 50 ps step at its worst (21 ps, five
+   cycles after the close), against 20 % allowed; with the pumps fitted at 0.9 V it had differed by 58 %. Three
+   causes were seen. The logic's dither started from another state in the model until the model's reference
+   moved as the transistor run's does, because the MASH's LFSRs step on every feedback edge from reset. The
+   transistor chain's feedback edge comes 1.8 ps early to 1.7 ps late with the ratio of the next period (22 and 26
+   early, 25 late, fitted within 0.07 ps on a 45-period run of the chain with the PFD as load), which the model's
+   fixed delay lacks. And the transistor residue moves 8 ps more than the chain explains on the cycle the pumps
+   are enabled, before the PFD has acted. Not fixed yet: the model should take the chain's delay by the next
+   ratio, and the enable's step should be found.

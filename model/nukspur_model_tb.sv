@@ -81,10 +81,12 @@ module nukspur_model_tb;
     rst_n = 1'b1;
   end
 
-  // The pumps turn on at t_close, wherever it falls in the cycle, as the transistor loop bench's enable does.
+  // The pumps turn on at t_close, wherever it falls in the cycle, as the transistor loop bench's enable does. A run
+  // closed from the start turns them on at the first ck_ref edge, so the PFD never pairs an earlier ck_fb edge.
   initial begin
     #1;
     if (t_close * 1e12 > 1.0) #((t_close * 1e12) - 1.0);
+    else @(posedge ck_ref);
     cp_en = 1'b1;
   end
 
