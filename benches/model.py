@@ -240,18 +240,6 @@ def first_mash_edge(path):
     return rows[moved[0], 2] - 1.5 / F_REF
 
 
-def read_record(path):
-    """Time and phase of a model record. numpy reads it about five times faster than the spur meter's own reader,
-    which matters over the sweep's 48 records."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"can't read the phase record {path}: {error}") from None
-    if data.shape[1] != 2 or len(data) == 0 or not np.all(np.isfinite(data)):
-        raise BenchError(f"the phase record {path} does not hold two finite columns")
-    return data[:, 0], data[:, 1]
-
-
 def sweep(binary, folder, params, osc, coupling):
     """Phase records of the sweep's channels, DAC off; each channel closes at once from its preset."""
     records = []
@@ -263,7 +251,7 @@ def sweep(binary, folder, params, osc, coupling):
                     "coupling": coupling, "t_close": "0", "ref_delay": f"{first_edge(params, fcw):.6e}",
                     "record_from": f"{SWEEP_SETTLE:.6e}", "t_stop": f"{SWEEP_SETTLE + record:.6e}"}
         _, phase = run_model(binary, folder, name, params, settings)
-        records.append((fcw, *read_record(phase)))
+        records.append((fcw, *spur.read_phase(phase)))
     return records
 
 
@@ -314,7 +302,7 @@ def calibrated_sweep(folder, params):
         record = max(SWEEP_PERIODS / spur.offset(fcw, F_REF), SWEEP_MIN_RECORD)
         lms = CAL_LMS | (CAL_HELD if spur.offset(fcw, F_REF) >= CAL_HOLD_FROM * F_REF else {})
         phase, printed = calibrated_run(binary, folder, params, fcw, record, lms)
-        t, values = read_record(phase)
+        t, values = spur.read_phase(phase)
         found.append((fcw, spur.line(t, values, fcw, F_REF), printed))
     return found
 

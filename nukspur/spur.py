@@ -30,6 +30,23 @@ def read_phase(path):
     except OSError as error:
         raise SpurError(f"can't read the phase record {path}: {error.strerror}") from None
 
+    # A clean record goes through numpy at once, which is several times faster over the long ones. Anything it
+    # refuses is read line by line, which skips a header and names the line of an error.
+    try:
+        data = np.loadtxt(lines, ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1] != 2:
+        data = _read_lines(path, lines)
+    if len(data) == 0:
+        raise SpurError(f"the phase record {path} holds no samples")
+    bad = np.nonzero(~np.all(np.isfinite(data), axis=1))[0]
+    if len(bad):
+        raise SpurError(f"sample {bad[0] + 1} of {path} holds a value that is not finite")
+    return data[:, 0], data[:, 1]
+
+
+def _read_lines(path, lines):
     rows = []
     for number, text in enumerate(lines, start=1):
         fields = text.split()
@@ -43,13 +60,7 @@ def read_phase(path):
             if not rows and not any(_numeric(field) for field in fields):
                 continue
             raise SpurError(f"line {number} of {path} is not numeric: {text.strip()}") from None
-        if not all(np.isfinite(rows[-1])):
-            raise SpurError(f"line {number} of {path} holds a value that is not finite: {text.strip()}")
-    if not rows:
-        raise SpurError(f"the phase record {path} holds no samples")
-
-    data = np.array(rows, dtype=float)
-    return data[:, 0], data[:, 1]
+    return np.array(rows, dtype=float).reshape(-1, 2)
 
 
 def _numeric(field):
