@@ -251,8 +251,9 @@ class Run:
                              f"see {path.with_suffix('.log')}")
         values = {key.lower(): float(value) for key, value in
                   re.findall(r"(?m)^(\w+)\s+=\s+([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", log)}
+        # A run that quits after its open table writes no loop.txt.
         table = path.parent / "loop.txt"
-        points = sum(1 for _ in open(table)) - 1 if "wrdata loop.txt" in path.read_text() else 0
+        points = sum(1 for _ in open(table)) - 1 if table.exists() and "wrdata loop.txt" in path.read_text() else 0
         return values, self.usage.ru_utime + self.usage.ru_stime, points
 
     def stop(self):
