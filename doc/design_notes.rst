@@ -286,8 +286,9 @@ Loop bench time
    before 120 ns needs the FCW handshake to land earlier. Fixed by letting the transistor run start at once and
    place the reference later: every lock run moves its reference just after a fall near 87 ns, and the transistor
    run writes its open table at 45 ns and stops at the move until the placement is written. At the first stop
-   ngspice reports "Too many iterations without convergence" in place of "pause requested" and then resumes as
-   usual; its edges from then on agree with the settling run's as before.
+   ngspice has at times reported "Too many iterations without convergence" in place of "pause requested", and
+   then resumed as usual; the transistor edges from then on agreed with the settling run's within 4.8 ps at
+   every corner.
 
 Operating point of the whole loop at ff
    With the fine threshold in ``lf`` and device bypass off, the whole loop's operating point failed at ff: dynamic
@@ -307,13 +308,20 @@ The ss settling run at 28.2 ps
 
 Model against the transistor loop after the step
    The loop bench runs the model from the transistor run's band, V_int, tank frequency and reference moves, with
-   its open-loop residue placed on the transistor's and its pumps turned on at the same cycle of the MASH. Run on
-   the tt transistor run of the pipelined bench, it differed by 42 % of the 50 ps step at its worst (21 ps, five
-   cycles after the close), against 20 % allowed; with the pumps fitted at 0.9 V it had differed by 58 %. Three
-   causes were seen. The logic's dither started from another state in the model until the model's reference
-   moved as the transistor run's does, because the MASH's LFSRs step on every feedback edge from reset. The
-   transistor chain's feedback edge comes 1.8 ps early to 1.7 ps late with the ratio of the next period (22 and 26
-   early, 25 late, fitted within 0.07 ps on a 45-period run of the chain with the PFD as load), which the model's
-   fixed delay lacks. And the transistor residue moves 8 ps more than the chain explains on the cycle the pumps
-   are enabled, before the PFD has acted. Not fixed yet: the model should take the chain's delay by the next
-   ratio, and the enable's step should be found.
+   its open-loop residue placed on the transistor's and its pumps turned on at the same cycle of the MASH. In the
+   sign-off run it differed by 42.0, 66.7 and 29.5 % of the 50 ps step at tt, ss and ff, against 20 % allowed;
+   with the pumps fitted at 0.9 V it had differed by 58 % at tt. Three causes were seen. The logic's dither
+   started from another state in the model until the model's reference moved as the transistor run's does,
+   because the MASH's LFSRs step on every feedback edge from reset. The transistor chain's feedback edge comes
+   1.8 ps early to 1.7 ps late with the ratio of the next period (22 and 26 early, 25 late, fitted within
+   0.07 ps on a 45-period run of the chain with the PFD as load at tt), which the model's fixed delay lacks. And
+   on the first closed cycle, before the PFD has acted, the two residues already differ by 7.9 to 13.8 ps, more
+   than the chain explains. Not fixed yet: the model should take the chain's delay by the next ratio, and the
+   step at the enable should be found.
+
+Planted R_p slip crashed the model bench
+   The planted fault that draws R_p at half its length took the fitted bandwidth to 1.30, 1.01 and 1.37 MHz at
+   tt, ss and ff, below the row. At ff the model bench then broke a V_int rail assertion on the DAC-off sweep
+   channel 47 + 63/64, where the loop closes at once from its preset with the halved R_p's lower phase margin,
+   and exited, and the sign-off does not count a crash as a catch. The fault stays out of the configuration until
+   a slip is found that moves the row without breaking the model's assertions.

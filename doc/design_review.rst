@@ -115,8 +115,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - serious
      - The settling run lasts 3.2 us after the close, its window holds the last 128 cycles, and the bench prints
        the slope's standard error beside ``freq_err_ppm``.
-     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``): 0.25 +- 1.53 ppm over 128 cycles at tt in
-       the sign-off run.
+     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``): 0.50 +- 1.59, 0.31 +- 1.16 and
+       1.20 +- 1.70 ppm over 128 cycles at tt, ss and ff in the sign-off run.
    * - R15
      - With only an LSB dither the MASH repeats a short pattern whose low harmonics pass the loop, about -27 dBc
        at f_SC at the quadrature outputs in the typical settling run.
@@ -124,33 +124,38 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - The second stage takes a first-differenced whole-word dither in lock as well, with N held to 22 to 26 and
        the held difference kept in acc2. The per-cycle model ``scripts/mash_tones.py`` puts the worst MASH tone at
        -46.7 dBc at the quadrature outputs (46 + 1/16), and below -50 dBc at every other channel of its table.
-     - The per-cycle model, and the loop bench's line at f_SC (``residue_fsc_dbc``). The -50 dBc aim is missed
-       near FCW = 46.0. The model's own printout of this tone waits for ``model``.
+     - The per-cycle model, the loop bench's line at f_SC (``residue_fsc_dbc``), and bench ``model``'s largest
+       tone with the DAC off and no coupling (``mash_tone_dbc``): -42.8 dBc at tt in the sign-off run, at
+       0.78 MHz on 46 + 1/64. The -50 dBc aim is missed; the spur row after calibration holds at -46.9, -46.0 and
+       -46.6 dBc at tt, ss and ff.
    * - R16
      - The DAC was sized for a coupling six times larger than the buffer draws.
      - serious
      - Size the DAC's full scale to about ten times the coupling fitted on the imbalanced oscillator.
-     - Not met: bench ``model`` fits the coupling on the imbalanced oscillator at about 50 dB below the plan's
-       estimate, so the DAC's full scale is some thousand times the coupling. The DAC has not been resized.
+     - Not met: bench ``model`` prints the DAC's full scale against the coupling's fundamental, both as phase at
+       the oscillator (``dac_coupling_ratio``): about 9,300 at tt. Ten times the coupling would need an LSB of
+       about 1e-19 C, under one electron, so the DAC has not been resized (design notes).
    * - R17
      - The typical lock rows stood met on the settling run while the transistor cycles miscounted.
      - serious
      - The loop bench prints ``phase_err_ps`` and ``freq_err_ppm`` only where every transistor ratio is right and
        each of the 20 transistor cycles lies within 10 ps of the settling run's on the same cycle; otherwise it
        prints them as ``settle_phase_err_ps`` and ``settle_freq_err_ppm``, which no row reads.
-     - Bench ``loop`` (``agree_max_ps``, ``transistor_ratio_errors``, ``transistor_settle_ratio_errors``): at tt
-       in the sign-off run every transistor ratio was right and the largest difference 4.07 ps, so rows
-       ``lock_typical`` and ``lock_typical_freq`` stand met at 5.61 ps and 0.25 ppm.
+     - Bench ``loop`` (``agree_max_ps``, ``transistor_ratio_errors``, ``transistor_settle_ratio_errors``): at
+       tt, ss and ff in the sign-off run every transistor ratio was right and the largest difference 4.24, 4.76
+       and 3.41 ps, so rows ``lock`` and ``lock_freq`` stand met at 5.59, 4.74 and 11.66 ps.
    * - R18
      - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
      - serious
      - ``divcnt`` idles with its tails off while disabled, the gain steps and the first open transistor run go
-       side by side, and so do the settling run and the transistor cycles. The loop bench runs at tt alone in the
-       sign-off, with 70 minutes.
+       side by side, and so do the settling run and the transistor cycles. The transistor run starts once the
+       preset is known and waits at the reference's move for the placement, so no open run repeats its start.
      - Bench ``loop`` CPU times in the README. ``make loop-bypass`` ran the transistor cycles with and without
        device bypass at tt: bypass saved 10 % of their CPU but moved their feedback edges by up to 5.6 ps, so it
-       is off. The 45-minute aim is missed at tt (55 minutes in the sign-off run), and the loop still closes at 120 ns, not 60, because
-       the FCW handshake lands about ten reference cycles after reset.
+       is off. In the sign-off run the loop bench took 44.7, 43.9 and 51.5 minutes at tt, ss and ff, so the
+       45-minute aim is missed at ff, and the loop still closes at 120 ns, not 60, because the FCW handshake lands
+       about ten reference cycles after reset. The whole ``.ci/run`` took 72 minutes for commit 7f1e363 and 84,
+       past the 80 allowed, for 90f7350 on a slower host (loop bench 55.9, 54.2 and 64.7 minutes there).
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor

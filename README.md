@@ -20,20 +20,20 @@ Fundamental Fractional Spurs Due to Self-Interference in a Digital Phase-Locked 
 
 The first cut is built as transistors at every block. The 2/3 chain's first cell has its own modulus loop, the
 MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither in lock, and the loop bench judges
-the settling run only where 20 cycles with every block on transistors agree with it. The whole logic (registers,
-sequencer, band search, lock detection, sign-LMS with the hop rescale) is written and runs around a real-number
-model of the loop, fitted to the transistor blocks at each corner. The jitter budget, the clock spine and the drawn
-divider are later work, and each stands in `signoff/pending`.
+the settling run only where 20 cycles with every block on transistors agree with it, at tt, ss and ff. The whole
+logic (registers, sequencer with a phase-aligned close, band search, lock detection, sign-LMS with the hop
+rescale) is written and runs around a real-number model of the loop, fitted to the transistor blocks at each
+corner. The jitter budget, the clock spine and the drawn divider are later work, and each stands in
+`signoff/pending`.
 
 ## Results
 
 Every figure in the table comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that
-`.ci/run` makes) of commit 9fd0b1d, whose circuits, logic and benches this commit keeps unchanged, read from its
-benches' logs, at the corners of
-the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C,
-low). Schematic means the hand-written cells with junction areas and stated wire loads; no block is drawn yet.
-Model means the real-number model with its blocks fitted on the schematic at the corner. The loop bench runs at tt
-alone in the sign-off.
+`.ci/run` makes) of commit 90f7350, whose circuits, logic and benches this commit keeps unchanged, read from its
+benches' logs, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
+capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written cells with junction areas and
+stated wire loads; no block is drawn yet. Model means the real-number model with its blocks fitted on the schematic
+at the corner.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -45,41 +45,33 @@ alone in the sign-off.
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
 | Chain slack on the first cell's modulus input (ps) | > 0 | 128 | 16 | 193 | chain, schematic |
-| Chain delay, divider input to `ck_fb` (ps) | | 380 | 525 | 295 | chain, schematic |
-| Phase error held, last 128 cycles (ps) | ≤ 20 | 5.61 | not run | not run | loop, settling run agreed by transistors |
-| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.25 ± 1.53 | not run | not run | loop, settling run agreed by transistors |
-| Transistor periods counted wrong, of 21 | 0 | 0 | not run | not run | loop, transistors |
-| V_int moves with the PFD's summed error | 1 | 1 | not run | not run | loop, transistors |
-| Largest transistor edge from the settling run's (ps) | ≤ 10 | 4.07 | not run | not run | loop, transistors against settling run |
-| Loop power without the spine (mW) | | 14.4 | not run | not run | loop, transistors |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 1.968 | 1.566 | 1.879 | model, schematic fits |
-| Phase margin (deg) | ≥ 55 | 59.6 | 60.2 | 56.4 | model, schematic fits |
-| Hop relock (us) | ≤ 3 | 5.44 | not printed | not printed | model, schematic fits |
-| Cold start to lock (us) | ≤ 10 | not printed | not printed | not printed | model, schematic fits |
-| Worst MASH tone, DAC off, no coupling (dBc) | −50 aim | −40.3 | −42.8 | −40.9 | model, schematic fits |
-| Uncancelled spur at f_SC, imbalanced oscillator (dBc) | | −43.9 | −45.3 | −43.9 | model, schematic fits |
-| Logic bench cases failed, of 13 | 0 | 3 | | | logic, model at tt |
+| Phase error held, last 128 cycles (ps) | ≤ 20 | 5.59 | 4.74 | 11.66 | loop, settling run agreed by transistors |
+| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.50 ± 1.59 | 0.31 ± 1.16 | 1.20 ± 1.70 | loop, settling run agreed by transistors |
+| Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors |
+| V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors |
+| Largest transistor edge from the settling run's (ps) | ≤ 10 | 4.24 | 4.76 | 3.41 | loop, transistors against settling run |
+| Model against transistors after the step (% of 50 ps) | ≤ 20 | 42.0 | 66.7 | 29.5 | loop, model against transistors |
+| Loop power without the spine (mW) | | 14.4 | 11.2 | 18.2 | loop, transistors |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 1.910 | 1.530 | 1.819 | model, schematic fits |
+| Phase margin (deg) | ≥ 55 | 58.1 | 59.3 | 53.9 | model, schematic fits |
+| Cold start to lock (us) | ≤ 10 | 6.18 | withheld | 6.44 | model, schematic fits |
+| Hop relock (us) | ≤ 3 | 2.64 | withheld | 2.40 | model, schematic fits |
+| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | −46.87 | −45.98 | −46.63 | model, schematic fits |
+| Logic bench cases failed, of 13 | 0 | 0 | | | logic, model at tt |
 | Outputs unknown after reset | 0 | 0 | | | reset, Icarus |
 
-The loop at ss and ff was run outside the sign-off (`signoff sim ... loop --corner ss` and `ff`, with the loop
-bench's corner check removed in a scratch copy), on the circuits before the fine threshold was added to `lf` and
-with device bypass still on. Both agreed with their transistor cycles: ss held 4.6 ps and 0.06 ± 1.18 ppm, ff held
-11.7 ps and 0.51 ± 1.58 ppm, with every transistor ratio right and the transistor edges within 7.5 ps (ss) and
-7.7 ps (ff) of the settling run. One corner takes 55 to 64 minutes with the machine shared, so the
-sign-off keeps the loop bench at tt, and rows `lock` and `lock_freq` stand in `signoff/pending` with these figures.
+At ss the model's lock run holds 37 ps, the integral pump's balance at the lock channel's V_int preset (1.26 V),
+so the model bench withholds the cold-start and hop times there; to 10 ppm alone they take 6.82 and 3.05 us. The
+pumps are now fitted on whole PFD cycles, whose slope on the proportional pump is 7 % below its static current, and
+that takes the phase margin at ff under its row. The model after the 50 ps step lacks the transistor chain's delay
+by the next period's ratio (−1.8 to +1.7 ps) and an 8 ps move of the transistor residue on the cycle the pumps are
+enabled, so it misses the agreement row at every corner. After calibration the worst line is the MASH's own; the
+coupling fitted on the imbalanced oscillator stays at −94 dBc or below, and the DAC's full scale is some 9,000
+times it (`dac_coupling_ratio`), since ten times would need an LSB under one electron. These rows stand in
+`signoff/pending` with their figures, and `doc/design_notes.rst` gives what is known of each.
 
-The model's own lock run at tt, closed from the loop bench's channel and phase step, holds 17.9 ps, against the
-settling run's 5.61 ps. Its pumps are fitted with a 5 % up/down mismatch, which the 291 ps overlap of the PFD turns
-into the static error. The sign-LMS cases fail at two negative offsets and the cold starts rail V_int before lock
-(`signoff/pending`). The DAC is still sized for the plan's coupling estimate, about a thousand times the coupling
-fitted on the imbalanced oscillator.
-
-The lock plot (`doc/plots/lock.png`, drawn by `scripts/plot_lock.py` from this run's loop folder) shows the
+The lock plot (`doc/plots/lock.png`, drawn by `scripts/plot_lock.py` from this run's tt loop folder) shows the
 settling run and the transistor cycles on one time axis.
-
-The chain counts every ratio right at every corner with the PFD as load, and the oscillator rows hold at tt, ss
-and ff. Every unmet row and every part not built stands in `signoff/pending` with its figure or reason, and
-`doc/design_notes.rst` gives what is known of each failure.
 
 ## How the loop is judged
 
@@ -88,9 +80,11 @@ T_VCO/50, so a 3 us settling run would take hours a corner. The lock rows theref
 figure names its run. One command bench (`benches/loop.py`) makes both runs at the corner:
 
 1. **Bias and preset.** The bias alone is solved at the corner, and every run holds its 22 nodes there at t = 0,
-   since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain) finds the band and V_int at
-   the channel, FCW = 47 + 1/64, and four steps give K_vi and K_vp. Beside them a 25 ns open run of the whole loop
-   on transistors measures the loop's own tank, and V_int moves by its error through K_vi.
+   since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain)
+   finds the band and V_int at the channel, FCW = 47 + 1/64. A 1.1 ns run of the whole loop at that preset with
+   device bypass gives every node a starting guess (`.nodeset`), from which each transistor run solves its own
+   operating point with bypass off. Four steps give K_vi and K_vp, and beside them a 25 ns open run of the whole
+   loop on transistors measures the loop's own tank, and V_int moves by its error through K_vi.
 2. **Transistor run, open first.** The whole loop on transistors starts from the moved preset with the pumps off
    and the reference's edges at 2 ns + k·10 ns. At 45 ns it writes its table so far, which gives the tank's settled
    frequency (25 to 45 ns) and every feedback edge of the transistor chain, and goes on.
@@ -124,25 +118,27 @@ it read 5.6 ps against the 1 ps allowed, for a 10 % saving of CPU, so bypass is 
 ## Simulation time
 
 Wall time of each bench in the sign-off run above, read from its files' times, with the benches sharing eight
-cores (one thread a run), and CPU time where the bench prints it:
+cores (one thread a run, at most eight benches at once), and CPU time where the bench prints it:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Oscillator, 32 bands at three V_int | 16.8 min | 17.0 min | 19.6 min |
-| Chain at 4.8 GHz, 235 ns at an 8 ps step | 9.2 min | 8.9 min | 9.6 min |
-| Reference buffer | 2.9 min | 3.6 min | 3.4 min |
-| Model: block fits and model runs | 9.7 min | 9.5 min | 10.5 min |
-| Logic around the model, 3.0 million model cycles | 5.2 min | | |
-| Loop: bias, search (11 runs of 20 ns), gain steps beside the 25 ns probe on transistors | 5.6 min | not run | not run |
-| Loop: 45 ns open run on transistors | 8.5 min | not run | not run |
-| Loop: three fitted open runs of 230 ns | 3.9 min | not run | not run |
-| Loop: settling run, 3.32 us (104,490 points, 864 s CPU) | 14.9 min | not run | not run |
-| Loop: 20 transistor cycles, 325 ns (77,058 points, 2,193 s CPU), beside the settling run | 37.2 min | not run | not run |
+| Oscillator, 32 bands at three V_int | 17.5 min | 18.3 min | 22.2 min |
+| Chain at 4.8 GHz, 235 ns at an 8 ps step | 10.4 min | 9.9 min | 10.4 min |
+| Reference buffer | 4.0 min | 3.8 min | 4.2 min |
+| Model: block fits, model runs and the calibrated sweep | 13.3 min (760 s CPU) | 13.5 min (774 s) | 16.4 min (712 s) |
+| Logic around the model, 3.0 million model cycles | 6.3 min | | |
+| Loop bench, whole | 55.9 min | 54.2 min | 64.7 min |
+| Loop: 25 ns probe on transistors, CPU | 245 s | 264 s | 372 s |
+| Loop: settling run, 3.32 us, points and CPU | 104,478, 902 s | 98,609, 871 s | 108,791, 852 s |
+| Loop: transistor run, 325 ns from the start, points and CPU | 77,074, 2,601 s | 77,075, 2,439 s | 78,634, 2,925 s |
 
-The loop bench took 55 minutes at tt, past the 45 minutes aimed at, and has 70 in the configuration. Its
-transistor cycles close at 120 ns, once the FCW handshake has landed, and device bypass is off. The whole
-`.ci/run` took 71 minutes (198 minutes of CPU) and ended `SIGNOFF OPEN`, with 16 of the 32 specification items
-met and every other one in `signoff/pending`.
+The transistor run now starts as soon as the preset is known and waits at the reference's move for the placement,
+so the open run of 45 ns no longer repeats its start. In the sign-off run of commit 7f1e363, with the same decks
+and the same figures, the loop bench took 44.7, 43.9 and 51.5 minutes at tt, ss and ff (55 at tt before the
+change). In the run above every bench's CPU time came out 10 to 20 % higher on the same points, and the loop bench
+took 55.9, 54.2 and 64.7 minutes, so the 45 minutes aimed at is missed at ff in both runs and at every corner in
+this one. Its limit in the configuration is 70. The loop still closes at 120 ns, once the FCW handshake has
+landed, and device bypass is off in every transistor run. The whole `.ci/run` took 84 minutes (380 minutes of CPU), past the 80 allowed, against 72 for the run of 7f1e363, and ended `SIGNOFF OPEN` with 19 of the 32 specification items met and every other one in `signoff/pending`.
 
 ## Commands
 
