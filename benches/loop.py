@@ -30,12 +30,13 @@ PHASE_TOLERANCE = 5e-12
 OPEN_TRIES = 5
 
 # STEPS
-# The oscillator's search and the transistor runs take T_VCO/50, the step that sets the tank's trapezoidal error.
+# The oscillator's search and the transistor runs take T_VCO/40, the step that sets the tank's trapezoidal error
+# (0.2 % slow), the same in both, so the preset holds.
 # The settling run has no tank, so a coarser step serves and the pump edges set their own steps. Its largest step
 # also sets ngspice's smallest (1e-11 of it), which must stay above a double's resolution of time at the run's end
 # (4.2e-22 s at 3.3 us). At 20 ps a fitted oscillator edge landed inside it and stopped the run with a time step
 # too small at 0.96 and at 1.65 us.
-POINTS_PER_CYCLE = 50
+POINTS_PER_CYCLE = 40
 SETTLE_STEP = 50e-12
 
 # RUN LENGTHS
@@ -43,11 +44,15 @@ SEARCH_RUN = 20e-9
 REF_DELAY = 2e-9              # the reference's edges until it moves
 REF_MOVE_FROM = 80e-9         # the reference moves at the end of its first fall after this
 RESET_RELEASE = 1.1e-9        # the logic's reset, in the rigs
-PROBE_FROM = 12e-9            # the first open run on transistors measures the tank from here
-PROBE_END = 25e-9
-ALIGN_FROM = 25e-9            # the transistor tank has settled; its divider input is fitted from here
-ALIGN_END = 45e-9             # end of the open transistor run, before the MASH runs
-CLOSE = 120e-9                # the pumps turn on, once the FCW handshake has landed
+# The reference buffer's kicks move the tank's frequency within each reference period, so the tank is measured
+# over whole periods.
+PROBE_FROM = 13e-9            # the transistor run measures its own tank over one period from here
+PROBE_END = 23e-9
+TRIM_AT = 23.5e-9             # V_int is set again, to the channel, for TRIM_WIDTH
+TRIM_WIDTH = 1e-9
+ALIGN_FROM = 25e-9            # its divider input is fitted over two periods from here, after the trim
+ALIGN_END = 45e-9             # end of the open transistor table, before the MASH runs
+CLOSE = 115e-9                # the pumps turn on, once the FCW handshake has landed (about 102 ns)
 OPEN_END = CLOSE + 110e-9       # ten cycles of the MASH before the loop would close
 RUN = 3.2e-6                  # settling run after the loop closes
 WINDOW_CYCLES = 128           # whole periods of the channel's MASH pattern
@@ -95,6 +100,8 @@ LOG_LAG = 0
 # for the placement, which the fitted open runs find meanwhile; the bound is a count of one-second waits.
 OPEN_TABLE = "transistor_open.txt"
 OPEN_DONE = "open.done"
+PROBE_TABLE = "transistor_probe.txt"
+PROBE_DONE = "probe.done"
 MOVE_WAITS = 7200
 
 
@@ -299,25 +306,46 @@ def write_move(folder, moved):
     staged.rename(folder / "move.raw")
 
 
-def write_wait(folder):
-    """wait_move.sh, which waits for move.raw, a second at a time, at most MOVE_WAITS times."""
+def write_trim(folder, vint):
+    """trim.raw: the V_int to which the trim switch sets the integral node, as an ngspice constants plot."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "wait_move.sh").write_text(
-        f"n=0\nwhile [ ! -f move.raw ] && [ $n -lt {MOVE_WAITS} ]; do sleep 1; n=$((n + 1)); done\n")
+    staged = folder / "trim.part"
+    staged.write_text("Title: V_int trim\nDate: none\nPlotname: trim\nFlags: real\nNo. Variables: 1\n"
+                      f"No. Points: 1\nVariables:\n\t0\tvint_trim\tnotype\nValues:\n 0\t{vint:.15e}\n")
+    staged.rename(folder / "trim.raw")
 
 
-def move_control(switch, vdd, opened=None, wait=False, end=True):
-    """Control lines that stop at the switch, move the reference and resume; with opened, the run first writes
-    the open loop's table there and goes on."""
-    lines = []
+def write_wait(folder):
+    """wait_move.sh and wait_trim.sh, which wait for move.raw or trim.raw, a second at a time, at most MOVE_WAITS
+    times."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("move", "trim"):
+        (folder / f"wait_{name}.sh").write_text(
+            f"n=0\nwhile [ ! -f {name}.raw ] && [ $n -lt {MOVE_WAITS} ]; do sleep 1; n=$((n + 1)); done\n")
+
+
+def trim_control(vdd):
+    """Control lines that stop after the probe window, write its table, wait for trim.raw and set the trim switch.
+    The run goes on with resume."""
+    return [f"stop when time > {PROBE_END:.9g}", "run", f"wrdata {PROBE_TABLE} ck_ref ck_fb ck_in vint vprop",
+            f"shell touch {PROBE_DONE}", "delete all", "shell sh wait_trim.sh",
+            "set held = $curplot", "load trim.raw", "let gate = vector(7)", "let gate[0] = 0", f"let gate[1] = {vdd}",
+            f"let gate[2] = {TRIM_AT:.9g}", "let gate[3] = 100p", "let gate[4] = 100p",
+            f"let gate[5] = {TRIM_WIDTH:.9g}", "let gate[6] = 1", "alter @vtrim_gate[pulse] = gate",
+            "alter @vtrim[dc] = vint_trim", "setplot $held", "delete all"]
+
+
+def move_control(switch, vdd, opened=None, wait=False, end=True, trim=False):
+    """Control lines that stop at the switch, move the reference and resume; with trim, the run first sets V_int
+    again after the probe window, and with opened, it writes the open loop's table there and goes on."""
+    lines, verb = (trim_control(vdd), "resume") if trim else ([], "run")
     if opened is not None:
-        lines += [f"stop when time > {opened:.9g}", "run", f"wrdata {OPEN_TABLE} ck_ref ck_fb ck_in vint vprop",
+        lines += [f"stop when time > {opened:.9g}", verb, f"wrdata {OPEN_TABLE} ck_ref ck_fb ck_in vint vprop",
                   f"shell touch {OPEN_DONE}", "delete all"]
         if not end:
             return lines + ["quit"]
-        lines += [f"stop when time > {switch:.9g}", "resume"]
-    else:
-        lines += [f"stop when time > {switch:.9g}", "run"]
+        verb = "resume"
+    lines += [f"stop when time > {switch:.9g}", verb]
     if wait:
         lines += ["shell sh wait_move.sh"]
     lines += ["set held = $curplot", "load move.raw", "let wave = vector(7)", "let wave[0] = 0", f"let wave[1] = {vdd}",
@@ -414,7 +442,7 @@ def transistor_edges(table, vdd, start, end, feedback=True):
     between start and end, the controls, and every feedback edge after the logic's reset."""
     (t_ref, t_fb, t_in), wave = lock.edges_of(table, vdd / 2, more=("vint", "vprop"))
     chosen = t_in[(t_in > start) & (t_in < end)]
-    if len(chosen) < 24:
+    if len(chosen) < 20:
         raise BenchError(f"only {len(chosen)} divider input edges between {start * 1e9:g} and {end * 1e9:g} ns")
     index = np.arange(len(chosen))
     period, _ = np.polyfit(index, chosen, 1)
@@ -492,46 +520,50 @@ def main():
     plusargs = [f"+fcw={FCW:.9f}", f"+amp={AMPLITUDE}", f"+theta={THETA}"]
 
     # BIAS, THEN PRESET ON THE TRANSISTOR OSCILLATOR
+    # The start run solves the whole loop's operating point at the middle band beside the search, for the node
+    # guesses of every transistor run.
     BIAS.update(bias_point(folder))
-    preset = search(folder, f_target, tmax)
-    codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
-    run_decks([start_guess(folder / "start", codes, tmax, plusargs)])
+    middle = band_params(16) | {"vint_set": "0.9", "vprop_set": f"{BIAS['vcm']:.6f}"}
+    starting = Run(start_guess(folder / "start", middle, tmax, plusargs))
+    try:
+        preset = search(folder, f_target, tmax)
+        starting.finish()
+    finally:
+        starting.stop()
     held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
     NODESET.extend(nodeset(folder / "start" / "start.sp", held | {"vint", "vprop", "xloop.xqdiv.l1p",
                                                                     "xloop.xqdiv.l1n"}))
-
-    # GAINS, AND A FIRST OPEN LOOP ON TRANSISTORS
-    # The search's tank carries 10 fF in place of the chain and runs about 150 ppm fast of the loop's. A short run on
-    # transistors, beside the gain steps, measures the loop's own tank, and the preset moves by its error through
-    # K_vi. A second open run at the moved preset gives the chain's edges and the tank's frequency to the settling
-    # run, and what is left of the error stands as the loop's start-up frequency error.
-    logic = (build_logic(folder, "logic", LOGIC_TOP), plusargs)
-    probe = write_deck(folder, "transistor_probe", "loop.sp", codes | {
-        "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{PROBE_END:.6g}", "t_close": "1"},
-        (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET)
-    results = run_decks([*gain_decks(folder, preset, tmax), probe])
-    preset |= gains(results[:4])
-    (folder / "loop.txt").rename(folder / "transistor_probe.txt")
-    probed = transistor_edges(folder / "transistor_probe.txt", vdd, PROBE_FROM, PROBE_END, feedback=False)
-    preset["vint_search"] = preset["vint"]
-    preset["vint"] += (f_target - probed["f"]) / preset["kvi"]
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
     # TRANSISTOR RUN, OPEN FIRST
-    # The transistor run starts at the moved preset with the pumps off. At ALIGN_END it writes the open loop's
-    # table, which gives the chain's edges and the tank's frequency to the settling run, and what is left of the
-    # error stands as the loop's start-up frequency error. It goes on to the reference's move and waits there for
-    # the placement.
+    # The transistor run starts at the search's preset with the pumps off. The search's tank carries 10 fF in place
+    # of the chain and runs about 100 ppm fast of the loop's, so the run measures its own tank from PROBE_FROM to
+    # PROBE_END and waits there. The trim switch then sets V_int to the channel through K_vi from the gain steps,
+    # which run meanwhile. At ALIGN_END the run writes the open loop's table, which gives the chain's edges and the
+    # tank's frequency to the settling run, and what is left of the error stands as the loop's start-up frequency
+    # error. It goes on to the reference's move and waits there for the placement.
     switch = reference_switch()
     transistor_params = codes | {"tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "t_close": f"{CLOSE:.6g}",
                                  "tstop": f"{CLOSE + (TRANSISTOR_CYCLES + 0.5) / F_REF:.6g}"}
     pipelined = not (args.full or args.bypass_check or args.no_transistor_run)
     here = folder / "transistor"
     write_wait(here)
-    transistor = Run(write_deck(here, "transistor", "loop.sp", transistor_params, (), TRANSISTOR_LEVELS,
-                                (build_logic(here, "logic", LOGIC_TOP), plusargs),
+    logic = (build_logic(here, "logic", LOGIC_TOP), plusargs)
+    transistor = Run(write_deck(here, "transistor", "loop.sp", transistor_params, (), TRANSISTOR_LEVELS, logic,
                                 lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET,
-                                control=move_control(switch, vdd, ALIGN_END, wait=True, end=pipelined)))
+                                control=move_control(switch, vdd, ALIGN_END, wait=True, end=pipelined, trim=True)))
+    try:
+        preset |= gains(run_decks(gain_decks(folder, preset, tmax)))
+        transistor.wait_for(here / PROBE_DONE)
+        probed = transistor_edges(here / PROBE_TABLE, vdd, PROBE_FROM, PROBE_END, feedback=False)
+        preset["vint_search"] = preset["vint"]
+        preset["vint"] = probed["vint"] + (f_target - probed["f"]) / preset["kvi"]
+        write_trim(here, preset["vint"])
+        codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}",
+                                               "vprop_set": f"{preset['vcm']:.6f}"}
+    except BaseException:
+        transistor.stop()
+        raise
     try:
         transistor.wait_for(here / OPEN_DONE)
         edges = transistor_edges(here / OPEN_TABLE, vdd, ALIGN_FROM, ALIGN_END)
@@ -582,10 +614,10 @@ def main():
     print(f"preset_runs = {preset['runs'] + 4}")
     print(f"fit_kvi_mhz_v = {preset['kvi'] / 1e6:.4g}")
     print(f"fit_kvp_mhz_v = {preset['kvp'] / 1e6:.4g}")
+    print(f"trim_err_mv = {(edges['vint'] - preset['vint']) * 1e3:.3f}")
     print(f"open_tank_err_ppm = {(edges['f'] / f_target - 1) * 1e6:.3f}")
     print(f"open_tank_drift_ppm = {edges['drift_ppm']:.3f}")
     print(f"open_last_ratio = {edges['last_ratio']:.4f}")
-    print(f"probe_cpu_s = {results[4][1]:.1f}")
     print(f"open_phase_ps = {opened[-1][0] * 1e12:.2f}")
     print(f"open_edge_err_ps = {opened[-1][1] * 1e12:.2f}")
     print(f"open_runs = {len(opened)}")
@@ -595,7 +627,7 @@ def main():
     print(f"ref_switch_ns = {switch * 1e9:.4f}")
     print(f"ref_moved_ns = {(first_moved + shift) * 1e9:.4f}")
 
-    moved = {"switch": switch, "first": first_moved + shift}
+    moved = {"switch": switch, "first": first_moved + shift, "vint": preset["vint"]}
     if not pipelined:
         transistor.finish()
     if args.full:
@@ -700,9 +732,12 @@ def report_lock(found, agree):
 def full(folder, vdd, params, logic, run, start, moved):
     """The settling run with every block on transistors, for the record: hours of CPU, so never in CI."""
     write_move(folder, moved["first"])
+    write_trim(folder, moved["vint"])
+    write_wait(folder)
+    image = (build_logic(folder, "logic", LOGIC_TOP), logic[1])
     values, cpu, points = simulate(folder, "full", "loop.sp", params | {"tstop": f"{CLOSE + run:.6g}"},
-                                   (), TRANSISTOR_LEVELS, logic, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET,
-                                   control=move_control(moved["switch"], vdd))
+                                   (), TRANSISTOR_LEVELS, image, lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET,
+                                   control=move_control(moved["switch"], vdd, trim=True))
     logged = np.loadtxt(folder / "nukspur_logic_n.txt", ndmin=2)
     (t_ref, t_fb, t_in), _ = lock.edges_of(folder / "loop.txt", vdd / 2)
     running = t_fb[t_fb > start - 1.5 / F_REF]
@@ -722,9 +757,11 @@ def bypass_check(folder, vdd, params, logic, moved):
     for name, options in (("bypass", [".option bypass=1"]), ("exact", [])):
         image = (build_logic(folder / name, "logic", LOGIC_TOP), logic[1])
         write_move(folder / name, moved["first"])
+        write_trim(folder / name, moved["vint"])
+        write_wait(folder / name)
         decks.append(write_deck(folder / name, name, "loop.sp", params, (), TRANSISTOR_LEVELS, image,
                                 lines=TRANSISTOR_START + options + NODESET,
-                                control=move_control(moved["switch"], vdd)))
+                                control=move_control(moved["switch"], vdd, trim=True)))
     (_, bypass_cpu, bypass_points), (_, exact_cpu, exact_points) = run_decks(decks)
     (_, reference, _), _ = lock.edges_of(folder / "exact" / "loop.txt", vdd / 2)
     _, moved = fb_difference(folder / "bypass" / "loop.txt", vdd, reference, CLOSE - 0.5 / F_REF, np.inf)

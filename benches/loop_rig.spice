@@ -29,6 +29,14 @@ vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})
 vcpen cpen_src 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd})
 rcpen cpen_src cp_en_l 50
 
+* V_INT TRIM
+* The bench's preset of V_int, like the .ic at the start. Once the transistor tank's own frequency is known, the
+* switch closes for 1 ns onto the V_int that puts the tank on the channel, and is open (1 Tohm) before and after.
+vtrim trim_set 0 {vint_set}
+vtrim_gate trim_gate 0 pulse(0 0 1 100p 100p 1n 1)
+strim vint trim_set trim_gate 0 trim_switch
+.model trim_switch sw(vt={vdd/2} ron=10 roff=1e12)
+
 * LOGIC
 * Every bridge and the co-simulated logic have their delays set; none is left at the 1 ns default.
 * One threshold, because an unknown state between two would clock the logic twice on an edge.

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from nukspur import fit, lock, spur  # noqa: E402
 
+NICENESS = 5                  # below the loop bench's runs
+
 # CHANNEL OF THE LOCK RUN
 # The same channel, phase step and closing time as the loop bench.
 FCW = loop.FCW
@@ -486,6 +488,8 @@ def agreement(folder, vdd, point, fitted, transistor):
 
 
 def main():
+    # A lower priority keeps the loop bench, which sets the sign-off's length, on its cores.
+    os.nice(NICENESS)
     folder = Path(loop.setting("SIGNOFF_DIR"))
     vdd = float(loop.setting("SIGNOFF_VDD"))
     f_target = FCW * F_REF

@@ -44,6 +44,8 @@ let vhigh = @vsup[dc]
 let f_middle = 4.7e9
 let sweep_runs = 96
 let nrun = 100
+* The bench splits the runs between decks; the gain steps need the V_int = 0.9 V sweep before them.
+compose run_list start=0 stop=99 step=1
 compose vint_sweep values 0.45 0.9 1.35
 compose vint_step values 0.85 0.95 0.9 0.9
 compose vprop_step values 0.9 0.9 0.85 0.95
@@ -53,8 +55,9 @@ let vprop_list = 0*vector(nrun)
 let freq_list = 0*vector(nrun)
 let middle_band = 16
 
-let k = 0
-while k < nrun
+let j = 0
+while j < length(run_list)
+  let k = run_list[j]
 
 * pick the band nearest f_middle at V_int = 0.9 V for the gain steps
   if k = sweep_runs
@@ -113,7 +116,7 @@ while k < nrun
   let freq_list[k] = count_cycles/(t_last - t_first)
   let f_last = freq_list[k]
   destroy
-  let k = k + 1
+  let j = j + 1
 end
 
 * TABLE
@@ -127,7 +130,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata bands.txt band vint vprop freq
-echo "osc_runs = $&nrun"
+let runs_here = length(run_list)
+echo "osc_runs = $&runs_here"
 .endc
 
 .end

@@ -145,9 +145,11 @@ Bias started from its zero-current state
 
 Preset taken on a lightly loaded tank
    The preset search runs the tank with 10 fF in place of the chain and the prescaler, which put it about 150 ppm
-   fast of the loop's at tt with the first chain. A 25 ns open run on transistors now measures the loop's own tank,
-   beside the gain steps, and the preset moves by its error through K_vi before the open run that places the
-   settling run. What is left is printed as ``open_tank_err_ppm``.
+   fast of the loop's at tt with the first chain. A 25 ns open run on transistors measured the loop's own tank,
+   beside the gain steps, and the preset moved by its error through K_vi before the open run that places the
+   settling run. What is left is printed as ``open_tank_err_ppm``. That run cost 4 to 6 minutes before the
+   transistor run could start, so the transistor run now measures its own tank and a bench switch trims V_int
+   (see below).
 
 Settling run stopped at 0.96 us
    The first tt settling runs of the repaired loop stopped at 0.96 us and at 1.65 us with a time step too small,
@@ -231,7 +233,8 @@ Cold starts rail V_int in the model
 Phase margin at ff with the pulse-fitted pumps
    On PFD cycles the proportional pump's charge rises with the feedback offset at 200 uA at tt and 247 uA at ff,
    7 to 8 % below its static current, and the linear loop now uses that slope. The phase margin at ff fell from 56.4 to 53.9 degrees,
-   against the 55 degree limit. Not fixed yet.
+   against the 55 degree limit. Fixed by raising R_p by 10 % to 22 k (L 94.20): the model bench then read 55.85
+   degrees and 1.94 MHz at ff and 58.87 degrees and 2.09 MHz at tt (``signoff sim`` of this change, schematic fits).
 
 Sign-LMS short at negative offsets
    In the logic bench the sign-LMS settled 27 and 28 % below the kicks' fundamental at 47 - 1/64 and 48 - 1/64. The
@@ -325,3 +328,21 @@ Planted R_p slip crashed the model bench
    channel 47 + 63/64, where the loop closes at once from its preset with the halved R_p's lower phase margin,
    and exited, and the sign-off does not count a crash as a catch. The fault stays out of the configuration until
    a slip is found that moves the row without breaking the model's assertions.
+
+Sign-off past its time on a slower machine
+   The sign-off of commit 90f7350 took 84 minutes here, and on the CI machine the chain bench ran past its
+   15 minutes at all three corners and the loop bench at ff past its 70, so the run failed after 92 minutes. The
+   loop bench at ff and the planted bank fault's oscillator run (12 minutes, alone after the specification's
+   runs) set the length. The transistor run now starts once the search ends, with the whole-loop start run beside
+   the search and the gain steps beside the transistor run, in place of a separate 25 ns probe on transistors;
+   the tank runs at T_VCO/40 in the search and the transistor runs alike (0.2 % slow, the same in both); the loop
+   closes at 115 ns; and the oscillator bench runs its three sweep voltages as three decks side by side at a lower
+   priority (4.5 minutes at tt alone, from 17.5, with the same figures). The benches' time limits were raised so
+   that a slower machine finishes rather than failing on a limit.
+
+Trim windows inside a reference period
+   The first trim measured the tank over 13 ns before the trim and 15 ns after it. The reference buffer's kick
+   moves the tank's frequency within every reference period, by about 400 ppm peak in 2 ns windows at ff, so a
+   window that is not a whole number of periods reads its own part of the kick. The probe window is one period
+   (13 to 23 ns) and the open window two (25 to 45 ns).
+

@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -100,9 +99,8 @@ def test_empty_table(tmp_path):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "osc_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "osc.py"), "--table", str(folder / "bands.txt")],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def test_post_prints_figures(tmp_path):
@@ -119,5 +117,5 @@ def test_post_fails_loudly(tmp_path, case):
         (tmp_path / "bands.txt").write_text((CASES / f"bands_{case}.txt").read_text())
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "osc_post:" in done.stderr
+    assert "osc bench:" in done.stderr
     assert " = " not in done.stdout

@@ -51,9 +51,10 @@ diode-connected nfet_01v8 W=2 L=0.5, its four outputs loaded by 10 fF each) and 
 
 Each run starts from ``.ic`` offsets of +-5 mV on the tank nodes, settles for 40 cycles and counts the
 next 32 rising zero crossings of v(tp) - v(tn). The divider divides without an ``.ic`` of its own,
-because the kick breaks its symmetry (checked at band 16, typical). The maximum step is 4.25 ps with trapezoidal integration,
-as in the closed loop, because trap at 50 points a cycle runs the tank slow and the loop's preset must
-agree with this bench. The deck writes ``bands.txt`` into its run folder and ``benches/osc_post.py``
+because the kick breaks its symmetry (checked at band 16, typical). The maximum step is 4.25 ps with trapezoidal integration (50 points a cycle, which runs the tank
+about 0.13 % slow). The loop's preset does not come from this bench, because the loop bench searches its
+own tank at its own step. ``benches/osc.py`` runs the deck as three decks side by side, one for each
+sweep voltage with the gain steps after the 0.9 V sweep, merges their ``bands.txt`` in run order and
 reduces it through ``nukspur.bands``:
 
 - ``overlap_min`` is the least of (f_k+1(1.35 V) - f_k(0.45 V)) / (f_k(0.9 V) - f_k+1(0.9 V)).

@@ -1,0 +1,147 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nukspur import budget, fit
+
+CASES = Path(__file__).parent / "cases"
+CARRIER = 4.7e9
+LOW, HIGH = budget.BAND
+
+
+def jitter_of(variance, carrier=CARRIER):
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+# INTEGRATION
+
+def test_white_phase_noise_integrates_to_its_closed_form():
+    offsets, dbc = budget.read_table(CASES / "budget_white.txt")
+    expected = jitter_of(2 * 1e-12 * (HIGH - LOW))
+    assert budget.rms_jitter(offsets, dbc, CARRIER) == pytest.approx(expected, rel=0.01)
+
+
+def test_twenty_db_a_decade_integrates_to_its_closed_form():
+    offsets, dbc = budget.read_table(CASES / "budget_twenty_db.txt")
+    # L(f) = 1e-10 (1 MHz / f)^2
+    expected = jitter_of(2 * 1e-10 * 1e12 * (1 / LOW - 1 / HIGH))
+    assert budget.rms_jitter(offsets, dbc, CARRIER) == pytest.approx(expected, rel=0.01)
+
+
+def test_band_edges_between_table_points_are_interpolated():
+    offsets = np.array([1e3, 3e4, 2e6, 1e9])
+    dbc = -100 - 20 * np.log10(offsets / 1e6)
+    expected = jitter_of(2 * 1e-10 * 1e12 * (1 / 2e4 - 1 / 3e7))
+    assert budget.rms_jitter(offsets, dbc, CARRIER, 2e4, 3e7) == pytest.approx(expected, rel=0.01)
+
+
+def test_table_short_of_the_band_fails():
+    with pytest.raises(budget.BudgetError, match="short of"):
+        budget.rms_jitter([1e5, 1e9], [-100, -160], CARRIER)
+
+
+# BROKEN TABLES
+
+def test_missing_table_fails():
+    with pytest.raises(budget.BudgetError, match="does not exist"):
+        budget.read_table(CASES / "budget_absent.txt")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(budget.BudgetError, match="not two numbers"):
+        budget.read_table(CASES / "budget_garbled.txt")
+
+
+def test_unsorted_offsets_fail():
+    with pytest.raises(budget.BudgetError, match="do not rise"):
+        budget.read_table(CASES / "budget_unsorted.txt")
+
+
+def test_one_point_fails():
+    with pytest.raises(budget.BudgetError, match="at least 2"):
+        budget.read_table(CASES / "budget_one_point.txt")
+
+
+def test_non_finite_level_fails():
+    with pytest.raises(budget.BudgetError, match="finite"):
+        budget.rms_jitter([1e3, 1e9], [-100, float("nan")], CARRIER)
+
+
+# LOOP
+
+def test_loop_shaping_ends():
+    values = dict(fit.NOMINAL)
+    assert budget.oscillator_shaping([1e9], values)[0] == pytest.approx(1, rel=0.05)
+    assert budget.oscillator_shaping([1e3], values)[0] < 1e-4
+    assert budget.reference_shaping([1e3], values)[0] == pytest.approx(values["fcw"] ** 2, rel=0.01)
+    assert budget.reference_shaping([1e9], values)[0] < 1
+
+
+def test_pump_current_in_band_reads_as_phase_at_the_pfd():
+    # In band the loop holds the pumps' mean current at zero, so a noise current on the integral node reads as
+    # the phase that cancels it, FCW times over at the oscillator.
+    values = dict(fit.NOMINAL)
+    low = np.array([1e3])
+    direct = budget.current_shaping(low, values, "int")
+    loop_gain = values["i_i"] / (2 * math.pi)
+    assert direct[0] == pytest.approx(values["fcw"] ** 2 / loop_gain ** 2, rel=0.02)
+
+
+def test_missing_loop_value_fails():
+    values = dict(fit.NOMINAL)
+    del values["c_p"]
+    with pytest.raises(budget.BudgetError, match="c_p"):
+        budget.oscillator_shaping([1e6], values)
+
+
+# OSCILLATOR
+
+def test_even_cycle_matches_the_hajimiri_form():
+    phases = np.random.default_rng(3).permutation(2 * np.pi * np.arange(32) / 32)
+    q_max = 1e-12
+    gamma = 0.2 + np.cos(phases)                       # rad per q_max
+    noise = 1e-23
+    dc, rms, weights = budget.isf_terms(phases, gamma / q_max)
+    assert dc * q_max == pytest.approx(0.2)
+    assert rms * q_max == pytest.approx(math.sqrt(0.04 + 0.5))
+    frequency = np.array([1e6])
+    found = budget.oscillator_noise(frequency, weights, gamma / q_max, np.full(32, noise))
+    assert found[0] == pytest.approx(budget.hajimiri(frequency, rms * q_max, noise, q_max)[0], rel=1e-9)
+
+
+def test_flicker_converts_through_the_sensitivity_mean():
+    phases = 2 * np.pi * np.arange(16) / 16
+    _, _, weights = budget.isf_terms(phases, np.ones(16))
+    frequency = np.array([1e4, 1e5])
+    flicker = np.outer(np.ones(16), 1e-20 / frequency)
+    odd = budget.oscillator_noise(frequency, weights, np.cos(phases), np.zeros(16), flicker)
+    even = budget.oscillator_noise(frequency, weights, np.ones(16), np.zeros(16), flicker)
+    assert np.all(odd < 1e-12 * even)
+    assert even[0] == pytest.approx(1e-20 / 1e4 / (2 * (2 * np.pi * 1e4) ** 2))
+
+
+# QUANTIZATION
+
+def test_mash_phase_matches_a_simulated_mash():
+    # MASH 1-1 fed an irrational fraction; the feedback phase error sums the modulus errors.
+    cycles, fraction = 1 << 16, 0.6180339887
+    first = second = 0.0
+    carries = np.zeros(cycles)
+    previous = 0
+    for k in range(cycles):
+        first += fraction
+        c1, first = int(first), first - int(first)
+        second += first
+        c2, second = int(second), second - int(second)
+        carries[k] = c1 + c2 - previous
+        previous = c2
+    phase = 2 * math.pi * 2 * np.cumsum(carries - fraction)       # two oscillator periods a step
+    frequency = np.linspace(1, budget.F_REF / 2, 20001)
+    expected = np.trapezoid(budget.mash_phase(frequency), frequency)
+    assert np.var(phase[1000:]) == pytest.approx(expected, rel=0.1)
+
+
+def test_total_jitter_adds_in_power():
+    assert budget.total_jitter(0.6e-12, 0.8e-12) == pytest.approx(1.0e-12)

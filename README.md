@@ -75,19 +75,23 @@ settling run and the transistor cycles on one time axis.
 
 ## How the loop is judged
 
-The whole loop on transistors (about 870 devices with the kit buffers) costs 20 to 30 ms of CPU a time point at
-T_VCO/50, so a 3 us settling run would take hours a corner. The lock rows therefore take the two-run form, and each
+The whole loop on transistors (about 870 devices with the kit buffers) costs 20 to 35 ms of CPU a time point at
+T_VCO/40, so a 3 us settling run would take hours a corner. The lock rows therefore take the two-run form, and each
 figure names its run. One command bench (`benches/loop.py`) makes both runs at the corner:
 
 1. **Bias and preset.** The bias alone is solved at the corner, and every run holds its 22 nodes there at t = 0,
    since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain)
-   finds the band and V_int at the channel, FCW = 47 + 1/64. A 1.1 ns run of the whole loop at that preset with
-   device bypass gives every node a starting guess (`.nodeset`), from which each transistor run solves its own
-   operating point with bypass off. Four steps give K_vi and K_vp, and beside them a 25 ns open run of the whole
-   loop on transistors measures the loop's own tank, and V_int moves by its error through K_vi.
-2. **Transistor run, open first.** The whole loop on transistors starts from the moved preset with the pumps off
-   and the reference's edges at 2 ns + k·10 ns. At 45 ns it writes its table so far, which gives the tank's settled
-   frequency (25 to 45 ns) and every feedback edge of the transistor chain, and goes on.
+   finds the band and V_int at the channel, FCW = 47 + 1/64. Beside the search, a 1.1 ns run of the whole loop at
+   the middle band with device bypass gives every node a starting guess (`.nodeset`), from which each transistor
+   run solves its own operating point with bypass off.
+2. **Transistor run, open first.** The whole loop on transistors starts from the search's preset with the pumps
+   off and the reference's edges at 2 ns + k·10 ns, while four steps of the search's deck give K_vi and K_vp. At
+   23 ns the run writes its table, which gives its own tank's frequency over one reference period (13 to 23 ns),
+   and waits. The bench's trim switch then sets V_int for 1 ns to the value that puts that tank on the channel
+   through K_vi, as the `.ic` set the preset at the start. At 45 ns the run writes its table again, which gives
+   the tank's frequency over two whole periods (25 to 45 ns) and every feedback edge of the transistor chain, and
+   goes on. Every window holds whole reference periods, because the reference buffer's kicks move the tank's
+   frequency within each period.
 3. **Placement.** The settling run's oscillator is an XSPICE oscillator linear in V_int and V_prop, at the
    transistor tank's frequency, with an initial phase that puts its edges on the transistor chain's. The counting
    chain inside the logic's co-simulation launches its first edges on the transistor chain's own edge times, then
@@ -96,7 +100,8 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    feedback edges sit within 1 ps of the transistor's and the reference leads the feedback edge by 50 ps ±5 ps at
    the close. The transistor run stops at the move, reads the shift from a file and goes on, so it never waits
    when the placement is done first.
-4. **Settling run and transistor cycles, side by side.** Both close at 120 ns, once the FCW handshake has landed.
+4. **Settling run and transistor cycles, side by side.** Both close at 115 ns, once the FCW handshake has landed
+   (about 102 ns).
    The settling run (transistor reference buffer, PFD, pumps with the DAC, filter, bias and kit buffers; fitted
    oscillator and dividers) runs 3.2 us, and its last 128 cycles, whole periods of the channel's MASH pattern,
    give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at f_SC
