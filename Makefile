@@ -2,7 +2,7 @@ CONFIG := signoff/nukspur.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build setup test loop loop-full loop-bypass osc chain signoff plots clean
+.PHONY: all build setup test layout loop loop-full loop-bypass osc chain qdiv signoff plots clean
 
 all: build test
 
@@ -20,7 +20,18 @@ $(SETUP):
 
 -include mk/rtl.mk
 
-build: rtl
+build: rtl layout
+
+# LAYOUT
+# The drawn divider's GDS comes from its Magic script; it is built, never committed.
+layout: build/layout/qdiv.gds
+
+build/layout/qdiv.gds: layout/qdiv.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qdiv.tcl
+
+qdiv: build/layout/qdiv.gds
+	signoff run signoff/qdiv.toml
 
 test: setup build rtl-test
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +57,8 @@ signoff: setup build
 plots: setup
 	$(PYTHON) scripts/plot_tuning.py build/signoff/nukspur.sim.osc/spec/osc/tt/bands.txt doc/plots/tuning.png
 	$(PYTHON) scripts/plot_lock.py build/signoff/nukspur.sim.loop/spec/loop/tt doc/plots/lock.png
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/nukspur.sim.budget/spec/budget/tt/phase_noise.txt doc/plots/phase_noise_tt.png
+	klayout -zz -r layout/qdiv_png.py
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nukspur import lock  # noqa: E402
+from nukspur import fit, lock  # noqa: E402
 from nukspur.waves import WaveError  # noqa: E402
 
 # CHANNEL
@@ -103,6 +103,7 @@ OPEN_DONE = "open.done"
 PROBE_TABLE = "transistor_probe.txt"
 PROBE_DONE = "probe.done"
 MOVE_WAITS = 7200
+BESIDE_NICENESS = 5           # the settling run and the model's fits, beside the transistor run
 
 
 class BenchError(Exception):
@@ -221,11 +222,11 @@ def bias_point(folder):
 class Run:
     """One ngspice process on a deck, started at once."""
 
-    def __init__(self, path):
+    def __init__(self, path, niceness=0):
         self.path = path
+        command = ["nice", "-n", str(niceness), "ngspice", "-b", path.name] if niceness else ["ngspice", "-b", path.name]
         with open(path.with_suffix(".log"), "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
-                                            stderr=subprocess.STDOUT)
+            self.process = subprocess.Popen(command, cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
         self.status = self.usage = None
 
     def running(self):
@@ -636,17 +637,19 @@ def main():
         return bypass_check(folder, vdd, transistor_params, logic, moved)
 
     # SETTLING RUN AND TRANSISTOR CYCLES, SIDE BY SIDE
-    # The model's blocks are fitted meanwhile, for its own run from the same start.
+    # The model's blocks are fitted meanwhile, for its own run from the same start. The transistor run is the
+    # longest, so the settling run and the fits run at a lower priority.
     point = {"band": preset["band"], "vint": edges["vint"], "vprop": edges["vprop"], "f": edges["f"],
              "kvi": preset["kvi"], "kvp": preset["kvp"], "vcm": preset["vcm"]}
     fitted = {}
+    fit.NICENESS = BESIDE_NICENESS
     fitting = threading.Thread(target=fit_model, args=(folder / "model", vdd, point | {"preset_vint": preset["vint"]},
                                                        f_target, fitted))
     fitting.start()
     write_move(folder / "settle", moved["first"])
     settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
                               counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
-                              SETTLE_OPTIONS, move_control(switch, vdd)))
+                              SETTLE_OPTIONS, move_control(switch, vdd)), BESIDE_NICENESS)
     try:
         results = [settling.finish()] + ([transistor.finish()] if pipelined else [])
     finally:

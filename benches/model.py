@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -372,29 +373,257 @@ def model_params(blocks, osc, edges):
     params |= {"k_vi": f"{osc['k_vi']:.6e}", "k_vp": f"{osc['k_vp']:.6e}", "k_band": osc["band"],
                "vint_ref": f"{VINT_MIDDLE}", "vdd": os.environ["SIGNOFF_VDD"], "vcm": f"{osc['vcm']:.6f}"}
     params |= {key: f"{blocks[key]:.6e}" for key in
-               ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "c_i", "r_p", "c_p", "dac_lsb", "t_reset", "fb_high",
-                "preset_tau")}
+               ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "r_p", "dac_lsb", "t_reset", "fb_high", "preset_tau")}
+    params |= {"c_i": f"{blocks['c_i']:.6e}", "c_p": f"{blocks['c_p'] + blocks['c_p_load']:.6e}"}
     params |= {"t_d": f"{blocks['t_dac']:.6e}", "dac_width": f"{blocks['dac_width']:.6e}",
                "t_div": f"{blocks['t_qdiv'] + blocks['t_div']:.6e}"}
     # The model's PFD gives (up - down) t_reset at zero offset, and the offset carries the rest of the fitted charge.
     for path in ("i", "p"):
         share = (blocks[f"i_{path}_up"] - blocks[f"i_{path}_dn"]) * blocks["t_reset"]
         params[f"q_{path}_off"] = f"{blocks[f'q_{path}_zero'] - share:.6e}"
+    params |= {f"div_late{ratio}": f"{late:.6e}" for ratio, late in blocks["div_late"].items()}
+    params["div_idle"] = f"{blocks['div_idle']:.6e}"
     for name, terms in (("gamma_r", edges["gamma_rise"]), ("gamma_f", edges["gamma_fall"])):
         params |= {f"{name}{k}": f"{value:.6e}" for k, value in enumerate(terms)}
     return params
+
+
+# CHAIN DELAY BY RATIO
+# The chain's feedback edge moves with the ratio of the period that it begins. One run steps the modulus through
+# every ratio the MASH can give, each taken 2 ns after the feedback edge before, as the logic's falling-edge load
+# does. Only the delays against the ratio 23 are kept, and the two-rate fit gives the delay at 23 itself. The PFD
+# is enabled after the second edge, because an enabled PFD loads ck_fb more and delays it by a few picoseconds.
+CHAIN_SEQUENCE = (23, 23, 23, 20, 21, 22, 24, 25, 26, 27, 28)
+CHAIN_ENABLED = 2                     # first edge with the PFD enabled
+CHAIN_FIRST_EDGE = 4.8e-9             # ck_fb's first edge with the modulus at 23 from the start
+CHAIN_LOAD_AFTER = 2e-9
+CHAIN_RAMP = 60e-12                   # the logic bridge's edges
+
+CHAIN_RATIO_DECK = """divider chain of the model: ck_fb's delay against the ratio of the period it begins
+.option method=trap
+vdd vdd 0 {vdd}
+xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
+ccml vbn_cml 0 200f
+
+* QUADRATURE PHASES
+vi ck_in 0 pulse(0 {vdd} 1n 30p 30p {tin/2-30p} {tin})
+vib ck_inb 0 pulse({vdd} 0 1n 30p 30p {tin/2-30p} {tin})
+vq ck_q 0 pulse(0 {vdd} {1n+tin/4} 30p 30p {tin/2-30p} {tin})
+vqb ck_qb 0 pulse({vdd} 0 {1n+tin/4} 30p 30p {tin/2-30p} {tin})
+
+* MODULUS FROM THE SEQUENCE
+vm0 m0 0 pwl(@M0@)
+vm1 m1 0 pwl(@M1@)
+vm2 m2 0 pwl(@M2@)
+vm3 m3 0 pwl(@M3@)
+xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd 0 chain
+
+* PFD AS LOAD
+* ck_ref rises 200 ps before each feedback edge, as the reference leads it at the loop's close.
+vref ck_ref 0 pwl(@REF@)
+ven en 0 pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
+xpfd ck_ref ck_fb en up upb dn dnb early dac_pulse vdd 0 pfd
+
+.param tin=@TIN@
+.control
+set num_threads=1
+tran 5p @TSTOP@ 0 5p
+set wr_singlescale
+wrdata chain_ratios.txt v(ck_fb)
+quit
+.endc
+.end
+"""
+
+
+def chain_sequence_sources(vdd, period):
+    """Points of the modulus bits and of ck_ref for CHAIN_SEQUENCE, the PFD's enable and the run's end."""
+    edges = CHAIN_FIRST_EDGE + period * np.concatenate([[0], np.cumsum(CHAIN_SEQUENCE[:-1])])
+    bits = [[(0.0, vdd * ((23 - 16) >> bit & 1))] for bit in range(4)]
+    for edge, ratio in zip(edges[:-1], CHAIN_SEQUENCE[1:]):
+        for bit, points in enumerate(bits):
+            level = vdd * ((ratio - 16) >> bit & 1)
+            points += [(edge + CHAIN_LOAD_AFTER, points[-1][1]), (edge + CHAIN_LOAD_AFTER + CHAIN_RAMP, level)]
+    ref = [(0.0, 0.0)]
+    for edge in edges:
+        ref += [(edge - 200e-12, 0.0), (edge - 150e-12, vdd), (edge + 4.75e-9, vdd), (edge + 4.8e-9, 0.0)]
+    text = [" ".join(f"{t:.6e} {v:.4f}" for t, v in points) for points in bits + [ref]]
+    return text, edges[CHAIN_ENABLED - 1] + 5e-9, edges[-1] + 1e-9
+
+
+def chain_by_ratio(folder, vdd, t_div):
+    """Feedback edge delay against the ratio of the period it begins, less the delay at 23 (s), by ratio; and the
+    delay with the PFD disabled less the delay with it enabled (s)."""
+    level = (ROOT / fit.CHAIN_LEVEL).read_text()
+    level, count = re.subn(r"(?m)^xcnt\b.*\n", "", level)
+    if count != 1:
+        raise fit.FitError(f"{fit.CHAIN_LEVEL} no longer holds the prescaler where the chain deck expects it")
+    period = 1 / fit.CHAIN_RATES[0]
+    (m0, m1, m2, m3, ref), enable, tstop = chain_sequence_sources(vdd, period)
+    text = CHAIN_RATIO_DECK.replace(".option method=trap", ".option method=trap\n" + level)
+    path = fit.write(folder, "chain_ratios", text, {"TIN": f"{period:.6e}", "M0": m0, "M1": m1, "M2": m2, "M3": m3,
+                                                    "REF": ref, "ENABLE": f"{enable:.4e}",
+                                                    "ENABLE_END": f"{enable + 100e-12:.4e}", "TSTOP": f"{tstop:.4e}"})
+    _, cpu = fit.run(path)
+    rows = np.loadtxt(path.parent / "chain_ratios.txt")
+    edges = fit.rising_crossings(rows[:, 0], rows[:, 1], vdd / 2)
+    if len(edges) != len(CHAIN_SEQUENCE):
+        raise fit.FitError(f"the chain's ratio run gave {len(edges)} feedback edges, expected {len(CHAIN_SEQUENCE)}")
+    launched = edges - 1e-9 - t_div
+    delay = edges - 1e-9 - np.round(launched / period) * period
+    counted = np.diff(np.round(launched / period)).astype(int)
+    if np.any(counted != CHAIN_SEQUENCE[:-1]):
+        raise fit.FitError(f"the chain's ratio run counted {counted.tolist()}, asked {list(CHAIN_SEQUENCE[:-1])}")
+    # The first edge comes out of the chain's start and is left out.
+    base = delay[CHAIN_ENABLED]
+    late = {ratio: delay[k] - base for k, ratio in enumerate(CHAIN_SEQUENCE) if k > CHAIN_ENABLED}
+    return late, delay[CHAIN_ENABLED - 1] - base, cpu
+
+
+# REFERENCE BUFFER UNDER THE LOOP'S LOADS
+# The pump fit takes ck_ref's edge shape from this run. The buffer's own fit carries a 20 fF wiring estimate on
+# ck_ref, which the loop's netlist does not have. Its edge took 109 ps from 20 to 80 % at tt against the loop's
+# 60 ps, and the pumps' charge at zero offset then differed from the loop's by 0.5 fC (integral) and about 3 fC
+# (proportional). Here ck_ref drives the PFD, the proportional pump's latch and the filter's comparator clock, as
+# in the loop.
+LOADED_REFBUF_DECK = """reference buffer of the model: ck_ref's edges under the loop's loads, for the pump fit
+.option method=trap
+vdd vdd 0 {vdd}
+rrail vdd vdd_osc {rrail}
+vsquare square 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rsource square ref_in 50
+xbuf ref_in ck_ref vdd_osc 0 refbuf
+xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
+ccml vbn_cml 0 200f
+vfb fb 0 pulse(0 {vdd} 6.2n 100p 100p 4.9n 10n)
+xpfd ck_ref fb vdd up upb dn dnb early dac_pulse vdd 0 pfd
+xprop up upb dn dnb dac_pulse ck_ref 0 0 0 0 0 0 0 vprop vbn_cp vbp_cp vdd 0 cp_prop
+vint vint 0 @VINT@
+xlf vint vprop vcm 0 0 0 0 0 0 0 0 0 0 0 ck_ref vcmp vdd 0 lf
+cvcmp vcmp 0 5f
+.control
+set num_threads=1
+tran 5p 160n 0 5p
+set wr_singlescale
+wrdata loaded_refbuf.txt v(ck_ref)
+quit
+.endc
+.end
+"""
+
+
+def loaded_reference(folder, vdd, vint):
+    """ck_ref's waveform about its rising and falling crossings (s, V) and its high time (s), as fit.refbuf gives
+    them, with the loop's loads on ck_ref."""
+    path = fit.write(folder, "loaded_refbuf", LOADED_REFBUF_DECK, {"VINT": f"{vint:.6f}"})
+    _, cpu = fit.run(path)
+    rows = np.loadtxt(path.parent / "loaded_refbuf.txt")
+    time, out = rows[:, 0], rows[:, 1]
+    up = np.nonzero((out[:-1] < vdd / 2) & (out[1:] >= vdd / 2))[0]
+    down = np.nonzero((out[:-1] >= vdd / 2) & (out[1:] < vdd / 2))[0]
+    if len(up) < fit.REFBUF_EDGE or len(down) < fit.REFBUF_EDGE:
+        raise fit.FitError(f"the loaded reference buffer gave {len(up)} rising and {len(down)} falling edges")
+    found, crossed = {}, {}
+    grid = np.arange(-fit.EDGE_SPAN, fit.EDGE_SPAN + fit.SHAPE_STEP / 2, fit.SHAPE_STEP)
+    for name, index in (("rise", up[fit.REFBUF_EDGE - 1]),
+                        ("fall", down[np.searchsorted(down, up[fit.REFBUF_EDGE - 1])])):
+        edge = time[index] + (vdd / 2 - out[index]) * (time[index + 1] - time[index]) / (out[index + 1] - out[index])
+        crossed[name] = edge
+        found[f"wave_{name}"] = (grid, np.interp(edge + grid, time, out))
+    found["high_time"] = crossed["fall"] - crossed["rise"]
+    return found, cpu
+
+
+# LOAD ON V_PROP
+# The oscillator's varactors and the pump's output add to C_p, which the filter's fit measures alone. With the tank
+# running on the filter, a 2 fC step into V_prop gives its whole capacitance, less the filter's own. The varactors
+# rectify the tank's swing while it starts, so the node still drifts at the step. The drift is taken from two
+# windows before the step and carried across it, and the decay through R_p is taken out of the step. V_int is held
+# at the preset. Its own load is left out, because the loop's integral steps put it near 2 % of C_i.
+LOAD_CHARGE = 2e-15
+LOAD_STEP = 16e-9                     # after the tank's start
+LOAD_WINDOW = 1.5e-9                  # two windows before the step and one after it, from 1 ns on
+LOAD_WIDTH = 190e-12                  # the current pulse's flat 180 ps and half of its ramps
+
+LOAD_DECK = """filter node of the model: capacitance that the oscillator and the pump add at V_prop
+.option method=trap
+vsupply vdd 0 {vdd}
+rrail vdd vdd_osc {rrail}
+ikick tn tp pulse(0 1m 0 20p 20p 100p 1)
+vb0 b0 0 @B0@
+vb1 b1 0 @B1@
+vb2 b2 0 @B2@
+vb3 b3 0 @B3@
+vb4 b4 0 @B4@
+xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
+ccml vbn_cml 0 200f
+xvco tp tn vint vprop b0 b1 b2 b3 b4 vdd_osc 0 vco
+xcoil tp tn vdd_osc 0 coil
+xqdiv tp tn ck_in ck_inb ck_q ck_qb vbn_cml vdd 0 qdiv
+cli ck_in 0 10f
+clib ck_inb 0 10f
+clq ck_q 0 10f
+clqb ck_qb 0 10f
+
+* FILTER AND IDLE PUMP
+vint_force vint 0 @VINT@
+xlf vint vprop vcm 0 0 0 0 0 0 0 0 0 0 0 0 vcmp vdd 0 lf
+cvcmp vcmp 0 5f
+xcpp 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 vprop vbn_cp vbp_cp vdd 0 cp_prop
+iprop 0 vprop pulse(0 @CURRENT@ @T_PROP@ 10p 10p 180p 1)
+.ic v(xqdiv.l1p)={vdd-0.1} v(xqdiv.l1n)={vdd-0.5}
+* The kick runs' guesses for the bias, and V_cm and V_prop held at the corner's V_cm: with guesses alone, gmin
+* stepping overflowed a varactor's cosh at ff before source stepping found the point.
+.nodeset v(xbias.nb)=0.79 v(xbias.pb)=0.43 v(xbias.kick)=0 v(vbn_cml)=1.1
+.ic v(vcm)=@VCM@ v(vprop)=@VCM@
+.control
+set num_threads=1
+tran @TMAX@ @TSTOP@ 0 @TMAX@
+@MEASURES@
+quit
+.endc
+.end
+"""
+
+
+def prop_load(folder, vdd, osc, f_target, r_p, c_p):
+    """Capacitance (F) that the running oscillator and the idle pump add at V_prop."""
+    levels = loop.band_params(osc["band"])
+    starts = {"early": LOAD_STEP - 2 * LOAD_WINDOW, "late": LOAD_STEP - LOAD_WINDOW, "after": LOAD_STEP + 1e-9}
+    measures = [f"meas tran prop_{name} avg v(vprop) from={start:.6e} to={start + LOAD_WINDOW:.6e}"
+                for name, start in starts.items()]
+    fields = {f"B{bit}": levels[f"band{bit}"] * vdd for bit in range(5)} | {
+        "VINT": f"{osc['preset_vint']:.6f}", "VCM": f"{osc['vcm']:.6f}", "CURRENT": f"{LOAD_CHARGE / LOAD_WIDTH:.6e}",
+        "T_PROP": f"{LOAD_STEP:.6e}", "TMAX": f"{1 / f_target / 50:.4e}",
+        "TSTOP": f"{LOAD_STEP + 1e-9 + LOAD_WINDOW:.6e}", "MEASURES": "\n".join(measures)}
+    values, cpu = fit.run(fit.write(folder, "load", LOAD_DECK, fields))
+    early, late, after = (fit.figure(values, f"prop_{name}", "load") for name in starts)
+    # The window centres lie 1.5 ns apart before the step and 2.5 ns apart across it.
+    moved = after - late - (late - early) * (1e-9 + LOAD_WINDOW) / LOAD_WINDOW
+    if moved <= 0:
+        raise fit.FitError(f"the charge step moved V_prop by {moved * 1e3:.3f} mV")
+    whole = LOAD_CHARGE / moved
+    for _ in range(3):
+        whole = LOAD_CHARGE / (moved * np.exp((1e-9 + LOAD_WINDOW / 2) / (r_p * whole)))
+    if not c_p < whole < 3 * c_p:
+        raise fit.FitError(f"the charge step into V_prop gave {whole * 1e12:.3f} pF against C_p's {c_p * 1e12:.3f}")
+    return whole - c_p, cpu
 
 
 def fit_blocks(folder, vdd, osc, f_target):
     """Pumps, filter, chain and reference buffer at the corner, and the coupling at the oscillator's preset."""
     cpu = {}
 
-    # The pumps are fitted at the oscillator's preset and V_cm, on the reference buffer's own edges.
+    # The pumps are fitted at the oscillator's preset and V_cm, on the reference buffer's edges under the loop's
+    # loads.
     blocks, cpu["filter"] = fit.lf_values(folder, vdd)
     chained, cpu["chain"] = fit.chain(folder, ROOT, vdd)
     blocks |= chained
+    blocks["div_late"], blocks["div_idle"], cpu["chain_ratios"] = chain_by_ratio(folder, vdd, blocks["t_div"])
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
-    pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], buffer)
+    loaded, cpu["refbuf_loaded"] = loaded_reference(folder, vdd, osc["preset_vint"])
+    blocks["c_p_load"], cpu["load"] = prop_load(folder, vdd, osc, f_target, blocks["r_p"], blocks["c_p"])
+    pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], loaded)
     blocks |= pumped
 
     # COUPLING
@@ -418,9 +647,63 @@ def step_residues(error, ratios, first, fcw=FCW):
     return np.asarray(error[first:], float) - np.concatenate([[0.0], np.cumsum(moved)])
 
 
+# REFERENCE BUFFER THROUGH THE MOVE
+# The buffer's input is AC-coupled, so its delay settles for tens of cycles after the start and again after the
+# reference's move, by 10 ps a cycle at the close. The model's ck_ref takes the buffer's own edges from a run on the
+# same source, with the PFD enabled at the loop's close, because the enabled PFD loads ck_ref 2 ps more.
+REFBUF_MOVE_DECK = """reference buffer of the model: ck_ref edges through the loop bench's reference and its move
+.option method=trap
+vdd_buf vdd_buf 0 {vdd}
+rrail vdd_buf vdd_osc {rrail}
+vsource source 0 pwl(@SOURCE@)
+rsource source ref_in 50
+xbuf ref_in ck_ref vdd_osc 0 refbuf
+ven en_source 0 pwl(0 0 @CLOSE@ 0 @CLOSE_END@ {vdd})
+ren en_source en 50
+vfb fb 0 pwl(@FB@)
+xpfd ck_ref fb en up upb dn dnb early dac_pulse vdd_buf 0 pfd
+.control
+set num_threads=1
+tran 5p @TSTOP@ 0 5p
+set wr_singlescale
+wrdata refbuf_move.txt v(ck_ref)
+quit
+.endc
+.end
+"""
+
+
+def reference_edges(folder, vdd, reference, tstop):
+    """ck_ref's rising edges from the reference buffer on the loop bench's source: pulses from reference["first"],
+    moved after reference["switch"] by reference["shift"]. Each feedback edge of the PFD's load comes 250 ps after
+    the source's fall, near ck_ref's edge."""
+    period, high = 1 / F_REF, 4.9e-9
+    rises = [reference["first"] + k * period for k in range(int(tstop * F_REF) + 1)]
+    rises = [t for t in rises if t + high + 0.2e-9 < reference["switch"]]
+    moved = reference["switch"] + 4.8e-9 + reference["shift"]
+    rises += [moved + k * period for k in range(int((tstop - moved) * F_REF) + 1)]
+    rises = [t for t in rises if t + high + 0.6e-9 < tstop]
+    source, fb = [(0.0, 0.0)], [(0.0, 0.0)]
+    for rise in rises:
+        source += [(rise, 0.0), (rise + 100e-12, vdd), (rise + high + 100e-12, vdd), (rise + high + 200e-12, 0.0)]
+        edge = rise + high + 400e-12
+        fb += [(edge, 0.0), (edge + 50e-12, vdd), (edge + 1.4e-9, vdd), (edge + 1.45e-9, 0.0)]
+    fields = {"SOURCE": " ".join(f"{t:.6e} {v:.4f}" for t, v in source),
+              "FB": " ".join(f"{t:.6e} {v:.4f}" for t, v in fb),
+              "CLOSE": f"{CLOSE:.6e}", "CLOSE_END": f"{CLOSE + 100e-12:.6e}", "TSTOP": f"{tstop:.6e}"}
+    path = fit.write(folder, "refbuf_move", REFBUF_MOVE_DECK, fields)
+    _, cpu = fit.run(path)
+    rows = np.loadtxt(path.parent / "refbuf_move.txt")
+    edges = fit.rising_crossings(rows[:, 0], rows[:, 1], vdd / 2)
+    if len(edges) != len(rises):
+        raise BenchError(f"the reference buffer run gave {len(edges)} ck_ref edges for {len(rises)} source pulses")
+    return edges, cpu
+
+
 def agreement(folder, vdd, point, fitted, transistor):
     """The model started where the transistor loop starts, and its PFD error after the step against the
-    transistor's, cycle by cycle from the MASH's first period.
+    transistor's, cycle by cycle from the MASH's first period. The model's ck_ref takes the reference buffer's
+    edges on the same source.
 
     point holds the loop bench's band, V_int and V_prop, the transistor tank's frequency there, and the gains.
     transistor holds the residues and ratios from the MASH's first period on, and the index of the first closed
@@ -441,6 +724,14 @@ def agreement(folder, vdd, point, fitted, transistor):
                 "ref_shift": f"{reference['shift']:.9e}", "amp": loop.AMPLITUDE, "theta": loop.THETA,
                 "coupling": 1, "osc_phase": "0"}
     close, target = transistor["close"], transistor["residues"]
+
+    # The model's ck_ref keeps the buffer's delay against its last edge.
+    t_stop = transistor["t_close"] + (len(target) - close + 6) / F_REF
+    buffered, _ = reference_edges(folder, vdd, reference, t_stop)
+    ideal = reference["first"] + np.arange(len(buffered)) / F_REF
+    late = buffered - np.where(ideal > reference["switch"], ideal + reference["shift"], ideal)
+    (folder / "ref_late.txt").write_text("".join(f"{value:.6e}\n" for value in late - late[-1]))
+    settings["ref_file"] = folder / "ref_late.txt"
 
     def series(path):
         rows = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -531,6 +822,8 @@ def main():
     print(f"fit_preset_tau_ns = {blocks['preset_tau'] * 1e9:.4g}")
     print(f"fit_chain_delay_ps = {blocks['t_div'] * 1e12:.1f}")
     print(f"fit_chain_periods = {blocks['chain_periods']:.3f}")
+    print(f"fit_chain_idle_ps = {blocks['div_idle'] * 1e12:.2f}")
+    print(f"fit_cp_load_pf = {blocks['c_p_load'] * 1e12:.4g}")
     print(f"fit_qdiv_delay_ps = {blocks['t_qdiv'] * 1e12:.1f}")
     print(f"fit_fb_high_ps = {blocks['fb_high'] * 1e12:.1f}")
     print(f"fit_pfd_reset_ps = {blocks['t_reset'] * 1e12:.1f}")

@@ -1,67 +1,52 @@
-quadrature divider at 4.6 and 4.8 GHz with the chain and counter as loads
-.param fin=4.6e9 amp=0.25
+qdiv: quadrature spacing of the drawn divider alone at 4.60 and 4.80 GHz
+.param fin_10mhz=460 fin={fin_10mhz*1e7}
 
-* SUPPLIES AND BIAS
-vddq vddq 0 {vdd}
+* TANK DRIVE
+* The smallest tank swing is 0.382 V peak differential, at ss in band 13 with V_int = 0.9 V (4.58 GHz),
+* against 0.54 V at tt and 0.76 V at ff near 4.6 GHz. The common mode sits 5 to 9 mV under vdd at every
+* corner. Both come from 16 ns transients of the oscillator bench's circuit (oscillator, coil, the divider's
+* schematic as load) in the bands nearest 4.6 and 4.8 GHz at each corner.
+.param swing=0.191 common={vdd-0.007}
+* A 150 ohm source per side stands in for the tank's output resistance, which is not measured here.
+vtp stp 0 sin({common} {swing} {fin})
+vtn stn 0 sin({common} {-swing} {fin})
+rtp stp tp 150
+rtn stn tn 150
+
+* SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ibias vdd vbn 100u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* TANK-LIKE DRIVE
-* 0.5 V peak per side around 1.8 V, 150 ohm per side like the loaded tank
-vtp stp 0 sin(1.8 {amp} {fin})
-vtn stn 0 sin(1.8 {-amp} {fin})
-rtp stp tp 150
-rtn stn tn 150
+* DIVIDER AND EQUAL LOADS
+xdut tp tn i ib q qb vbn vdd 0 qdiv
+ci i 0 10f
+cib ib 0 10f
+cq q 0 10f
+cqb qb 0 10f
 
-* DIVIDER AND LOADS
-xq tp tn i ib q qb vbn vddq 0 qdiv
-x1 i ib 0 0 md1 o1 vbn vdd 0 div23_cml
-xcnt q qb 0 0 c0 c1 c2 c3 c4 vbn vdd 0 divcnt
-co1 o1 0 15f
-cmd1 md1 0 2f
-
-.ic v(xq.l1p)=1.7 v(xq.l1n)=1.3
 .option method=trap
-.tran 1p 8n 0 2p
 
 .control
 set num_threads=1
-foreach f 4.6e9 4.8e9
-  alterparam fin=$f
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(i) v(ib) v(q) v(qb)
+
+* 70 output cycles at 200 points a cycle of the input. The outputs take up to 12 cycles to start (the
+* schematic at ss), and the last 30 are measured.
+foreach tag 460 480
+  alterparam fin_10mhz=$tag
   reset
-  run
-  meas tran t1 when v(i)=0.9 rise=10
-  meas tran t2 when v(q)=0.9 rise=1 td=$&t1
-  meas tran t3 when v(ib)=0.9 rise=1 td=$&t2
-  meas tran t4 when v(qb)=0.9 rise=1 td=$&t3
-  meas tran t5 when v(i)=0.9 rise=1 td=$&t4
-  meas tran fi when v(i)=0.9 fall=1 td=$&t1
-  meas tran fq when v(q)=0.9 fall=1 td=$&t2
-  meas tran fib when v(ib)=0.9 fall=1 td=$&t3
-  meas tran fqb when v(qb)=0.9 fall=1 td=$&t4
-  meas tran iq avg i(vddq) from=4n to=8n
-  meas tran vs find v(vddq) at=4n
-  let period=t5-t1
-  let s1=abs(t2-t1-period/4)
-  let s2=abs(t3-t2-period/4)
-  let s3=abs(t4-t3-period/4)
-  let s4=abs(t5-t4-period/4)
-  let spacing=max(max(s1,s2),max(s3,s4))*1e12
-  let d1=abs((fi-t1)/period-0.5)
-  let d2=abs((fq-t2)/period-0.5)
-  let d3=abs((fib-t3)/period-0.5)
-  let d4=abs((fqb-t4)/period-0.5)
-  let duty=max(max(d1,d2),max(d3,d4))*100
-  let power=-iq*vs*1e3
-  let tag=floor($f/1e8+0.5)
-  echo spacing_err_ps_$&tag = $&spacing
-  echo duty_err_pct_$&tag = $&duty
-  let current=-iq*1e3
-  echo current_ma_$&tag = $&current
-  echo power_mw_$&tag = $&power
+  let f = $tag*1e7
+  let step = 1/(200*f)
+  let stop = 2*70/f
+  tran $&step $&stop 0 $&step
+  wrdata qdiv_$tag v(i) v(ib) v(q) v(qb)
+  destroy all
 end
-* Quit here, or batch mode runs the .tran card a second time.
 quit
 .endc
+
 .end

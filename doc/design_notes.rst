@@ -319,8 +319,26 @@ Model against the transistor loop after the step
    1.8 ps early to 1.7 ps late with the ratio of the next period (22 and 26 early, 25 late, fitted within
    0.07 ps on a 45-period run of the chain with the PFD as load at tt), which the model's fixed delay lacks. And
    on the first closed cycle, before the PFD has acted, the two residues already differ by 7.9 to 13.8 ps, more
-   than the chain explains. Not fixed yet: the model should take the chain's delay by the next ratio, and the
-   step at the enable should be found.
+   than the chain explains.
+
+   Replayed offline on that run's saved tables and fit logs (the transistor loop was not rerun), four changes to
+   the model brought the difference to 10.8, 15.4 and 7.6 %:
+
+   - The reference buffer's input is AC-coupled, so its delay settles again after the reference moves: the
+     transistor's ck_ref edges came 10.1 and 5.3 ps early on the two cycles before the close. The bench now runs
+     the buffer alone on the same source and move, and the model reads those edges. It also takes the chain's
+     delay by the next ratio from a chain deck that steps the modulus through 20 to 28 (27.2, 25.8, 21.9 %).
+   - The pump fit took its ck_ref edge from the buffer fit, whose 20 fF load gave a 109 ps edge against the
+     loop's 58 ps. The pumps are now fitted on ck_ref driving the loop's own loads.
+   - The first closed period ran 3.2 to 4.0 ps long on transistors, because an enabled PFD loads ck_fb more.
+     The chain deck enables the PFD after its second edge, and the model adds that delay while cp_en is low
+     (first closed cycle within 0.27, 0.48 and 0.73 ps).
+   - V_prop decays with about 34 ns in the loop, not R_p C_p alone: the tank's varactors and the pump add about
+     0.24 pF. A short deck steps 2 fC into V_prop with the tank running, and C_p takes that load.
+
+   What is left, 4 to 7 ps after the first five to seven closed cycles, may come from the unfitted load on V_int
+   (about 2 % of C_i), 0.15 fC of the integral pump's zero-offset charge and a 1.4 ps step in the transistor's
+   ck_ref near the 15th closed cycle.
 
 Planted R_p slip crashed the model bench
    The planted fault that draws R_p at half its length took the fitted bandwidth to 1.30, 1.01 and 1.37 MHz at
@@ -345,4 +363,15 @@ Trim windows inside a reference period
    moves the tank's frequency within every reference period, by about 400 ppm peak in 2 ns windows at ff, so a
    window that is not a whole number of periods reads its own part of the kick. The probe window is one period
    (13 to 23 ns) and the open window two (25 to 45 ns).
+
+Logic's long paths at the slow corner
+   The logic's first run through the stock flow (flow/, sky130hd, ss_n40C_1v60 and ff_n40C_1v95, 5 % derate)
+   held -15.8 ns of worst setup slack after the clock tree and -17.2 ns after global route, against 8 ns on ck_fb
+   and 10 ns on ck_ref. The longest paths: the MASH from the FCW load through both accumulators, the carry
+   limit and c2 (-16.4 ns at placement); the pattern from the phase reload through the sine table and the
+   6 by 15 multiply (-15.7 ns); the cancellation engine's theta and correlation sums (-10.6 to -12.7 ns); the
+   band search's count error and compare (-10.5 ns); and the lock detector's Gray decode and difference (-6.4
+   ns). No flow setting closes these. Each needs a register in rtl/ (a pipelined MASH 1-1 fed from the
+   registered acc1, a registered reload offset and table index, a registered count error and difference).
+   Detailed route had not finished after 65 minutes on two cores, so the flow is not yet a bench of the sign-off.
 

@@ -27,6 +27,7 @@ module nukspur_analog (
   real ref_delay  = 2e-9;      // first ck_ref rising edge
   real ref_switch = NEVER;     // ck_ref edges after this come ref_shift late
   real ref_shift  = 0.0;
+  real ref_late [$];           // added to each ck_ref edge in turn, from ref_file; the last one holds
   real vdd        = 1.8;
   real f_band [32];            // oscillator at vint_ref with V_prop at V_cm, Hz
   real vint_ref   = 0.9;
@@ -48,6 +49,8 @@ module nukspur_analog (
   real dac_width  = 1e-9;
   real t_reset    = 150e-12;   // PFD reset delay
   real t_div      = 0.5e-9;    // tank crossing to ck_fb edge
+  real div_late [32];          // added to t_div by the ratio of the period the edge begins
+  real div_idle   = 0.0;       // added to t_div while cp_en holds the PFD, a lighter load, in reset
   real fb_high    = 0.9e-9;
   real preset_tau = 63e-9;     // 63 % of a preset step at tt
   real comp_offset = 0.0;
@@ -179,6 +182,14 @@ module nukspur_analog (
     return code[6] ? -q : q;
   endfunction
 
+  function automatic real ref_edge(int k);
+    real t;
+    t = ref_delay + real'(k) / f_ref;
+    if (t > ref_switch) t = t + ref_shift;
+    if (ref_late.size() > 0) t = t + ref_late[k < ref_late.size() ? k : ref_late.size() - 1];
+    return t;
+  endfunction
+
   // PARAMETER INPUT
   function automatic void read_real(string name, inout real value);
     real found;
@@ -203,8 +214,13 @@ module nukspur_analog (
     if (t > now) #((t - now) * 1e12);
   endtask
 
+  // The logic loads the next period's modulus at ck_fb's fall, before the crossing that launches the edge. cp_en is
+  // read after every event, and the phase samples come every 1.25 ns, so an edge launched sooner than that after the
+  // enable can keep the idle delay.
   task automatic schedule_fb();
-    if (!fb_crossed) t_fb_next = crossing(fb_target) + t_div;
+    if (!fb_crossed)
+      t_fb_next = crossing(fb_target) + t_div + ($isunknown(mod) ? 0.0 : div_late[16 + int'(mod)])
+                + (cp_en ? 0.0 : div_idle);
   endtask
 
   task automatic pfd_both(real t);
@@ -219,8 +235,21 @@ module nukspur_analog (
     dn_on = 1'b0;
   endtask
 
+  task automatic read_ref_file(string name);
+    int  fd;
+    real value;
+    fd = $fopen(name, "r");
+    if (fd == 0) begin
+      $display("nukspur_analog: error: can't open ref_file %s", name);
+      $finish;
+    end
+    while ($fscanf(fd, "%f", value) == 1) ref_late.push_back(value);
+    $fclose(fd);
+  endtask
+
   task automatic read_parameters();
     for (int b = 0; b < 32; b++) f_band[b] = 4.7e9 * (1.0 - 0.008 * (b - 16));
+    for (int r = 0; r < 32; r++) div_late[r] = 0.0;
     for (int k = 0; k < 5; k++) begin
       gamma_r[k] = 0.0;
       gamma_f[k] = 0.0;
@@ -229,6 +258,7 @@ module nukspur_analog (
     read_real("ref_delay", ref_delay);
     read_real("ref_switch", ref_switch);
     read_real("ref_shift", ref_shift);
+    if ($value$plusargs("ref_file=%s", path)) read_ref_file(path);
     read_real("vdd", vdd);
     for (int b = 0; b < 32; b++) read_real($sformatf("f_band%0d", b), f_band[b]);
     read_real("vint_ref", vint_ref);
@@ -250,6 +280,8 @@ module nukspur_analog (
     read_real("dac_width", dac_width);
     read_real("t_reset", t_reset);
     read_real("t_div", t_div);
+    for (int r = 0; r < 32; r++) read_real($sformatf("div_late%0d", r), div_late[r]);
+    read_real("div_idle", div_idle);
     read_real("fb_high", fb_high);
     read_real("preset_tau", preset_tau);
     read_real("comp_offset", comp_offset);
@@ -294,13 +326,13 @@ module nukspur_analog (
     band_state   = 16;
     failures     = 0;
     cycle        = 0;
-    t_ref_next   = ref_delay;
+    t_ref_next   = ref_edge(0);
     t_ref_fall   = NEVER;
     t_fb_fall    = NEVER;
     t_packet     = NEVER;
     t_dac        = NEVER;
     t_cnt        = NEVER;
-    t_sample     = ref_delay;
+    t_sample     = t_ref_next;
     up_on        = 1'b0;
     dn_on        = 1'b0;
     dac_held     = '0;
@@ -356,8 +388,7 @@ module nukspur_analog (
           t_dac      = t_next + t_d + dac_width / 2.0;
           t_ref_fall = t_next + 0.5 / f_ref;
           cycle++;
-          t_ref_next = ref_delay + real'(cycle) / f_ref;
-          if (t_ref_next > ref_switch) t_ref_next = t_ref_next + ref_shift;
+          t_ref_next = ref_edge(cycle);
           check(!$isunknown({band, vpre, preset, cp_en, cnt_en, vfine, dac}), "unknown input");
           check(v_int > 0.0 && v_int < vdd, "V_int outside the rails");
         end

@@ -93,12 +93,19 @@ def write(folder, name, text, replace=None):
     return path
 
 
+# A bench whose fits run beside its own longest run lowers their priority.
+NICENESS = 0
+
+
 def run(path):
     """Run one deck in its folder; its printed figures and its CPU time (s)."""
     path = Path(path)
     log = path.with_suffix(".log")
+    command = ["ngspice", "-b", path.name]
+    if NICENESS:
+        command = ["nice", "-n", str(NICENESS)] + command
     with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     text = log.read_text(errors="replace")
     errors = [line for line in text.split("\n")

@@ -21,15 +21,23 @@ typical). We raised the bias from an early 0.53 vdd because the tails then sat a
 latches never switched. Each latch takes 600 uA from a 6x copy of the ``vbn_cml`` diode, into
 800 ohm ``res_high_po`` loads, for about 0.48 V of swing.
 
-Each latch output is AC-coupled (50 fF) into a self-biased inverter with a 40 k feedback resistor,
-then two more inverters. The p/n ratio of the later stages (3.6) balances the rise and fall delays,
-which is what sets the duty cycle. Weak cross-coupled inverters tie ``i`` to ``ib`` and ``q`` to
-``qb``. Every phase sees the same converter and the same load, because ``divcnt`` on ``q`` carries
+Each latch output is AC-coupled through an 8 by 8 um MIM capacitor into a self-biased inverter
+(W = 6.72/3.36) with a 40 k feedback resistor, then two more inverters (10.8/3 and 7.6/2). The p/n
+ratio of the later stages (3.6) balances the rise and fall delays, which is what sets the duty cycle.
+The first two stages are four and three times the sizes of the first schematic, and the capacitor
+grew from 5 by 5 um. With the old sizes the drawn wiring took the first inverter's gain, and the
+weak keepers held the second stage's outputs, so the extracted divider never toggled. With three
+and two times the sizes it toggled, but missed the spacing at ss by 10 ps, because the ``i`` duty
+cycle drifted. The larger stages raise the schematic's supply current at tt and 4.8 GHz from 2.15
+to 2.60 mA (bias diode included). The clock pairs and their bias are unchanged.
+
+Weak cross-coupled inverters tie ``i`` to ``ib`` and ``q`` to ``qb``. Every phase sees the same converter and the same load, because ``divcnt`` on ``q`` carries
 the same six CML clock pairs as ``div23_cml`` on ``i``.
 
-Note that the ring is symmetric, so a noiseless simulation can sit at its metastable point. Every
-bench sets ``.ic v(x.l1p)=1.7 v(x.l1n)=1.3`` on the I latch to start it, and a level above must do
-the same.
+Note that the ring is symmetric, so a noiseless simulation can sit at its metastable point. The
+schematic benches set ``.ic v(x.l1p)=1.7 v(x.l1n)=1.3`` on the I latch to start it, and a level
+above must do the same. The divider's own bench sets none, and the extracted divider started at
+every corner.
 
 =========  =====================================================================
 Port       Function
@@ -39,6 +47,58 @@ i, ib      I phase and complement, CMOS, loaded by ``div23_cml``
 q, qb      Q phase and complement, CMOS, loaded by ``divcnt``, lagging ``i`` by 90°
 vbn_cml    gate of the bias diode (nfet_01v8 W=2 L=0.5, 100 uA)
 =========  =====================================================================
+
+The layout (``layout/qdiv.tcl``, Magic) is one row of single-finger devices. Latch I stands left of
+the centre and latch Q mirrors it on the right. The pairs that carry the latch outputs meet in the
+middle, the tails stand at the outer ends, and the output slices I and IB sit left of latch I, Q and
+QB right of latch Q. Each latch output climbs beside its tail to a level that runs out over its
+slices to the coupling capacitors, and all four run equally far from the centre. The bias resistors
+hang under the latch, and the 1 pF common-mode capacitor sits left of the row.
+
+Symmetry between the four phases matters more than the total load. In the extracted netlist at tt
+and 4.8 GHz, 1 fF more on ``zib`` and ``zqb`` delayed ``ib`` and ``qb`` by 1.6 ps, and 1 fF more on a
+latch output moved its phase by about 0.5 ps. Three details keep the phases equal:
+
+- ``gp``, ``vbn_cml`` and ``gn`` take adjacent levels in that order, so the bias line couples
+  equally to both clocks.
+- The tracks of ``zi`` and ``zq``, one level below those of ``zib`` and ``zqb``, run 7.4 um further.
+- With equal capacitance on the latch outputs, latch Q led latch I by 0.7 ps and ``ib`` and ``qb``
+  came early. ``l1p``, ``l2p`` and ``l2n`` run 16.5, 30.5 and 6.5 um past the common end. These
+  lengths were set from runs of the extracted netlist with added capacitance, then confirmed by
+  the sign-off run.
+
+.. list-table:: Extracted wiring of the drawn divider (fF, to every other net)
+   :header-rows: 1
+
+   * - Nets
+     - I
+     - IB
+     - Q
+     - QB
+   * - Latch output (``l1n``, ``l1p``, ``l2n``, ``l2p``)
+     - 35.9
+     - 37.4
+     - 36.4
+     - 37.3
+   * - Converter input (``x``)
+     - 15.5
+     - 15.5
+     - 15.6
+     - 15.5
+   * - First inverter output (``y``)
+     - 11.6
+     - 11.4
+     - 11.6
+     - 11.5
+   * - Second inverter output (``z``)
+     - 21.5
+     - 21.6
+     - 21.5
+     - 21.6
+
+The block is 25,900 um2 with 612 fF of wiring in all. The latch outputs still carry more than three
+times the 10 fF we aimed for, mostly because the row is long and the tracks run far from the
+devices.
 
 Feedback chain
 --------------
@@ -135,35 +195,37 @@ c0 to c4   count of ``q`` rising edges modulo 32, CMOS, LSB first
 Results
 -------
 
-Each bench was run once at every corner. The tank drive is a sine of 0.25 V per side around 1.8 V
-(1.0 V peak-to-peak differential) from 150 ohm per side, except in the frequency sweep.
+Each bench was run once at every corner. The divider's own bench drives the tank ports with
+0.191 V per side around vdd less 7 mV from 150 ohm per side, the smallest swing the oscillator
+bench showed, and loads each output with 10 fF. The other benches drive 0.25 V per side around
+1.8 V, except the frequency sweep.
 
-.. list-table:: Quadrature divider (``benches/qdiv.sp``)
+.. list-table:: Quadrature divider, extracted (``benches/qdiv.sp``, ``signoff run signoff/qdiv.toml``)
    :header-rows: 1
 
    * - Corner
      - f_in (GHz)
      - Spacing error (ps)
-     - Duty error (%)
-     - Power (mW)
+     - Limit (ps)
    * - tt
      - 4.6 / 4.8
-     - 0.64 / 0.64
-     - 0.47 / 0.70
-     - 3.74 / 3.78
+     - 0.50 / 0.53
+     - 1.0
    * - ss
      - 4.6 / 4.8
-     - 0.36 / 0.40
-     - 0.38 / 0.20
-     - 3.17 / 3.20
+     - 0.27 / 0.29
+     - 1.0
    * - ff
      - 4.6 / 4.8
-     - 0.62 / 0.55
-     - 0.59 / 0.36
-     - 4.15 / 4.23
+     - 0.38 / 0.36
+     - 1.0
 
-These are nominal figures at the divider outputs. The mismatch run and the lane taps belong to the
-spine bench.
+The spacing error is the worst departure of the four rising edges from a quarter period over the
+last 30 of 70 output cycles. The schematic gave 0.026 ps at tt and 4.8 GHz in the same bench. These
+are nominal figures, and the mismatch run and the lane taps belong to the spine bench.
+
+The planted fault adds 45 um of metal3 to the ``i`` track (4.1 fF). It raises the spacing error to
+4.6, 10.9 and 3.6 ps at tt, ss and ff, and the row fails.
 
 .. list-table:: Divide range at 0.8 V peak-to-peak differential (scratch sweep, 3.0 to 6.6 GHz)
    :header-rows: 1
@@ -282,7 +344,7 @@ budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``.
 Not run
 -------
 
-- No mismatch run. The spacing and duty figures above are nominal.
+- No mismatch run. The spacing figures above are nominal.
 - No run at the crossed corners (slow and cold, fast and hot at low supply).
 - The quadrature divider bench was not rerun with the idle ``divcnt``. Its clock pairs now see a
   tail that is off, so the load on ``q``/``qb`` may differ from that on ``i``/``ib`` in lock.
@@ -317,6 +379,9 @@ Design failures
 - The ripple keepers (L = 1) held ``z`` at 0.7 V against the stacked pull-up at ss and ff, so
   ``c1`` never toggled and the count read 2 instead of 16. The keepers are now L = 4 and the
   pull-up devices twice as wide.
+- The drawn divider with the schematic's first converter sizes never toggled. Its latch outputs
+  carried 41 to 44 fF of wiring against the 3 fF estimated, and the converter nets 10 to 19 fF. A
+  mirrored floorplan, balanced levels and larger converter stages fixed it.
 - The first converter ratio (p/n = 2) gave a duty error of 3.1 % at 4.8 GHz. A ratio of 3.6 brings
   it under 0.7 % at every corner.
 - With the PFD on ``ck_fb`` the first cell's ``modin`` rose 370 ps after the launching ``i`` edge

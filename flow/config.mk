@@ -1,0 +1,41 @@
+export DESIGN_NAME     = nukspur_logic
+export DESIGN_NICKNAME = nukspur_logic
+export PLATFORM        = sky130hd
+
+# SOURCES
+# The delay cells of the lock detector come from the kit, so their RTL stand-in stays out.
+export NUKSPUR_FLOW = $(abspath $(dir $(DESIGN_CONFIG)))
+export NUKSPUR_RTL  = $(abspath $(NUKSPUR_FLOW)/../rtl)
+export VERILOG_FILES = $(filter-out %/nukspur_delay_cell.sv %/nukspur_core.sv,$(sort $(wildcard $(NUKSPUR_RTL)/*.sv))) \
+                       $(NUKSPUR_FLOW)/nukspur_delay_cell.v
+export SDC_FILE      = $(NUKSPUR_FLOW)/nukspur_logic.sdc
+
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# The kit's full adders make ripple chains of the MASH and pattern sums, so adders are left to ABC.
+export ADDER_MAP_FILE :=
+
+# CORNERS
+export KIT_LIB_DIR    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 4
+export PLACE_DENSITY     = 0.60
+
+# TIMING REPAIR
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.10
+export TNS_END_PERCENT    = 10
+
+# HOOKS
+export PRE_FLOORPLAN_TCL   = $(NUKSPUR_FLOW)/keep_delay_lines.tcl
+export POST_FINAL_REPORT_TCL = $(NUKSPUR_FLOW)/corner_report.tcl
+
+export OR_SEED   = 1
+export NUM_CORES = 2

@@ -23,8 +23,10 @@ MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither i
 the settling run only where 20 cycles with every block on transistors agree with it, at tt, ss and ff. The whole
 logic (registers, sequencer with a phase-aligned close, band search, lock detection, sign-LMS with the hop
 rescale) is written and runs around a real-number model of the loop, fitted to the transistor blocks at each
-corner. The jitter budget, the clock spine and the drawn divider are later work, and each stands in
-`signoff/pending`.
+corner. The jitter budget (`nukspur/budget.py`, bench `budget`) turns `.noise` and the oscillator's simulated
+impulse sensitivity into random-jitter estimates at every corner. The spacing meter (`nukspur/spacing.py`) is
+written and tested. The logic's flow configuration is in `flow/`, but the logic does not yet close timing at the
+slow corner. The clock spine and the drawn divider are later work. Each of these stands in `signoff/pending`.
 
 ## Results
 
@@ -113,8 +115,10 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
 6. **Model.** Beside the two runs, the bench fits the model's blocks at the corner (`benches/model.py`, as the
    `model` bench does) and runs the model from the transistor loop's band, V_int, tank frequency and gains. Its
    open-loop residue (PFD error less the MASH's accumulated phase from the MASH's first period) is placed on the
-   transistor's at the cycle before the close, and its pumps turn on at the same cycle of the MASH. `agree_err_pct`
-   is the largest difference of the two residues over the closed cycles both run, as a share of the 50 ps step.
+   transistor's at the cycle before the close, and its pumps turn on at the same cycle of the MASH. The model reads
+   the reference buffer's own edges after the move from a run of the buffer alone, and takes the chain's delay by
+   the next ratio and with the PFD disabled from a chain run through ratios 20 to 28. `agree_err_pct` is the
+   largest difference of the two residues over the closed cycles both run, as a share of the 50 ps step.
 
 The whole settling run on transistors is `make loop-full`. It has not been run. `make loop-bypass` runs the
 transistor cycles with and without device bypass and prints the largest difference of their feedback edges. At tt
@@ -157,6 +161,8 @@ landed, and device bypass is off in every transistor run. The whole `.ci/run` to
 | The settling run with every block on transistors (hours) | `make loop-full` |
 | The real-number model at a corner | `signoff sim signoff/nukspur.toml model --corner tt` |
 | The logic around the model | `signoff sim signoff/nukspur.toml logic` |
+| The jitter budget at a corner | `signoff sim signoff/nukspur.toml budget --corner tt` |
+| The oscillator's bands at a corner | `make osc` |
 | Plots from the last runs | `make plots` |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with its
@@ -175,8 +181,9 @@ which is not a sign-off.
 | `rtl/` | synthesisable SystemVerilog of the whole logic (`nukspur_logic`) and of its run-time core (`nukspur_core`); `rtl/cosim/` holds the d_cosim wrapper |
 | `model/` | the real-number model of the analog blocks and its Verilator testbenches |
 | `benches/` | ngspice decks, the loop bench's driver, and the behavioural stand-ins and fitted models in `standins/` |
-| `nukspur/` | measurement code (lock figures, band overlap, spur meter) and the model's block fits |
+| `nukspur/` | measurement code (lock figures, band overlap, spur meter, spacing meter), the jitter budget and the model's block fits |
 | `scripts/` | plots, and the per-cycle model that chose the MASH's lock-mode dither |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `flow/` | the stock OpenROAD flow's configuration for the logic, its constraints and its script |
 | `tests/` | tests of the measurement code and the logic, their cases, and planted faults |
 | `doc/` | design review, design notes, block notes and plots |
