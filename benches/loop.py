@@ -521,20 +521,15 @@ def main():
     plusargs = [f"+fcw={FCW:.9f}", f"+amp={AMPLITUDE}", f"+theta={THETA}"]
 
     # BIAS, THEN PRESET ON THE TRANSISTOR OSCILLATOR
-    # The start run solves the whole loop's operating point at the middle band beside the search, for the node
-    # guesses of every transistor run.
+    # The start run solves the whole loop's operating point at the preset, for the node guesses of every
+    # transistor run. At ff it fell to a transient operating point at band 16 and 0.9 V, which took over 12 minutes.
     BIAS.update(bias_point(folder))
-    middle = band_params(16) | {"vint_set": "0.9", "vprop_set": f"{BIAS['vcm']:.6f}"}
-    starting = Run(start_guess(folder / "start", middle, tmax, plusargs))
-    try:
-        preset = search(folder, f_target, tmax)
-        starting.finish()
-    finally:
-        starting.stop()
+    preset = search(folder, f_target, tmax)
+    codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
+    run_decks([start_guess(folder / "start", codes, tmax, plusargs)])
     held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
     NODESET.extend(nodeset(folder / "start" / "start.sp", held | {"vint", "vprop", "xloop.xqdiv.l1p",
                                                                     "xloop.xqdiv.l1n"}))
-    codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
 
     # TRANSISTOR RUN, OPEN FIRST
     # The transistor run starts at the search's preset with the pumps off. The search's tank carries 10 fF in place

@@ -351,8 +351,8 @@ Sign-off past its time on a slower machine
    The sign-off of commit 90f7350 took 84 minutes here, and on the CI machine the chain bench ran past its
    15 minutes at all three corners and the loop bench at ff past its 70, so the run failed after 92 minutes. The
    loop bench at ff and the planted bank fault's oscillator run (12 minutes, alone after the specification's
-   runs) set the length. The transistor run now starts once the search ends, with the whole-loop start run beside
-   the search and the gain steps beside the transistor run, in place of a separate 25 ns probe on transistors;
+   runs) set the length. The transistor run now starts once the search and the whole-loop start run end, with the
+   gain steps beside it, in place of a separate 25 ns probe on transistors;
    the tank runs at T_VCO/40 in the search and the transistor runs alike (0.2 % slow, the same in both); the loop
    closes at 115 ns; and the oscillator bench runs its three sweep voltages as three decks side by side at a lower
    priority (4.5 minutes at tt alone, from 17.5, with the same figures). The benches' time limits were raised so
@@ -374,4 +374,11 @@ Logic's long paths at the slow corner
    ns). No flow setting closes these. Each needs a register in rtl/ (a pipelined MASH 1-1 fed from the
    registered acc1, a registered reload offset and table index, a registered count error and difference).
    Detailed route had not finished after 65 minutes on two cores, so the flow is not yet a bench of the sign-off.
+
+Start run at the middle band at ff
+   To save its 1.7 minutes, the whole-loop start run was moved beside the search, at band 16 and 0.9 V, since its
+   solution only gives node guesses. With the larger converters of the drawn divider, its operating point at ff
+   then failed gmin and source stepping and fell to a transient operating point, which had run 12 minutes when the
+   sign-off was stopped. At the preset (band 23, 0.832 V) true gmin stepping converged, so the start run again
+   follows the search.
 

@@ -83,9 +83,9 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
 
 1. **Bias and preset.** The bias alone is solved at the corner, and every run holds its 22 nodes there at t = 0,
    since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain)
-   finds the band and V_int at the channel, FCW = 47 + 1/64. Beside the search, a 1.1 ns run of the whole loop at
-   the middle band with device bypass gives every node a starting guess (`.nodeset`), from which each transistor
-   run solves its own operating point with bypass off.
+   finds the band and V_int at the channel, FCW = 47 + 1/64. A 1.1 ns run of the whole loop at that preset with
+   device bypass gives every node a starting guess (`.nodeset`), from which each transistor run solves its own
+   operating point with bypass off.
 2. **Transistor run, open first.** The whole loop on transistors starts from the search's preset with the pumps
    off and the reference's edges at 2 ns + k·10 ns, while four steps of the search's deck give K_vi and K_vp. At
    23 ns the run writes its table, which gives its own tank's frequency over one reference period (13 to 23 ns),
