@@ -224,7 +224,9 @@ class Run:
 
     def __init__(self, path, niceness=0):
         self.path = path
-        command = ["nice", "-n", str(niceness), "ngspice", "-b", path.name] if niceness else ["ngspice", "-b", path.name]
+        command = ["ngspice", "-b", path.name]
+        if niceness:
+            command = ["nice", "-n", str(niceness)] + command
         with open(path.with_suffix(".log"), "w") as log:
             self.process = subprocess.Popen(command, cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
         self.status = self.usage = None
@@ -569,14 +571,15 @@ def main():
         # transistor chain's edges. The loop opened there gives the phase, and the reference's move shifts so that
         # the loop closes with it PHASE_ERROR ahead. A shift can move the cycle on which the FCW handshake lands,
         # and with it the MASH's start, so the open run repeats at the new place until the phase and the edges hold.
-        fit = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}", "osc_vprop": f"{edges['vprop']:.6f}",
-               "osc_kvi": f"{preset['kvi']:.6g}", "osc_kvp": f"{preset['kvp']:.6g}"}
+        fitted_osc = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}",
+                      "osc_vprop": f"{edges['vprop']:.6f}", "osc_kvi": f"{preset['kvi']:.6g}",
+                      "osc_kvp": f"{preset['kvp']:.6g}"}
         placement, shift, opened = LOGIC_DELAY + BRIDGE_DELAY, 0.0, []
         first_moved = switch + 4.8e-9
         for _ in range(OPEN_TRIES):
             counted = counted_logic(folder, plusargs, edges, placement)
-            base = fit | codes | {"tmax": f"{SETTLE_STEP:.6g}", "ref_delay": f"{REF_DELAY:.6g}",
-                                  "osc_phase": f"{oscillator_phase(edges, placement):.6f}"}
+            base = fitted_osc | codes | {"tmax": f"{SETTLE_STEP:.6g}", "ref_delay": f"{REF_DELAY:.6g}",
+                                         "osc_phase": f"{oscillator_phase(edges, placement):.6f}"}
             write_move(folder, first_moved + shift)
             simulate(folder, f"settle_open{len(opened)}", "loop.sp", base | {"tstop": f"{OPEN_END:.6g}", "t_close": "1"},
                      FITTED_FIRST, FITTED_LEVELS, counted, COUNTED_RIG, SETTLE_OPTIONS, move_control(switch, vdd))
