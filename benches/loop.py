@@ -103,7 +103,7 @@ OPEN_DONE = "open.done"
 PROBE_TABLE = "transistor_probe.txt"
 PROBE_DONE = "probe.done"
 MOVE_WAITS = 7200
-BESIDE_NICENESS = 5           # the settling run and the model's fits, beside the transistor run
+BESIDE_NICENESS = 5           # the model's fits, beside the transistor run
 
 
 class BenchError(Exception):
@@ -222,13 +222,11 @@ def bias_point(folder):
 class Run:
     """One ngspice process on a deck, started at once."""
 
-    def __init__(self, path, niceness=0):
+    def __init__(self, path):
         self.path = path
-        command = ["ngspice", "-b", path.name]
-        if niceness:
-            command = ["nice", "-n", str(niceness)] + command
         with open(path.with_suffix(".log"), "w") as log:
-            self.process = subprocess.Popen(command, cwd=path.parent, stdout=log, stderr=subprocess.STDOUT)
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
+                                            stderr=subprocess.STDOUT)
         self.status = self.usage = None
 
     def running(self):
@@ -635,8 +633,8 @@ def main():
         return bypass_check(folder, vdd, transistor_params, logic, moved)
 
     # SETTLING RUN AND TRANSISTOR CYCLES, SIDE BY SIDE
-    # The model's blocks are fitted meanwhile, for its own run from the same start. The transistor run is the
-    # longest, so the settling run and the fits run at a lower priority.
+    # The model's blocks are fitted meanwhile, for its own run from the same start, at a lower priority, since
+    # they are needed only after the transistor run.
     point = {"band": preset["band"], "vint": edges["vint"], "vprop": edges["vprop"], "f": edges["f"],
              "kvi": preset["kvi"], "kvp": preset["kvp"], "vcm": preset["vcm"]}
     fitted = {}
@@ -647,7 +645,7 @@ def main():
     write_move(folder / "settle", moved["first"])
     settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
                               counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
-                              SETTLE_OPTIONS, move_control(switch, vdd)), BESIDE_NICENESS)
+                              SETTLE_OPTIONS, move_control(switch, vdd)))
     try:
         results = [settling.finish()] + ([transistor.finish()] if pipelined else [])
     finally:

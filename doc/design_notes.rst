@@ -382,3 +382,12 @@ Start run at the middle band at ff
    sign-off was stopped. At the preset (band 23, 0.832 V) true gmin stepping converged, so the start run again
    follows the search.
 
+Settling run behind the transistor run at a lower priority
+   The settling run and the model's fits were given nice 5 beside the transistor run, which was the longest run
+   of the loop bench. In the sign-off run of commit 9666178 about fourteen runs shared the eight cores for its
+   first half hour, and the settling run, 850 s of CPU, then took 36 minutes at ss and ended after the transistor
+   run, so the lower priority lengthened the bench instead. The settling run is back at the transistor run's
+   priority; only the fits, needed after the transistor run, stay lower. In the same run the model bench at ff,
+   at its own lower priority, passed its 35-minute limit and was stopped, so the sign-off failed. Its limit is
+   60 minutes now, the budget bench's 40 and the oscillator bench's 60.
+

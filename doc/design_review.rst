@@ -72,8 +72,10 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Only the I phase drives the chain, which adds 10 to 18 fF to it and skews the quadrature by about 2 ps.
      - serious
      - Equal loads on all four phases; ``divcnt`` on Q is the load twin of the chain's first cell.
-     - Bench ``qdiv`` (run outside CI, and not rerun since ``divcnt`` idles with its tails off in lock, which may
-       move the load on Q against I). The spacing rows wait for ``spine`` and ``spacing_meter``.
+     - Row ``quadrature`` of ``signoff/qdiv.toml`` on the drawn divider's extraction, all four outputs loaded
+       equally: 0.53, 0.29 and 0.38 ps at tt, ss and ff against 1.0 ps in the sign-off run of commit 425d0a9.
+       The loop still simulates the divider's schematic, and the spacing rows at the lane taps wait for
+       ``spine`` and the mismatch bench.
    * - R9
      - The reference buffer kicks the tank on both edges, and the falling edge's term flips sign with the parity
        of FCW's integer part.
@@ -147,15 +149,14 @@ covering test belongs to later work, the row says so and names its key in ``sign
    * - R18
      - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
      - serious
-     - ``divcnt`` idles with its tails off while disabled, the gain steps and the first open transistor run go
-       side by side, and so do the settling run and the transistor cycles. The transistor run starts once the
-       preset is known and waits at the reference's move for the placement, so no open run repeats its start.
-     - Bench ``loop`` CPU times in the README. ``make loop-bypass`` ran the transistor cycles with and without
-       device bypass at tt: bypass saved 10 % of their CPU but moved their feedback edges by up to 5.6 ps, so it
-       is off. In the sign-off run the loop bench took 44.7, 43.9 and 51.5 minutes at tt, ss and ff, so the
-       45-minute aim is missed at ff, and the loop still closes at 120 ns, not 60, because the FCW handshake lands
-       about ten reference cycles after reset. The whole ``.ci/run`` took 72 minutes for commit 7f1e363 and 84,
-       past the 80 allowed, for 90f7350 on a slower host (loop bench 55.9, 54.2 and 64.7 minutes there).
+     - ``divcnt`` idles with its tails off while disabled. The transistor run starts once the search and the
+       1.1 ns start run end, measures its own tank and has its V_int trimmed by a bench switch, so no separate
+       probe runs first; the tank steps at T_VCO/40; the loop closes at 115 ns; the settling run, the fits and
+       the gain steps run beside the transistor run, and the oscillator bench runs as three decks.
+     - Bench ``loop`` CPU times in the README: the transistor run took 1,946, 1,771 and 2,434 s at tt, ss and ff
+       in the sign-off run of 9666178 (2,601, 2,439 and 2,925 s before), and the loop bench 50.6, 49.5 and
+       51.9 minutes with about fourteen runs on eight cores, so the 45-minute aim is still missed. That run
+       failed on the model bench's 35-minute limit at ff. Device bypass stays off (5.6 ps at tt).
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor

@@ -31,49 +31,77 @@ slow corner. The clock spine and the drawn divider are later work. Each of these
 ## Results
 
 Every figure in the table comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that
-`.ci/run` makes) of commit 90f7350, whose circuits, logic and benches this commit keeps unchanged, read from its
-benches' logs, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
+`.ci/run` makes) of commit 9666178, read from its benches' logs, except where a cell names commit 425d0a9, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written cells with junction areas and
-stated wire loads; no block is drawn yet. Model means the real-number model with its blocks fitted on the schematic
-at the corner.
+stated wire loads; the loop's benches simulate every block as schematic, the drawn divider included (its own
+extracted figures are below). Model means the real-number model with its blocks fitted on the schematic at the
+corner. Random jitter is an estimate from `.noise` device noise and the oscillator's simulated impulse
+sensitivity. That run failed: the model bench at ff passed its 35-minute limit, beside the loop benches, after
+printing its bandwidth and margin, and the chain bench was still running when the run was read. The cells marked
+425d0a9 come from the run of that commit, whose chain and model benches are the same as 9666178's. The commit
+after 9666178 raises the model, budget and oscillator benches' limits and runs the settling run at the transistor
+run's priority again; no sign-off has run on it.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency reached (GHz) | ≤ 4.60 | 4.223 | 4.004 | 4.462 | osc, schematic |
 | Highest frequency reached (GHz) | ≥ 4.80 | 5.448 | 5.253 | 5.624 | osc, schematic |
-| Least band overlap (share of a step) | ≥ 0.3334 | 0.771 | 0.386 | 0.889 | osc, schematic |
+| Least band overlap (share of a step) | ≥ 0.3334 | 0.771 | 0.385 | 0.890 | osc, schematic |
 | Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic |
-| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 67.9, 70.7 | osc, schematic |
+| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 68.0, 70.7 | osc, schematic |
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
-| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
-| Chain slack on the first cell's modulus input (ps) | > 0 | 128 | 16 | 193 | chain, schematic |
-| Phase error held, last 128 cycles (ps) | ≤ 20 | 5.59 | 4.74 | 11.66 | loop, settling run agreed by transistors |
-| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.50 ± 1.59 | 0.31 ± 1.16 | 1.20 ± 1.70 | loop, settling run agreed by transistors |
+| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic (425d0a9) |
+| Chain slack on the first cell's modulus input (ps) | > 0 | 133 | 19 | 196 | chain, schematic (425d0a9) |
+| Phase error held, last 128 cycles (ps) | ≤ 20 | 4.98 | 3.68 | 11.61 | loop, settling run agreed by transistors |
+| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.72 ± 1.67 | 0.36 ± 1.21 | 1.07 ± 1.77 | loop, settling run agreed by transistors |
 | Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors |
 | V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors |
-| Largest transistor edge from the settling run's (ps) | ≤ 10 | 4.24 | 4.76 | 3.41 | loop, transistors against settling run |
-| Model against transistors after the step (% of 50 ps) | ≤ 20 | 42.0 | 66.7 | 29.5 | loop, model against transistors |
-| Loop power without the spine (mW) | | 14.4 | 11.2 | 18.2 | loop, transistors |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 1.910 | 1.530 | 1.819 | model, schematic fits |
-| Phase margin (deg) | ≥ 55 | 58.1 | 59.3 | 53.9 | model, schematic fits |
-| Cold start to lock (us) | ≤ 10 | 6.18 | withheld | 6.44 | model, schematic fits |
-| Hop relock (us) | ≤ 3 | 2.64 | withheld | 2.40 | model, schematic fits |
-| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | −46.87 | −45.98 | −46.63 | model, schematic fits |
+| Largest transistor edge from the settling run's (ps) | ≤ 10 | 4.70 | 5.03 | 6.03 | loop, transistors against settling run |
+| Model against transistors after the step (% of 50 ps) | ≤ 20 | 10.3 | 15.0 | 8.5 | loop, model against transistors |
+| Loop power without the spine (mW) | | 15.2 | 12.1 | 19.1 | loop, transistors |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.087 | 1.720 | 1.942 | model, schematic fits |
+| Phase margin (deg) | ≥ 55 | 58.9 | 59.5 | 55.9 | model, schematic fits |
+| Cold start to lock (us) | ≤ 10 | 5.69 | 7.06 | 6.31 (425d0a9) | model, schematic fits |
+| Hop relock (us) | ≤ 3 | 2.56 | 4.96 | 2.48 (425d0a9) | model, schematic fits |
+| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | −46.38 | −45.19 | −46.61 (425d0a9) | model, schematic fits |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.80 | 1.02 | 0.58 | budget, schematic fits and `.noise` (estimate) |
+| Random and MASH quantization jitter (ps rms) | ≤ 1.5 (stretch) | 4.39 | 3.30 | 4.49 | budget, schematic fits and `.noise` (estimate) |
 | Logic bench cases failed, of 13 | 0 | 0 | | | logic, model at tt |
 | Outputs unknown after reset | 0 | 0 | | | reset, Icarus |
 
-At ss the model's lock run holds 37 ps, the integral pump's balance at the lock channel's V_int preset (1.26 V),
-so the model bench withholds the cold-start and hop times there; to 10 ppm alone they take 6.82 and 3.05 us. The
-pumps are now fitted on whole PFD cycles, whose slope on the proportional pump is 7 % below its static current, and
-that takes the phase margin at ff under its row. The model after the 50 ps step lacks the transistor chain's delay
-by the next period's ratio (−1.8 to +1.7 ps) and an 8 ps move of the transistor residue on the cycle the pumps are
-enabled, so it misses the agreement row at every corner. After calibration the worst line is the MASH's own; the
-coupling fitted on the imbalanced oscillator stays at −94 dBc or below, and the DAC's full scale is some 9,000
-times it (`dac_coupling_ratio`), since ten times would need an LSB under one electron. These rows stand in
-`signoff/pending` with their figures, and `doc/design_notes.rst` gives what is known of each.
+The hop at ss relocks to 10 ppm in 3.04 us, but its phase takes until 4.96 us to hold within 20 ps, against the
+3 us row. A model bench run at ss with the undrawn divider's smaller converters, whose delay was about 150 ps
+shorter there, read 3.04 us. It stands in `signoff/pending`, with the power row, which waits for the clock spine, and the rows of the
+spine, the mismatch bench and the flow. The random jitter is met at every corner. With the MASH's quantization
+jitter added it reads 3.3 to 4.5 ps against the 1.5 ps stretch row, since the MASH 1-1's phase error passes the
+2 MHz loop. After calibration the worst spur is the MASH's own line; the coupling fitted on the imbalanced
+oscillator stays at −94 dBc or below, and the DAC's full scale is 6,000 to 9,500 times it (`dac_coupling_ratio`),
+since ten times would need an LSB under one electron. `doc/design_notes.rst` gives what is known of each.
 
 The lock plot (`doc/plots/lock.png`, drawn by `scripts/plot_lock.py` from this run's tt loop folder) shows the
-settling run and the transistor cycles on one time axis.
+settling run and the transistor cycles on one time axis, and `doc/plots/phase_noise_tt.png`
+(`scripts/plot_phase_noise.py`, from this run's tt budget folder) the phase noise by source.
+
+## Drawn divider
+
+The quadrature divider is drawn by `layout/qdiv.tcl`, a Magic script that places the kit's device generators and
+wires them by hand: latch Q mirrors latch I about the cell's centre, the four CML-to-CMOS converters sit beside
+their latch nodes, and the four outputs and the clock inputs run on equal tracks. `signoff/qdiv.toml` (kind
+analog) judges the extraction alone with `benches/qdiv.sp`, which drives it at 4.60 and 4.80 GHz with the smallest
+tank swing (0.382 V peak differential, ss) through 150 ohm per side, all four outputs loaded by 10 fF. The
+extracted latch nodes carry about 36 fF of wiring against the 3 fF once estimated, so the converters' first two
+stages were made four and three times wider and their coupling capacitors 8 um square, which raised the divider's
+current from 2.15 to 2.60 mA at tt. The loop's benches still simulate the divider's schematic.
+
+| Figure (sign-off run of commit 425d0a9, extracted) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Quadrature error at 4.60 GHz (ps) | ≤ 1.0 | 0.501 | 0.267 | 0.378 |
+| Quadrature error at 4.80 GHz (ps) | ≤ 1.0 | 0.529 | 0.286 | 0.365 |
+| Area (um²), extracted wiring (fF) | | 25,874, 612 | | |
+
+DRC (KLayout and Magic), LVS and extraction are clean. The planted fault `tests/faults/qdiv_wire.patch` runs
+output i on 45 um of extra metal and is caught (quadrature 4.57, 10.92 and 3.61 ps at tt, ss and ff in the same run). The layout plot is
+`doc/plots/qdiv_layout.png`.
 
 ## How the loop is judged
 
@@ -131,23 +159,26 @@ cores (one thread a run, at most eight benches at once), and CPU time where the 
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Oscillator, 32 bands at three V_int | 17.5 min | 18.3 min | 22.2 min |
-| Chain at 4.8 GHz, 235 ns at an 8 ps step | 10.4 min | 9.9 min | 10.4 min |
-| Reference buffer | 4.0 min | 3.8 min | 4.2 min |
-| Model: block fits, model runs and the calibrated sweep | 13.3 min (760 s CPU) | 13.5 min (774 s) | 16.4 min (712 s) |
-| Logic around the model, 3.0 million model cycles | 6.3 min | | |
-| Loop bench, whole | 55.9 min | 54.2 min | 64.7 min |
-| Loop: 25 ns probe on transistors, CPU | 245 s | 264 s | 372 s |
-| Loop: settling run, 3.32 us, points and CPU | 104,478, 902 s | 98,609, 871 s | 108,791, 852 s |
-| Loop: transistor run, 325 ns from the start, points and CPU | 77,074, 2,601 s | 77,075, 2,439 s | 78,634, 2,925 s |
+| Oscillator, 32 bands at three V_int, three decks side by side | 18.4 min | 19.4 min | 27.9 min |
+| Chain at 4.8 GHz, 235 ns at an 8 ps step (425d0a9) | 5.5 min | 5.0 min | 6.5 min |
+| Reference buffer | 3.8 min | 3.7 min | 4.2 min |
+| Model: block fits, model runs and the calibrated sweep | 29.8 min (918 s CPU) | 27.7 min (881 s CPU) | over 35 min, stopped |
+| Jitter budget: impulse sensitivity, .noise and fits | 18.0 min (496 s CPU) | 19.3 min (526 s CPU) | 21.3 min (589 s CPU) |
+| Logic around the model, 3.0 million model cycles | 6.0 min (331 s CPU) |  |  |
+| Loop bench, whole | 50.6 min | 49.5 min | 51.9 min |
+| Loop: settling run, 3.315 us, points and CPU | 104,499, 1,106 s | 98,550, 1,033 s | 108,765, 1,141 s |
+| Loop: transistor run, 320 ns from the start, points and CPU | 60,827, 1,946 s | 60,827, 1,771 s | 63,653, 2,434 s |
 
-The transistor run now starts as soon as the preset is known and waits at the reference's move for the placement,
-so the open run of 45 ns no longer repeats its start. In the sign-off run of commit 7f1e363, with the same decks
-and the same figures, the loop bench took 44.7, 43.9 and 51.5 minutes at tt, ss and ff (55 at tt before the
-change). In the run above every bench's CPU time came out 10 to 20 % higher on the same points, and the loop bench
-took 55.9, 54.2 and 64.7 minutes, so the 45 minutes aimed at is missed at ff in both runs and at every corner in
-this one. Its limit in the configuration is 70. The loop still closes at 120 ns, once the FCW handshake has
-landed, and device bypass is off in every transistor run. The whole `.ci/run` took 84 minutes (380 minutes of CPU), past the 80 allowed, against 72 for the run of 7f1e363, and ended `SIGNOFF OPEN` with 19 of the 32 specification items met and every other one in `signoff/pending`.
+The loop bench starts its transistor run as soon as the search and the 1.1 ns start run have ended, and the
+transistor run measures its own tank, so no separate probe on transistors runs before it. The tank steps at
+T_VCO/40 in the search and in the transistor run (0.2 % slow, the same in both), which cut the transistor run's
+points by a fifth, and the loop closes at 115 ns. The model's fits run at a lower priority beside the
+transistor run, and so do the model and budget benches and the oscillator bench's three decks. Device bypass stays
+off in every transistor run. In the run above the settling run was at the lower priority too and ended after the
+transistor run (design notes), and the oscillator, model and budget benches took two to three times their time
+alone, because about fourteen runs shared the eight cores for the first half hour. The specification's runs took
+56 minutes and the model bench at ff ran past its limit, so that sign-off failed. The run of 425d0a9 stopped its
+loop benches on a program fault, so no complete `.ci/run` of this code has been timed.
 
 ## Commands
 

@@ -35,7 +35,8 @@ lock detection on `ck_ref` and `ck_fb`, and the sign-LMS. It presets V_int throu
 bit (`early`).
 
 The analog blocks are hand-written SPICE subcircuits, one per leaf block, and the logic is synthesisable
-SystemVerilog (`nukspur_logic`). No block is drawn yet, so every analog figure below is schematic or model.
+SystemVerilog (`nukspur_logic`). The quadrature divider is drawn and judged on its extraction alone; the loop's
+figures below are schematic or model.
 
 ## Pins
 
@@ -324,53 +325,53 @@ to state 0.
 ## Electrical characteristics
 
 Every row of the specification and of the project's own configuration is listed. Each figure names its run in
-the Run column: 90f7350 is `signoff run signoff/nukspur.toml` in a clean clone of commit 90f7350. Schematic means
+the Run column: 9666178 is `signoff run signoff/nukspur.toml` in a clean clone of commit 9666178, and 425d0a9
+the same for that commit, whose chain and model benches are the same (the run of 9666178 stopped its model bench
+at ff on a time limit and its chain bench was still running when it was read). Schematic means
 the hand-written cells with junction areas and stated wire loads. Model means the real-number model with its blocks
-fitted on the schematics at the corner. No figure is extracted yet. The loop rows take the two-run form: the
+fitted on the schematics at the corner. The divider's quadrature row is on its extraction (`signoff/qdiv.toml`). The loop rows take the two-run form: the
 settling run (fitted oscillator and dividers) gives the figure, which stands only where 20 reference cycles with
 every block on transistors agree with it.
 
 | Parameter | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached (GHz) | ≤ 4.60, own row at tt | RUN | RUN | RUN | osc, schematic | RUN | met |
-| Highest frequency reached (GHz) | ≥ 4.80, own row at tt | RUN | RUN | RUN | osc, schematic | RUN | met |
-| Least band overlap (share of a step) | ≥ 0.3334, own row at tt | RUN | RUN | RUN | osc, schematic | RUN | met |
-| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | RUN | RUN | RUN | osc, schematic | RUN | met |
-| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | no row | RUN | RUN | RUN | osc, schematic | RUN | |
-| Phase error held, last 128 cycles (ps) | ≤ 20, own row at tt | RUN | RUN | RUN | loop, settling run agreed by transistors | RUN | met |
-| Frequency error, last 128 cycles (ppm) | ≤ 10, own row at tt | RUN | RUN | RUN | loop, settling run agreed by transistors | RUN | met |
-| Transistor periods counted wrong, of 21 | 0 (own row) | RUN | RUN | RUN | loop, transistors | RUN | met |
-| V_int moves with the PFD's summed error | 1 (own row) | RUN | RUN | RUN | loop, transistors | RUN | met |
-| Model against transistors after a 50 ps step (%) | ≤ 20 | RUN | RUN | RUN | loop, model against transistors | RUN | not met |
+| Lowest frequency reached (GHz) | ≤ 4.60, own row at tt | 4.223 | 4.004 | 4.462 | osc, schematic | 9666178 | met |
+| Highest frequency reached (GHz) | ≥ 4.80, own row at tt | 5.448 | 5.253 | 5.624 | osc, schematic | 9666178 | met |
+| Least band overlap (share of a step) | ≥ 0.3334, own row at tt | 0.771 | 0.385 | 0.890 | osc, schematic | 9666178 | met |
+| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic | 9666178 | met |
+| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | no row | 76.5, 79.7 | 65.8, 68.5 | 68.0, 70.7 | osc, schematic | 9666178 |  |
+| Phase error held, last 128 cycles (ps) | ≤ 20, own row at tt | 4.98 | 3.68 | 11.61 | loop, settling run agreed by transistors | 9666178 | met |
+| Frequency error, last 128 cycles (ppm) | ≤ 10, own row at tt | 0.72 ± 1.67 | 0.36 ± 1.21 | 1.07 ± 1.77 | loop, settling run agreed by transistors | 9666178 | met |
+| Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors | 9666178 | met |
+| V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors | 9666178 | met |
+| Model against transistors after a 50 ps step (%) | ≤ 20 | 10.3 | 15.0 | 8.5 | loop, model against transistors | 9666178 | met |
 | Loop plus spine power (mW) | ≤ 90 at tt | | | | loop, transistors | | not built |
-| Loop power without the spine (mW) | no row | RUN | RUN | RUN | loop, transistors | RUN | |
-| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | RUN | RUN | RUN | model | RUN | met |
-| Hop relock with stored codes (µs) | ≤ 3 | RUN | RUN | RUN | model | RUN | not met at ss |
-| Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | RUN | RUN | RUN | model | RUN | met |
-| Same, stretch | ≤ −45 | RUN | RUN | RUN | model | RUN | stretch |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | RUN | RUN | RUN | model | RUN | met |
-| Phase margin (deg) | ≥ 55 | RUN | RUN | RUN | model | RUN | met |
-| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 | RUN | RUN | RUN | budget, schematic, estimate from device noise | RUN | met |
-| Same, stretch | ≤ 1.2 | RUN | RUN | RUN | budget, schematic, estimate from device noise | RUN | stretch |
-| Random and MASH quantization jitter (ps rms) | ≤ 1.5, stretch | RUN | RUN | RUN | budget, schematic, estimate | RUN | stretch, not met |
+| Loop power without the spine (mW) | no row | 15.2 | 12.1 | 19.1 | loop, transistors | 9666178 |  |
+| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 5.69 | 7.06 | 6.31 | model | 9666178, ff 425d0a9 | met |
+| Hop relock with stored codes (µs) | ≤ 3 | 2.56 | 4.96 | 2.48 | model | 9666178, ff 425d0a9 | not met at ss |
+| Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | −46.38 | −45.19 | −46.61 | model | 9666178, ff 425d0a9 | met |
+| Same, stretch | ≤ −45 | −46.38 | −45.19 | −46.61 | model | 9666178, ff 425d0a9 | stretch, met |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.087 | 1.720 | 1.942 | model | 9666178 | met |
+| Phase margin (deg) | ≥ 55 | 58.9 | 59.5 | 55.9 | model | 9666178 | met |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 | 0.80 | 1.02 | 0.58 | budget, schematic, estimate from device noise | 9666178 | met |
+| Same, stretch | ≤ 1.2 | 0.80 | 1.02 | 0.58 | budget, schematic, estimate from device noise | 9666178 | stretch |
+| Random and MASH quantization jitter (ps rms) | ≤ 1.5, stretch | 4.39 | 3.30 | 4.49 | budget, schematic, estimate | 9666178 | stretch, not met |
 | Quadrature spacing error at the lane taps (ps) | ≤ 3, corners and 20-sample 3σ | | | | spine, extracted divider | | not built |
 | Duty-cycle error at the lane taps (%) | ≤ 2, corners and 20-sample 3σ | | | | spine, extracted divider | | not built |
-| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic | 90f7350 | met |
-| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic | 90f7350 | met |
-| Chain slack on the first cell's modulus input (ps) | no row | 128 | 16 | 193 | chain, schematic | 90f7350 | |
-| Logic bench cases failed | 0 at tt | RUN | | | logic, model at tt | RUN | met |
-| Logic outputs unknown after reset | 0 | 0 | | | reset, Icarus | 90f7350 | met |
+| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic | 9666178 | met |
+| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic | 425d0a9 | met |
+| Chain slack on the first cell's modulus input (ps) | no row | 133 | 19 | 196 | chain, schematic | 425d0a9 |  |
+| Logic bench cases failed | 0 at tt | 0 |  |  | logic, model at tt | 9666178 | met |
+| Logic outputs unknown after reset | 0 | 0 |  |  | reset, Icarus | 9666178 | met |
 | Routing, DRC and antenna violations of the logic | 0 | | | | flow | | not run |
 | Setup and hold slack of the logic, 5 % derate (ns) | ≥ 0 | | | | flow | | not run |
 
 The status column follows the pending list (`signoff/pending`), which holds each open row with its reason:
 
-- The model misses the transistor cycles after the step because it lacks the transistor chain's delay by the next
-  period's ratio, and the two residues already differ on the first closed cycle.
 - The power row needs the clock spine, so the loop bench prints the loop's own power.
-- The hop at ss reads just over 3 µs (3.04 µs on the model bench with R_p 22 kΩ).
+- The hop at ss holds its phase after 4.96 µs (3.04 µs to 10 ppm alone).
 - The spacing and duty rows need the spine, the drawn divider and the mismatch bench.
-- The logic has not been through the stock OpenROAD flow.
+- The logic's flow (`flow/`) does not close timing at the slow corner yet (−17.2 ns after global route).
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
 the budget bench combines `.noise` at 16 bias points of the cycle with the oscillator's impulse sensitivity from
@@ -382,19 +383,21 @@ total and is printed beside it.
 ![Band tuning](plots/tuning.png)
 
 Tuning curves of the 32 bands against V_int with V_prop at 0.9 V (osc bench, tt, schematic). The committed plot
-was drawn from the oscillator bench's table at tt and dates from commit fe0b2cf. `make plots` redraws it from the
+was drawn from the oscillator bench's table at tt in the sign-off run of 9666178. `make plots` redraws it from the
 last sign-off's tt folder.
 
 ![Lock transient](plots/lock.png)
 
-Lock at FCW = 47 + 1/64 (loop bench, tt, sign-off run of 90f7350). V_int and the PFD error less the MASH's
+Lock at FCW = 47 + 1/64 (loop bench, tt, sign-off run of 90f7350; not yet redrawn). V_int and the PFD error less the MASH's
 accumulated phase are shown for the settling run (oscillator and dividers fitted, schematic) and the transistor
 cycles (every block, schematic) on one time axis. In that run the loop closed at 120 ns, and it now closes at
 115 ns.
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-Phase noise at the oscillator by source (budget bench, tt, schematic, run RUN), an estimate from device noise.
+Phase noise at the oscillator by source (budget bench, tt, schematic, sign-off run of 9666178), an estimate from device noise.
 The dashed line is the MASH's quantization noise, which is not random noise.
 
-A layout plot is not given, because no block is drawn yet. The quadrature divider is the first block to be drawn.
+![Quadrature divider layout](plots/qdiv_layout.png)
+
+The drawn quadrature divider (`layout/qdiv.tcl`, Magic, 25,874 um²), the only block drawn so far.
