@@ -177,8 +177,9 @@ transistor run, and so do the model and budget benches and the oscillator bench'
 off in every transistor run. In the run above the settling run was at the lower priority too and ended after the
 transistor run (design notes), and the oscillator, model and budget benches took two to three times their time
 alone, because about fourteen runs shared the eight cores for the first half hour. The specification's runs took
-56 minutes and the model bench at ff ran past its limit, so that sign-off failed. The run of 425d0a9 stopped its
-loop benches on a program fault, so no complete `.ci/run` of this code has been timed.
+59 minutes and the model bench at ff ran past its limit, so that sign-off failed (whole `.ci/run` 67 minutes;
+the planted faults were caught and `signoff/qdiv.toml` passed). The run of 425d0a9 stopped its
+loop benches on a program fault.
 
 ## Commands
 
