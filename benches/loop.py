@@ -298,22 +298,24 @@ def reference_switch():
     return REF_DELAY + cycles / F_REF + 5.2e-9
 
 
-def write_move(folder, moved):
-    """move.raw: the time of the reference's first rise after the move, as an ngspice constants plot."""
+def write_constant(folder, stem, title, name, value):
+    """stem.raw: one value as an ngspice constants plot, which a waiting run loads. It is written under another name
+    and renamed, so the run never reads half a file."""
     folder.mkdir(parents=True, exist_ok=True)
-    staged = folder / "move.part"
-    staged.write_text("Title: reference move\nDate: none\nPlotname: move\nFlags: real\nNo. Variables: 1\n"
-                      f"No. Points: 1\nVariables:\n\t0\tref_moved\tnotype\nValues:\n 0\t{moved:.15e}\n")
-    staged.rename(folder / "move.raw")
+    staged = folder / f"{stem}.part"
+    staged.write_text(f"Title: {title}\nDate: none\nPlotname: {stem}\nFlags: real\nNo. Variables: 1\n"
+                      f"No. Points: 1\nVariables:\n\t0\t{name}\tnotype\nValues:\n 0\t{value:.15e}\n")
+    staged.rename(folder / f"{stem}.raw")
+
+
+def write_move(folder, moved):
+    """move.raw: the time of the reference's first rise after the move."""
+    write_constant(folder, "move", "reference move", "ref_moved", moved)
 
 
 def write_trim(folder, vint):
-    """trim.raw: the V_int to which the trim switch sets the integral node, as an ngspice constants plot."""
-    folder.mkdir(parents=True, exist_ok=True)
-    staged = folder / "trim.part"
-    staged.write_text("Title: V_int trim\nDate: none\nPlotname: trim\nFlags: real\nNo. Variables: 1\n"
-                      f"No. Points: 1\nVariables:\n\t0\tvint_trim\tnotype\nValues:\n 0\t{vint:.15e}\n")
-    staged.rename(folder / "trim.raw")
+    """trim.raw: the V_int to which the trim switch sets the integral node."""
+    write_constant(folder, "trim", "V_int trim", "vint_trim", vint)
 
 
 def write_wait(folder):
@@ -533,7 +535,7 @@ def main():
 
     # TRANSISTOR RUN, OPEN FIRST
     # The transistor run starts at the search's preset with the pumps off. The search's tank carries 10 fF in place
-    # of the chain and runs about 100 ppm fast of the loop's, so the run measures its own tank from PROBE_FROM to
+    # of the chain and runs 50 to 130 ppm off the loop's, so the run measures its own tank from PROBE_FROM to
     # PROBE_END and waits there. The trim switch then sets V_int to the channel through K_vi from the gain steps,
     # which run meanwhile. At ALIGN_END the run writes the open loop's table, which gives the chain's edges and the
     # tank's frequency to the settling run, and what is left of the error stands as the loop's start-up frequency
