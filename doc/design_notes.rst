@@ -391,3 +391,19 @@ Settling run behind the transistor run at a lower priority
    at its own lower priority, passed its 35-minute limit and was stopped, so the sign-off failed. Its limit is
    60 minutes now, the budget bench's 40 and the oscillator bench's 60.
 
+Fitted oscillator's settings named like a module
+   The loop bench kept the fitted oscillator's settings in a local variable named ``fit``, which hid the module
+   ``nukspur.fit`` once the bench began to set that module's priority, and the loop bench stopped at every corner
+   after its open runs. The settings are now ``fitted_osc``.
+
+Load deck's operating point at ff
+   The deck that measures the load on V_prop failed at ff: gmin stepping overflowed a varactor's cosh before
+   source stepping found the point, and the error line stops the fit. With V_cm and V_prop held at the corner's
+   V_cm as initial conditions, source stepping converges without the error.
+
+Buffer's slew read on two edges at ss
+   The jitter budget first read the reference buffer's input slew between two fixed levels, each on its eighth
+   fall. At ss the start-up crossed one level once more than the other, so the two times came from different
+   edges and the edge jitter read 210 ps (rj 45.7 ps). The slew is now read 20 mV either side of the node's own
+   trip point on the last edge: 0.22 ps an edge at ss, rj 1.02 ps.
+

@@ -117,8 +117,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - serious
      - The settling run lasts 3.2 us after the close, its window holds the last 128 cycles, and the bench prints
        the slope's standard error beside ``freq_err_ppm``.
-     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``): 0.50 +- 1.59, 0.31 +- 1.16 and
-       1.20 +- 1.70 ppm over 128 cycles at tt, ss and ff in the sign-off run.
+     - Bench ``loop`` (``window_cycles``, ``freq_err_stderr_ppm``): 0.72 +- 1.67, 0.36 +- 1.21 and
+       1.07 +- 1.77 ppm over 128 cycles at tt, ss and ff in the sign-off run of 9666178.
    * - R15
      - With only an LSB dither the MASH repeats a short pattern whose low harmonics pass the loop, about -27 dBc
        at f_SC at the quadrature outputs in the typical settling run.
@@ -144,8 +144,8 @@ covering test belongs to later work, the row says so and names its key in ``sign
        each of the 20 transistor cycles lies within 10 ps of the settling run's on the same cycle; otherwise it
        prints them as ``settle_phase_err_ps`` and ``settle_freq_err_ppm``, which no row reads.
      - Bench ``loop`` (``agree_max_ps``, ``transistor_ratio_errors``, ``transistor_settle_ratio_errors``): at
-       tt, ss and ff in the sign-off run every transistor ratio was right and the largest difference 4.24, 4.76
-       and 3.41 ps, so rows ``lock`` and ``lock_freq`` stand met at 5.59, 4.74 and 11.66 ps.
+       tt, ss and ff in the sign-off run of 9666178 every transistor ratio was right and the largest difference
+       4.70, 5.03 and 6.03 ps, so rows ``lock`` and ``lock_freq`` stand met at 4.98, 3.68 and 11.61 ps.
    * - R18
      - The sign-off took 91 minutes, and the ten transistor cycles took 29 minutes at tt and over 55 at ff.
      - serious
