@@ -127,9 +127,9 @@ covering test belongs to later work, the row says so and names its key in ``sign
        the held difference kept in acc2. The per-cycle model ``scripts/mash_tones.py`` puts the worst MASH tone at
        -46.7 dBc at the quadrature outputs (46 + 1/16), and below -50 dBc at every other channel of its table.
      - The per-cycle model, the loop bench's line at f_SC (``residue_fsc_dbc``), and bench ``model``'s largest
-       tone with the DAC off and no coupling (``mash_tone_dbc``): -42.8 dBc at tt in the sign-off run, at
-       0.78 MHz on 46 + 1/64. The -50 dBc aim is missed; the spur row after calibration holds at -46.9, -46.0 and
-       -46.6 dBc at tt, ss and ff.
+       tone with the DAC off and no coupling (``mash_tone_dbc``): -42.1 dBc at tt in the sign-off run of 9666178,
+       at 3.32 MHz on FCW 46.015625. The -50 dBc aim is missed; the spur row after calibration holds at
+       -46.4 and -45.2 dBc at tt and ss there, and -46.6 dBc at ff in the run of 425d0a9.
    * - R16
      - The DAC was sized for a coupling six times larger than the buffer draws.
      - serious
