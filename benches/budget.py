@@ -9,11 +9,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
-import model  # noqa: E402
-from nukspur import budget, fit  # noqa: E402
+from nukspur import budget, fit, rig  # noqa: E402
+from nukspur.blocks import oscillator  # noqa: E402
+from nukspur.rig import F_REF, FCW, BenchError  # noqa: E402
 
 # Every figure of this bench is an estimate from device noise (.noise at bias points) and the simulated impulse
 # sensitivity, because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -21,8 +20,6 @@ ESTIMATE = ("budget bench: rj_ps and the phase-noise table are estimates from .n
             "oscillator's simulated impulse sensitivity; ngspice has no periodic noise analysis")
 
 NICENESS = 5                       # below the loop bench's runs
-FCW = loop.FCW
-F_REF = loop.F_REF
 
 # IMPULSE SENSITIVITY RUN
 KICKS = 24
@@ -219,12 +216,8 @@ quit
 """
 
 
-class BenchError(Exception):
-    pass
-
-
 def band_levels(band, vdd):
-    codes = loop.band_params(band)
+    codes = rig.band_params(band)
     return {f"B{bit}": f"{codes[f'band{bit}'] * vdd:.4f}" for bit in range(5)}
 
 
@@ -428,14 +421,14 @@ def write_table(path, frequency, sources, mash, carrier):
 def main():
     # A lower priority keeps the loop bench, which sets the sign-off's length, on its cores.
     os.nice(NICENESS)
-    folder = Path(loop.setting("SIGNOFF_DIR"))
-    vdd = float(loop.setting("SIGNOFF_VDD"))
+    folder = Path(rig.setting("SIGNOFF_DIR"))
+    vdd = float(rig.setting("SIGNOFF_VDD"))
     f_target = FCW * F_REF
     cpu = {}
     print(ESTIMATE, file=sys.stderr)
 
     # LOOP VALUES
-    osc, cpu["oscillator"] = model.oscillator(folder, f_target, 1 / f_target / loop.POINTS_PER_CYCLE)
+    osc, cpu["oscillator"] = oscillator(folder, f_target, 1 / f_target / rig.POINTS_PER_CYCLE)
     blocks, cpu["filter"] = fit.lf_values(folder, vdd)
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
     pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], buffer)
@@ -532,7 +525,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, budget.BudgetError, fit.FitError, loop.BenchError, model.BenchError, OSError, KeyError,
-            ValueError) as error:
+    except (BenchError, budget.BudgetError, fit.FitError, OSError, KeyError, ValueError) as error:
         print(f"budget bench: error: {error}", file=sys.stderr)
         sys.exit(1)

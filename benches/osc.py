@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nukspur.bands import BandTableError, figures, read_table  # noqa: E402
+from nukspur.rig import BenchError, setting  # noqa: E402
 
 # SPLIT
 # Three decks side by side, one a sweep voltage. The gain steps (runs 96 to 99) pick their band from the
@@ -16,17 +16,6 @@ from nukspur.bands import BandTableError, figures, read_table  # noqa: E402
 # which sets the sign-off's length, keeps its cores.
 SPLITS = [list(range(0, 32)), list(range(32, 64)) + list(range(96, 100)), list(range(64, 96))]
 NICENESS = 10
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the sign-off tool runs this bench")
-    return value
 
 
 def write_deck(folder, runs):

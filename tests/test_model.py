@@ -1,16 +1,13 @@
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from nukspur import blocks, fit
+from nukspur.rig import F_REF, FCW
 
-import model as bench  # noqa: E402
-from nukspur import fit  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # LINEAR LOOP
@@ -83,11 +80,11 @@ def test_pump_edges_place_each_offset():
 def test_model_locks_with_the_core(tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the model can't run")
-    binary = bench.build_model(tmp_path)
-    f_channel = bench.FCW * bench.F_REF
+    binary = blocks.build_model(tmp_path)
+    f_channel = FCW * F_REF
     osc = {"band": 16, "f_bands": f_channel * (1 - 0.008 * (np.arange(32) - 16)), "k_vi": 60e6, "k_vp": 80e6}
     params = {f"f_band{b}": f"{osc['f_bands'][b]:.9e}" for b in range(32)} | {"t_div": "0.5e-9"}
-    found, pfd = bench.lock_run(binary, tmp_path, params, osc)
+    found, pfd = blocks.lock_run(binary, tmp_path, params, osc)
     assert found["open_phase_ps"] == pytest.approx(50, abs=0.1)
     assert found["freq_err_ppm"] < 5
     assert found["phase_err_ps"] < 20
@@ -107,7 +104,7 @@ def plan_params(f_channel):
 def test_cold_starts_and_hop_close_near_coincidence(tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the model can't run")
-    times, reason = bench.sequences(tmp_path, plan_params(47 * bench.F_REF) | {"ref_delay": "8e-9"})
+    times, reason = blocks.sequences(tmp_path, plan_params(47 * F_REF) | {"ref_delay": "8e-9"})
     assert reason is None
     assert None not in times.values()
     assert max(times["cold_first"], times["cold_second"]) < 10e-6
@@ -124,16 +121,16 @@ def test_cold_starts_and_hop_close_near_coincidence(tmp_path):
 
 # DAC AGAINST COUPLING
 def test_dac_full_scale_goes_through_r_p():
-    blocks = {"r_p": 20e3, "dac_lsb": 63e-18}
+    fitted = {"r_p": 20e3, "dac_lsb": 63e-18}
     edges = {"gamma_rise": np.array([0, 4e-6, 0, 0, 0]), "gamma_fall": np.zeros(5)}
-    full_scale, coupling = bench.dac_and_coupling(blocks, {"k_vp": 80e6}, edges)
+    full_scale, coupling = blocks.dac_and_coupling(fitted, {"k_vp": 80e6}, edges)
     assert full_scale == pytest.approx(63 * 2 * np.pi * 80e6 * 20e3 * 63e-18)
     assert coupling == pytest.approx(4e-6)
 
 
 def test_coupling_takes_the_worse_parity():
     # The falling edge's phasor adds on one parity and subtracts on the other, whatever its phase.
-    blocks = {"r_p": 20e3, "dac_lsb": 63e-18}
+    fitted = {"r_p": 20e3, "dac_lsb": 63e-18}
     edges = {"gamma_rise": np.array([1e-6, 0, 3e-6, 9e-6, 0]), "gamma_fall": np.array([0, 0, -1e-6, 0, 0])}
-    _, coupling = bench.dac_and_coupling(blocks, {"k_vp": 80e6}, edges)
+    _, coupling = blocks.dac_and_coupling(fitted, {"k_vp": 80e6}, edges)
     assert coupling == pytest.approx(4e-6)
