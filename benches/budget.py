@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nukspur import budget, fit, rig  # noqa: E402
-from nukspur.blocks import oscillator  # noqa: E402
+from nukspur.blocks import build_model, channel_setting, first_edge, oscillator, prop_load, run_model  # noqa: E402
 from nukspur.rig import F_REF, FCW, BenchError  # noqa: E402
 
 # Every figure of this bench is an estimate from device noise (.noise at bias points) and the simulated impulse
@@ -405,6 +405,40 @@ def pfd_overlap(folder, vdd):
     return min(fit.figure(values, "up_width", "pfd_overlap"), fit.figure(values, "dn_width", "pfd_overlap")), cpu
 
 
+# MASH IN LOCK
+# The model runs the logic's own MASH, lock-mode dither and all, on the budget's loop with the DAC off and the rail
+# quiet. Its ratios give the MASH term through the linear loop, and its phase record the model's own figure. The
+# chain's delay by ratio and the coupling are left at the model's plan values, since neither moved the model's
+# figure by 1 %.
+MASH_SETTLE = 10e-6
+MASH_CYCLES = 400_000
+MODEL_T_DIV = 0.5e-9               # the model's plan value, which places ck_ref on the first ck_fb edge
+
+
+def mash_run(folder, vdd, osc, blocks, t_reset):
+    """Ratios of the model's feedback periods after MASH_SETTLE, and its phase record over the same span."""
+    params = {f"f_band{b}": f"{osc['f_bands'][b]:.9e}" for b in range(32)}
+    params |= {"k_vi": f"{osc['k_vi']:.6e}", "k_vp": f"{osc['k_vp']:.6e}", "k_band": osc["band"],
+               "vint_ref": "0.9", "vdd": vdd, "vcm": f"{osc['vcm']:.6f}", "t_reset": f"{t_reset:.6e}",
+               "t_div": f"{MODEL_T_DIV:.6e}"}
+    params |= {key: f"{blocks[key]:.6e}" for key in
+               ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "r_p", "c_i", "c_p", "preset_tau")}
+    for path in ("i", "p"):
+        share = (blocks[f"i_{path}_up"] - blocks[f"i_{path}_dn"]) * t_reset
+        params[f"q_{path}_off"] = f"{blocks[f'q_{path}_zero'] - share:.6e}"
+    band, vint = channel_setting(osc, FCW)
+    t_stop = MASH_SETTLE + (MASH_CYCLES + 0.5) / F_REF
+    settings = {"fcw": f"{FCW:.9f}", "band": band, "vint0": f"{vint:.9f}", "amp": 0, "theta": 0, "coupling": 0,
+                "t_close": "0", "ref_delay": f"{first_edge(params, FCW):.6e}", "record_from": f"{MASH_SETTLE:.6e}",
+                "t_stop": f"{t_stop:.6e}"}
+    pfd, phase = run_model(build_model(folder), folder, "mash", params, settings)
+    rows = budget.read_ratios(pfd)
+    ratios = rows[rows[:, 2] > MASH_SETTLE, 4]
+    if len(ratios) < MASH_CYCLES - 2:
+        raise BenchError(f"the model's MASH run gave {len(ratios)} feedback periods for {MASH_CYCLES}")
+    return ratios, budget.read_record(phase)
+
+
 # TABLE
 def write_table(path, frequency, sources, mash, carrier):
     """L of each random source, their sum, and the MASH's quantization noise beside them (dBc/Hz)."""
@@ -433,6 +467,9 @@ def main():
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
     pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], buffer)
     blocks |= pumped
+    # The running oscillator and the idle pump load V_prop beside C_p, as in the model.
+    load, cpu["load"] = prop_load(folder, vdd, osc, f_target, blocks["r_p"], blocks["c_p"])
+    blocks["c_p"] += load
     values = {"i_p": (blocks["i_p_up"] + blocks["i_p_dn"]) / 2, "i_i": (blocks["i_i_up"] + blocks["i_i_dn"]) / 2,
               "r_p": blocks["r_p"], "c_p": blocks["c_p"], "c_i": blocks["c_i"], "k_vp": osc["k_vp"],
               "k_vi": osc["k_vi"], "fcw": FCW}
@@ -485,14 +522,25 @@ def main():
     # FIGURES
     jitter = budget.jitter_by_source(grid, sources, f_osc)
     random_jitter = jitter.pop("total")
-    mash = budget.mash_output(grid, values) / 2
-    mash_jitter = budget.rms_jitter(grid, budget.to_dbc(mash), f_osc)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ratios, (record_time, record_phase) = mash_run(folder, vdd, osc, blocks, t_on)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu["mash_model"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    mash_bins, mash_psd = budget.sequence_noise(ratios, FCW, values)
+    mash = budget.on_grid(mash_bins, mash_psd, grid) / 2
+    mash_jitter = budget.band_jitter(mash_bins, mash_psd, f_osc)
+    undithered = budget.rms_jitter(grid, budget.to_dbc(budget.mash_output(grid, values) / 2), f_osc)
+    model_mash = budget.record_jitter(record_time, record_phase, f_osc)
     write_table(folder / "phase_noise.txt", grid, sources, mash, f_osc)
 
     # rj_ps is an estimate from device noise and the simulated impulse sensitivity, never a noiseless run's jitter.
     print(f"rj_ps = {random_jitter * 1e12:.4f}")
     print(f"tj_ps = {budget.total_jitter(random_jitter, mash_jitter) * 1e12:.4f}")
     print(f"mash_jitter_ps = {mash_jitter * 1e12:.4f}")
+    print(f"mash_undithered_ps = {undithered * 1e12:.4f}")
+    print(f"model_mash_ps = {model_mash * 1e12:.4f}")
+    print(f"mash_model_diff_pct = {(mash_jitter / model_mash - 1) * 100:.2f}")
+    print(f"mash_cycles = {len(ratios)}")
     for name, value in sorted(jitter.items(), key=lambda item: -item[1]):
         print(f"budget bench: {name}: {value * 1e15:.1f} fs rms", file=sys.stderr)
     total = budget.total(sources)

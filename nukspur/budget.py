@@ -239,6 +239,149 @@ def mash_output(frequency, values, order=2, step_periods=2):
     return mash_phase(frequency, order, step_periods) * np.abs(gain / (1 + gain)) ** 2
 
 
+# QUANTIZATION FROM A SEQUENCE
+# The MASH's lock-mode dither adds its own shaped noise to the quantization error, so the formula above reads low
+# in lock. The budget then takes the ratio sequence that the logic's MASH makes and passes its spectrum through the
+# same closed loop. Each ratio counts divider-input periods, two oscillator periods each.
+RATIO_RANGE = (16, 31)               # every ratio the 2/3 chain can divide by
+DRIFT_LIMIT = 64                     # accumulated ratio error (divider periods) that no running MASH reaches
+MIN_SPAN_CYCLES = 4                  # of the band's low edge that a record must hold
+
+
+def check_ratios(ratios, fcw, name="ratio sequence"):
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or len(ratios) < 2:
+        raise BudgetError(f"{name}: {ratios.size} ratios, a sequence is needed")
+    if not np.all(np.isfinite(ratios)) or np.any(ratios != np.round(ratios)):
+        raise BudgetError(f"{name}: holds a ratio that is not a whole number")
+    low, high = ratios.min(), ratios.max()
+    if low < RATIO_RANGE[0] or high > RATIO_RANGE[1]:
+        raise BudgetError(f"{name}: ratios run from {low:.0f} to {high:.0f}, outside the chain's "
+                          f"{RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+    drift = np.cumsum(ratios - fcw / 2)
+    if np.ptp(drift) > DRIFT_LIMIT:
+        raise BudgetError(f"{name}: the ratios average {ratios.mean():.6f}, not FCW/2 = {fcw / 2:.6f}, so the "
+                          f"feedback phase runs away")
+    return ratios
+
+
+def read_ratios(path, column=4):
+    """Ratio of each feedback period from a table with a header line, one period a line (the model's PFD file)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"ratio table {path} does not exist")
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BudgetError(f"{path}: not a table of numbers ({error})") from None
+    if rows.shape[1] <= column:
+        raise BudgetError(f"{path}: {rows.shape[1]} columns, the ratio is column {column + 1}")
+    return rows
+
+
+def ratio_phase(ratios, fcw):
+    """Feedback phase error (rad of the oscillator) at each reference edge, from the ratio of each period."""
+    return 2 * math.pi * 2 * np.cumsum(check_ratios(ratios, fcw) - fcw / 2)
+
+
+def spectrum(samples, rate):
+    """One-sided PSD (unit^2/Hz) of a uniformly sampled record, its straight-line trend removed first.
+
+    One Hann-windowed transform of the whole record is used, since only integrals over many bins are taken.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    index = np.arange(count)
+    slope, offset = np.polyfit(index, samples, 1)
+    window = np.hanning(count)
+    transform = np.fft.rfft((samples - slope * index - offset) * window)
+    psd = 2 * np.abs(transform) ** 2 / (rate * np.sum(window ** 2))
+    return np.arange(len(psd)) * rate / count, psd
+
+
+def band_jitter(frequency, psd, carrier, low=BAND[0], high=BAND[1]):
+    """Rms jitter (s) of a carrier from the phase's one-sided PSD (rad^2/Hz) on even bins, low to high."""
+    if carrier <= 0:
+        raise BudgetError(f"carrier {carrier:g} Hz is not positive")
+    if low <= 0 or high <= low:
+        raise BudgetError(f"integration band {low:g} to {high:g} Hz is empty")
+    step = frequency[1] - frequency[0]
+    if frequency[-1] < high * (1 - 1e-9):
+        raise BudgetError(f"the spectrum ends at {frequency[-1]:g} Hz, short of the band's {high:g} Hz")
+    if low < MIN_SPAN_CYCLES * step:
+        raise BudgetError(f"the record spans {1 / step * 1e6:.1f} us, short of {MIN_SPAN_CYCLES} periods of the "
+                          f"band's low edge ({low:g} Hz)")
+    inside = (frequency >= low) & (frequency <= high * (1 + 1e-9))
+    return math.sqrt(np.sum(psd[inside]) * step) / (2 * math.pi * carrier)
+
+
+def sequence_noise(ratios, fcw, values, f_ref=F_REF):
+    """Bin frequencies and the one-sided PSD (rad^2/Hz) at the oscillator of a ratio sequence's quantization
+    error, through the closed loop's low pass."""
+    frequency, psd = spectrum(ratio_phase(ratios, fcw), f_ref)
+    gain = open_loop(frequency[1:], values)
+    return frequency[1:], psd[1:] * np.abs(gain / (1 + gain)) ** 2
+
+
+def on_grid(frequency, psd, grid):
+    """Mean of a PSD on even bins over the span of each grid point, from halfway (in log) to the points beside it."""
+    grid = np.asarray(grid, dtype=float)
+    edges = np.sqrt(grid[1:] * grid[:-1])
+    edges = np.concatenate([[grid[0] ** 2 / edges[0]], edges, [grid[-1] ** 2 / edges[-1]]])
+    places = np.searchsorted(frequency, edges)
+    if frequency[0] > edges[0] or np.any(np.diff(places) == 0):
+        raise BudgetError(f"the spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz in bins of "
+                          f"{frequency[1] - frequency[0]:g} Hz leaves a point of the grid without a bin")
+    return np.array([np.mean(psd[start:end]) for start, end in zip(places[:-1], places[1:])])
+
+
+def sequence_jitter(ratios, fcw, values, carrier, low=BAND[0], high=BAND[1], f_ref=F_REF):
+    """Rms jitter (s) at the oscillator of the quantization error of a ratio sequence, low to high."""
+    frequency, psd = sequence_noise(ratios, fcw, values, f_ref)
+    return band_jitter(frequency, psd, carrier, low, high)
+
+
+# PHASE RECORDS
+def check_record(time, phase, name="phase record"):
+    """Time (s) and phase (rad) of a record on an even time step; the step comes back too."""
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.ndim != 1 or time.shape != phase.shape:
+        raise BudgetError(f"{name}: times and phases differ in shape")
+    if len(time) < 16:
+        raise BudgetError(f"{name}: {len(time)} samples, far too few for a spectrum")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))):
+        raise BudgetError(f"{name}: holds a value that is not a finite number")
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        where = int(np.argmax(np.abs(steps - step))) + 1
+        raise BudgetError(f"{name}: the time step is not even (sample {where + 1} comes {steps[where - 1]:.4g} s "
+                          f"after the one before, against {step:.4g} s)")
+    return time, phase, step
+
+
+def read_record(path):
+    """Time (s) and phase (rad) from a record of two columns, one sample a line (the model's phase file)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"phase record {path} does not exist")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BudgetError(f"{path}: not a table of numbers ({error})") from None
+    if rows.shape[1] != 2:
+        raise BudgetError(f"{path}: {rows.shape[1]} columns, expected a time and a phase")
+    return rows[:, 0], rows[:, 1]
+
+
+def record_jitter(time, phase, carrier, low=BAND[0], high=BAND[1]):
+    """Rms jitter (s) of a carrier whose excess phase (rad) was sampled evenly at time (s), integrated low to high."""
+    time, phase, step = check_record(time, phase)
+    frequency, psd = spectrum(phase, 1 / step)
+    return band_jitter(frequency, psd, carrier, low, high)
+
+
 # SUM
 def grid(low=BAND[0], high=BAND[1], points=401):
     return np.logspace(math.log10(low), math.log10(high), points)
