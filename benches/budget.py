@@ -433,8 +433,8 @@ def mash_run(folder, vdd, osc, blocks, t_reset):
                 "t_stop": f"{t_stop:.6e}"}
     pfd, phase = run_model(build_model(folder), folder, "mash", params, settings)
     rows = budget.read_ratios(pfd)
-    ratios = rows[rows[:, 2] > MASH_SETTLE, 4]
-    if len(ratios) < MASH_CYCLES - 2:
+    ratios = rows[rows[:, 2] > MASH_SETTLE, 4][:MASH_CYCLES]
+    if len(ratios) < MASH_CYCLES:
         raise BenchError(f"the model's MASH run gave {len(ratios)} feedback periods for {MASH_CYCLES}")
     return ratios, budget.read_record(phase)
 

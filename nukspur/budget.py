@@ -306,7 +306,7 @@ def band_jitter(frequency, psd, carrier, low=BAND[0], high=BAND[1]):
     if low <= 0 or high <= low:
         raise BudgetError(f"integration band {low:g} to {high:g} Hz is empty")
     step = frequency[1] - frequency[0]
-    if frequency[-1] < high * (1 - 1e-9):
+    if frequency[-1] < high - step * (1 + 1e-9):
         raise BudgetError(f"the spectrum ends at {frequency[-1]:g} Hz, short of the band's {high:g} Hz")
     if low < MIN_SPAN_CYCLES * step:
         raise BudgetError(f"the record spans {1 / step * 1e6:.1f} us, short of {MIN_SPAN_CYCLES} periods of the "
