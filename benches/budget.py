@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nukspur import budget, fit, rig  # noqa: E402
-from nukspur.blocks import build_model, channel_setting, first_edge, oscillator, prop_load, run_model  # noqa: E402
+from nukspur.blocks import (VINT_MIDDLE, build_model, channel_setting, first_edge, oscillator, prop_load,  # noqa: E402
+                            run_model)
 from nukspur.rig import F_REF, FCW, BenchError  # noqa: E402
 
 # Every figure of this bench is an estimate from device noise (.noise at bias points) and the simulated impulse
@@ -408,8 +409,8 @@ def pfd_overlap(folder, vdd):
 # MASH IN LOCK
 # The model runs the logic's own MASH, lock-mode dither and all, on the budget's loop with the DAC off and the rail
 # quiet. Its ratios give the MASH term through the linear loop, and its phase record the model's own figure. The
-# chain's delay by ratio and the coupling are left at the model's plan values, since neither moved the model's
-# figure by 1 %.
+# chain's delay by ratio stays at the model's plan value of zero, since the fitted one moved the model's figure by
+# under 0.1 % at tt.
 MASH_SETTLE = 10e-6
 MASH_CYCLES = 400_000
 MODEL_T_DIV = 0.5e-9               # the model's plan value, which places ck_ref on the first ck_fb edge
@@ -419,7 +420,7 @@ def mash_run(folder, vdd, osc, blocks, t_reset):
     """Ratios of the model's feedback periods after MASH_SETTLE, and its phase record over the same span."""
     params = {f"f_band{b}": f"{osc['f_bands'][b]:.9e}" for b in range(32)}
     params |= {"k_vi": f"{osc['k_vi']:.6e}", "k_vp": f"{osc['k_vp']:.6e}", "k_band": osc["band"],
-               "vint_ref": "0.9", "vdd": vdd, "vcm": f"{osc['vcm']:.6f}", "t_reset": f"{t_reset:.6e}",
+               "vint_ref": VINT_MIDDLE, "vdd": vdd, "vcm": f"{osc['vcm']:.6f}", "t_reset": f"{t_reset:.6e}",
                "t_div": f"{MODEL_T_DIV:.6e}"}
     params |= {key: f"{blocks[key]:.6e}" for key in
                ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "r_p", "c_i", "c_p", "preset_tau")}
