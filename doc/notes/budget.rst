@@ -31,8 +31,8 @@ equal up and down currents with no offset charge to 5.870 ps, so neither is wort
 Results
 -------
 
-Budget bench at tt (``signoff sim signoff/nukspur.toml budget --corner tt``, schematic fits, model run with the
-RTL of this branch):
+Budget bench at tt (``signoff sim signoff/nukspur.toml budget --corner tt`` at 1dcd3b0, schematic fits, the
+model run with that commit's RTL):
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ second stage, adds an error of the same variance with the same shaping, so the c
 reads √2 low (4.09 against 5.91 ps).
 
 The MASH stage adds about 50 s of CPU a corner: 16 s for the load run at V_prop, 29 s for the model's build and
-run, and a few seconds to read the 3.2 million phase samples and transform them. The whole bench took 291 s of
+run, and a few seconds to read the 3.2 million phase samples and transform them. The whole bench took 285 s of
 CPU at tt.
 
 Design failures
