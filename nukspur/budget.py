@@ -241,8 +241,8 @@ def mash_output(frequency, values, order=2, step_periods=2):
 
 # QUANTIZATION FROM A SEQUENCE
 # The MASH's lock-mode dither adds its own shaped noise to the quantization error, so the formula above reads low
-# in lock. The budget then takes the ratio sequence that the logic's MASH makes and passes its spectrum through the
-# same closed loop. Each ratio counts divider-input periods, two oscillator periods each.
+# in lock. The budget takes the ratio sequence that the logic's MASH makes instead, and passes its spectrum through
+# the same closed loop. Each ratio counts divider-input periods, two oscillator periods each.
 RATIO_RANGE = (16, 31)               # every ratio the 2/3 chain can divide by
 DRIFT_LIMIT = 64                     # accumulated ratio error (divider periods) that no running MASH reaches
 MIN_SPAN_CYCLES = 4                  # of the band's low edge that a record must hold

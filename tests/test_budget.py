@@ -230,6 +230,14 @@ def test_sequence_too_short_for_the_band_fails():
         budget.sequence_jitter(mash_ratios(4096, FRACTION, True), SEQUENCE_FCW, values, CARRIER)
 
 
+def test_ratio_table_reads_its_columns(tmp_path):
+    table = tmp_path / "pfd.txt"
+    table.write_text("cycle t_ref_s t_fb_s err_s ratio\n2 1e-8 1.1e-8 -1e-12 23\n3 2e-8 2.1e-8 2e-12 25\n")
+    rows = budget.read_ratios(table)
+    assert list(rows[:, 4]) == [23, 25]
+    assert list(rows[:, 2]) == [1.1e-8, 2.1e-8]
+
+
 def test_missing_ratio_table_fails():
     with pytest.raises(budget.BudgetError, match="does not exist"):
         budget.read_ratios(CASES / "budget_ratios_absent.txt")
