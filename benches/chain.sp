@@ -6,8 +6,16 @@
 vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}
 vddc vddc 0 {vdd}
-ibias vdd vbn 100u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* The loop's own bias sets the tails, so each corner and crossing runs on its own CML current
+* (66 to 136 uA over the range), not on a fixed 100 uA.
+xbias vbn vbn_cp vbp_cp vcm vdd 0 bias
+cvcm vcm 0 30f $ wire to the filter
+* The whole deck's operating point leaves the beta multiplier in a false state with vbn near 1.5 V,
+* from which the quadrature divider never started at ff, 125 C and 1.71 V. A rough running point
+* held at the start brings the reference to within 1 % of its own value by rise 5 of ck_fb.
+.ic v(xbias.kick)=0 v(xbias.nb)=0.8 v(xbias.pb)=0.35 v(xbias.ns)=0.09 v(vbn)=1.1
+vpcml dcml 0 0.6
+xmcml dcml vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of one tail reference
 
 * TANK-LIKE DRIVE
 * 0.25 V peak per side around 1.8 V, 150 ohm per side like the loaded tank
@@ -103,12 +111,12 @@ xb2 g2 0 0 vdd vdd m2 sky130_fd_sc_hd__buf_2
 xb3 g3 0 0 vdd vdd m3 sky130_fd_sc_hd__buf_2
 
 .ic v(xq.l1p)=1.7 v(xq.l1n)=1.3
-.save v(vdd) v(i) v(ck_fb) v(m0) v(m1) v(m2) v(m3) v(xchain.mfb) v(xchain.c1) v(xchain.xdiv1.asp) v(xchain.xdiv1.asn) i(vddq) i(vddc)
+.save v(vdd) v(i) v(ck_fb) v(m0) v(m1) v(m2) v(m3) v(xchain.mfb) v(xchain.c1) v(xchain.xdiv1.asp) v(xchain.xdiv1.asn) i(vddq) i(vddc) i(vpcml)
 * Bypass and the 8 ps step together moved slack_ps by 0.3 ps and delay_ps by 0.6 ps at tt against
 * trap alone at 4 ps, and halved the run. The step sets nearly every time point, and the cost per
 * point did not drop with bypass, so the saving is the step's.
 .option method=trap bypass=1
-.tran 1p 235n 0 8p
+.tran 1p 255n 0 8p
 
 .control
 set num_threads=1
@@ -120,13 +128,13 @@ meas tran tb when v(i)=$&vh rise=60
 let ti=(tb-ta)/40
 
 * PERIODS
-* The two periods before rise 3 belong to the start. The 21 periods after it run the ring once
-* round and back into its first transition.
+* The four periods before rise 5 belong to the start and the bias's settling. The 21 periods
+* after it run the ring once round and back into the transition they began with.
 * The period from rise k-1 to rise k of ck_fb is checked against the bits read at rise k-1, which
 * were written after the fall that follows rise k-2 (lag 2), and against those read at rise k (lag 1).
 * Every measure inside the loop is unlet first. A failed measure keeps its old vector otherwise,
 * and the figures would go on with a stale value instead of failing the run.
-let first=3
+let first=5
 let last=first+21
 let periods=0
 let errors=0
@@ -318,6 +326,8 @@ let late_min_ps=late_min*1e12
 let late_max_ps=late_max*1e12
 meas tran iq avg i(vddq) from=$&tstart to=$&tcur
 meas tran ichain avg i(vddc) from=$&tstart to=$&tcur
+meas tran icml avg i(vpcml) from=$&tstart to=$&tcur
+let icml_ua=-icml*1e6
 let pq=-iq*vs*1e3
 let pc=-ichain*vs*1e3
 echo ratio_errors = $&errors
@@ -338,6 +348,7 @@ echo bits_late_min_ps = $&late_min_ps
 echo bits_late_max_ps = $&late_max_ps
 echo power_qdiv_mw = $&pq
 echo power_chain_mw = $&pc
+echo bias_cml_ua = $&icml_ua
 * Quit here, or batch mode runs the .tran card a second time.
 quit
 .endc

@@ -14,8 +14,13 @@ rtp stp tp 150
 rtn stn tn 150
 
 * SUPPLY AND BIAS
+* The loop's bias sets the tails. It is not drawn, so it can't run in this configuration, and its CML
+* reference stands here as a current. The bias bench's schematic gives 98, 96 and 100 uA at tt, ss and ff,
+* which the default stands for, and 66 uA at ss and -40 C and 136 uA at ff, 125 C and 1.71 V, which the
+* crossing rows set through icml.
+.param icml=100u
 vdd vdd 0 {vdd}
-ibias vdd vbn 100u
+ibias vdd vbn {icml}
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * DIVIDER AND EQUAL LOADS

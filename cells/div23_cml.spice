@@ -92,15 +92,16 @@ Cwesn esn vss 2f $ wire estimate
 * CML TO CMOS
 * lvt followers drop the CML levels by 0.6 to 0.9 V to leave headroom for the pair tail.
 * The o path sets the feedback loop's delay, so its followers are wide (less drop at ss)
-* and its pair runs at 200 uA. Narrow followers left the pair tail at 50 mV at ss and
-* the converter took 390 ps.
+* and its pair runs at 400 uA. Narrow followers left the pair tail at 50 mV at ss and
+* the converter took 390 ps. At ss and -40 C the bias gives 66 uA, and with a 2 x tail the
+* modulus loop missed its window by 28 ps, so the pair takes 4 x.
 XM55 vdd asp coa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM56 coa vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
 XM57 vdd asn cob vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM58 cob vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.5 as=0.232 ad=0.232 ps=2.18 pd=2.18
 XM59 com coa coc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM60 cox cob coc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM61 coc vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM61 coc vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 4 x the bias diode
 XM62 com com vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM63 cox com vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM64 ob cox vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

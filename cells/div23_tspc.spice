@@ -42,11 +42,13 @@ XM32 fey ck vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 p
 XM33 fey fex few vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM34 few ck vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM35 eb fey vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* The second cell's modout closes the first cell's modulus loop, so its stack is wide.
-XM36 eb ck fev vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM37 fev fey vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM38 modout eb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM39 modout eb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The second cell's modout closes the first cell's modulus loop, so its stack and driver are wide.
+* At ss and -40 C this stage took 90 ps with a 2 um stack and a 2/1 driver, and 77 ps at these
+* sizes (short runs of the chain bench).
+XM36 eb ck fev vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XM37 fev fey vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XM38 modout eb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XM39 modout eb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * OUTPUT
 XM40 ab a vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
