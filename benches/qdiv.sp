@@ -17,7 +17,8 @@ rtn stn tn 150
 * The loop's bias sets the tails. It is not drawn, so it can't run in this configuration, and its CML
 * reference stands here as a current. The bias bench's schematic gives 98, 96 and 100 uA at tt, ss and ff,
 * which the default stands for, and 66 uA at ss and -40 C and 136 uA at ff, 125 C and 1.71 V, which the
-* crossing rows set through icml.
+* crossing rows set through icml. A row's parameters are repeated at the end of the deck by signoff,
+* and the last .param of a name wins, so a row's value replaces this default.
 .param icml=100u
 vdd vdd 0 {vdd}
 ibias vdd vbn {icml}

@@ -47,6 +47,12 @@ for ff, the transistor files too):
 - ss at -40 C and 1.71 V, resistors and capacitors low;
 - ff at 125 C and 1.71 V, resistors and capacitors high.
 
+A crossing row names its corner (``corners = ["ss"]``) and its move (``at``). ``signoff sim`` at a
+corner ran every row's move there, whatever the row's corners: the chain at ff also ran at ff with
+-40 C, and the divider at ss also ran at ss with 125 C, 1.71 V and 136 uA. We could not check whether
+``signoff run`` does the same without a whole run. If it does, each move costs one more run of the
+bench at every corner.
+
 Chain timing at the slow-cold crossing
 --------------------------------------
 
@@ -135,3 +141,123 @@ Attempts on the chain bench (``chain_ratios`` and ``slack_ps``, schematic, full 
 
 Attempt 0 ran with the bench's start before the held bias point (measured from rise 3). Attempts 1 and
 2 ran with the held point and from rise 5.
+
+Attempt 2 stands. It holds at the corners and the fast-hot crossing as well (chain bench, schematic,
+commit of these notes):
+
+.. list-table:: chain with both changes
+   :header-rows: 1
+
+   * - Case
+     - Ratio errors
+     - Slack (ps)
+     - CML (uA)
+     - Chain power (mW)
+     - Quadrature divider power (mW)
+   * - tt
+     - 0
+     - 157.1
+     - 98.0
+     - 2.70
+     - 4.61
+   * - ss
+     - 0
+     - 59.0
+     - 96.4
+     - 2.21
+     - 3.99
+   * - ff
+     - 0
+     - 213.5
+     - 100.8
+     - 3.30
+     - 5.28
+   * - ss, -40 C
+     - 0
+     - 32.5
+     - 66.5
+     - 1.75
+     - 3.00
+   * - ff, 125 C, 1.71 V
+     - 0
+     - 175.9
+     - 136.1
+     - 3.05
+     - 5.31
+   * - ss, -40 C, resistors and capacitors low (outside the sign-off)
+     - 0
+     - 31.8
+     - 98.3
+     - 2.22
+     - 3.68
+   * - ff, 125 C, 1.71 V, resistors and capacitors high (outside the sign-off)
+     - 0
+     - 154.0
+     - 93.1
+     - 2.53
+     - 4.55
+
+Low resistors raise the beta multiplier's current (66 to 98 uA at the slow-cold crossing), and the
+slack stays about the same, because the converter's faster pair and the CML cell's smaller swing
+cancel. The chain bench takes 4.5 to 6.5 minutes of CPU a run on a loaded machine.
+
+Quadrature divider
+------------------
+
+The drawn divider's own bench (extracted, 4.60 and 4.80 GHz, the smallest tank swing) gives:
+
+.. list-table:: drawn divider's quadrature error (ps)
+   :header-rows: 1
+
+   * - Case
+     - Extracted
+     - Schematic
+   * - ss
+     - 0.286
+     - 0.043
+   * - ff
+     - 0.378
+     -
+   * - ss, -40 C, 66 uA
+     - no output edges
+     - 0.025
+   * - ff, 125 C, 1.71 V, 136 uA
+     - 0.281
+     -
+   * - ss, -40 C, 98 uA, resistors and capacitors low
+     - no output edges
+     -
+   * - ff, 125 C, 1.71 V, 93 uA, resistors and capacitors high
+     - 0.469
+     -
+
+At ss and -40 C the extracted divider's latches divide (``l1p`` between 1.20 and 1.66 V, 100 uA),
+but the first AC-coupled output inverter swings only from 0.52 to 0.98 V and the four outputs hold
+still. More current (100 uA), a larger swing (0.25 V a side) or a kick on the first latch did not
+start them. At ss with 96 uA the outputs toggled at 27 C but reached only 1.1 to 1.2 V, and at 0 C
+one of them reached 0.36 V. The schematic divides cleanly at -40 C, so the drawn output stage's
+wiring load is what fails cold. This needs a change to the drawn cell and stays open.
+
+Other blocks at the crossings
+-----------------------------
+
+The reference buffer holds its row at both crossings (falling-edge share 0.0097 at ss and -40 C,
+0.0169 at ff, 125 C and 1.71 V, against 0.35), at 1.5 minutes of CPU a run. With the passives
+against the transistors (outside the sign-off) it gave 0.036 and -0.003.
+
+The PFD bench (schematic, outside the sign-off) gave the same phase transfer and early bit at both
+crossings. Its up pulse is 398 ps at ss and -40 C and 272 ps at ff, 125 C and 1.71 V, and its DAC
+pulse 1.47 and 0.85 ns, with 250 and 165 ps of delay from ``ck_ref``. With the passives moved as well,
+the DAC pulse became 0.96 ns at ss and -40 C and 1.30 ns at ff, 125 C and 1.71 V, since its width
+comes from a resistor and a capacitor.
+
+The ``divcnt`` bench (schematic, outside the sign-off, its fixed bias current replaced by the bias's
+own at each crossing) counted 37 of 42 gated edges at ss and -40 C with 66 uA (``count_err`` -5), and
+47 of 48 at ff, 125 C and 1.71 V with 136 uA (-1). It counted exactly at tt and ss, but missed one
+edge at ff (-40 C, 1.89 V, 100 uA) as well, with the cells before and after the chain's changes, so
+the miss at ff is not new. At ss and -40 C the bench saw only 42 rising edges of ``q`` in the 20 ns gate
+against 48 at tt, which suggests that the quadrature divider was still starting when the gate opened at 6 ns. Both
+cases stay open for the prescaler.
+
+The filter bench stopped at ss and -40 C: the comparator output never fell in the segments of codes
+32 and 56, so their falling-edge measures failed (6.2 minutes of CPU).
