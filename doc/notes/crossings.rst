@@ -197,6 +197,9 @@ commit of these notes):
      - 2.53
      - 4.55
 
+At tt the same bench with the cells before the two changes gave 133.8 ps of slack, 374 ps of delay
+and 2.51 mW in the chain, so the changes cost 0.19 mW there and shorten the chain's delay by 30 ps.
+
 Low resistors raise the beta multiplier's current (66 to 98 uA at the slow-cold crossing), and the
 slack stays about the same, because the converter's faster pair and the CML cell's smaller swing
 cancel. The chain bench takes 4.5 to 6.5 minutes of CPU a run on a loaded machine.
@@ -260,4 +263,6 @@ against 48 at tt, which suggests that the quadrature divider was still starting 
 cases stay open for the prescaler.
 
 The filter bench stopped at ss and -40 C: the comparator output never fell in the segments of codes
-32 and 56, so their falling-edge measures failed (6.2 minutes of CPU).
+32 and 56, so their falling-edge measures failed (6.2 minutes of CPU). At ff, 125 C and 1.71 V it ran
+(7.8 minutes), with preset errors of 2.2, -2.1 and -3.0 mV at codes 8, 32 and 56 and a comparator
+hysteresis of -3.2 mV at code 56.
