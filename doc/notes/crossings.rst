@@ -258,9 +258,14 @@ The ``divcnt`` bench (schematic, outside the sign-off, its fixed bias current re
 own at each crossing) counted 37 of 42 gated edges at ss and -40 C with 66 uA (``count_err`` -5), and
 47 of 48 at ff, 125 C and 1.71 V with 136 uA (-1). It counted exactly at tt and ss, but missed one
 edge at ff (-40 C, 1.89 V, 100 uA) as well, with the cells before and after the chain's changes, so
-the miss at ff is not new. At ss and -40 C the bench saw only 42 rising edges of ``q`` in the 20 ns gate
-against 48 at tt, which suggests that the quadrature divider was still starting when the gate opened at 6 ns. Both
-cases stay open for the prescaler.
+the miss at ff is not new. With the gate opened 6 ns later the fast-hot case counted exactly (48), so
+that miss follows the gate's phase against ``q``.
+
+At ss and -40 C the bench saw only 42 rising edges of ``q`` in the 20 ns gate against 48 at tt. ``q``
+itself runs at 2.395 GHz with full swing, but just after the gate opens (6.2 ns) two of its periods
+last 1.63 and 1.66 ns instead of 0.42 ns, so the quadrature divider loses about six input periods when
+the prescaler's tails switch on. The prescaler then read 37 of those 42 edges. The same happened with
+the gate 6 ns later. Both crossings stay open for the prescaler and the divider.
 
 The filter bench stopped at ss and -40 C: the comparator output never fell in the segments of codes
 32 and 56, so their falling-edge measures failed (6.2 minutes of CPU). At ff, 125 C and 1.71 V it ran
