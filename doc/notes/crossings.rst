@@ -263,7 +263,7 @@ that miss follows the gate's phase against ``q``.
 
 At ss and -40 C the bench saw only 42 rising edges of ``q`` in the 20 ns gate against 48 at tt. ``q``
 itself runs at 2.395 GHz with full swing, but just after the gate opens (6.2 ns) two of its periods
-last 1.63 and 1.66 ns instead of 0.42 ns, so the quadrature divider loses about six input periods when
+last 1.63 and 1.66 ns instead of 0.42 ns, so the quadrature divider drops about six of its periods when
 the prescaler's tails switch on. The prescaler then read 37 of those 42 edges. The same happened with
 the gate 6 ns later. Both crossings stay open for the prescaler and the divider.
 
