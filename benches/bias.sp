@@ -77,7 +77,7 @@ vcps dcps dp 0
 vrp rp 0 1
 xrp rp 0 0 sky130_fd_pr__res_high_po_1p41 L=85.64
 
-* About 12,000 points; the 2 ns step bound keeps the start-up edges and the 20 us ramp resolved.
+* About 16,000 points. The 2 ns step bound keeps the start-up edges and the 20 us ramp resolved.
 .tran 0.2n 26.5u 0 2n
 .control
 set num_threads=1
@@ -104,7 +104,7 @@ meas tran vddf_run avg v(vddf) from=23u to=24u
 
 * START-UP
 * A time is the last sample outside 1 % of the running value before the steady window, counted from the
-* supply's 95 % point at the bias's pin; a bias settled before that point reads zero.
+* supply's 95 % point at the bias's pin. A bias settled before that point reads zero.
 meas tran vdd_run avg v(vddl) from=23u to=24u
 let supply95 = 0.95*vdd_run
 meas tran t95f when v(vddf)=$&supply95 rise=1

@@ -499,6 +499,11 @@ def main():
     for offset, label in ((1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")):
         k = int(np.argmin(np.abs(grid - offset)))
         print(f"pn_{label}_dbc = {budget.to_dbc(total[k]):.2f}")
+    inband = {"": total,
+              "_bias": budget.total({name: psd for name, psd in sources.items() if name.startswith("bias via")}),
+              "_pump": budget.total({name: psd for name, psd in sources.items() if name.startswith("pump via")})}
+    for suffix, psd in inband.items():
+        print(f"inband{suffix}_dbc_hz = {budget.inband_level(grid, budget.to_dbc(psd)):.2f}")
     free_total = budget.total(free)
     k = int(np.argmin(np.abs(grid - 1e6)))
     print(f"osc_free_1mhz_dbc = {budget.to_dbc(free_total[k]):.2f}")

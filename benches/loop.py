@@ -329,6 +329,16 @@ def open_phase(table, vdd, start, end, logged):
     return residue.mean()
 
 
+def bias_started(folder):
+    """The bias's node voltages at the end of a power-up run of the bias alone at the corner. It runs before the
+    operating point is known, so that no .ic holds it."""
+    values, _, _ = simulate(folder, "bias_ramp", "loop_bias_ramp.sp", {})
+    missing = [name for name in BIAS_NODES + BIAS_PORTS if f"start_{name}" not in values]
+    if missing:
+        raise BenchError(f"the bias's power-up run lacks {', '.join(missing)}")
+    return {name: values[f"start_{name}"] for name in BIAS_NODES + BIAS_PORTS}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=float, default=RUN, help="settling run after the loop closes, s")
@@ -350,7 +360,9 @@ def main():
     # BIAS, THEN PRESET ON THE TRANSISTOR OSCILLATOR
     # The start run solves the whole loop's operating point at the preset, for the node guesses of every
     # transistor run. At ff it fell to a transient operating point at band 16 and 0.9 V, which took over 12 minutes.
+    started = bias_started(folder)
     BIAS.update(bias_point(folder))
+    held_err = max(abs(BIAS[name] - started[name]) for name in BIAS_NODES + BIAS_PORTS)
     preset = search(folder, f_target, tmax)
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
     run_decks([start_guess(folder / "start", codes, tmax, plusargs)])
@@ -430,6 +442,7 @@ def main():
     settle_params = base | {"tstop": f"{CLOSE + args.run:.6g}", "t_close": f"{CLOSE:.6g}"}
 
     print(f"bias_vcm_v = {BIAS['vcm']:.4f}")
+    print(f"bias_held_err_mv = {held_err * 1e3:.3f}")
     print(f"preset_band = {preset['band']}")
     print(f"preset_vint = {preset['vint']:.6f}")
     print(f"preset_err_ppm = {preset['err_ppm']:.3f}")

@@ -14,6 +14,7 @@ from nukspur import fit
 
 F_REF = fit.F_REF
 BAND = (10e3, 50e6)                  # integration band of the jitter rows
+INBAND = (10e3, 1e6)                 # in-band level's band, inside the loop's 2 MHz
 MIN_POINTS = 2
 
 
@@ -97,6 +98,11 @@ def rms_jitter(offsets, dbc, carrier, low=BAND[0], high=BAND[1]):
     if carrier <= 0:
         raise BudgetError(f"carrier {carrier:g} Hz is not positive")
     return math.sqrt(phase_variance(offsets, dbc, low, high)) / (2 * math.pi * carrier)
+
+
+def inband_level(offsets, dbc, low=INBAND[0], high=INBAND[1]):
+    """L (dBc/Hz) of a flat phase noise with the table's phase power from low to high."""
+    return 10 * math.log10(phase_variance(offsets, dbc, low, high) / 2 / (high - low))
 
 
 def to_dbc(power):

@@ -94,7 +94,7 @@ def write_deck(folder, name, deck, params, first=(), levels=(), logic=None, rig=
 
 def bias_start(deck):
     """The .ic card that holds the bias at its own operating point, for a deck that holds the bias."""
-    if not BIAS or deck == "loop_bias.sp":
+    if not BIAS or deck in ("loop_bias.sp", "loop_bias_ramp.sp"):
         return []
     inside, outside = ("xbias.", "") if deck == "loop_search.sp" else ("xloop.xbias.", "xloop.")
     held = [f"v({inside}{node})={BIAS[node]:.9g}" for node in BIAS_NODES]

@@ -42,6 +42,37 @@ def test_table_short_of_the_band_fails():
         budget.rms_jitter([1e5, 1e9], [-100, -160], CARRIER)
 
 
+
+# IN-BAND LEVEL
+
+def test_flat_phase_noise_gives_its_own_level():
+    offsets = np.array([1e3, 1e5, 1e7])
+    assert budget.inband_level(offsets, [-100.0, -100.0, -100.0]) == pytest.approx(-100.0, abs=0.01)
+
+
+def test_twenty_db_a_decade_gives_its_band_mean():
+    offsets = np.logspace(3, 8, 11)
+    dbc = -100 - 20 * np.log10(offsets / 1e6)
+    # 1e-10 * 1e12 * (1 / 1e4 - 1 / 1e6) over 0.99 MHz is 1e-8
+    assert budget.inband_level(offsets, dbc) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_inband_level_follows_the_higher_table_in_both_orders():
+    offsets = np.array([1e3, 1e5, 1e7])
+    low, high = [-110.0, -110.0, -110.0], [-104.0, -104.0, -104.0]
+    assert budget.inband_level(offsets, high) - budget.inband_level(offsets, low) == pytest.approx(6.0, abs=0.01)
+    assert budget.inband_level(offsets, low) - budget.inband_level(offsets, high) == pytest.approx(-6.0, abs=0.01)
+
+
+def test_inband_band_given_backwards_fails():
+    with pytest.raises(budget.BudgetError, match="is empty"):
+        budget.inband_level([1e3, 1e7], [-100.0, -100.0], 1e6, 1e4)
+
+
+def test_inband_level_of_a_garbled_table_fails():
+    with pytest.raises(budget.BudgetError, match="finite"):
+        budget.inband_level([1e3, 1e5, 1e7], [-100.0, float("nan"), -100.0])
+
 # BROKEN TABLES
 
 def test_missing_table_fails():
