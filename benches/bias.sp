@@ -77,7 +77,8 @@ vcps dcps dp 0
 vrp rp 0 1
 xrp rp 0 0 sky130_fd_pr__res_high_po_1p41 L=85.64
 
-* About 5,200 points. With a 2 ns step bound the settling times moved by 4 ns at most, at three times the CPU.
+* About 5,200 points. A 2 ns step bound moved the settling times by 21 ns at most (ss, -40 C), at three
+* times the CPU.
 .tran 0.2n 26.5u 0 10n
 .control
 set num_threads=1

@@ -51,28 +51,30 @@ The pump references are proportional to vdd by design, so on the slow ramp they 
 the supply itself is within 1 %, about 0.8 us after its 95 % point. They are needed only when the
 loop closes, after the preset and the 3 us band search.
 
-The figures are from ``signoff sim`` runs of the bias bench on the cells of commit ecdfa70.
+The figures are from ``signoff sim`` runs of the bias bench at commit 565abd4.
 
 ================================================== ======= ======= ======= ========== ===============
 Figure                                             tt      ss      ff      ss, -40 C  ff, 125 C,
                                                                                       1.71 V
 ================================================== ======= ======= ======= ========== ===============
-CML start-up, 10 ns ramp (ns)                      214     331     160     184        303
-CML start-up, 20 us ramp (ns)                      143     168     199     186        418
-pump references' start-up, 10 ns ramp (ns)         158     235     96      200        137
-pump references' start-up, 20 us ramp (ns)         1018    1034    1008    1024       1011
-vbn_cml copy current (uA)                          98.1    98.9    100.9   65.1       151.8
+CML start-up, 10 ns ramp (ns)                      213     325     164     205        308
+CML start-up, 20 us ramp (ns)                      140     162     191     183        414
+pump references' start-up, 10 ns ramp (ns)         153     225     94      195        138
+pump references' start-up, 20 us ramp (ns)         1014    1033    1004    1020       1007
+vbn_cml copy current (uA)                          98.1    98.9    100.8   65.1       151.8
 vbn_cp copy current at 0.9 V (uA)                  10.06   8.02    12.61   8.64       10.56
 vbp_cp copy current at 0.9 V (uA)                  9.88    7.84    12.41   8.50       10.32
 vcm (V)                                            0.8990  0.8538  0.9440  0.8540     0.8533
-vcm shift, 22 uA in through R_p (mV)               0.93    1.13    0.76    1.30       0.98
+vcm shift, 22 uA in through R_p (mV)               0.92    1.13    0.76    1.30       0.98
 vcm shift, 22 uA out through R_p (mV)              -0.81   -1.03   -0.65   -0.98      -1.07
+vcm peak, +-220 uA 2 ns pulses on vprop (mV)       35.7    28.4    43.4    29.0       41.8
 bias power (uW)                                    420     387     477     282        590
 ================================================== ======= ======= ======= ========== ===============
 
 Settled references are equal after both ramps at every corner. At ff, 125 C and 1.71 V the bias draws
-590 uW, past its 0.5 mW, mostly in the 152 uA CML branch. One run of the bench takes about 50 s
-of CPU (55 s at ss, -40 C).
+590 uW, past its 0.5 mW, mostly in the 152 uA CML branch. One deck of the bench takes about 32 s
+of CPU, and ``signoff sim`` at a corner runs three (the corner and both crossing settings), 94 to
+102 s in all.
 
 The loop bench holds the bias's 22 nodes at its DC solution at t = 0. It also starts the bias alone
 from a 10 ns ramp at the corner and prints ``bias_held_err_mv``, the largest difference between the
