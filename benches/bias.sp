@@ -77,7 +77,7 @@ vcps dcps dp 0
 vrp rp 0 1
 xrp rp 0 0 sky130_fd_pr__res_high_po_1p41 L=85.64
 
-* About 5,200 points. A 2 ns step bound moved the settling times by 21 ns at most (ss, -40 C), at three
+* About 5,200 points. A 2 ns step bound moved the settling times by 21 ns at most (ss, -40 C), at 2.5
 * times the CPU.
 .tran 0.2n 26.5u 0 10n
 .control
