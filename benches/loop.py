@@ -330,8 +330,7 @@ def open_phase(table, vdd, start, end, logged):
 
 
 def bias_started(folder):
-    """The bias's node voltages at the end of a power-up run of the bias alone at the corner. It runs before the
-    operating point is known, so that no .ic holds it."""
+    """The bias's node voltages at the end of a power-up run of the bias alone at the corner."""
     values, _, _ = simulate(folder, "bias_ramp", "loop_bias_ramp.sp", {})
     missing = [name for name in BIAS_NODES + BIAS_PORTS if f"start_{name}" not in values]
     if missing:
