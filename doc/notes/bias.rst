@@ -108,6 +108,10 @@ in-band level, bias alone (dBc/Hz)          -99.2      -105.2
 in-band level, pumps' own (dBc/Hz)          -107.8     -107.8
 =========================================== ========== =========== ==============
 
+At ss and ff the budget bench with four units gives 0.62 and 0.35 ps of random jitter (1.02 and
+0.58 ps at 790c884), with in-band levels of -100.1 and -105.4 dBc/Hz, of which the bias alone
+-102.4 and -107.8 and the pumps' own -105.5 and -109.7.
+
 We kept four units, because eight would take the bias past 0.5 mW at ff. The bias still stands 2.5 dB
 above the pumps' own noise in band and about 4 dB above it in jitter. In the integral path the two
 are equal, and the proportional path holds the rest.
