@@ -78,7 +78,8 @@ of CPU, and ``signoff sim`` at a corner runs three (the corner and both crossing
 
 The loop bench holds the bias's 22 nodes at its DC solution at t = 0. It also starts the bias alone
 from a 10 ns ramp at the corner and prints ``bias_held_err_mv``, the largest difference between the
-two states. A harness run of those two decks gave 0.015 mV at tt and at ff, 125 C, 1.71 V.
+two states. In the loop bench at tt (commit 3f21972) the two states differed by 0.015 mV at most, on
+the start-up's ``kick`` node, and a run of the same two decks at ff, 125 C and 1.71 V gave the same.
 
 Noise
 -----
