@@ -7,16 +7,26 @@ class SpurError(Exception):
     """A phase record that is missing, garbled or unusable for the line asked for."""
 
 
-Line = namedtuple("Line", "dbc offset_hz")
+# dbc is the line as read, or where the line does not stand RESOLVED_DB above the noise floor of the bins about
+# it, the floor plus RESOLVED_DB, and bound is then true. floor_dbc is that floor as a line of one bin would read it.
+Line = namedtuple("Line", "dbc offset_hz floor_dbc bound")
 
 MIN_SAMPLES = 64
 STEP_TOLERANCE = 0.01  # of the mean sample step
 GRID = 16              # trial frequencies per bin
-SEARCH_BINS = 2.0      # each side of the expected offset
+SEARCH_BINS = 0.5      # each side of the expected offset
+RESOLVED_DB = 10.0
 
-# The Hann main lobe spans two bins each side. With 16 periods of the offset in the record, the MASH's own line at
-# half the offset (channels with an even integer part) sits 8 bins away, well clear of the search, and so does DC.
-MIN_PERIODS = 16
+# NOISE FLOOR
+# Bins FLOOR_GAP to FLOOR_GAP + FLOOR_BINS - 1 away on each side, clear of the Hann main lobe (two bins) about the
+# search. The largest tenth of their powers is dropped, so that a tone or two among them does not lift the floor,
+# and the mean of the rest is scaled to the mean of noise alone, whose bin powers are exponential.
+FLOOR_GAP = 3
+FLOOR_BINS = 24
+FLOOR_KEPT = 0.9
+
+# The lower floor bins must stay above the bins that the removed trend and DC touch.
+MIN_PERIODS = FLOOR_GAP + FLOOR_BINS + 9
 
 
 def read_phase(path):
@@ -111,9 +121,9 @@ def _check_resolved(frequency, step, count, what):
     duration = step * count
     rate = 1 / step
     if frequency * duration < MIN_PERIODS * (1 - 1e-9):
-        raise SpurError(f"the record of {duration * 1e6:.6g} us is too short for {what} at {frequency / 1e3:.6g} kHz: "
-                        f"it holds {frequency * duration:.3g} periods, at least {MIN_PERIODS} are needed "
-                        f"({MIN_PERIODS / frequency * 1e6:.6g} us)")
+        raise SpurError(f"the record of {duration * 1e6:.6g} us is too short for {what} at {frequency / 1e3:.6g} kHz "
+                        f"and the noise floor about it: it holds {frequency * duration:.3g} periods, at least "
+                        f"{MIN_PERIODS} are needed ({MIN_PERIODS / frequency * 1e6:.6g} us)")
     if frequency > (rate / 2 - MIN_PERIODS / duration) * (1 + 1e-9):
         raise SpurError(f"{what} at {frequency / 1e6:.6g} MHz is too close to the Nyquist frequency of "
                         f"{rate / 2e6:.6g} MHz for a rate of {rate / 1e6:.6g} MS/s")
@@ -149,17 +159,45 @@ def _peak(samples, step, low, high):
     return trials[best], levels[best]
 
 
-def _line(amplitude, window_sum, frequency, divide):
+def _dbc(amplitude, window_sum, divide):
     # A phase tone of peak p gives sidebands of p/2 against the carrier (narrow-band, p << 1), and the divider
     # divides the phase by its ratio before the quadrature outputs.
-    peak = amplitude / window_sum
-    if peak <= 0:
+    return float(20 * np.log10(amplitude / window_sum / (2 * divide)))
+
+
+def _floor(samples, step, frequency):
+    """Mean noise amplitude of one bin about frequency (Hz), from the bins beside it, before the window's gain."""
+    count = len(samples)
+    centre = int(round(frequency * step * count))
+    distance = np.arange(FLOOR_GAP, FLOOR_GAP + FLOOR_BINS)
+    bins = np.concatenate([centre - distance, centre + distance])
+    if bins.min() < 1 or bins.max() > count // 2 - 1:
+        raise SpurError(f"the record of {count * step * 1e6:.6g} us is too short to give a noise floor about "
+                        f"{frequency / 1e3:.6g} kHz: bins {bins.min()} to {bins.max()} are needed, and it has 1 to "
+                        f"{count // 2 - 1}")
+    power = np.sort(np.abs(np.fft.rfft(samples)[bins]) ** 2)[:int(FLOOR_KEPT * len(bins))]
+    edge = -np.log(1 - FLOOR_KEPT)
+    return 2 * np.sqrt(power.mean() / (1 - edge * (1 - FLOOR_KEPT) / FLOOR_KEPT))
+
+
+def _line(samples, step, window_sum, frequency, amplitude, divide, margin=RESOLVED_DB):
+    floor = _floor(samples, step, frequency)
+    if amplitude <= 0 or floor <= 0:
         raise SpurError(f"no line at all near {frequency / 1e3:.6g} kHz (the record is flat)")
-    return Line(float(20 * np.log10(peak / (2 * divide))), float(frequency))
+    level, floor_dbc = _dbc(amplitude, window_sum, divide), _dbc(floor, window_sum, divide)
+    if level < floor_dbc + margin:
+        return Line(floor_dbc + margin, float(frequency), floor_dbc, True)
+    return Line(level, float(frequency), floor_dbc, False)
+
+
+def describe(found, digits=2):
+    """A line as the benches print it: the level, or '< level' for a bound, and the floor beside it."""
+    level = f"{'< ' if found.bound else ''}{found.dbc:.{digits}f}"
+    return f"{level} dBc, floor {found.floor_dbc:.{digits}f} dBc a bin"
 
 
 def line(t, phase, fcw, f_ref=100e6, divide=2):
-    """The fundamental fractional spur of channel fcw, read within two bins of its offset."""
+    """The fundamental fractional spur of channel fcw, read within half a bin of its offset, with its floor."""
     expected = offset(fcw, f_ref)
     if expected == 0:
         raise SpurError(f"FCW = {fcw!r} is an integer channel, which has no fractional spur")
@@ -168,7 +206,7 @@ def line(t, phase, fcw, f_ref=100e6, divide=2):
 
     bin_width = 1 / (step * len(samples))
     frequency, amplitude = _peak(samples, step, expected - SEARCH_BINS * bin_width, expected + SEARCH_BINS * bin_width)
-    return _line(amplitude, window_sum, frequency, divide)
+    return _line(samples, step, window_sum, frequency, amplitude, divide)
 
 
 def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
@@ -176,6 +214,9 @@ def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
 
     By default the band runs from MIN_PERIODS bins above DC to f_ref/2. A band reaching closer to DC is refused,
     because there the removed trend and the window's main lobe take part of a line with them.
+
+    Noise alone has its largest bin of n about ln n times the mean power above the floor (11 dB for 400,000 bins),
+    so here a line must stand that much more above its floor to count as resolved, and a bound adds it as well.
     """
     step, samples, window_sum = _prepared(t, phase)
     count = len(samples)
@@ -196,4 +237,5 @@ def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
     centre = frequencies[inside[np.argmax(spectrum[inside])]]
     bin_width = 1 / duration
     frequency, amplitude = _peak(samples, step, max(low, centre - bin_width), min(high, centre + bin_width))
-    return _line(amplitude, window_sum, frequency, divide)
+    chance = 10 * np.log10(max(1.0, np.log(len(inside))))
+    return _line(samples, step, window_sum, frequency, amplitude, divide, RESOLVED_DB + chance)

@@ -45,7 +45,7 @@ def test_offset_folds_to_the_nearest_integer():
 @pytest.mark.parametrize("fcw", [47 + 1 / 64, 47 - 1 / 64, 46 + 1 / 1024, 47.5])
 def test_known_tone_at_the_channel_offset(fcw):
     expected = spur.offset(fcw)
-    samples = samples_for(20, expected)
+    samples = samples_for(40, expected)
     found = spur.line(*record(samples, [(expected, -45.0)]), fcw)
     assert found.dbc == pytest.approx(-45.0, abs=0.5)
     assert found.offset_hz == pytest.approx(expected, abs=RATE / samples)
@@ -60,14 +60,17 @@ def test_tone_between_bins_with_ramp_and_noise():
     found = spur.line(t, phase, fcw)
     assert found.dbc == pytest.approx(-48.0, abs=0.5)
     assert found.offset_hz == pytest.approx(expected, abs=RATE / samples)
+    assert not found.bound
 
     quiet = spur.line(*record(samples, ramp=ramp, noise=0.01), fcw)
-    assert quiet.dbc < -75
+    assert quiet.bound
+    assert quiet.dbc == pytest.approx(quiet.floor_dbc + spur.RESOLVED_DB)
+    assert quiet.dbc < -65
 
 
 def test_divide_ratio_scales_the_level():
     fcw = 47 + 1 / 64
-    t, phase = record(samples_for(20, spur.offset(fcw)), [(spur.offset(fcw), -45.0)])
+    t, phase = record(samples_for(40, spur.offset(fcw)), [(spur.offset(fcw), -45.0)], noise=1e-4)
     assert spur.line(t, phase, fcw, divide=1).dbc == pytest.approx(-45.0 + 20 * np.log10(2), abs=0.01)
 
 
@@ -83,10 +86,88 @@ def test_other_sample_rate():
     fcw = 47 + 1 / 16
     expected = spur.offset(fcw)
     rate = 250e6
-    samples = samples_for(30.25, expected, rate)
+    samples = samples_for(40.25, expected, rate)
     found = spur.line(*record(samples, [(expected, -45.0)], rate=rate), fcw)
     assert found.dbc == pytest.approx(-45.0, abs=0.5)
     assert found.offset_hz == pytest.approx(expected, abs=rate / samples)
+
+
+# NOISE FLOOR
+
+def shaped_noise(samples, rms, seed=5):
+    """White noise of rms (rad) differenced once, so that it rises with frequency as the MASH's does."""
+    white = np.random.default_rng(seed).normal(0.0, rms, samples + 1)
+    return np.diff(white)
+
+
+def floor_of_shaped(rms, frequency, rate, samples, divide=2):
+    """Per-bin floor (dBc) of shaped_noise at frequency, as a line of one bin would read it under a Hann window."""
+    density = rms * 2 * abs(np.sin(np.pi * frequency / rate))
+    return 20 * np.log10(2 * density * np.sqrt(3 * samples / 8) / (samples / 2) / (2 * divide))
+
+
+def test_floor_of_white_noise_is_its_known_level():
+    fcw = 47 + 1 / 64
+    expected = spur.offset(fcw)
+    samples = samples_for(400, expected)
+    t, phase = record(samples, noise=3e-3)
+    found = spur.line(t, phase, fcw)
+    level = 20 * np.log10(2 * 3e-3 * np.sqrt(3 * samples / 8) / (samples / 2) / 4)
+    assert found.floor_dbc == pytest.approx(level, abs=2.0)
+    assert found.bound
+    assert found.dbc == pytest.approx(found.floor_dbc + spur.RESOLVED_DB)
+
+
+@pytest.mark.parametrize("fcw", [47 + 1 / 64, 47 - 1 / 64])
+def test_tone_under_shaped_noise_is_a_bound_until_the_record_resolves_it(fcw):
+    expected = spur.offset(fcw)
+    rate = 8 * expected
+    short = samples_for(40, expected, rate)
+    level = floor_of_shaped(1.0, expected, rate, short) - 2.0
+    rms = 10 ** ((-60.0 - level) / 20)
+
+    t, phase = record(short, [(expected, -60.0)], rate=rate)
+    found = spur.line(t, phase + shaped_noise(short, rms), fcw)
+    assert found.floor_dbc == pytest.approx(floor_of_shaped(rms, expected, rate, short), abs=2.0)
+    assert found.floor_dbc > -60.0
+    assert found.bound
+    assert found.dbc == pytest.approx(found.floor_dbc + spur.RESOLVED_DB)
+
+    long = samples_for(15000, expected, rate)
+    t, phase = record(long, [(expected, -60.0)], rate=rate)
+    found = spur.line(t, phase + shaped_noise(long, rms), fcw)
+    assert found.floor_dbc == pytest.approx(floor_of_shaped(rms, expected, rate, long), abs=2.0)
+    assert found.floor_dbc < -75.0
+    assert not found.bound
+    assert found.dbc == pytest.approx(-60.0, abs=0.5)
+    assert found.offset_hz == pytest.approx(expected, abs=rate / long)
+
+
+def test_tone_three_bins_beside_the_offset_is_not_the_line():
+    fcw = 47 - 1 / 64
+    expected = spur.offset(fcw)
+    samples = samples_for(200, expected)
+    beside = expected + 3 * RATE / samples
+    t, phase = record(samples, [(beside, -40.0), (expected, -60.0)], noise=1e-5)
+    found = spur.line(t, phase, fcw)
+    assert found.dbc == pytest.approx(-60.0, abs=0.5)
+    assert not found.bound
+
+    t, phase = record(samples, [(beside, -40.0)], noise=1e-5)
+    assert spur.line(t, phase, fcw).dbc < -65.0
+
+
+def test_record_too_short_for_a_floor_fails():
+    fcw = 47 + 1 / 16
+    expected = spur.offset(fcw)
+    t, phase = record(samples_for(20, expected), [(expected, -45.0)])
+    with pytest.raises(spur.SpurError, match="too short for the spur at 6250 kHz and the noise floor about it"):
+        spur.line(t, phase, fcw)
+
+
+def test_describe_marks_a_bound():
+    assert spur.describe(spur.Line(-61.234, 1e6, -75.0, False)) == "-61.23 dBc, floor -75.00 dBc a bin"
+    assert spur.describe(spur.Line(-52.0, 1e6, -62.0, True)) == "< -52.00 dBc, floor -62.00 dBc a bin"
 
 
 # LARGEST LINE
@@ -104,6 +185,19 @@ def test_largest_line_in_a_band():
     assert above.offset_hz == pytest.approx(F_REF / 16, abs=RATE / samples)
 
 
+def test_largest_of_noise_alone_is_a_bound():
+    samples = samples_for(64, F_REF / 1024)
+    tones = [(F_REF / 128, -60.0)]
+    t, phase = record(samples, noise=3e-3, seed=3)
+    found = spur.largest(t, phase)
+    assert found.bound
+    assert found.dbc > found.floor_dbc + spur.RESOLVED_DB + 10
+
+    found = spur.largest(*record(samples, tones, noise=3e-4, seed=3))
+    assert not found.bound
+    assert found.dbc == pytest.approx(-60.0, abs=0.5)
+
+
 def test_largest_refuses_a_band_reaching_dc():
     t, phase = record(samples_for(64, F_REF / 1024), [(F_REF / 128, -40.0)])
     with pytest.raises(spur.SpurError, match="too short for the band's lower edge"):
@@ -117,7 +211,7 @@ def test_largest_refuses_a_band_reaching_dc():
 def test_record_read_from_a_file(tmp_path):
     fcw = 47 + 1 / 64
     expected = spur.offset(fcw)
-    t, phase = record(samples_for(24.3, expected), [(expected, -46.0)], ramp=1e5)
+    t, phase = record(samples_for(40.3, expected), [(expected, -46.0)], ramp=1e5)
     path = tmp_path / "phase.txt"
     np.savetxt(path, np.column_stack([t, phase]), fmt="%.12e", header="time phase", comments="")
     read_t, read_phase = spur.read_phase(path)
@@ -144,7 +238,7 @@ def test_short_or_broken_records_fail():
     fcw = 46 + 1 / 1024
     expected = spur.offset(fcw)
     t, phase = record(samples_for(10, expected), [(expected, -45.0)])
-    with pytest.raises(spur.SpurError, match="too short for the spur .* 16 are needed"):
+    with pytest.raises(spur.SpurError, match="too short for the spur .* noise floor .* 36 are needed"):
         spur.line(t, phase, fcw)
 
     with pytest.raises(spur.SpurError, match="fewer than the 64 needed"):
