@@ -1,4 +1,6 @@
+import math
 from collections import namedtuple
+from fractions import Fraction
 
 import numpy as np
 
@@ -167,17 +169,23 @@ def _dbc(amplitude, window_sum, divide):
 
 def _floor(samples, step, frequency):
     """Mean noise amplitude of one bin about frequency (Hz), from the bins beside it, before the window's gain."""
-    count = len(samples)
-    centre = int(round(frequency * step * count))
+    centre = int(round(frequency * step * len(samples)))
+    return float(_floors(np.abs(np.fft.rfft(samples)) ** 2, np.array([centre]), step)[0])
+
+
+def _floors(power, centres, step):
+    """_floor for each bin of centres, from the bin powers of the windowed record."""
+    count = 2 * (len(power) - 1)
     distance = np.arange(FLOOR_GAP, FLOOR_GAP + FLOOR_BINS)
-    bins = np.concatenate([centre - distance, centre + distance])
-    if bins.min() < 1 or bins.max() > count // 2 - 1:
+    bins = np.concatenate([centres[:, None] - distance, centres[:, None] + distance], axis=1)
+    if bins.min() < 1 or bins.max() > len(power) - 2:
+        where = centres[np.argmax((bins < 1).any(axis=1) | (bins > len(power) - 2).any(axis=1))]
         raise SpurError(f"the record of {count * step * 1e6:.6g} us is too short to give a noise floor about "
-                        f"{frequency / 1e3:.6g} kHz: bins {bins.min()} to {bins.max()} are needed, and it has 1 to "
-                        f"{count // 2 - 1}")
-    power = np.sort(np.abs(np.fft.rfft(samples)[bins]) ** 2)[:int(FLOOR_KEPT * len(bins))]
+                        f"{where / (count * step) / 1e3:.6g} kHz: bins {bins.min()} to {bins.max()} are needed, and "
+                        f"it has 1 to {len(power) - 2}")
+    kept = np.sort(power[bins], axis=1)[:, :int(FLOOR_KEPT * bins.shape[1])]
     edge = -np.log(1 - FLOOR_KEPT)
-    return 2 * np.sqrt(power.mean() / (1 - edge * (1 - FLOOR_KEPT) / FLOOR_KEPT))
+    return 2 * np.sqrt(kept.mean(axis=1) / (1 - edge * (1 - FLOOR_KEPT) / FLOOR_KEPT))
 
 
 def _line(samples, step, window_sum, frequency, amplitude, divide, margin=RESOLVED_DB):
@@ -209,14 +217,17 @@ def line(t, phase, fcw, f_ref=100e6, divide=2):
     return _line(samples, step, window_sum, frequency, amplitude, divide)
 
 
-def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
+def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None, spacing=None):
     """The largest line from f_min to f_max (Hz).
 
     By default the band runs from MIN_PERIODS bins above DC to f_ref/2. A band reaching closer to DC is refused,
     because there the removed trend and the window's main lobe take part of a line with them.
 
-    Noise alone has its largest bin of n about ln n times the mean power above the floor (11 dB for 400,000 bins),
-    so here a line must stand that much more above its floor to count as resolved, and a bound adds it as well.
+    With spacing (Hz), only its multiples are read, each as a line with its own floor, and the record must hold a
+    whole number of periods of spacing. A MASH on a channel whose FCW/2 has a fraction of D = 2^k repeats every D
+    cycles, so all its lines fall on multiples of f_ref / D. Without spacing every bin is searched, and since noise
+    alone has its largest bin of n about ln n times the mean power above the floor (11 dB for 400,000 bins), a line
+    must stand that much more above its floor to count as resolved, and a bound adds it as well.
     """
     step, samples, window_sum = _prepared(t, phase)
     count = len(samples)
@@ -227,9 +238,28 @@ def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
         raise SpurError(f"the band from {low / 1e3:.6g} kHz to {high / 1e3:.6g} kHz is empty")
     _check_resolved(low, step, count, "the band's lower edge")
     _check_resolved(high, step, count, "the band's upper edge")
+    power = np.abs(np.fft.rfft(samples)) ** 2
+
+    if spacing is not None:
+        periods = float(spacing) * duration
+        if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+            raise SpurError(f"the record of {duration * 1e6:.6g} us holds {periods:.6g} periods of the line spacing "
+                            f"of {spacing / 1e3:.6g} kHz, not a whole number")
+        multiples = np.arange(int(np.ceil(low / spacing - 1e-9)), int(np.floor(high / spacing + 1e-9)) + 1)
+        if len(multiples) == 0:
+            raise SpurError(f"the band from {low / 1e3:.6g} kHz to {high / 1e3:.6g} kHz holds no multiple of "
+                            f"{spacing / 1e3:.6g} kHz")
+        centres = multiples * int(round(periods))
+        levels = 2 * np.sqrt(power[centres])
+        floors = _floors(power, centres, step)
+        found = [Line(_dbc(level, window_sum, divide), float(k * spacing), _dbc(floor, window_sum, divide), False)
+                 for k, level, floor in zip(multiples, levels, floors)]
+        found = [one if one.dbc >= one.floor_dbc + RESOLVED_DB
+                 else Line(one.floor_dbc + RESOLVED_DB, one.offset_hz, one.floor_dbc, True) for one in found]
+        return max(found, key=lambda one: one.dbc)
 
     # Coarse search on the FFT, then the fine grid about its best bin
-    spectrum = np.abs(np.fft.rfft(samples))
+    spectrum = np.sqrt(power)
     frequencies = np.fft.rfftfreq(count, step)
     inside = np.nonzero((frequencies >= low) & (frequencies <= high))[0]
     if len(inside) == 0:
@@ -239,3 +269,9 @@ def largest(t, phase, f_ref=100e6, divide=2, f_min=None, f_max=None):
     frequency, amplitude = _peak(samples, step, max(low, centre - bin_width), min(high, centre + bin_width))
     chance = 10 * np.log10(max(1.0, np.log(len(inside))))
     return _line(samples, step, window_sum, frequency, amplitude, divide, RESOLVED_DB + chance)
+
+
+def spacing(fcw, f_ref=100e6):
+    """Spacing (Hz) of the lines of a MASH on FCW/2, f_ref over the denominator of FCW/2's fraction."""
+    half = Fraction(fcw).limit_denominator(1 << 24) / 2
+    return float(f_ref / (half - math.floor(half)).denominator)

@@ -198,6 +198,36 @@ def test_largest_of_noise_alone_is_a_bound():
     assert found.dbc == pytest.approx(-60.0, abs=0.5)
 
 
+def test_line_spacing_of_the_mash():
+    assert spur.spacing(47 + 1 / 64) == pytest.approx(F_REF / 128)
+    assert spur.spacing(48 - 1 / 64) == pytest.approx(F_REF / 128)
+    assert spur.spacing(46 + 1 / 1024) == pytest.approx(F_REF / 2048)
+    assert spur.spacing(46.5) == pytest.approx(F_REF / 4)
+    assert spur.spacing(47.25) == pytest.approx(F_REF / 8)
+
+
+def test_largest_on_the_line_grid():
+    grid = F_REF / 128
+    samples = 512 * 128 * 8
+    tones = [(3 * grid, -58.0), (5 * grid, -66.0)]
+    t, phase = record(samples, tones, noise=1e-3, seed=4)
+    found = spur.largest(t, phase, spacing=grid)
+    assert found.dbc == pytest.approx(-58.0, abs=0.5)
+    assert found.offset_hz == pytest.approx(3 * grid)
+    assert not found.bound
+
+    found = spur.largest(t, phase, spacing=grid, f_min=4.5 * grid)
+    assert found.offset_hz == pytest.approx(5 * grid)
+    assert found.dbc == pytest.approx(-66.0, abs=1.0)
+
+    quiet = spur.largest(*record(samples, noise=1e-3, seed=4), spacing=grid)
+    assert quiet.bound
+    assert quiet.dbc == pytest.approx(quiet.floor_dbc + spur.RESOLVED_DB)
+
+    with pytest.raises(spur.SpurError, match="not a whole number"):
+        spur.largest(t[:-100], phase[:-100], spacing=grid)
+
+
 def test_largest_refuses_a_band_reaching_dc():
     t, phase = record(samples_for(64, F_REF / 1024), [(F_REF / 128, -40.0)])
     with pytest.raises(spur.SpurError, match="too short for the band's lower edge"):
