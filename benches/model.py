@@ -22,47 +22,88 @@ NICENESS = 5                  # below the loop bench's runs
 SWEEP = [46 + 1 / 1024, 46 + 1 / 64, 46 + 1 / 16, 46 + 1 / 4, 46.5, 47 - 1 / 4, 47 - 1 / 16, 47 - 1 / 64,
          47 - 1 / 1024, 47 + 1 / 1024, 47 + 1 / 64, 47 + 1 / 16, 47 + 1 / 4, 47.5, 48 - 1 / 64, 48 - 1 / 1024]
 SWEEP_SETTLE = 10e-6          # closed loop before the record starts
-SWEEP_PERIODS = 20            # of the spur's offset in the record; the meter needs 16
-# The MASH's noise fills every bin, so the largest line is read on records long enough that a bin's share of the
-# noise stays well under the tones.
-SWEEP_MIN_RECORD = 100e-6
+# Records are whole periods of every channel's line grid (f_REF/2048 at the finest), with two phase samples a
+# cycle: the lines read the same to 0.01 dB as at eight. At 2^17 cycles the MASH's noise near f_REF/64 sits about
+# -61 dBc a bin at tt, so a line there must reach -51 dBc to be resolved, and the meter prints the rest as bounds.
+SWEEP_CYCLES = 1 << 17
+SAMPLES_PER_CYCLE = 2
+GRID_CYCLES = 2048
+DAC_CHANNEL = 47 + 1 / 64     # the DAC's own line, one LSB of pattern at f_REF/64
 
 # CALIBRATED SWEEP
 # The whole logic starts each channel cold, runs the sign-LMS from A = 0, and keeps the DAC running through the
-# record. The LMS follows the MASH's own line of a few LSB, so the coarse A comes within 2 LSB of its last value in a
-# few blocks and then wanders about it (both counts are printed). The fine blocks then move it in quarter LSB steps.
-# From |F| = 1/32 up the engine holds A and theta, so those channels run one block of each.
+# record. The LMS holds A wherever its correlation stays within the dead band, four standard deviations of noise
+# alone, so with the fitted coupling A should stay at zero. The coarse blocks cover a large coupling in 4 LSB steps,
+# the fine ones move A in single LSB. From |F| = 1/32 up the engine holds A and theta, so those channels run one
+# block of each.
 CAL_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_sweep_tb.sv"]
 CAL_TOP = "nukspur_sweep_tb"
 CAL_SETTLE = 5e-6             # lock-mode dither and the stored A before the record
-CAL_LMS = {"coarse_block_log2": 2, "coarse_step_log2": 6, "coarse_blocks": 32,
-           "fine_block_log2": 4, "fine_step_log2": 4, "fine_blocks": 16}
+CAL_LMS = {"coarse_block_log2": 4, "coarse_step_log2": 8, "coarse_blocks": 16,
+           "fine_block_log2": 8, "fine_step_log2": 6, "fine_blocks": 4}
 CAL_HELD = {"coarse_blocks": 1, "fine_blocks": 1}
 CAL_HOLD_FROM = 1 / 32        # |F| from which the engine holds A and theta
-CAL_SETTLED_LSB = 2.0         # band about the coarse A's last value, for the reach and settle counts
+CAL_SETTLED_LSB = 4.0         # band about the coarse A's last value, for the reach and settle counts
+
+# NORMAL COUPLING
+# The calibrated sweep's worst channels that the LMS serves run again with the logic bench's normal coupling and
+# its schedule, once with the DAC off and once calibrated.
+NORMAL_FUNDAMENTAL = 1500
+NORMAL_CHANNELS = 2
+NORMAL_LMS = {"coarse_block_log2": 6, "coarse_step_log2": 8, "coarse_blocks": 12,
+              "fine_block_log2": 8, "fine_step_log2": 7, "fine_blocks": 12}
 
 
-def sweep(binary, folder, params, osc, coupling):
-    """Phase records of the sweep's channels, DAC off; each channel closes at once from its preset."""
+def record_span():
+    # One cycle over, so that the record never falls a sample short of SWEEP_CYCLES
+    return (SWEEP_CYCLES + 1) / F_REF
+
+
+def whole_record(path):
+    """The phase record, cut to its last whole number of line-grid periods."""
+    t, phase = spur.read_phase(path)
+    keep = len(t) // (GRID_CYCLES * SAMPLES_PER_CYCLE) * GRID_CYCLES * SAMPLES_PER_CYCLE
+    if keep == 0:
+        raise BenchError(f"{path} holds {len(t)} samples, less than one period of the line grid")
+    return t[-keep:], phase[-keep:]
+
+
+def read_lines(t, phase, fcw):
+    """The line at the channel's offset and the largest on its MASH's line grid."""
+    return spur.line(t, phase, fcw, F_REF), spur.largest(t, phase, F_REF, spacing=spur.spacing(fcw, F_REF))
+
+
+def sweep(binary, folder, params, osc, coupling, extra=None, channels=SWEEP):
+    """Phase records of the sweep's channels, DAC off unless extra sets it; each channel closes at once from its
+    preset. A channel whose model broke an assertion (a rail) gets None in place of its record."""
     records = []
-    for fcw in SWEEP:
+    for fcw in channels:
         band, vint = channel_setting(osc, fcw)
-        record = max(SWEEP_PERIODS / spur.offset(fcw, F_REF), SWEEP_MIN_RECORD)
-        name = f"sweep_{fcw:.6f}_{'kick' if coupling else 'quiet'}"
+        name = f"sweep_{fcw:.6f}_{'kick' if coupling else 'quiet'}" + ("_dac" if extra else "")
         settings = {"fcw": f"{fcw:.9f}", "band": band, "vint0": f"{vint:.9f}", "amp": 0, "theta": 0,
                     "coupling": coupling, "t_close": "0", "ref_delay": f"{first_edge(params, fcw):.6e}",
-                    "record_from": f"{SWEEP_SETTLE:.6e}", "t_stop": f"{SWEEP_SETTLE + record:.6e}"}
-        _, phase = run_model(binary, folder, name, params, settings)
-        records.append((fcw, *spur.read_phase(phase)))
+                    "record_from": f"{SWEEP_SETTLE:.6e}", "t_stop": f"{SWEEP_SETTLE + record_span():.6e}",
+                    "samples_per_cycle": SAMPLES_PER_CYCLE} | (extra or {})
+        events = {}
+        _, phase = run_model(binary, folder, name, params, settings, events)
+        if events["assert_failures"]:
+            print(f"model bench: error: sweep channel {fcw:.6f} ({'kicked' if coupling else 'quiet'}) broke "
+                  f"{int(events['assert_failures'])} model assertions, the first: {events['first_error']}",
+                  file=sys.stderr)
+            records.append((fcw, None))
+            continue
+        records.append((fcw, whole_record(phase)))
+        phase.unlink()
     return records
 
 
-def calibrated_run(binary, folder, params, fcw, record, lms):
+def calibrated_run(binary, folder, params, fcw, record, lms, fundamental=1, calibrate=True):
     """One channel of the calibrated sweep; its phase record and the run's printed figures."""
-    name = f"calibrated_{fcw:.6f}"
+    name = f"calibrated_{fcw:.6f}" + ("" if fundamental == 1 else f"_x{fundamental}") + ("" if calibrate else "_off")
     phase = folder / f"{name}_phase.txt"
     settings = {"fcw": f"{fcw:.9f}", "coupling": 1, "settle": f"{CAL_SETTLE:.6e}", "record": f"{record:.6e}",
-                "record_from": "1e3"} | lms
+                "record_from": "1e3", "samples_per_cycle": SAMPLES_PER_CYCLE, "fundamental": fundamental,
+                "calibrate": int(calibrate)} | lms
     arguments = [f"+{key}={value}" for key, value in (params | settings).items()]
     arguments += [f"+phase_file={phase}", "+verilator+rand+reset+1", "+verilator+seed+1"]
     (folder / f"{name}.args").write_text("\n".join(arguments) + "\n")
@@ -81,7 +122,7 @@ def calibrated_run(binary, folder, params, fcw, record, lms):
     waited = [name for name in events if name.endswith("_timeout")]
     if waited:
         raise BenchError(f"calibrated run at {fcw:.6f}: the sequencer did not end {', '.join(waited)} in lock")
-    if len(amps) != lms["coarse_blocks"] + lms["fine_blocks"]:
+    if len(amps) != (lms["coarse_blocks"] + lms["fine_blocks"] if calibrate else 0):
         raise BenchError(f"calibrated run at {fcw:.6f} logged {len(amps)} LMS blocks, expected "
                          f"{lms['coarse_blocks'] + lms['fine_blocks']}")
     if printed["model_assert_failures"] != printed["start_assert_failures"]:
@@ -90,23 +131,49 @@ def calibrated_run(binary, folder, params, fcw, record, lms):
                          f"assertions after the cold start; see {folder / f'{name}.log'}")
     if printed["record_lock_falls"] or not printed["record_locked"]:
         raise BenchError(f"calibrated run at {fcw:.6f} lost lock during the record")
-    coarse = amps[:lms["coarse_blocks"]]
+    coarse = amps[:lms["coarse_blocks"]] or [0.0]
     near = [abs(amp - coarse[-1]) <= CAL_SETTLED_LSB for amp in coarse]
     away = [k for k, inside in enumerate(near) if not inside]
     return phase, printed | {"reach_blocks": near.index(True) + 1, "settle_blocks": away[-1] + 1 if away else 0}
 
 
-def calibrated_sweep(folder, params):
+def calibrated_sweep(binary, folder, params):
     """Spur line of every sweep channel after the sign-LMS, with the figures of each calibration."""
-    binary = build_model(folder, CAL_TOP, CAL_SOURCES)
-    found = []
+    found, failed = [], []
     for fcw in SWEEP:
-        record = max(SWEEP_PERIODS / spur.offset(fcw, F_REF), SWEEP_MIN_RECORD)
         lms = CAL_LMS | (CAL_HELD if spur.offset(fcw, F_REF) >= CAL_HOLD_FROM * F_REF else {})
-        phase, printed = calibrated_run(binary, folder, params, fcw, record, lms)
-        t, values = spur.read_phase(phase)
+        try:
+            phase, printed = calibrated_run(binary, folder, params, fcw, record_span(), lms)
+        except BenchError as error:
+            print(f"model bench: error: {error}", file=sys.stderr)
+            failed.append(fcw)
+            continue
+        t, values = whole_record(phase)
+        phase.unlink()
         found.append((fcw, spur.line(t, values, fcw, F_REF), printed))
+    return found, failed
+
+
+def normal_coupling(binary, folder, params, channels):
+    """Line of each channel at the logic bench's normal coupling, with the DAC off and after calibration."""
+    found = []
+    for fcw in channels:
+        lines = []
+        for calibrate in (False, True):
+            phase, printed = calibrated_run(binary, folder, params, fcw, record_span(), NORMAL_LMS,
+                                            NORMAL_FUNDAMENTAL, calibrate)
+            t, values = whole_record(phase)
+            phase.unlink()
+            lines.append(spur.line(t, values, fcw, F_REF))
+        found.append((fcw, *lines, printed))
     return found
+
+
+def printed_line(name, found):
+    """A line's figures: its level (a bound where it is not resolved), its floor, and 1 for a bound."""
+    print(f"{name}_dbc = {found.dbc:.2f}")
+    print(f"{name}_floor_dbc = {found.floor_dbc:.2f}")
+    print(f"{name}_bound = {int(found.bound)}")
 
 
 def main():
@@ -180,26 +247,55 @@ def main():
 
     # MODEL RUNS
     binary = build_model(folder)
-    found, pfd = lock_run(binary, folder, params, osc)
-    print(f"model_open_phase_ps = {found['open_phase_ps']:.3f}")
-    for name in ("phase_err_ps", "freq_err_ppm", "freq_err_stderr_ppm", "residue_rms_ps", "ratio_min", "ratio_max"):
-        print(f"model_{name} = {found[name]:.6g}")
-    print(f"model_pfd_cycles = {sum(1 for _ in open(pfd)) - 1}")
+    try:
+        found, pfd = lock_run(binary, folder, params, osc)
+    except (BenchError, lock.LockError) as error:
+        print(f"model bench: error: the lock run failed, and its figures are not printed: {error}", file=sys.stderr)
+    else:
+        print(f"model_open_phase_ps = {found['open_phase_ps']:.3f}")
+        for name in ("phase_err_ps", "freq_err_ppm", "freq_err_stderr_ppm", "residue_rms_ps", "ratio_min",
+                     "ratio_max"):
+            print(f"model_{name} = {found[name]:.6g}")
+        print(f"model_pfd_cycles = {sum(1 for _ in open(pfd)) - 1}")
 
+    # DAC OFF
+    # With no coupling the line at f_SC and the largest line on the channel's grid; with the fitted coupling the
+    # line at f_SC, and the coupling's own line as the difference of the two records, which holds no MASH noise.
     quiet = sweep(binary, folder, params, osc, 0)
     kicked = sweep(binary, folder, params, osc, 1)
-    tones = [spur.largest(t, phase, F_REF) for _, t, phase in quiet]
-    worst_tone = max(range(len(tones)), key=lambda k: tones[k].dbc)
-    print(f"mash_tone_dbc = {tones[worst_tone].dbc:.2f}")
-    print(f"mash_tone_offset_mhz = {tones[worst_tone].offset_hz / 1e6:.4f}")
-    print(f"mash_tone_fcw = {SWEEP[worst_tone]:.6f}")
-    print(f"mash_fsc_dbc = {max(spur.line(t, phase, fcw, F_REF).dbc for fcw, t, phase in quiet):.2f}")
-    lines = [spur.line(t, phase, fcw, F_REF) for fcw, t, phase in kicked]
-    alone = [spur.line(t, kick - still, fcw, F_REF) for (fcw, t, kick), (_, _, still) in zip(kicked, quiet)]
-    worst = max(range(len(lines)), key=lambda k: lines[k].dbc)
-    print(f"spur_uncancelled_dbc = {lines[worst].dbc:.2f}")
-    print(f"spur_uncancelled_fcw = {SWEEP[worst]:.6f}")
-    print(f"spur_coupling_alone_dbc = {max(one.dbc for one in alone):.2f}")
+    read = {fcw: read_lines(*record, fcw) for fcw, record in quiet if record is not None}
+    for fcw, (at_offset, anywhere) in read.items():
+        print(f"model bench: quiet {fcw:.6f}: f_SC {spur.describe(at_offset)}; largest at "
+              f"{anywhere.offset_hz / 1e6:.4f} MHz {spur.describe(anywhere)}", file=sys.stderr)
+    uncancelled = {fcw: spur.line(*record, fcw, F_REF) for fcw, record in kicked if record is not None}
+    alone = [spur.line(kick[0], kick[1] - still[1], fcw, F_REF)
+             for (fcw, kick), (_, still) in zip(kicked, quiet) if kick is not None and still is not None]
+    railed = sum(record is None for _, record in quiet + kicked)
+    print(f"sweep_rail_channels = {railed}")
+    if railed:
+        print("model bench: mash_*, spur_uncancelled_* and spur_coupling_alone_dbc are not printed: "
+              f"{railed} sweep runs broke the model's assertions", file=sys.stderr)
+    else:
+        worst_tone = max(read, key=lambda fcw: read[fcw][1].dbc)
+        printed_line("mash_tone", read[worst_tone][1])
+        print(f"mash_tone_offset_mhz = {read[worst_tone][1].offset_hz / 1e6:.4f}")
+        print(f"mash_tone_fcw = {worst_tone:.6f}")
+        worst_fsc = max(read, key=lambda fcw: read[fcw][0].dbc)
+        printed_line("mash_fsc", read[worst_fsc][0])
+        print(f"mash_fsc_fcw = {worst_fsc:.6f}")
+        print(f"mash_bound_lines = {sum(one.bound for pair in read.values() for one in pair)}")
+        worst = max(uncancelled, key=lambda fcw: uncancelled[fcw].dbc)
+        printed_line("spur_uncancelled", uncancelled[worst])
+        print(f"spur_uncancelled_fcw = {worst:.6f}")
+        print(f"spur_coupling_alone_dbc = {max(one.dbc for one in alone):.2f}")
+
+    # One LSB of pattern, against the same channel with the DAC off
+    lsb = sweep(binary, folder, params, osc, 0, {"amp": 1}, [DAC_CHANNEL])[0][1]
+    still = dict(quiet)[DAC_CHANNEL]
+    if lsb is None or still is None:
+        print("model bench: dac_lsb_dbc is not printed: the model railed", file=sys.stderr)
+    else:
+        printed_line("dac_lsb", spur.line(lsb[0], lsb[1] - still[1], DAC_CHANNEL, F_REF))
 
     timed, reason = sequences(folder, params)
     if timed is None:
@@ -223,10 +319,18 @@ def main():
 
     # CALIBRATED SWEEP
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    calibrated = calibrated_sweep(folder, params)
+    binary = build_model(folder, CAL_TOP, CAL_SOURCES)
+    calibrated, failed = calibrated_sweep(binary, folder, params)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spur_failed_channels = {len(failed)}")
+    if not calibrated:
+        raise BenchError("every channel of the calibrated sweep failed")
     worst = max(range(len(calibrated)), key=lambda k: calibrated[k][1].dbc)
-    print(f"spur_worst_dbc = {calibrated[worst][1].dbc:.2f}")
+    if failed:
+        print(f"model bench: spur_worst_dbc is not printed: the calibrated runs at "
+              f"{', '.join(f'{fcw:.6f}' for fcw in failed)} failed", file=sys.stderr)
+    else:
+        printed_line("spur_worst", calibrated[worst][1])
     print(f"spur_worst_fcw = {calibrated[worst][0]:.6f}")
     print(f"spur_worst_amp_lsb = {calibrated[worst][2]['cal_amp_lsb']:.2f}")
     print(f"spur_cal_amp_max_lsb = {max(one[2]['cal_amp_lsb'] for one in calibrated):.2f}")
@@ -235,12 +339,46 @@ def main():
     print(f"lms_coarse_reach_blocks = {max(one[2]['reach_blocks'] for one in calibrated)}")
     print(f"lms_coarse_settle_blocks = {max(one[2]['settle_blocks'] for one in calibrated)}")
     print(f"spur_cold_start_asserts = {int(sum(one[2]['start_assert_failures'] for one in calibrated))}")
+
+    # Improvement where the uncancelled line is resolved, and calibration against the DAC off everywhere. A bound
+    # after calibration at or under the line (or bound) with the DAC off counts as no worse.
+    gains, excess = [], []
     for fcw, found, printed in calibrated:
-        print(f"model bench: calibrated {fcw:.6f}: {found.dbc:.2f} dBc, A {printed['cal_amp_lsb']:.2f} LSB, "
-              f"theta {printed['cal_theta_turn']:.4f} turn, coarse A near its end after {printed['reach_blocks']} "
-              f"blocks and for good after {printed['settle_blocks']}",
-              file=sys.stderr)
+        before_line = uncancelled.get(fcw)
+        text = f"model bench: calibrated {fcw:.6f}: {spur.describe(found)}, A {printed['cal_amp_lsb']:.2f} LSB, " \
+               f"theta {printed['cal_theta_turn']:.4f} turn"
+        if before_line is not None:
+            text += f"; DAC off {spur.describe(before_line)}"
+            excess.append(found.dbc - before_line.dbc)
+            if not before_line.bound:
+                gains.append(before_line.dbc - found.dbc)
+                text += f"; improvement {before_line.dbc - found.dbc:.2f} dB"
+        print(text, file=sys.stderr)
+    print(f"spur_cal_resolved_channels = {len(gains)}")
+    if gains:
+        print(f"spur_cal_gain_min_db = {min(gains):.2f}")
+    if len(excess) == len(SWEEP):
+        print(f"spur_cal_excess_db = {max(excess):.2f}")
+    else:
+        print("model bench: spur_cal_excess_db is not printed: a sweep channel railed", file=sys.stderr)
     print(f"calibrated_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+
+    # NORMAL COUPLING
+    served = [k for k, (fcw, _, _) in enumerate(calibrated) if spur.offset(fcw, F_REF) < CAL_HOLD_FROM * F_REF]
+    chosen = sorted(served, key=lambda k: calibrated[k][1].dbc)[-NORMAL_CHANNELS:]
+    try:
+        normal = normal_coupling(binary, folder, params, [calibrated[k][0] for k in chosen])
+    except BenchError as error:
+        print(f"model bench: error: the runs at normal coupling failed: {error}", file=sys.stderr)
+        normal = []
+    for k, (fcw, off, on, printed) in enumerate(normal):
+        print(f"model bench: normal coupling {fcw:.6f}: DAC off {spur.describe(off)}, calibrated "
+              f"{spur.describe(on)}, A {printed['cal_amp_lsb']:.2f} LSB", file=sys.stderr)
+        printed_line(f"normal{k}_off", off)
+        printed_line(f"normal{k}_cal", on)
+        print(f"normal{k}_fcw = {fcw:.6f}")
+        print(f"normal{k}_amp_lsb = {printed['cal_amp_lsb']:.2f}")
+    print(f"normal_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - after.ru_utime:.1f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -43,9 +43,11 @@ XPP pulsen dac_pulse vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.
 XPN pulsen dac_pulse vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DAC MAGNITUDE
-* unit W=0.42 L=4 at 67.6 nA, fed 10 uA by a copy of the reference diode into 148 units. The
-* extra 8 % over 63 nA makes up for the pulse edges, so that one code gives close to 0.063 fC.
-XQB qn vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* unit W=0.42 L=4 at about 20 nA, fed by a reference diode cut to W=1.9 into 148 units, so that
+* one code gives about 0.019 fC and one LSB of the pattern stays near -63 dBc at the outputs.
+* A pulse cut to a third gave the same mean step, but code 1 then delivered 0.008 fC and the two
+* signs differed by 30 %, because the sign mirrors do not settle within 0.35 ns.
+XQB qn vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=1.9 L=1 as=0.55 ad=0.55 ps=4.38 pd=4.38
 XQD qn qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=148 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XQ0 mag qn u0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XQ1 mag qn u1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -61,16 +63,16 @@ XU4 u4 k4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 as=0.12 ad=0.12 ps=
 XU5 u5 k5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * sign mirrors
-* A standing 1 uA (16 units) runs through both mirrors and is taken out again at each output, so a
+* A standing 1 uA (48 units) runs through both mirrors and is taken out again at each output, so a
 * small code never waits for a mirror to come out of cut-off. Without it code 1 delivered nothing.
-XQS mag qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XQS mag qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPD mag mag vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPC1 sp mag vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XQT sp qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XQT sp qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPC2 nm mag vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XND nm nm vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNC sn nm vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XQU p0 qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XQU p0 qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XP0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPC3 sn p0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 

@@ -62,6 +62,7 @@ module nukspur_analog (
   real osc_phase  = 0.0;       // tank cycles at time zero
   real fcw        = 47.015625; // carrier of the recorded excess phase
   real record_from = 0.0;
+  int  samples_per_cycle = 8;  // of the phase record
 
   // STATE
   // Tank phase in cycles, V_int, and V_prop less V_cm, all valid at t_state.
@@ -293,6 +294,7 @@ module nukspur_analog (
     read_real("osc_phase", osc_phase);
     read_real("fcw", fcw);
     read_real("record_from", record_from);
+    void'($value$plusargs("samples_per_cycle=%d", samples_per_cycle));
     phase_fd = 0;
     pfd_fd   = 0;
     if ($value$plusargs("phase_file=%s", path)) phase_fd = $fopen(path, "w");
@@ -441,10 +443,10 @@ module nukspur_analog (
           ck_cnt = 1'(turns % 2);
           t_cnt  = NEVER;
         end
-        7: begin  // phase record, eight samples a reference cycle
+        7: begin  // phase record, samples_per_cycle samples a reference cycle
           if (phase_fd != 0 && t_next >= record_from)
             $fdisplay(phase_fd, "%.15e %.12e", t_next, TWO_PI * (phase - fcw * f_ref * t_next));
-          t_sample = t_next + 0.125 / f_ref;
+          t_sample = t_next + 1.0 / (real'(samples_per_cycle) * f_ref);
         end
         default: ;
       endcase

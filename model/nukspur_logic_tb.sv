@@ -74,8 +74,8 @@ module nukspur_logic_tb;
   );
 
   // SETTINGS
-  // The couplings multiply the fundamental of the fitted kicks. At tt, 3000 gives 16 to 22 DAC LSB on
-  // the four calibrated channels and 15,000 gives 87 LSB, beyond the DAC's 63.
+  // The couplings multiply the fundamental of the fitted kicks. At tt, 1500 gives @NORMAL@ DAC LSB on
+  // the four calibrated channels and 6000 gives @OVER@ LSB, beyond the DAC's 63.
   real coupling_normal;
   real coupling_over;
   int  start_limit;            // cycles from a start to lock and RUN
@@ -337,8 +337,8 @@ module nukspur_logic_tb;
     real   amp, amp_drift, theta_drift;
     calibrate(47.0 + 1.0 / 64.0, 3'd6, 0.0, problem, amp, amp_drift, theta_drift);
     $display("zero_coupling_amp_lsb = %.3f", amp);
-    result("lms_zero_coupling", problem == "" && amp <= 2.0 && !cal_sat,
-           problem != "" ? problem : $sformatf("A %.3f LSB, cal_sat %b, expected at most 2 LSB and low", amp,
+    result("lms_zero_coupling", problem == "" && amp <= 0.5 && !cal_sat,
+           problem != "" ? problem : $sformatf("A %.3f LSB, cal_sat %b, expected at most 0.5 LSB and low", amp,
                                                cal_sat));
   endtask
 
@@ -372,16 +372,18 @@ module nukspur_logic_tb;
 
   // SEQUENCE
   initial begin
-    if (!$value$plusargs("coupling_normal=%f", coupling_normal)) coupling_normal = 3000.0;
-    if (!$value$plusargs("coupling_over=%f", coupling_over)) coupling_over = 15000.0;
+    if (!$value$plusargs("coupling_normal=%f", coupling_normal)) coupling_normal = 1500.0;
+    if (!$value$plusargs("coupling_over=%f", coupling_over)) coupling_over = 6000.0;
     if (!$value$plusargs("start_limit=%d", start_limit)) start_limit = 3000;
     if (!$value$plusargs("hold_windows=%d", hold_windows)) hold_windows = 10000;
-    if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 2;
-    if (!$value$plusargs("coarse_step_log2=%d", coarse_step_log2)) coarse_step_log2 = 6;
-    if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 128;
-    if (!$value$plusargs("fine_block_log2=%d", fine_block_log2)) fine_block_log2 = 4;
-    if (!$value$plusargs("fine_step_log2=%d", fine_step_log2)) fine_step_log2 = 4;
-    if (!$value$plusargs("fine_blocks=%d", fine_blocks)) fine_blocks = 64;
+    // The dead band stops A where the residue's correlation falls within four standard deviations
+    // of the noise: about 10 LSB for blocks of 16,384 cycles and 5 LSB for blocks of 65,536.
+    if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 6;
+    if (!$value$plusargs("coarse_step_log2=%d", coarse_step_log2)) coarse_step_log2 = 8;
+    if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 12;
+    if (!$value$plusargs("fine_block_log2=%d", fine_block_log2)) fine_block_log2 = 8;
+    if (!$value$plusargs("fine_step_log2=%d", fine_step_log2)) fine_step_log2 = 7;
+    if (!$value$plusargs("fine_blocks=%d", fine_blocks)) fine_blocks = 12;
     reg_addr  = STATUS;
     reg_wdata = '0;
     reg_we    = 1'b0;

@@ -30,6 +30,8 @@ module nukspur_sweep_tb;
   logic        locked, cal_sat;
 
   real         fcw, settle, record;
+  real         fundamental;          // multiplies the fitted kicks' fundamental alone, as the logic bench does
+  int          calibrate;            // 0 leaves A at zero, the DAC off
   int          start_limit;
   int          coarse_block_log2, coarse_step_log2, coarse_blocks;
   int          fine_block_log2, fine_step_log2, fine_blocks;
@@ -137,6 +139,8 @@ module nukspur_sweep_tb;
     if (!$value$plusargs("settle=%f", settle)) settle = 5e-6;
     if (!$value$plusargs("record=%f", record)) record = 100e-6;
     if (!$value$plusargs("start_limit=%d", start_limit)) start_limit = 3000;
+    if (!$value$plusargs("fundamental=%f", fundamental)) fundamental = 1.0;
+    if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 1;
     if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 2;
     if (!$value$plusargs("coarse_step_log2=%d", coarse_step_log2)) coarse_step_log2 = 6;
     if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 32;
@@ -155,6 +159,10 @@ module nukspur_sweep_tb;
     #1099;
     rst_n = 1'b1;
     repeat (4) @(posedge ck_ref);
+    for (int k = 1; k < 3; k++) begin
+      u_analog.gamma_r[k] = u_analog.gamma_r[k] * fundamental;
+      u_analog.gamma_f[k] = u_analog.gamma_f[k] * fundamental;
+    end
 
     // COLD START
     write(CHANNEL, 16'd0);
@@ -168,8 +176,8 @@ module nukspur_sweep_tb;
 
     // CALIBRATION
     // Coarse steps from A = 0, then fine ones from where they ended.
-    if (done) begin
-      write(AMP, 16'd0);
+    if (done) write(AMP, 16'd0);
+    if (done && calibrate != 0) begin
       run_lms(coarse_block_log2, coarse_step_log2, coarse_blocks, "coarse");
       run_lms(fine_block_log2, fine_step_log2, fine_blocks, "fine");
     end

@@ -202,6 +202,16 @@ module nukspur_cancel #(
                                      : $signed({2'b0, amp}) + $signed({2'b0, amp_step});
   assign amp_clamped = amp_next > $signed({2'b0, AMP_MAX});
 
+  // DEAD BAND
+  // A steps only where the sine sum stands four standard deviations of noise alone, 4 sqrt(N) for
+  // N = 2^(8 + block_log2) samples. With no line to cancel, the sign-LMS otherwise walks A off zero
+  // on the MASH's noise, and the DAC's own line then exceeds the one it was to cancel.
+  logic signed [24:0] amp_band;
+  logic               amp_heard;
+
+  assign amp_band  = (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
+  assign amp_heard = sine_sum > amp_band || sine_sum < -amp_band;
+
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
       amp            <= '0;
@@ -326,7 +336,9 @@ module nukspur_cancel #(
           // tank's: at 47 - 1/16 the comparator's null asked for 15 LSB where the output's null lay at 2,
           // and the steps only made the output worse.
           if (index < LMS_LIMIT) begin
-            if (amp_next < 0) begin
+            if (!amp_heard) begin
+              theta <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+            end else if (amp_next < 0) begin
               amp   <= 12'(-amp_next);
               theta <= theta + 16'h8000 - ((cosine_sum > 0) ? theta_step : -theta_step);
             end else if (amp_clamped) begin

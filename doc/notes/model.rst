@@ -9,7 +9,8 @@ switch on), and the tank's frequency is the band's frequency plus K_vi and K_vp 
 feedback edge is placed where the tank's phase reaches the next crossing of the chain's count, found by Newton
 steps on the closed form, plus the divider's delay. The pumps and the DAC deliver charge packets, the comparator
 compares V_int with the ladder plus the fine code, and the reference buffer kicks the tank's phase through the
-fitted Γ at both reference edges. The phase is written eight times a reference cycle for the spur meter.
+fitted Γ at both reference edges. The phase is written eight times a reference cycle for the spur meter, or
+``samples_per_cycle`` times, two in the spur sweeps.
 
 The logic runs with it in Verilator. ``benches/model.py`` fits the blocks at the corner through the sign-off's
 header and netlist, with no cache, then runs the model: a lock run from the loop bench's channel and 50 ps step,
@@ -141,10 +142,18 @@ Spur sweep after calibration
 
 The spur row is read on the whole logic around the model (``model/nukspur_sweep_tb.sv``), with one run for each
 of the sweep's sixteen channels: \|FCW_frac,s\| of 1/1024, 1/64, 1/16, 1/4 and 1/2, both signs and both integer
-parities. Each run starts the channel cold with the fitted coupling on, clears A and runs the sign-LMS: 32 coarse
-blocks of 1,024 cycles with 1 LSB steps, then 16 fine blocks of 4,096 cycles with steps of a quarter LSB. The
-DAC then runs on in the lock-mode dither, and after 5 us the tank's phase is recorded for 100 us, or for 20
-periods of the offset where that is longer. The line at f_SC is read as in the DAC-off sweep.
+parities. Each run starts the channel cold with the fitted coupling on, clears A and runs the sign-LMS: 16 coarse
+blocks of 4,096 cycles with 4 LSB steps, then 4 fine blocks of 65,536 cycles with 1 LSB steps. The DAC then runs
+on in the lock-mode dither, and after 5 us the tank's phase is recorded for 2^17 reference cycles (1.31 ms), two
+samples a cycle. The line at f_SC is read as in the DAC-off sweep.
+
+Every line is printed with the noise floor of the bins beside it (``*_floor_dbc``). A line less than 10 dB above
+its floor is unresolved, and the bench prints the floor plus 10 dB as a bound, with ``*_bound = 1``. On records of
+100 us (10 kHz bins) the MASH's noise in the bins about f_REF/64 read about -43 dBc, and every figure of the
+earlier sweeps was that noise. The record is now a count of cycles that holds whole periods of every channel's
+line grid (f_REF/2048 at the finest), so the largest line with the DAC off is read only on that grid, each
+multiple against its own floor. Two samples a cycle read the DAC's line and the channel's line within 0.01 dB of
+eight samples a cycle on the same run.
 
 The calibration length comes from the LMS's own counts. With the fitted coupling the LMS follows a line of a few
 LSB at most. The bench counts the coarse blocks until A first comes within 2 LSB of its value at the end of the

@@ -422,8 +422,12 @@ module tb_control;
     coupling_theta = value / 256.0;
     residue_gain   = 0.02;
     noise          = 0.8;
-    write_register(5'h0A, {8'd200, 4'd4, 4'd0});   // 200 blocks of 256 cycles, 1/4 LSB steps
-    command_and_run(16'h0004, 200 * 256 + 500, cycles);
+    // The dead band holds A once the residue's correlation is within four standard deviations of
+    // noise alone, about 8 LSB here for blocks of 1024 and 2 LSB for blocks of 16,384.
+    write_register(5'h0A, {8'd40, 4'd6, 4'd2});    // 40 blocks of 1024 cycles, 1 LSB steps
+    command_and_run(16'h0004, 40 * 1024 + 500, cycles);
+    write_register(5'h0A, {8'd16, 4'd5, 4'd6});    // 16 blocks of 16,384 cycles, 1/2 LSB steps
+    command_and_run(16'h0004, 16 * 16384 + 500, cycles);
     read_register(5'h07, value);
     got_amp = value / 64.0;
     check(g_lms, got_amp > 27.0 && got_amp < 33.0 && !cal_sat,
@@ -432,9 +436,19 @@ module tb_control;
           $sformatf("threshold %0d + %0d/16, expected near %.2f", vpre, vfine, VINT));
     $display("LMS against 30 LSB: A %.2f, threshold %0d + %0d/16", got_amp, vpre, vfine);
 
+    // Noise alone must leave A at zero
+    coupling_amp = 0.0;
+    write_register(5'h07, 16'd0);
+    write_register(5'h0A, {8'd40, 4'd6, 4'd2});
+    command_and_run(16'h0004, 40 * 1024 + 500, cycles);
+    read_register(5'h07, value);
+    check(g_lms, value == 16'd0 && !cal_sat,
+          $sformatf("A %.2f LSB after calibration on noise alone, expected 0", value / 64.0));
+
     // A coupling beyond the DAC's range
     coupling_amp = 90.0;
-    command_and_run(16'h0004, 200 * 256 + 500, cycles);
+    write_register(5'h0A, {8'd80, 4'd6, 4'd2});
+    command_and_run(16'h0004, 80 * 1024 + 500, cycles);
     read_register(5'h07, value);
     check(g_lms, value == 16'hFFF && cal_sat,
           $sformatf("A %h, cal_sat %b against 90 LSB, expected FFF and 1", value, cal_sat));
