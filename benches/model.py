@@ -50,7 +50,7 @@ CAL_SETTLED_LSB = 4.0         # band about the coarse A's last value, for the re
 # its schedule, once with the DAC off and once calibrated.
 NORMAL_FUNDAMENTAL = 1500
 NORMAL_CHANNELS = 2
-NORMAL_LMS = {"coarse_block_log2": 6, "coarse_step_log2": 8, "coarse_blocks": 12,
+NORMAL_LMS = {"coarse_block_log2": 7, "coarse_step_log2": 8, "coarse_blocks": 12,
               "fine_block_log2": 8, "fine_step_log2": 7, "fine_blocks": 12}
 
 

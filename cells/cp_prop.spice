@@ -43,11 +43,11 @@ XPP pulsen dac_pulse vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.
 XPN pulsen dac_pulse vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DAC MAGNITUDE
-* unit W=0.42 L=4 at about 20 nA, fed by a reference diode cut to W=1.9 into 148 units, so that
-* one code gives about 0.019 fC and one LSB of the pattern stays near -63 dBc at the outputs.
-* A pulse cut to a third gave the same mean step, but code 1 then delivered 0.008 fC and the two
-* signs differed by 30 %, because the sign mirrors do not settle within 0.35 ns.
-XQB qn vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=1.9 L=1 as=0.55 ad=0.55 ps=4.38 pd=4.38
+* unit W=0.42 L=4 at about 15 nA, fed by a reference diode cut to W=1.2 into 148 units, so that
+* one code gives about 0.019 fC (the model's fit at tt) and one LSB of the pattern stays under
+* -62 dBc at the outputs. A pulse cut to a third gave a like mean step, but code 1 then delivered
+* 0.008 fC and the two signs differed by 30 %, because the sign mirrors do not settle in 0.35 ns.
+XQB qn vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 as=0.35 ad=0.35 ps=2.98 pd=2.98
 XQD qn qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=148 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XQ0 mag qn u0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XQ1 mag qn u1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=2 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -377,8 +377,8 @@ module nukspur_logic_tb;
     if (!$value$plusargs("start_limit=%d", start_limit)) start_limit = 3000;
     if (!$value$plusargs("hold_windows=%d", hold_windows)) hold_windows = 10000;
     // The dead band stops A where the residue's correlation falls within four standard deviations
-    // of the noise: about 10 LSB for blocks of 16,384 cycles and 5 LSB for blocks of 65,536.
-    if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 6;
+    // of the noise: about 7 LSB for blocks of 32,768 cycles and 5 LSB for blocks of 65,536.
+    if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 7;
     if (!$value$plusargs("coarse_step_log2=%d", coarse_step_log2)) coarse_step_log2 = 8;
     if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 12;
     if (!$value$plusargs("fine_block_log2=%d", fine_block_log2)) fine_block_log2 = 8;

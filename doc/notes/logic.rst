@@ -487,6 +487,15 @@ Line from the limit just above 46.0
    one above the lower limit and about 6 % of cycles are limited, at a rate that follows the pattern's phase. This
    is open. Smaller or triangular dithers did not help.
 
+LMS following the MASH's noise
+   Around the model with the fitted coupling, the sine sums of the LMS's blocks stayed within about ±√N (±32 for
+   1,024 cycles, ±65 for 4,096), noise alone, and the signed steps walked A to 0.5 to 2.5 LSB. The DAC's own line
+   from such an A exceeded the line it was to cancel. The correlation with a residue is weak: with the coupling at
+   3000 times the fitted one (about 20 LSB of the old DAC at A = 0), the sums reached only 15 to 25 % of N. A now
+   holds unless the sine sum leaves four standard deviations of noise, so A stays at zero on noise, and a
+   calibration against a real coupling ends within about 4·√N / (0.003·N) LSB of it (10 LSB for blocks of 16,384
+   cycles, 5 LSB for 65,536). The logic bench's schedules were lengthened to match.
+
 Word-dither check failing in lock
    The first bench run with the lock-mode dither failed 8 of the word-dither checks, which asked the running sum to
    peak above 3/4 of a word. The peak of r[n] - r[0] depends on r[0] and can stay near one half. The check now asks
@@ -810,6 +819,8 @@ A is 12 bits with 6 fraction bits and θ 16 bits in 2^-16 turns. The pattern tak
   and one of θ against the sign of each sum. A residue along the pattern lowers A, and one along its cosine lowers
   θ. An A that would pass zero turns θ by half a turn. The two cycles of ``vcmp``'s synchroniser turn the
   correlation by 2·F of a turn, which ψ must absorb once the model's table replaces this one.
+- Dead band. A steps only when the sine sum leaves ±4·√N for a block of N = 2^(8+b) cycles, four standard
+  deviations of noise alone (64·2^(b/2), with 91 for odd b). θ steps on every block as before.
 - Threshold servo. The same block sums ``vcmp`` and moves the 10-bit threshold {``vpre``, ``vfine``} by one fine
   step when the sum leaves ±2^(4+b), which is 1/16 of the block.
 - Stored phasors. At the end of a calibration A·(1/\|H\|) and θ − ψ − rotation are stored for the channel's parity and
@@ -891,8 +902,9 @@ It ends with ``N passed, N failed`` and exits with status 1 under ``vvp -N`` whe
      - no flag at A = 11.0; stored A = 40 at \|F\| = 1/8 clamps A and raises ``cal_sat``; at \|F\| = 1/2 it clamps A
        without the flag
    * - sign-LMS converges
-     - against a coupling of 30 LSB, 200 blocks of 256 cycles with 1/4 LSB steps end at A = 30.50 without the
-       flag; against 90 LSB A clamps and ``cal_sat`` rises
+     - against a coupling of 30 LSB, 40 blocks of 1,024 cycles with 1 LSB steps and then 16 blocks of 16,384
+       cycles with 1/2 LSB steps end at A = 29.00 without the flag; on noise alone 40 blocks of 1,024 cycles leave
+       A at 0; against 90 LSB A clamps and ``cal_sat`` rises
    * - fine threshold servo
      - during that calibration the threshold moves from 37 + 8/16 to 37 + 2/16 for V_int at 37.1
 
