@@ -46,8 +46,8 @@ CAL_HOLD_FROM = 1 / 32        # |F| from which the engine holds A and theta
 CAL_SETTLED_LSB = 4.0         # band about the coarse A's last value, for the reach and settle counts
 
 # NORMAL COUPLING
-# The calibrated sweep's worst channels that the LMS serves run again with the logic bench's normal coupling and
-# its schedule, once with the DAC off and once calibrated.
+# The calibrated sweep's worst channels that the LMS serves run again with the logic bench's normal coupling, once
+# with the DAC off and once calibrated, on a schedule a little shorter than the logic bench's.
 NORMAL_FUNDAMENTAL = 1500
 NORMAL_CHANNELS = 2
 NORMAL_LMS = {"coarse_block_log2": 7, "coarse_step_log2": 8, "coarse_blocks": 12,

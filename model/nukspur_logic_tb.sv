@@ -74,8 +74,8 @@ module nukspur_logic_tb;
   );
 
   // SETTINGS
-  // The couplings multiply the fundamental of the fitted kicks. At tt, 1500 gives @NORMAL@ DAC LSB on
-  // the four calibrated channels and 6000 gives @OVER@ LSB, beyond the DAC's 63.
+  // The couplings multiply the fundamental of the fitted kicks. At tt, 1500 gives 37 to 45 DAC LSB on
+  // the four calibrated channels and 6000 gives 157 LSB, beyond the DAC's 63.
   real coupling_normal;
   real coupling_over;
   int  start_limit;            // cycles from a start to lock and RUN
@@ -342,7 +342,8 @@ module nukspur_logic_tb;
                                                cal_sat));
   endtask
 
-  // Converged means A within 25 % of the kicks' fundamental and A and theta settled.
+  // Converged means A within 25 % of the kicks' fundamental and A and theta settled. The drift
+  // bound on A is 6 LSB, the 0.4 fC of the 2 LSB that it was before the DAC's LSB fell threefold.
   task automatic case_lms_normal(real fcw, logic [2:0] channel, string name);
     string problem;
     real   amp, amp_drift, theta_drift, wanted;
@@ -350,7 +351,7 @@ module nukspur_logic_tb;
     calibrate(fcw, channel, coupling_normal, problem, amp, amp_drift, theta_drift);
     wanted  = expected_amp(fcw, coupling_normal);
     near    = amp > 0.75 * wanted && amp < 1.25 * wanted;
-    settled = amp_drift >= -2.0 && amp_drift <= 2.0 && theta_drift >= -0.02 && theta_drift <= 0.02;
+    settled = amp_drift >= -6.0 && amp_drift <= 6.0 && theta_drift >= -0.02 && theta_drift <= 0.02;
     $display("%s_amp_lsb = %.3f", name, amp);
     $display("%s_expected_lsb = %.3f", name, wanted);
     $display("%s_amp_drift_lsb = %.3f", name, amp_drift);
@@ -380,9 +381,9 @@ module nukspur_logic_tb;
     // of the noise: about 7 LSB for blocks of 32,768 cycles and 5 LSB for blocks of 65,536.
     if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 7;
     if (!$value$plusargs("coarse_step_log2=%d", coarse_step_log2)) coarse_step_log2 = 8;
-    if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 12;
+    if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 20;
     if (!$value$plusargs("fine_block_log2=%d", fine_block_log2)) fine_block_log2 = 8;
-    if (!$value$plusargs("fine_step_log2=%d", fine_step_log2)) fine_step_log2 = 7;
+    if (!$value$plusargs("fine_step_log2=%d", fine_step_log2)) fine_step_log2 = 6;
     if (!$value$plusargs("fine_blocks=%d", fine_blocks)) fine_blocks = 12;
     reg_addr  = STATUS;
     reg_wdata = '0;

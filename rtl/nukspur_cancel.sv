@@ -203,14 +203,16 @@ module nukspur_cancel #(
   assign amp_clamped = amp_next > $signed({2'b0, AMP_MAX});
 
   // DEAD BAND
-  // A steps only where the sine sum stands four standard deviations of noise alone, 4 sqrt(N) for
-  // N = 2^(8 + block_log2) samples. With no line to cancel, the sign-LMS otherwise walks A off zero
-  // on the MASH's noise, and the DAC's own line then exceeds the one it was to cancel.
+  // A and theta step only where their sums stand four standard deviations of noise alone, 4 sqrt(N)
+  // for N = 2^(8 + block_log2) samples. With no line to cancel, the sign-LMS otherwise walks A off
+  // zero on the MASH's noise, and the DAC's own line then exceeds the one it was to cancel.
   logic signed [24:0] amp_band;
   logic               amp_heard;
+  logic [15:0]        theta_move;
 
-  assign amp_band  = (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
-  assign amp_heard = sine_sum > amp_band || sine_sum < -amp_band;
+  assign amp_band   = (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
+  assign amp_heard  = sine_sum > amp_band || sine_sum < -amp_band;
+  assign theta_move = (cosine_sum > amp_band) ? theta_step : (cosine_sum < -amp_band) ? -theta_step : 16'd0;
 
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
@@ -337,17 +339,17 @@ module nukspur_cancel #(
           // and the steps only made the output worse.
           if (index < LMS_LIMIT) begin
             if (!amp_heard) begin
-              theta <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+              theta <= theta - theta_move;
             end else if (amp_next < 0) begin
               amp   <= 12'(-amp_next);
-              theta <= theta + 16'h8000 - ((cosine_sum > 0) ? theta_step : -theta_step);
+              theta <= theta + 16'h8000 - theta_move;
             end else if (amp_clamped) begin
               amp     <= AMP_MAX;
-              theta   <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+              theta   <= theta - theta_move;
               cal_sat <= cal_sat || index < quiet_index;
             end else begin
               amp   <= 12'(amp_next);
-              theta <= theta - ((cosine_sum > 0) ? theta_step : -theta_step);
+              theta <= theta - theta_move;
             end
           end
 

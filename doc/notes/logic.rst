@@ -494,7 +494,10 @@ LMS following the MASH's noise
    3000 times the fitted one (about 20 LSB of the old DAC at A = 0), the sums reached only 15 to 25 % of N. A now
    holds unless the sine sum leaves four standard deviations of noise, so A stays at zero on noise, and a
    calibration against a real coupling ends within about 4·√N / (0.003·N) LSB of it (10 LSB for blocks of 16,384
-   cycles, 5 LSB for 65,536). The logic bench's schedules were lengthened to match.
+   cycles, 5 LSB for 65,536). The logic bench's schedules were lengthened to match: 20 coarse blocks of 32,768
+   cycles in 4 LSB steps and 12 fine blocks of 65,536 cycles in 1 LSB steps. With θ still stepping on noise,
+   one channel's θ moved by 0.027 turn over the last six fine blocks, beyond the bench's 0.02, so θ now holds
+   inside the same band.
 
 Word-dither check failing in lock
    The first bench run with the lock-mode dither failed 8 of the word-dither checks, which asked the running sum to
@@ -820,7 +823,7 @@ A is 12 bits with 6 fraction bits and θ 16 bits in 2^-16 turns. The pattern tak
   θ. An A that would pass zero turns θ by half a turn. The two cycles of ``vcmp``'s synchroniser turn the
   correlation by 2·F of a turn, which ψ must absorb once the model's table replaces this one.
 - Dead band. A steps only when the sine sum leaves ±4·√N for a block of N = 2^(8+b) cycles, four standard
-  deviations of noise alone (64·2^(b/2), with 91 for odd b). θ steps on every block as before.
+  deviations of noise alone (64·2^(b/2), with 91 for odd b), and θ only when the cosine sum does.
 - Threshold servo. The same block sums ``vcmp`` and moves the 10-bit threshold {``vpre``, ``vfine``} by one fine
   step when the sum leaves ±2^(4+b), which is 1/16 of the block.
 - Stored phasors. At the end of a calibration A·(1/\|H\|) and θ − ψ − rotation are stored for the channel's parity and

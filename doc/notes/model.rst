@@ -155,51 +155,82 @@ line grid (f_REF/2048 at the finest), so the largest line with the DAC off is re
 multiple against its own floor. Two samples a cycle read the DAC's line and the channel's line within 0.01 dB of
 eight samples a cycle on the same run.
 
-The calibration length comes from the LMS's own counts. With the fitted coupling the LMS follows a line of a few
-LSB at most. The bench counts the coarse blocks until A first comes within 2 LSB of its value at the end of the
-coarse blocks (``lms_coarse_reach_blocks``, worst channel) and the block after which it never leaves that band
-again (``lms_coarse_settle_blocks``). A reached its band within 12 of the 32 blocks at every corner and then
-wandered about it by a step or two, so the last exit came as late as block 29. The fine blocks, at a quarter of
-the step, then set A within that band. From \|F\| = 1/32 up the engine holds A and theta (design notes), so
-those channels run one block of each, which keeps the bench within its 10 minutes (475 s of CPU at tt, 474 s at
-ss and 513 s at ff, one core each).
+The LMS's dead band (design notes of the logic) holds A at zero where its correlation is noise alone, and with the
+fitted coupling A ended at 0 on every channel, so the DAC stays silent and the record after calibration differs
+from the DAC-off sweep only by its start (a cold start of the whole logic against a closed preset). The bench
+prints the improvement (DAC off less calibrated) where the line with the DAC off is resolved
+(``spur_cal_gain_min_db``), and the largest excess of the calibrated line over the DAC-off one
+(``spur_cal_excess_db``), which with A = 0 is the difference between two noise floors, up to 3 dB.
 
-.. list-table:: Spur sweep, fitted coupling (dBc at the quadrature outputs)
+.. list-table:: Spur sweep, fitted coupling, records of 2^17 cycles (dBc at the quadrature outputs, < marks a bound)
    :header-rows: 1
 
    * - Corner
-     - After calibration (channel, A)
-     - DAC off
-     - DAC off, no coupling, at f_SC
-     - Largest line, DAC off, no coupling
-     - Coarse blocks to reach, to settle
+     - After calibration (channel, floor)
+     - DAC off (channel)
+     - No coupling, f_SC
+     - No coupling, largest on the line grid
+     - One DAC LSB at 47 + 1/64
    * - tt
-     - -45.08 (47 - 1/64, 2.5 LSB)
-     - -43.85
-     - -43.86
-     - -40.32 (0.78 MHz)
-     - 1, 23
+     - < -49.79 (46 + 1/64, -59.79)
+     - < -51.41 (47 + 1/64)
+     - < -51.41 (47 + 1/64)
+     - < -49.54 (46 + 1/1024, 2.98 MHz)
+     - -63.87
    * - ss
-     - -44.09 (47 - 1/64, 3.5 LSB)
-     - -45.26
-     - -45.26
-     - -42.81 (0.78 MHz)
-     - 4, 27
-   * - ff
-     - -45.79 (46 + 1/16, held at 0)
-     - -43.93
-     - -43.94
-     - -40.87 (0.78 MHz)
-     - 12, 29
+     - < -51.40 (46 + 1/64, -61.40)
+     - < -52.83 (47 + 1/64)
+     - < -52.83 (47 + 1/64)
+     - -50.46 (48 - 1/1024, 0.049 MHz)
+     - -63.55
+@FF_ROW@
+All but a few lines stay bounds on these records. The MASH's noise near 1.5 to 3 MHz sits at -60 to -62 dBc a bin
+over 1.31 ms, so a line there must reach -50 to -52 dBc to be resolved, and the records would have to be about
+ten times longer to resolve lines of -60 dBc. Resolved at tt: 46 + 1/1024 at f_SC (-71.3 dBc), 47 + 1/1024 and
+48 - 1/1024 at f_SC (-74.2 and -74.4 dBc), the grid line of 46 + 1/16 at 3.125 MHz (-52.0 dBc, the N limit's line of
+the logic notes), 46.75 at 12.5 MHz (-61.3 dBc) and 47.5 at 25 MHz (-66.0 dBc). The tone at f_REF·frac(FCW/2)
+(0.78 MHz on 48 - 1/64) no longer stands out of the floor here: 48 - 1/64's largest grid line is a bound of
+-50.4 dBc at 2.34 MHz. At ss two lines of the MASH stand out of the floor at f_REF·frac(FCW/2): -50.46 dBc at
+48.8 kHz on 48 - 1/1024 and -51.36 dBc at 0.78 MHz on 46 + 1/64, the pumps' mismatch folding the first stage's
+pattern (logic notes, "Lock-mode dither"), which the lock-mode dither cannot remove. The bench took 1,112 s of CPU
+at tt (529 s in ngspice's fits, 306 s in the calibrated sweep, 147 s in the runs at the logic bench's coupling)
+and 1,098 s at ss.
 
-After calibration the worst line is the MASH's own, moved by a dB or two either way, so the row is met at every
-corner and the stretch is missed at ss. The coupling alone stays at -94 dBc or below, under a hundredth of a DAC
-LSB, and the LMS cannot remove the MASH's line, because it sees that line through V_int in the calibration dither
-while the record runs in the lock-mode dither (design notes). The lines read here include the MASH's noise in a
-10 kHz bin, which sits at -51 to -53 dBc near the 1/64 channels. Two runs of 47 + 1/64 at tt that ended
-calibration with A = 0, after 24 and 48 blocks, read -43.2 and -51.0 dBc. On 4 to 6 channels a corner the cold
-start breaks the model's V_int rail assertion before lock (the cold-start row's open item). The bench counts these
-(``spur_cold_start_asserts``) and fails a run only for assertions broken after the cold start.
+At the logic bench's normal coupling (1500 times the fitted fundamental, 37 to 45 LSB at tt) the two worst
+channels that the LMS serves were run again with the DAC off and after a calibration of 12 coarse blocks of 32,768
+cycles in 4 LSB steps and 12 fine blocks of 65,536 cycles in 2 LSB steps (dBc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel
+     - DAC off
+     - Calibrated
+     - A (LSB)
+   * - tt
+     - 47 - 1/64
+     - -33.21
+     - < -53.67
+     - 34
+   * - tt
+     - 46 + 1/64
+     - -31.93
+     - -40.14
+     - 44
+   * - ss
+     - 47 - 1/64
+     - -30.31
+     - -49.68
+     - 44
+   * - ss
+     - 46 + 1/64
+     - -31.83
+     - -44.67
+     - 38
+@FF_NORMAL@
+Calibration takes 8 to 20 dB off a coupling of this size. The residue is set by the dead band, about 5 LSB for
+blocks of 65,536 cycles, and by θ's step.
 
 DAC against the coupling
 ------------------------
@@ -233,14 +264,19 @@ the fitted kicks. The bench prints ``dac_full_scale_urad``, ``coupling_first_ura
      - 2.93
      - 14,046
 
-The full scale is about 6,000 times the coupling at ss, the worst corner, where the review asked for ten. A DAC
+The full scale was about 6,000 times the coupling at ss, the worst corner, where the review asked for ten. A DAC
 of ten times that coupling would need an LSB of 1.1 urad, or 1.0e-19 C through R_p at ss, which is less than one
-electron, so the aim can't be met by scaling this DAC, and ``cp_prop`` is unchanged. The coupling needs no
-cancellation at this size (-94 dBc at its worst). At today's size one LSB moves the tank's line at \|F\| = 1/64
-by 7.5 mrad at tt, about as much as the MASH's own line there (3 to 7 mrad). With the model's DAC LSB scaled down
-eight times at tt and a shorter calibration (16 coarse and 8 fine blocks), the worst line after calibration was
--40.2 dBc, against -38.8 dBc at full size with the same calibration, so a smaller DAC alone does not bring the
-MASH's line down.
+electron, so that aim can't be met by scaling this DAC. The coupling needs no cancellation at its fitted size
+(-94 dBc at its worst).
+
+The DAC's own line set the size instead. With the DAC at 0.066 fC an LSB (tt), one LSB of pattern at 47 + 1/64
+made -53.2 dBc at the quadrature outputs on its own, read as the difference of two 1 ms runs with A = 1 and A = 0,
+which holds no MASH noise. The sign-LMS left A at 0.5 to 2.5 LSB on noise, so calibration added a line of -45 to
+-53 dBc. The reference diode of the DAC's magnitude is now cut from W = 8 to W = 1.2 (``cells/cp_prop.spice``),
+which takes the fitted LSB to about 0.019 fC at tt, and the bench prints the one-LSB line as ``dac_lsb_dbc``. A
+pulse cut to a third gave a like mean step in ``benches/dac.sp``, but code 1 then delivered 0.008 fC against
+0.022 fC for the mean, and source and sink differed by 30 %, because the sign mirrors do not settle within
+0.35 ns, so the width stays at 1 ns. The standing current through the sign mirrors keeps its 1 uA (48 units).
 
 Limits
 ------
