@@ -183,7 +183,12 @@ prints the improvement (DAC off less calibrated) where the line with the DAC off
      - < -52.83 (47 + 1/64)
      - -50.46 (48 - 1/1024, 0.049 MHz)
      - -63.55
-@FF_ROW@
+   * - ff
+     - < -50.92 (47 + 1/64, -60.92)
+     - < -51.67 (47 + 1/64)
+     - < -51.67 (47 + 1/64)
+     - < -50.14 (46 + 1/1024, 1.61 MHz)
+     - -64.77
 All but a few lines stay bounds on these records. The MASH's noise near 1.5 to 3 MHz sits at -60 to -62 dBc a bin
 over 1.31 ms, so a line there must reach -50 to -52 dBc to be resolved, and the records would have to be about
 ten times longer to resolve lines of -60 dBc. Resolved at tt: 46 + 1/1024 at f_SC (-71.3 dBc), 47 + 1/1024 and
@@ -194,7 +199,8 @@ the logic notes), 46.75 at 12.5 MHz (-61.3 dBc) and 47.5 at 25 MHz (-66.0 dBc). 
 48.8 kHz on 48 - 1/1024 and -51.36 dBc at 0.78 MHz on 46 + 1/64, the pumps' mismatch folding the first stage's
 pattern (logic notes, "Lock-mode dither"), which the lock-mode dither cannot remove. The bench took 1,112 s of CPU
 at tt (529 s in ngspice's fits, 306 s in the calibrated sweep, 147 s in the runs at the logic bench's coupling)
-and 1,098 s at ss.
+1,098 s at ss and 1,273 s at ff. The tt and ss runs were of the logic before θ took the dead band (the ff run
+has it); with the fitted coupling A ended at 0 on every channel at all three corners.
 
 At the logic bench's normal coupling (1500 times the fitted fundamental, 37 to 45 LSB at tt) the two worst
 channels that the LMS serves were run again with the DAC off and after a calibration of 12 coarse blocks of 32,768
@@ -228,7 +234,16 @@ cycles in 4 LSB steps and 12 fine blocks of 65,536 cycles in 2 LSB steps (dBc):
      - -31.83
      - -44.67
      - 38
-@FF_NORMAL@
+   * - ff
+     - 46 + 1/64
+     - -33.82
+     - -51.54
+     - 36
+   * - ff
+     - 47 + 1/64
+     - -37.76
+     - < -53.57
+     - 24
 Calibration takes 8 to 20 dB off a coupling of this size. The residue is set by the dead band, about 5 LSB for
 blocks of 65,536 cycles, and by θ's step.
 
