@@ -1,104 +1,165 @@
-charge pumps: up and dn currents against output voltage, and the charge of matched pulses
+charge pumps: up and down currents of PFD cycles against the feedback offset, over the integral voltage
 .option method=trap
+.param vi=0.9
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
+rrail vdd vdd_osc {rrail}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 ccml vbn_cml 0 200f
-cwn vbn_cp 0 100f
-cwp vbp_cp 0 100f
 
-* STATIC CURRENTS
-* Each output is held by a source at 0.45, 0.9 and 1.35 V in turn. In every 1 us step, up is on
-* from 0.1 to 0.5 us and dn from 0.55 to 0.95 us, long enough for the bias lines to settle.
-vouti oi 0 pwl(0 0.45 1.3u 0.45 1.3001u 0.9 2.3u 0.9 2.3001u 1.35 3.3u 1.35 3.3001u 0.9)
-vloadp op 0 pwl(0 0.45 1.3u 0.45 1.3001u 0.9 2.3u 0.9 2.3001u 1.35 3.3u 1.35 3.3001u 0.9)
-vupa upa_in 0 pwl(0 {vdd} 0.4u {vdd} 0.4001u 0 0.8u 0 0.8001u {vdd} 1.4u {vdd} 1.4001u 0 1.8u 0
-+ 1.8001u {vdd} 2.4u {vdd} 2.4001u 0 2.8u 0 2.8001u {vdd})
-vupac upac_in 0 pwl(0 0 0.4u 0 0.4001u {vdd} 0.8u {vdd} 0.8001u 0 1.4u 0 1.4001u {vdd} 1.8u {vdd}
-+ 1.8001u 0 2.4u 0 2.4001u {vdd} 2.8u {vdd} 2.8001u 0)
-vdna dna_in 0 pwl(0 {vdd} 0.85u {vdd} 0.8501u 0 1.25u 0 1.2501u {vdd} 1.85u {vdd} 1.8501u 0 2.25u 0
-+ 2.2501u {vdd} 2.85u {vdd} 2.8501u 0 3.25u 0 3.2501u {vdd})
-vdnac dnac_in 0 pwl(0 0 0.85u 0 0.8501u {vdd} 1.25u {vdd} 1.2501u 0 1.85u 0 1.8501u {vdd} 2.25u {vdd}
-+ 2.2501u 0 2.85u 0 2.8501u {vdd} 3.25u {vdd} 3.2501u 0)
-xia1 upa_in 0 0 vdd vdd upa sky130_fd_sc_hd__inv_2
-xia2 upac_in 0 0 vdd vdd upab sky130_fd_sc_hd__inv_2
-xia3 dna_in 0 0 vdd vdd dna sky130_fd_sc_hd__inv_2
-xia4 dnac_in 0 0 vdd vdd dnab sky130_fd_sc_hd__inv_2
-xinta upa upab dna dnab oi vbn_cp vbp_cp vdd 0 cp_int
-xprpa upa upab dna dnab 0 0 0 0 0 0 0 0 0 op vbn_cp vbp_cp vdd 0 cp_prop
+* REFERENCE CLOCK
+* The square starts from its mean, so the buffer's input coupling starts at its settled bias.
+vsquare square 0 pwl(0 {vdd/2} 4.95n {vdd/2} 5.05n {vdd}
++ 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd}
++ 19.95n {vdd} 20.05n 0 24.95n 0 25.05n {vdd}
++ 29.95n {vdd} 30.05n 0 34.95n 0 35.05n {vdd}
++ 39.95n {vdd} 40.05n 0 44.95n 0 45.05n {vdd}
++ 49.95n {vdd} 50.05n 0 54.95n 0 55.05n {vdd}
++ 59.95n {vdd} 60.05n 0 64.95n 0 65.05n {vdd}
++ 69.95n {vdd} 70.05n 0 74.95n 0 75.05n {vdd}
++ 79.95n {vdd} 80.05n 0 84.95n 0 85.05n {vdd}
++ 89.95n {vdd} 90.05n 0 94.95n 0 95.05n {vdd}
++ 99.95n {vdd} 100.05n 0 104.95n 0 105.05n {vdd}
++ 109.95n {vdd} 110.05n 0 114.95n 0 115.05n {vdd})
+rsquare square ref_in 50
+xrefbuf ref_in ck_ref vdd_osc 0 refbuf
 
-* MATCHED PULSES INTO THE FILTER
-* up and dn both high for 300 ps every 10 ns, as in lock with no phase error
-vupb upb_in 0 pulse({vdd} 0 3.4u 100p 100p 300p 10n)
-vupbc upbc_in 0 pulse(0 {vdd} 3.4u 100p 100p 300p 10n)
-xib1 upb_in 0 0 vdd vdd upp sky130_fd_sc_hd__inv_2
-xib2 upbc_in 0 0 vdd vdd uppb sky130_fd_sc_hd__inv_2
-xib3 upb_in 0 0 vdd vdd dnp sky130_fd_sc_hd__inv_2
-xib4 upbc_in 0 0 vdd vdd dnpb sky130_fd_sc_hd__inv_2
-xintb upp uppb dnp dnpb pi vbn_cp vbp_cp vdd 0 cp_int
-xprpb upp uppb dnp dnpb 0 0 0 0 0 0 0 0 0 pp vbn_cp vbp_cp vdd 0 cp_prop
-vmi pi vint 0
-vmp pp vprop 0
-cwi vint 0 20f
-cwpr vprop 0 20f
+* FEEDBACK CLOCK
+* One rising edge a cycle through a kit buffer, as the chain delivers it. After two cycles at zero the
+* offsets at the PFD's pins are about 0, +-50, +-100, +-200 and +-400 ps, those of the model's fit, and
+* each one is read from the crossings.
+vfbsrc fb_src 0 pwl(0 0
++ 10.06n 0 10.16n {vdd} 11.06n {vdd} 11.16n 0
++ 20.06n 0 20.16n {vdd} 21.06n {vdd} 21.16n 0
++ 30.06n 0 30.16n {vdd} 31.06n {vdd} 31.16n 0
++ 40.11n 0 40.21n {vdd} 41.11n {vdd} 41.21n 0
++ 50.01n 0 50.11n {vdd} 51.01n {vdd} 51.11n 0
++ 60.16n 0 60.26n {vdd} 61.16n {vdd} 61.26n 0
++ 69.96n 0 70.06n {vdd} 70.96n {vdd} 71.06n 0
++ 80.26n 0 80.36n {vdd} 81.26n {vdd} 81.36n 0
++ 89.86n 0 89.96n {vdd} 90.86n {vdd} 90.96n 0
++ 100.46n 0 100.56n {vdd} 101.46n {vdd} 101.56n 0
++ 109.66n 0 109.76n {vdd} 110.66n {vdd} 110.76n 0)
+rfbsrc fb_src fb_in 50
+xfbbuf fb_in 0 0 vdd vdd ck_fb sky130_fd_sc_hd__buf_2
 
-* vint is preset to code 32 (0.9 V) until 3.35 us
-vpreset preset 0 pwl(0 {vdd} 3.35u {vdd} 3.3501u 0)
-vpre5 pre5 0 {vdd}
-xlf vint vprop vcm 0 0 0 0 0 pre5 preset 0 0 0 vdd 0 vcmp vdd 0 lf
+* PFD, PUMPS AND FILTER
+* The integral pump charges C_i inside the filter, which starts at vi and is left floating with the preset
+* switch open; the proportional pump runs into R_p and C_p to V_cm. The DAC sits at code 0.
+xpfd ck_ref ck_fb vdd up upb dn dnb early dac_pulse vdd 0 pfd
+xint up upb dn dnb oi vbn_cp vbp_cp vdd 0 cp_int
+vm_int oi vint 0
+xprop up upb dn dnb dac_pulse ck_ref 0 0 0 0 0 0 0 op vbn_cp vbp_cp vdd 0 cp_prop
+vm_prop op vprop 0
+xlf vint vprop vcm 0 0 0 0 0 0 0 0 0 0 0 ck_ref vcmp vdd 0 lf
+.ic v(vint)={vi}
+
+* ESTIMATED WIRE LOADS
+cwref ck_ref 0 20f $ across the macro to the PFD, the DAC's latch and the comparator
+cwfb ck_fb 0 10f
+cwup up 0 5f
+cwupb upb 0 5f
+cwdn dn 0 5f
+cwdnb dnb 0 5f
+cwint vint 0 20f
+cwprop vprop 0 20f
+cearly early 0 2f
 cvcmp vcmp 0 5f
 
-.tran 50p 3.8u
 .control
-run
-let iint = i(vouti)
-let iprop = i(vloadp)
-let t0 = 0.3u
-foreach level 045 090 135
-  let tu = t0 + 0.45u
-  let tu1 = t0 + 0.5u
-  let td = t0 + 0.9u
-  let td1 = t0 + 0.95u
-  meas tran iup_int_$level avg iint from=$&tu to=$&tu1
-  meas tran idn_int_$level avg iint from=$&td to=$&td1
-  meas tran iup_prop_$level avg iprop from=$&tu to=$&tu1
-  meas tran idn_prop_$level avg iprop from=$&td to=$&td1
-  let t0 = t0 + 1.0u
-end
-meas tran qi integ i(vmi) from=3.6u to=3.8u
-meas tran qp integ i(vmp) from=3.6u to=3.8u
-meas tran vi_hi max v(vint) from=3.79u to=3.8u
-meas tran vi_lo min v(vint) from=3.79u to=3.8u
-meas tran vp_hi max v(vprop) from=3.79u to=3.8u
-meas tran vp_lo min v(vprop) from=3.79u to=3.8u
-meas tran dum_hi max v(xintb.dum) from=3.79u to=3.8u
-meas tran dum_lo min v(xintb.dum) from=3.79u to=3.8u
+set num_threads=1
+let worst = 0
+let worst_current = 0
+foreach label 045 090 135
+  let v_int = $label/100
+  alterparam vi = $&v_int
+  reset
+  tran 5p 120n 0 10p
+  let half = v(vdd)[0]/2
 
-foreach level 045 090 135
-  let up = iup_int_$level*1e6
-  let dn = -idn_int_$level*1e6
-  let mis = 200*(up - dn)/(up + dn)
-  echo "int_up_ua_$level = $&up"
-  echo "int_dn_ua_$level = $&dn"
-  echo "int_mismatch_pct_$level = $&mis"
-  let up = iup_prop_$level*1e6
-  let dn = -idn_prop_$level*1e6
-  let mis = 200*(up - dn)/(up + dn)
-  echo "prop_up_ua_$level = $&up"
-  echo "prop_dn_ua_$level = $&dn"
-  echo "prop_mismatch_pct_$level = $&mis"
+  * FIT OF EACH PUMP
+  * charge = zero + up max(offset, 0) + down min(offset, 0), least squares over the last nine cycles
+  foreach pump int prop
+    let n = 0
+    let s_pos = 0
+    let s_neg = 0
+    let s_pos2 = 0
+    let s_neg2 = 0
+    let s_q = 0
+    let s_posq = 0
+    let s_negq = 0
+    let far_up = 0
+    let far_up_o = 0
+    let far_up_o2 = 0
+    let far_up_q = 0
+    let far_up_oq = 0
+    let far_dn = 0
+    let far_dn_o = 0
+    let far_dn_o2 = 0
+    let far_dn_q = 0
+    let far_dn_oq = 0
+    let cycle = 3
+    while cycle le 11
+      let start = cycle*10n - 2n
+      meas tran t_ref when v(ck_ref)=$&half rise=1 td=$&start
+      meas tran t_fb when v(ck_fb)=$&half rise=1 td=$&start
+      let offset = t_fb - t_ref
+      let from = t_ref - 3n
+      let to = t_ref + 7n
+      meas tran q integ i(vm_{$pump}) from=$&from to=$&to
+      let pos = offset*(offset gt 0)
+      let neg = offset*(offset lt 0)
+      let n = n + 1
+      let s_pos = s_pos + pos
+      let s_neg = s_neg + neg
+      let s_pos2 = s_pos2 + pos*pos
+      let s_neg2 = s_neg2 + neg*neg
+      let s_q = s_q + q
+      let s_posq = s_posq + pos*q
+      let s_negq = s_negq + neg*q
+      let late = offset gt 150p
+      let early = offset lt -150p
+      let far_up = far_up + late
+      let far_up_o = far_up_o + late*offset
+      let far_up_o2 = far_up_o2 + late*offset*offset
+      let far_up_q = far_up_q + late*q
+      let far_up_oq = far_up_oq + late*offset*q
+      let far_dn = far_dn + early
+      let far_dn_o = far_dn_o + early*offset
+      let far_dn_o2 = far_dn_o2 + early*offset*offset
+      let far_dn_q = far_dn_q + early*q
+      let far_dn_oq = far_dn_oq + early*offset*q
+      unlet t_ref t_fb q
+      let cycle = cycle + 1
+    end
+    let det = n*s_pos2*s_neg2 - s_pos*s_pos*s_neg2 - s_neg*s_neg*s_pos2
+    let zero = (s_q*s_pos2*s_neg2 - s_pos*s_posq*s_neg2 - s_neg*s_pos2*s_negq)/det
+    let up = (s_posq - s_pos*zero)/s_pos2
+    let down = (s_negq - s_neg*zero)/s_neg2
+    let mismatch = 200*(up - down)/(up + down)
+    let up_ua = up*1e6
+    let down_ua = down*1e6
+    let zero_fc = zero*1e15
+    echo "{$pump}_up_ua_$label = $&up_ua"
+    echo "{$pump}_dn_ua_$label = $&down_ua"
+    echo "{$pump}_q0_fc_$label = $&zero_fc"
+    echo "{$pump}_mismatch_pct_$label = $&mismatch"
+    let size = abs(mismatch)
+    let worst = worst + (size gt worst)*(size - worst)
+
+    * CURRENTS ALONE
+    * slopes over the +-200 and +-400 ps cycles only, clear of the PFD's behaviour where its edges meet
+    let up = (far_up*far_up_oq - far_up_o*far_up_q)/(far_up*far_up_o2 - far_up_o*far_up_o)
+    let down = (far_dn*far_dn_oq - far_dn_o*far_dn_q)/(far_dn*far_dn_o2 - far_dn_o*far_dn_o)
+    let mismatch = 200*(up - down)/(up + down)
+    echo "{$pump}_current_mismatch_pct_$label = $&mismatch"
+    let size = abs(mismatch)
+    let worst_current = worst_current + (size gt worst_current)*(size - worst_current)
+  end
 end
-let q_int_fc = qi/20*1e15
-let q_prop_fc = qp/20*1e15
-let glitch_int_mv = (vi_hi - vi_lo)*1000
-let glitch_prop_mv = (vp_hi - vp_lo)*1000
-let dum_int_mv = (dum_hi - dum_lo)*1000
-echo "q_int_fc = $&q_int_fc"
-echo "q_prop_fc = $&q_prop_fc"
-echo "glitch_int_mv = $&glitch_int_mv"
-echo "glitch_prop_mv = $&glitch_prop_mv"
-echo "dum_int_mv = $&dum_int_mv"
+echo "mismatch_pct = $&worst"
+echo "current_mismatch_pct = $&worst_current"
 * Quit here, or batch mode runs the .tran card a second time.
 quit
 .endc
