@@ -143,6 +143,13 @@ def main():
     for path in ("i", "p"):
         print(f"fit_q_{path}_zero_fc = {blocks[f'q_{path}_zero'] * 1e15:.4g}")
         print(f"fit_q_{path}_residue_fc = {blocks[f'q_{path}_residue'] * 1e15:.3g}")
+    for vint, found in blocks["pump_table"]:
+        for path in ("i", "p"):
+            print(f"fit_{path}_mismatch_pct_{vint * 100:03.0f} = {fit.pump_mismatch(found, path):.3f}")
+    # Worst up/down mismatch of either pump that the model applies on the sweep's channels, at each one's V_int
+    used = [fit.pump_point(blocks["pump_table"], channel_setting(osc, fcw)[1]) for fcw in SWEEP]
+    worst = max(abs(fit.pump_mismatch(values, path)) for values in used for path in "ip")
+    print(f"model_pump_mismatch_pct = {worst:.3f}")
     # Feedback offset at which the integral pump's charge crosses zero, the loop's static phase error without the MASH
     slope = blocks["i_i_up"] if blocks["q_i_zero"] < 0 else blocks["i_i_dn"]
     print(f"fit_pump_balance_ps = {-blocks['q_i_zero'] / slope * 1e12:.2f}")

@@ -41,6 +41,17 @@ module nukspur_analog (
   real i_p_dn     = 220e-6;
   real q_i_off    = 0.0;       // C a PFD cycle beyond the currents' share, from switching
   real q_p_off    = 0.0;
+  // Pump fits at PUMP_POINTS integral voltages, rising. Where they are given, each PFD cycle takes both pumps at the
+  // cycle's V_int, linearly between the points and held beyond the ends.
+  localparam int PUMP_POINTS = 3;
+  bit  pump_table = 1'b0;
+  real pump_vint [PUMP_POINTS];
+  real i_i_up_at [PUMP_POINTS];
+  real i_i_dn_at [PUMP_POINTS];
+  real q_i_off_at [PUMP_POINTS];
+  real i_p_up_at [PUMP_POINTS];
+  real i_p_dn_at [PUMP_POINTS];
+  real q_p_off_at [PUMP_POINTS];
   real c_i        = 3.3e-12;
   real r_p        = 20e3;
   real c_p        = 1.2e-12;
@@ -223,8 +234,24 @@ module nukspur_analog (
                 + (cp_en ? 0.0 : div_idle);
   endtask
 
+  function automatic real pump_value(real v, real values [PUMP_POINTS]);
+    if (v <= pump_vint[0]) return values[0];
+    for (int k = 1; k < PUMP_POINTS; k++)
+      if (v <= pump_vint[k])
+        return values[k - 1] + (values[k] - values[k - 1]) * (v - pump_vint[k - 1]) / (pump_vint[k] - pump_vint[k - 1]);
+    return values[PUMP_POINTS - 1];
+  endfunction
+
   task automatic pfd_both(real t);
     real t_end, q_i, q_p;
+    if (pump_table) begin
+      i_i_up  = pump_value(v_int, i_i_up_at);
+      i_i_dn  = pump_value(v_int, i_i_dn_at);
+      q_i_off = pump_value(v_int, q_i_off_at);
+      i_p_up  = pump_value(v_int, i_p_up_at);
+      i_p_dn  = pump_value(v_int, i_p_dn_at);
+      q_p_off = pump_value(v_int, q_p_off_at);
+    end
     t_end = t + t_reset;
     q_i   = i_i_up * (t_end - t_up) - i_i_dn * (t_end - t_dn) + q_i_off;
     q_p   = i_p_up * (t_end - t_up) - i_p_dn * (t_end - t_dn) + q_p_off;
@@ -272,6 +299,28 @@ module nukspur_analog (
     read_real("i_p_dn", i_p_dn);
     read_real("q_i_off", q_i_off);
     read_real("q_p_off", q_p_off);
+    pump_table = $test$plusargs("pump_vint0=");
+    for (int k = 0; k < PUMP_POINTS; k++) begin
+      pump_vint[k]  = vint_ref + k;
+      i_i_up_at[k]  = i_i_up;
+      i_i_dn_at[k]  = i_i_dn;
+      q_i_off_at[k] = q_i_off;
+      i_p_up_at[k]  = i_p_up;
+      i_p_dn_at[k]  = i_p_dn;
+      q_p_off_at[k] = q_p_off;
+      read_real($sformatf("pump_vint%0d", k), pump_vint[k]);
+      read_real($sformatf("i_i_up_at%0d", k), i_i_up_at[k]);
+      read_real($sformatf("i_i_dn_at%0d", k), i_i_dn_at[k]);
+      read_real($sformatf("q_i_off_at%0d", k), q_i_off_at[k]);
+      read_real($sformatf("i_p_up_at%0d", k), i_p_up_at[k]);
+      read_real($sformatf("i_p_dn_at%0d", k), i_p_dn_at[k]);
+      read_real($sformatf("q_p_off_at%0d", k), q_p_off_at[k]);
+    end
+    for (int k = 1; k < PUMP_POINTS; k++)
+      if (pump_table && !(pump_vint[k] > pump_vint[k - 1])) begin
+        $display("nukspur_analog: error: pump fit voltages not rising");
+        $finish;
+      end
     read_real("c_i", c_i);
     read_real("r_p", r_p);
     read_real("c_p", c_p);

@@ -15,6 +15,7 @@ GAIN_STEP = 0.02
 MODEL_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_model_tb.sv"]
 MODEL_TOP = "nukspur_model_tb"
 DAC_CODES = 63
+MODEL_PUMP_POINTS = 3         # the analog model's PUMP_POINTS
 
 # SEQUENCES
 # Cold starts at both ends of the range, then a hop back to the first with the codes its start stored.
@@ -267,6 +268,15 @@ def model_params(blocks, osc, edges):
     for path in ("i", "p"):
         share = (blocks[f"i_{path}_up"] - blocks[f"i_{path}_dn"]) * blocks["t_reset"]
         params[f"q_{path}_off"] = f"{blocks[f'q_{path}_zero'] - share:.6e}"
+    if len(blocks["pump_table"]) != MODEL_PUMP_POINTS:
+        raise BenchError(f"the model takes {MODEL_PUMP_POINTS} pump fits, given {len(blocks['pump_table'])}")
+    for k, (vint, found) in enumerate(blocks["pump_table"]):
+        params[f"pump_vint{k}"] = f"{vint:.6f}"
+        for path in ("i", "p"):
+            up, down = found[f"i_{path}_up"], found[f"i_{path}_dn"]
+            params[f"i_{path}_up_at{k}"] = f"{up:.6e}"
+            params[f"i_{path}_dn_at{k}"] = f"{down:.6e}"
+            params[f"q_{path}_off_at{k}"] = f"{found[f'q_{path}_zero'] - (up - down) * blocks['t_reset']:.6e}"
     params |= {f"div_late{ratio}": f"{late:.6e}" for ratio, late in blocks["div_late"].items()}
     params["div_idle"] = f"{blocks['div_idle']:.6e}"
     for name, terms in (("gamma_r", edges["gamma_rise"]), ("gamma_f", edges["gamma_fall"])):
@@ -500,8 +510,8 @@ def fit_blocks(folder, vdd, osc, f_target):
     """Pumps, filter, chain and reference buffer at the corner, and the coupling at the oscillator's preset."""
     cpu = {}
 
-    # The pumps are fitted at the oscillator's preset and V_cm, on the reference buffer's edges under the loop's
-    # loads.
+    # The pumps are fitted at three integral voltages across the bands' range and V_cm, on the reference buffer's
+    # edges under the loop's loads, and taken at the oscillator's preset for the linear loop.
     blocks, cpu["filter"] = fit.lf_values(folder, vdd)
     chained, cpu["chain"] = fit.chain(folder, ROOT, vdd)
     blocks |= chained
@@ -509,8 +519,10 @@ def fit_blocks(folder, vdd, osc, f_target):
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
     loaded, cpu["refbuf_loaded"] = loaded_reference(folder, vdd, osc["preset_vint"])
     blocks["c_p_load"], cpu["load"] = prop_load(folder, vdd, osc, f_target, blocks["r_p"], blocks["c_p"])
-    pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], loaded)
-    blocks |= pumped
+    table, blocks["dac_lsb"], cpu["pumps"] = fit.pumps_over_vint(folder, vdd, osc["vcm"], loaded)
+    blocks |= fit.pump_point(table, osc["preset_vint"]) | {"pump_table": table}
+    for path in ("i", "p"):
+        blocks[f"q_{path}_residue"] = max(found[f"q_{path}_residue"] for _, found in table)
 
     # COUPLING
     codes = rig.band_params(osc["band"])

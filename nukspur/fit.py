@@ -225,14 +225,14 @@ def charge_fit(offsets, charges):
     return zero, up, down, float(np.sqrt(np.mean((charges - matrix @ [zero, up, down]) ** 2)))
 
 
-def pumps(folder, vdd, vint, vcm, edges):
+def pumps(folder, vdd, vint, vcm, edges, name="pumps", dac=True):
     """Pump currents (A) and charge at zero offset (C) of each pump, fitted on PFD cycles with the integral output at
-    vint, the proportional one in the filter and ck_ref's edges from the reference buffer's run (edges); and the
-    DAC's LSB (C) with its output at vcm."""
+    vint, the proportional one in the filter and ck_ref's edges from the reference buffer's run (edges); and, where
+    dac is set, the DAC's LSB (C) with its output at vcm."""
     ref, fb, cycles = pump_edges(vdd, edges)
     tstop = PUMP_FIRST + cycles * 10e-9
-    path = write(folder, "pumps", PUMP_DECK, {"REF": ref, "FB": fb, "VINT": f"{vint:.6f}",
-                                              "TSTOP": f"{tstop:.4e}"})
+    path = write(folder, name, PUMP_DECK, {"REF": ref, "FB": fb, "VINT": f"{vint:.6f}",
+                                           "TSTOP": f"{tstop:.4e}"})
     _, cpu = run(path)
     rows = np.loadtxt(path.parent / "pumps.txt", skiprows=1)
     time = rows[:, 0]
@@ -247,19 +247,53 @@ def pumps(folder, vdd, vint, vcm, edges):
         raise FitError(f"the pump run's feedback offsets span only {offsets.min() * 1e12:.0f} to "
                        f"{offsets.max() * 1e12:.0f} ps")
     found = {"pump_offset_min": offsets.min(), "pump_offset_max": offsets.max()}
-    for column, name in ((1, "i"), (2, "p")):
+    for column, pump in ((1, "i"), (2, "p")):
         drawn = np.concatenate([[0.0], np.cumsum(np.diff(time) * (rows[1:, column] + rows[:-1, column]) / 2)])
         charges = np.interp(refs + PUMP_READ[1], time, drawn) - np.interp(refs + PUMP_READ[0], time, drawn)
         zero, up, down, residue = charge_fit(offsets, charges)
         if not (0 < up and 0 < down):
-            raise FitError(f"the {'integral' if name == 'i' else 'proportional'} pump's fitted currents are "
+            raise FitError(f"the {'integral' if pump == 'i' else 'proportional'} pump's fitted currents are "
                            f"{up * 1e6:.2f} and {down * 1e6:.2f} uA")
-        found |= {f"i_{name}_up": up, f"i_{name}_dn": down, f"q_{name}_zero": zero, f"q_{name}_residue": residue}
+        found |= {f"i_{pump}_up": up, f"i_{pump}_dn": down, f"q_{pump}_zero": zero, f"q_{pump}_residue": residue}
+    if not dac:
+        return found, cpu
 
     values, used = run(write(folder, "dac", DAC_DECK, {"VCM": f"{vcm:.6f}"}))
     # Four pulses at +63 less four at -63
     found["dac_lsb"] = (figure(values, "q_source", "dac") - figure(values, "q_sink", "dac")) / (4 * 126)
     return found, cpu + used
+
+
+# PUMPS OVER V_INT
+# The integral pump's balance moves with its output voltage, so the model takes both pumps at each cycle's V_int
+# from fits at these voltages, which span the bands' range.
+PUMP_VINTS = (0.45, 0.9, 1.35)
+PUMP_KEYS = ("i_i_up", "i_i_dn", "q_i_zero", "i_p_up", "i_p_dn", "q_p_zero")
+
+
+def pumps_over_vint(folder, vdd, vcm, edges, vints=PUMP_VINTS):
+    """The pump fit at each of vints (a list of (vint, fit) pairs, rising), the DAC's LSB (C) and the CPU time (s)."""
+    table, cpu, lsb = [], 0.0, None
+    for vint in vints:
+        found, used = pumps(folder, vdd, vint, vcm, edges, name=f"pumps_{vint * 100:03.0f}", dac=lsb is None)
+        lsb = found.pop("dac_lsb", lsb)
+        table.append((vint, found))
+        cpu += used
+    return table, lsb, cpu
+
+
+def pump_point(table, vint):
+    """The table's pump values at vint, linear between its voltages and held beyond its ends."""
+    vints = [point for point, _ in table]
+    if any(later <= earlier for earlier, later in zip(vints, vints[1:])):
+        raise FitError(f"pump fit voltages {vints} are not rising")
+    return {key: float(np.interp(vint, vints, [found[key] for _, found in table])) for key in PUMP_KEYS}
+
+
+def pump_mismatch(values, pump):
+    """Up less down current of pump ("i" or "p") over their mean, in percent."""
+    up, down = values[f"i_{pump}_up"], values[f"i_{pump}_dn"]
+    return 200 * (up - down) / (up + down)
 
 
 # FILTER

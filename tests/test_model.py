@@ -76,6 +76,37 @@ def test_pump_edges_place_each_offset():
     assert np.all(np.diff([float(word) for word in ref.split()[0::2]]) > 0)
 
 
+def pump_table(up_045, up_135):
+    rows = []
+    for vint, up in ((0.45, up_045), (0.9, (up_045 + up_135) / 2), (1.35, up_135)):
+        rows.append((vint, {"i_i_up": up, "i_i_dn": 40e-6, "q_i_zero": -0.2e-15 * vint,
+                            "i_p_up": 200e-6, "i_p_dn": 201e-6, "q_p_zero": 0.0}))
+    return rows
+
+
+def test_pump_point_follows_the_integral_voltage():
+    table = pump_table(41e-6, 39e-6)
+    assert fit.pump_point(table, 0.675)["i_i_up"] == pytest.approx(40.5e-6, rel=1e-9)
+    assert fit.pump_point(table, 1.2)["i_i_up"] == pytest.approx(39.333333e-6, rel=1e-6)
+    assert fit.pump_point(table, 0.675)["q_i_zero"] == pytest.approx(-0.135e-15, rel=1e-9)
+    assert fit.pump_point(table, 0.2)["i_i_up"] == pytest.approx(41e-6, rel=1e-9)
+    assert fit.pump_point(table, 1.6)["i_i_up"] == pytest.approx(39e-6, rel=1e-9)
+    assert fit.pump_point(pump_table(39e-6, 41e-6), 0.675)["i_i_up"] == pytest.approx(39.5e-6, rel=1e-9)
+
+
+def test_pump_mismatch_takes_up_less_down():
+    table = pump_table(41e-6, 39e-6)
+    assert fit.pump_mismatch(fit.pump_point(table, 0.45), "i") == pytest.approx(200 * 1 / 81)
+    assert fit.pump_mismatch(fit.pump_point(table, 1.35), "i") == pytest.approx(-200 * 1 / 79)
+    assert fit.pump_mismatch(fit.pump_point(table, 0.9), "p") == pytest.approx(-200 * 1 / 401)
+
+
+def test_pump_point_refuses_unordered_voltages():
+    table = pump_table(41e-6, 39e-6)
+    with pytest.raises(fit.FitError, match="not rising"):
+        fit.pump_point([table[1], table[0], table[2]], 0.9)
+
+
 # CLOSED LOOP IN VERILATOR
 def test_model_locks_with_the_core(tmp_path):
     if shutil.which("verilator") is None:
@@ -91,6 +122,25 @@ def test_model_locks_with_the_core(tmp_path):
     assert 22 <= found["ratio_min"] and found["ratio_max"] <= 26
     samples = np.loadtxt(tmp_path / "lock_phase.txt")
     assert np.allclose(np.diff(samples[:, 0]), 1.25e-9, rtol=1e-6)
+
+
+# A switching charge of 0.8 fC a cycle at the lock's V_int is cancelled by the feedback edge 20 ps early.
+def test_model_takes_the_pumps_at_its_integral_voltage(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model can't run")
+    binary = blocks.build_model(tmp_path)
+    f_channel = FCW * F_REF
+    osc = {"band": 16, "f_bands": f_channel * (1 - 0.008 * (np.arange(32) - 16)), "k_vi": 60e6, "k_vp": 80e6}
+    params = {f"f_band{b}": f"{osc['f_bands'][b]:.9e}" for b in range(32)} | {"t_div": "0.5e-9"}
+    plain, _ = blocks.lock_run(binary, tmp_path, params, osc)
+    table = {"pump_vint0": "0.45", "pump_vint1": "0.9", "pump_vint2": "1.35"}
+    for k, charge in enumerate((-0.8e-15, 0.8e-15, 2.4e-15)):
+        table |= {f"i_i_up_at{k}": "40e-6", f"i_i_dn_at{k}": "40e-6", f"q_i_off_at{k}": f"{charge:.3e}",
+                  f"i_p_up_at{k}": "220e-6", f"i_p_dn_at{k}": "220e-6", f"q_p_off_at{k}": "0"}
+    moved, _ = blocks.lock_run(binary, tmp_path, params | table, osc)
+    assert moved["vint"] == pytest.approx(0.9, abs=0.01)
+    shift = moved["phase_err_signed_ps"] - plain["phase_err_signed_ps"]
+    assert shift == pytest.approx(-20, abs=3)
 
 
 def plan_params(f_channel):
