@@ -32,6 +32,18 @@ A unity-gain amplifier (lvt input pair and loads) holds the dummy node at the ou
 capacitor on it (1 pF and 2 pF) takes the steered charge of one cycle. The amplifier only has to return the
 average, which is zero in lock.
 
+The sinks of ``cp_int`` take their gate from a replica loop, because the sources' and sinks' output conductances
+turn the up/down balance over the integral voltage range (+2.6 % at 0.45 V to -3.7 % at 1.35 V at tt in the DC
+check). The replica is half the pump with both switches on, every device a scaled copy. A copy of one source
+unit feeds the sinks' diode (``vbn_rep``), and two input pairs add the difference between the replica node and a
+filtered copy of ``out`` through folded mirrors: an lvt nfet pair for the upper range and an lvt pfet pair for
+the lower range, where the nfet pair is off when cold. The pairs then only trim a few percent, so a starved tail
+moves the balance little. The replica node's 0.5 pF sets the loop's dominant pole. ``out`` reaches the pairs
+through 200 k and 2 pF (400 ns), so the per-cycle ripple on C_i does not reach the sinks. The sinks' gate has
+1.5 pF of its own. The loop adds 44 uA (80 uW at tt, DC operating point) to the pump's 51 uA and settles within
+about 50 ns of a 100 mV step of ``out`` at ss, with a damped ring of about 20 ns period after a 0.5 V step at
+ff. ``cp_prop`` keeps the bias's sinks, because its output sits at V_cm.
+
 Note that a pulse of more than a few nanoseconds drives the dummy node to a rail. The bias lines then need
 about 0.3 us to recover from the gate coupling of the large source devices, and the next switching event shares
 the charge of the common node. This only happens during acquisition.
@@ -113,7 +125,7 @@ Transistor counts
 Cell     Transistors   Parts
 ======== ============= =======================================================================================
 bias     25            beta multiplier 4, start-up 3, CML reference 2, V/R 9, vcm 7
-cp_int   11            sources 2, switches 4, dummy amplifier 5
+cp_int   31            sources 2, switches 4, dummy amplifier 5, replica 4, replica amplifier 16
 cp_prop  59            pump 11, latches 16, DAC array 14, mirrors 10, steering 8
 lf       67            ladder drivers 24, fine drivers 16, preset 4, comparator 11, output inverters 4, latch 8
 ======== ============= =======================================================================================
@@ -122,9 +134,11 @@ Results
 -------
 
 The bias bench ramps vdd from zero over 1 us, reads one copy of each reference device (drains held at 0.6 V
-for ``vbn_cml`` and 0.9 V for the pump references) and loads ``vcm`` with the real filter. The pump bench holds
-each output at 0.45, 0.9 and 1.35 V and switches up and dn on for 0.4 us each through kit inverters, then
-drives both pumps into the real filter with matched 300 ps up and dn pulses every 10 ns. The DAC bench holds
+for ``vbn_cml`` and 0.9 V for the pump references) and loads ``vcm`` with the real filter. The pump rows of the
+table come from the first static pump bench on the first cut's ``cp_int`` (no replica loop). It held each output
+at 0.45, 0.9 and 1.35 V and switched up and dn on for 0.4 us each through kit inverters, then drove both pumps into
+the real filter with matched 300 ps up and dn pulses every 10 ns. The PFD-driven bench that replaced it is
+described under "Pump mismatch over V_int" below. The DAC bench holds
 each code for six reference cycles and integrates the current into ``vprop`` over the last four pulses. The
 filter bench presets ``vint`` to codes 8, 32 and 56, then ramps it past the tap at about 0.1 mV a comparator
 cycle, up and then down, with the fine code at 8. That step is the resolution of the threshold figures, which
@@ -229,9 +243,9 @@ likely cause, but this was not run down.
 I_p R_p follows vdd alone. Divided by vdd, the 22 x copy current times R_p reads 2.458 V/V at tt, 2.472 at ss
 and 2.451 at ff, a spread of 0.8 % while R_p moves by 36 %. The DAC LSB scales with the pump current (0.049 to
 0.078 fC), and the LSB times R_p (1.25, 1.17 and 1.31 fC k) follows vdd within 2 %. The charge at code 0
-(-0.05 to -0.23 fC a pulse) is the injection of the pulse switches, which toggle in every cycle. At ss the mismatch of
-``cp_prop`` reaches -6.1 % at 1.35 V, which is outside the few percent aimed at. At the other corners and
-voltages both pumps stay within 5 %.
+(-0.05 to -0.23 fC a pulse) is the injection of the pulse switches, which toggle in every cycle. In the static bench the
+mismatch of ``cp_prop`` reached -6.1 % at 1.35 V at ss, but in the loop its output sits at V_cm, where the
+PFD-driven bench reads its currents within 1.1 % at every corner.
 
 The pump and DAC runs were made before the start-up change below. They start from the DC operating point,
 which had the bias in its normal state at every corner, and the change does not move that state.
@@ -239,6 +253,78 @@ which had the bias in its normal state at every corner, and the change does not 
 At ss the comparator made no decision change over the ramp at any code. There the preset leaves ``vint``
 about 10 mV below the tap, so the ramp, 6 mV either side of the released preset, stays below the threshold.
 The bench still prints numbers for those rows, from crossings outside the ramp, and they mean nothing.
+
+Pump mismatch over V_int
+------------------------
+
+The pump bench drives both pumps from the PFD, as the model's pump fit does. ``ck_ref`` comes from the
+reference buffer, fed a square through 50 ohm, and the feedback edge from a source through 50 ohm and a kit
+buffer. The nets carry estimated wire loads (``ck_ref`` 20 fF, ``ck_fb`` 10 fF, each pump control 5 fF,
+``vint`` and ``vprop`` 20 fF). ``cp_int`` charges C_i inside the filter, which starts at V_int and floats with
+the preset switch open. ``cp_prop`` runs into R_p and C_p to V_cm, with the DAC at code 0. After two cycles at
+zero the feedback edge steps through the offsets of the model's fit (0, +-50, +-100, +-200 and +-400 ps), and
+the bench reads each offset at the PFD's pins and each cycle's charge from 3 ns before to 7 ns after its
+``ck_ref`` edge. A least-squares fit of zero + up max(offset, 0) + down min(offset, 0) gives the up and down
+currents, and their difference over their mean is the mismatch (``mismatch_pct``, the worst of both pumps at
+V_int 0.45, 0.9 and 1.35 V). The slopes over the +-200 and +-400 ps cycles alone give the currents away from
+the point where the PFD's edges meet (``current_mismatch_pct``). One corner takes 107 to 129 s of CPU (slowest
+at ff, 125 C and 1.71 V).
+
+The figures below are schematic runs through ``signoff sim`` of the bench at commit 75053ed, in percent, at V_int
+0.45, 0.9 and 1.35 V. "Before" is the first cut's ``cp_int`` in the same bench.
+
+================== ======================= ======================= =======================
+Run                cp_int fit, before      cp_int fit, after       cp_prop fit
+================== ======================= ======================= =======================
+tt                 +4.47 +1.19 -0.84       +1.50 +1.54 +2.01       +1.46 +1.76 +2.13
+ss                 +7.86 +3.02 -1.00       +6.46 +4.80 +4.42       +3.02 +3.50 +4.26
+ff                 +2.14 -0.52 -1.97       -2.95 -2.11 -1.23       +0.56 +0.67 +0.89
+ss, -40 C          +2.18 +0.64 -1.16       +2.20 +1.91 +2.93       +0.68 +0.80 +1.19
+ff, 125 C, 1.71 V  +6.19 +1.67 -2.19       +2.50 +1.44 +2.08       +2.91 +3.46 +3.90
+================== ======================= ======================= =======================
+
+================== ======================= ======================= =======================
+Run                cp_int currents, before cp_int currents, after  cp_prop currents
+================== ======================= ======================= =======================
+tt                 +2.20 -0.49 -2.02       -1.19 -0.22 +0.77       -0.43 -0.34 -0.30
+ss                 +3.77 -0.09 -3.80       +1.38 +0.97 +1.13       -0.10 +0.26 +0.71
+ff                 +0.48 -1.29 -3.38       -4.24 -2.11 -1.89       -0.07 -0.14 -0.13
+ss, -40 C          +1.56 +0.18 -1.52       +1.13 +1.19 +2.09       +0.77 +0.64 +1.04
+ff, 125 C, 1.71 V  +2.84 -0.75 -4.66       -0.93 -0.67 +0.01       +0.26 +0.43 +0.49
+================== ======================= ======================= =======================
+
+The charge of ``cp_int`` at zero offset now moves by 0.25 fC over the range at tt and ss and by at most 0.63 fC
+(ff), against 1.03 fC (tt) and 1.39 fC (ss) before. The DC check (switches held, output swept) reads the
+replica-loop pump within +-0.3 % from 0.35 to 1.35 V at ss and ff and within +-0.2 % at tt, against +2.6 to -3.7
+% before.
+
+The fitted mismatch is still 1.5 to 6.5 %, and ``cp_prop``, whose currents are within 1.1 %, reads nearly the
+same (+1.5 to +4.3 %). Most of the fitted figure therefore comes from the PFD, not from the pumps' currents.
+The width of the later PFD pulse is about 236 ps when up is the later one and 274 ps when dn is, at tt, so the
+net pulse width grows faster than the offset across the point where the edges meet, by about 15 ps from -400 to
++400 ps. A fit with its kink at zero offset reads that as up current. Without the wire loads on ``ck_ref`` and
+``ck_fb`` the fit of ``cp_prop`` fell from +1.86 to +1.33 % at 0.9 V at tt, so it also depends on the clock
+edges. The fit of ``cp_int`` further depends on the order of the offsets by up to 2 %: the same cycles in the
+opposite sign order read +4.1 % instead of +1.8 % at 0.9 V at tt with the replica loop (+1.3 and +1.2 % on the
+first cut). At ff and 0.45 V the opposite order reads +2.3 % instead of -2.6 % with the replica loop, and +4.4 %
+instead of +2.5 % on the first cut. Each cycle's charge thus depends on the cycle before by a few percent, more
+with the replica loop. Neither the dummy node (0.5 pF in place of 1 pF), nor filtered gates for the replica's
+bias devices, changed that, and the path was not found. At ff the replica-loop pump reads its down current 2 to
+4 % above its up current in the model's order while the DC check matches them, so this memory is the likely
+cause there. The row ``pump_mismatch`` (1.5 % at every corner) is therefore not met.
+
+Attempts on the row, each judged with this bench:
+
+1. Replica with the sinks' diode driven from an lvt nfet pair alone (DC check only, tt): the pair's tail
+   starved at 0.45 V and left the replica 150 mV above ``out``, +1.8 % at 0.45 V, within 0.5 % from 0.6 V.
+2. A copy of one source unit feeding the diode and the pair adding only its difference (DC within 0.5 % over
+   the range at tt, ss and ff): in the PFD-driven bench at tt the fit went to +2.7, +5.6 and +6.1 %, because
+   the pair followed the ripple of each cycle on C_i into the sinks' gate.
+3. The 400 ns filter before the pair, 1.5 pF on the sinks' gate and a 0.5 pF replica pole: worst fit 2.41 %
+   (tt), 6.67 % (ss), 2.66 % (ff), 3.54 % (ss, -40 C) and 3.89 % (ff, 125 C, 1.71 V), against 4.47, 7.86, 2.14,
+   2.18 and 6.19 % before.
+4. An exact half-size replica and an lvt pfet pair for the low end, the cell as it stands: worst fit 2.13,
+   6.46, 2.95, 2.93 and 3.90 %. With the nfet pair alone the replica sat 32 mV above ``out`` at 0.45 V at ff.
 
 Design failures
 ---------------
@@ -294,11 +380,25 @@ Fine threshold switches starved at mid-range
    gate drive, and with gates of 4 and 8 um the steps at ladder code 32 fell to 0.17 mV and one of them went
    negative. The R-2R ladders above carry no switch in series with a signal.
 
+Replica amplifier followed the cycle ripple
+   Each PFD cycle steps V_int by up to 5 mV on C_i. With ``out`` wired straight to the replica amplifier, the
+   step reached the sinks' gate within the cycle and cut the down current by 5 % at 1.35 V at tt. ``out`` now
+   reaches the amplifier through 200 k and 2 pF.
+
+Replica amplifier off at the low end when cold
+   At ff and -40 C the lvt nfet pair carried almost nothing at 0.45 V and the replica settled 32 mV above
+   ``out``. An lvt pfet pair now covers the low end.
+
 Not yet done
 ------------
 
+- The fitted mismatch of both pumps (``pump_mismatch``) is 1.5 to 6.5 %, mostly from the PFD's later pulse,
+  which is about 38 ps longer when dn is the later one. The PFD's reset path is the next step.
+- Each PFD cycle's charge depends on the cycle before by a few percent (see the order test above), which the
+  model's fit, in one order only, reads as mismatch. A fit over both orders of the offsets, in the bench and in
+  the model's fit alike, would cancel it to first order. The path of this memory was not found.
 - No mismatch runs, so the comparator's offset below is the systematic part only.
 - The settling of a DAC code step after a code change was not measured. The benches hold each code for six
   cycles.
-- The crossings of corners (slow and cold, fast and hot at low supply) were not run.
+- The crossings of corners (slow and cold, fast and hot at low supply) were run for the pump bench alone.
 - The filter bench's ramp rows have no result at ss, because the preset there is about 10 mV low.
