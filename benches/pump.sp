@@ -45,8 +45,8 @@ rfbsrc fb_src fb_in 50
 xfbbuf fb_in 0 0 vdd vdd ck_fb sky130_fd_sc_hd__buf_2
 
 * PFD, PUMPS AND FILTER
-* The integral pump charges C_i inside the filter, which starts at vi and is left floating with the preset
-* switch open; the proportional pump runs into R_p and C_p to V_cm. The DAC sits at code 0.
+* The integral pump charges C_i inside the filter, which starts at vi and floats with the preset switch
+* open. The proportional pump runs into R_p and C_p to V_cm, with the DAC at code 0.
 xpfd ck_ref ck_fb vdd up upb dn dnb early dac_pulse vdd 0 pfd
 xint up upb dn dnb oi vbn_cp vbp_cp vdd 0 cp_int
 vm_int oi vint 0
