@@ -299,19 +299,20 @@ replica-loop pump within +-0.3 % from 0.35 to 1.35 V at ss and ff and within +-0
 % before.
 
 The fitted mismatch is still 1.5 to 6.5 %, and ``cp_prop``, whose currents are within 1.1 %, reads nearly the
-same (+1.5 to +4.3 %). Most of the fitted figure therefore comes from the PFD, not from the pumps' currents.
-The width of the later PFD pulse is about 236 ps when up is the later one and 274 ps when dn is, at tt, so the
-net pulse width grows faster than the offset across the point where the edges meet, by about 15 ps from -400 to
-+400 ps. A fit with its kink at zero offset reads that as up current. Without the wire loads on ``ck_ref`` and
+same (+1.5 to +4.3 %). Most of the fitted figure therefore comes from the PFD, not from the pumps' currents. The
+width of the later PFD pulse is about 236 ps when up is the later one and 274 ps when dn is, at tt, so the net
+pulse width grows faster than the offset across the point where the edges meet, by about 15 ps from -400 to +400
+ps. A fit with its kink at zero offset reads that as up current. Without the wire loads on ``ck_ref`` and
 ``ck_fb`` the fit of ``cp_prop`` fell from +1.86 to +1.33 % at 0.9 V at tt, so it also depends on the clock
-edges. The fit of ``cp_int`` further depends on the order of the offsets by up to 2 %: the same cycles in the
-opposite sign order read +4.1 % instead of +1.8 % at 0.9 V at tt with the replica loop (+1.3 and +1.2 % on the
-first cut). At ff and 0.45 V the opposite order reads +2.3 % instead of -2.6 % with the replica loop, and +4.4 %
-instead of +2.5 % on the first cut. Each cycle's charge thus depends on the cycle before by a few percent, more
-with the replica loop. Neither the dummy node (0.5 pF in place of 1 pF), nor filtered gates for the replica's
-bias devices, changed that, and the path was not found. At ff the replica-loop pump reads its down current 2 to
-4 % above its up current in the model's order while the DC check matches them, so this memory is the likely
-cause there. The row ``pump_mismatch`` (1.5 % at every corner) is therefore not met.
+edges. The fit of ``cp_int`` further depends on the order of the offsets by up to 5 %. In copies of the bench's
+deck run by hand with the same corner headers, the same cycles in the opposite sign order read +3.9 % instead of
++1.5 % at 0.9 V at tt with the replica loop (+1.3 and +1.2 % on the first cut). At ff and 0.45 V the opposite
+order reads +2.3 % instead of -2.6 % (-3.0 % through the tool) with the replica loop, and +4.4 % instead of +2.5
+% on the first cut. Each cycle's charge thus depends on the cycle before by a few percent, more with the replica
+loop. Neither the dummy node (0.5 pF in place of 1 pF), nor filtered gates for the replica's bias devices,
+changed that, and the path was not found. At ff the replica-loop pump reads its down current 2 to 4 % above its
+up current in the model's order while the DC check matches them, so this memory is the likely cause there. The
+row ``pump_mismatch`` (1.5 % at every corner) is therefore not met.
 
 Attempts on the row, each judged with this bench:
 
