@@ -311,8 +311,11 @@ order reads +2.3 % instead of -2.6 % (-3.0 % through the tool) with the replica 
 % on the first cut. Each cycle's charge thus depends on the cycle before by a few percent, more with the replica
 loop. Neither the dummy node (0.5 pF in place of 1 pF), nor filtered gates for the replica's bias devices,
 changed that, and the path was not found. At ff the replica-loop pump reads its down current 2 to 4 % above its
-up current in the model's order while the DC check matches them, so this memory is the likely cause there. The
-row ``pump_mismatch`` (1.5 % at every corner) is therefore not met.
+up current in the model's order while the DC check matches them, so this memory is the likely cause there. At tt
+and 0.45 and 1.35 V the opposite order reads +5.3 and +4.5 % with the replica loop (+1.4 and +1.9 % in the
+model's order, by hand) and +6.0 and -0.5 % on the first cut (+4.5 and -0.8 % through the tool), so the mean of
+both orders is still about 2 % lower at the worst end with the replica loop. The row ``pump_mismatch`` (1.5 % at
+every corner) is therefore not met.
 
 Attempts on the row, each judged with this bench:
 
