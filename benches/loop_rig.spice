@@ -50,6 +50,6 @@ aout [d_mod0 d_mod1 d_mod2 d_mod3 d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_da
 
 * LOOP
 * The fine threshold is tied to code 8, the middle of its range.
-xloop ref_in ck_ref ck_fb ck_in
+xloop ref_in ck_ref ck_fb ck_in ck_inb ck_q ck_qb
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
 + b0 b1 b2 b3 b4 0 0 0 0 0 0 0 0 0 0 vdd cp_en_l early vcmp vint vprop tp tn vdd vdd_osc 0 nukspur_loop

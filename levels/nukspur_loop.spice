@@ -1,6 +1,6 @@
 * The closed loop: every analog block, and kit buffers between the logic's outputs and the analog blocks.
 
-.subckt nukspur_loop ref_in ck_ref ck_fb ck_in
+.subckt nukspur_loop ref_in ck_ref ck_fb ck_in ck_inb ck_q ck_qb
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
 + b0 b1 b2 b3 b4 pre0 pre1 pre2 pre3 pre4 pre5 preset fine0 fine1 fine2 fine3 cp_en_l early vcmp vint vprop tp tn
 + vdd vdd_osc vss
@@ -20,7 +20,10 @@ xvco tp tn vint vprop b0 b1 b2 b3 b4 vdd_osc vss vco
 xcoil tp tn vdd_osc vss coil
 
 * DIVIDERS
+* The first cell's tails kick vbn_cml once an I period. Without the 1 pF at the dividers the drawn divider
+* lost its rhythm at ss, and I and Q moved by 0.6 ps on alternate cycles at tt.
 xqdiv tp tn ck_in ck_inb ck_q ck_qb vbn_cml vdd vss qdiv
+xdec vbn_cml vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd vss chain
 
 * LOGIC TO ANALOG
@@ -37,4 +40,56 @@ xbd3 dac_l3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 xbd4 dac_l4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 xbd5 dac_l5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
 xbd6 dac_l6 vss vss vdd vdd dsign sky130_fd_sc_hd__buf_2
+
+* WIRE LOADS
+* Distances come from the floorplan in the spine's design notes, at 0.1 fF/um of met2 unless stated.
+cwref ck_ref vss 15f $ 150 um, refbuf to the PFD, the DAC latch and the comparator
+cwfb ck_fb vss 15f $ 150 um, chain buffer to the PFD and the logic's edge
+cwup up vss 8f $ 80 um, PFD to both pumps
+cwupb upb vss 8f
+cwdn dn vss 8f
+cwdnb dnb vss 8f
+cwdac dac_pulse vss 5f $ 50 um, PFD to cp_prop
+cwen cp_en vss 10f $ 100 um, buffer at the logic's edge to the PFD
+cwearly early vss 10f $ 100 um, PFD to the logic's edge
+cwcmp vcmp vss 15f $ 150 um, comparator to the logic's edge
+cwint vint vss 20f $ 200 um, filter and pumps to the varactors, as in the pump bench
+cwprop vprop vss 20f
+cwcm vcm vss 10f $ 100 um, bias to the filter
+cwbn vbn_cml vss 25f $ 250 um, bias to qdiv, div23_cml and divcnt
+cwbncp vbn_cp vss 10f $ 100 um, bias to both pumps
+cwbpcp vbp_cp vss 10f
+cwi ck_in vss 3f $ 30 um, qdiv to div23_cml
+cwib ck_inb vss 3f
+cwq ck_q vss 3f $ 30 um, qdiv to divcnt
+cwqb ck_qb vss 3f
+cwm0 m0 vss 10f $ 100 um, buffers at the logic's edge to the chain
+cwm1 m1 vss 10f
+cwm2 m2 vss 10f
+cwm3 m3 vss 10f
+cwd0 d0 vss 15f $ 150 um, buffers at the logic's edge to cp_prop
+cwd1 d1 vss 15f
+cwd2 d2 vss 15f
+cwd3 d3 vss 15f
+cwd4 d4 vss 15f
+cwd5 d5 vss 15f
+cwdsign dsign vss 15f
+* Static codes, from the logic's edge to the bank and the preset ladder
+cwb0 b0 vss 30f $ 300 um
+cwb1 b1 vss 30f
+cwb2 b2 vss 30f
+cwb3 b3 vss 30f
+cwb4 b4 vss 30f
+cwpre0 pre0 vss 15f $ 150 um
+cwpre1 pre1 vss 15f
+cwpre2 pre2 vss 15f
+cwpre3 pre3 vss 15f
+cwpre4 pre4 vss 15f
+cwpre5 pre5 vss 15f
+cwpreset preset vss 15f
+cwfine0 fine0 vss 15f
+cwfine1 fine1 vss 15f
+cwfine2 fine2 vss 15f
+cwfine3 fine3 vss 15f
+* The tank's run to qdiv is inside the 20 fF tank wiring estimate of vco.
 .ends
