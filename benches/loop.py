@@ -361,10 +361,10 @@ def main():
     # TRANSISTOR RUN, OPEN FIRST
     # The transistor run starts at the search's preset with the pumps off. The search's divider carries 13 fF in
     # place of the spine and the chain, and its tank runs 50 to 130 ppm off the loop's, so the run measures its own
-    # tank from PROBE_FROM to PROBE_END and waits there. The trim switch then sets V_int to the channel through K_vi from the gain steps,
-    # which run meanwhile. At ALIGN_END the run writes the open loop's table, which gives the chain's edges and the
-    # tank's frequency to the settling run, and what is left of the error stands as the loop's start-up frequency
-    # error. It goes on to the reference's move and waits there for the placement.
+    # tank from PROBE_FROM to PROBE_END and waits there. The trim switch then sets V_int to the channel through K_vi
+    # from the gain steps, which run meanwhile. At ALIGN_END the run writes the open loop's table, which gives the
+    # chain's edges and the tank's frequency to the settling run, and what is left of the error stands as the loop's
+    # start-up frequency error. It goes on to the reference's move and waits there for the placement.
     switch = reference_switch()
     transistor_params = codes | {"tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "t_close": f"{CLOSE:.6g}",
                                  "tstop": f"{CLOSE + (TRANSISTOR_CYCLES + 0.5) / F_REF:.6g}"}
