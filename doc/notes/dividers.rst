@@ -341,13 +341,59 @@ At ss one ``q`` edge falls within 0.2 ns of the gate's edge, which is why 47 edg
 there. The chain's power in the table above includes ``divcnt`` idle, which draws only leakage. The
 budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``.
 
+Return to the loop
+------------------
+
+The loop's configuration now simulates the drawn divider's extraction in every bench. Its ``[[cell]]``
+entry for ``qdiv`` carries ``layout = "build/layout/qdiv.gds"``, so ``$SIGNOFF_NETLIST`` and the decks'
+cells hold Magic's netlist in place of the schematic. The schematic carried no wire capacitors of its own
+since the layout was drawn, and it still matches the layout in LVS.
+
+.. list-table:: Oscillator bench with the divider as load, tt (``osc``, vco and coil schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Divider schematic (9666178)
+     - Divider extracted (fdc20ea)
+   * - Lowest frequency (GHz)
+     - 4.223
+     - 4.208
+   * - Highest frequency (GHz)
+     - 5.448
+     - 5.415
+   * - Least band overlap (share of a step)
+     - 0.771
+     - 0.777
+   * - Least reach about 0.9 V (share of a step)
+     - 0.874
+     - 0.878
+   * - K_vi, K_vp on band 16 (MHz/V)
+     - 76.5, 79.7
+     - 75.5, 78.7
+
+The extracted divider's input row adds wiring to the tank nodes, which lowers both ends of the range by
+0.4 to 0.6 % and the gains by about 1.3 %. Every figure stays well inside its row, so nothing in the loop
+was resized. The run took 862 s of CPU, its three decks sharing two cores.
+
+The divider's duty cycle was never part of its own row, and on the extraction it is far from 50 %. With
+about 10 fF on each output and the smallest tank swing, the outputs run 47 % high at tt and 4.8 GHz, 39
+to 40 % at ss and 4.6 GHz, and 30 to 32 % at ss and 4.8 GHz. The rising edges, which its row judges,
+stay within 0.4 ps of quadrature at tt. The spine restores the duty cycle at tt, ff and ss at 4.6 GHz,
+but not at ss and 4.8 GHz (see the spine's notes).
+
+Two of the divider's loads changed in the loop:
+
+- The chain level takes all four phases through kit buffers. In lock ``divcnt`` idles with its tails
+  off, so it is no longer the first cell's load twin, and the divider saw Q lighter than I.
+- ``vbn_cml`` carries a 1 pF MIM capacitor at the dividers. The first cell's tail kicks on the shared line
+  moved I and Q by 0.6 ps on alternate cycles at tt and broke the divider's rhythm at ss.
+
 Not run
 -------
 
 - No mismatch run. The spacing figures above are nominal.
 - No run at the crossed corners (slow and cold, fast and hot at low supply).
-- The quadrature divider bench was not rerun with the idle ``divcnt``. Its clock pairs now see a
-  tail that is off, so the load on ``q``/``qb`` may differ from that on ``i``/``ib`` in lock.
+- The chain bench was not rerun with the kit buffers on the chain's inputs.
 - Each transition of the ratio sequence runs once, with one of the two bit delays, and 20 and 28
   are left out.
 - Bypass and the 8 ps step were judged together against the 4 ps run without bypass. Runs with
@@ -384,6 +430,10 @@ Design failures
   mirrored floorplan, balanced levels and larger converter stages fixed it.
 - The first converter ratio (p/n = 2) gave a duty error of 3.1 % at 4.8 GHz. A ratio of 3.6 brings
   it under 0.7 % at every corner.
+- In lock the idle ``divcnt`` loaded Q less than the running first cell loaded I, and Q led I by
+  5 ps at the lane taps. Kit buffers now carry the four phases into the chain and the counter.
+- The first cell's tail kicks on ``vbn_cml`` broke the extracted divider's rhythm at ss. The line now
+  carries 1 pF of decoupling at the dividers.
 - With the PFD on ``ck_fb`` the first cell's ``modin`` rose 370 ps after the launching ``i`` edge
   at tt, within the cell's setup of T_in, so the cell never swallowed and every 23 counted 22. The
   second cell's ``modout`` now drives the first cell alone, and a kit buffer carries ``ck_fb``.
