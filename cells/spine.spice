@@ -4,7 +4,8 @@
 * The first stage sits at the divider's output pin. The feed then runs 125 um of met3 to the root
 * under the divider's centre, and the trunk 600 um on to the last tap, with a tap every 150 um.
 * Both are 1 um met3 between vss shields, 0.13 fF/um and 0.047 ohm/um, two pi sections a run of 150 um
-* or less, with 1 fF of via and stub at each tap.
+* or less, with 1 fF of via and stub at each tap. The line starts from the complement, since its five
+* stages invert.
 XMPSi ai ib vdd vdd sky130_fd_pr__pfet_01v8 W=3.75 L=0.15 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ small gate, so the divider keeps its own bench's load
 XMNSi ai ib vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ small gate, so the divider keeps its own bench's load
 XMPDi ci ai vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ drives 125 um of feed and the root stage, about 45 fF
@@ -210,16 +211,16 @@ CL3qb lane3_qb vss 2f
 * Each phase and its complement are cross-coupled after the divider and again at every tap. The
 * divider's outputs run near 46.5 % high, and the pairs pull each edge toward its complement's opposite
 * edge, which restores 50 % and moves all four phases alike.
-XMPXi aib ai vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.15 as=0.7975 ad=0.7975 ps=6.08 pd=6.08 $ three quarters of the stage above, so it blends and never latches
-XMNXi aib ai vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78 $ three quarters of the stage above, so it blends and never latches
+XMPXi aib ai vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.15 as=0.7975 ad=0.7975 ps=6.08 pd=6.08 $ three quarters of the stage that drives the node, so it blends and never latches
+XMNXi aib ai vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78 $ three quarters of the stage that drives the node, so it blends and never latches
 XMPXib ai aib vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.15 as=0.7975 ad=0.7975 ps=6.08 pd=6.08
 XMNXib ai aib vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
 XMPXq aqb aq vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.15 as=0.7975 ad=0.7975 ps=6.08 pd=6.08
 XMNXq aqb aq vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
 XMPXqb aq aqb vdd vdd sky130_fd_pr__pfet_01v8 W=2.75 L=0.15 as=0.7975 ad=0.7975 ps=6.08 pd=6.08
 XMNXqb aq aqb vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
-XMPY0i b0ib b0i vdd vdd sky130_fd_pr__pfet_01v8 W=1.9 L=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38 $ three quarters of the stage above, so it blends and never latches
-XMNY0i b0ib b0i vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ three quarters of the stage above, so it blends and never latches
+XMPY0i b0ib b0i vdd vdd sky130_fd_pr__pfet_01v8 W=1.9 L=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38 $ three quarters of the stage that drives the node, so it blends and never latches
+XMNY0i b0ib b0i vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ three quarters of the stage that drives the node, so it blends and never latches
 XMPY0ib b0i b0ib vdd vdd sky130_fd_pr__pfet_01v8 W=1.9 L=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
 XMNY0ib b0i b0ib vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
 XMPY0q b0qb b0q vdd vdd sky130_fd_pr__pfet_01v8 W=1.9 L=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
