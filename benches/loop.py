@@ -359,7 +359,7 @@ def main():
                                                                     "xip.xloop.xqdiv.l1n"}))
 
     # TRANSISTOR RUN, OPEN FIRST
-    # The transistor run starts at the search's preset with the pumps off. The search's divider carries 13 fF in
+    # The transistor run starts at the search's preset with the pumps off. The search's divider carries 30 fF in
     # place of the spine and the chain, and its tank runs 50 to 130 ppm off the loop's, so the run measures its own
     # tank from PROBE_FROM to PROBE_END and waits there. The trim switch then sets V_int to the channel through K_vi
     # from the gain steps, which run meanwhile. At ALIGN_END the run writes the open loop's table, which gives the

@@ -2,37 +2,13 @@
 * The second cell's modout (mfb) closes the first cell's modulus loop. It must rise within one I period
 * of the launching edge, so it carries only that input and a kit buffer, which drives ck_fb to the PFD and
 * the logic.
-* The chain and the counter take their phases through kit buffers. In lock the counter idles with its tails
-* off, so its clock pairs load Q less than the running first cell loads I, and taken straight from the
-* divider Q led I by 5 ps at the lane taps.
 
 .subckt chain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd vss
-xbi ck_in vss vss vdd vdd bi sky130_fd_sc_hd__buf_2
-xbib ck_inb vss vss vdd vdd bib sky130_fd_sc_hd__buf_2
-xbq ck_q vss vss vdd vdd bq sky130_fd_sc_hd__buf_2
-xbqb ck_qb vss vss vdd vdd bqb sky130_fd_sc_hd__buf_2
-xdiv1 bi bib m0 mfb mo0 c1 vbn_cml vdd vss div23_cml
+xdiv1 ck_in ck_inb m0 mfb mo0 c1 vbn_cml vdd vss div23_cml
 xdiv2 c1 m1 mo2 mfb c2 vdd vss div23_tspc
 xdiv3 c2 m2 mo3 mo2 c3 vdd vss div23_tspc
 xdiv4 c3 m3 vdd mo3 c4 vdd vss div23_tspc
 xbuf mfb vss vss vdd vdd ck_fb sky130_fd_sc_hd__buf_2
-xcnt bq bqb vss vdd cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd vss divcnt
-
-* WIRE LOADS
-* The cells stand in a row, 30 um from one to the next, at 0.1 fF/um of met2.
-cbi bi vss 3f $ buffers beside the clock pairs
-cbib bib vss 3f
-cbq bq vss 3f
-cbqb bqb vss 3f
-cmfb mfb vss 3f $ second cell to first
-cc1 c1 vss 3f $ each cell's output to the next cell's clock
-cc2 c2 vss 3f
-cc3 c3 vss 3f
-cmo2 mo2 vss 3f $ each cell's modout to the cell before
-cmo3 mo3 vss 3f
-ccnt0 cnt0 vss 15f $ 150 um, counter to the logic's edge, static in lock
-ccnt1 cnt1 vss 15f
-ccnt2 cnt2 vss 15f
-ccnt3 cnt3 vss 15f
-ccnt4 cnt4 vss 15f
+cmfb mfb vss 3f $ wire estimate, second cell to first
+xcnt ck_q ck_qb vss vdd cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd vss divcnt
 .ends

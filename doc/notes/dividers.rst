@@ -383,8 +383,9 @@ but not at ss and 4.8 GHz (see the spine's notes).
 
 Two of the divider's loads changed in the loop:
 
-- The chain level takes all four phases through kit buffers. In lock ``divcnt`` idles with its tails
-  off, so it is no longer the first cell's load twin, and the divider saw Q lighter than I.
+- In lock ``divcnt`` idles with its tails off, so it is no longer the first cell's load twin, and the
+  divider saw Q lighter than I. Kit buffers on the chain level's four inputs fixed that, but the chain
+  then counted wrong ratios at ss, so they were taken out and the fix is open.
 - ``vbn_cml`` carries a 1 pF MIM capacitor at the dividers. The first cell's tail kicks on the shared line
   moved I and Q by 0.6 ps on alternate cycles at tt and broke the divider's rhythm at ss.
 
@@ -393,7 +394,7 @@ Not run
 
 - No mismatch run. The spacing figures above are nominal.
 - No run at the crossed corners (slow and cold, fast and hot at low supply).
-- The chain bench was not rerun with the kit buffers on the chain's inputs.
+- The chain bench was not rerun on the chain level as it is now (unchanged from before).
 - Each transition of the ratio sequence runs once, with one of the two bit delays, and 20 and 28
   are left out.
 - Bypass and the 8 ps step were judged together against the 4 ps run without bypass. Runs with
@@ -431,7 +432,8 @@ Design failures
 - The first converter ratio (p/n = 2) gave a duty error of 3.1 % at 4.8 GHz. A ratio of 3.6 brings
   it under 0.7 % at every corner.
 - In lock the idle ``divcnt`` loaded Q less than the running first cell loaded I, and Q led I by
-  5 ps at the lane taps. Kit buffers now carry the four phases into the chain and the counter.
+  5 ps at the lane taps. Kit buffers (buf_2, then buf_4) on the chain level's inputs, with 3 fF wires
+  between the cells, made the chain count wrong ratios at ss, and were taken out again.
 - The first cell's tail kicks on ``vbn_cml`` broke the extracted divider's rhythm at ss. The line now
   carries 1 pF of decoupling at the dividers.
 - With the PFD on ``ck_fb`` the first cell's ``modin`` rose 370 ps after the launching ``i`` edge

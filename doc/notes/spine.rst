@@ -48,7 +48,7 @@ technology file, and the resistance from the kit's LEF.
 
 The levels state 3 fF on each divider phase to the chain and the counter, 15 fF on ``ck_ref`` and
 ``ck_fb``, 8 fF on each pump switch line, 20 fF on ``vint`` and ``vprop``, 3 fF between neighbouring chain
-cells, and 10 to 30 fF on the bias lines and the logic's lines. The tank's run to the divider stays inside
+cells (taken out again, see below), and 10 to 30 fF on the bias lines and the logic's lines. The tank's run to the divider stays inside
 the 20 fF tank wiring estimate of ``vco``.
 
 Circuit
@@ -87,8 +87,10 @@ Two changes outside the spine were needed for the spacing at the taps.
 
 - In lock ``divcnt`` idles with its tails off, so its clock pairs load Q less than the running first
   cell of the chain loads I. With the chain and the counter straight on the divider, Q led I by 2.2 ps
-  at the divider and by 5 ps at the taps. The chain level now takes all four phases through
-  ``sky130_fd_sc_hd__buf_2`` cells, so the divider sees equal gates whatever the counter does.
+  at the divider and by 5 ps at the taps. With all four phases taken through ``sky130_fd_sc_hd__buf_2``
+  cells in the chain level the divider saw equal gates, and every figure below was measured so. The same
+  chain level (buffers and 3 fF wires between the cells) then counted wrong ratios at ss in the chain
+  bench, with ``buf_4`` as well, so the chain level is back to its earlier form and this fix is open.
 - The first cell's tails kick ``vbn_cml`` once an I period. Through the shared bias line this moved I and
   Q by 0.6 ps on alternate cycles at tt, and at ss the drawn divider lost its rhythm (duty cycle 37 % with
   11 % spread from cycle to cycle). A 1 pF MIM capacitor on ``vbn_cml`` at the dividers in
@@ -173,14 +175,16 @@ Not run
 
 - No run at the crossed corners.
 - The spine was not drawn. Its wire loads are the estimates above.
-- The chain bench was not rerun with the kit buffers on the chain's inputs. Its slack and delay are
-  measured from ``i``, so both now include the buffer's delay.
+- The quad bench was not rerun after the chain level went back to its earlier form. Without the buffers
+  it will show Q about 5 ps ahead of I at tt.
 
 Design failures
 ---------------
 
 - With the chain and the counter straight on the divider, Q led I by 5 ps at the taps, because the idle
-  counter loads Q less than the running first cell loads I. Kit buffers now isolate both.
+  counter loads Q less than the running first cell loads I. Kit buffers isolated both, but with them and
+  the new wires between the cells the chain counted wrong ratios at ss, so they were taken out again. The
+  chain level's wire loads and the isolation are open.
 - The first cell's kicks on ``vbn_cml`` moved I and Q by 0.6 ps on alternate cycles at tt, and at ss the
   divider lost its rhythm. A 1 pF decoupling capacitor on the line fixed both.
 - The divider's outputs run 46.5 to 47 % high at tt on the extraction, 3.1 % from 50 % at 4.8 GHz with
