@@ -175,8 +175,8 @@ Not run
 
 - No run at the crossed corners.
 - The spine was not drawn. Its wire loads are the estimates above.
-- The quad bench was not rerun after the chain level went back to its earlier form. Without the buffers
-  it will show Q about 5 ps ahead of I at tt.
+- After the chain level went back to its earlier form, the quad bench ran at tt alone: 6.06 ps and
+  0.22 % at 4.6 GHz, 6.02 ps and 0.24 % at 4.8 GHz (54e6c2f), with Q ahead of I as before the buffers.
 
 Design failures
 ---------------
