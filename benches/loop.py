@@ -47,9 +47,9 @@ PRESET_PPM = 5                # the V_int search stops inside this
 BRIDGE_DELAY = 30e-12         # the output bridge's 60 ps ramp to vdd/2
 LOGIC_TOP = "nukspur_logic_cosim"
 COUNTED_TOP = "standin_top"
-TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice", "levels/nukspur.spice"]
+TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
 # The quadrature divider's ring sits at its metastable point unless one latch starts tipped.
-TRANSISTOR_START = [".ic v(xip.xloop.xqdiv.l1p)={vdd-0.1} v(xip.xloop.xqdiv.l1n)={vdd-0.5}"]
+TRANSISTOR_START = [".ic v(xloop.xqdiv.l1p)={vdd-0.1} v(xloop.xqdiv.l1n)={vdd-0.5}"]
 # Device bypass (a device whose terminals did not move is skipped) saved 10 % of the transistor cycles' CPU at tt,
 # but moved their feedback edges by up to 5.6 ps (--bypass-check), against the 1 ps allowed, so it stays off.
 TRANSISTOR_OPTIONS = []
@@ -64,7 +64,7 @@ SETTLE_OPTIONS = [".option method=gear itl4=40 rshunt=1e12"]
 START_RUN = 1.1e-9
 NODESET = []
 FITTED_FIRST = ["benches/standins/fitted.spice"]
-FITTED_LEVELS = ["levels/nukspur_loop.spice", "levels/nukspur.spice"]
+FITTED_LEVELS = ["levels/nukspur_loop.spice"]
 COUNTED_RIG = "benches/standins/loop_rig_counted.spice"
 # The logic logs, at each rising edge of ck_fb, the ratio it gave the chain at the falling edge before. The chain
 # takes that ratio for the period that begins at the logged edge.
@@ -365,9 +365,9 @@ def main():
     preset = search(folder, f_target, tmax)
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
     run_decks([start_guess(folder / "start", codes, tmax, plusargs)])
-    held = {f"xip.xloop.xbias.{node}" for node in BIAS_NODES} | {f"xip.xloop.{port}" for port in BIAS_PORTS}
-    NODESET.extend(nodeset(folder / "start" / "start.sp", held | {"vint", "vprop", "xip.xloop.xqdiv.l1p",
-                                                                    "xip.xloop.xqdiv.l1n"}))
+    held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
+    NODESET.extend(nodeset(folder / "start" / "start.sp", held | {"vint", "vprop", "xloop.xqdiv.l1p",
+                                                                    "xloop.xqdiv.l1n"}))
 
     # TRANSISTOR RUN, OPEN FIRST
     # The transistor run starts at the search's preset with the pumps off. The search's divider carries 30 fF in
@@ -504,7 +504,7 @@ def main():
     check = transistor_cycles(folder / "transistor", settle, vdd, start)
     for name, value in check.items():
         print(f"{name} = {value:.6g}")
-    print(f"power_mw = {abs(values['i_supply']) * vdd * 1e3:.4g}")
+    print(f"loop_power_mw = {abs(values['i_supply']) * vdd * 1e3:.4g}")
     print(f"transistor_time_points = {points}")
     print(f"transistor_cpu_s = {cpu:.1f}")
     agree = check["transistor_ratio_errors"] == 0 and check["transistor_settle_ratio_errors"] == 0 \

@@ -48,30 +48,16 @@ alogic [d_ck_ref d_ck_fb d_rst] [d_mod3 d_mod2 d_mod1 d_mod0 d_dac6 d_dac5 d_dac
 aout [d_mod0 d_mod1 d_mod2 d_mod3 d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_dac6]
 + [mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6] logic_out
 
-* LOOP AND SPINE
+* LOOP
 * The fine threshold is tied to code 8, the middle of its range.
-xip ref_in ck_ref ck_fb ck_in
+xloop ref_in ck_ref ck_fb ck_in ck_inb ck_q ck_qb
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
-+ b0 b1 b2 b3 b4 0 0 0 0 0 0 0 0 0 0 vdd cp_en_l early vcmp vint vprop tp tn
-+ lane0_i lane0_q lane0_ib lane0_qb lane1_i lane1_q lane1_ib lane1_qb
-+ lane2_i lane2_q lane2_ib lane2_qb lane3_i lane3_q lane3_ib lane3_qb
-+ vdd vdd_osc 0 nukspur
++ b0 b1 b2 b3 b4 0 0 0 0 0 0 0 0 0 0 vdd cp_en_l early vcmp vint vprop tp tn vdd vdd_osc 0 nukspur_loop
 
-* LANE SAMPLERS
-* Each tap carries a 50 fF kit MIM capacitor for its lane sampler's input.
-xs_lane0_i lane0_i 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane0_q lane0_q 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane0_ib lane0_ib 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane0_qb lane0_qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane1_i lane1_i 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane1_q lane1_q 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane1_ib lane1_ib 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane1_qb lane1_qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane2_i lane2_i 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane2_q lane2_q 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane2_ib lane2_ib 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane2_qb lane2_qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane3_i lane3_i 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane3_q lane3_q 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane3_ib lane3_ib 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-xs_lane3_qb lane3_qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+* SPINE INPUTS
+* The transistor run leaves the spine out to hold its CPU, so each phase carries the spine's first stage
+* alone (pfet 3.75 um and nfet 1.5 um at 0.15 um, about 9 fF with overlap and Miller).
+csi ck_in 0 9f
+csib ck_inb 0 9f
+csq ck_q 0 9f
+csqb ck_qb 0 9f

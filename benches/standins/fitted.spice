@@ -25,25 +25,3 @@ rqb qb vss 1k
 .subckt chain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd vss
 rfb standin_fb ck_fb 100
 .ends
-
-* SPINE
-* The stand-in divider holds the four phases low, so the lane taps rest low too.
-.subckt spine i ib q qb lane0_i lane0_q lane0_ib lane0_qb lane1_i lane1_q lane1_ib lane1_qb
-+ lane2_i lane2_q lane2_ib lane2_qb lane3_i lane3_q lane3_ib lane3_qb vdd vss
-rlane0_i lane0_i vss 1k
-rlane0_q lane0_q vss 1k
-rlane0_ib lane0_ib vss 1k
-rlane0_qb lane0_qb vss 1k
-rlane1_i lane1_i vss 1k
-rlane1_q lane1_q vss 1k
-rlane1_ib lane1_ib vss 1k
-rlane1_qb lane1_qb vss 1k
-rlane2_i lane2_i vss 1k
-rlane2_q lane2_q vss 1k
-rlane2_ib lane2_ib vss 1k
-rlane2_qb lane2_qb vss 1k
-rlane3_i lane3_i vss 1k
-rlane3_q lane3_q vss 1k
-rlane3_ib lane3_ib vss 1k
-rlane3_qb lane3_qb vss 1k
-.ends
