@@ -279,20 +279,20 @@ proc slice {tag x_in y_net z_net out z_other r mirror} {
     set steps [list \
         [list fold $r $y_net $x_in] \
         [list gap 0.8] \
-        [list mos n${tag}_1 nfet_01v8 3.36 0.15 $y_net $x_in vss vss] \
-        [list mos n${tag}_2 nfet_01v8 3 0.15 vss $y_net $z_net] \
-        [list mos n${tag}_3 nfet_01v8 2 0.15 $out $z_net vss] \
+        [list mos n${tag}_1 nfet_01v8_lvt 5.04 0.15 $y_net $x_in vss vss] \
+        [list mos n${tag}_2 nfet_01v8_lvt 3 0.15 vss $y_net $z_net] \
+        [list mos n${tag}_3 nfet_01v8_lvt 2 0.15 $out $z_net vss] \
         [list gap 0.6] \
         [list feed $y_net] \
         [list gap 0.7] \
         [list feed $z_net] \
         [list gap 1.6] \
-        [list mos p${tag}_1 pfet_01v8 6.72 0.15 $y_net $x_in vdd vdd] \
-        [list mos p${tag}_2 pfet_01v8 10.8 0.15 vdd $y_net $z_net] \
+        [list mos p${tag}_1 pfet_01v8_lvt 10.08 0.35 $y_net $x_in vdd vdd] \
+        [list mos p${tag}_2 pfet_01v8_lvt 10.8 0.35 vdd $y_net $z_net] \
         [list mos p${tag}_3a pfet_01v8 3.8 0.15 $out $z_net vdd] \
         [list mos p${tag}_3b pfet_01v8 3.8 0.15 vdd $z_net $out] \
         [list gap 1.6] \
-        [list mos n${tag}_4 nfet_01v8 0.42 0.15 vss $z_other $z_net vss] \
+        [list mos n${tag}_4 nfet_01v8_lvt 0.42 0.15 vss $z_other $z_net vss] \
         [list gap 1.6] \
         [list mos p${tag}_4 pfet_01v8 0.42 0.15 vdd $z_other $z_net vdd]]
     set ::flip $mirror
