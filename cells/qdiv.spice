@@ -14,8 +14,8 @@ XC3 cmk vss sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 $ 1 pF holds the common m
 
 * LATCH I
 * 800 ohm at 600 uA gives about 0.48 V of swing
-XR5 vdd l1p vss sky130_fd_pr__res_high_po W=1.41 L=2.27
-XR6 vdd l1n vss sky130_fd_pr__res_high_po W=1.41 L=2.27
+XR5 vdd l1p vss sky130_fd_pr__res_high_po W=1.41 L=2.84
+XR6 vdd l1n vss sky130_fd_pr__res_high_po W=1.41 L=2.84
 XM1 l1n l2n tr1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM2 l1p l2p tr1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM3 l1p l1n ho1 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 as=1.74 ad=1.74 ps=12.6 pd=12.6
@@ -26,8 +26,8 @@ XM6 ho1 gn tl1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 as=2.9 ad=2.9 ps=20.6
 XM7 tl1 vbn_cml vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 as=3.48 ad=3.48 ps=24.6 pd=24.6 $ 6 x the bias diode, 600 uA
 
 * LATCH Q
-XR7 vdd l2p vss sky130_fd_pr__res_high_po W=1.41 L=2.27
-XR8 vdd l2n vss sky130_fd_pr__res_high_po W=1.41 L=2.27
+XR7 vdd l2p vss sky130_fd_pr__res_high_po W=1.41 L=2.84
+XR8 vdd l2n vss sky130_fd_pr__res_high_po W=1.41 L=2.84
 XM8 l2n l1p tr2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM9 l2p l1n tr2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM10 l2p l2n ho2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 as=1.74 ad=1.74 ps=12.6 pd=12.6

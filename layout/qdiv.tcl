@@ -154,7 +154,7 @@ proc load {name top bottom} {
     set extra {}
     if {$abut} {lappend extra glc 0}
     set abut 1
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l 2.27 guard 1 {*}$extra
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l 2.84 guard 1 {*}$extra
     lassign [bounds $name] width height
     set xc [expr {$x + $width / 2.0}]
     stub U $top $xc [expr {$height - 1.2}]
