@@ -154,7 +154,7 @@ proc load {name top bottom} {
     set extra {}
     if {$abut} {lappend extra glc 0}
     set abut 1
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l 2.84 guard 1 {*}$extra
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l 2.27 guard 1 {*}$extra
     lassign [bounds $name] width height
     set xc [expr {$x + $width / 2.0}]
     stub U $top $xc [expr {$height - 1.2}]
@@ -252,12 +252,12 @@ proc column {nets} {
 
 proc latch {d1 d2 tr ho tl ga gb gc gd k r1 r2 g} {
     return [list \
-        [list mos m${k}a_7 nfet_01v8 6 0.5 $tl vbn_cml vss vss] \
+        [list mos m${k}a_7 nfet_01v8 8 0.5 $tl vbn_cml vss vss] \
         [list mos m${k}_5a nfet_01v8_lvt 5 0.15 $tr $ga $tl] \
         [list mos m${k}_6a nfet_01v8_lvt 5 0.15 $tl $gb $ho] \
         [list mos m${k}_6b nfet_01v8_lvt 5 0.15 $ho $gb $tl] \
         [list mos m${k}_5b nfet_01v8_lvt 5 0.15 $tl $ga $tr] \
-        [list mos m${k}b_7 nfet_01v8 6 0.5 vss vbn_cml $tl] \
+        [list mos m${k}b_7 nfet_01v8 8 0.5 vss vbn_cml $tl] \
         [list column [list $d1 {L U H} vdd {B L U} $d2 {L U H} vss {B L U} $g {B U}]] \
         [list load $r1 $d1 vdd] \
         [list load $r2 $d2 vdd] \
@@ -279,7 +279,7 @@ proc slice {tag x_in y_net z_net out z_other r mirror} {
     set steps [list \
         [list fold $r $y_net $x_in] \
         [list gap 0.8] \
-        [list mos n${tag}_1 nfet_01v8_lvt 5.04 0.15 $y_net $x_in vss vss] \
+        [list mos n${tag}_1 nfet_01v8_lvt 3.36 0.15 $y_net $x_in vss vss] \
         [list mos n${tag}_2 nfet_01v8_lvt 3 0.15 vss $y_net $z_net] \
         [list mos n${tag}_3 nfet_01v8_lvt 2 0.15 $out $z_net vss] \
         [list gap 0.6] \
@@ -287,8 +287,8 @@ proc slice {tag x_in y_net z_net out z_other r mirror} {
         [list gap 0.7] \
         [list feed $z_net] \
         [list gap 1.6] \
-        [list mos p${tag}_1 pfet_01v8_lvt 10.08 0.35 $y_net $x_in vdd vdd] \
-        [list mos p${tag}_2 pfet_01v8_lvt 10.8 0.35 vdd $y_net $z_net] \
+        [list mos p${tag}_1 pfet_01v8_lvt 6.72 0.35 $y_net $x_in vdd vdd] \
+        [list mos p${tag}_2 pfet_01v8 10.8 0.15 vdd $y_net $z_net] \
         [list mos p${tag}_3a pfet_01v8 3.8 0.15 $out $z_net vdd] \
         [list mos p${tag}_3b pfet_01v8 3.8 0.15 vdd $z_net $out] \
         [list gap 1.6] \
