@@ -279,7 +279,7 @@ proc slice {tag x_in y_net z_net out z_other r mirror} {
     set steps [list \
         [list fold $r $y_net $x_in] \
         [list gap 0.8] \
-        [list mos n${tag}_1 nfet_01v8_lvt 3.36 0.15 $y_net $x_in vss vss] \
+        [list mos n${tag}_1 nfet_01v8_lvt 4.2 0.15 $y_net $x_in vss vss] \
         [list mos n${tag}_2 nfet_01v8_lvt 3 0.15 vss $y_net $z_net] \
         [list mos n${tag}_3 nfet_01v8_lvt 2 0.15 $out $z_net vss] \
         [list gap 0.6] \
@@ -287,7 +287,7 @@ proc slice {tag x_in y_net z_net out z_other r mirror} {
         [list gap 0.7] \
         [list feed $z_net] \
         [list gap 1.6] \
-        [list mos p${tag}_1 pfet_01v8_lvt 6.72 0.35 $y_net $x_in vdd vdd] \
+        [list mos p${tag}_1 pfet_01v8_lvt 8.4 0.35 $y_net $x_in vdd vdd] \
         [list mos p${tag}_2 pfet_01v8 10.8 0.15 vdd $y_net $z_net] \
         [list mos p${tag}_3a pfet_01v8 3.8 0.15 $out $z_net vdd] \
         [list mos p${tag}_3b pfet_01v8 3.8 0.15 vdd $z_net $out] \
@@ -393,8 +393,9 @@ foreach net {l2p l2n} {
     set reach_out [expr {max($reach_out, [lindex [lsort -real $span(H,$net)] end] - $centre)}]
 }
 # Some run on past the common end. With equal capacitance, latch Q led latch I by 0.7 ps and ib and
-# qb came 0.6 to 1.2 ps early, so l2n, l2p and l1p carry extra track (length in um).
-foreach {net trim} {l1p 16.5 l1n 0.0} {reach H $net [expr {$centre - $reach_out - $trim}]}
+# qb came 0.6 to 1.2 ps early, so l2n, l2p and l1p carry extra track (length in um). The lvt converters
+# made ib late instead, and l1p went from 16.5 to 4.7 um.
+foreach {net trim} {l1p 4.7 l1n 0.0} {reach H $net [expr {$centre - $reach_out - $trim}]}
 foreach {net trim} {l2p 30.5 l2n 6.5} {reach H $net [expr {$centre + $reach_out + $trim}]}
 # zi and zq sit a level lower than zib and zqb, so their gate stubs are shorter. Their tracks run on
 # over the resistor to carry the same capacitance.
