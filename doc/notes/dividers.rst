@@ -18,11 +18,12 @@ Quadrature divider
 Two CML latches form the usual master-slave ring. The tank reaches the clock pairs through 200 fF
 MIM capacitors, and 20 k resistors bias the gates from a divider at 0.69 vdd (about 1.24 V at
 typical). We raised the bias from an early 0.53 vdd because the tails then sat at 0.2 V and the
-latches never switched. Each latch takes 600 uA from a 6x copy of the ``vbn_cml`` diode, into
-800 ohm ``res_high_po`` loads, for about 0.48 V of swing.
+latches never switched. Each latch takes 800 uA from an 8x copy of the ``vbn_cml`` diode, into
+800 ohm ``res_high_po`` loads, for about 0.64 V of swing at DC.
 
 Each latch output is AC-coupled through an 8 by 8 um MIM capacitor into a self-biased inverter
-(W = 6.72/3.36) with a 40 k feedback resistor, then two more inverters (10.8/3 and 7.6/2). The p/n
+(lvt, W = 8.4/4.2, the pfet at L = 0.35) with a 40 k feedback resistor, then two more inverters
+(10.8/3 and 7.6/2, the nfets lvt). The p/n
 ratio of the later stages (3.6) balances the rise and fall delays, which is what sets the duty cycle.
 The first two stages are four and three times the sizes of the first schematic, and the capacitor
 grew from 5 by 5 um. With the old sizes the drawn wiring took the first inverter's gain, and the
@@ -63,7 +64,7 @@ latch output moved its phase by about 0.5 ps. Three details keep the phases equa
   equally to both clocks.
 - The tracks of ``zi`` and ``zq``, one level below those of ``zib`` and ``zqb``, run 7.4 um further.
 - With equal capacitance on the latch outputs, latch Q led latch I by 0.7 ps and ``ib`` and ``qb``
-  came early. ``l1p``, ``l2p`` and ``l2n`` run 16.5, 30.5 and 6.5 um past the common end. These
+  came early. ``l1p``, ``l2p`` and ``l2n`` run 4.7, 30.5 and 6.5 um past the common end. These
   lengths were set from runs of the extracted netlist with added capacitance, then confirmed by
   the sign-off run.
 
@@ -76,27 +77,27 @@ latch output moved its phase by about 0.5 ps. Three details keep the phases equa
      - Q
      - QB
    * - Latch output (``l1n``, ``l1p``, ``l2n``, ``l2p``)
-     - 35.9
-     - 37.4
+     - 36.0
      - 36.4
-     - 37.3
+     - 36.5
+     - 37.4
    * - Converter input (``x``)
-     - 15.5
-     - 15.5
+     - 15.6
+     - 15.6
      - 15.6
      - 15.5
    * - First inverter output (``y``)
-     - 11.6
-     - 11.4
-     - 11.6
-     - 11.5
+     - 12.0
+     - 11.8
+     - 12.0
+     - 11.9
    * - Second inverter output (``z``)
      - 21.5
      - 21.6
      - 21.5
      - 21.6
 
-The block is 25,900 um2 with 612 fF of wiring in all. The latch outputs still carry more than three
+The block is 25,958 um2 with 616 fF of wiring in all. The latch outputs still carry more than three
 times the 10 fF we aimed for, mostly because the row is long and the tracks run far from the
 devices.
 
@@ -416,3 +417,118 @@ Testbench failures
   window. It now counts exactly 21 periods and averages over them.
 - A stop at 222 ns held the 21 periods at tt and ff, but at ss rise 3 came 4.6 ns later than at
   tt, the 21st period had no end, and the run stopped with an error. The stop went back to 235 ns.
+
+Drawn divider at the slow-cold crossing
+---------------------------------------
+
+At ss, -40 C and 1.71 V the bias gives the divider 66 uA of CML reference, and the extracted divider
+gave no output edges there. The latches divided, but their swing was only 0.31 V, and the self-biased
+first inverter of each converter sat near 0.75 V with about 0.1 V of overdrive on each standard
+device. Its gain at 2.3 GHz was close to one, so the second stage never overcame the keepers. The
+schematic met the row, and removing the extracted wiring of either ``y`` or ``z`` from the netlist
+was enough to make the outputs swing, so the drawn wiring tipped a converter that had no margin.
+
+We made every converter nfet lvt and the first pfet lvt as well. The lvt pfet needs L = 0.35, which
+raises the gate load that the latch sees through the coupling capacitor. At ss and 125 C the latch is
+the weak part (0.26 V of swing at 4.80 GHz), and there that extra load stopped the division or let
+the ring run free. The latch tails went from 6x to 8x the bias diode, and the first stage stayed at
+8.4/4.2, the widest that still locked at ss and 4.80 GHz. With the lvt converters ``ib`` came late at
+every corner, so the extra track on ``l1p`` went from 16.5 to 4.7 um (37.4 to 36.4 fF).
+
+Attempts, each judged on the extracted divider by ``signoff sim`` or ``signoff run`` at its commit
+(quadrature figure in ps, worst of 4.60 and 4.80 GHz):
+
+.. list-table:: slow-cold attempts (extracted)
+   :header-rows: 1
+
+   * - Attempt
+     - Slow cold
+     - ss
+     - tt
+     - ff
+     - Fast hot
+   * - Before (ae73a83)
+     - no edges
+     - met
+     - met
+     - met
+     - 0.281
+   * - 1: lvt nfets, first stage 6x (not committed)
+     - 19 edges of ``i``
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 2: lvt pfets (L = 0.35) in the first two stages (0fe5828)
+     - 0.460
+     - no division
+     - 0.353
+     - 0.403
+     - 0.302
+   * - 3: and 1 k latch loads (fb42b6d)
+     - 0.568
+     - ring not locked
+     - 0.401
+     - 0.410
+     - 0.367
+   * - 4: first stage 6.72/3.36, standard second pfet, 8x tails (c801b15)
+     - 1.365
+     - 0.938
+     - 0.389
+     - 0.291
+     - 0.277
+   * - 5: first stage 8.4/4.2, shorter ``l1p`` track (9a6427b)
+     - 0.806
+     - 0.575
+     - 0.429
+     - 0.371
+     - 0.230
+
+The schematic of attempt 5 gives 0.035, 0.023 and 0.070 ps at tt, slow cold and fast hot. The
+figures of the final commit are in the sign-off run of that commit.
+
+At the slow-cold crossing the chain from a latch output crossing to the rising output takes about
+212 ps, of which the first stage takes 81 ps. There the latch edges follow the clock, so 1 fF more on
+both outputs of latch Q moved ``q`` by 0.02 ps, against 0.5 ps at tt. The remaining 0.8 ps is in the
+converters (the ``q`` chain is about 0.7 ps faster than the ``i`` chain), and no wiring trim moves it
+without moving tt as much.
+
+.. list-table:: supply current of attempt 5 at 4.80 GHz, bias diode included (mA)
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss
+     - ff
+     - Slow cold
+     - Fast hot
+   * - Extracted
+     - 4.18
+     - 3.48
+     - 4.85
+     - 2.87
+     - 4.85
+   * - Schematic
+     - 3.40
+     -
+     -
+     -
+     -
+
+Against the divider before these changes, the extracted current at tt rose from 3.11 to 4.18 mA
+(0.4 mA in the tails, the rest in the lvt converters, whose first stages draw their current at the
+trip point). The schematic figure rose from 2.60 to 3.40 mA. At ff, 1.89 V and 4.85 mA the divider
+takes 9.2 mW of its 12 mW budget. The currents come from copies of the sign-off decks that also
+save the supply current, run at 4.80 GHz only.
+
+Design failures met here:
+
+- Standard devices in the self-biased inverter left it too little overdrive at ss and -40 C, so the
+  drawn converter had no gain into its wiring. The converter devices became lvt.
+- A first stage of 10.08/5.04 with the lvt pfet at L = 0.35 loaded the latch outputs enough that the
+  latches at ss and 125 C stopped dividing. The stage went back to 8.4/4.2.
+- 1 k latch loads (for more swing) slowed the latch at ss and 125 C until the ring ran free near
+  1.8 GHz and no longer followed 4.80 GHz. The loads stayed at 800 ohm and the tails grew to 8x.
+
+Not run: mismatch, the passives-against-transistors cases of the crossings, and the loop and chain
+benches with the new divider (its tails now take 8x the bias diode's current from ``vbn_cml``).
