@@ -449,9 +449,9 @@ Attempts, each judged on the extracted divider by ``signoff sim`` or ``signoff r
      - Fast hot
    * - Before (ae73a83)
      - no edges
-     - met
-     - met
-     - met
+     - 0.29 to 0.53 over the three
+     -
+     -
      - 0.281
    * - 1: lvt nfets, first stage 6x (not committed)
      - 19 edges of ``i``
@@ -484,8 +484,8 @@ Attempts, each judged on the extracted divider by ``signoff sim`` or ``signoff r
      - 0.371
      - 0.230
 
-The schematic of attempt 5 gives 0.035, 0.023 and 0.070 ps at tt, slow cold and fast hot. The
-figures of the final commit are in the sign-off run of that commit.
+The schematic of attempt 5 gives 0.035 ps at tt, and 0.023 and 0.070 ps with the tt process moved
+to the temperatures, supplies and currents of the two crossings.
 
 At the slow-cold crossing the chain from a latch output crossing to the rising output takes about
 212 ps, of which the first stage takes 81 ps. There the latch edges follow the clock, so 1 fF more on
