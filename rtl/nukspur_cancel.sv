@@ -34,33 +34,36 @@ module nukspur_cancel #(
 
   // OFFSET OF THE CHANNEL
   // Entry {odd integer part, negative offset}. An offset of exactly 1/2 counts as positive.
-  logic        negative;
+  // The channel's terms are registered in two steps after the FCW, which the rescale and the
+  // calibration read many cycles after a write, so that the tables sit off the update paths.
+  logic        negative_now;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [20:0] offset;          // |F| in 2^-20
   logic [7:0]  cosine_index;
   /* verilator lint_on UNUSEDSIGNAL */
+  logic [5:0]  index_now;
+  logic        negative;
   logic [5:0]  index;
   logic [1:0]  entry;
-  logic [15:0] magnitude;
-  logic [15:0] inverse;
+  logic [15:0] magnitude_now;
+  logic [15:0] inverse_now;
   logic [15:0] psi;
   logic [15:0] rotation_scale;
+  logic [15:0] magnitude;
+  logic [15:0] inverse;
   logic [15:0] psi_signed;
 
-  assign negative = fcw[19] && fcw[18:0] != '0;
-  assign offset   = negative ? 21'h100000 - {1'b0, fcw[19:0]} : {1'b0, fcw[19:0]};
-  assign index    = offset[19] && offset[18:13] == '0 ? 6'd63 : offset[18:13];
-  assign entry    = {fcw[20], negative};
+  assign negative_now = fcw[19] && fcw[18:0] != '0;
+  assign offset       = negative_now ? 21'h100000 - {1'b0, fcw[19:0]} : {1'b0, fcw[19:0]};
+  assign index_now    = offset[19] && offset[18:13] == '0 ? 6'd63 : offset[18:13];
 
   nukspur_rescale_table u_table (
     .index          (index),
-    .magnitude      (magnitude),
-    .inverse        (inverse),
+    .magnitude      (magnitude_now),
+    .inverse        (inverse_now),
     .psi            (psi),
     .rotation_scale (rotation_scale)
   );
-
-  assign psi_signed = negative ? 16'(-psi) : psi;
 
   // CORRELATION ROTATION
   // The correlation needs the phase of the closed loop's transfer from the DAC to the synchronised
@@ -130,8 +133,26 @@ module nukspur_cancel #(
   logic [7:0] rho_signed;
 
   assign rotation_index = offset[19:15] == '0 ? half_octave(offset[14:0]) : 5'd29;
-  assign rho        = rotation_table[rotation_index];
-  assign rho_signed = negative ? 8'(-rho) : rho;
+  assign rho            = rotation_table[rotation_index];
+
+  always_ff @(posedge ck_ref or negedge rst_n)
+    if (!rst_n) begin
+      negative   <= 1'b0;
+      index      <= '0;
+      entry      <= '0;
+      rho_signed <= '0;
+      magnitude  <= '0;
+      inverse    <= '0;
+      psi_signed <= '0;
+    end else begin
+      negative   <= negative_now;
+      index      <= index_now;
+      entry      <= {fcw[20], negative_now};
+      rho_signed <= negative_now ? 8'(-rho) : rho;
+      magnitude  <= magnitude_now;
+      inverse    <= inverse_now;
+      psi_signed <= negative ? 16'(-psi) : psi;
+    end
 
   // SERIAL MULTIPLIER
   // One product a * b every 16 cycles, LSB of b first, shared by the rotation, the rescale

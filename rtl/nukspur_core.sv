@@ -19,6 +19,7 @@ module nukspur_core #(
   logic        rst_fb_n;
   logic [25:0] fcw;
   logic        apply_ref;
+  logic        apply_next;
   logic        load_fb;
   logic        cal_dither_fb;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -54,8 +55,9 @@ module nukspur_core #(
     .fcw_write (fcw_write),
     .fcw_busy  (fcw_busy),
     .fcw       (fcw),
-    .apply_ref (apply_ref),
-    .load_fb   (load_fb)
+    .apply_ref  (apply_ref),
+    .apply_next (apply_next),
+    .load_fb    (load_fb)
   );
 
   // MASH
@@ -86,7 +88,8 @@ module nukspur_core #(
     .rst_n         (rst_ref_n),
     .step_in       (fcw[19:0]),
     .apply         (apply_ref),
-    .reload        (1'b0),
+    .apply_next    (apply_next),
+    .reload_next   (1'b0),
     .reload_offset (20'd0),
     .amp           (amp),
     .theta         (theta),

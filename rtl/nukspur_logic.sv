@@ -247,6 +247,7 @@ module nukspur_logic #(
   logic [25:0] fcw;
   logic [3:0]  mash_mod;
   logic        apply_ref;
+  logic        apply_next;
   logic        load_fb;
   logic        cal_dither_fb;
   logic [19:0] mash_phase;
@@ -262,8 +263,9 @@ module nukspur_logic #(
     .fcw_write (fcw_write),
     .fcw_busy  (fcw_busy),
     .fcw       (fcw),
-    .apply_ref (apply_ref),
-    .load_fb   (load_fb)
+    .apply_ref  (apply_ref),
+    .apply_next (apply_next),
+    .load_fb    (load_fb)
   );
 
   nukspur_sync #(
@@ -316,7 +318,7 @@ module nukspur_logic #(
 
   // CANCELLATION
   logic [19:0] pattern_phase;
-  logic        reload;
+  logic        reload_next;
   logic [19:0] reload_offset;
 
   nukspur_phase_cdc u_phase (
@@ -328,7 +330,7 @@ module nukspur_logic #(
     .pattern_phase (pattern_phase),
     .mash_phase    (mash_phase),
     .busy          (reload_busy),
-    .reload        (reload),
+    .reload_next   (reload_next),
     .reload_offset (reload_offset)
   );
 
@@ -337,7 +339,8 @@ module nukspur_logic #(
     .rst_n         (rst_ref_n),
     .step_in       (fcw[19:0]),
     .apply         (apply_ref),
-    .reload        (reload),
+    .apply_next    (apply_next),
+    .reload_next   (reload_next),
     .reload_offset (reload_offset),
     .amp           (cancel_on ? amp[11:6] : 6'd0),
     .theta         (theta[15:8]),

@@ -4,7 +4,8 @@ module nukspur_pattern (
   input  logic        rst_n,
   input  logic [19:0] step_in,   // FCW fraction, 2^-20 units
   input  logic        apply,
-  input  logic        reload,
+  input  logic        apply_next,    // apply in the next cycle
+  input  logic        reload_next,   // reload in the next cycle
   input  logic [19:0] reload_offset,
   input  logic [5:0]  amp,
   input  logic [7:0]  theta,     // 2 pi / 256 units
@@ -33,9 +34,12 @@ module nukspur_pattern (
 
   logic [19:0]         step;
   logic [19:0]         step_now;
-  logic [19:0]         phase_next;
+  logic [19:0]         step_then;
+  logic [19:0]         phase_next;     // phase after this cycle, registered a cycle ahead
+  logic [19:0]         phase_then;
   logic                running;
   logic                active;
+  logic                active_then;
   logic [7:0]          index;
   logic [TABLE_BITS:0] entry;
   logic [20:0]         product;
@@ -44,9 +48,14 @@ module nukspur_pattern (
 
   // PHASE ACCUMULATOR
   // The unsigned fraction is added. Modulo 2^20 it equals the signed fraction in (-1/2, 1/2].
-  assign active     = running || apply;
-  assign step_now   = apply ? step_in : step;
-  assign phase_next = active ? phase + step_now + (reload ? reload_offset : 20'd0) : phase;
+  // The accumulator runs one cycle ahead of phase, from the apply and reload of the next cycle,
+  // so that no adder of the phase lies in front of the table.
+  assign active      = running || apply;
+  assign step_now    = apply ? step_in : step;
+  assign active_then = active || apply_next;
+  assign step_then   = apply_next ? step_in : step_now;
+  assign phase_then  = active_then ? phase_next + step_then + (reload_next ? reload_offset : 20'd0)
+                                   : phase_next;
 
   // TABLE AND SCALING
   // The code is computed from phase_next so that the registered code and phase belong together.
@@ -58,15 +67,17 @@ module nukspur_pattern (
 
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
-      step    <= '0;
-      phase   <= '0;
-      running <= 1'b0;
-      dac     <= '0;
+      step       <= '0;
+      phase      <= '0;
+      phase_next <= '0;
+      running    <= 1'b0;
+      dac        <= '0;
     end else begin
-      step    <= step_now;
-      phase   <= phase_next;
-      running <= active;
-      dac     <= {negative, magnitude};
+      step       <= step_now;
+      phase      <= phase_next;
+      phase_next <= phase_then;
+      running    <= active;
+      dac        <= {negative, magnitude};
     end
 
 endmodule

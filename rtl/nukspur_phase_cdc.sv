@@ -8,7 +8,7 @@ module nukspur_phase_cdc (
   input  logic [19:0] pattern_phase,
   input  logic [19:0] mash_phase,
   output logic        busy,
-  output logic        reload,
+  output logic        reload_next,   // the pattern takes the offset on the next rising edge
   output logic [19:0] reload_offset
 );
 
@@ -27,34 +27,35 @@ module nukspur_phase_cdc (
   logic [19:0] snapshot;
   logic        ack_ref;
   logic        accept;
+  logic [19:0] mark_next;
 
   // REFERENCE SIDE
-  assign accept = request && !busy;
-  assign busy   = pending || (toggle != ack_ref);
+  assign accept      = request && !busy;
+  assign busy        = pending || (toggle != ack_ref);
+  assign reload_next = pending && !stage[2] && !stage[1] && !stage[0] && !accept && toggle == ack_ref;
+  assign mark_next   = stage[2] ? pattern_phase : mark;
 
   always_ff @(posedge ck_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
       toggle  <= 1'b0;
       stage   <= '0;
       pending <= 1'b0;
-      mark    <= '0;
-      reload  <= 1'b0;
+      mark          <= '0;
+      reload_offset <= '0;
     end else begin
       stage  <= {stage[1:0], accept};
-      reload <= 1'b0;
+      mark   <= mark_next;
       if (accept) begin
         toggle  <= ~toggle;
         pending <= 1'b1;
       end
-      if (stage[2]) mark <= pattern_phase;
-      if (pending && !stage[2] && !stage[1] && !stage[0] && !accept && toggle == ack_ref) begin
-        pending <= 1'b0;
-        reload  <= 1'b1;
-      end
+      if (reload_next) pending <= 1'b0;
+      reload_offset <= snapshot - mark_next;
     end
 
-  // The offset is read one cycle after the acknowledge, while the snapshot stands still.
-  assign reload_offset = snapshot - mark;
+  // The offset is registered every cycle and read with reload_next. The acknowledge reaches
+  // ack_ref two flops after the snapshot was taken, so the snapshot stood still for the cycle
+  // that computed it.
 
   always_ff @(negedge ck_ref or negedge rst_ref_n)
     if (!rst_ref_n) toggle_launch <= 1'b0;
