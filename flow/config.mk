@@ -38,4 +38,4 @@ export PRE_FLOORPLAN_TCL   = $(NUKSPUR_FLOW)/keep_delay_lines.tcl
 export POST_FINAL_REPORT_TCL = $(NUKSPUR_FLOW)/corner_report.tcl
 
 export OR_SEED   = 1
-export NUM_CORES = 2
+export NUM_CORES = 3

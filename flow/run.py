@@ -115,8 +115,9 @@ def main():
     arguments = [argument for argument in sys.argv[1:] if argument != "--reports-only"]
     reports_only = len(arguments) < len(sys.argv) - 1
     run = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "/tmp/flow/run")).resolve()
-    if run == ROOT or ROOT in run.parents:
-        raise FlowError(f"the run folder {run} lies inside the repository")
+    # The flow writes several GB, so a run folder inside the repository must lie in its ignored build folder.
+    if (run == ROOT or ROOT in run.parents) and (ROOT / "build") not in run.parents:
+        raise FlowError(f"the run folder {run} lies inside the repository, outside build/")
     if not reports_only:
         run_flow(run, stage_run_folder(run))
 

@@ -46,10 +46,20 @@ module nukspur_band_search #(
   logic [12:0] kept_count, rejected_count;
   logic [4:0]  kept_code, rejected_code;
 
-  assign trial = code | (5'd16 >> bit_index);
-  assign count = {wraps, cnt_low} - total_before;
-  assign target_full     = {fcw, 5'b0} - {2'b0, fcw, 3'b0};
-  assign error           = $signed({1'b0, count, 4'b0}) - $signed({3'b0, target_full[30:16]});
+  assign trial       = code | (5'd16 >> bit_index);
+  assign target_full = {fcw, 5'b0} - {2'b0, fcw, 3'b0};
+
+  // The count stands still from the gate's closing, so it and its error are registered on the
+  // way to the read, which then sees what divcnt held four cycles after the gate closed.
+  always_ff @(posedge ck_ref or negedge rst_n)
+    if (!rst_n) begin
+      count <= '0;
+      error <= '0;
+    end else begin
+      count <= {wraps, cnt_low} - total_before;
+      error <= $signed({1'b0, count, 4'b0}) - $signed({3'b0, target_full[30:16]});
+    end
+
   assign error_magnitude = error[17] ? 18'(-error) : 18'(error);
 
   // A bank bit adds capacitance, so a count above the target keeps the bit. The trial codes
