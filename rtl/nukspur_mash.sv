@@ -42,13 +42,13 @@ module nukspur_mash #(
   logic [30:0]          bit_lfsr;
   logic [40:0]          word_lfsr;
   logic                 dither_bit, dither_bit_prev;
-  logic [FRAC-1:0]      dither_word, dither_word_prev;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [FRAC-1:0]      dither_word, dither_word_prev;   // the previous word is read by the testbench
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [FRAC-1:0]      acc1;
   logic signed [FRAC+3:0] acc2;      // leaves [0, 1) in lock
   logic signed [FRAC+3:0] acc2_next;
-  logic signed [23:0]   sum1;
-  logic signed [FRAC+4:0] sum2;
-  logic signed [6:0]    c1, carry2, c2, c2_prev;
+  logic signed [6:0]    c1, q2, carry2, c2, c2_prev;
   logic signed [7:0]    n_free, n_limited, n_next;
 
   // INPUT WORD
@@ -63,23 +63,82 @@ module nukspur_mash #(
   assign dither_word = active ? word_lfsr[FRAC-1:0] : '0;
 
   // ACCUMULATORS
-  assign sum1 = $signed({3'b0, acc1}) + $signed({3'b0, x})
-              + $signed({23'b0, dither_bit}) - $signed({23'b0, dither_bit_prev});
-  assign sum2 = $signed({acc2[FRAC+3], acc2}) + $signed({5'b0, sum1[FRAC-1:0]})
-              + $signed({5'b0, dither_word}) - $signed({5'b0, dither_word_prev});
-  assign c1     = 7'(sum1 >>> FRAC);
-  assign carry2 = 7'(sum2 >>> FRAC);
+  // Both sums are formed a cycle ahead, once for a load in the next cycle and once without, and
+  // the load picks one, so no adder lies in front of the ratio logic. The second sum takes
+  // acc1 before the first sum rather than after it, which leaves carry2 = acc2's integer part
+  // less c1 plus the carry q2 of that sum.
+  logic [FRAC-1:0]         acc1_after, acc2_after;      // fraction parts after this cycle
+  logic [FRAC-1:0]         acc1_next, acc2_low_next;    // held while inactive
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [30:0]             bit_lfsr_next;
+  logic [40:0]             word_lfsr_next;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic                    next_bit_held, next_bit_load;
+  logic [FRAC-1:0]         next_word_held, next_word_load;
+  logic signed [23:0]      ahead1_held, ahead1_load, ahead2_held, ahead2_load;
+  logic [FRAC-1:0]         lead1_held, lead1_load, lead2_held, lead2_load;
+  logic signed [2:0]       lead_c1_held, lead_c1_load, lead_q2_held, lead_q2_load;
+
+  assign acc1_after = load ? lead1_load : lead1_held;
+  assign acc2_after = load ? lead2_load : lead2_held;
+  assign c1         = 7'(load ? lead_c1_load : lead_c1_held);
+  assign q2         = 7'(load ? lead_q2_load : lead_q2_held);
+  assign carry2     = 7'($signed(acc2[FRAC+3:FRAC])) - c1 + q2;
+
+  assign acc1_next     = active ? acc1_after : acc1;
+  assign acc2_low_next = active ? acc2_after : acc2[FRAC-1:0];
+
+  // The next cycle's dither, as the DITHER section forms it from the stepped LFSRs. Held: no
+  // load, so the next cycle is active exactly when this one is. Load: the next cycle is active.
+  assign bit_lfsr_next  = bit_lfsr_step(bit_lfsr);
+  assign word_lfsr_next = word_lfsr_step(word_lfsr);
+  assign next_bit_held  = active && bit_lfsr_next[30];
+  assign next_bit_load  = bit_lfsr_next[30];
+  assign next_word_held = active ? word_lfsr_next[FRAC-1:0] : '0;
+  assign next_word_load = word_lfsr_next[FRAC-1:0];
+
+  assign ahead1_held = $signed({3'b0, acc1_next}) + $signed({3'b0, x})
+                     + $signed({23'b0, next_bit_held}) - $signed({23'b0, dither_bit});
+  assign ahead1_load = $signed({3'b0, acc1_next}) + $signed({3'b0, fcw[FRAC-1:0]})
+                     + $signed({23'b0, next_bit_load}) - $signed({23'b0, dither_bit});
+  assign ahead2_held = $signed({3'b0, acc2_low_next}) + $signed({3'b0, acc1_next}) + $signed({3'b0, x})
+                     + $signed({23'b0, next_bit_held}) - $signed({23'b0, dither_bit})
+                     + $signed({3'b0, next_word_held}) - $signed({3'b0, dither_word});
+  assign ahead2_load = $signed({3'b0, acc2_low_next}) + $signed({3'b0, acc1_next}) + $signed({3'b0, fcw[FRAC-1:0]})
+                     + $signed({23'b0, next_bit_load}) - $signed({23'b0, dither_bit})
+                     + $signed({3'b0, next_word_load}) - $signed({3'b0, dither_word});
+
+  always_ff @(negedge ck_fb or negedge rst_n)
+    if (!rst_n) begin
+      lead1_held   <= '0;
+      lead1_load   <= '0;
+      lead2_held   <= '0;
+      lead2_load   <= '0;
+      lead_c1_held <= '0;
+      lead_c1_load <= '0;
+      lead_q2_held <= '0;
+      lead_q2_load <= '0;
+    end else begin
+      lead1_held   <= ahead1_held[FRAC-1:0];
+      lead1_load   <= ahead1_load[FRAC-1:0];
+      lead2_held   <= ahead2_held[FRAC-1:0];
+      lead2_load   <= ahead2_load[FRAC-1:0];
+      lead_c1_held <= 3'(ahead1_held >>> FRAC);
+      lead_c1_load <= 3'(ahead1_load >>> FRAC);
+      lead_q2_held <= 3'(ahead2_held >>> FRAC);
+      lead_q2_load <= 3'(ahead2_load >>> FRAC);
+    end
 
   assign phase = acc1[19:0] - 20'(dither_bit_prev);
 
   // RATIO
   // In lock N is held inside N_LOW to N_HIGH. The second carry takes the difference and acc2
   // keeps what was not carried, so the mean stays exact. The limit assumes FCW in 46.0 to 48.0.
-  assign n_free    = $signed({3'b0, n_int}) + c1 + carry2 - c2_prev;
+  assign n_free    = $signed({3'b0, n_int}) + $signed({{4{acc2[FRAC+3]}}, acc2[FRAC+3:FRAC]}) + q2 - c2_prev;
   assign n_limited = (n_free < LOW) ? LOW : (n_free > HIGH) ? HIGH : n_free;
   assign n_next    = !active ? $signed({3'b0, n_int}) : cal_dither ? n_free : n_limited;
   assign c2        = carry2 + 7'(n_next - n_free);
-  assign acc2_next = (FRAC+4)'(sum2 - {c2[4:0], {FRAC{1'b0}}});
+  assign acc2_next = {4'(n_free - n_next), acc2_after};
 
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) begin
@@ -101,7 +160,7 @@ module nukspur_mash #(
       dither_bit_prev  <= dither_bit;
       dither_word_prev <= dither_word;
       if (active) begin
-        acc1    <= sum1[FRAC-1:0];
+        acc1    <= acc1_after;
         acc2    <= acc2_next;
         c2_prev <= c2;
       end
