@@ -132,26 +132,27 @@ module nukspur_cancel #(
   logic [7:0] rho;
   logic [7:0] rho_signed;
 
-  assign rotation_index = offset[19:15] == '0 ? half_octave(offset[14:0]) : 5'd29;
-  assign rho            = rotation_table[rotation_index];
+  assign rho = rotation_table[rotation_index];
 
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
-      negative   <= 1'b0;
-      index      <= '0;
-      entry      <= '0;
-      rho_signed <= '0;
-      magnitude  <= '0;
-      inverse    <= '0;
-      psi_signed <= '0;
+      negative       <= 1'b0;
+      index          <= '0;
+      entry          <= '0;
+      rotation_index <= '0;
+      rho_signed     <= '0;
+      magnitude      <= '0;
+      inverse        <= '0;
+      psi_signed     <= '0;
     end else begin
-      negative   <= negative_now;
-      index      <= index_now;
-      entry      <= {fcw[20], negative_now};
-      rho_signed <= negative_now ? 8'(-rho) : rho;
-      magnitude  <= magnitude_now;
-      inverse    <= inverse_now;
-      psi_signed <= negative ? 16'(-psi) : psi;
+      negative       <= negative_now;
+      index          <= index_now;
+      entry          <= {fcw[20], negative_now};
+      rotation_index <= offset[19:15] == '0 ? half_octave(offset[14:0]) : 5'd29;
+      rho_signed     <= negative ? 8'(-rho) : rho;
+      magnitude      <= magnitude_now;
+      inverse        <= inverse_now;
+      psi_signed     <= negative ? 16'(-psi) : psi;
     end
 
   // SERIAL MULTIPLIER
@@ -165,7 +166,7 @@ module nukspur_cancel #(
   logic [26:0] partial;
   logic [3:0]  step;
 
-  assign partial = product[42:16] + (multiplier[step] ? {1'b0, multiplicand} : 27'd0);
+  assign partial = product[42:16] + (multiplier[0] ? {1'b0, multiplicand} : 27'd0);
 
   // STORED ENTRIES
   // Each entry holds A and theta referred to F = 0 and FCW = 0, so a hop multiplies by |H| and
@@ -279,8 +280,9 @@ module nukspur_cancel #(
           end
 
         ROTATE, SCALE: begin
-          product <= {1'b0, partial, product[15:1]};
-          step    <= step + 4'd1;
+          product    <= {1'b0, partial, product[15:1]};
+          multiplier <= multiplier >> 1;
+          step       <= step + 4'd1;
           if (step == 4'd15) begin
             if (job == ROTATE) begin
               rotation     <= partial[22:7];
