@@ -16,6 +16,13 @@ export SYNTH_ARGS         = -noabc
 # The kit's full adders make ripple chains of the MASH and pattern sums, so adders are left to ABC.
 export ADDER_MAP_FILE :=
 
+# ABC maps a flat netlist against the delay of its longest path and turns the adders of every
+# shorter path into ripple chains of maj3 cells. The large blocks are therefore mapped one by one.
+# The lock detector, the handshakes and the synchronisers fall under the size limit and stay flat,
+# because the constraints and the delay-line hook name their cells.
+export SYNTH_HIERARCHICAL      = 1
+export SYNTH_MINIMUM_KEEP_SIZE = 1000
+
 # CORNERS
 export KIT_LIB_DIR    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast

@@ -104,7 +104,10 @@ def read_figures(reports):
 
 
 def synthesised_cells(reports):
+    # A hierarchical synthesis lists each kept block and then the whole design under "design hierarchy".
     text = read_report(reports / "synth_stat.txt")
+    if "=== design hierarchy ===" in text:
+        text = text.split("=== design hierarchy ===", 1)[1]
     match = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", text, re.M)
     if not match:
         raise FlowError("synth_stat.txt has no cell count")

@@ -41,9 +41,9 @@ module nukspur_mash #(
   logic                 active;
   logic [30:0]          bit_lfsr;
   logic [40:0]          word_lfsr;
-  logic                 dither_bit, dither_bit_prev;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [FRAC-1:0]      dither_word, dither_word_prev;   // the previous word is read by the testbench
+  logic                 dither_bit, dither_bit_prev;      // the previous values are read by the testbench
+  logic [FRAC-1:0]      dither_word, dither_word_prev;
   /* verilator lint_on UNUSEDSIGNAL */
   logic [FRAC-1:0]      acc1;
   logic signed [FRAC+3:0] acc2;      // leaves [0, 1) in lock
@@ -129,7 +129,11 @@ module nukspur_mash #(
       lead_q2_load <= 3'(ahead2_load >>> FRAC);
     end
 
-  assign phase = acc1[19:0] - 20'(dither_bit_prev);
+  // phase is registered from the values acc1 and dither_bit_prev take next, so that the
+  // snapshot's path to ck_ref starts at a flop.
+  always_ff @(negedge ck_fb or negedge rst_n)
+    if (!rst_n) phase <= '0;
+    else        phase <= acc1_next[19:0] - 20'(dither_bit);
 
   // RATIO
   // In lock N is held inside N_LOW to N_HIGH. The second carry takes the difference and acc2

@@ -32,7 +32,7 @@ module nukspur_phase_cdc (
   // REFERENCE SIDE
   assign accept      = request && !busy;
   assign busy        = pending || (toggle != ack_ref);
-  assign reload_next = pending && !stage[2] && !stage[1] && !stage[0] && !accept && toggle == ack_ref;
+  assign reload_next = pending && stage == '0 && toggle == ack_ref;   // pending already rules out accept
   assign mark_next   = stage[2] ? pattern_phase : mark;
 
   always_ff @(posedge ck_ref or negedge rst_ref_n)
