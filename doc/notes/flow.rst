@@ -1,0 +1,156 @@
+Logic flow
+==========
+
+The whole logic, ``nukspur_logic``, goes through the stock OpenROAD flow on sky130hd with the configuration in
+``flow/config.mk``, the constraints in ``flow/nukspur_logic.sdc`` and two hooks: ``keep_delay_lines.tcl`` before the
+floorplan and ``corner_report.tcl`` after the final report. ``flow/run.py`` stages a copy of ``rtl/`` and ``flow/`` in
+a run folder outside the sources, runs the flow to ``finish`` and reads its reports. The ``flow`` bench of the
+sign-off runs that script.
+
+Corners and clocks
+------------------
+
+The flow repairs and reports two corners, ``ss_n40C_1v60`` (slow) and ``ff_n40C_1v95`` (fast). Both carry a 5 % derate
+on every cell and net, late and early, set in the constraints. The clocks are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Edge
+     - Contents
+   * - ``ck_ref``
+     - 10 ns
+     - rising, a few falling
+     - registers, sequencer, band search, lock detector, pattern, cancellation engine
+   * - ``ck_fb``
+     - 8 ns
+     - falling, ``fb_toggle`` rising
+     - MASH, the handshakes' far sides, the slip and ``cal_dither`` synchronisers
+   * - ``ck_cnt``
+     - 10 ns
+     - falling
+     - the band search's wrap counter
+
+Every crossing has its scheme in the constraints: the FCW and reload toggles leave on the falling ``ck_ref`` edge
+with a 4 ns bound to the first synchroniser flop, the FCW word gets two ``ck_fb`` periods, the acknowledges and the
+ready flag one ``ck_ref`` period, the level synchronisers one ``ck_fb`` period, and the Gray count 3 ns. ``vcmp`` and
+``early`` get one ``ck_ref`` period to their synchronisers, ``rst_n`` 5 ns for recovery and no removal check.
+
+Synthesis
+---------
+
+Synthesis uses the slang front end with ``-noabc`` and no adder map. On the flat netlist ABC mapped every adder
+whose path was shorter than the design's longest as a ripple chain of ``maj3`` cells, about 1 ns a bit at the
+slow corner. A 20-bit subtraction alone came out in 5.3 ns, inside the design in 19.3 ns. The large blocks are
+therefore synthesised one by one (``SYNTH_HIERARCHICAL = 1``, ``SYNTH_MINIMUM_KEEP_SIZE = 1000``), which keeps the
+cancellation engine, the MASH, the pattern, the band search, the registers and the sequencer. The lock detector,
+the handshakes and the synchronisers stay flat, because the constraints and ``keep_delay_lines.tcl`` name their
+cells with dots. That hook stops the flow if it does not find the 32 cells of the ``fb_toggle`` line.
+
+Cells after synthesis, by block (hierarchical synthesis of the pipelined RTL, before the flow's repair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cells
+     - Main contents
+   * - ``nukspur_cancel`` with its rescale table
+     - 4,414
+     - four stored entries, three 25-bit correlation sums, serial multiplier, 64-entry table of abs(H), 1/abs(H)
+       and arg H
+   * - ``nukspur_mash``
+     - 2,585
+     - two accumulators, both sums formed twice a cycle ahead, two LFSRs, ratio logic
+   * - ``nukspur_pattern``
+     - 1,644
+     - phase accumulator, 256-entry sine table, 6 by 15 bit product
+   * - ``nukspur_band_search``
+     - 1,335
+     - five trial counts, kept and rejected trials
+   * - ``nukspur_regs``
+     - 954
+     - code table of eight channels, read multiplexer
+   * - top level
+     - 899
+     - lock detector, handshakes, synchronisers, delay lines
+   * - ``nukspur_sequencer``
+     - 570
+     - state machine, threshold servo
+
+Registers are about a third of the area. No block holds logic that can go without changing behaviour; the
+largest single items are the rescale table, the sine table and the duplicated MASH sums.
+
+Pipelining
+----------
+
+The first run of the flow found the slow corner short by 16 to 19 ns. The long paths were cut as below, each
+without a change in what the loop sees. ``tb_core_match`` compares the core's ``mod`` and ``dac`` with the recorded
+sequence cycle for cycle, and ``tb_logic`` checks every DAC code against its phase and the MASH's mean.
+
+- The pattern's accumulator runs one cycle ahead of ``phase``, from the apply and reload of the next cycle
+  (``apply_next`` is the FCW handshake's ``stage[1]``, ``reload_next`` the reload's condition). The code is then
+  computed from a register, and no phase adder lies before the table.
+- The reload offset, snapshot less mark, is registered every cycle and read with ``reload_next``. The snapshot
+  stands still for the cycle that computes it, because the acknowledge reaches ``ack_ref`` two flops after the
+  snapshot was taken, and the mark's next value is used.
+- The MASH forms both sums a cycle ahead, once for a load in the next cycle and once without, and the load picks
+  one. The second sum takes acc1 before the first sum, so it adds acc2's fraction, acc1, the FCW fraction and the
+  first differences of both dithers. With its carry q2, the second carry becomes acc2's integer part less c1 plus
+  q2, and N before the limit is the integer part of the FCW plus acc2's integer part plus q2 less the last c2.
+  Only the ratio logic then follows the load. ``phase`` is registered.
+- The cancellation engine registers the channel's terms in two steps after the FCW (offset sign, table index,
+  entry, rotation index, then the table outputs and the signed rotation). The rescale and the calibration read
+  them many cycles after a write. The serial multiplier shifts its operand instead of indexing it by the step.
+- The band search registers the count and its error on the way to the read, which then sees what ``divcnt``
+  held four cycles after the gate closed instead of six.
+
+The MASH's sums a cycle ahead must use the same dither as the DITHER section, so a change of the dither has to be
+made in both places. ``tb_logic``'s MASH window fails if they differ.
+
+Results
+-------
+
+RESULTS
+
+Flow bench
+----------
+
+``python3 flow/run.py [RUN_FOLDER]`` runs the flow in ``RUN_FOLDER`` (default ``$SIGNOFF_DIR``, or
+``/tmp/flow/run``), which must lie outside the sources or in ``build/``, and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``setup_slack_ns_slow``, ``setup_slack_ns_fast``, ``hold_slack_ns_slow``, ``hold_slack_ns_fast``
+     - worst slack at each corner after the final report, extracted parasitics
+   * - ``drc_errors``
+     - entries of the detailed router's DRC report
+   * - ``unrouted_nets``
+     - signal nets with two or more pins and no wire
+   * - ``antenna_violations``
+     - nets of the router's last antenna check
+   * - ``synthesised_cells``, ``cells``
+     - cells after synthesis and in the final layout, without fill and taps
+   * - ``flow_cpu_s``, ``flow_wall_s``
+     - the steps' CPU and elapsed time, from their logs
+   * - ``violations``
+     - DRC entries, unrouted nets and antenna nets together
+   * - ``setup_slack_ns``, ``hold_slack_ns``
+     - the worse of the two corners
+
+A missing report, a report line it can't read or a failed step ends it with an error. ``--reports-only`` reads
+the reports of an earlier run. The flow's ``make lvs`` fails as installed, so the bench has no LVS.
+
+Design failures met
+-------------------
+
+- Adders as ripple chains after flat synthesis, see Synthesis. Fixed with hierarchical synthesis of the large
+  blocks.
+- The first hierarchical cell count read the first block's line of ``synth_stat.txt``. The script now reads the
+  total under "design hierarchy".
+- The run script refused the sign-off's own bench folder, which lies in ``build/``. It now accepts ``build/``.
