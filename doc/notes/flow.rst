@@ -49,7 +49,7 @@ cancellation engine, the MASH, the pattern, the band search, the registers and t
 the handshakes and the synchronisers stay flat, because the constraints and ``keep_delay_lines.tcl`` name their
 cells with dots. That hook stops the flow if it does not find the 32 cells of the ``fb_toggle`` line.
 
-Cells after synthesis, by block (hierarchical synthesis of the pipelined RTL, before the flow's repair):
+Cells after synthesis, by block, in the run of commit 1ed4a44 (12,379 in all, before the flow's repair):
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +58,14 @@ Cells after synthesis, by block (hierarchical synthesis of the pipelined RTL, be
      - Cells
      - Main contents
    * - ``nukspur_cancel`` with its rescale table
-     - 4,414
+     - 4,393
      - four stored entries, three 25-bit correlation sums, serial multiplier, 64-entry table of abs(H), 1/abs(H)
        and arg H
    * - ``nukspur_mash``
-     - 2,585
+     - 2,487
      - two accumulators, both sums formed twice a cycle ahead, two LFSRs, ratio logic
    * - ``nukspur_pattern``
-     - 1,644
+     - 1,765
      - phase accumulator, 256-entry sine table, 6 by 15 bit product
    * - ``nukspur_band_search``
      - 1,335
@@ -74,7 +74,7 @@ Cells after synthesis, by block (hierarchical synthesis of the pipelined RTL, be
      - 954
      - code table of eight channels, read multiplexer
    * - top level
-     - 899
+     - 875
      - lock detector, handshakes, synchronisers, delay lines
    * - ``nukspur_sequencer``
      - 570
@@ -113,7 +113,45 @@ made in both places. ``tb_logic``'s MASH window fails if they differ.
 Results
 -------
 
-RESULTS
+The figures below come from one run of the flow on commit 1ed4a44 (``NUM_CORES = 3``, on a shared machine),
+read from its reports. They are from the flow's own timing with global-route parasitics, not from sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Worst setup slack, slow
+     - Total negative slack
+     - Worst path
+   * - placement
+     - -8.16 ns
+     - -640 ns
+     - MASH lead sums (``ck_fb``); pattern code -6.85 ns (``ck_ref``)
+   * - clock tree, after repair
+     - -7.81 ns
+     - -715 ns
+     - MASH lead sums
+   * - global route, after repair
+     - -8.42 ns
+     - -849 ns
+     - MASH lead sums; pattern code -6.94 ns; snapshot to reload offset -0.35 ns
+
+Hold was met at the fast corner at every stage (worst 0.10 ns after global route). The asynchronous inputs and
+reset recovery were met (0.76 ns), and so were all crossings but the snapshot's 10 ns bound, which missed by
+0.35 ns after global route. The first run, on the flat synthesis of commit c5fa230, stood at -18.9 ns at
+placement and -19.6 ns in global route.
+
+Two paths are left, and neither can be cut by a register without changing behaviour:
+
+- The pattern's code must follow ``amp`` and ``theta`` in the same cycle, so the theta add, the sine table and
+  the 6 by 15 bit product share one ``ck_ref`` cycle. With one cycle of latency from ``amp`` and ``theta`` to the
+  code, the table and the product could take a cycle each, with the accumulator two cycles ahead.
+- The MASH's lead sums take the load decode, the select of acc1 and acc2, a five-operand 21-bit sum and its
+  carries, about 15 ns at the slow corner against 7.5 ns. Closing 8 ns needs the low halves of both sums a
+  further cycle ahead, with three candidates (no load, a load in the next cycle, a load in the one after).
+
+Global routing with its timing repair took 21 minutes of the run and gained 0.2 ns. While the slack is this far
+from zero, most of the flow's time goes into that repair.
 
 Flow bench
 ----------
