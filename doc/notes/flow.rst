@@ -150,6 +150,10 @@ Two paths are left, and neither can be cut by a register without changing behavi
   carries, about 15 ns at the slow corner against 7.5 ns. Closing 8 ns needs the low halves of both sums a
   further cycle ahead, with three candidates (no load, a load in the next cycle, a load in the one after).
 
+The layout of that run after global routing, before detailed routing, is in ``doc/plots/logic_layout.png``
+(diffusion, poly and metal only). The die is 553 by 553 um with 18,509 instances, taps and the repair's buffers
+included.
+
 Global routing with its timing repair took 21 minutes of the run and gained 0.2 ns. While the slack is this far
 from zero, most of the flow's time goes into that repair.
 
