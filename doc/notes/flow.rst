@@ -34,9 +34,11 @@ on every cell and net, late and early, set in the constraints. The clocks are:
      - the band search's wrap counter
 
 Every crossing has its scheme in the constraints: the FCW and reload toggles leave on the falling ``ck_ref`` edge
-with a 4 ns bound to the first synchroniser flop, the FCW word gets two ``ck_fb`` periods, the acknowledges and the
-ready flag one ``ck_ref`` period, the level synchronisers one ``ck_fb`` period, and the Gray count 3 ns. ``vcmp`` and
-``early`` get one ``ck_ref`` period to their synchronisers, ``rst_n`` 5 ns for recovery and no removal check.
+with a 4 ns bound to the first synchroniser flop, and the FCW word gets two ``ck_fb`` periods. The acknowledges,
+the ready flag, the MASH snapshot and ``fb_toggle`` get one ``ck_ref`` period, the level synchronisers one ``ck_fb``
+period, and the Gray count 3 ns. Hold is not checked between ``ck_ref`` and ``ck_fb``, and ``ck_cnt`` is false to and
+from ``ck_ref`` because the band search reads the wrap count only while the gate is closed. ``vcmp`` and ``early``
+get one ``ck_ref`` period to their synchronisers, ``rst_n`` 5 ns for recovery and no removal check.
 
 Synthesis
 ---------
@@ -114,7 +116,7 @@ Results
 -------
 
 The figures below come from one run of the flow on commit 1ed4a44 (``NUM_CORES = 3``, on a shared machine),
-read from its reports. They are from the flow's own timing with global-route parasitics, not from sign-off.
+read from its reports. They are the flow's own timing with the parasitics each stage estimates, not sign-off's.
 
 .. list-table::
    :header-rows: 1
