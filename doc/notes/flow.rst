@@ -110,7 +110,8 @@ sequence cycle for cycle, and ``tb_logic`` checks every DAC code against its pha
   held four cycles after the gate closed instead of six.
 
 The MASH's sums a cycle ahead must use the same dither as the DITHER section, so a change of the dither has to be
-made in both places. ``tb_logic``'s MASH window fails if they differ.
+made in both places. ``tb_core_match`` catches a difference: with the word dither shifted by one bit in the sums
+alone, 1,182 of its 2,000 ratios differed. ``tb_logic``'s MASH window does not, because the mean stays exact.
 
 Results
 -------
