@@ -139,6 +139,10 @@ read from its reports. They are the flow's own timing with the parasitics each s
      - -849 ns
      - MASH lead sums; pattern code -6.94 ns; snapshot to reload offset -0.35 ns
 
+Detailed routing started with 7,387 DRC violations and reached none after about 35 minutes. The run's antenna
+repair, fill and final report had not finished when this note was written, so the final slack and the bench's
+``violations`` are not known yet.
+
 Hold was met at the fast corner at every stage (worst 0.10 ns after global route). The asynchronous inputs and
 reset recovery were met (0.76 ns), and so were all crossings but the snapshot's 10 ns bound, which missed by
 0.35 ns after global route. The first run, on the flat synthesis of commit c5fa230, stood at -18.9 ns at
