@@ -139,9 +139,11 @@ read from its reports. They are the flow's own timing with the parasitics each s
      - -849 ns
      - MASH lead sums; pattern code -6.94 ns; snapshot to reload offset -0.35 ns
 
-Detailed routing started with 7,387 DRC violations and reached none after about 35 minutes. The run's antenna
-repair, fill and final report had not finished when this note was written, so the final slack and the bench's
-``violations`` are not known yet.
+Detailed routing started with 7,387 DRC violations and reached none after about 36 minutes. The finished run
+(``flow/run.py``) gave: no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
+-7.816 ns at the slow corner and 1.065 ns at the fast one; worst hold slack 0.359 ns slow and 0.106 ns fast;
+12,379 cells after synthesis and 14,596 in the layout without fill and taps; 5,112 s elapsed and 8,872 s of CPU
+over the steps.
 
 Hold was met at the fast corner at every stage (worst 0.10 ns after global route). The asynchronous inputs and
 reset recovery were met (0.76 ns), and so were all crossings but the snapshot's 10 ns bound, which missed by
@@ -157,9 +159,8 @@ Two paths are left, and neither can be cut by a register without changing behavi
   carries, about 15 ns at the slow corner against 7.5 ns. Closing 8 ns needs the low halves of both sums a
   further cycle ahead, with three candidates (no load, a load in the next cycle, a load in the one after).
 
-The layout of that run after global routing, before detailed routing, is in ``doc/plots/logic_layout.png``
-(diffusion, poly and metal only). The die is 553 by 553 um with 18,509 instances, taps and the repair's buffers
-included.
+The routed layout of that run is in ``doc/plots/logic_layout.png`` (diffusion, poly and metal only). The die is
+553 by 553 um.
 
 Global routing with its timing repair took 21 minutes of the run and gained 0.2 ns. While the slack is this far
 from zero, most of the flow's time goes into that repair.
