@@ -1,0 +1,206 @@
+Logic flow
+==========
+
+The whole logic, ``nukspur_logic``, goes through the stock OpenROAD flow on sky130hd with the configuration in
+``flow/config.mk``, the constraints in ``flow/nukspur_logic.sdc`` and two hooks: ``keep_delay_lines.tcl`` before the
+floorplan and ``corner_report.tcl`` after the final report. ``flow/run.py`` stages a copy of ``rtl/`` and ``flow/`` in
+a run folder outside the sources, runs the flow to ``finish`` and reads its reports. The ``flow`` bench of the
+sign-off runs that script.
+
+Corners and clocks
+------------------
+
+The flow repairs and reports two corners, ``ss_n40C_1v60`` (slow) and ``ff_n40C_1v95`` (fast). Both carry a 5 % derate
+on every cell and net, late and early, set in the constraints. The clocks are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Edge
+     - Contents
+   * - ``ck_ref``
+     - 10 ns
+     - rising, a few falling
+     - registers, sequencer, band search, lock detector, pattern, cancellation engine
+   * - ``ck_fb``
+     - 8 ns
+     - falling, ``fb_toggle`` rising
+     - MASH, the handshakes' far sides, the slip and ``cal_dither`` synchronisers
+   * - ``ck_cnt``
+     - 10 ns
+     - falling
+     - the band search's wrap counter
+
+Every crossing has its scheme in the constraints: the FCW and reload toggles leave on the falling ``ck_ref`` edge
+with a 4 ns bound to the first synchroniser flop, and the FCW word gets two ``ck_fb`` periods. The acknowledges,
+the ready flag, the MASH snapshot and ``fb_toggle`` get one ``ck_ref`` period, the level synchronisers one ``ck_fb``
+period, and the Gray count 3 ns. Hold is not checked between ``ck_ref`` and ``ck_fb``, and ``ck_cnt`` is false to and
+from ``ck_ref`` because the band search reads the wrap count only while the gate is closed. ``vcmp`` and ``early``
+get one ``ck_ref`` period to their synchronisers, ``rst_n`` 5 ns for recovery and no removal check.
+
+Synthesis
+---------
+
+Synthesis uses the slang front end with ``-noabc`` and no adder map. On the flat netlist ABC mapped every adder
+whose path was shorter than the design's longest as a ripple chain of ``maj3`` cells, about 1 ns a bit at the
+slow corner. A 20-bit subtraction alone came out in 5.3 ns, inside the design in 19.3 ns. The large blocks are
+therefore synthesised one by one (``SYNTH_HIERARCHICAL = 1``, ``SYNTH_MINIMUM_KEEP_SIZE = 1000``), which keeps the
+cancellation engine, the MASH, the pattern, the band search, the registers and the sequencer. The lock detector,
+the handshakes and the synchronisers stay flat, because the constraints and ``keep_delay_lines.tcl`` name their
+cells with dots. That hook stops the flow if it does not find the 32 cells of the ``fb_toggle`` line.
+
+Cells after synthesis, by block, in the run of commit 1ed4a44 (12,379 in all, before the flow's repair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cells
+     - Main contents
+   * - ``nukspur_cancel`` with its rescale table
+     - 4,393
+     - four stored entries, three 25-bit correlation sums, serial multiplier, 64-entry table of abs(H), 1/abs(H)
+       and arg H
+   * - ``nukspur_mash``
+     - 2,487
+     - two accumulators, both sums formed twice a cycle ahead, two LFSRs, ratio logic
+   * - ``nukspur_pattern``
+     - 1,765
+     - phase accumulator, 256-entry sine table, 6 by 15 bit product
+   * - ``nukspur_band_search``
+     - 1,335
+     - five trial counts, kept and rejected trials
+   * - ``nukspur_regs``
+     - 954
+     - code table of eight channels, read multiplexer
+   * - top level
+     - 875
+     - lock detector, handshakes, synchronisers, delay lines
+   * - ``nukspur_sequencer``
+     - 570
+     - state machine, threshold servo
+
+Registers are about a third of the area. No block holds logic that can go without changing behaviour; the
+largest single items are the rescale table, the sine table and the duplicated MASH sums.
+
+Pipelining
+----------
+
+The first run of the flow found the slow corner short by 16 to 19 ns. The long paths were cut as below, each
+without a change in what the loop sees. ``tb_core_match`` compares the core's ``mod`` and ``dac`` with the recorded
+sequence cycle for cycle, and ``tb_logic`` checks every DAC code against its phase and the MASH's mean.
+
+- The pattern's accumulator runs one cycle ahead of ``phase``, from the apply and reload of the next cycle
+  (``apply_next`` is the FCW handshake's ``stage[1]``, ``reload_next`` the reload's condition). The code is then
+  computed from a register, and no phase adder lies before the table.
+- The reload offset, snapshot less mark, is registered every cycle and read with ``reload_next``. The snapshot
+  stands still for the cycle that computes it, because the acknowledge reaches ``ack_ref`` two flops after the
+  snapshot was taken, and the mark's next value is used.
+- The MASH forms both sums a cycle ahead, once for a load in the next cycle and once without, and the load picks
+  one. The second sum takes acc1 before the first sum, so it adds acc2's fraction, acc1, the FCW fraction and the
+  first differences of both dithers. With its carry q2, the second carry becomes acc2's integer part less c1 plus
+  q2, and N before the limit is the integer part of the FCW plus acc2's integer part plus q2 less the last c2.
+  Only the ratio logic then follows the load. ``phase`` is registered.
+- The cancellation engine registers the channel's terms in two steps after the FCW (offset sign, table index,
+  entry, rotation index, then the table outputs and the signed rotation). The rescale and the calibration read
+  them many cycles after a write. The serial multiplier shifts its operand instead of indexing it by the step.
+- The band search registers the count and its error on the way to the read, which then sees what ``divcnt``
+  held four cycles after the gate closed instead of six.
+
+The MASH's sums a cycle ahead must use the same dither as the DITHER section, so a change of the dither has to be
+made in both places. ``tb_core_match`` catches a difference: with the word dither shifted by one bit in the sums
+alone, 1,182 of its 2,000 ratios differed. ``tb_logic``'s MASH window does not, because the mean stays exact.
+
+Results
+-------
+
+The figures below come from one run of the flow on commit 1ed4a44 (``NUM_CORES = 3``, on a shared machine),
+read from its reports. They are the flow's own timing with the parasitics each stage estimates, not sign-off's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Worst setup slack, slow
+     - Total negative slack
+     - Worst path
+   * - placement
+     - -8.16 ns
+     - -640 ns
+     - MASH lead sums (``ck_fb``); pattern code -6.85 ns (``ck_ref``)
+   * - clock tree, after repair
+     - -7.81 ns
+     - -715 ns
+     - MASH lead sums
+   * - global route, after repair
+     - -8.42 ns
+     - -849 ns
+     - MASH lead sums; pattern code -6.94 ns; snapshot to reload offset -0.35 ns
+
+Detailed routing started with 7,387 DRC violations and reached none after about 36 minutes. The finished run
+(``flow/run.py``) gave: no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
+-7.816 ns at the slow corner and 1.065 ns at the fast one; worst hold slack 0.359 ns slow and 0.106 ns fast;
+12,379 cells after synthesis and 14,596 in the layout without fill and taps; 5,112 s elapsed and 8,872 s of CPU
+over the steps.
+
+Hold was met at the fast corner at every stage (worst 0.10 ns after global route). The asynchronous inputs and
+reset recovery were met (0.76 ns), and so were all crossings but the snapshot's 10 ns bound, which missed by
+0.35 ns after global route. The first run, on the flat synthesis of commit c5fa230, stood at -18.9 ns at
+placement and -19.6 ns in global route.
+
+Two paths are left, and neither can be cut by a register without changing behaviour:
+
+- The pattern's code must follow ``amp`` and ``theta`` in the same cycle, so the theta add, the sine table and
+  the 6 by 15 bit product share one ``ck_ref`` cycle. With one cycle of latency from ``amp`` and ``theta`` to the
+  code, the table and the product could take a cycle each, with the accumulator two cycles ahead.
+- The MASH's lead sums take the load decode, the select of acc1 and acc2, a five-operand 21-bit sum and its
+  carries, about 15 ns at the slow corner against 7.5 ns. Closing 8 ns needs the low halves of both sums a
+  further cycle ahead, with three candidates (no load, a load in the next cycle, a load in the one after).
+
+The routed layout of that run is in ``doc/plots/logic_layout.png`` (diffusion, poly and metal only). The die is
+553 by 553 um.
+
+Global routing with its timing repair took 21 minutes of the run and gained 0.2 ns. While the slack is this far
+from zero, most of the flow's time goes into that repair.
+
+Flow bench
+----------
+
+``python3 flow/run.py [RUN_FOLDER]`` runs the flow in ``RUN_FOLDER`` (default ``$SIGNOFF_DIR``, or
+``/tmp/flow/run``), which must lie outside the sources or in ``build/``, and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``setup_slack_ns_slow``, ``setup_slack_ns_fast``, ``hold_slack_ns_slow``, ``hold_slack_ns_fast``
+     - worst slack at each corner after the final report, extracted parasitics
+   * - ``drc_errors``
+     - entries of the detailed router's DRC report
+   * - ``unrouted_nets``
+     - signal nets with two or more pins and no wire
+   * - ``antenna_violations``
+     - nets of the router's last antenna check
+   * - ``synthesised_cells``, ``cells``
+     - cells after synthesis and in the final layout, without fill and taps
+   * - ``flow_cpu_s``, ``flow_wall_s``
+     - the steps' CPU and elapsed time, from their logs
+   * - ``violations``
+     - DRC entries, unrouted nets and antenna nets together
+   * - ``setup_slack_ns``, ``hold_slack_ns``
+     - the worse of the two corners
+
+A missing report, a report line it can't read or a failed step ends it with an error. ``--reports-only`` reads
+the reports of an earlier run. The flow's ``make lvs`` fails as installed, so the bench has no LVS.
+
+Design failures met
+-------------------
+
+- Adders as ripple chains after flat synthesis, see Synthesis. Fixed with hierarchical synthesis of the large
+  blocks.
+- The first hierarchical cell count read the first block's line of ``synth_stat.txt``. The script now reads the
+  total under "design hierarchy".
+- The run script refused the sign-off's own bench folder, which lies in ``build/``. It now accepts ``build/``.
