@@ -485,11 +485,17 @@ def main():
     settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
                               counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
                               SETTLE_OPTIONS, move_control(switch, vdd)))
+    # The spine stays out of the transistor run, whose CPU a point it raised by two thirds, so its own supply
+    # current is read from the drawn divider driving it at the channel, meanwhile.
+    spine = Run(write_deck(folder / "spine", "spine", "loop_spine.sp", {"fin": f"{f_target:.9g}"})) if pipelined \
+        else None
     try:
-        results = [settling.finish()] + ([transistor.finish()] if pipelined else [])
+        results = [settling.finish()] + ([transistor.finish(), spine.finish()] if pipelined else [])
     finally:
         settling.stop()
         transistor.stop()
+        if spine:
+            spine.stop()
 
     _, settle_cpu, settle_points = results[0]
     settle = folder / "settle" / "loop.txt"
@@ -504,7 +510,16 @@ def main():
     check = transistor_cycles(folder / "transistor", settle, vdd, start)
     for name, value in check.items():
         print(f"{name} = {value:.6g}")
-    print(f"loop_power_mw = {abs(values['i_supply']) * vdd * 1e3:.4g}")
+    spine_values, spine_cpu, _ = results[2]
+    if spine_values.get("spine_ip", 0) < 0.8 * vdd:
+        raise BenchError(f"the spine's last tap swings {spine_values.get('spine_ip', 0):.3f} V, not the supply; "
+                         f"see {folder / 'spine' / 'spine.log'}")
+    loop_mw = abs(values["i_supply"]) * vdd * 1e3
+    spine_mw = abs(spine_values["spine_i"]) * vdd * 1e3
+    print(f"loop_power_mw = {loop_mw:.4g}")
+    print(f"spine_power_mw = {spine_mw:.4g}")
+    print(f"power_mw = {loop_mw + spine_mw:.4g}")
+    print(f"spine_cpu_s = {spine_cpu:.1f}")
     print(f"transistor_time_points = {points}")
     print(f"transistor_cpu_s = {cpu:.1f}")
     agree = check["transistor_ratio_errors"] == 0 and check["transistor_settle_ratio_errors"] == 0 \
