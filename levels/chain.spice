@@ -10,5 +10,18 @@ xdiv3 c2 m2 mo3 mo2 c3 vdd vss div23_tspc
 xdiv4 c3 m3 vdd mo3 c4 vdd vss div23_tspc
 xbuf mfb vss vss vdd vdd ck_fb sky130_fd_sc_hd__buf_2
 cmfb mfb vss 3f $ wire estimate, second cell to first
+
+* WIRE LOADS
+* The cells stand in a row, 30 um from one to the next, at 0.1 fF/um of met2.
+cc1 c1 vss 3f $ each cell's output to the next cell's clock
+cc2 c2 vss 3f
+cc3 c3 vss 3f
+cmo2 mo2 vss 3f $ each cell's modout to the cell before
+cmo3 mo3 vss 3f
+ccnt0 cnt0 vss 15f $ 150 um, counter to the logic's edge, static in lock
+ccnt1 cnt1 vss 15f
+ccnt2 cnt2 vss 15f
+ccnt3 cnt3 vss 15f
+ccnt4 cnt4 vss 15f
 xcnt ck_q ck_qb vss vdd cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd vss divcnt
 .ends
