@@ -136,24 +136,35 @@ def reference_switch():
     return REF_DELAY + cycles / F_REF + 5.2e-9
 
 
-def write_constant(folder, stem, title, name, value):
-    """stem.raw: one value as an ngspice constants plot, which a waiting run loads. It is written under another name
-    and renamed, so the run never reads half a file."""
+def write_constant(folder, stem, title, values):
+    """stem.raw: named values as an ngspice constants plot, which a waiting run loads. It is written under another
+    name and renamed, so the run never reads half a file."""
     folder.mkdir(parents=True, exist_ok=True)
     staged = folder / f"{stem}.part"
-    staged.write_text(f"Title: {title}\nDate: none\nPlotname: {stem}\nFlags: real\nNo. Variables: 1\n"
-                      f"No. Points: 1\nVariables:\n\t0\t{name}\tnotype\nValues:\n 0\t{value:.15e}\n")
+    names = "".join(f"\t{index}\t{name}\tnotype\n" for index, name in enumerate(values))
+    numbers = "".join(f"\t{value:.15e}\n" for value in values.values())
+    staged.write_text(f"Title: {title}\nDate: none\nPlotname: {stem}\nFlags: real\nNo. Variables: {len(values)}\n"
+                      f"No. Points: 1\nVariables:\n{names}Values:\n 0{numbers}")
     staged.rename(folder / f"{stem}.raw")
 
 
-def write_move(folder, moved):
-    """move.raw: the time of the reference's first rise after the move."""
-    write_constant(folder, "move", "reference move", "ref_moved", moved)
+def write_move(folder, moved, close=1.0):
+    """move.raw: the time of the reference's first rise after the move, and the time at which the pumps' enable
+    rises (a second, for an open run)."""
+    write_constant(folder, "move", "reference move", {"ref_moved": moved, "t_close": close})
 
 
 def write_trim(folder, vint):
     """trim.raw: the V_int to which the trim switch sets the integral node."""
-    write_constant(folder, "trim", "V_int trim", "vint_trim", vint)
+    write_constant(folder, "trim", "V_int trim", {"vint_trim": vint})
+
+
+def close_time(moved):
+    """The pumps' enable rises on the reference's falling edge nearest CLOSE. A fixed CLOSE can fall within a few
+    hundred picoseconds before a rising reference edge, and at ss the PFD then left reset between that edge and its
+    feedback edge and pumped down for a whole period."""
+    fall = moved + 0.5 / F_REF
+    return fall + round((CLOSE - fall) * F_REF) / F_REF
 
 
 def write_wait(folder):
@@ -191,7 +202,10 @@ def move_control(switch, vdd, opened=None, wait=False, end=True, trim=False):
         lines += ["shell sh wait_move.sh"]
     lines += ["set held = $curplot", "load move.raw", "let wave = vector(7)", "let wave[0] = 0", f"let wave[1] = {vdd}",
               "let wave[2] = ref_moved", "let wave[3] = 100p", "let wave[4] = 100p", "let wave[5] = 4.9n",
-              "let wave[6] = 10n", "alter @vrefsrc[pulse] = wave", "setplot $held", "delete all", "resume"]
+              "let wave[6] = 10n", "alter @vrefsrc[pulse] = wave", "let enable = vector(6)", "let enable[0] = 0",
+              "let enable[1] = 0", "let enable[2] = t_close", "let enable[3] = 0", "let enable[4] = t_close + 100p",
+              f"let enable[5] = {vdd}", "alter @vcpen[pwl] = enable", "setplot $held",
+              "delete all", "resume"]
     return lines
 
 
@@ -433,12 +447,13 @@ def main():
         else:
             raise BenchError("the open loop's phase and edges did not settle at the placements tried: "
                              + ", ".join(f"{phase * 1e12:.1f} ps and {edge * 1e12:.1f} ps" for phase, edge in opened))
+        close = close_time(first_moved + shift)
         if pipelined:
-            write_move(here, first_moved + shift)
+            write_move(here, first_moved + shift, close)
     except BaseException:
         transistor.stop()
         raise
-    settle_params = base | {"tstop": f"{CLOSE + args.run:.6g}", "t_close": f"{CLOSE:.6g}"}
+    settle_params = base | {"tstop": f"{CLOSE + args.run:.6g}", "t_close": f"{close:.6g}"}
 
     print(f"bias_vcm_v = {BIAS['vcm']:.4f}")
     print(f"bias_held_err_mv = {held_err * 1e3:.3f}")
@@ -462,8 +477,9 @@ def main():
     print(f"ref_first_ns = {REF_DELAY * 1e9:.4f}")
     print(f"ref_switch_ns = {switch * 1e9:.4f}")
     print(f"ref_moved_ns = {(first_moved + shift) * 1e9:.4f}")
+    print(f"close_ns = {close * 1e9:.4f}")
 
-    moved = {"switch": switch, "first": first_moved + shift, "vint": preset["vint"]}
+    moved = {"switch": switch, "first": first_moved + shift, "vint": preset["vint"], "close": close}
     if not pipelined:
         transistor.finish()
     if args.full:
@@ -481,7 +497,7 @@ def main():
     fitting = threading.Thread(target=fit_model, args=(folder / "model", vdd, point | {"preset_vint": preset["vint"]},
                                                        f_target, fitted))
     fitting.start()
-    write_move(folder / "settle", moved["first"])
+    write_move(folder / "settle", moved["first"], close)
     settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
                               counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
                               SETTLE_OPTIONS, move_control(switch, vdd)))
@@ -507,7 +523,7 @@ def main():
         return report_lock(found, False)
 
     values, cpu, points = results[1]
-    check = transistor_cycles(folder / "transistor", settle, vdd, start)
+    check = transistor_cycles(folder / "transistor", settle, vdd, start, close)
     for name, value in check.items():
         print(f"{name} = {value:.6g}")
     spine_values, spine_cpu, _ = results[2]
@@ -533,7 +549,7 @@ def main():
             raise fitted["error"]
         reference = {"first": REF_DELAY, "switch": switch, "shift": shift}
         compared = blocks.agreement(folder / "model", vdd, point, fitted["value"],
-                                   transistor_steps(folder / "transistor", vdd) | {"reference": reference})
+                                   transistor_steps(folder / "transistor", vdd, close) | {"reference": reference})
     except (BenchError, fit.FitError, lock.LockError, WaveError, OSError) as error:
         print(f"loop bench: agree_err_pct is not printed: {error}", file=sys.stderr)
         return 0
@@ -550,15 +566,15 @@ def fit_model(folder, vdd, point, f_target, fitted):
         fitted["error"] = error
 
 
-def transistor_steps(run, vdd):
+def transistor_steps(run, vdd, close):
     """The transistor run's residues and ratios from the MASH's first period, and its first closed cycle."""
     (t_ref, t_fb, _), _ = lock.edges_of(run / "loop.txt", vdd / 2)
     t_fb = t_fb[t_fb > RESET_RELEASE]
     ratios = lock.paired(t_fb, np.loadtxt(run / "nukspur_logic_n.txt", ndmin=2))
     paired = t_ref[np.argmin(np.abs(t_ref[None, :] - t_fb[:, None]), axis=1)]
     running = np.nonzero(ratios != 23)[0]
-    # The enable's ramp crosses the middle 50 ps after CLOSE; a cycle is closed if both its edges come after.
-    enabled = CLOSE + 50e-12
+    # The enable's ramp crosses the middle 50 ps after the close; a cycle is closed if both its edges come after.
+    enabled = close + 50e-12
     closed = np.nonzero(np.minimum(paired, t_fb) > enabled)[0]
     if len(running) == 0 or len(closed) == 0:
         raise BenchError("the transistor run has no MASH cycle or no closed cycle")
@@ -580,7 +596,7 @@ def report_lock(found, agree):
 
 def full(folder, vdd, params, logic, run, start, moved):
     """The settling run with every block on transistors, for the record: hours of CPU, so never in CI."""
-    write_move(folder, moved["first"])
+    write_move(folder, moved["first"], moved["close"])
     write_trim(folder, moved["vint"])
     write_wait(folder)
     image = (build_logic(folder, "logic", LOGIC_TOP), logic[1])
@@ -605,7 +621,7 @@ def bypass_check(folder, vdd, params, logic, moved):
     decks = []
     for name, options in (("bypass", [".option bypass=1"]), ("exact", [])):
         image = (build_logic(folder / name, "logic", LOGIC_TOP), logic[1])
-        write_move(folder / name, moved["first"])
+        write_move(folder / name, moved["first"], moved["close"])
         write_trim(folder / name, moved["vint"])
         write_wait(folder / name)
         decks.append(write_deck(folder / name, name, "loop.sp", params, (), TRANSISTOR_LEVELS, image,
@@ -613,7 +629,7 @@ def bypass_check(folder, vdd, params, logic, moved):
                                 control=move_control(moved["switch"], vdd, trim=True)))
     (_, bypass_cpu, bypass_points), (_, exact_cpu, exact_points) = run_decks(decks)
     (_, reference, _), _ = lock.edges_of(folder / "exact" / "loop.txt", vdd / 2)
-    _, moved = fb_difference(folder / "bypass" / "loop.txt", vdd, reference, CLOSE - 0.5 / F_REF, np.inf)
+    _, moved = fb_difference(folder / "bypass" / "loop.txt", vdd, reference, moved["close"] - 1 / F_REF, np.inf)
     print(f"bypass_fb_diff_max_ps = {np.abs(moved).max() * 1e12:.3f}")
     print(f"bypass_cpu_s = {bypass_cpu:.1f}")
     print(f"bypass_time_points = {bypass_points}")
@@ -631,7 +647,7 @@ def ratio_errors(t_fb, t_in, logged, start):
     return int(np.sum((counted != asked)[running]))
 
 
-def transistor_cycles(run, settle, vdd, start):
+def transistor_cycles(run, settle, vdd, start, close):
     """The transistor cycles against the logic's ratios and the settling run's edges, and the integral node's
     move against the charge that the PFD asked for."""
     (t_ref, t_fb, t_in), wave = lock.edges_of(run / "loop.txt", vdd / 2, more=("vint",))
@@ -643,18 +659,20 @@ def transistor_cycles(run, settle, vdd, start):
     # difference of their PFD errors, and with equal ratios the MASH's part of it cancels.
     (_, fb_settle, _), _ = lock.edges_of(settle, vdd / 2)
     counts_settle = np.loadtxt(settle.parent / "chain_counts.txt", ndmin=2)
-    _, opened = fb_difference(run / "loop.txt", vdd, fb_settle, ALIGN_FROM, CLOSE - 0.5 / F_REF)
-    chosen, moved = fb_difference(run / "loop.txt", vdd, fb_settle, CLOSE - 0.5 / F_REF, np.inf)
+    # The close lies half a period from the reference's rising edges, so the last open feedback edge comes between
+    # a period before it and the close.
+    _, opened = fb_difference(run / "loop.txt", vdd, fb_settle, ALIGN_FROM, close - 1 / F_REF)
+    chosen, moved = fb_difference(run / "loop.txt", vdd, fb_settle, close - 1 / F_REF, np.inf)
     ratio_settle = lock.paired(chosen[1:], counts_settle)
     ratio_here = lock.ratios(chosen, t_in)
 
-    closed = t_fb > CLOSE
+    closed = t_fb > close
     nearest = np.clip(np.searchsorted(t_ref, t_fb), 1, len(t_ref) - 1)
     before, after = t_ref[nearest - 1], t_ref[nearest]
     error = t_fb - np.where(t_fb - before < after - t_fb, before, after)
     asked_charge = np.sum(error[closed])
     moved_vint = (np.interp(t_fb[closed][-1] + 2e-9, wave["time"], wave["vint"])
-                  - np.interp(CLOSE, wave["time"], wave["vint"]))
+                  - np.interp(close, wave["time"], wave["vint"]))
     return {"transistor_cycles": int(closed.sum()), "transistor_ratio_errors": wrong,
             "transistor_settle_ratio_errors": int(np.sum(ratio_settle != ratio_here)),
             "transistor_start_phase_ps": error[closed][0] * 1e12, "transistor_error_sum_ps": asked_charge * 1e12,

@@ -407,3 +407,42 @@ Buffer's slew read on two edges at ss
    edges and the edge jitter read 210 ps (rj 45.7 ps). The slew is now read 20 mV either side of the node's own
    trip point on the last edge: 0.22 ps an edge at ss, rj 1.02 ps.
 
+
+Pumps' enable racing a reference edge at ss
+   The loop benches raised the pumps' enable at a fixed 115 ns, while the placement puts the reference's edges
+   wherever the chain's phase asks. In the aborted clean-clone run of commit 6ea4a0b at ss a reference edge
+   reached the PFD about 0.1 ns before the enable left reset and its feedback edge 0.3 ns after, so the settling
+   run pumped down for a whole period (V_prop fell from 0.85 to 0.1 V) while the transistor run did not, and the
+   two runs' feedback edges parted by up to 757 ps. The enable now rises on the reference's falling edge nearest
+   115 ns, half a period from any rising edge, in both runs (``close_time`` in ``benches/loop.py``, set with the
+   reference's move), and the analysis takes its closed cycles from that instant. The settling deck of that run,
+   rerun to 145 ns with the fix, gives ordinary pulses of 0.3 to 0.7 ns at the close.
+
+Floating wire loads in the model's chain decks
+   The model's chain fits take the chain level and delete the prescaler's line. With the counter's output wire
+   loads added to the level, those nets were left with capacitors alone, the chain decks ran with a singular
+   matrix, and the model bench stopped at every corner in the same run. The counter's outputs leave the level
+   nowhere, so their loads were taken out again; the chain's own 3 fF wires stay.
+
+Integral pump's replica loop against the transistor run's trim
+   In the same run at tt the transistor cycles drifted from the settling run by about 1.4 ps a cycle, 29 ps after
+   20 cycles, with V_int and V_prop parting by 2 to 9 mV. The replica loop added to ``cp_int`` hangs a 2 pF filter
+   behind 200 k on V_int, the one new slow node there. The transistor run's trim switch moves V_int by a few
+   millivolts at 23 ns, and that filter then pulls V_int back over hundreds of nanoseconds, which the settling
+   run, started at the trimmed V_int, never sees. The replica loop was taken out of ``cp_int`` before the
+   sign-off run, so the pump row keeps the earlier cell's figures; the run that follows shows whether this was
+   the cause.
+
+Chain's start-up edge in the model's ratio deck
+   With the chain's converter tail and modout stage widened for the slow-cold crossing, the model's chain deck saw
+   ``ck_fb`` rise once at 1.45 ns at tt, out of the chain's start, before the first counted edge at 4.8 ns, and the
+   fit stopped on twelve edges where it expects eleven. At ff the chain gives no such edge and counts from 2.6 ns.
+   An extra first edge less than a count before the next is now left out; the ratios counted after it are 23, 23,
+   23, 20 to 27, as asked, at tt, ss and ff.
+
+Chain fit's count at ss
+   The model's chain fit reads the feedback edge at two input rates and took the count of input periods before it
+   as the same in both runs. With the widened chain cells the chain's start took one period more at 2.25 GHz than
+   at 2.35 GHz at ss (14.69 and 15.72 ns, 31 and 32 periods, 0.497 ns of delay in both), and the fit stopped. The
+   two counts are now taken together, as the pair whose delays agree; a count off by one in both runs parts the
+   delays by the two periods' difference, 19 ps, so the pair is unique.

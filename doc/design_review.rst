@@ -73,9 +73,10 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - serious
      - Equal loads on all four phases; ``divcnt`` on Q is the load twin of the chain's first cell.
      - Row ``quadrature`` of ``signoff/qdiv.toml`` on the drawn divider's extraction, all four outputs loaded
-       equally: 0.53, 0.29 and 0.38 ps at tt, ss and ff against 1.0 ps in the sign-off run of commit 425d0a9.
-       The loop still simulates the divider's schematic, and the spacing rows at the lane taps wait for
-       ``spine`` and the mismatch bench.
+       equally. The loop simulates the extraction. Bench ``quad`` (extracted divider, schematic spine, 20
+       samples at tt) shows the load twin does not hold in lock: ``divcnt`` idles with its tails off and loads Q
+       less than the running first cell loads I, so Q leads I by about 5 ps at the lane taps. The rows
+       ``spacing``, ``spacing_corners``, ``duty`` and ``duty_corners`` stand pending.
    * - R9
      - The reference buffer kicks the tank on both edges, and the falling edge's term flips sign with the parity
        of FCW's integer part.
@@ -157,6 +158,60 @@ covering test belongs to later work, the row says so and names its key in ``sign
        in the sign-off run of 9666178 (2,601, 2,439 and 2,925 s before), and the loop bench 50.6, 49.5 and
        51.9 minutes with about fourteen runs on eight cores, so the 45-minute aim is still missed. That run
        failed on the model bench's 35-minute limit at ff. Device bypass stays off (5.6 ps at tt).
+   * - R19
+     - The model took the pumps at the channel's preset, though ``cp_int``'s PFD-driven mismatch ran from +3.4 %
+       at 0.45 V to -3.7 % at 1.35 V at ss.
+     - serious
+     - ``cp_int``'s sinks follow a half-size replica of the pump through a two-pair amplifier behind a 400 ns
+       filter. The model fits both pumps at 0.45, 0.9 and 1.35 V and takes each PFD cycle's pumps at its own
+       V_int.
+     - Own row ``pump_mismatch`` (at most 1.5 %) on bench ``pump`` at every corner, pending: the fitted figure
+       stays 2.1 to 6.5 %, because ``cp_prop``, whose currents match within 1.1 %, reads the same from the PFD's
+       longer late pulse. Bench ``model`` prints ``model_pump_mismatch_pct``.
+   * - R20
+     - The spur figures read the MASH's noise in 10 kHz bins, and one DAC LSB (about -54 dBc) let the sign-LMS
+       add the line it was to remove.
+     - serious
+     - The spur meter reports each line's floor and gives a line under 10 dB above it as a bound. The sweeps run
+       2^17 cycles. The DAC's reference is cut to a third of its charge (one LSB -63.9 dBc at tt), and the LMS
+       moves A and theta only past four standard deviations of its correlation noise.
+     - ``tests/test_spur.py`` (bound under shaped noise, line within 0.5 dB at both signs, a tone 3 bins away,
+       a short record); bench ``model`` prints each line with its floor and ``dac_lsb_dbc``; bench ``logic``'s
+       zero-coupling case holds A within 0.5 LSB. The -60 dBc aim is not shown, since the worst channels stay
+       bounds near -50 dBc.
+   * - R21
+     - The MASH 1-1's quantization jitter, 3.95 ps in a linear loop, is what the filter topology gives; the
+       budget read 4.32 ps against 5.85 ps in the model's own record.
+     - serious
+     - The budget runs the model with the logic's own MASH and takes its ratio sequence through the linear loop
+       (the lock-mode dither included). A charge DAC cancelling the MASH's error at the pumps is later work.
+     - Bench ``budget`` prints ``mash_jitter_ps`` beside ``model_mash_ps`` from the same run (5.91 against
+       5.80 ps at tt). The stretch row ``total_jitter`` stays unmet.
+   * - R22
+     - No bench started the bias from power-up, and its CML reference runs from 65 uA (ss, -40 C) to 152 uA
+       (ff, 125 C, 1.71 V) while the divider and chain benches ran on a fixed 100 uA.
+     - serious
+     - Longer core nfets and wider pfets in the beta multiplier, which failed a 20 us ramp (548 to 671 ns). The
+       chain bench takes its tails from the bias cell, and the drawn divider's crossing rows state the bias's
+       current there.
+     - Own rows ``bias_start``, ``bias_start_cold`` and ``bias_start_hot`` on bench ``bias`` (worse of 10 ns and
+       20 us ramps, at most the sequencer's 500 ns); bench ``loop`` prints ``bias_held_err_mv``; rows
+       ``chain_ratios_slow_cold`` and ``chain_slack_slow_cold``, and ``quadrature_slow_cold`` in the divider's
+       configuration.
+   * - R23
+     - No net between blocks in the levels carried a wire load.
+     - serious
+     - Every such net carries a capacitance from the stated floorplan (``doc/notes/spine.rst``), and the chain
+       level carries 3 fF between cells and 15 fF on the counter's outputs.
+     - Every bench that includes ``levels/``; the chain rows at every corner and crossing.
+   * - R24
+     - The bias, through both pumps, set the in-band phase noise near -98 dBc/Hz at tt.
+     - serious
+     - The pumps' ``vbn_cp`` diode runs at four units. An RC filter was tried and dropped, because its resistor's
+       own noise takes the diode's place in band, and one slow enough to help would settle past the bias wait.
+     - Bench ``budget`` prints ``inband_dbc_hz`` with ``inband_bias_dbc_hz`` and ``inband_pump_dbc_hz``. The bias
+       still sits 2.5 dB above the pumps' own noise in band, so that part of the fix is missed; random jitter
+       met its 0.6 ps aim at tt (0.47 ps, estimate from device noise).
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor

@@ -18,10 +18,5 @@ cc2 c2 vss 3f
 cc3 c3 vss 3f
 cmo2 mo2 vss 3f $ each cell's modout to the cell before
 cmo3 mo3 vss 3f
-ccnt0 cnt0 vss 15f $ 150 um, counter to the logic's edge, static in lock
-ccnt1 cnt1 vss 15f
-ccnt2 cnt2 vss 15f
-ccnt3 cnt3 vss 15f
-ccnt4 cnt4 vss 15f
 xcnt ck_q ck_qb vss vdd cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd vss divcnt
 .ends

@@ -363,6 +363,10 @@ def chain_by_ratio(folder, vdd, t_div):
     _, cpu = fit.run(path)
     rows = np.loadtxt(path.parent / "chain_ratios.txt")
     edges = fit.rising_crossings(rows[:, 0], rows[:, 1], vdd / 2)
+    # The chain's start can toggle ck_fb once in the first nanoseconds, a part of a count before its first counted
+    # edge, and is then left out.
+    if len(edges) == len(CHAIN_SEQUENCE) + 1 and abs((edges[1] - edges[0]) / period - CHAIN_SEQUENCE[0]) > 0.5:
+        edges = edges[1:]
     if len(edges) != len(CHAIN_SEQUENCE):
         raise fit.FitError(f"the chain's ratio run gave {len(edges)} feedback edges, expected {len(CHAIN_SEQUENCE)}")
     launched = edges - 1e-9 - t_div

@@ -387,7 +387,7 @@ xpfd ck_ref ck_fb vdd up upb dn dnb early dac_pulse vdd 0 pfd
 set num_threads=1
 tran 5p 18.5n 0 5p
 let half = @VDD@/2
-meas tran t_fb when v(ck_fb)=half rise=2
+meas tran t_fb when v(ck_fb)=half rise=1 td=10n
 meas tran t_fb_fall when v(ck_fb)=half fall=1 td=t_fb
 meas tran t_ref when v(ck_ref)=half rise=2
 meas tran t_dac when v(dac_pulse)=half rise=1 td=t_ref
@@ -407,7 +407,8 @@ def chain(folder, root, vdd):
     """Delay from the divider input's rising edge to ck_fb's (s), ck_fb's high time, and the PFD's reset delay and
     DAC pulse.
 
-    ck_fb's second edge lies M input periods and the delay after the first input edge, with M the same in both
+    ck_fb's second counted edge, the first after 10 ns, so that an edge out of the chain's start is passed over,
+    lies M input periods and the delay after the first input edge, with M the same in both
     runs, so the two rates give both.
     """
     # The prescaler on Q idles here and does not load I, so it is left out.
@@ -423,10 +424,18 @@ def chain(folder, root, vdd):
         cpu += used
     (first, second), (t1, t2) = runs, [1 / rate for rate in CHAIN_RATES]
     y1, y2 = figure(first, "t_fb", "chain") - 1e-9, figure(second, "t_fb", "chain") - 1e-9
-    periods = (y1 - y2) / (t1 - t2)
-    whole = round(periods)
-    if abs(periods - whole) > 0.3:
-        raise FitError(f"the chain's two runs disagree on the launching edge ({periods:.2f} input periods)")
+    # The chain's start can take one input period more in one run than in the other, so the two counts are
+    # taken together, as the pair whose delays agree. A count off by one in both moves them apart by t1 - t2.
+    most = int(y1 / t1)
+    pairs = [(abs((y1 - m1 * t1) - (y2 - m2 * t2)), m1, m2) for m1 in range(most - 3, most + 1)
+             for m2 in (m1 - 1, m1, m1 + 1) if 0 < y1 - m1 * t1 < 2 * t1 and 0 < y2 - m2 * t2 < 2 * t2]
+    if not pairs:
+        raise FitError(f"the chain's runs give no delay under two input periods ({y1 * 1e9:.3f} and "
+                       f"{y2 * 1e9:.3f} ns)")
+    spread, whole, _ = min(pairs)
+    if spread > 0.3 * abs(t1 - t2):
+        raise FitError(f"the chain's two runs disagree on the delay by {spread * 1e12:.1f} ps")
+    periods = whole
     return {"t_div": y1 - whole * t1, "fb_high": first["t_fb_fall"] - first["t_fb"],
             "t_reset": min(first["up_width"], first["dn_width"]), "t_dac": first["t_dac"] - first["t_ref"],
             "dac_width": first["t_dac_end"] - first["t_dac"], "chain_periods": periods}, cpu

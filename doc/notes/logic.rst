@@ -300,8 +300,9 @@ has left reset. The first write after reset lands about ten reference cycles aft
 Constraints for the flow
 ------------------------
 
-- ``ck_fb`` is its own clock at 8 ns, and every flop on it is clocked by its falling edge. Its longest path runs
-  through both MASH adders and the lock-mode limit into ``mod`` and ``acc2``. ``mod`` leaves on the falling edge.
+- ``ck_fb`` is its own clock at 8 ns, and every flop on it is clocked by its falling edge. The MASH forms both
+  sums a cycle ahead, once with a load and once without, so only the ratio logic follows the load; the lead sums
+  still take about 15 ns at the slow corner (``doc/notes/flow.rst``). ``mod`` leaves on the falling edge.
 - ``u_fcw.request_launch`` is launched on the falling edge of ``ck_ref`` and caught by a synchroniser. The path is
   asynchronous.
 - ``u_fcw.fcw`` into the ``ck_fb`` domain is held for at least two ``ck_fb`` cycles before the load and needs no
@@ -443,10 +444,9 @@ Commands, from the project root:
 - ``python3 scripts/mash_tones.py`` prints the lock-mode table above; ``--sweep`` compares dither sizes,
   ``--mismatch`` sets the pump mismatch and ``--record`` the record length.
 
-Not run yet: the stock OpenROAD flow and its timing, so the 8 ns ``ck_fb`` path through both MASH adders and the
-limit is unconfirmed. If it fails, the second stage can take the registered acc1 with c1 delayed a cycle. That keeps
-the noise shaping but moves the pattern by one reference cycle against the PFD error, which the per-cycle model
-would then have to follow. Nor has the logic run in a closed loop with the model.
+The stock OpenROAD flow has run on the pipelined logic (``doc/notes/flow.rst``). It routes clean with hold met,
+but setup misses by 7.8 ns at the slow corner, in the MASH's lead sums and in the pattern's code, whose theta add,
+sine table and product still share one ``ck_ref`` cycle because the code follows AMP and THETA in that cycle.
 
 Failure notes
 -------------
@@ -936,6 +936,5 @@ Not done
   the lock window and the 32-cycle persistence are set from the architecture and the stand-ins above.
 - The rescale table is the continuous-time guide, not the fitted per-cycle model.
 - P_r and P_f are not separated (see "Cancellation engine").
-- The stock OpenROAD flow has not run, so the delay lines, the serial multiplier and the new ``ck_cnt`` domain have
-  no timing.
+- The stock OpenROAD flow misses setup by 7.8 ns at the slow corner, and no bench of the sign-off runs it.
 - ``lf`` has no fine trim input and the pumps no trim input yet.

@@ -8,6 +8,10 @@ Mismatch was not simulated.
 Bias
 ----
 
+The bias was redesigned for its 20 us power-up ramp and the pumps' in-band noise after the figures below were
+taken: longer core nfets, wider pfets and a four-unit ``vbn_cp`` diode. Its start-up, references and noise are in
+``doc/notes/bias.rst``, and the bias and DAC rows of the results table below describe the earlier cell.
+
 A beta multiplier (K = 4, 8.6 k of res_high_po) runs 10 uA a branch and has a three-transistor start-up. A
 pfet copy of ten times its branch current feeds the diode-connected nfet W=2 L=0.5 on ``vbn_cml``, so that node
 carries 100 uA.

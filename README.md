@@ -110,8 +110,10 @@ T_VCO/40, so a 3 us settling run would take hours a corner. The lock rows theref
 figure names its run. One command bench (`benches/loop.py`) makes both runs at the corner:
 
 1. **Bias and preset.** The bias alone is solved at the corner, and every run holds its 22 nodes there at t = 0,
-   since gmin stepping fails on the whole loop. A search on the transistor oscillator (10 fF in place of the chain)
-   finds the band and V_int at the channel, FCW = 47 + 1/64. A 1.1 ns run of the whole loop at that preset with
+   since gmin stepping fails on the whole loop. The bias is also started alone from a 10 ns supply ramp, and the
+   bench prints the largest difference between the held values and that started state (`bias_held_err_mv`). A
+   search on the transistor oscillator (30 fF on each phase in place of the spine and the chain) finds the band
+   and V_int at the channel, FCW = 47 + 1/64. A 1.1 ns run of the whole loop at that preset with
    device bypass gives every node a starting guess (`.nodeset`), from which each transistor run solves its own
    operating point with bypass off.
 2. **Transistor run, open first.** The whole loop on transistors starts from the search's preset with the pumps
@@ -136,11 +138,15 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    oscillator and dividers) runs 3.2 us, and its last 128 cycles, whole periods of the channel's MASH pattern,
    give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at f_SC
    (`nukspur.lock`). The transistor run, every block on transistors, runs 20 reference cycles past the close.
+   The clock spine is left out of it, since it raised the CPU of each time point by two thirds, and each phase
+   carries the spine's first stage as a load. A third run beside them drives the drawn divider and the spine at
+   the channel frequency and reads the spine's own supply current, and `power_mw` is the transistor loop's power
+   in lock plus the spine's.
 5. **Agreement.** `phase_err_ps` and `freq_err_ppm` are printed only where every transistor period counts the
    ratio the logic gave for it, equals the settling run's on the same cycle, and each transistor feedback edge lies
    within 10 ps of the settling run's (a fifth of the 50 ps step). Otherwise they are printed as
    `settle_phase_err_ps` and `settle_freq_err_ppm`, which no row reads.
-6. **Model.** Beside the two runs, the bench fits the model's blocks at the corner (`benches/model.py`, as the
+6. **Model.** Beside the two runs, the bench fits the model's blocks at the corner (`nukspur/blocks.py`, as the
    `model` bench does) and runs the model from the transistor loop's band, V_int, tank frequency and gains. Its
    open-loop residue (PFD error less the MASH's accumulated phase from the MASH's first period) is placed on the
    transistor's at the cycle before the close, and its pumps turn on at the same cycle of the MASH. The model reads
@@ -195,6 +201,9 @@ loop benches on a program fault.
 | The logic around the model | `signoff sim signoff/nukspur.toml logic` |
 | The jitter budget at a corner | `signoff sim signoff/nukspur.toml budget --corner tt` |
 | The oscillator's bands at a corner | `make osc` |
+| The bias from power-up, the pumps over V_int | `signoff sim signoff/nukspur.toml bias --corner tt`, `... pump ...` |
+| Quadrature at the lane taps, nominal | `signoff sim signoff/nukspur.toml quad --corner tt --samples 0` |
+| The logic's stock OpenROAD flow (85 minutes on three cores) | `python3 flow/run.py` |
 | Plots from the last runs | `make plots` |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with its
@@ -209,11 +218,11 @@ which is not a sign-off.
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each leaf block |
-| `levels/` | the chain and the closed loop (`nukspur_loop`), included by the decks |
+| `levels/` | the chain, the closed loop (`nukspur_loop`) and the IP (`nukspur`, loop and spine), included by the decks |
 | `rtl/` | synthesisable SystemVerilog of the whole logic (`nukspur_logic`) and of its run-time core (`nukspur_core`); `rtl/cosim/` holds the d_cosim wrapper |
 | `model/` | the real-number model of the analog blocks and its Verilator testbenches |
-| `benches/` | ngspice decks, the loop bench's driver, and the behavioural stand-ins and fitted models in `standins/` |
-| `nukspur/` | measurement code (lock figures, band overlap, spur meter, spacing meter), the jitter budget and the model's block fits |
+| `benches/` | ngspice decks, the bench drivers, and the behavioural stand-ins and fitted models in `standins/` |
+| `nukspur/` | measurement code (lock figures, band overlap, spur meter, spacing meter), the jitter budget, the model's block fits (`fit.py`, `blocks.py`), its Verilator runs and its agreement with the transistor loop (`blocks.py`), and the writing and running of the loop's decks (`rig.py`) |
 | `scripts/` | plots, and the per-cycle model that chose the MASH's lock-mode dither |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `flow/` | the stock OpenROAD flow's configuration for the logic, its constraints and its script |

@@ -24,7 +24,7 @@ Features:
                              |    |                     ^ dac[6:0]              |  tp/tn
                              |    |                     |                       v
                              +----|---> logic: pattern (phi_R,frac, sine, A, theta)   qdiv --> I, IB, Q, QB --> spine --> lane taps 0 to 3
-                                  |            MASH 1-1 <-- ck_fb                 |    |                      (not built)
+                                  |            MASH 1-1 <-- ck_fb                 |    |
                                   |              | mod[3:0]                       |    +--> divcnt (on Q, load twin) --> ck_cnt, cnt_low
                                   +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I)
 ```
@@ -35,15 +35,17 @@ lock detection on `ck_ref` and `ck_fb`, and the sign-LMS. It presets V_int throu
 bit (`early`).
 
 The analog blocks are hand-written SPICE subcircuits, one per leaf block, and the logic is synthesisable
-SystemVerilog (`nukspur_logic`). The quadrature divider is drawn and judged on its extraction alone; the loop's
-figures below are schematic or model.
+SystemVerilog (`nukspur_logic`). The quadrature divider is drawn, judged on its extraction alone, and simulated
+from its extraction in every bench of the loop. The other figures below are schematic or model.
 
 ## Pins
 
 ### Analog macro
 
-The closed loop `nukspur_loop` holds every analog block and a kit buffer (sky130_fd_sc_hd__buf_2) on each of the
-logic's fast outputs (`cp_en`, `mod`, `dac`). Index 0 of every bus is its LSB.
+The IP `nukspur` is the closed loop `nukspur_loop` and the clock spine `spine`. The loop holds every analog block
+and a kit buffer (sky130_fd_sc_hd__buf_2) on each of the logic's fast outputs (`cp_en`, `mod`, `dac`). The
+pins below are the loop's, and the lane taps are listed with the quadrature outputs. Index 0 of every bus is its
+LSB.
 
 | Pin | Direction | Width | Domain | Meaning |
 |---|---|---|---|---|
@@ -81,7 +83,7 @@ on Q carries the same six CML clock pairs as `div23_cml` on I.
 | `q` | 90° | `divcnt` |
 | `ib` | 180° | `div23_cml` |
 | `qb` | 270° | `divcnt` |
-| `lane0_ck[3:0]` to `lane3_ck[3:0]` | 0, 90, 180, 270° at each lane tap, 50 fF sampler each | not built, because the clock spine does not exist yet |
+| `lane0_i`, `lane0_q`, `lane0_ib`, `lane0_qb` to `lane3_qb` | 0, 90, 180, 270° at each lane tap | a 50 fF sampler each, through the clock spine (`spine`) |
 
 The ring is symmetric, so a noiseless simulation can sit at its metastable point. Every level above `qdiv` must set
 an `.ic` on the I latch (`v(x.l1p)=1.7 v(x.l1n)=1.3`) to start it.
