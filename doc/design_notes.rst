@@ -441,8 +441,11 @@ Chain's start-up edge in the model's ratio deck
    23, 20 to 27, as asked, at tt, ss and ff.
 
 Chain fit's count at ss
-   The model's chain fit reads the feedback edge at two input rates and took the count of input periods before it
-   as the same in both runs. With the widened chain cells the chain's start took one period more at 2.25 GHz than
-   at 2.35 GHz at ss (14.69 and 15.72 ns, 31 and 32 periods, 0.497 ns of delay in both), and the fit stopped. The
-   two counts are now taken together, as the pair whose delays agree; a count off by one in both runs parts the
-   delays by the two periods' difference, 19 ps, so the pair is unique.
+   Under the sign-off's own ngspice settings the model's chain decks failed gmin and source stepping, and the
+   transient start then moved the chain's first edges: at ss the edge the fit reads fell past the run's 18.5 ns,
+   and at 2.25 and 2.35 GHz the chain's start took different counts of input periods, so the fit stopped. The
+   chain decks now give the bias a starting guess, with which true gmin stepping converges and the edge returns to
+   14.69 ns. The fit reads the first edge after 10 ns, and takes the two runs' counts together, as the pair whose
+   delays agree; a count off by one in both runs parts the delays by the two periods' difference, 19 ps, so the
+   pair is unique. Run through the fit with the sign-off's settings at tt, ss and ff, the chain's delay reads
+   368, 498 and 293 ps, and every ratio of the ratio deck is counted as asked.

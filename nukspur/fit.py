@@ -361,6 +361,9 @@ CHAIN_DECK = """divider chain and PFD of the model: delay from the divider input
 .option method=trap
 vdd vdd 0 {vdd}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
+* The whole deck's operating point fails gmin and source stepping without a guess for the bias, and the
+* transient start then moves the chain's first edges.
+.nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
 ccml vbn_cml 0 200f
 
 * QUADRATURE PHASES

@@ -18,15 +18,20 @@ Fundamental Fractional Spurs Due to Self-Interference in a Digital Phase-Locked 
                                   +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I)
 ```
 
-The first cut is built as transistors at every block. The 2/3 chain's first cell has its own modulus loop, the
-MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither in lock, and the loop bench judges
-the settling run only where 20 cycles with every block on transistors agree with it, at tt, ss and ff. The whole
-logic (registers, sequencer with a phase-aligned close, band search, lock detection, sign-LMS with the hop
-rescale) is written and runs around a real-number model of the loop, fitted to the transistor blocks at each
-corner. The jitter budget (`nukspur/budget.py`, bench `budget`) turns `.noise` and the oscillator's simulated
-impulse sensitivity into random-jitter estimates at every corner. The spacing meter (`nukspur/spacing.py`) is
-written and tested. The logic's flow configuration is in `flow/`, but the logic does not yet close timing at the
-slow corner. The clock spine and the drawn divider are later work. Each of these stands in `signoff/pending`.
+Every block is built as transistors, and the IP (`levels/nukspur.spice`) is the closed loop and a clock spine
+that carries the four phases to four lane taps. The quadrature divider is drawn in Magic, judged alone on its
+extraction, and simulated from its extraction in every bench of the loop. The 2/3 chain's first cell has its own
+modulus loop, the MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither in lock, and the
+loop bench judges the settling run only where 20 cycles with every block on transistors agree with it, at tt, ss
+and ff. The whole logic (registers, sequencer with a phase-aligned close, band search, lock detection, sign-LMS
+with a dead band and the hop rescale) runs around a real-number model of the loop, fitted to the transistor blocks
+at each corner, whose spur figures are lines resolved above their noise floor or bounds. The jitter budget
+(`nukspur/budget.py`, bench `budget`) turns `.noise` and the oscillator's simulated impulse sensitivity into
+random-jitter estimates at every corner and takes the MASH's term from the logic's own MASH. The bias starts from
+power-up in its own bench, the pumps are benched over the control range with the PFD, the chain and the
+reference buffer are also judged at the crossings of the range, and the spacing meter reads the lane taps in a
+20-sample mismatch bench. The logic's stock OpenROAD flow runs from `flow/`, but it takes 85 minutes and misses
+setup at the slow corner, so no bench of the sign-off runs it. What is not met stands in `signoff/pending`.
 
 ## Results
 
@@ -90,8 +95,12 @@ their latch nodes, and the four outputs and the clock inputs run on equal tracks
 analog) judges the extraction alone with `benches/qdiv.sp`, which drives it at 4.60 and 4.80 GHz with the smallest
 tank swing (0.382 V peak differential, ss) through 150 ohm per side, all four outputs loaded by 10 fF. The
 extracted latch nodes carry about 36 fF of wiring against the 3 fF once estimated, so the converters' first two
-stages were made four and three times wider and their coupling capacitors 8 um square, which raised the divider's
-current from 2.15 to 2.60 mA at tt. The loop's benches still simulate the divider's schematic.
+stages were made four and three times wider and their coupling capacitors 8 um square. At ss and −40 °C with the
+bias's 66 uA the extraction then gave no output edges, because the self-biased first inverter had about 0.1 V of
+overdrive, so the converters' devices are lvt and the latch tails eight units of the bias diode. That raised the
+divider's current from 2.60 to 3.40 mA at tt (schematic, 4.18 mA extracted). The crossing rows state the bias's
+current there as 66 and 136 uA, from the bias before its redesign, which now gives 65.1 and 151.8 uA. The loop's
+benches simulate the extraction.
 
 | Figure (sign-off run of commit 425d0a9, extracted) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -132,8 +141,9 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    feedback edges sit within 1 ps of the transistor's and the reference leads the feedback edge by 50 ps ±5 ps at
    the close. The transistor run stops at the move, reads the shift from a file and goes on, so it never waits
    when the placement is done first.
-4. **Settling run and transistor cycles, side by side.** Both close at 115 ns, once the FCW handshake has landed
-   (about 102 ns).
+4. **Settling run and transistor cycles, side by side.** Both close on the reference's falling edge nearest
+   115 ns, once the FCW handshake has landed (about 102 ns), so that the PFD leaves reset half a period from any
+   reference edge.
    The settling run (transistor reference buffer, PFD, pumps with the DAC, filter, bias and kit buffers; fitted
    oscillator and dividers) runs 3.2 us, and its last 128 cycles, whole periods of the channel's MASH pattern,
    give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at f_SC
