@@ -160,11 +160,10 @@ def write_trim(folder, vint):
 
 
 def close_time(moved):
-    """The pumps' enable rises on the reference's falling edge nearest CLOSE. A fixed CLOSE can fall within a few
-    hundred picoseconds before a rising reference edge, and at ss the PFD then left reset between that edge and its
-    feedback edge and pumped down for a whole period."""
-    fall = moved + 0.5 / F_REF
-    return fall + round((CLOSE - fall) * F_REF) / F_REF
+    """The pumps' enable rises at the rise of the reference source nearest CLOSE, which is ck_ref's fall, since the
+    buffer inverts. A fixed CLOSE can fall within a few hundred picoseconds before a rising edge of ck_ref, and at
+    ss the PFD then left reset between that edge and its feedback edge and pumped down for a whole period."""
+    return moved + round((CLOSE - moved) * F_REF) / F_REF
 
 
 def write_wait(folder):

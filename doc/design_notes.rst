@@ -413,10 +413,13 @@ Pumps' enable racing a reference edge at ss
    wherever the chain's phase asks. In the aborted clean-clone run of commit 6ea4a0b at ss a reference edge
    reached the PFD about 0.1 ns before the enable left reset and its feedback edge 0.3 ns after, so the settling
    run pumped down for a whole period (V_prop fell from 0.85 to 0.1 V) while the transistor run did not, and the
-   two runs' feedback edges parted by up to 757 ps. The enable now rises on the reference's falling edge nearest
-   115 ns, half a period from any rising edge, in both runs (``close_time`` in ``benches/loop.py``, set with the
-   reference's move), and the analysis takes its closed cycles from that instant. The settling deck of that run,
-   rerun to 145 ns with the fix, gives ordinary pulses of 0.3 to 0.7 ns at the close.
+   two runs' feedback edges parted by up to 757 ps. The enable now rises half a period from any rising edge of
+   ``ck_ref``, in both runs (``close_time`` in ``benches/loop.py``, set with the reference's move), and the
+   analysis takes its closed cycles from that instant. The reference buffer inverts, so that instant is the rise
+   of the reference source nearest 115 ns. A first version took the source's fall, which is ``ck_ref``'s rise, and
+   put every close on the race (clean-clone run of 8173abb: 34 ps at tt, 426 ps at ss). The settling deck of the
+   ss run, rerun to 155 ns with the fix, raises the enable at 119.9 ns between ``ck_ref`` edges at 115.1 and
+   125.1 ns and gives ordinary pulses of 0.3 to 0.6 ns at the close. No loop bench has run with this fix.
 
 Floating wire loads in the model's chain decks
    The model's chain fits take the chain level and delete the prescaler's line. With the counter's output wire

@@ -35,6 +35,40 @@ setup at the slow corner, so no bench of the sign-off runs it. What is not met s
 
 ## Results
 
+The last sign-off that ran to its end is that of commit 9666178, whose table follows. The circuits have changed
+since (bias, DAC, chain cells, divider converters, wire loads, the divider's extraction in the loop), and two
+clean-clone runs of the new circuits were stopped part-way (below), so the table no longer describes the present
+cells. `doc/design_notes.rst` records what those runs found.
+
+### Partial runs of the present circuits
+
+Both runs are `signoff run signoff/nukspur.toml` in a clean clone, stopped part-way. Model means the real-number
+model with its blocks fitted on the schematics at the corner; the budget's random jitter is an estimate from
+`.noise` device noise and the oscillator's simulated impulse sensitivity.
+
+| Figure | tt | ss | ff | Run, source |
+|---|---|---|---|---|
+| Closed-loop bandwidth (MHz) | 2.089 | not printed | 1.948 | 8173abb, model |
+| Phase margin (deg) | 58.8 | not printed | 56.0 | 8173abb, model |
+| Cold start to lock (us) | 6.52 | not printed | 6.11 | 8173abb, model |
+| Hop relock (us) | 2.73 | not printed | 2.48 | 8173abb, model |
+| Worst spur after calibration (dBc) | < −49.8 (bound) | not printed | < −51.0 (bound) | 8173abb, model |
+| One DAC LSB alone at f_REF/64 (dBc) | −63.9 | | −64.7 | 8173abb, model |
+| Random jitter (ps rms) | 0.47 | 0.62 | 0.35 | 8173abb, budget (estimate) |
+| Random and MASH jitter (ps rms) | 5.94 | 4.31 | 6.10 | 8173abb, budget (estimate) |
+| In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | −103.0 | −100.1 | −105.4 | 8173abb, budget (estimate) |
+| Transistor edges from the settling run's (ps) | 34.4 | 426 | not reached | 8173abb, loop, transistors |
+| Loop and spine power (mW) | 36.8 | 31.3 | | 6ea4a0b, loop (transistors) and spine run |
+| Spacing error, 12 of 20 samples at tt (ps) | 7.9 to 14.6 | | | 8173abb, quad, extracted divider and schematic spine |
+| Duty error, the same samples (%) | 1.1 to 2.8 | | | 8173abb, quad, extracted divider and schematic spine |
+
+The model bench at ss stopped in the chain fit, whose operating point failed under the sign-off's settings; the
+fix (a starting guess for the bias) was run through the fit alone at tt, ss and ff, not through the bench. The
+transistor cycles no longer agree with the settling run, so the lock rows are withheld; the cause is not found.
+
+### Sign-off run of commit 9666178
+
+
 Every figure in the table comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that
 `.ci/run` makes) of commit 9666178, read from its benches' logs, except where a cell names commit 425d0a9, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written cells with junction areas and
