@@ -204,7 +204,7 @@ it read 5.6 ps against the 1 ps allowed, for a 10 % saving of CPU, so bypass is 
 
 ## Simulation time
 
-Wall time of each bench in the sign-off run above, read from its files' times, with the benches sharing eight
+Wall time of each bench in the sign-off run of commit 9666178, read from its files' times, with the benches sharing eight
 cores (one thread a run, at most eight benches at once), and CPU time where the bench prints it:
 
 | Run | tt | ss | ff |

@@ -326,6 +326,8 @@ to state 0.
 
 ## Electrical characteristics
 
+The table below is the sign-off run of commit 9666178. The circuits have changed since (bias, DAC, chain cells, divider converters, wire loads, the divider's extraction and the spine), and no sign-off of the present circuits has run to its end; the README lists the figures of the partial runs.
+
 Every row of the specification and of the project's own configuration is listed. Each figure names its run in
 the Run column: 9666178 is `signoff run signoff/nukspur.toml` in a clean clone of commit 9666178, and 425d0a9
 the same for that commit, whose chain and model benches are the same (the run of 9666178 stopped its model bench
