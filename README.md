@@ -58,6 +58,7 @@ model with its blocks fitted on the schematics at the corner; the budget's rando
 | Random and MASH jitter (ps rms) | 5.94 | 4.31 | 6.10 | 8173abb, budget (estimate) |
 | In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | −103.0 | −100.1 | −105.4 | 8173abb, budget (estimate) |
 | Transistor edges from the settling run's (ps) | 34.4 | 426 | not reached | 8173abb, loop, transistors |
+| Same, with the enable at ck_ref's fall (ps) | 31.8 | 427 | not run | b505651, `signoff sim` loop, transistors |
 | Loop and spine power (mW) | 36.8 | 31.3 | | 6ea4a0b, loop (transistors) and spine run |
 | Spacing error, 12 of 20 samples at tt (ps) | 7.9 to 14.6 | | | 8173abb, quad, extracted divider and schematic spine |
 | Duty error, the same samples (%) | 1.1 to 2.8 | | | 8173abb, quad, extracted divider and schematic spine |
