@@ -45,6 +45,7 @@ PRESET_PPM = 5                # the V_int search stops inside this
 
 # NETLISTS
 BRIDGE_DELAY = 30e-12         # the output bridge's 60 ps ramp to vdd/2
+FB_BUFFER_DELAY = 135e-12     # the chain's output buffer into ck_fb's wire load at tt, from the bridge's ramp
 LOGIC_TOP = "nukspur_logic_cosim"
 COUNTED_TOP = "standin_top"
 TRANSISTOR_LEVELS = ["levels/chain.spice", "levels/nukspur_loop.spice"]
@@ -69,6 +70,7 @@ COUNTED_RIG = "benches/standins/loop_rig_counted.spice"
 # The logic logs, at each rising edge of ck_fb, the ratio it gave the chain at the falling edge before. The chain
 # takes that ratio for the period that begins at the logged edge.
 LOG_LAG = 0
+LOG_MARGIN = 50e-12
 # The transistor run writes the open loop's table at ALIGN_END and goes on. It then waits at the reference's move
 # for the placement, which the fitted open runs find meanwhile; the bound is a count of one-second waits.
 OPEN_TABLE = "transistor_open.txt"
@@ -270,12 +272,16 @@ def gains(results):
 
 
 def mash_start(logged):
-    """Time of the first feedback edge at which the logic gives a ratio other than the idle 23, s."""
+    """Time just before the first feedback edge at which the logic gives a ratio other than the idle 23, s.
+
+    The logic logs an edge a bridge delay after it crosses the middle, so the time is taken a little earlier to
+    keep that edge as the MASH's first.
+    """
     rows = np.loadtxt(logged, ndmin=2)
     moved = np.nonzero(rows[:, 1] != 23)[0]
     if len(moved) == 0:
         raise BenchError("the MASH never ran in the open loop")
-    return rows[moved[0], 0]
+    return rows[moved[0], 0] - LOG_MARGIN
 
 
 def transistor_edges(table, vdd, start, end, feedback=True):
@@ -423,7 +429,7 @@ def main():
         fitted_osc = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}",
                       "osc_vprop": f"{edges['vprop']:.6f}", "osc_kvi": f"{preset['kvi']:.6g}",
                       "osc_kvp": f"{preset['kvp']:.6g}"}
-        placement, shift, opened = LOGIC_DELAY + BRIDGE_DELAY, 0.0, []
+        placement, shift, opened = LOGIC_DELAY + BRIDGE_DELAY + FB_BUFFER_DELAY, 0.0, []
         first_moved = switch + 4.8e-9
         for _ in range(OPEN_TRIES):
             counted = counted_logic(folder, plusargs, edges, placement)

@@ -23,5 +23,8 @@ rqb qb vss 1k
 * The counting chain runs inside the co-simulated logic and reaches the loop on a global node.
 .global standin_fb
 .subckt chain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd vss
-rfb standin_fb ck_fb 100
+* The transistor chain's own output buffer drives ck_fb, so its edge reaches the PFD with the same shape. With a
+* 100 ohm feed the edge rose in 40 ps against the buffer's 150 ps into the wire load, the PFD's pulses differed,
+* and the transistor cycles drifted 1.5 ps a cycle from the settling run at tt.
+xbuf standin_fb vss vss vdd vdd ck_fb sky130_fd_sc_hd__buf_2
 .ends

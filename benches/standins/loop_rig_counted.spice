@@ -29,8 +29,8 @@ aosc control d_ck_in fit_osc
 * One threshold, because an unknown state between two would clock the logic twice on an edge.
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=60p t_fall=60p)
-aclocks [ck_ref rst] [d_ck_ref d_rst] logic_in
-alogic [d_ck_ref d_ck_in d_rst] [d_fb d_mod3 d_mod2 d_mod1 d_mod0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] logic
+aclocks [ck_ref rst ck_fb] [d_ck_ref d_rst d_ck_fb] logic_in
+alogic [d_ck_ref d_ck_in d_rst d_ck_fb] [d_fb d_mod3 d_mod2 d_mod1 d_mod0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] logic
 aout [d_fb d_mod0 d_mod1 d_mod2 d_mod3 d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_dac6]
 + [standin_fb mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6] logic_out
 

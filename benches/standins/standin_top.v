@@ -3,12 +3,16 @@
 
 module standin_top (digital_in, digital_out);
 
-  input  wire [2:0]  digital_in;   // ck_ref, ck_in, rst_n
+  input  wire [3:0]  digital_in;   // ck_ref, ck_in, rst_n, ck_fb as the loop sees it (first node is bit 3)
   output wire [11:0] digital_out;  // ck_fb, mod[3:0], dac[6:0]
 
-  wire       ck_ref = digital_in[2];
-  wire       ck_in  = digital_in[1];
-  wire       rst_n  = digital_in[0];
+  wire       ck_ref  = digital_in[3];
+  wire       ck_in   = digital_in[2];
+  wire       rst_n   = digital_in[1];
+  // The logic is clocked by the feedback edge that reaches the loop, as on transistors, not by the stand-in's
+  // launch, which comes the placement earlier (about 0.7 ns). Clocked at the launch, the MASH's falling-edge
+  // flops met ck_ref's rise in another order at ss, and the two runs took different ratios from the first cycle.
+  wire       loop_fb = digital_in[0];
   wire [3:0] mod;
   wire [6:0] dac;
   reg        ck_fb;
@@ -76,7 +80,7 @@ module standin_top (digital_in, digital_out);
   end
 
   nukspur_logic_cosim u_logic (
-    .digital_in  ({ck_ref, ck_fb, rst_n}),
+    .digital_in  ({ck_ref, loop_fb, rst_n}),
     .digital_out ({mod, dac})
   );
 
