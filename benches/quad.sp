@@ -18,6 +18,9 @@ vdd vdd 0 {vdd}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 cwbn vbn_cml 0 25f
 xdec vbn_cml 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* The sign-off's ngspice settings failed the deck's operating point at ff (gmin and source stepping, then a
+* transient operating point of over ten minutes), so the bias and the CML reference start from a guess.
+.nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
 
 * DIVIDER AND CHAIN
 * The chain runs as in lock with every modulus bit low (N = 16), and the counter idles.
@@ -59,13 +62,14 @@ option numdgt=10
 save v(l0_i) v(l0_q) v(l0_ib) v(l0_qb) v(l1_i) v(l1_q) v(l1_ib) v(l1_qb)
 + v(l2_i) v(l2_q) v(l2_ib) v(l2_qb) v(l3_i) v(l3_q) v(l3_ib) v(l3_qb)
 
-* 36 output cycles at 100 points a cycle of the input. The reading starts at 8 ns, 18 to 19 output cycles in.
+* 30 output cycles at 100 points a cycle of the input. The reading starts at 8 ns, 18 to 19 output cycles in,
+* and takes the last 11 to 12.
 foreach tag 460 480
   alterparam fin_10mhz=$tag
   reset
   let f = $tag*1e7
   let step = 1/(100*f)
-  let stop = 2*36/f
+  let stop = 2*30/f
   tran $&step $&stop 0 $&step
   wrdata quad_$tag v(l0_i) v(l0_q) v(l0_ib) v(l0_qb) v(l1_i) v(l1_q) v(l1_ib) v(l1_qb) v(l2_i) v(l2_q) v(l2_ib) v(l2_qb) v(l3_i) v(l3_q) v(l3_ib) v(l3_qb)
   destroy all
