@@ -19,8 +19,10 @@ xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 cwbn vbn_cml 0 25f
 xdec vbn_cml 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * The sign-off's ngspice settings failed the deck's operating point at ff (gmin and source stepping, then a
-* transient operating point of over ten minutes), so the bias and the CML reference start from a guess.
+* transient operating point of over ten minutes), with this guess alone too. A 1 Tohm shunt on every node lets
+* source stepping finish, in 8 s at ff, -40 C and 1.89 V.
 .nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
+.option rshunt=1e12
 
 * DIVIDER AND CHAIN
 * The chain runs as in lock with every modulus bit low (N = 16), and the counter idles.
