@@ -15,10 +15,11 @@ from nukspur.rig import (AMPLITUDE, BIAS, BIAS_NODES, BIAS_PORTS, CLOSE, F_REF, 
                          OPEN_END, OPEN_TRIES, PHASE_ERROR, POINTS_PER_CYCLE, RUN, THETA, WINDOW_CYCLES, BenchError,
                          Run, band_params, bias_point, run_decks, search_params, setting, simulate, tank_frequency,
                          write_deck)
-from nukspur.waves import WaveError  # noqa: E402
+from nukspur.waves import WaveError, crossings, read_table  # noqa: E402
 
 # PLACEMENT
 PHASE_TOLERANCE = 5e-12
+HIGH_TOLERANCE = 5e-12         # the settling run's feedback pulse against the transistor chain's
 
 # STEPS
 # The settling run has no tank, so a coarser step serves and the pump edges set their own steps. Its largest step
@@ -304,20 +305,36 @@ def transistor_edges(table, vdd, start, end, feedback=True):
     fb = t_fb[t_fb > RESET_RELEASE]
     if len(fb) < 3:
         raise BenchError(f"only {len(fb)} feedback edges on transistors after the logic's reset")
-    return found | {"fb": fb, "last_ratio": np.diff(fb[-2:])[0] / period}
+    return found | {"fb": fb, "last_ratio": np.diff(fb[-2:])[0] / period,
+                    "fb_high": fb_high(table, vdd, RESET_RELEASE, end)}
 
 
-def counted_logic(folder, plusargs, edges, placement):
+def fb_high(table, vdd, start, end):
+    """Mean time ck_fb stays high, over its pulses that rise between start and end, s."""
+    wave = read_table(table, ["ck_fb"])
+    rises = crossings(wave["time"], wave["ck_fb"], vdd / 2)
+    falls = crossings(wave["time"], wave["ck_fb"], vdd / 2, rising=False)
+    rises = rises[(rises > start) & (rises < end)]
+    after = np.searchsorted(falls, rises)
+    kept = after < len(falls)
+    if kept.sum() < 2:
+        raise BenchError(f"only {kept.sum()} whole feedback pulses between {start * 1e9:g} and {end * 1e9:g} ns")
+    return float(np.mean(falls[after[kept]] - rises[kept]))
+
+
+def counted_logic(folder, plusargs, edges, placement, high):
     """The counting chain's logic image and its arguments, placed on the transistor chain's feedback edges.
 
     A feedback edge of the settling run reaches the PFD placement (s) after the divider-input edge that launches it.
-    The stand-in launches each listed edge on the divider-input edge nearest the transistor edge less placement.
+    The stand-in launches each listed edge on the divider-input edge nearest the transistor edge less placement,
+    and holds it high for high (s).
     """
     half = edges["period"] / 2
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fb_edges.txt").write_text("".join(f"{(edge - placement - half) * 1e12:.3f}\n" for edge in edges["fb"]))
     vvp = build_logic(folder, "counted", COUNTED_TOP, [str(ROOT / "benches/standins/standin_top.v")])
-    return vvp, [*plusargs, "+fb_edges=./fb_edges.txt", f"+log_offset_ps={placement * 1e12:.3f}"]
+    return vvp, [*plusargs, "+fb_edges=./fb_edges.txt", f"+log_offset_ps={placement * 1e12:.3f}",
+                 f"+fb_high_ps={high * 1e12:.3f}"]
 
 
 def oscillator_phase(edges, placement):
@@ -429,10 +446,14 @@ def main():
         fitted_osc = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}",
                       "osc_vprop": f"{edges['vprop']:.6f}", "osc_kvi": f"{preset['kvi']:.6g}",
                       "osc_kvp": f"{preset['kvp']:.6g}"}
+        # The feedback pulse's width is matched too: in the open loop ck_fb's falls slide past ck_ref's rises, and
+        # where a fall met a rise in another order than on transistors, the FCW handshake and the MASH's first
+        # ratio differed (at ss, with the stand-in's two divider-input periods against the chain's 1.03 ns).
         placement, shift, opened = LOGIC_DELAY + BRIDGE_DELAY + FB_BUFFER_DELAY, 0.0, []
+        high = edges["fb_high"]
         first_moved = switch + 4.8e-9
         for _ in range(OPEN_TRIES):
-            counted = counted_logic(folder, plusargs, edges, placement)
+            counted = counted_logic(folder, plusargs, edges, placement, high)
             base = fitted_osc | codes | {"tmax": f"{SETTLE_STEP:.6g}", "ref_delay": f"{REF_DELAY:.6g}",
                                          "osc_phase": f"{oscillator_phase(edges, placement):.6f}"}
             write_move(folder, first_moved + shift)
@@ -443,15 +464,19 @@ def main():
                 raise BenchError(f"the MASH starts at {start * 1e9:.1f} ns, too late for the loop to close at "
                                  f"{CLOSE * 1e9:g} ns")
             _, moved = fb_difference(folder / "loop.txt", vdd, edges["fb"], ALIGN_FROM, ALIGN_END)
+            high_err = fb_high(folder / "loop.txt", vdd, RESET_RELEASE, ALIGN_END) - edges["fb_high"]
             opened.append((open_phase(folder / "loop.txt", vdd, start, OPEN_END, folder / "chain_counts.txt"),
-                           moved.mean()))
-            if abs(opened[-1][0] - PHASE_ERROR) < PHASE_TOLERANCE and abs(opened[-1][1]) < 1e-12:
+                           moved.mean(), high_err))
+            if abs(opened[-1][0] - PHASE_ERROR) < PHASE_TOLERANCE and abs(opened[-1][1]) < 1e-12 \
+                    and abs(high_err) < HIGH_TOLERANCE:
                 break
             placement += opened[-1][1]
+            high -= high_err
             shift = (shift + opened[-1][0] - PHASE_ERROR) % (1 / F_REF)
         else:
-            raise BenchError("the open loop's phase and edges did not settle at the placements tried: "
-                             + ", ".join(f"{phase * 1e12:.1f} ps and {edge * 1e12:.1f} ps" for phase, edge in opened))
+            raise BenchError("the open loop's phase, edges and pulse width did not settle at the placements tried: "
+                             + ", ".join(f"{phase * 1e12:.1f}, {edge * 1e12:.1f} and {width * 1e12:.1f} ps"
+                                         for phase, edge, width in opened))
         close = close_time(first_moved + shift)
         if pipelined:
             write_move(here, first_moved + shift, close)
@@ -476,6 +501,8 @@ def main():
     print(f"open_last_ratio = {edges['last_ratio']:.4f}")
     print(f"open_phase_ps = {opened[-1][0] * 1e12:.2f}")
     print(f"open_edge_err_ps = {opened[-1][1] * 1e12:.2f}")
+    print(f"open_fb_high_ps = {edges['fb_high'] * 1e12:.2f}")
+    print(f"open_fb_high_err_ps = {opened[-1][2] * 1e12:.2f}")
     print(f"open_runs = {len(opened)}")
     print(f"chain_placement_ps = {placement * 1e12:.2f}")
     print(f"mash_start_ns = {start * 1e9:.3f}")
@@ -504,7 +531,7 @@ def main():
     fitting.start()
     write_move(folder / "settle", moved["first"], close)
     settling = Run(write_deck(folder / "settle", "settle", "loop.sp", settle_params, FITTED_FIRST, FITTED_LEVELS,
-                              counted_logic(folder / "settle", plusargs, edges, placement), COUNTED_RIG,
+                              counted_logic(folder / "settle", plusargs, edges, placement, high), COUNTED_RIG,
                               SETTLE_OPTIONS, move_control(switch, vdd)))
     # The spine stays out of the transistor run, whose CPU a point it raised by two thirds, so its own supply
     # current is read from the drawn divider driving it at the channel, meanwhile.

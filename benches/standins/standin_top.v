@@ -19,6 +19,7 @@ module standin_top (digital_in, digital_out);
   reg  [5:0] cycles;
   reg  [5:0] period;
   integer    high_cycles;
+  real       high_ps;
   integer    counts_file;
   integer    edges_file;
   integer    listed;
@@ -35,6 +36,8 @@ module standin_top (digital_in, digital_out);
     cycles = 6'd0;
     period = 6'd23;
     if (!$value$plusargs("fb_high=%d", high_cycles)) high_cycles = 2;
+    // A pulse width in ps, where given, takes the place of the count of divider-input periods.
+    if (!$value$plusargs("fb_high_ps=%f", high_ps)) high_ps = 0.0;
     if (!$value$plusargs("log_offset_ps=%f", log_offset)) log_offset = 0.0;
     counts_file = $fopen("chain_counts.txt", "w");
     edges_file = 0;
@@ -56,6 +59,7 @@ module standin_top (digital_in, digital_out);
   task launch;
     begin
       ck_fb  <= 1'b1;
+      if (high_ps > 0.0) ck_fb <= #(high_ps) 1'b0;
       period <= 6'd16 + {2'b0, mod};
       cycles <= 6'd0;
       // Each line holds the time of a feedback edge as the loop sees it and the ck_in periods it ends.
@@ -70,12 +74,12 @@ module standin_top (digital_in, digital_out);
       if ($realtime >= next_listed) begin
         launch();
         read_listed();
-      end else if (cycles + 6'd1 == high_cycles) ck_fb <= 1'b0;
+      end else if (high_ps <= 0.0 && cycles + 6'd1 == high_cycles) ck_fb <= 1'b0;
     end else if (cycles + 6'd1 >= period) begin
       launch();
     end else begin
       cycles <= cycles + 6'd1;
-      if (cycles + 6'd1 == high_cycles) ck_fb <= 1'b0;
+      if (high_ps <= 0.0 && cycles + 6'd1 == high_cycles) ck_fb <= 1'b0;
     end
   end
 
