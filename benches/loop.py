@@ -113,13 +113,30 @@ def initial_solution(log):
     return found
 
 
-def start_guess(folder, codes, tmax, plusargs):
+def start_guess(folder, codes, tmax, plusargs, oscillator):
     """A short run of the transistor loop at the preset with device bypass, whose initial solution gives the node
-    guesses."""
+    guesses. The oscillator's and the divider's nodes start from the search's last run at the same preset: at ff,
+    -40 C the loop's operating point failed without them and fell to a transient operating point of over 25
+    minutes, and with them true gmin stepping converged."""
+    guesses = [f"v({node})={value:.9g}" for node, value in oscillator.items()]
     return write_deck(folder, "start", "loop.sp", codes | {
         "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{START_RUN:.6g}", "t_close": "1"},
         (), TRANSISTOR_LEVELS, (build_logic(folder, "logic", LOGIC_TOP), plusargs),
-        lines=TRANSISTOR_START + [".option bypass=1"])
+        lines=TRANSISTOR_START + [".option bypass=1"]
+        + [(".nodeset " if k == 0 else "+ ") + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)])
+
+
+def oscillator_guess(log):
+    """The tank's, the oscillator's and the divider's node voltages from a search run's initial solution, named as
+    in the loop, less the divider latch that the loop's decks hold."""
+    found = initial_solution(log.read_text(errors="replace"))
+    held = {"xqdiv.l1p", "xqdiv.l1n"}
+    guesses = {("xloop." + node if "." in node else node): value for node, value in found.items()
+               if node.split(".")[0] in ("xvco", "xcoil", "xqdiv") and node not in held}
+    guesses |= {node: found[node] for node in ("tp", "tn") if node in found}
+    if not guesses:
+        raise BenchError(f"{log} holds no oscillator node in its initial solution")
+    return guesses
 
 
 def nodeset(path, held):
@@ -400,7 +417,8 @@ def main():
     held_err = max(abs(BIAS[name] - started[name]) for name in BIAS_NODES + BIAS_PORTS)
     preset = search(folder, f_target, tmax)
     codes = band_params(preset["band"]) | {"vint_set": f"{preset['vint']:.6f}", "vprop_set": f"{preset['vcm']:.6f}"}
-    run_decks([start_guess(folder / "start", codes, tmax, plusargs)])
+    oscillator = oscillator_guess(folder / f"search{preset['runs'] - 1}.log")
+    run_decks([start_guess(folder / "start", codes, tmax, plusargs, oscillator)])
     held = {f"xloop.xbias.{node}" for node in BIAS_NODES} | {f"xloop.{port}" for port in BIAS_PORTS}
     NODESET.extend(nodeset(folder / "start" / "start.sp", held | {"vint", "vprop", "xloop.xqdiv.l1p",
                                                                     "xloop.xqdiv.l1n"}))
