@@ -433,8 +433,8 @@ Integral pump's replica loop against the transistor run's trim
    behind 200 k on V_int, the one new slow node there. The transistor run's trim switch moves V_int by a few
    millivolts at 23 ns, and that filter then pulls V_int back over hundreds of nanoseconds, which the settling
    run, started at the trimmed V_int, never sees. The replica loop was taken out of ``cp_int`` before the
-   sign-off run, so the pump row keeps the earlier cell's figures; the run that follows shows whether this was
-   the cause.
+   sign-off run, so the pump row keeps the earlier cell's figures. The runs that followed drifted the same way
+   without it, so it was not the cause (next notes).
 
 Chain's start-up edge in the model's ratio deck
    With the chain's converter tail and modout stage widened for the slow-cold crossing, the model's chain deck saw
@@ -452,3 +452,38 @@ Chain fit's count at ss
    delays agree; a count off by one in both runs parts the delays by the two periods' difference, 19 ps, so the
    pair is unique. Run through the fit with the sign-off's settings at tt, ss and ff, the chain's delay reads
    368, 498 and 293 ps, and every ratio of the ratio deck is counted as asked.
+
+Stand-in chain's edge against the chain's buffer
+   With the replica loop out, the transistor cycles still drifted from the settling run by about 1.5 ps a cycle at
+   tt (31.8 ps after 20 cycles, ``signoff sim`` of 1777a73). The settling run's stand-in chain drove ``ck_fb``
+   through 100 ohm, an edge of about 40 ps, while the transistor chain's kit buffer, since the level gave
+   ``ck_fb`` its 15 fF wire load, rises in about 150 ps. The first proportional pulse after the close moved V_prop
+   by 41 mV on transistors and by 50 mV in the settling run, for the same feedback edge at vdd/2. That run's
+   settling deck, rerun alone to 20 cycles with 200 fF of varactor load on V_prop and 150 fF on V_int, drifted as
+   before; rerun with the kit buffer in the stand-in (its 135 ps taken into the placement), its 20 cycles stayed
+   within 7.0 ps of the transistor run. The stand-in now drives ``ck_fb`` through the same buffer, and the
+   placement's first guess carries its delay.
+
+MASH's first ratio at ss
+   At ss 13 of the 20 transistor ratios differed from the settling run's, from the MASH's first cycle (24 on
+   transistors, 25 in the settling run), and the edges parted by one divider-input period. The settling run's
+   logic was clocked by the stand-in's launch, 0.53 ns before the ``ck_fb`` that the loop sees, and the stand-in
+   held its pulse for two divider-input periods (0.85 ns at ss) against the chain's 1.03 ns. In the open loop
+   ``ck_fb``'s falls slide past ``ck_ref``'s rises, and at 27.5 ns a fall came 50 ps before a rise in the
+   settling run and 130 ps after it on transistors, so the FCW handshake's crossings differed. Clocking the logic
+   by the loop's ``ck_fb`` alone did not help (same 13 ratios). The stand-in now also holds its pulse for the
+   transistor chain's width, read from the open transistor table and matched in the open runs within 5 ps.
+
+Start run's operating point at ff and -40 C
+   With the loop's cells of this round the start run's operating point at ff (1.89 V, -40 C) failed again with
+   bypass (singular matrix at a varactor's internal node) and fell to a transient operating point that had run
+   25 minutes of CPU when it was stopped; in the clean-clone run of b262f45 the loop bench at ff passed its 90
+   minutes. The start run now takes the tank's, the oscillator's and the divider's nodes from the search's last
+   run at the same band and V_int as ``.nodeset``; with them true gmin stepping converged in seconds.
+
+Quadrature bench's operating point at ff
+   The quad deck, which holds the bias cell, failed gmin and source stepping at ff (1.89 V, -40 C) under the
+   sign-off's settings and fell to a transient operating point; the clean-clone run of b262f45 timed out there
+   and on one tt sample. A starting guess for the bias alone did not help; a 1 Tohm shunt on every node
+   (``rshunt``) lets source stepping finish in 8 s.
+
