@@ -158,8 +158,8 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    bench prints the largest difference between the held values and that started state (`bias_held_err_mv`). A
    search on the transistor oscillator (30 fF on each phase in place of the spine and the chain) finds the band
    and V_int at the channel, FCW = 47 + 1/64. A 1.1 ns run of the whole loop at that preset with
-   device bypass gives every node a starting guess (`.nodeset`), from which each transistor run solves its own
-   operating point with bypass off.
+   device bypass, started from the search's last run's tank, oscillator and divider nodes, gives every node a
+   starting guess (`.nodeset`), from which each transistor run solves its own operating point with bypass off.
 2. **Transistor run, open first.** The whole loop on transistors starts from the search's preset with the pumps
    off and the reference's edges at 2 ns + k·10 ns, while four steps of the search's deck give K_vi and K_vp. At
    23 ns the run writes its table, which gives its own tank's frequency over one reference period (13 to 23 ns),
@@ -171,14 +171,16 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
 3. **Placement.** The settling run's oscillator is an XSPICE oscillator linear in V_int and V_prop, at the
    transistor tank's frequency, with an initial phase that puts its edges on the transistor chain's. The counting
    chain inside the logic's co-simulation launches its first edges on the transistor chain's own edge times, then
-   counts 16 + `mod`. Every run moves the reference once, just after its fall near 87 ns: the next rise comes late
+   counts 16 + `mod`; it drives `ck_fb` through the transistor chain's own kit buffer and holds each pulse for the
+   transistor chain's width, read from the open table, and the logic is clocked by the `ck_fb` that the loop sees,
+   as on transistors. Every run moves the reference once, just after its fall near 87 ns: the next rise comes late
    by a shift below one period, so one period stretches and none is cut short. Fitted open runs repeat until their
-   feedback edges sit within 1 ps of the transistor's and the reference leads the feedback edge by 50 ps ±5 ps at
-   the close. The transistor run stops at the move, reads the shift from a file and goes on, so it never waits
+   feedback edges sit within 1 ps of the transistor's, their pulses within 5 ps of its width, and the reference
+   leads the feedback edge by 50 ps ±5 ps at the close. The transistor run stops at the move, reads the shift from a file and goes on, so it never waits
    when the placement is done first.
-4. **Settling run and transistor cycles, side by side.** Both close on the reference's falling edge nearest
-   115 ns, once the FCW handshake has landed (about 102 ns), so that the PFD leaves reset half a period from any
-   reference edge.
+4. **Settling run and transistor cycles, side by side.** Both close on the reference source's rise nearest
+   115 ns (`ck_ref`'s fall, as the buffer inverts), once the FCW handshake has landed (about 102 ns), so that the
+   PFD leaves reset half a period from any rising edge of `ck_ref`.
    The settling run (transistor reference buffer, PFD, pumps with the DAC, filter, bias and kit buffers; fitted
    oscillator and dividers) runs 3.2 us, and its last 128 cycles, whole periods of the channel's MASH pattern,
    give the phase (mean), the frequency (least-squares slope, with its standard error) and the line at f_SC
