@@ -20,8 +20,11 @@ cwbn vbn_cml 0 25f
 xdec vbn_cml 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * The sign-off's ngspice settings failed the deck's operating point at ff (gmin and source stepping, then a
 * transient operating point of over ten minutes), with this guess alone too. A 1 Tohm shunt on every node lets
-* source stepping finish, in 8 s at ff, -40 C and 1.89 V.
+* source stepping finish, in 8 s at ff, -40 C and 1.89 V. One mismatch sample at tt still failed every stepping
+* with the divider's outputs at their metastable middle, where the spine and the chain have their whole gain, so
+* the outputs start from a guess at the rails too.
 .nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
+.nodeset v(i)={vdd} v(ib)=0 v(q)={vdd} v(qb)=0
 .option rshunt=1e12
 
 * DIVIDER AND CHAIN
