@@ -35,88 +35,76 @@ setup at the slow corner, so no bench of the sign-off runs it. What is not met s
 
 ## Results
 
-The last sign-off that ran to its end is that of commit 9666178, whose table follows. The circuits have changed
-since (bias, DAC, chain cells, divider converters, wire loads, the divider's extraction in the loop), and two
-clean-clone runs of the new circuits were stopped part-way (below), so the table no longer describes the present
-cells. `doc/design_notes.rst` records what those runs found.
-
-### Partial runs of the present circuits
-
-Both runs are `signoff run signoff/nukspur.toml` in a clean clone, stopped part-way. Model means the real-number
-model with its blocks fitted on the schematics at the corner; the budget's random jitter is an estimate from
-`.noise` device noise and the oscillator's simulated impulse sensitivity.
-
-| Figure | tt | ss | ff | Run, source |
-|---|---|---|---|---|
-| Closed-loop bandwidth (MHz) | 2.089 | not printed | 1.948 | 8173abb, model |
-| Phase margin (deg) | 58.8 | not printed | 56.0 | 8173abb, model |
-| Cold start to lock (us) | 6.52 | not printed | 6.11 | 8173abb, model |
-| Hop relock (us) | 2.73 | not printed | 2.48 | 8173abb, model |
-| Worst spur after calibration (dBc) | < −49.8 (bound) | not printed | < −51.0 (bound) | 8173abb, model |
-| One DAC LSB alone at f_REF/64 (dBc) | −63.9 | | −64.7 | 8173abb, model |
-| Random jitter (ps rms) | 0.47 | 0.62 | 0.35 | 8173abb, budget (estimate) |
-| Random and MASH jitter (ps rms) | 5.94 | 4.31 | 6.10 | 8173abb, budget (estimate) |
-| In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | −103.0 | −100.1 | −105.4 | 8173abb, budget (estimate) |
-| Transistor edges from the settling run's (ps) | 34.4 | 426 | not reached | 8173abb, loop, transistors |
-| Same, with the enable at ck_ref's fall (ps) | 31.8 | 427 | not run | b505651, `signoff sim` loop, transistors |
-| Loop and spine power (mW) | 36.8 | 31.3 | | 6ea4a0b, loop (transistors) and spine run |
-| Spacing error, 12 of 20 samples at tt (ps) | 7.9 to 14.6 | | | 8173abb, quad, extracted divider and schematic spine |
-| Duty error, the same samples (%) | 1.1 to 2.8 | | | 8173abb, quad, extracted divider and schematic spine |
-
-The model bench at ss stopped in the chain fit, whose operating point failed under the sign-off's settings; the
-fix (a starting guess for the bias) was run through the fit alone at tt, ss and ff, not through the bench. The
-transistor cycles no longer agree with the settling run, so the lock rows are withheld; the cause is not found.
-
-### Sign-off run of commit 9666178
-
-
-Every figure in the table comes from one `signoff run signoff/nukspur.toml` in a clean clone (the run that
-`.ci/run` makes) of commit 9666178, read from its benches' logs, except where a cell names commit 425d0a9, at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and
-capacitors high) and ff (1.89 V, −40 °C, low). Schematic means the hand-written cells with junction areas and
-stated wire loads; the loop's benches simulate every block as schematic, the drawn divider included (its own
-extracted figures are below). Model means the real-number model with its blocks fitted on the schematic at the
-corner. Random jitter is an estimate from `.noise` device noise and the oscillator's simulated impulse
-sensitivity. That run failed: the model bench at ff passed its 35-minute limit, beside the loop benches, after
-printing its bandwidth and margin, and the chain bench was still running when the run was read. The cells marked
-425d0a9 come from the run of that commit, whose chain and model benches are the same as 9666178's. The commit
-after 9666178 raises the model, budget and oscillator benches' limits and runs the settling run at the transistor
-run's priority again; no sign-off has run on it.
+Every figure below comes from one clean-clone `.ci/run` of commit 63ff54f (`signoff run signoff/nukspur.toml`,
+46 minutes for the whole job on eight cores), read from its report and its benches' logs, at the corners of the
+locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C,
+low), and at the crossings where a row names one. That run ended `SIGNOFF OPEN`: every row that failed stands in
+`signoff/pending`. Schematic means the hand-written cells with junction areas and stated wire loads; every bench
+of the loop simulates the drawn divider from its extraction. Model means the real-number model with its blocks
+fitted on the schematics at the corner. Random jitter is an estimate from `.noise` device noise and the
+oscillator's simulated impulse sensitivity.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency reached (GHz) | ≤ 4.60 | 4.223 | 4.004 | 4.462 | osc, schematic |
-| Highest frequency reached (GHz) | ≥ 4.80 | 5.448 | 5.253 | 5.624 | osc, schematic |
-| Least band overlap (share of a step) | ≥ 0.3334 | 0.771 | 0.385 | 0.890 | osc, schematic |
-| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic |
-| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 76.5, 79.7 | 65.8, 68.5 | 68.0, 70.7 | osc, schematic |
-| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
-| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic (425d0a9) |
-| Chain slack on the first cell's modulus input (ps) | > 0 | 133 | 19 | 196 | chain, schematic (425d0a9) |
-| Phase error held, last 128 cycles (ps) | ≤ 20 | 4.98 | 3.68 | 11.61 | loop, settling run agreed by transistors |
-| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.72 ± 1.67 | 0.36 ± 1.21 | 1.07 ± 1.77 | loop, settling run agreed by transistors |
+| Lowest frequency reached (GHz) | ≤ 4.60 | 4.207 | 3.990 | 4.443 | osc, schematic |
+| Highest frequency reached (GHz) | ≥ 4.80 | 5.413 | 5.221 | 5.587 | osc, schematic |
+| Least band overlap (share of a step) | ≥ 0.3334 | 0.776 | 0.393 | 0.898 | osc, schematic |
+| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.877 | 0.624 | 0.897 | osc, schematic |
+| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 77.1, 80.4 | 66.9, 69.6 | 68.2, 71.1 | osc, schematic |
+| Phase error held, last 128 cycles (ps) | ≤ 20 | 16.77 | 12.02 | withheld (−21.8) | loop, settling run agreed by transistors |
+| Frequency error, last 128 cycles (ppm) | ≤ 10 | 1.76 ± 1.64 | 0.49 ± 1.18 | withheld (0.33 ± 1.66) | loop, settling run agreed by transistors |
+| Largest transistor edge from the settling run's, 20 cycles (ps) | ≤ 10 (bench) | 6.63 | 7.48 | 12.17 | loop, transistors against settling run |
 | Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors |
 | V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors |
-| Largest transistor edge from the settling run's (ps) | ≤ 10 | 4.70 | 5.03 | 6.03 | loop, transistors against settling run |
-| Model against transistors after the step (% of 50 ps) | ≤ 20 | 10.3 | 15.0 | 8.5 | loop, model against transistors |
-| Loop power without the spine (mW) | | 15.2 | 12.1 | 19.1 | loop, transistors |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.087 | 1.720 | 1.942 | model, schematic fits |
-| Phase margin (deg) | ≥ 55 | 58.9 | 59.5 | 55.9 | model, schematic fits |
-| Cold start to lock (us) | ≤ 10 | 5.69 | 7.06 | 6.31 (425d0a9) | model, schematic fits |
-| Hop relock (us) | ≤ 3 | 2.56 | 4.96 | 2.48 (425d0a9) | model, schematic fits |
-| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | −46.38 | −45.19 | −46.61 (425d0a9) | model, schematic fits |
-| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.80 | 1.02 | 0.58 | budget, schematic fits and `.noise` (estimate) |
-| Random and MASH quantization jitter (ps rms) | ≤ 1.5 (stretch) | 4.39 | 3.30 | 4.49 | budget, schematic fits and `.noise` (estimate) |
-| Logic bench cases failed, of 13 | 0 | 0 | | | logic, model at tt |
-| Outputs unknown after reset | 0 | 0 | | | reset, Icarus |
+| Model against transistors after the step (% of 50 ps) | ≤ 20 | 9.78 | 15.03 | not printed | loop, model against transistors |
+| Loop and spine power (mW) | ≤ 90 at tt | 36.69 | 31.23 | 42.76 | loop, transistors, and spine run |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.089 | 1.698 | 1.948 | model |
+| Phase margin (deg) | ≥ 55 | 58.8 | 59.6 | 56.0 | model |
+| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.52 | not printed (6.51 to 10 ppm) | 6.11 | model |
+| Hop relock with stored codes (µs) | ≤ 3 | 2.73 | 5.69 (2.81 to 10 ppm) | 2.48 | model |
+| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | < −49.81 (bound) | −51.28 | < −51.00 (bound) | model |
+| One DAC LSB alone at f_REF/64 (dBc) | | −63.87 | −63.67 | −64.72 | model |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.471 | 0.615 | 0.347 | budget (estimate) |
+| Random and MASH jitter (ps rms) | ≤ 1.5 (stretch) | 5.94 | 4.31 | 6.10 | budget (estimate) |
+| In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | | −103.0 | −100.1 | −105.4 | budget (estimate) |
+| Spacing error at the lane taps, nominal (ps) | ≤ 3 | 5.68 | 8.11 | 3.76 | quad, extracted divider, schematic spine |
+| Duty error at the lane taps, nominal (%) | ≤ 2 | 0.11 | 1.77 | 0.24 | quad, extracted divider, schematic spine |
+| Spacing error, 19 of 20 mismatch samples (ps) | ≤ 3 (mean + 3σ) | 7.77 to 14.53 | | | quad, extracted divider, schematic spine |
+| Duty error, the same samples (%) | ≤ 2 (mean + 3σ) | 1.13 to 2.76 | | | quad, extracted divider, schematic spine |
+| Integral pump's mismatch over V_int with the PFD (%) | ≤ 1.5 | 4.58 | 7.95 | 2.28 | pump, schematic |
+| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
+| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
+| Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 148 | 47 | 206 | chain, schematic |
+| Bias start, supply at 95 % to CML current within 1 % (ns) | ≤ 500 (own row) | 208 | 316 | 190 | bias, schematic |
+| Logic bench cases failed | 0 | 0 | | | logic, model at tt |
+| Logic outputs unknown after reset | 0 | 0 | | | reset, Icarus |
 
-The hop at ss relocks to 10 ppm in 3.04 us, but its phase takes until 4.96 us to hold within 20 ps, against the
-3 us row. A model bench run at ss with the undrawn divider's smaller converters, whose delay was about 150 ps
-shorter there, read 3.04 us. It stands in `signoff/pending`, with the power row, which waits for the clock spine, and the rows of the
-spine, the mismatch bench and the flow. The random jitter is met at every corner. With the MASH's quantization
-jitter added it reads 3.3 to 4.5 ps against the 1.5 ps stretch row, since the MASH 1-1's phase error passes the
-2 MHz loop. After calibration the worst spur is the MASH's own line; the coupling fitted on the imbalanced
-oscillator stays at −94 dBc or below, and the DAC's full scale is 6,000 to 9,500 times it (`dac_coupling_ratio`),
-since ten times would need an LSB under one electron. `doc/design_notes.rst` gives what is known of each.
+At the crossings of the range the chain counts every ratio with 4.7 ps of slack at ss and −40 °C and 172 ps at ff,
+125 °C and 1.71 V, the reference buffer's fall share reads 0.010 and 0.017, and the bias starts in 224 and 418 ns.
+The jitter budget's aim for the filtered bias lines, random jitter at most 0.6 ps at tt, is met (0.471 ps). The
+bias's share through both pumps reads −105.2 dBc/Hz in band at tt against the pumps' own −107.8 dBc/Hz, so it
+still lies above them, not well under as aimed; the total in band is −103.0 dBc/Hz. The MASH's own term in the
+budget is within 2 % of the model's record of the same MASH at every corner.
+
+What is not met, each with its reason in `signoff/pending`:
+
+- **Lock at ff.** The settling run holds −21.8 ps there, and its 20 transistor cycles stay within 12.2 ps of it
+  against the bench's 10 ps, so the phase and frequency are withheld, and the model's agreement run is not
+  printed at ff. The cause of the ff parting is not found.
+- **Model at ss.** The model's phase error in lock sits at −14 to −22 ps on 46 + 1/64 at ss, so the cold start
+  holds 10 ppm after 6.51 µs but never the 20 ps bound before its window ends, and the hop holds it only from
+  5.69 µs.
+- **Pump mismatch** of `cp_int` with the PFD, 2.3 to 7.9 %, after four recorded attempts.
+- **Quadrature spacing** at the lane taps, and the duty cycle over the mismatch samples: in lock the idle counter
+  loads Q less than the running first cell loads I. One mismatch sample's operating point did not converge and
+  timed out; a starting guess at the divider's outputs, added after the run, lets it finish (9.19 ps, 2.34 %,
+  run alone).
+- **Total jitter** with the MASH's quantization, 4.3 to 6.1 ps against the 1.5 ps stretch row.
+- **The logic's flow**, which no bench of the sign-off runs (85 minutes on three cores; setup −7.8 ns slow).
+- Calibration is worse than the DAC off on some channels: by up to 1.05 and 4.19 dB on resolved lines at tt and
+  ss (`spur_cal_gain_min_db`; at ff every resolved line improves by 1.15 dB or more), and by up to 3.13, 4.19
+  and 3.96 dB at tt, ss and ff counting bounds (`spur_cal_excess_db`), on lines at the MASH's level near
+  −50 dBc, where the coupling alone reads −96.2, −93.9 and −98.3 dBc.
 
 The lock plot (`doc/plots/lock.png`, drawn by `scripts/plot_lock.py` from this run's tt loop folder) shows the
 settling run and the transistor cycles on one time axis, and `doc/plots/phase_noise_tt.png`
@@ -137,14 +125,14 @@ divider's current from 2.60 to 3.40 mA at tt (schematic, 4.18 mA extracted). The
 current there as 66 and 136 uA, from the bias before its redesign, which now gives 65.1 and 151.8 uA. The loop's
 benches simulate the extraction.
 
-| Figure (sign-off run of commit 425d0a9, extracted) | Limit | tt | ss | ff |
+| Figure (`.ci/run` of commit 63ff54f, `signoff/qdiv.toml`, extracted) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Quadrature error at 4.60 GHz (ps) | ≤ 1.0 | 0.501 | 0.267 | 0.378 |
-| Quadrature error at 4.80 GHz (ps) | ≤ 1.0 | 0.529 | 0.286 | 0.365 |
-| Area (um²), extracted wiring (fF) | | 25,874, 612 | | |
+| Quadrature error, worse of 4.60 and 4.80 GHz (ps) | ≤ 1.0 | 0.429 | 0.575 | 0.371 |
+| Same at ss, −40 °C, 66 uA, and at ff, 125 °C, 1.71 V, 136 uA (ps) | ≤ 1.0 | | 0.806 | 0.230 |
+| Area (um²), extracted wiring (fF) | | 25,958, 616 | | |
 
-DRC (KLayout and Magic), LVS and extraction are clean. The planted fault `tests/faults/qdiv_wire.patch` runs
-output i on 45 um of extra metal and is caught (quadrature 4.57, 10.92 and 3.61 ps at tt, ss and ff in the same run). The layout plot is
+DRC, LVS (65 devices, 9 ports) and extraction are clean. The planted fault `tests/faults/qdiv_wire.patch` runs
+output i on 45 um of extra metal and is caught (quadrature 3.08 to 5.84 ps in the same run). The layout plot is
 `doc/plots/qdiv_layout.png`.
 
 ## How the loop is judged
@@ -207,32 +195,30 @@ it read 5.6 ps against the 1 ps allowed, for a 10 % saving of CPU, so bypass is 
 
 ## Simulation time
 
-Wall time of each bench in the sign-off run of commit 9666178, read from its files' times, with the benches sharing eight
-cores (one thread a run, at most eight benches at once), and CPU time where the bench prints it:
+Wall time of each bench in the clean-clone `.ci/run` of commit 63ff54f, read from its files' times, with the
+benches sharing eight cores (one thread a run), and CPU time where the bench prints it. The whole job took 46
+minutes: 4.6 for the build and tests, 36 for the specification's runs, 6 for the planted faults.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Oscillator, 32 bands at three V_int, three decks side by side | 18.4 min | 19.4 min | 27.9 min |
-| Chain at 4.8 GHz, 235 ns at an 8 ps step (425d0a9) | 5.5 min | 5.0 min | 6.5 min |
-| Reference buffer | 3.8 min | 3.7 min | 4.2 min |
-| Model: block fits, model runs and the calibrated sweep | 29.8 min (918 s CPU) | 27.7 min (881 s CPU) | over 35 min, stopped |
-| Jitter budget: impulse sensitivity, .noise and fits | 18.0 min (496 s CPU) | 19.3 min (526 s CPU) | 21.3 min (589 s CPU) |
-| Logic around the model, 3.0 million model cycles | 6.0 min (331 s CPU) |  |  |
-| Loop bench, whole | 50.6 min | 49.5 min | 51.9 min |
-| Loop: settling run, 3.315 us, points and CPU | 104,499, 1,106 s | 98,550, 1,033 s | 108,765, 1,141 s |
-| Loop: transistor run, 320 ns from the start, points and CPU | 60,827, 1,946 s | 60,827, 1,771 s | 63,653, 2,434 s |
+| Oscillator, 32 bands at three V_int | 15.0 min | 15.1 min | 15.4 min |
+| Model: block fits, model runs and the calibrated sweep | 18.9 min (725 s CPU) | 18.9 min (703 s CPU) | 12.2 min (706 s CPU) |
+| Jitter budget: impulse sensitivity, .noise, fits and the MASH's record | 3.3 min (216 s CPU) | 3.1 min (186 s CPU) | 3.6 min (195 s CPU) |
+| Logic around the model | 6.1 min (365 s CPU) | | |
+| Loop bench, whole | 15.6 min | 15.4 min | 16.1 min |
+| Loop: settling run, 3.315 us, points and CPU | 113,376, 315 s | 103,943, 293 s | 118,512, 334 s |
+| Loop: transistor run, 320 ns from the start, points and CPU | 60,826, 634 s | 60,824, 569 s | 64,244, 748 s |
+| Loop: spine run, CPU | 46 s | 47 s | 48 s |
+| Chain, each corner and crossing | 2.8 min | 2.7 min | 3.0 min |
+| Quadrature, nominal, and each of 19 mismatch samples at tt | 0.9 to 1.2 min | 1.0 min | 1.2 min |
+| Reference buffer, pumps, bias, each | 1.1 min or less | | |
 
-The loop bench starts its transistor run as soon as the search and the 1.1 ns start run have ended, and the
-transistor run measures its own tank, so no separate probe on transistors runs before it. The tank steps at
-T_VCO/40 in the search and in the transistor run (0.2 % slow, the same in both), which cut the transistor run's
-points by a fifth, and the loop closes at 115 ns. The model's fits run at a lower priority beside the
-transistor run, and so do the model and budget benches and the oscillator bench's three decks. Device bypass stays
-off in every transistor run. In the run above the settling run was at the lower priority too and ended after the
-transistor run (design notes), and the oscillator, model and budget benches took two to three times their time
-alone, because about fourteen runs shared the eight cores for the first half hour. The specification's runs took
-59 minutes and the model bench at ff ran past its limit, so that sign-off failed (whole `.ci/run` 67 minutes;
-the planted faults were caught and `signoff/qdiv.toml` passed). The run of 425d0a9 stopped its
-loop benches on a program fault.
+One mismatch sample of the quadrature bench timed out after 20 minutes in its operating point; the starting guess
+added after the run lets it finish in one minute alone. The loop bench starts its transistor run as soon as the
+search and the 1.1 ns start run have ended, and the model's fits run beside it at a lower priority. Device bypass
+stays off in every transistor run. The clean-clone run of b262f45 took 101 minutes and failed: the loop bench at ff
+passed its 90 minutes in the start run's operating point, and the quadrature bench timed out at ff; the design
+notes give both fixes.
 
 ## Commands
 
