@@ -326,56 +326,61 @@ to state 0.
 
 ## Electrical characteristics
 
-The table below is the sign-off run of commit 9666178. The circuits have changed since (bias, DAC, chain cells, divider converters, wire loads, the divider's extraction and the spine), and no sign-off of the present circuits has run to its end; the README lists the figures of the partial runs.
-
 Every row of the specification and of the project's own configuration is listed. Each figure names its run in
-the Run column: 9666178 is `signoff run signoff/nukspur.toml` in a clean clone of commit 9666178, and 425d0a9
-the same for that commit, whose chain and model benches are the same (the run of 9666178 stopped its model bench
-at ff on a time limit and its chain bench was still running when it was read). Schematic means
-the hand-written cells with junction areas and stated wire loads. Model means the real-number model with its blocks
-fitted on the schematics at the corner. The divider's quadrature row is on its extraction (`signoff/qdiv.toml`). The loop rows take the two-run form: the
-settling run (fitted oscillator and dividers) gives the figure, which stands only where 20 reference cycles with
-every block on transistors agree with it.
+the Run column: 63ff54f is the clean-clone `.ci/run` of commit 63ff54f (`signoff run signoff/nukspur.toml`), which ended
+`SIGNOFF OPEN`. Schematic means the hand-written cells with junction areas and stated wire loads; every bench of
+the loop simulates the drawn divider from its extraction. Model means the real-number model with its blocks
+fitted on the schematics at the corner. The divider's own quadrature row is on its extraction
+(`signoff/qdiv.toml`: 0.429, 0.575 and 0.371 ps at tt, ss and ff, 0.806 ps at ss and −40 °C). The loop rows take
+the two-run form: the settling run (fitted oscillator and dividers) gives the figure, which stands only where 20
+reference cycles with every block on transistors agree with it within 10 ps.
 
 | Parameter | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached (GHz) | ≤ 4.60, own row at tt | 4.223 | 4.004 | 4.462 | osc, schematic | 9666178 | met |
-| Highest frequency reached (GHz) | ≥ 4.80, own row at tt | 5.448 | 5.253 | 5.624 | osc, schematic | 9666178 | met |
-| Least band overlap (share of a step) | ≥ 0.3334, own row at tt | 0.771 | 0.385 | 0.890 | osc, schematic | 9666178 | met |
-| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.874 | 0.620 | 0.894 | osc, schematic | 9666178 | met |
-| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | no row | 76.5, 79.7 | 65.8, 68.5 | 68.0, 70.7 | osc, schematic | 9666178 |  |
-| Phase error held, last 128 cycles (ps) | ≤ 20, own row at tt | 4.98 | 3.68 | 11.61 | loop, settling run agreed by transistors | 9666178 | met |
-| Frequency error, last 128 cycles (ppm) | ≤ 10, own row at tt | 0.72 ± 1.67 | 0.36 ± 1.21 | 1.07 ± 1.77 | loop, settling run agreed by transistors | 9666178 | met |
-| Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors | 9666178 | met |
-| V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors | 9666178 | met |
-| Model against transistors after a 50 ps step (%) | ≤ 20 | 10.3 | 15.0 | 8.5 | loop, model against transistors | 9666178 | met |
-| Loop plus spine power (mW) | ≤ 90 at tt | | | | loop, transistors | | not built |
-| Loop power without the spine (mW) | no row | 15.2 | 12.1 | 19.1 | loop, transistors | 9666178 |  |
-| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 5.69 | 7.06 | 6.31 | model | 9666178, ff 425d0a9 | met |
-| Hop relock with stored codes (µs) | ≤ 3 | 2.56 | 4.96 | 2.48 | model | 9666178, ff 425d0a9 | not met at ss |
-| Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | −46.38 | −45.19 | −46.61 | model | 9666178, ff 425d0a9 | met |
-| Same, stretch | ≤ −45 | −46.38 | −45.19 | −46.61 | model | 9666178, ff 425d0a9 | stretch, met |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.087 | 1.720 | 1.942 | model | 9666178 | met |
-| Phase margin (deg) | ≥ 55 | 58.9 | 59.5 | 55.9 | model | 9666178 | met |
-| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 | 0.80 | 1.02 | 0.58 | budget, schematic, estimate from device noise | 9666178 | met |
-| Same, stretch | ≤ 1.2 | 0.80 | 1.02 | 0.58 | budget, schematic, estimate from device noise | 9666178 | stretch |
-| Random and MASH quantization jitter (ps rms) | ≤ 1.5, stretch | 4.39 | 3.30 | 4.49 | budget, schematic, estimate | 9666178 | stretch, not met |
-| Quadrature spacing error at the lane taps (ps) | ≤ 3, corners and 20-sample 3σ | | | | spine, extracted divider | | not built |
-| Duty-cycle error at the lane taps (%) | ≤ 2, corners and 20-sample 3σ | | | | spine, extracted divider | | not built |
-| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic | 9666178 | met |
-| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic | 425d0a9 | met |
-| Chain slack on the first cell's modulus input (ps) | no row | 133 | 19 | 196 | chain, schematic | 425d0a9 |  |
-| Logic bench cases failed | 0 at tt | 0 |  |  | logic, model at tt | 9666178 | met |
-| Logic outputs unknown after reset | 0 | 0 |  |  | reset, Icarus | 9666178 | met |
-| Routing, DRC and antenna violations of the logic | 0 | | | | flow | | not run |
-| Setup and hold slack of the logic, 5 % derate (ns) | ≥ 0 | | | | flow | | not run |
+| Lowest frequency reached (GHz) | ≤ 4.60 | 4.207 | 3.990 | 4.443 | osc, schematic | 63ff54f | met |
+| Highest frequency reached (GHz) | ≥ 4.80 | 5.413 | 5.221 | 5.587 | osc, schematic | 63ff54f | met |
+| Least band overlap (share of a step) | ≥ 0.3334 | 0.776 | 0.393 | 0.898 | osc, schematic | 63ff54f | met |
+| Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.877 | 0.624 | 0.897 | osc, schematic | 63ff54f | met |
+| K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | no row | 77.1, 80.4 | 66.9, 69.6 | 68.2, 71.1 | osc, schematic | 63ff54f |  |
+| Phase error held, last 128 cycles (ps) | ≤ 20, own row at tt | 16.77 | 12.02 | withheld (−21.8) | loop, settling run agreed by transistors | 63ff54f | not met at ff |
+| Frequency error, last 128 cycles (ppm) | ≤ 10, own row at tt | 1.76 ± 1.64 | 0.49 ± 1.18 | withheld (0.33 ± 1.66) | loop, settling run agreed by transistors | 63ff54f | not judged at ff |
+| Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors | 63ff54f | met |
+| V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors | 63ff54f | met |
+| Model against transistors after a 50 ps step (%) | ≤ 20 | 9.78 | 15.03 | not printed | loop, model against transistors | 63ff54f | not judged at ff |
+| Loop plus spine power (mW) | ≤ 90 at tt | 36.69 | 31.23 | 42.76 | loop, transistors, and spine run | 63ff54f | met |
+| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.52 | not printed | 6.11 | model | 63ff54f | not met at ss |
+| Hop relock with stored codes (µs) | ≤ 3 | 2.73 | 5.69 | 2.48 | model | 63ff54f | not met at ss |
+| Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | < −49.81 | −51.28 | < −51.00 | model | 63ff54f | met |
+| Same, stretch | ≤ −45 | < −49.81 | −51.28 | < −51.00 | model | 63ff54f | stretch, met |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.089 | 1.698 | 1.948 | model | 63ff54f | met |
+| Phase margin (deg) | ≥ 55 | 58.8 | 59.6 | 56.0 | model | 63ff54f | met |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 | 0.471 | 0.615 | 0.347 | budget, schematic, estimate from device noise | 63ff54f | met |
+| Same, stretch | ≤ 1.2 | 0.471 | 0.615 | 0.347 | budget, schematic, estimate from device noise | 63ff54f | stretch, met |
+| Random and MASH quantization jitter (ps rms) | ≤ 1.5, stretch | 5.94 | 4.31 | 6.10 | budget, schematic, estimate | 63ff54f | stretch, not met |
+| Quadrature spacing error at the lane taps, nominal (ps) | ≤ 3 | 5.68 | 8.11 | 3.76 | quad, extracted divider, schematic spine | 63ff54f | not met |
+| Same, 19 of 20 mismatch samples at tt (ps) | ≤ 3, mean + 3σ | 7.77 to 14.53 |  |  | quad, extracted divider, schematic spine | 63ff54f | not met |
+| Duty-cycle error at the lane taps, nominal (%) | ≤ 2 | 0.11 | 1.77 | 0.24 | quad, extracted divider, schematic spine | 63ff54f | met |
+| Same, 19 of 20 mismatch samples at tt (%) | ≤ 2, mean + 3σ | 1.13 to 2.76 |  |  | quad, extracted divider, schematic spine | 63ff54f | not met |
+| Integral pump's mismatch with the PFD over V_int (%) | ≤ 1.5 | 4.58 | 7.95 | 2.28 | pump, schematic | 63ff54f | not met |
+| Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic | 63ff54f | met |
+| Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic | 63ff54f | met |
+| Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 148 | 47 | 206 | chain, schematic | 63ff54f | met |
+| Bias start to 1 % of the CML current (ns) | ≤ 500 (own row) | 208 | 316 | 190 | bias, schematic | 63ff54f | met |
+| Logic bench cases failed | 0 at tt | 0 |  |  | logic, model at tt | 63ff54f | met |
+| Logic outputs unknown after reset | 0 | 0 |  |  | reset, Icarus | 63ff54f | met |
+| Routing, DRC and antenna violations of the logic | 0 |  |  |  | flow |  | not run |
+| Setup and hold slack of the logic, 5 % derate (ns) | ≥ 0 |  |  |  | flow |  | not run |
 
 The status column follows the pending list (`signoff/pending`), which holds each open row with its reason:
 
-- The power row needs the clock spine, so the loop bench prints the loop's own power.
-- The hop at ss holds its phase after 4.96 µs (3.04 µs to 10 ppm alone).
-- The spacing and duty rows need the spine, the drawn divider and the mismatch bench.
-- The logic's flow (`flow/`) does not close timing at the slow corner yet (−17.2 ns after global route).
+- At ff the transistor cycles part from the settling run by 12.2 ps, so the lock figures and the model's agreement
+  are withheld there; the settling run alone reads −21.8 ps. The cause is not found.
+- The model's phase error in lock sits at −14 to −22 ps at ss, so the cold start's last window breaks 20 ps and
+  the hop holds it only from 5.69 µs.
+- The integral pump's mismatch stays above 1.5 % after four recorded attempts.
+- Q leads I at the lane taps because the idle counter loads Q less than the running first cell loads I; one
+  mismatch sample timed out in its operating point in that run.
+- The logic's flow does not close setup at the slow corner (−7.8 ns) and takes 85 minutes, so no bench runs it.
 
 Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
 the budget bench combines `.noise` at 16 bias points of the cycle with the oscillator's impulse sensitivity from
@@ -387,21 +392,20 @@ total and is printed beside it.
 ![Band tuning](plots/tuning.png)
 
 Tuning curves of the 32 bands against V_int with V_prop at 0.9 V (osc bench, tt, schematic). The committed plot
-was drawn from the oscillator bench's table at tt in the sign-off run of 9666178. `make plots` redraws it from the
-last sign-off's tt folder.
+was drawn from the oscillator bench's table at tt in the clean-clone run of 63ff54f. `make plots` redraws it from
+the last sign-off's tt folder.
 
 ![Lock transient](plots/lock.png)
 
-Lock at FCW = 47 + 1/64 (loop bench, tt, sign-off run of 90f7350; not yet redrawn). V_int and the PFD error less the MASH's
+Lock at FCW = 47 + 1/64 (loop bench, tt, clean-clone run of 63ff54f). V_int and the PFD error less the MASH's
 accumulated phase are shown for the settling run (oscillator and dividers fitted, schematic) and the transistor
-cycles (every block, schematic) on one time axis. In that run the loop closed at 120 ns, and it now closes at
-115 ns.
+cycles (every block, schematic, divider extracted) on one time axis.
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-Phase noise at the oscillator by source (budget bench, tt, schematic, sign-off run of 9666178), an estimate from device noise.
+Phase noise at the oscillator by source (budget bench, tt, schematic, clean-clone run of 63ff54f), an estimate from device noise.
 The dashed line is the MASH's quantization noise, which is not random noise.
 
 ![Quadrature divider layout](plots/qdiv_layout.png)
 
-The drawn quadrature divider (`layout/qdiv.tcl`, Magic, 25,874 um²), the only block drawn so far.
+The drawn quadrature divider (`layout/qdiv.tcl`, Magic, 25,958 um² in the run of 63ff54f), the only block drawn so far.
