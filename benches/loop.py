@@ -541,7 +541,7 @@ def main():
     # The model's blocks are fitted meanwhile, for its own run from the same start, at a lower priority, since
     # they are needed only after the transistor run.
     point = {"band": preset["band"], "vint": edges["vint"], "vprop": edges["vprop"], "f": edges["f"],
-             "kvi": preset["kvi"], "kvp": preset["kvp"], "vcm": preset["vcm"], "fb_high": edges["fb_high"]}
+             "kvi": preset["kvi"], "kvp": preset["kvp"], "vcm": preset["vcm"]}
     fitted = {}
     fit.NICENESS = BESIDE_NICENESS
     fitting = threading.Thread(target=fit_model, args=(folder / "model", vdd, point | {"preset_vint": preset["vint"]},

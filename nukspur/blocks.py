@@ -610,8 +610,7 @@ def agreement(folder, vdd, point, fitted, transistor):
     transistor's, cycle by cycle from the MASH's first period. The model's ck_ref takes the reference buffer's
     edges on the same source.
 
-    point holds the loop bench's band, V_int and V_prop, the transistor tank's frequency there, the gains, and the
-    transistor chain's feedback pulse width.
+    point holds the loop bench's band, V_int and V_prop, the transistor tank's frequency there, and the gains.
     transistor holds the residues and ratios from the MASH's first period on, and the index of the first closed
     cycle among them. The model's pumps turn on at the same cycle of the MASH, and its open-loop residue is placed
     on the transistor's at the cycle before.
@@ -621,9 +620,6 @@ def agreement(folder, vdd, point, fitted, transistor):
     osc = {"band": point["band"], "k_vi": point["kvi"], "k_vp": point["kvp"], "vcm": point["vcm"],
            "f_bands": f_band * (1 + 0.01 * (point["band"] - np.arange(32)))}
     params = model_params(blocks, osc, edges)
-    # The feedback pulse takes the transistor chain's width at the channel's ratio, as the settling run's does, so
-    # that the model's falling-edge logic meets ck_ref's rises in the transistor loop's order.
-    params["fb_high"] = f"{point['fb_high']:.6e}"
     binary = build_model(folder)
     # The reference moves as the transistor run's does, so the logic counts the same edges from reset to the FCW
     # load and the MASH's dither starts from the same state.
