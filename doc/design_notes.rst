@@ -487,3 +487,14 @@ Quadrature bench's operating point at ff
    and on one tt sample. A starting guess for the bias alone did not help; a 1 Tohm shunt on every node
    (``rshunt``) lets source stepping finish in 8 s.
 
+Transistor cycles against the settling run at ff
+   With the stand-in's buffer and pulse width, tt and ss agree within 6.6 and 7.5 ps, but ff parts by 12.2 ps
+   (clean-clone run of 63ff54f). Edges at the PFD are alike in both runs, and V_int and V_prop agree in means over
+   whole periods before the close (0.6 mV, the trim's own offset, and 0.0 mV), so no leakage on the control nodes
+   parts them. After the close the transistor run's V_int rises 2 to 3 mV above the settling run's within ten
+   cycles and V_prop moves 15 mV above and then 10 mV below. Two runs of the loop bench at ff, outside the
+   sign-off, left it as it was: the dividers fed from a second bias cell, so that their tails' kicks on vbn_cml
+   could not reach the pumps' bias (12.04 ps), and the model's agreement run given the transistor chain's pulse
+   width (still no model figure at ff, so that change was taken out again). The cause is not found, and the ff
+   lock rows stand in the pending list.
+
