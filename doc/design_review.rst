@@ -75,8 +75,9 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Row ``quadrature`` of ``signoff/qdiv.toml`` on the drawn divider's extraction, all four outputs loaded
        equally. The loop simulates the extraction. Bench ``quad`` (extracted divider, schematic spine, 20
        samples at tt) shows the load twin does not hold in lock: ``divcnt`` idles with its tails off and loads Q
-       less than the running first cell loads I, so Q leads I by about 5 ps at the lane taps. The rows
-       ``spacing``, ``spacing_corners``, ``duty`` and ``duty_corners`` stand pending.
+       less than the running first cell loads I, so Q leads I at the lane taps, by 5.7, 8.1 and 3.8 ps at tt, ss
+       and ff (nominal) in the clean-clone run of 63ff54f. Rows ``spacing``, ``spacing_corners`` and ``duty``
+       stand pending; ``duty_corners`` is met there (0.11, 1.77 and 0.24 %).
    * - R9
      - The reference buffer kicks the tank on both edges, and the falling edge's term flips sign with the parity
        of FCW's integer part.
