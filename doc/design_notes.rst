@@ -501,12 +501,13 @@ Transistor cycles against the settling run at ff
 Q leading I at the lane taps
    The quad bench read 5.7, 8.1 and 3.8 ps of spacing error at tt, ss and ff (clean-clone run of 63ff54f): the idle
    counter on Q loads it less than the running first cell of the chain loads I. A running 2/3 cell alone added on
-   Q overshot the other way (12.8, 16.8 and 10.6 ps): the idle counter's load is as large as most of the
-   difference. With one running 2/3 cell and one idle counter on each phase (a running twin on Q, an idle counter
-   twin on I, in ``levels/chain.spice``) the spacing reads 0.37, 0.67 and 0.21 ps. The heavier load pulled the duty
-   at ss from 48.2 to 48.0 % (2.001 % against the 2 % row); the spine's output pfets at W=11 over the nfets' 4
-   bring it to 0.96, 0.73 and 0.93 % at tt, ss and ff, while W=12 moved tt to 1.8 %. The mismatch samples still
-   miss both rows, and their duty is worse at tt than before, since the nominal duty there moved from 0.1 to 1 %.
-   The model's chain decks leave out the Q side (counter and twin) and keep the twin on I; with it their operating
-   point failed again at ss until every node got a 1 Tohm shunt.
-
+   Q overshot the other way (12.8, 16.8 and 10.6 ps, ``signoff sim`` outside the sign-off): the idle counter's
+   load is as large as most of the difference. With one running 2/3 cell and one idle counter on each phase (a
+   running twin on Q and an idle counter twin on I in the chain level) the spacing read 0.37, 0.67 and 0.21 ps,
+   and with the spine's output pfets at W=11 over the nfets' 4 the duty read 0.96, 0.73 and 0.93 %; the twins
+   alone had pulled the duty at ss to 2.001 %. The loop bench agreed at tt and ss as before (7.5 and 7.0 ps). With
+   the twin on I the model's chain decks failed their operating point at ss, which a 1 Tohm shunt on every node
+   mended, but in the clean-clone run of 701b940 the model's chain ratio deck at ff then gave 10 feedback edges
+   where the fit expects 11, and the model bench stopped there; the model's agreement at ss also read 22.9 %. The
+   twins, the spine's W=11 and the shunt were taken out again for want of time to mend the ratio deck, so the
+   committed chain is that of 63ff54f and the spacing rows stand pending.

@@ -74,11 +74,10 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Equal loads on all four phases; ``divcnt`` on Q is the load twin of the chain's first cell.
      - Row ``quadrature`` of ``signoff/qdiv.toml`` on the drawn divider's extraction, all four outputs loaded
        equally. The loop simulates the extraction. Bench ``quad`` (extracted divider, schematic spine, 20
-       samples at tt) showed that ``divcnt`` alone does not hold as a load twin in lock: it idles with its tails off
-       and loaded Q less than the running first cell loads I, so Q led I at the lane taps by 5.7, 8.1 and 3.8 ps
-       at tt, ss and ff in the clean-clone run of 63ff54f. Each phase now carries one running 2/3 cell and one idle
-       counter (twins in ``levels/chain.spice``), and ``spacing_corners`` and ``duty_corners`` are met; the
-       mismatch rows ``spacing`` and ``duty`` stand pending.
+       samples at tt) shows the load twin does not hold in lock: ``divcnt`` idles with its tails off and loads Q
+       less than the running first cell loads I, so Q leads I at the lane taps, by 5.7, 8.1 and 3.8 ps at tt, ss
+       and ff (nominal) in the clean-clone run of 63ff54f. Rows ``spacing``, ``spacing_corners`` and ``duty``
+       stand pending; ``duty_corners`` is met there (0.11, 1.77 and 0.24 %).
    * - R9
      - The reference buffer kicks the tank on both edges, and the falling edge's term flips sign with the parity
        of FCW's integer part.

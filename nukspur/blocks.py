@@ -300,10 +300,8 @@ CHAIN_RATIO_DECK = """divider chain of the model: ck_fb's delay against the rati
 vdd vdd 0 {vdd}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 * The whole deck's operating point fails gmin and source stepping without a guess for the bias, and the
-* transient start then moves the chain's first edges. With the idle counter's twin on I it failed with the guess
-* too, at ss; a 1 Tohm shunt on every node lets true gmin stepping converge (first edge at 14.69 ns, as before).
+* transient start then moves the chain's first edges.
 .nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
-.option rshunt=1e12
 ccml vbn_cml 0 200f
 
 * QUADRATURE PHASES
@@ -356,9 +354,9 @@ def chain_by_ratio(folder, vdd, t_div):
     """Feedback edge delay against the ratio of the period it begins, less the delay at 23 (s), by ratio; and the
     delay with the PFD disabled less the delay with it enabled (s)."""
     level = (ROOT / fit.CHAIN_LEVEL).read_text()
-    level, count = re.subn(r"(?m)^(xcnt|xtwq)\b.*\n", "", level)
-    if count != 2:
-        raise fit.FitError(f"{fit.CHAIN_LEVEL} no longer holds the counter and the Q twin where the chain deck expects them")
+    level, count = re.subn(r"(?m)^xcnt\b.*\n", "", level)
+    if count != 1:
+        raise fit.FitError(f"{fit.CHAIN_LEVEL} no longer holds the prescaler where the chain deck expects it")
     period = 1 / fit.CHAIN_RATES[0]
     (m0, m1, m2, m3, ref), enable, tstop = chain_sequence_sources(vdd, period)
     text = CHAIN_RATIO_DECK.replace(".option method=trap", ".option method=trap\n" + level)

@@ -362,10 +362,8 @@ CHAIN_DECK = """divider chain and PFD of the model: delay from the divider input
 vdd vdd 0 {vdd}
 xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 * The whole deck's operating point fails gmin and source stepping without a guess for the bias, and the
-* transient start then moves the chain's first edges. With the idle counter's twin on I it failed with the guess
-* too, at ss; a 1 Tohm shunt on every node lets true gmin stepping converge (first edge at 14.69 ns, as before).
+* transient start then moves the chain's first edges.
 .nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
-.option rshunt=1e12
 ccml vbn_cml 0 200f
 
 * QUADRATURE PHASES
@@ -416,12 +414,11 @@ def chain(folder, root, vdd):
     lies M input periods and the delay after the first input edge, with M the same in both
     runs, so the two rates give both.
     """
-    # The counter and the running twin on Q do not load I, and Q is not driven here, so both are left out; the
-    # idle counter twin on I stays.
+    # The prescaler on Q idles here and does not load I, so it is left out.
     level = (root / CHAIN_LEVEL).read_text()
-    level, count = re.subn(r"(?m)^(xcnt|xtwq)\b.*\n", "", level)
-    if count != 2:
-        raise FitError(f"{CHAIN_LEVEL} no longer holds the counter and the Q twin where the chain deck expects them")
+    level, count = re.subn(r"(?m)^xcnt\b.*\n", "", level)
+    if count != 1:
+        raise FitError(f"{CHAIN_LEVEL} no longer holds the prescaler where the chain deck expects it")
     runs, cpu = [], 0.0
     for index, rate in enumerate(CHAIN_RATES):
         text = CHAIN_DECK.replace(".option method=trap", ".option method=trap\n" + level)
