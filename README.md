@@ -97,8 +97,8 @@ What is not met, each with its reason in `signoff/pending`:
 - **Pump mismatch** of `cp_int` with the PFD, 2.3 to 7.9 %, after four recorded attempts.
 - **Quadrature spacing** at the lane taps, and the duty cycle over the mismatch samples: in lock the idle counter
   loads Q less than the running first cell loads I. One mismatch sample's operating point did not converge and
-  timed out; a starting guess at the divider's outputs, added after the run, lets it finish (9.19 ps, 2.34 %,
-  run alone).
+  timed out; with a starting guess at the divider's outputs (clean-clone run of 86765a7) that sample reads
+  9.19 ps and 2.34 %, and sample 11 times out instead.
 - **Total jitter** with the MASH's quantization, 4.3 to 6.1 ps against the 1.5 ps stretch row.
 - **The logic's flow**, which no bench of the sign-off runs (85 minutes on three cores; setup −7.8 ns slow).
 - Calibration is worse than the DAC off on some channels: by up to 1.05 and 4.19 dB on resolved lines at tt and
@@ -213,8 +213,9 @@ minutes: 4.6 for the build and tests, 36 for the specification's runs, 6 for the
 | Quadrature, nominal, and each of 19 mismatch samples at tt | 0.9 to 1.2 min | 1.0 min | 1.2 min |
 | Reference buffer, pumps, bias, each | 1.1 min or less | | |
 
-One mismatch sample of the quadrature bench timed out after 20 minutes in its operating point; the starting guess
-added after the run lets it finish in one minute alone. The loop bench starts its transistor run as soon as the
+One mismatch sample of the quadrature bench timed out after 20 minutes in its operating point; with the starting
+guess added after the run it finishes (clean-clone run of 86765a7, 51 minutes in all, the same figures elsewhere),
+and another sample times out instead. The loop bench starts its transistor run as soon as the
 search and the 1.1 ns start run have ended, and the model's fits run beside it at a lower priority. Device bypass
 stays off in every transistor run. The clean-clone run of b262f45 took 101 minutes and failed: the loop bench at ff
 passed its 90 minutes in the start run's operating point, and the quadrature bench timed out at ff; the design
