@@ -485,7 +485,10 @@ Quadrature bench's operating point at ff
    The quad deck, which holds the bias cell, failed gmin and source stepping at ff (1.89 V, -40 C) under the
    sign-off's settings and fell to a transient operating point; the clean-clone run of b262f45 timed out there
    and on one tt sample. A starting guess for the bias alone did not help; a 1 Tohm shunt on every node
-   (``rshunt``) lets source stepping finish in 8 s.
+   (``rshunt``) lets source stepping finish in 8 s. Mismatch sample 1 at tt still failed every stepping with the
+   divider's outputs at their metastable middle; a guess at the rails for those outputs lets it finish (9.19 ps,
+   2.34 %), but in the clean-clone run of 86765a7 sample 11 then failed its operating point and timed out instead.
+   Not mended; both rows it feeds stand pending.
 
 Transistor cycles against the settling run at ff
    With the stand-in's buffer and pulse width, tt and ss agree within 6.6 and 7.5 ps, but ff parts by 12.2 ps
