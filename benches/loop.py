@@ -289,6 +289,45 @@ def gains(results):
     return {"f": centre, "kvi": (up_int - down_int) / 0.04, "kvp": (up_prop - centre) / 0.02}
 
 
+# SLOW RESPONSE
+# The varactors' gates sit on bias taps, so a control step moves the tank by about nine tenths at once and by the
+# rest over about 18 ns. At ff the loop moves V_int by 50 mV and V_prop by 100 mV after the close, and a fitted
+# oscillator with the whole gain at once, on the gain steps' slopes, ran 9 ps behind the transistor oscillator on
+# the same controls. The fitted oscillator therefore takes its gains from these longer steps, over the range the
+# loop sweeps, with their cross term. The 20 mV gain steps read only ten periods and scatter by 3 %.
+STEP_AT = 40e-9
+STEP_RUN = 150e-9
+STEP_INT = -0.05
+STEP_PROP = -0.1
+STEPS = {"step_flat": (0, 0), "step_int": (STEP_INT, 0), "step_prop": (0, STEP_PROP), "step_both": (STEP_INT, STEP_PROP)}
+
+
+def step_decks(folder, preset, tmax):
+    band, vint, vcm = preset["band"], preset["vint"], preset["vcm"]
+    return [write_deck(folder / name, name, "loop_step.sp", search_params(band, vint, vcm, tmax) | {
+        "vint_step": f"{vint + int_step:.6f}", "vprop_step": f"{vcm + prop_step:.6f}", "t_step": f"{STEP_AT:.6g}",
+        "tstop": f"{STEP_RUN:.6g}"}) for name, (int_step, prop_step) in STEPS.items()]
+
+
+def slow_response(folder, preset):
+    """The fitted oscillator's slow share and time constant for each control, and its curvature."""
+    crossings_of = {}
+    for name in STEPS:
+        table = read_table(folder / name / "tank.txt", ["tank"])
+        crossings_of[name] = crossings(table["time"], table["tank"], 0.0)
+    flat = crossings_of["step_flat"]
+    try:
+        found = {name: fit.slow_response(flat, crossings_of[name], STEP_AT)
+                 for name in ("step_int", "step_prop", "step_both")}
+    except fit.FitError as error:
+        raise BenchError(f"oscillator steps: {error}") from None
+    df_int, df_prop, df_both = (found[name]["df"] for name in ("step_int", "step_prop", "step_both"))
+    return {"beta_i": found["step_int"]["beta"], "tau_i": found["step_int"]["tau"],
+            "beta_p": found["step_prop"]["beta"], "tau_p": found["step_prop"]["tau"],
+            "kvi_step": df_int / STEP_INT, "kvp_step": df_prop / STEP_PROP,
+            "kx": (df_both - df_int - df_prop) / (STEP_INT * STEP_PROP)}
+
+
 def mash_start(logged):
     """Time just before the first feedback edge at which the logic gives a ratio other than the idle 23, s.
 
@@ -441,7 +480,10 @@ def main():
                                 lines=TRANSISTOR_START + TRANSISTOR_OPTIONS + NODESET,
                                 control=move_control(switch, vdd, ALIGN_END, wait=True, end=pipelined, trim=True)))
     try:
-        preset |= gains(run_decks(gain_decks(folder, preset, tmax)))
+        stepped = run_decks(gain_decks(folder, preset, tmax) + step_decks(folder, preset, tmax))
+        preset |= gains(stepped[:4])
+        preset |= slow_response(folder, preset)
+        step_cpu = sum(cpu for _, cpu, _ in stepped[4:])
         transistor.wait_for(here / PROBE_DONE)
         probed = transistor_edges(here / PROBE_TABLE, vdd, PROBE_FROM, PROBE_END, feedback=False)
         preset["vint_search"] = preset["vint"]
@@ -462,8 +504,10 @@ def main():
         # the loop closes with it PHASE_ERROR ahead. A shift can move the cycle on which the FCW handshake lands,
         # and with it the MASH's start, so the open run repeats at the new place until the phase and the edges hold.
         fitted_osc = {"osc_f": f"{edges['f']:.9g}", "osc_vint": f"{edges['vint']:.6f}",
-                      "osc_vprop": f"{edges['vprop']:.6f}", "osc_kvi": f"{preset['kvi']:.6g}",
-                      "osc_kvp": f"{preset['kvp']:.6g}"}
+                      "osc_vprop": f"{edges['vprop']:.6f}", "osc_kvi": f"{preset['kvi_step']:.6g}",
+                      "osc_kvp": f"{preset['kvp_step']:.6g}", "osc_kx": f"{preset['kx']:.6g}",
+                      "osc_beta_i": f"{preset['beta_i']:.6g}", "osc_tau_i": f"{preset['tau_i']:.6g}",
+                      "osc_beta_p": f"{preset['beta_p']:.6g}", "osc_tau_p": f"{preset['tau_p']:.6g}"}
         # The feedback pulse's width is matched too: in the open loop ck_fb's falls slide past ck_ref's rises, and
         # where a fall met a rise in another order than on transistors, the FCW handshake and the MASH's first
         # ratio differed (at ss, with the stand-in's two divider-input periods against the chain's 1.03 ns).
@@ -513,6 +557,14 @@ def main():
     print(f"preset_runs = {preset['runs'] + 4}")
     print(f"fit_kvi_mhz_v = {preset['kvi'] / 1e6:.4g}")
     print(f"fit_kvp_mhz_v = {preset['kvp'] / 1e6:.4g}")
+    print(f"step_kvi_mhz_v = {preset['kvi_step'] / 1e6:.4g}")
+    print(f"step_kvp_mhz_v = {preset['kvp_step'] / 1e6:.4g}")
+    print(f"fit_kx_mhz_v2 = {preset['kx'] / 1e6:.4g}")
+    print(f"fit_slow_int = {preset['beta_i']:.4f}")
+    print(f"fit_slow_int_ns = {preset['tau_i'] * 1e9:.2f}")
+    print(f"fit_slow_prop = {preset['beta_p']:.4f}")
+    print(f"fit_slow_prop_ns = {preset['tau_p'] * 1e9:.2f}")
+    print(f"step_cpu_s = {step_cpu:.1f}")
     print(f"trim_err_mv = {(edges['vint'] - preset['vint']) * 1e3:.3f}")
     print(f"open_tank_err_ppm = {(edges['f'] / f_target - 1) * 1e6:.3f}")
     print(f"open_tank_drift_ppm = {edges['drift_ppm']:.3f}")

@@ -576,6 +576,36 @@ def rising_crossings(time, wave, level=0.0):
     return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
 
 
+def slow_response(flat, stepped, t_step, settle=2e-9, taus=np.arange(2e-9, 80.25e-9, 0.25e-9)):
+    """Final frequency change, slow share and time constant of an oscillator's answer to a control step.
+
+    flat and stepped are the tank's rising crossings without and with the step at t_step. Their difference in
+    cycles after the step is fitted to df (x - beta tau (1 - exp(-x / tau))), the phase of a frequency change that
+    jumps to (1 - beta) df and settles to df with tau.
+    """
+    flat, stepped = np.asarray(flat), np.asarray(stepped)
+    end = min(flat[-1], stepped[-1])
+    if len(flat) < 100 or len(stepped) < 100 or end < t_step + 10 * settle:
+        raise FitError("too few tank crossings after the step")
+    time = np.arange(t_step, end, 0.1e-9)
+    cycles = np.interp(time, stepped, np.arange(len(stepped))) - np.interp(time, flat, np.arange(len(flat)))
+    x = time - t_step
+    used = x > settle
+    y = cycles[used] - cycles[0]
+    best = None
+    for tau in taus:
+        basis = np.c_[x[used], -tau * (1 - np.exp(-x[used] / tau))]
+        terms, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        left = float(np.sum((basis @ terms - y) ** 2))
+        if best is None or left < best[0]:
+            best = (left, tau, terms)
+    _, tau, (change, slow) = best
+    if tau in (taus[0], taus[-1]) or change == 0:
+        raise FitError(f"the step's slow response has no time constant inside {taus[0] * 1e9:g} to "
+                       f"{taus[-1] * 1e9:g} ns")
+    return {"df": change, "beta": slow / change, "tau": tau}
+
+
 def kicks(folder, netlist_text, band_levels, vint, vprop, f_osc, edges, vdd):
     """Phase step of the imbalanced oscillator at each reference buffer edge, the oscillator phase there, and the
     quadrature divider's delay from the tank's rising crossing to the I phase's rise, modulo one tank period.

@@ -96,7 +96,7 @@ def bias_start(deck):
     """The .ic card that holds the bias at its own operating point, for a deck that holds the bias."""
     if not BIAS or deck in ("loop_bias.sp", "loop_bias_ramp.sp"):
         return []
-    inside, outside = ("xbias.", "") if deck in ("loop_search.sp", "loop_spine.sp") else ("xloop.xbias.", "xloop.")
+    inside, outside = ("xbias.", "") if deck in ("loop_search.sp", "loop_step.sp", "loop_spine.sp") else ("xloop.xbias.", "xloop.")
     held = [f"v({inside}{node})={BIAS[node]:.9g}" for node in BIAS_NODES]
     held += [f"v({outside}{port})={BIAS[port]:.9g}" for port in BIAS_PORTS]
     return [".ic " + " ".join(held)]

@@ -18,10 +18,19 @@ vcpen cpen_src 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd})
 rcpen cpen_src cp_en_l 50
 
 * FITTED OSCILLATOR AND DIVIDE-BY-TWO
-* The divide-by-two output, at a frequency linear in both controls about the preset with the gains fitted to
-* the transistor oscillator at the corner. It stays digital into the logic, so its 4.7 GHz of edges place no
-* analog time points, and XSPICE times each edge exactly.
-bcontrol control 0 v = (osc_f + osc_kvi*(v(vint) - osc_vint) + osc_kvp*(v(vprop) - osc_vprop)) / 2e9
+* The divide-by-two output, at a frequency linear in both controls about the preset, with their cross term, and
+* the gains fitted to the transistor oscillator at the corner. It stays digital into the logic, so its 4.7 GHz of
+* edges place no analog time points, and XSPICE times each edge exactly.
+* The varactors take the share osc_beta of a control step only with their gate-bias taps, over osc_tau, so each
+* control reaches the tank as its own move less that share of its move not yet followed by the lag node.
+.func tank_f(dint, dprop) {osc_f + osc_kvi*dint + osc_kvp*dprop + osc_kx*dint*dprop}
+bint_move int_move 0 v = v(vint) - osc_vint
+rint_lag int_move int_lag 1k
+cint_lag int_lag 0 {osc_tau_i/1k}
+bprop_move prop_move 0 v = v(vprop) - osc_vprop
+rprop_lag prop_move prop_lag 1k
+cprop_lag prop_lag 0 {osc_tau_p/1k}
+bcontrol control 0 v = tank_f(v(int_move) - osc_beta_i*(v(int_move) - v(int_lag)), v(prop_move) - osc_beta_p*(v(prop_move) - v(prop_lag))) / 2e9
 .model fit_osc d_osc(cntl_array=[0 10] freq_array=[1e3 10e9] duty_cycle=0.5 init_phase={osc_phase} rise_delay=1p fall_delay=1p)
 aosc control d_ck_in fit_osc
 
