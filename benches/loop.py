@@ -31,7 +31,9 @@ SETTLE_STEP = 50e-12
 # RUN LENGTHS
 REF_DELAY = 2e-9              # the reference's edges until it moves
 REF_MOVE_FROM = 80e-9         # the reference moves at the end of its first fall after this
-RESET_RELEASE = 1.1e-9        # the logic's reset, in the rigs
+RESET_RELEASE = 1.6e-9        # the logic's reset, in the rigs
+# At ff the transistor chain puts out a 50 ps runt on ck_fb at 1.24 ns as it starts from the operating point. The
+# logic leaves reset after it, so that its LFSRs step on the same ck_fb edges as the model's, which has no runt.
 # The reference buffer's kicks move the tank's frequency within each reference period, so the tank is measured
 # over whole periods.
 PROBE_FROM = 13e-9            # the transistor run measures its own tank over one period from here

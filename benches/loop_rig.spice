@@ -24,7 +24,7 @@ vb1 b1 0 {vdd*band1}
 vb2 b2 0 {vdd*band2}
 vb3 b3 0 {vdd*band3}
 vb4 b4 0 {vdd*band4}
-vrst rst 0 pwl(0 0 1n 0 1.1n {vdd})
+vrst rst 0 pwl(0 0 1.5n 0 1.6n {vdd})
 * The pumps stay off until the logic's MASH runs, and the loop closes at t_close.
 vcpen cpen_src 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd})
 rcpen cpen_src cp_en_l 50
