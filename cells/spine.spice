@@ -36,22 +36,22 @@ CTi7 ti7 vss 9.75f
 CTi8 ti8 vss 5.88f
 XMPA0i b0i ti2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ about 5 fF on the trunk
 XMNA0i b0i ti2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 5 fF on the trunk
-XMPB0i lane0_i b0i vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ drives the 50 fF sampler in about 40 ps
+XMPB0i lane0_i b0i vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ drives the 50 fF sampler in about 40 ps; W=11 over the nfet's 4 holds the duty within 1 % at tt, ss and ff, where W=10 left 48 % at ss
 XMNB0i lane0_i b0i vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives the 50 fF sampler in about 40 ps
 CL0i lane0_i vss 2f $ 20 um of met3 to the sampler
 XMPA1i b1i ti4 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA1i b1i ti4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB1i lane1_i b1i vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB1i lane1_i b1i vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB1i lane1_i b1i vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL1i lane1_i vss 2f
 XMPA2i b2i ti6 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA2i b2i ti6 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB2i lane2_i b2i vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB2i lane2_i b2i vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB2i lane2_i b2i vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL2i lane2_i vss 2f
 XMPA3i b3i ti8 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA3i b3i ti8 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB3i lane3_i b3i vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB3i lane3_i b3i vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB3i lane3_i b3i vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL3i lane3_i vss 2f
 
@@ -88,22 +88,22 @@ CTq7 tq7 vss 9.75f
 CTq8 tq8 vss 5.88f
 XMPA0q b0q tq2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA0q b0q tq2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB0q lane0_q b0q vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB0q lane0_q b0q vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB0q lane0_q b0q vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL0q lane0_q vss 2f
 XMPA1q b1q tq4 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA1q b1q tq4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB1q lane1_q b1q vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB1q lane1_q b1q vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB1q lane1_q b1q vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL1q lane1_q vss 2f
 XMPA2q b2q tq6 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA2q b2q tq6 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB2q lane2_q b2q vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB2q lane2_q b2q vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB2q lane2_q b2q vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL2q lane2_q vss 2f
 XMPA3q b3q tq8 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA3q b3q tq8 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB3q lane3_q b3q vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB3q lane3_q b3q vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB3q lane3_q b3q vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL3q lane3_q vss 2f
 
@@ -138,22 +138,22 @@ CTib7 tib7 vss 9.75f
 CTib8 tib8 vss 5.88f
 XMPA0ib b0ib tib2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA0ib b0ib tib2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB0ib lane0_ib b0ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB0ib lane0_ib b0ib vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB0ib lane0_ib b0ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL0ib lane0_ib vss 2f
 XMPA1ib b1ib tib4 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA1ib b1ib tib4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB1ib lane1_ib b1ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB1ib lane1_ib b1ib vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB1ib lane1_ib b1ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL1ib lane1_ib vss 2f
 XMPA2ib b2ib tib6 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA2ib b2ib tib6 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB2ib lane2_ib b2ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB2ib lane2_ib b2ib vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB2ib lane2_ib b2ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL2ib lane2_ib vss 2f
 XMPA3ib b3ib tib8 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA3ib b3ib tib8 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB3ib lane3_ib b3ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB3ib lane3_ib b3ib vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB3ib lane3_ib b3ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL3ib lane3_ib vss 2f
 
@@ -188,22 +188,22 @@ CTqb7 tqb7 vss 9.75f
 CTqb8 tqb8 vss 5.88f
 XMPA0qb b0qb tqb2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA0qb b0qb tqb2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB0qb lane0_qb b0qb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB0qb lane0_qb b0qb vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB0qb lane0_qb b0qb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL0qb lane0_qb vss 2f
 XMPA1qb b1qb tqb4 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA1qb b1qb tqb4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB1qb lane1_qb b1qb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB1qb lane1_qb b1qb vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB1qb lane1_qb b1qb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL1qb lane1_qb vss 2f
 XMPA2qb b2qb tqb6 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA2qb b2qb tqb6 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB2qb lane2_qb b2qb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB2qb lane2_qb b2qb vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB2qb lane2_qb b2qb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL2qb lane2_qb vss 2f
 XMPA3qb b3qb tqb8 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMNA3qb b3qb tqb8 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB3qb lane3_qb b3qb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPB3qb lane3_qb b3qb vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 XMNB3qb lane3_qb b3qb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 CL3qb lane3_qb vss 2f
 

@@ -1,4 +1,6 @@
-* The four-cell 2/3 chain on the I phase, and its load twin on Q.
+* The four-cell 2/3 chain on the I phase, and the counter on Q. Each phase carries one running 2/3 cell and one
+* idle counter, so that I and Q see the same load in lock: an idle counter on Q alone loaded it less than the
+* running first cell loads I, and Q led I at the lane taps by 5.7, 8.1 and 3.8 ps at tt, ss and ff.
 * The second cell's modout (mfb) closes the first cell's modulus loop. It must rise within one I period
 * of the launching edge, so it carries only that input and a kit buffer, which drives ck_fb to the PFD and
 * the logic.
@@ -19,4 +21,8 @@ cc3 c3 vss 3f
 cmo2 mo2 vss 3f $ each cell's modout to the cell before
 cmo3 mo3 vss 3f
 xcnt ck_q ck_qb vss vdd cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd vss divcnt
+
+* LOAD TWINS
+xtwq ck_q ck_qb vss vss tmo to vbn_cml vdd vss div23_cml $ running 2/3 cell on Q, dividing by two, output unused
+xtwi ck_in ck_inb vss vdd ti0 ti1 ti2 ti3 ti4 vbn_cml vdd vss divcnt $ idle counter on I
 .ends

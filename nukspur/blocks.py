@@ -354,9 +354,9 @@ def chain_by_ratio(folder, vdd, t_div):
     """Feedback edge delay against the ratio of the period it begins, less the delay at 23 (s), by ratio; and the
     delay with the PFD disabled less the delay with it enabled (s)."""
     level = (ROOT / fit.CHAIN_LEVEL).read_text()
-    level, count = re.subn(r"(?m)^xcnt\b.*\n", "", level)
-    if count != 1:
-        raise fit.FitError(f"{fit.CHAIN_LEVEL} no longer holds the prescaler where the chain deck expects it")
+    level, count = re.subn(r"(?m)^(xcnt|xtwq)\b.*\n", "", level)
+    if count != 2:
+        raise fit.FitError(f"{fit.CHAIN_LEVEL} no longer holds the counter and the Q twin where the chain deck expects them")
     period = 1 / fit.CHAIN_RATES[0]
     (m0, m1, m2, m3, ref), enable, tstop = chain_sequence_sources(vdd, period)
     text = CHAIN_RATIO_DECK.replace(".option method=trap", ".option method=trap\n" + level)

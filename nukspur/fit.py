@@ -414,11 +414,12 @@ def chain(folder, root, vdd):
     lies M input periods and the delay after the first input edge, with M the same in both
     runs, so the two rates give both.
     """
-    # The prescaler on Q idles here and does not load I, so it is left out.
+    # The counter and the running twin on Q do not load I, and Q is not driven here, so both are left out; the
+    # idle counter twin on I stays.
     level = (root / CHAIN_LEVEL).read_text()
-    level, count = re.subn(r"(?m)^xcnt\b.*\n", "", level)
-    if count != 1:
-        raise FitError(f"{CHAIN_LEVEL} no longer holds the prescaler where the chain deck expects it")
+    level, count = re.subn(r"(?m)^(xcnt|xtwq)\b.*\n", "", level)
+    if count != 2:
+        raise FitError(f"{CHAIN_LEVEL} no longer holds the counter and the Q twin where the chain deck expects them")
     runs, cpu = [], 0.0
     for index, rate in enumerate(CHAIN_RATES):
         text = CHAIN_DECK.replace(".option method=trap", ".option method=trap\n" + level)
