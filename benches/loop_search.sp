@@ -21,7 +21,8 @@ xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 xvco tp tn vint vprop b0 b1 b2 b3 b4 vdd_osc 0 vco
 xcoil tp tn vdd_osc 0 coil
 xqdiv tp tn ck_in ck_inb ck_q ck_qb vbn_cml vdd 0 qdiv
-* The spine's first stage, the chain's first cell or the counter, and their stub load each phase by about 30 fF.
+* The spine's first stage, a running 2/3 cell, an idle counter and their stub load each phase; 30 fF stands for
+* them here, and the transistor run measures its own tank.
 cli ck_in 0 30f
 clib ck_inb 0 30f
 clq ck_q 0 30f
