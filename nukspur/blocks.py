@@ -372,13 +372,17 @@ def chain_by_ratio(folder, vdd, t_div):
     # edge, and is then left out.
     if len(edges) == len(CHAIN_SEQUENCE) + 1 and abs((edges[1] - edges[0]) / period - CHAIN_SEQUENCE[0]) > 0.5:
         edges = edges[1:]
-    if len(edges) != len(CHAIN_SEQUENCE):
+    # At ff and 1.89 V, with the idle counter's twin on I, the chain's start took longer and its first edge did not
+    # come. That edge is only a start and no delay is taken from it, so the run goes on without it.
+    missing = int(len(edges) == len(CHAIN_SEQUENCE) - 1
+                  and edges[0] > CHAIN_FIRST_EDGE + 0.5 * CHAIN_SEQUENCE[0] * period)
+    if len(edges) != len(CHAIN_SEQUENCE) - missing:
         raise fit.FitError(f"the chain's ratio run gave {len(edges)} feedback edges, expected {len(CHAIN_SEQUENCE)}")
     launched = edges - 1e-9 - t_div
-    delay = edges - 1e-9 - np.round(launched / period) * period
+    delay = np.concatenate([[np.nan] * missing, edges - 1e-9 - np.round(launched / period) * period])
     counted = np.diff(np.round(launched / period)).astype(int)
-    if np.any(counted != CHAIN_SEQUENCE[:-1]):
-        raise fit.FitError(f"the chain's ratio run counted {counted.tolist()}, asked {list(CHAIN_SEQUENCE[:-1])}")
+    if np.any(counted != CHAIN_SEQUENCE[missing:-1]):
+        raise fit.FitError(f"the chain's ratio run counted {counted.tolist()}, asked {list(CHAIN_SEQUENCE[missing:-1])}")
     # The first edge comes out of the chain's start and is left out.
     base = delay[CHAIN_ENABLED]
     late = {ratio: delay[k] - base for k, ratio in enumerate(CHAIN_SEQUENCE) if k > CHAIN_ENABLED}
