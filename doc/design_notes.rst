@@ -491,15 +491,28 @@ Quadrature bench's operating point at ff
    Not mended; both rows it feeds stand pending.
 
 Transistor cycles against the settling run at ff
-   With the stand-in's buffer and pulse width, tt and ss agree within 6.6 and 7.5 ps, but ff parts by 12.2 ps
-   (clean-clone run of 63ff54f). Edges at the PFD are alike in both runs, and V_int and V_prop agree in means over
-   whole periods before the close (0.6 mV, the trim's own offset, and 0.0 mV), so no leakage on the control nodes
-   parts them. After the close the transistor run's V_int rises 2 to 3 mV above the settling run's within ten
-   cycles and V_prop moves 15 mV above and then 10 mV below. Two runs of the loop bench at ff, outside the
-   sign-off, left it as it was: the dividers fed from a second bias cell, so that their tails' kicks on vbn_cml
-   could not reach the pumps' bias (12.04 ps), and the model's agreement run given the transistor chain's pulse
-   width (still no model figure at ff, so that change was taken out again). The cause is not found, and the ff
-   lock rows stand in the pending list.
+   With the stand-in's buffer and pulse width, tt and ss agreed within 6.6 and 7.5 ps, but ff parted by 12.2 ps
+   (clean-clone run of 63ff54f). Edges at the PFD were alike in both runs, and V_int and V_prop agreed in means
+   over whole periods before the close. Two runs of the loop bench at ff left it as it was: the dividers fed from a
+   second bias cell (12.04 ps), and the model's agreement run given the transistor chain's pulse width.
+
+   The cause is the oscillator's slow answer to its controls. The varactors' gates sit on bias taps, so a step of
+   V_int or V_prop moves the tank by 87 to 90 % at once and by the rest over 18 to 20 ns (step runs at ff, 50 mV
+   on V_int, 100 mV on V_prop). At ff the loop moves V_int by 50 mV and V_prop by up to 130 mV in period means
+   after the close, far more than at tt and ss, and the fitted oscillator, whose whole gain acted at once, ran
+   9 ps behind the transistor tank on the transistor run's own controls over 170 ns (1.4 ps at tt and ss). The
+   gains also came from 20 mV steps read over ten periods, which scatter by about 3 %. The fitted oscillator now
+   takes from four 150 ns step runs (flat, V_int, V_prop, both) each control's gain over the range the loop
+   sweeps, the slow share and time constant through a lag node, and the cross term. The transistor cycles then
+   stayed within 4.70 ps of the settling run at ff and 4.03 ps at tt (``signoff sim`` of e8adfb1 and ed4e014,
+   outside the sign-off). At ff the lock figure is then printed, and it misses the row (22.8 ps).
+
+Model's dither at ff
+   The model's agreement run at ff gave other ratios than the transistor loop from the MASH's first period on. At
+   ff the transistor chain puts out a 50 ps runt on ck_fb at 1.24 ns as it starts from the operating point,
+   0.14 ns after the logic left reset, so the MASH's LFSRs stepped once more on transistors than in the model,
+   which has no runt. The rigs now release the logic's reset at 1.6 ns, and the model's agreement at ff read
+   18.4 % (``signoff sim`` of ed4e014).
 
 Q leading I at the lane taps
    The quad bench read 5.7, 8.1 and 3.8 ps of spacing error at tt, ss and ff (clean-clone run of 63ff54f): the idle
