@@ -97,13 +97,15 @@ def sweep(binary, folder, params, osc, coupling, extra=None, channels=SWEEP):
     return records
 
 
-def calibrated_run(binary, folder, params, fcw, record, lms, fundamental=1, calibrate=True):
-    """One channel of the calibrated sweep; its phase record and the run's printed figures."""
-    name = f"calibrated_{fcw:.6f}" + ("" if fundamental == 1 else f"_x{fundamental}") + ("" if calibrate else "_off")
+def calibrated_run(binary, folder, params, fcw, record, lms, fundamental=1, calibrate=True, withhold=False):
+    """One channel of the calibrated sweep; its phase record and the run's printed figures. With withhold the run
+    is the same to the end of the LMS, and the DAC's charge is kept from the loop from there on."""
+    name = f"calibrated_{fcw:.6f}" + ("" if fundamental == 1 else f"_x{fundamental}") + ("" if calibrate else "_off") \
+        + ("_withheld" if withhold else "")
     phase = folder / f"{name}_phase.txt"
     settings = {"fcw": f"{fcw:.9f}", "coupling": 1, "settle": f"{CAL_SETTLE:.6e}", "record": f"{record:.6e}",
                 "record_from": "1e3", "samples_per_cycle": SAMPLES_PER_CYCLE, "fundamental": fundamental,
-                "calibrate": int(calibrate)} | lms
+                "calibrate": int(calibrate), "withhold_dac": int(withhold)} | lms
     arguments = [f"+{key}={value}" for key, value in (params | settings).items()]
     arguments += [f"+phase_file={phase}", "+verilator+rand+reset+1", "+verilator+seed+1"]
     (folder / f"{name}.args").write_text("\n".join(arguments) + "\n")
@@ -117,7 +119,7 @@ def calibrated_run(binary, folder, params, fcw, record, lms, fundamental=1, cali
             events[words[1]] = float(words[2])
         elif len(words) == 4 and words[0] == "lms_block":
             amps.append(float(words[2]))
-    if done.returncode or "model_cycles" not in printed:
+    if done.returncode or "model_cycles" not in printed or "record_dac_packets" not in printed:
         raise BenchError(f"calibrated run at {fcw:.6f} failed (exit {done.returncode}); see {folder / f'{name}.log'}")
     waited = [name for name in events if name.endswith("_timeout")]
     if waited:
@@ -137,21 +139,47 @@ def calibrated_run(binary, folder, params, fcw, record, lms, fundamental=1, cali
     return phase, printed | {"reach_blocks": near.index(True) + 1, "settle_blocks": away[-1] + 1 if away else 0}
 
 
+def sweep_lms(fcw):
+    return CAL_LMS | (CAL_HELD if spur.offset(fcw, F_REF) >= CAL_HOLD_FROM * F_REF else {})
+
+
 def calibrated_sweep(binary, folder, params):
-    """Spur line of every sweep channel after the sign-LMS, with the figures of each calibration."""
-    found, failed = [], []
+    """Spur line of every sweep channel after the sign-LMS, with the figures of each calibration, and the line of
+    its paired record with the DAC's charge withheld. The pair is run where the DAC delivered charge in the record
+    stage. Elsewhere the two runs would be the same, so the paired line is the calibrated one, and the record is
+    kept for the check that they are."""
+    found, failed, silent = [], [], {}
     for fcw in SWEEP:
-        lms = CAL_LMS | (CAL_HELD if spur.offset(fcw, F_REF) >= CAL_HOLD_FROM * F_REF else {})
         try:
-            phase, printed = calibrated_run(binary, folder, params, fcw, record_span(), lms)
+            phase, printed = calibrated_run(binary, folder, params, fcw, record_span(), sweep_lms(fcw))
+            t, values = whole_record(phase)
+            phase.unlink()
+            line = spur.line(t, values, fcw, F_REF)
+            paired, alone = line, None
+            if printed["record_dac_packets"]:
+                phase, _ = calibrated_run(binary, folder, params, fcw, record_span(), sweep_lms(fcw), withhold=True)
+                twin, withheld = whole_record(phase)
+                phase.unlink()
+                if not np.array_equal(t, twin):
+                    raise BenchError(f"the paired run at {fcw:.6f} did not sample at the calibrated run's times")
+                paired = spur.line(t, withheld, fcw, F_REF)
+                alone = spur.line(t, values - withheld, fcw, F_REF)
+            else:
+                silent[fcw] = (t, values)
         except BenchError as error:
             print(f"model bench: error: {error}", file=sys.stderr)
             failed.append(fcw)
             continue
-        t, values = whole_record(phase)
-        phase.unlink()
-        found.append((fcw, spur.line(t, values, fcw, F_REF), printed))
-    return found, failed
+        found.append((fcw, line, printed, paired, alone))
+    return found, failed, silent
+
+
+def twin_matches(binary, folder, params, fcw, record):
+    """Whether the paired run of a channel whose DAC stayed silent repeats its calibrated record sample for sample."""
+    phase, printed = calibrated_run(binary, folder, params, fcw, record_span(), sweep_lms(fcw), withhold=True)
+    t, withheld = whole_record(phase)
+    phase.unlink()
+    return not printed["record_dac_packets"] and np.array_equal(record[0], t) and np.array_equal(record[1], withheld)
 
 
 def normal_coupling(binary, folder, params, channels):
@@ -327,11 +355,20 @@ def main():
     # CALIBRATED SWEEP
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     binary = build_model(folder, CAL_TOP, CAL_SOURCES)
-    calibrated, failed = calibrated_sweep(binary, folder, params)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"spur_failed_channels = {len(failed)}")
+    calibrated, failed, silent = calibrated_sweep(binary, folder, params)
     if not calibrated:
         raise BenchError("every channel of the calibrated sweep failed")
+    # The silent channel with the largest line has its paired run all the same, as a check that the two are one run.
+    checked, matched = None, None
+    if silent:
+        checked = max((one for one in calibrated if one[0] in silent), key=lambda one: one[1].dbc)[0]
+        try:
+            matched = twin_matches(binary, folder, params, checked, silent[checked])
+        except BenchError as error:
+            print(f"model bench: error: the paired run of {checked:.6f} failed: {error}", file=sys.stderr)
+            matched = False
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"spur_failed_channels = {len(failed)}")
     worst = max(range(len(calibrated)), key=lambda k: calibrated[k][1].dbc)
     if failed:
         print(f"model bench: spur_worst_dbc is not printed: the calibrated runs at "
@@ -347,31 +384,56 @@ def main():
     print(f"lms_coarse_settle_blocks = {max(one[2]['settle_blocks'] for one in calibrated)}")
     print(f"spur_cold_start_asserts = {int(sum(one[2]['start_assert_failures'] for one in calibrated))}")
 
-    # Improvement where the uncancelled line is resolved, and calibration against the DAC off everywhere. A bound
-    # after calibration at or under the line (or bound) with the DAC off counts as no worse.
-    gains, excess = [], []
-    for fcw, found, printed in calibrated:
+    # Improvement on the kicked sweep's records where the uncancelled line is resolved
+    gains = []
+    for fcw, found, _, _, _ in calibrated:
         before_line = uncancelled.get(fcw)
-        text = f"model bench: calibrated {fcw:.6f}: {spur.describe(found)}, A {printed['cal_amp_lsb']:.2f} LSB, " \
-               f"theta {printed['cal_theta_turn']:.4f} turn"
-        if before_line is not None:
-            text += f"; DAC off {spur.describe(before_line)}"
-            excess.append(found.dbc - before_line.dbc)
-            if not before_line.bound:
-                gains.append(before_line.dbc - found.dbc)
-                text += f"; improvement {before_line.dbc - found.dbc:.2f} dB"
-        print(text, file=sys.stderr)
+        if before_line is not None and not before_line.bound:
+            gains.append(before_line.dbc - found.dbc)
     print(f"spur_cal_resolved_channels = {len(gains)}")
     if gains:
         print(f"spur_cal_gain_min_db = {min(gains):.2f}")
-    if len(excess) == len(SWEEP):
-        print(f"spur_cal_excess_db = {max(excess):.2f}")
+
+    # PAIRED DAC OFF
+    # Calibration against its own record with the DAC's charge withheld. A bound after calibration at or under the
+    # paired line (or bound) counts as no worse.
+    print("model bench: the paired DAC-off run repeats a calibrated run to the end of its LMS and withholds the "
+          "DAC's charge from the record stage on; it is run where the DAC delivered charge in that stage, and "
+          "elsewhere it would be the same run, so its line is the calibrated one", file=sys.stderr)
+    excess = []
+    for fcw, found, printed, paired, alone in calibrated:
+        text = f"model bench: calibrated {fcw:.6f}: {spur.describe(found)}, A {printed['cal_amp_lsb']:.2f} LSB, " \
+               f"theta {printed['cal_theta_turn']:.4f} turn, {int(printed['record_dac_packets'])} DAC packets; "
+        if alone is None:
+            text += "paired DAC off the same run"
+        else:
+            text += f"paired DAC off {spur.describe(paired)}; DAC alone {spur.describe(alone)}"
+        excess.append((found.dbc - paired.dbc, fcw))
+        before_line = uncancelled.get(fcw)
+        if before_line is not None:
+            text += f"; kicked sweep {spur.describe(before_line)}"
+            if not before_line.bound:
+                text += f", improvement {before_line.dbc - found.dbc:.2f} dB"
+        print(text, file=sys.stderr)
+    print(f"spur_cal_paired_runs = {sum(one[4] is not None for one in calibrated)}")
+    if matched is not None:
+        print(f"spur_cal_twin_identical = {int(matched)}")
+        print(f"model bench: paired run of the silent channel {checked:.6f}: "
+              f"{'the same record' if matched else 'error: the record differs from the calibrated one'}",
+              file=sys.stderr)
+    if failed:
+        print("model bench: spur_cal_excess_db is not printed: a calibrated run failed", file=sys.stderr)
+    elif matched is False:
+        print("model bench: spur_cal_excess_db is not printed: a paired run of a silent channel did not repeat its "
+              "calibrated record", file=sys.stderr)
     else:
-        print("model bench: spur_cal_excess_db is not printed: a sweep channel railed", file=sys.stderr)
+        most, where = max(excess)
+        print(f"spur_cal_excess_db = {most:.2f}")
+        print(f"spur_cal_excess_fcw = {where:.6f}")
     print(f"calibrated_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
     # NORMAL COUPLING
-    served = [k for k, (fcw, _, _) in enumerate(calibrated) if spur.offset(fcw, F_REF) < CAL_HOLD_FROM * F_REF]
+    served = [k for k, (fcw, *_) in enumerate(calibrated) if spur.offset(fcw, F_REF) < CAL_HOLD_FROM * F_REF]
     chosen = sorted(served, key=lambda k: calibrated[k][1].dbc)[-NORMAL_CHANNELS:]
     try:
         normal = normal_coupling(binary, folder, params, [calibrated[k][0] for k in chosen])

@@ -73,6 +73,9 @@ module nukspur_analog (
   real osc_phase  = 0.0;       // tank cycles at time zero
   real fcw        = 47.015625; // carrier of the recorded excess phase
   real record_from = 0.0;
+  real dac_stage  = NEVER;     // DAC packets from this time on are counted, and with dac_off withheld
+  bit  dac_off    = 1'b0;
+  int  dac_packets = 0;        // with charge, from dac_stage on
   int  samples_per_cycle = 8;  // of the phase record
 
   // STATE
@@ -484,7 +487,8 @@ module nukspur_analog (
           t_packet   = NEVER;
         end
         5: begin  // DAC packet, at the centre of its pulse
-          charge(0.0, dac_charge(dac_held));
+          if (t_next >= dac_stage && dac_held[5:0] != '0) dac_packets++;
+          charge(0.0, dac_off && t_next >= dac_stage ? 0.0 : dac_charge(dac_held));
           t_dac = NEVER;
         end
         6: begin  // divcnt's bit 4 turns every 16 counts

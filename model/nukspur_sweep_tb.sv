@@ -32,6 +32,7 @@ module nukspur_sweep_tb;
   real         fcw, settle, record;
   real         fundamental;          // multiplies the fitted kicks' fundamental alone, as the logic bench does
   int          calibrate;            // 0 leaves A at zero, the DAC off
+  int          withhold_dac;         // 1 keeps the DAC's charge from the loop from the record stage on
   int          start_limit;
   int          coarse_block_log2, coarse_step_log2, coarse_blocks;
   int          fine_block_log2, fine_step_log2, fine_blocks;
@@ -141,6 +142,7 @@ module nukspur_sweep_tb;
     if (!$value$plusargs("start_limit=%d", start_limit)) start_limit = 3000;
     if (!$value$plusargs("fundamental=%f", fundamental)) fundamental = 1.0;
     if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 1;
+    if (!$value$plusargs("withhold_dac=%d", withhold_dac)) withhold_dac = 0;
     if (!$value$plusargs("coarse_block_log2=%d", coarse_block_log2)) coarse_block_log2 = 2;
     if (!$value$plusargs("coarse_step_log2=%d", coarse_step_log2)) coarse_step_log2 = 6;
     if (!$value$plusargs("coarse_blocks=%d", coarse_blocks)) coarse_blocks = 32;
@@ -187,14 +189,18 @@ module nukspur_sweep_tb;
     $display("cal_blocks = %0d", block);
 
     // RECORD
-    // The DAC runs on with the stored A and theta and the lock-mode dither.
+    // The DAC runs on with the stored A and theta and the lock-mode dither. The paired DAC-off run withholds its
+    // charge from here, so that the loop has the settle time to leave the DAC's line before the record.
     u_analog.record_from = $realtime * 1e-12 + settle;
+    u_analog.dac_stage = $realtime * 1e-12;
+    u_analog.dac_off   = withhold_dac != 0;
     $display("event record_start %.15e", u_analog.record_from);
     recording = 1'b1;
     #((settle + record) * 1e12);
     u_analog.record_from = NEVER;
     $display("record_lock_falls = %0d", lock_falls);
     $display("record_locked = %0d", locked);
+    $display("record_dac_packets = %0d", u_analog.dac_packets);
     $display("model_cycles = %0d", u_analog.cycle);
     $display("model_assert_failures = %0d", u_analog.failures);
     $finish;

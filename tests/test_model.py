@@ -1,10 +1,11 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from nukspur import blocks, fit
+from nukspur import blocks, fit, spur
 from nukspur.rig import F_REF, FCW
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -184,3 +185,53 @@ def test_coupling_takes_the_worse_parity():
     edges = {"gamma_rise": np.array([1e-6, 0, 3e-6, 9e-6, 0]), "gamma_fall": np.array([0, 0, -1e-6, 0, 0])}
     _, coupling = blocks.dac_and_coupling(fitted, {"k_vp": 80e6}, edges)
     assert coupling == pytest.approx(4e-6)
+
+
+# PAIRED DAC-OFF RECORD
+# A coupling of 10 mrad at the reference's rising edge, about 13 LSB of DAC, which short LMS blocks can hear.
+SWEEP_SOURCES = ["model/nukspur_analog.sv", "model/nukspur_sweep_tb.sv"]
+PAIRED_CHANNEL = 47 + 1 / 64
+PAIRED_LMS = {"coarse_block_log2": 4, "coarse_step_log2": 8, "coarse_blocks": 8,
+              "fine_block_log2": 4, "fine_step_log2": 6, "fine_blocks": 8}
+
+
+def paired_run(binary, folder, calibrate, withhold):
+    name = f"paired_{calibrate}{withhold}"
+    settings = {"fcw": f"{PAIRED_CHANNEL:.9f}", "coupling": 1, "gamma_r1": "1e-2", "settle": "5e-6",
+                "record": f"{(1 << 14) / F_REF:.6e}", "record_from": "1e3", "samples_per_cycle": 2,
+                "calibrate": calibrate, "withhold_dac": withhold} | PAIRED_LMS
+    arguments = [f"+{key}={value}" for key, value in (plan_params(47 * F_REF) | settings).items()]
+    arguments += [f"+phase_file={folder / name}.txt", "+verilator+rand+reset+1", "+verilator+seed+1"]
+    done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, cwd=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = {words[0]: float(words[2]) for words in (line.split() for line in done.stdout.split("\n"))
+               if len(words) == 3 and words[1] == "="}
+    assert printed["record_locked"] == 1 and printed["model_assert_failures"] == 0
+    t, phase = spur.read_phase(folder / f"{name}.txt")
+    keep = len(t) // 4096 * 4096
+    return t[-keep:], phase[-keep:], printed
+
+
+def test_withheld_dac_pairs_the_calibrated_record(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed, so the model can't run")
+    binary = blocks.build_model(tmp_path, "nukspur_sweep_tb", SWEEP_SOURCES)
+
+    # With A at zero the DAC is silent, and withholding it changes nothing
+    t, off, printed = paired_run(binary, tmp_path, 0, 0)
+    _, off_withheld, printed_withheld = paired_run(binary, tmp_path, 0, 1)
+    assert printed["record_dac_packets"] == 0 and printed_withheld["record_dac_packets"] == 0
+    assert np.array_equal(off, off_withheld)
+
+    # After the LMS the twin loses the DAC's line and keeps the coupling's
+    t, calibrated, printed = paired_run(binary, tmp_path, 1, 0)
+    _, withheld, printed_withheld = paired_run(binary, tmp_path, 1, 1)
+    assert printed["cal_amp_lsb"] > 4
+    assert printed_withheld["cal_amp_lsb"] == printed["cal_amp_lsb"]
+    assert printed["record_dac_packets"] > 1000
+    uncancelled = spur.line(t, off, PAIRED_CHANNEL, F_REF)
+    paired = spur.line(t, withheld, PAIRED_CHANNEL, F_REF)
+    cancelled = spur.line(t, calibrated, PAIRED_CHANNEL, F_REF)
+    assert not uncancelled.bound and not paired.bound
+    assert paired.dbc == pytest.approx(uncancelled.dbc, abs=1.0)
+    assert cancelled.dbc < paired.dbc - 4
