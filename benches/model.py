@@ -429,7 +429,11 @@ def main():
     else:
         most, where = max(excess)
         print(f"spur_cal_excess_db = {most:.2f}")
-        print(f"spur_cal_excess_fcw = {where:.6f}")
+        if most > 0:
+            printed = next(one[2] for one in calibrated if one[0] == where)
+            print(f"model bench: calibration is worse than its paired DAC-off record at {where:.6f}, by {most:.2f} dB, "
+                  f"with A {printed['cal_amp_lsb']:.2f} LSB and theta {printed['cal_theta_turn']:.4f} turn",
+                  file=sys.stderr)
     print(f"calibrated_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
     # NORMAL COUPLING
