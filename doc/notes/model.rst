@@ -155,12 +155,10 @@ line grid (f_REF/2048 at the finest), so the largest line with the DAC off is re
 multiple against its own floor. Two samples a cycle read the DAC's line and the channel's line within 0.01 dB of
 eight samples a cycle on the same run.
 
-The LMS's dead band (design notes of the logic) holds A at zero where its correlation is noise alone, and with the
-fitted coupling A ended at 0 on every channel, so the DAC stays silent and the record after calibration differs
-from the DAC-off sweep only by its start (a cold start of the whole logic against a closed preset). The bench
-prints the improvement (DAC off less calibrated) where the line with the DAC off is resolved
-(``spur_cal_gain_min_db``), and the largest excess of the calibrated line over the DAC-off one
-(``spur_cal_excess_db``), which with A = 0 is the difference between two noise floors, up to 3 dB.
+The LMS's dead band (design notes of the logic) holds A at zero where its correlation is noise alone. The bench
+prints the improvement (the kicked DAC-off sweep less calibrated) where the line of the kicked sweep is resolved
+(``spur_cal_gain_min_db``). That figure compares two different records, so it also carries the spread between
+two realisations of the MASH's noise (see below).
 
 .. list-table:: Spur sweep, fitted coupling, records of 2^17 cycles (dBc at the quadrature outputs, < marks a bound)
    :header-rows: 1
@@ -246,6 +244,72 @@ cycles in 4 LSB steps and 12 fine blocks of 65,536 cycles in 2 LSB steps (dBc):
      - 24
 Calibration takes 8 to 20 dB off a coupling of this size. The residue is set by the dead band, about 5 LSB for
 blocks of 65,536 cycles, and by θ's step.
+
+Calibration against the DAC off
+-------------------------------
+
+Whether calibration makes a channel worse is read on a paired record. Each calibrated run is repeated with the
+same seeds, the same logic and the same LMS, and the DAC's charge is withheld from the start of the record stage
+(``+withhold_dac=1`` of the sweep testbench, which makes the model drop the DAC's packets from that instant). The
+settle time of 5 us lets the loop lose the DAC's line before the record opens. The two records then differ by the
+DAC's own effect alone, and their difference holds no MASH noise. ``spur_cal_excess_db`` is the largest
+excess of a calibrated line over its paired DAC-off line, and a bound is compared as its value.
+
+The model counts the DAC packets that carry charge in the record stage (``record_dac_packets``). The paired run
+is made only where that count is not zero. Elsewhere the DAC delivers no charge, so the paired run would repeat
+the calibrated one exactly, and its line is taken as the calibrated line. As a check the bench runs the pair
+all the same on the silent channel with the largest calibrated line and prints ``spur_cal_twin_identical``,
+which is 1 where the two records agree sample for sample. The excess is withheld where that check fails. The
+bench prints the number of paired runs it made (``spur_cal_paired_runs``), and for each channel the calibrated
+line, the paired line, the DAC's own line where a pair ran, and the kicked sweep's line, all with their floors.
+
+The earlier comparison took the kicked sweep of ``nukspur_model_tb`` as the DAC-off record. That run closes at
+once from its preset, while the calibrated run starts the whole logic cold, so the two records hold other dither
+and start states. With A at 0 on every channel the bench still printed excesses of 3.13, 4.19 and 3.96 dB at tt,
+ss and ff, and an improvement of -1.05 dB at tt (46.999023, -65.00 against -66.05 dBc, 16 dB over the floor).
+A line 16 dB over its floor moves by about ±1.4 dB with the noise in its bin, and most of the excess was one bound
+against another. The fix is the paired record above. The improvement figure stays on the kicked sweep, because
+the paired run of a silent channel is the calibrated run itself.
+
+The runs at the logic bench's normal coupling still compare two records, because their DAC-off run skips the
+LMS. There the lines differ by 8 to 20 dB, far beyond the spread of the noise.
+
+.. list-table:: Calibrated against paired DAC off, fitted coupling (model bench, schematic fits, dBc)
+   :header-rows: 1
+
+   * - Corner
+     - Paired runs
+     - Silent pair the same
+     - ``spur_cal_excess_db``
+     - Worst channel, A, θ
+     - Calibrated, paired DAC off, DAC alone
+   * - tt
+     - 0
+     - yes (46 + 1/64)
+     - 0.00
+     - every channel at A = 0
+     - same record
+   * - ss
+     - 1
+     - yes (46 + 1/64)
+     - 2.36
+     - 48 - 1/1024, 1 LSB, 0
+     - -58.87, -61.23, -70.63
+
+At tt the LMS left A at 0 on every channel, the DAC delivered no charge in any record stage, and calibration
+leaves every line exactly as it is with the DAC off. In the same run the improvement on the kicked sweep read
+-1.05 dB (46.999023), which is the spread between two records alone.
+
+At ss calibration makes 48 - 1/1024 worse by 2.36 dB. Its line with the DAC off is -61.2 dBc, 20 dB over the
+floor, and far above the coupling's -94 dBc, so it comes from the loop's own MASH and pumps. The coarse blocks
+held A at 0, and the third fine block stood outside the dead band and stepped A to 1 LSB with θ at 0. The DAC's
+own line of -70.6 dBc then adds to the channel's line nearly in phase (two lines of these levels can add at most
+2.54 dB). The cause is not established. The LMS nulls the correlation of the comparator's bit, that is V_int's
+line, and a line that the pumps put on both paths need not have its V_int null where the output's null is (as at
+\|F\| of 1/32 and above, logic notes). The improvement on the kicked sweep read -4.19 dB on the same channel, of
+which 1.8 dB is the spread between the two DAC-off records.
+
+The paired runs cost 13 s of CPU at tt and 26 s at ss, 2 and 4 % of the bench's 671 and 674 s.
 
 DAC against the coupling
 ------------------------
