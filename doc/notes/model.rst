@@ -274,7 +274,7 @@ the paired run of a silent channel is the calibrated run itself.
 The runs at the logic bench's normal coupling still compare two records, because their DAC-off run skips the
 LMS. There the lines differ by 8 to 20 dB, far beyond the spread of the noise.
 
-.. list-table:: Calibrated against paired DAC off, fitted coupling (model bench, schematic fits, dBc)
+.. list-table:: Calibrated against paired DAC off, fitted coupling (model bench of d4e9181, schematic fits, dBc)
    :header-rows: 1
 
    * - Corner
@@ -295,21 +295,28 @@ LMS. There the lines differ by 8 to 20 dB, far beyond the spread of the noise.
      - 2.36
      - 48 - 1/1024, 1 LSB, 0
      - -58.87, -61.23, -70.63
+   * - ff
+     - 0
+     - yes (47 + 1/64)
+     - 0.00
+     - every channel at A = 0
+     - same record
 
-At tt the LMS left A at 0 on every channel, the DAC delivered no charge in any record stage, and calibration
-leaves every line exactly as it is with the DAC off. In the same run the improvement on the kicked sweep read
--1.05 dB (46.999023), which is the spread between two records alone.
+At tt and ff the LMS left A at 0 on every channel, the DAC delivered no charge in any record stage, and
+calibration leaves every line exactly as it is with the DAC off. In the same runs the improvement on the kicked
+sweep read -1.05 dB at tt (46.999023) and +1.15 dB at ff, which is the spread between two records alone.
 
 At ss calibration makes 48 - 1/1024 worse by 2.36 dB. Its line with the DAC off is -61.2 dBc, 20 dB over the
 floor, and far above the coupling's -94 dBc, so it comes from the loop's own MASH and pumps. The coarse blocks
 held A at 0, and the third fine block stood outside the dead band and stepped A to 1 LSB with θ at 0. The DAC's
-own line of -70.6 dBc then adds to the channel's line nearly in phase (two lines of these levels can add at most
-2.54 dB). The cause is not established. The LMS nulls the correlation of the comparator's bit, that is V_int's
+own line of -70.6 dBc then adds to the channel's line at about 26 degrees from it, where cancellation needs
+180 (from the three levels, two lines of which can add at most 2.54 dB). The cause is not established. The LMS nulls the correlation of the comparator's bit, that is V_int's
 line, and a line that the pumps put on both paths need not have its V_int null where the output's null is (as at
 \|F\| of 1/32 and above, logic notes). The improvement on the kicked sweep read -4.19 dB on the same channel, of
 which 1.8 dB is the spread between the two DAC-off records.
 
-The paired runs cost 13 s of CPU at tt and 26 s at ss, 2 and 4 % of the bench's 671 and 674 s.
+The paired runs cost 13 s of CPU at tt and ff and 26 s at ss, 2 to 4 % of the bench's 671, 674 and 710 s at tt,
+ss and ff.
 
 DAC against the coupling
 ------------------------
