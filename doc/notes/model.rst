@@ -274,7 +274,7 @@ the paired run of a silent channel is the calibrated run itself.
 The runs at the logic bench's normal coupling still compare two records, because their DAC-off run skips the
 LMS. There the lines differ by 8 to 20 dB, far beyond the spread of the noise.
 
-.. list-table:: Calibrated against paired DAC off, fitted coupling (model bench of d4e9181, schematic fits, dBc)
+.. list-table:: Calibrated against paired DAC off, fitted coupling (model bench as of d4e9181, schematic fits, dBc)
    :header-rows: 1
 
    * - Corner
@@ -315,8 +315,8 @@ line, and a line that the pumps put on both paths need not have its V_int null w
 \|F\| of 1/32 and above, logic notes). The improvement on the kicked sweep read -4.19 dB on the same channel, of
 which 1.8 dB is the spread between the two DAC-off records.
 
-The paired runs cost 13 s of CPU at tt and ff and 26 s at ss, 2 to 4 % of the bench's 671, 674 and 710 s at tt,
-ss and ff.
+A paired run takes 12.7 to 13.3 s of CPU. The bench took 679, 674 and 710 s at tt, ss and ff, of which the
+paired runs were 1.9 %, 3.9 % and about 1.8 %.
 
 DAC against the coupling
 ------------------------
