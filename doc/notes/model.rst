@@ -310,9 +310,10 @@ At ss calibration makes 48 - 1/1024 worse by 2.36 dB. Its line with the DAC off 
 floor, and far above the coupling's -94 dBc, so it comes from the loop's own MASH and pumps. The coarse blocks
 held A at 0, and the third fine block stood outside the dead band and stepped A to 1 LSB with θ at 0. The DAC's
 own line of -70.6 dBc then adds to the channel's line at about 26 degrees from it, where cancellation needs
-180 (from the three levels, two lines of which can add at most 2.54 dB). The cause is not established. The LMS nulls the correlation of the comparator's bit, that is V_int's
-line, and a line that the pumps put on both paths need not have its V_int null where the output's null is (as at
-\|F\| of 1/32 and above, logic notes). The improvement on the kicked sweep read -4.19 dB on the same channel, of
+180 (from the three levels, two lines of which can add at most 2.54 dB). The cause is not established. The correlation's rotation is not it, because the logic's formula gives 160
+degrees at 1/1024 with the ss fit against the table's 165 from the typical fit. The LMS nulls the correlation of
+the comparator's bit, that is V_int's line, and a line that the pumps put on both paths need not have its V_int
+null where the output's null is (as at \|F\| of 1/32 and above, logic notes). The improvement on the kicked sweep read -4.19 dB on the same channel, of
 which 1.8 dB is the spread between the two DAC-off records.
 
 A paired run takes 12.7 to 13.3 s of CPU. The bench took 679, 674 and 710 s at tt, ss and ff, of which the
