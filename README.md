@@ -14,8 +14,8 @@ Fundamental Fractional Spurs Due to Self-Interference in a Digital Phase-Locked 
                              |    |                     |                       v
                              +----|---> logic: pattern (phi_R,frac, sine, A, theta)   qdiv --> I, IB, Q, QB
                                   |            MASH 1-1 <-- ck_fb                 |    |
-                                  |              | mod[3:0]                       |    +--> divcnt (on Q, load twin)
-                                  +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I)
+                                  |              | mod[3:0]                       |    +--> divcnt and a 2/3 twin (on Q)
+                                  +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ and a counter twin (on I)
 ```
 
 Every block is built as transistors, and the IP (`levels/nukspur.spice`) is the closed loop and a clock spine

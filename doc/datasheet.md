@@ -25,8 +25,8 @@ Features:
                              |    |                     |                       v
                              +----|---> logic: pattern (phi_R,frac, sine, A, theta)   qdiv --> I, IB, Q, QB --> spine --> lane taps 0 to 3
                                   |            MASH 1-1 <-- ck_fb                 |    |
-                                  |              | mod[3:0]                       |    +--> divcnt (on Q, load twin) --> ck_cnt, cnt_low
-                                  +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I)
+                                  |              | mod[3:0]                       |    +--> divcnt (on Q) --> ck_cnt, cnt_low; 2/3 twin (on Q)
+                                  +------ ck_fb -+-- chain: div23_cml, 3 x div23_tspc <--+ (on I); counter twin (on I)
 ```
 
 Beside the pattern and the MASH, the logic holds the registers, the sequencer, the band search (`band`, `cnt_en`),
