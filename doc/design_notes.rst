@@ -525,5 +525,11 @@ Q leading I at the lane taps
    the twin on I the model's chain decks failed their operating point at ss, which a 1 Tohm shunt on every node
    mended, but in the clean-clone run of 701b940 the model's chain ratio deck at ff then gave 10 feedback edges
    where the fit expects 11, and the model bench stopped there; the model's agreement at ss also read 22.9 %. The
-   twins, the spine's W=11 and the shunt were taken out again for want of time to mend the ratio deck, so the
-   committed chain is that of 63ff54f and the spacing rows stand pending.
+   twins were taken out for a time and are back. At ff and 1.89 V the chain's start takes longer with the twin on
+   I, and its first edge, from which no delay is taken, does not come, so the ratio deck now goes on without it.
+   With the twins the quad bench reads 0.37, 0.67 and 0.21 ps of spacing and 0.96, 0.73 and 0.93 % of duty error
+   at tt, ss and ff, and the model bench at ff passes its chain fits (``signoff sim`` of 0027087 and eaad56b,
+   outside the sign-off). The model's agreement at ss still reads 22.9 %: after the step the transistor loop's
+   PFD error peaks at 42.9 ps and the model's at 31.7 ps, the model correcting faster. The model's oscillator
+   takes its whole gain at once, as the settling run's did before its fix at ff (above), which would make it
+   correct faster; this is not yet built into the model, so the row stands pending at ss.
