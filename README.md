@@ -149,15 +149,20 @@ figure names its run. One command bench (`benches/loop.py`) makes both runs at t
    device bypass, started from the search's last run's tank, oscillator and divider nodes, gives every node a
    starting guess (`.nodeset`), from which each transistor run solves its own operating point with bypass off.
 2. **Transistor run, open first.** The whole loop on transistors starts from the search's preset with the pumps
-   off and the reference's edges at 2 ns + k·10 ns, while four steps of the search's deck give K_vi and K_vp. At
+   off and the reference's edges at 2 ns + k·10 ns and the logic's reset released at 1.6 ns, while four steps of
+   the search's deck give K_vi and K_vp, and four 150 ns runs of the same oscillator step V_int by -50 mV, V_prop
+   by -100 mV, both, and neither at 40 ns. At
    23 ns the run writes its table, which gives its own tank's frequency over one reference period (13 to 23 ns),
    and waits. The bench's trim switch then sets V_int for 1 ns to the value that puts that tank on the channel
    through K_vi, as the `.ic` set the preset at the start. At 45 ns the run writes its table again, which gives
    the tank's frequency over two whole periods (25 to 45 ns) and every feedback edge of the transistor chain, and
    goes on. Every window holds whole reference periods, because the reference buffer's kicks move the tank's
    frequency within each period.
-3. **Placement.** The settling run's oscillator is an XSPICE oscillator linear in V_int and V_prop, at the
-   transistor tank's frequency, with an initial phase that puts its edges on the transistor chain's. The counting
+3. **Placement.** The settling run's oscillator is an XSPICE oscillator at the transistor tank's frequency, with
+   an initial phase that puts its edges on the transistor chain's. Its frequency is linear in V_int and V_prop with
+   their cross term, with the gains and the cross term of the step runs, and each control takes the step runs' slow
+   share (10 to 13 %) through a lag of their time constant (about 19 ns), since the varactors' gates follow their
+   bias taps. The counting
    chain inside the logic's co-simulation launches its first edges on the transistor chain's own edge times, then
    counts 16 + `mod`; it drives `ck_fb` through the transistor chain's own kit buffer and holds each pulse for the
    transistor chain's width, read from the open table, and the logic is clocked by the `ck_fb` that the loop sees,
