@@ -120,12 +120,10 @@ def start_guess(folder, codes, tmax, plusargs, oscillator):
     guesses. The oscillator's and the divider's nodes start from the search's last run at the same preset: at ff,
     -40 C the loop's operating point failed without them and fell to a transient operating point of over 25
     minutes, and with them true gmin stepping converged."""
-    guesses = [f"v({node})={value:.9g}" for node, value in oscillator.items()]
     return write_deck(folder, "start", "loop.sp", codes | {
         "tmax": f"{tmax:.6g}", "ref_delay": f"{REF_DELAY:.6g}", "tstop": f"{START_RUN:.6g}", "t_close": "1"},
         (), TRANSISTOR_LEVELS, (build_logic(folder, "logic", LOGIC_TOP), plusargs),
-        lines=TRANSISTOR_START + [".option bypass=1"]
-        + [(".nodeset " if k == 0 else "+ ") + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)])
+        lines=TRANSISTOR_START + [".option bypass=1"] + nodeset_lines(oscillator))
 
 
 def oscillator_guess(log):
@@ -141,11 +139,15 @@ def oscillator_guess(log):
     return guesses
 
 
+def nodeset_lines(values):
+    guesses = [f"v({node})={value:.9g}" for node, value in values.items()]
+    return [(".nodeset " if k == 0 else "+ ") + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+
+
 def nodeset(path, held):
     """.nodeset lines from a run's initial solution, less the nodes held by .ic."""
     found = initial_solution(path.with_suffix(".log").read_text(errors="replace"))
-    guesses = [f"v({node})={value:.9g}" for node, value in found.items() if node not in held]
-    return [(".nodeset " if k == 0 else "+ ") + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+    return nodeset_lines({node: value for node, value in found.items() if node not in held})
 
 
 # REFERENCE MOVE
