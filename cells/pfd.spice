@@ -13,16 +13,19 @@ XMU6 sb_up a_up vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.487
 
 * UP AND UPB OUTPUTS
 * The always-on pass gate matches the extra inverter on upb, so up and upb switch together. Each output
-* carries 15 fF of lvt pfet switch gates and 5 fF of wire, against 5 fF and 5 fF on dn and dnb, so this
-* side is about twice as strong as the feedback side.
+* carries 15 fF of lvt pfet switch gates and 5 fF of wire, against 5 fF and 5 fF on dn and dnb.
+* The last stages are skewed so that each switch pair makes before it breaks: up and upb fall fast and
+* rise slowly and cross near 0.4 V, where both pfet switches conduct, and dn and dnb cross near 1.3 V.
+* With both switches of a pair off at the crossing, the switch node jumped by 130 mV at ss and its
+* recovery ran into the next cycle.
 XMU7 t_up vdd b_up vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pass gate twice the feedback side's, for t_up's heavier load
 XMU8 t_up vss b_up vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMU9 up t_up vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 20 fF of pump gates and wire
-XMU10 up t_up vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMU11 i_up b_up vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong fall, so upb rises with up's fall at the reset
-XMU12 i_up b_up vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak rise, so upb falls with up's rise
-XMU13 upb i_up vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 20 fF of pump gates and wire
-XMU14 upb i_up vdd vdd sky130_fd_pr__pfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMU9 up t_up vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong fall, 20 fF of pump gates and wire
+XMU10 up t_up vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak rise
+XMU11 i_up b_up vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with XMU12, sets upb's edges against up's
+XMU12 i_up b_up vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMU13 upb i_up vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong fall, 20 fF of pump gates and wire
+XMU14 upb i_up vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak rise
 
 * FEEDBACK SIDE
 XMD1 sa_dn rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -33,14 +36,15 @@ XMD5 b_dn ckf_c sb_dn vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4
 XMD6 sb_dn a_dn vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * DN AND DNB OUTPUTS
+* Skewed the other way, strong rise and weak fall, for the nfet switches.
 XMD7 t_dn vdd b_dn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD8 t_dn vss b_dn vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMD9 dn t_dn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 10 fF of pump gates and wire
-XMD10 dn t_dn vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMD11 i_dn b_dn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ dnb rises with dn's fall at the reset
+XMD9 dn t_dn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak fall, 10 fF of pump gates and wire
+XMD10 dn t_dn vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong rise
+XMD11 i_dn b_dn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets dnb's edges against dn's
 XMD12 i_dn b_dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD13 dnb i_dn vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMD14 dnb i_dn vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMD13 dnb i_dn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak fall
+XMD14 dnb i_dn vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong rise
 
 * RESET PATH
 * NOR of the two b nodes, then an inverter and a NAND with en. The NOR's pfets form two stacks in opposite
