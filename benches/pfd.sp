@@ -33,6 +33,7 @@ cearly early 0 2f
 
 .option method=trap
 .control
+set num_threads=1
 tran 1p 84n 0 2p
 let half = v(vdd)[0]/2
 

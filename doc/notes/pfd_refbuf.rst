@@ -56,15 +56,25 @@ PFD
 ---
 
 The core is a precharged tri-state PFD. On each side a rising clock discharges node ``b``, which sets
-``up`` or ``dn``. When both ``b`` nodes are low, a NOR gate and two inverters raise ``rst``, the first
-inverter at L = 0.25 um to set the reset delay. ``rst`` pulls node ``a`` low, which recharges ``b``, and
-``a`` stays low until its clock falls, so a reset inside the high phase gives no second pulse. The reset
-delay is long enough for both pump switches to turn fully on at zero phase error, so there is no dead
-zone.
+``up`` or ``dn``. When both ``b`` nodes are low, a NOR gate, an inverter and a NAND with ``en`` raise
+``rst``. ``rst`` pulls node ``a`` low, which recharges ``b``, and ``a`` stays low until its clock falls,
+so a reset inside the high phase gives no second pulse. The NOR's pfets form two stacks in opposite
+order, so the reset delay does not depend on which ``b`` node falls last. Each side's core takes its
+clock from two inverters of its own, and each pin sees one inverter and the arbiter, so the core's edges
+do not depend on what drives the pins.
 
-Each ``b`` node drives its outputs through two matched paths. The true output goes through an always-on
-pass gate and one inverter, and the complement through two inverters, so ``up`` and ``upb`` (``dn`` and
-``dnb``) switch together.
+Each ``b`` node drives its outputs through two paths. The true output goes through an always-on pass gate
+and one inverter, and the complement through two inverters. ``up`` and ``upb`` drive the lvt pfet switches
+of both pumps (15 fF of gates and 5 fF of wire each), ``dn`` and ``dnb`` their nfet switches (5 fF and
+5 fF), so the up side's output stages are about twice as wide. The last stages are skewed so that each
+switch pair makes before it breaks. ``up`` and ``upb`` fall fast and rise slowly and cross near 0.4 V,
+where both pfet switches conduct, and ``dn`` and ``dnb`` cross near 1.3 V (ss, in the pump bench).
+
+The reset delay (later ``b`` to ``rst``) is about 130 ps at tt and 180 ps at ss. The later pulse, read
+between the crossings of its switch pair, is then 250 ps at tt and 335 ps at ss, and the switch that
+carries the current is fully on (within 10 % of its rail) for 280 to 290 ps of it at ss. A shorter reset,
+with a later pulse of 278 ps at ss, left ``up`` at 85 % of the supply in the later pulse and raised the
+pumps' fitted mismatch, so the reset is not shorter. There is no dead zone.
 
 The early bit comes from a NAND latch on the two input pins that records which clock rose first. If
 ``ck_fb`` is still high from an earlier edge when ``ck_ref`` rises, the latch already holds the feedback
@@ -109,8 +119,8 @@ figure is an estimate and was not simulated with ``cp_prop``.
      - supply
      -
 
-Both clock pins see the same gate load. ``ck_fb`` drives a dummy inverter that matches the ``ck_ref``
-input buffer, and each latch output carries an equal inverter. The cell has 75 MOSFETs, one
+Both clock pins see the same gate load. ``ck_fb``'s first inverter drives a twin of the ``ck_ref`` buffer's
+second stage, and each latch output carries an equal inverter. The cell has 85 MOSFETs, one
 res_high_po resistor and one MIM capacitor.
 
 Benches
@@ -304,6 +314,20 @@ Design notes
 - That latch then read ``early`` = 1 at +5 ps, because only the reference-side output drove the flop.
   An equal inverter on each latch output fixed it.
 - The first DAC pulse RC (20 um of res_high_po) gave 1.39 ns at tt. It is now 11 um, for 1.03 ns.
+- In the pump bench, where ``ck_ref`` comes from the reference buffer with 20 fF of wire and ``ck_fb``
+  from a kit buffer with 10 fF, the later pulse was about 233 ps wide when ``up`` was later and 273 ps
+  when ``dn`` was (tt), and the net width stepped by 11 to 15 ps across the point where the edges meet.
+  The pumps read that step as up/down mismatch. Three things caused it. The NOR's single pfet stack gave
+  a reset delay 17 ps longer when ``b_up`` fell last. The ``up`` outputs carry twice the load of the
+  ``dn`` outputs from the same drivers, so ``up`` rose in 100 ps and did not reach the rail in a later
+  pulse. The later side's ``b`` node, discharged by the slower ``ck_ref`` edge through 0.84 um devices,
+  had not settled when ``rst`` came, so it recharged sooner than the earlier side's. The symmetric NOR,
+  the core's own clock buffers, ``b`` pull-downs and pull-ups at 1.68 um and output stages sized to
+  their loads remove the step. Of the three, the ``b`` nodes' settling mattered most: with it, the net
+  width at tt followed the offset within 3.2 ps from -400 to +400 ps.
+- The output stages then crossed near mid-rail, where both switches of a pump's pair are nearly off.
+  The pumps' switch nodes jumped by up to 195 mV at each edge, and ``cp_prop``'s currents read 2.8 %
+  apart at ss. The skewed last stages fixed that (see the pumps' note).
 
 Open items
 ----------
@@ -314,3 +338,7 @@ Open items
   bottom plate is on the pad side, and the filter capacitor's on ``vss``.
 - No mismatch run, no crossing run (slow and cold, fast and hot at low supply) and no layout yet. The
   early bit's offset at 5 ps relies on the latch symmetry, so a mismatch run should check it.
+- The PFD's own offset between its pins depends on the edges that drive them. In the pump bench the
+  net width at zero offset, read between the switch pairs' crossings, is about -28 ps at tt and -39 ps
+  at ss, from the reference buffer's slower edge and the up side's heavier outputs. The loop locks where the charge
+  balances, so this is a static phase offset of the loop.

@@ -33,7 +33,7 @@ Pumps
 Both pumps steer always-on current sources. Each source is a copy of the reference diode (4 copies for
 ``cp_int``, 22 for ``cp_prop``), and lvt pfet and nfet switches steer it either to ``out`` or to a dummy node.
 A unity-gain amplifier (lvt input pair and loads) holds the dummy node at the output voltage, and a MIM
-capacitor on it (1 pF and 2 pF) takes the steered charge of one cycle. The amplifier only has to return the
+capacitor on it (4 pF and 2 pF) takes the steered charge of one cycle. The amplifier only has to return the
 average, which is zero in lock.
 
 The sinks of ``cp_int`` take their gate from a replica loop, because the sources' and sinks' output conductances
@@ -271,68 +271,69 @@ the bench reads each offset at the PFD's pins and each cycle's charge from 3 ns 
 ``ck_ref`` edge. A least-squares fit of zero + up max(offset, 0) + down min(offset, 0) gives the up and down
 currents, and their difference over their mean is the mismatch (``mismatch_pct``, the worst of both pumps at
 V_int 0.45, 0.9 and 1.35 V). The slopes over the +-200 and +-400 ps cycles alone give the currents away from
-the point where the PFD's edges meet (``current_mismatch_pct``). One corner takes 107 to 129 s of CPU (slowest
-at ff, 125 C and 1.71 V).
+the point where the PFD's edges meet (``current_mismatch_pct``). One corner took 66 to 69 s of CPU in the runs
+of commit 0c79cd9.
 
-The figures below are schematic runs through ``signoff sim`` of the bench at commit 75053ed, in percent, at V_int
-0.45, 0.9 and 1.35 V. "Before" is the first cut's ``cp_int`` in the same bench.
+The table gives the fit of each pump at V_int 0.45, 0.9 and 1.35 V, in percent, from schematic runs of the bench
+through ``signoff sim`` at commit 0c79cd9. The currents alone are in brackets.
 
-================== ======================= ======================= =======================
-Run                cp_int fit, before      cp_int fit, after       cp_prop fit
-================== ======================= ======================= =======================
-tt                 +4.47 +1.19 -0.84       +1.50 +1.54 +2.01       +1.46 +1.76 +2.13
-ss                 +7.86 +3.02 -1.00       +6.46 +4.80 +4.42       +3.02 +3.50 +4.26
-ff                 +2.14 -0.52 -1.97       -2.95 -2.11 -1.23       +0.56 +0.67 +0.89
-ss, -40 C          +2.18 +0.64 -1.16       +2.20 +1.91 +2.93       +0.68 +0.80 +1.19
-ff, 125 C, 1.71 V  +6.19 +1.67 -2.19       +2.50 +1.44 +2.08       +2.91 +3.46 +3.90
-================== ======================= ======================= =======================
+====== ================================================ ================================================
+Corner ``cp_int``                                       ``cp_prop``
+====== ================================================ ================================================
+tt     +0.79 +0.56 +0.95 (-0.50 -0.30 -1.18)            +0.59 +0.73 +0.94 (+0.34 +0.44 +0.64)
+ss     +3.33 +2.56 +3.77 (+2.01 +1.35 +2.62)            -0.03 +0.02 +0.05 (-0.01 +0.04 +0.12)
+ff     -2.20 -1.68 +0.49 (-2.85 -1.94 +0.69)            +1.09 +1.09 +1.14 (+0.29 -0.00 -0.40)
+====== ================================================ ================================================
 
-================== ======================= ======================= =======================
-Run                cp_int currents, before cp_int currents, after  cp_prop currents
-================== ======================= ======================= =======================
-tt                 +2.20 -0.49 -2.02       -1.19 -0.22 +0.77       -0.43 -0.34 -0.30
-ss                 +3.77 -0.09 -3.80       +1.38 +0.97 +1.13       -0.10 +0.26 +0.71
-ff                 +0.48 -1.29 -3.38       -4.24 -2.11 -1.89       -0.07 -0.14 -0.13
-ss, -40 C          +1.56 +0.18 -1.52       +1.13 +1.19 +2.09       +0.77 +0.64 +1.04
-ff, 125 C, 1.71 V  +2.84 -0.75 -4.66       -0.93 -0.67 +0.01       +0.26 +0.43 +0.49
-================== ======================= ======================= =======================
+The worst figure is 0.95 % at tt, 3.77 % at ss and 2.20 % at ff, against 4.58, 7.95 and 2.28 % for the first cut
+of ``cp_int`` with the earlier PFD (clean-clone run of 63ff54f). The row ``pump_mismatch`` (1.5 % at every
+corner) is met at tt and missed at ss and ff, both times by ``cp_int``. Its up and down currents in the bench are
+31.7 and 30.7 uA at 0.45 V at ss, while the DC check of the same cell reads them within 0.3 %.
 
-The charge of ``cp_int`` at zero offset now moves by 0.25 fC over the range at tt and ss and by at most 0.63 fC
-(ff), against 1.03 fC (tt) and 1.39 fC (ss) before. The DC check (switches held, output swept) reads the
-replica-loop pump within +-0.3 % from 0.35 to 1.35 V at ss and ff and within +-0.2 % at tt, against +2.6 to -3.7
-% before.
+Three things set the fitted figure, in this order of size:
 
-The fitted mismatch is still 1.5 to 6.5 %, and ``cp_prop``, whose currents are within 1.1 %, reads nearly the
-same (+1.5 to +4.3 %). Most of the fitted figure therefore comes from the PFD, not from the pumps' currents. The
-width of the later PFD pulse is about 236 ps when up is the later one and 274 ps when dn is, at tt, so the net
-pulse width grows faster than the offset across the point where the edges meet, by about 15 ps from -400 to +400
-ps. A fit with its kink at zero offset reads that as up current. Without the wire loads on ``ck_ref`` and
-``ck_fb`` the fit of ``cp_prop`` fell from +1.86 to +1.33 % at 0.9 V at tt, so it also depends on the clock
-edges. The fit of ``cp_int`` further depends on the order of the offsets by up to 5 %. In copies of the bench's
-deck run by hand with the same corner headers, the same cycles in the opposite sign order read +3.9 % instead of
-+1.5 % at 0.9 V at tt with the replica loop (+1.3 and +1.2 % on the first cut). At ff and 0.45 V the opposite
-order reads +2.3 % instead of -2.6 % (-3.0 % through the tool) with the replica loop, and +4.4 % instead of +2.5
-% on the first cut. Each cycle's charge thus depends on the cycle before by a few percent, more with the replica
-loop. Neither the dummy node (0.5 pF in place of 1 pF), nor filtered gates for the replica's bias devices,
-changed that, and the path was not found. At ff the replica-loop pump reads its down current 2 to 4 % above its
-up current in the model's order while the DC check matches them, so this memory is the likely cause there. At tt
-and 0.45 and 1.35 V the opposite order reads +5.3 and +4.5 % with the replica loop (+1.4 and +1.9 % in the
-model's order, by hand) and +6.0 and -0.5 % on the first cut (+4.5 and -0.8 % through the tool), so the mean of
-both orders is still about 2 % lower at the worst end with the replica loop. The row ``pump_mismatch`` (1.5 % at
-every corner) is therefore not met.
+- The PFD's later pulse. With ``ck_ref`` from the reference buffer (about 140 ps edges) and ``ck_fb`` from a
+  kit buffer (about 90 ps), the end of dn against the end of up moved by 11 ps with the order of the edges in
+  the earlier PFD, and its net width stepped by 11 to 15 ps across the point where the edges meet (tt). The
+  later side's ``b`` node had not settled when the reset came. The PFD is now symmetric in this respect (see
+  its note), and the net width, read where each switch pair crosses, follows the offset within 6.2 ps from
+  -400 to +400 ps at tt and 4.7 ps at ss. These PFD figures come from hand runs of the bench's deck with the
+  tool's corner headers.
+- The switch pairs' crossing. The PFD's outputs crossed near mid-rail (commit df3d2d6), where both lvt pfet
+  switches (and both nfet switches) of a pair are nearly off, so the switch node jumped by 130 mV (``pc``) and
+  dipped by 195 mV (``nc``) at ss at every edge, and its recovery took longer than the shortest pulses. With
+  the skewed output stages the pairs cross near 0.4 V and 1.3 V, the jumps fall to 35 and 90 mV, and
+  ``cp_prop`` reads within 0.05 % at ss.
+- The dummy node's drift within a cycle. While only one of the two pulses is on, one half of the pump still
+  feeds the dummy node, which therefore moves by I t / C. At the later pulse's start the other switch node then
+  shares charge with ``out`` in proportion to that drift and so to the offset. With 1 pF on ``cp_int``'s dummy node
+  that is 14 mV for a 450 ps one-sided pulse at ss. 4 pF brought the worst fit at ss from 5.02 to 3.77 % and at tt
+  from 2.58 to 0.95 %. What remains at ss and ff has not been traced. ``cp_prop``, which has 2 pF for 5.5 times
+  the current, shows little of it, so a further cause inside ``cp_int`` is likely.
 
-Attempts on the row, each judged with this bench:
+Attempts on the row, each judged with this bench (worst fit at tt, ss and ff unless stated):
 
 1. Replica with the sinks' diode driven from an lvt nfet pair alone (DC check only, tt): the pair's tail
    starved at 0.45 V and left the replica 150 mV above ``out``, +1.8 % at 0.45 V, within 0.5 % from 0.6 V.
 2. A copy of one source unit feeding the diode and the pair adding only its difference (DC within 0.5 % over
    the range at tt, ss and ff): in the PFD-driven bench at tt the fit went to +2.7, +5.6 and +6.1 %, because
    the pair followed the ripple of each cycle on C_i into the sinks' gate.
-3. The 400 ns filter before the pair, 1.5 pF on the sinks' gate and a 0.5 pF replica pole: worst fit 2.41 %
-   (tt), 6.67 % (ss), 2.66 % (ff), 3.54 % (ss, -40 C) and 3.89 % (ff, 125 C, 1.71 V), against 4.47, 7.86, 2.14,
-   2.18 and 6.19 % before.
-4. An exact half-size replica and an lvt pfet pair for the low end, the cell as it stands: worst fit 2.13,
-   6.46, 2.95, 2.93 and 3.90 %. With the nfet pair alone the replica sat 32 mV above ``out`` at 0.45 V at ff.
+3. The 400 ns filter before the pair, 1.5 pF on the sinks' gate and a 0.5 pF replica pole: 2.41, 6.67 and
+   2.66 %, against 4.47, 7.86 and 2.14 % on the first cut.
+4. An exact half-size replica and an lvt pfet pair for the low end, the replica loop as it stands: 2.13, 6.46 and
+   2.95 % with the earlier PFD (commit 75053ed).
+5. The replica loop with the PFD's reset and output paths matched (symmetric NOR, own core clocks, faster ``b``
+   nodes, output stages sized to their loads, reset delay cut from about 155 to 130 ps at tt): 1.57, 5.15 and
+   2.80 % (commit df3d2d6). ``cp_prop`` fell to 1.0 to 1.6 % at tt, but its currents alone read +2.8 % at ss.
+6. Skewed PFD output stages, so that each switch pair makes before it breaks: 2.58, 5.02 and 2.97 %.
+   ``cp_prop`` fell to 1.1 % or less at every corner, and ``cp_int`` rose with V_int by 2.7 to 5.1 % over the
+   range.
+7. 2 pF on ``cp_int``'s dummy node: 1.50 and 4.01 % at tt and ss. 4 pF, kept: 0.95, 3.77 and 2.20 %. A dummy
+   amplifier with twice the tail current (1 pF, attempt 5's PFD) or twice the input pair's width (4 pF) moved
+   the figure at ss by under 0.2 %, and neither was kept.
+8. A shorter reset (the ``a`` pull-downs at twice and the NOR and its inverter at 1.5 times the width) cut the
+   later pulse at ss from 335 to 278 ps between the switch pairs' crossings, but left the dummy pfet's gate at
+   85 % of the supply and the fit at 2.46 % (tt) and 6.03 % (ss), so the reset of attempt 6 stays.
 
 Design failures
 ---------------
@@ -397,14 +398,29 @@ Replica amplifier off at the low end when cold
    At ff and -40 C the lvt nfet pair carried almost nothing at 0.45 V and the replica settled 32 mV above
    ``out``. An lvt pfet pair now covers the low end.
 
+Switch pairs off together at the crossing
+   The PFD drove each switch pair with complementary edges that crossed near mid-rail, where the lvt pfet
+   switches see about 0.2 V of gate drive from a 1.11 V switch node at ss, and the nfet switches 0.25 V. Both
+   switches of a pair were then nearly off for tens of picoseconds, the source charged ``pc`` by 130 mV and the
+   sink pulled ``nc`` down by 195 mV, and each node took 300 to 400 ps to return, which the fit reads as current
+   on the side whose pulse grows. The PFD's last stages are now skewed so that each pair makes before it breaks.
+
+Dummy node left behind within a cycle
+   The dummy amplifier returns the dummy node over several cycles, and during a one-sided pulse the node moves
+   by I t / C. With 1 pF on ``cp_int`` it sat 1 to 22 mV above ``out`` 1.5 ns after the reference edges of the
+   bench at ss (0.9 V), in step with the offset, and still 5.6 to 11.9 mV above it at the next cycle's start.
+   The switch nodes share that difference with ``out`` at the next switching.
+   The capacitor is now 4 pF, which brought the fit at ss from 5.0 to 3.8 %.
+
 Not yet done
 ------------
 
-- The fitted mismatch of both pumps (``pump_mismatch``) is 1.5 to 6.5 %, mostly from the PFD's later pulse,
-  which is about 38 ps longer when dn is the later one. The PFD's reset path is the next step.
-- Each PFD cycle's charge depends on the cycle before by a few percent (see the order test above), which the
-  model's fit, in one order only, reads as mismatch. A fit over both orders of the offsets, in the bench and in
-  the model's fit alike, would cancel it to first order. The path of this memory was not found.
+- ``pump_mismatch`` is met at tt (0.95 %) and missed at ss (3.77 %) and ff (2.20 %), both by ``cp_int``, whose
+  currents in the bench differ by up to 3 % at ss while its DC check matches them within 0.3 %. ``cp_prop``
+  reads 1.14 % or less. The dynamic cause left in ``cp_int`` was not traced.
+- Each PFD cycle's charge depended on the cycle before by a few percent in the earlier runs (opposite order of
+  the offsets, by hand). The dummy node's slow return is one path of that memory. The order test was not
+  repeated on the present cells.
 - No mismatch runs, so the comparator's offset below is the systematic part only.
 - The settling of a DAC code step after a code change was not measured. The benches hold each code for six
   cycles.
