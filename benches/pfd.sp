@@ -24,10 +24,11 @@ xdrive_fb fb_src 0 0 vdd_drive vdd_drive ck_fb sky130_fd_sc_hd__inv_2
 xpfd ck_ref ck_fb vdd up upb dn dnb early dac_pulse vdd 0 pfd
 
 * LOADS
-cup up 0 5f
-cupb upb 0 5f
-cdn dn 0 5f
-cdnb dnb 0 5f
+* Gate charge of both pumps' switches (15 fF on up and upb, 5 fF on dn and dnb) and 5 fF of wire
+cup up 0 20f
+cupb upb 0 20f
+cdn dn 0 10f
+cdnb dnb 0 10f
 cdac dac_pulse 0 10f
 cearly early 0 2f
 
@@ -36,14 +37,18 @@ cearly early 0 2f
 set num_threads=1
 tran 1p 84n 0 2p
 let half = v(vdd)[0]/2
+let sw_up = v(up) - v(upb)
+let sw_dn = v(dn) - v(dnb)
 
 * PHASE TRANSFER AND EARLY BIT
+* Each pulse is read where its output crosses its complement, the instant its pump switch pair steers,
+* because the output stages are skewed and their half-supply crossings are not.
 let cycle = 1
 foreach offset m500 m50 m5 0 p5 p50 p500
   let start = cycle*10n + 1n
   let sample = cycle*10n + 5n
-  meas tran width_up trig v(up) val=$&half rise=1 td=$&start targ v(up) val=$&half fall=1 td=$&start
-  meas tran width_dn trig v(dn) val=$&half rise=1 td=$&start targ v(dn) val=$&half fall=1 td=$&start
+  meas tran width_up trig sw_up val=0 rise=1 td=$&start targ sw_up val=0 fall=1 td=$&start
+  meas tran width_dn trig sw_dn val=0 rise=1 td=$&start targ sw_dn val=0 fall=1 td=$&start
   meas tran early_level find v(early) at=$&sample
   let net = (width_up - width_dn)*1e12
   let bit = early_level gt half
@@ -54,8 +59,8 @@ foreach offset m500 m50 m5 0 p5 p50 p500
 end
 
 * ZERO OFFSET CYCLE
-meas tran pulse_up trig v(up) val=$&half rise=1 td=41n targ v(up) val=$&half fall=1 td=41n
-meas tran pulse_dn trig v(dn) val=$&half rise=1 td=41n targ v(dn) val=$&half fall=1 td=41n
+meas tran pulse_up trig sw_up val=0 rise=1 td=41n targ sw_up val=0 fall=1 td=41n
+meas tran pulse_dn trig sw_dn val=0 rise=1 td=41n targ sw_dn val=0 fall=1 td=41n
 meas tran reset_delay trig v(xpfd.b_dn) val=$&half fall=1 td=41n targ v(xpfd.rst) val=$&half rise=1 td=41n
 meas tran skew_up trig v(up) val=$&half rise=1 td=41n targ v(upb) val=$&half fall=1 td=41n
 meas tran skew_dn trig v(dn) val=$&half rise=1 td=41n targ v(dnb) val=$&half fall=1 td=41n

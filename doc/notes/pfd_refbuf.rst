@@ -104,10 +104,10 @@ figure is an estimate and was not simulated with ``cp_prop``.
      - feedback clock from the divider chain
    * - ``up``, ``upb``
      - output
-     - pump up and its complement, 5 fF each
+     - pump up and its complement, 15 fF of switch gates and 5 fF of wire each
    * - ``dn``, ``dnb``
      - output
-     - pump down and its complement, 5 fF each
+     - pump down and its complement, 5 fF of switch gates and 5 fF of wire each
    * - ``early``
      - output
      - 1 when the ``ck_fb`` edge came before the ``ck_ref`` edge, updated once a cycle after the
@@ -137,13 +137,16 @@ sine drive carry the suffix ``_sine``.
 ``benches/pfd.sp`` drives both clocks from 100 ps edge sources through ``sky130_fd_sc_hd__inv_2``. After a
 warm-up cycle the feedback edge steps through -500, -50, -5, 0, 5, 50 and 500 ps, one offset a cycle.
 The offset is the ``ck_fb`` edge minus the ``ck_ref`` edge at the pins, so a positive offset should give
-a positive net width (``up`` minus ``dn``) and ``early`` = 0.
+a positive net width (``up`` minus ``dn``) and ``early`` = 0. The outputs carry 20 fF (``up``, ``upb``) and
+10 fF (``dn``, ``dnb``) for the pumps' switch gates and wire. Each pulse is read between the crossings of
+its output and complement, where its pump switch pair steers, since the skewed stages make the half-supply
+crossings of each output differ from that instant by 50 to 80 ps.
 
 Results
 -------
 
-The figures come from the schematics (with junction areas) through the sign-off tool's designer mode,
-one run per bench and corner.
+The figures come from the schematics (with junction areas), one run per bench and corner. The reference
+buffer's figures were made through the sign-off tool's designer mode before the PFD change.
 
 .. list-table:: refbuf, square drive
    :header-rows: 1
@@ -232,73 +235,80 @@ means that the edge window drew less than the quiet current.
      - ss
      - ff
    * - net width at -500 ps (ps)
-     - -501.2
-     - -503.9
-     - -499.6
+     - -512.8
+     - -516.3
+     - -509.9
    * - net width at -50 ps (ps)
-     - -51.2
-     - -52.8
-     - -50.1
+     - -63.3
+     - -66.6
+     - -60.3
    * - net width at -5 ps (ps)
-     - -5.4
-     - -6.4
-     - -4.6
+     - -18.9
+     - -22.1
+     - -16.0
    * - net width at 0 ps (ps)
-     - -1.2
-     - -2.2
-     - -0.4
+     - -14.5
+     - -17.7
+     - -11.6
    * - net width at +5 ps (ps)
-     - 3.4
-     - 2.5
-     - 4.2
+     - -10.0
+     - -13.2
+     - -7.1
    * - net width at +50 ps (ps)
-     - 48.3
-     - 47.8
-     - 49.0
+     - 37.7
+     - 33.1
+     - 41.5
    * - net width at +500 ps (ps)
-     - 498.3
-     - 498.6
-     - 498.9
-   * - ``early`` at -500, -50, -5 ps
-     - 1 1 1
-     - 1 1 1
-     - 1 1 1
-   * - ``early`` at 0, +5, +50, +500 ps
-     - 0 0 0 0
-     - 0 0 0 0
-     - 0 0 0 0
+     - 494.4
+     - 489.8
+     - 498.5
+   * - ``early`` at -500, -50, -5, 0 ps
+     - 1 1 1 1
+     - 1 1 1 1
+     - 1 1 1 1
+   * - ``early`` at +5, +50, +500 ps
+     - 0 0 0
+     - 0 0 0
+     - 0 0 0
    * - ``up`` / ``dn`` pulse at 0 ps (ps)
-     - 274 / 275
-     - 359 / 362
-     - 213 / 214
+     - 247 / 261
+     - 336 / 354
+     - 189 / 200
    * - reset delay, ``b_dn`` to ``rst`` (ps)
-     - 147
-     - 196
-     - 113
-   * - ``upb`` minus ``up``, set / reset edge (ps)
-     - 1.0 / 5.4
-     - -2.3 / 13.3
-     - 1.4 / 6.4
-   * - ``dnb`` minus ``dn``, set edge (ps)
-     - 1.1
-     - -2.3
-     - 1.5
+     - 142
+     - 194
+     - 109
+   * - ``upb`` minus ``up`` at half supply, set / reset edge (ps)
+     - -58 / 73
+     - -66 / 74
+     - -55 / 79
+   * - ``dnb`` minus ``dn`` at half supply, set edge (ps)
+     - 49
+     - 78
+     - 36
    * - ``dac_pulse`` width (ps)
-     - 1030
-     - 1483
-     - 719
+     - 1028
+     - 1479
+     - 718
    * - ``ck_ref`` to ``dac_pulse`` delay (ps)
-     - 174
-     - 237
-     - 135
+     - 191
+     - 263
+     - 147
    * - ``ck_ref`` to ``early`` delay (ps)
-     - 1187
-     - 1687
-     - 841
+     - 1201
+     - 1708
+     - 852
    * - power (uW)
-     - 69
-     - 67
-     - 72
+     - 94
+     - 90
+     - 99
+
+The PFD figures are hand runs of ``benches/pfd.sp`` at commit 0c79cd9 with the sign-off tool's corner
+headers, since the bench is not in the configuration. At zero offset the net width is -14.5 ps at tt, where
+it was -1.2 ps with the earlier output stages and 5 fF loads. The skewed stages move the switch pairs'
+crossings, and the ``dn`` pair now steers 14.5 ps longer than the ``up`` pair at zero offset. The loop locks where the charge balances, so this is a static phase offset, which the model's fits carry.
+``early`` now reads 1 at exactly 0 ps, so the arbiter's decision point moved by less than 5 ps. The power
+rose from 69 to 94 uW at tt with the wider output stages and the core's clock buffers.
 
 Design notes
 ------------

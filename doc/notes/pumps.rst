@@ -290,6 +290,38 @@ of ``cp_int`` with the earlier PFD (clean-clone run of 63ff54f). The row ``pump_
 corner) is met at tt and missed at ss and ff, both times by ``cp_int``. Its up and down currents in the bench are
 31.7 and 30.7 uA at 0.45 V at ss, while the DC check of the same cell reads them within 0.3 %.
 
+The model bench at commit 0c79cd9 (model from schematic fits) reads the PFD's overlap as 334 ps at ss, against
+381 ps with the earlier PFD, and 192 ps at ff. Its own pump fits drive the clocks with ideal edges and no wire
+loads, and read ``cp_int`` within 1.14 % and ``cp_prop`` within 0.73 % at ss and ff.
+
+============================================ ======== ========
+Model figure                                       ss       ff
+============================================ ======== ========
+``model_phase_err_ps``                          +16.0     +1.8
+``cold_lock_us``                                 6.52     6.11
+``hop_relock_us``                                2.81     2.48
+bandwidth (MHz)                                  1.67     1.94
+phase margin (deg)                               59.6     55.7
+============================================ ======== ========
+
+The phase error at ss changed sign (-14 to -22 ps before). It is now set by the charge at zero offset, -2.69 fC
+from ``cp_prop`` at ss, rather than by the mismatch over the overlap.
+
+At tt the model reads a phase error of +4.0 ps, cold start 6.52 us, hop 2.81 us, 2.08 MHz and 58.7 deg, with an
+overlap of 251 ps.
+
+The loop bench on transistors at the same commit reads a phase error of 0.50 ps at tt and 10.6 ps at ss and a
+frequency error of 0.45 and 0.50 ppm, with the 20 transistor cycles within 7.8 and 8.6 ps of the settling run.
+The model's agreement reads 13.2 and 18.4 %, against 9.8 and 15.0 % in the clean-clone run of 63ff54f.
+At ff the transistor cycles part from the settling run by up to 13.1 ps, against the bench's 10 ps, so the
+phase is withheld there as before. The settling run alone holds +4.7 ps and 0.95 ppm at ff, where it held
+-21.8 ps in the clean-clone run of 63ff54f.
+
+At the crossings the fit reads +3.14, +1.61 and +1.64 % for ``cp_int`` and +0.33, +0.43 and +0.72 % for
+``cp_prop`` at ss and -40 C, and -0.30, -0.27 and +1.27 % and +1.90, +2.08 and +2.22 % at ff, 125 C and
+1.71 V. At ss and -40 C only one feedback edge lands more than 150 ps after the reference edge, so the bench's
+slopes over the far cycles divide by zero and the run fails, although the fit itself is printed.
+
 Three things set the fitted figure, in this order of size:
 
 - The PFD's later pulse. With ``ck_ref`` from the reference buffer (about 140 ps edges) and ``ck_fb`` from a
