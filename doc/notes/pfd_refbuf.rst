@@ -146,7 +146,7 @@ Results
 -------
 
 The figures come from the schematics (with junction areas), one run per bench and corner. The reference
-buffer's figures were made through the sign-off tool's designer mode before the PFD change.
+buffer's figures come from ``signoff sim`` runs of its bench at commit 0c79cd9.
 
 .. list-table:: refbuf, square drive
    :header-rows: 1
@@ -156,37 +156,37 @@ buffer's figures were made through the sign-off tool's designer mode before the 
      - ss
      - ff
    * - rising-edge charge ``q_rise_fc`` (fC)
-     - 49.9
-     - 46.7
-     - 51.6
+     - 47.1
+     - 44.1
+     - 48.7
    * - falling-edge charge ``q_fall_fc`` (fC)
-     - 0.51
-     - 0.16
-     - 1.04
+     - 0.50
+     - 0.14
+     - 1.03
    * - ``fall_share``
-     - 0.010
+     - 0.011
      - 0.003
-     - 0.020
+     - 0.021
    * - quiet current (uA)
      - 9.3
      - 8.0
      - 10.9
    * - pad to ``ck_ref`` rise / fall delay (ps)
-     - 237 / 224
-     - 304 / 312
-     - 189 / 165
+     - 232 / 219
+     - 298 / 305
+     - 185 / 162
    * - ``ck_ref`` 20-80 % rise / fall (ps)
-     - 111 / 123
-     - 126 / 175
-     - 101 / 89
+     - 103 / 116
+     - 117 / 165
+     - 93 / 84
    * - ``ck_ref`` duty cycle (%)
      - 49.9
      - 50.1
      - 49.8
    * - rail power (uW)
-     - 25.7
-     - 21.5
-     - 30.3
+     - 25.4
+     - 21.0
+     - 29.8
 
 .. list-table:: refbuf, sine drive
    :header-rows: 1
@@ -196,35 +196,35 @@ buffer's figures were made through the sign-off tool's designer mode before the 
      - ss
      - ff
    * - ``q_rise_fc_sine`` (fC)
-     - 48.3
-     - 46.7
-     - 49.9
+     - 45.6
+     - 44.1
+     - 47.0
    * - ``q_fall_fc_sine`` (fC)
-     - -0.32
-     - -0.43
-     - 0.00
+     - -0.34
+     - -0.45
+     - -0.01
    * - ``fall_share_sine``
      - -0.007
-     - -0.009
+     - -0.010
      - 0.000
    * - pad to ``ck_ref`` rise / fall delay (ps)
-     - 618 / 280
-     - 700 / 478
-     - 487 / 79
+     - 613 / 275
+     - 694 / 472
+     - 482 / 76
    * - ``ck_ref`` 20-80 % rise / fall (ps)
-     - 112 / 123
-     - 130 / 177
-     - 101 / 91
+     - 104 / 116
+     - 122 / 168
+     - 93 / 86
    * - ``ck_ref`` duty cycle (%)
      - 46.6
      - 47.8
      - 45.9
    * - rail power (uW)
-     - 21.3
-     - 18.4
-     - 25.2
+     - 20.8
+     - 18.0
+     - 24.7
 
-The falling edge takes at most 2.0 % of the rising edge's charge in these runs. A negative charge
+The falling edge takes at most 2.1 % of the rising edge's charge in these runs. A negative charge
 means that the edge window drew less than the quiet current.
 
 .. list-table:: pfd
