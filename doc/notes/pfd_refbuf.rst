@@ -56,15 +56,25 @@ PFD
 ---
 
 The core is a precharged tri-state PFD. On each side a rising clock discharges node ``b``, which sets
-``up`` or ``dn``. When both ``b`` nodes are low, a NOR gate and two inverters raise ``rst``, the first
-inverter at L = 0.25 um to set the reset delay. ``rst`` pulls node ``a`` low, which recharges ``b``, and
-``a`` stays low until its clock falls, so a reset inside the high phase gives no second pulse. The reset
-delay is long enough for both pump switches to turn fully on at zero phase error, so there is no dead
-zone.
+``up`` or ``dn``. When both ``b`` nodes are low, a NOR gate, an inverter and a NAND with ``en`` raise
+``rst``. ``rst`` pulls node ``a`` low, which recharges ``b``, and ``a`` stays low until its clock falls,
+so a reset inside the high phase gives no second pulse. The NOR's pfets form two stacks in opposite
+order, so the reset delay does not depend on which ``b`` node falls last. Each side's core takes its
+clock from two inverters of its own, and each pin sees one inverter and the arbiter, so the core's edges
+do not depend on what drives the pins.
 
-Each ``b`` node drives its outputs through two matched paths. The true output goes through an always-on
-pass gate and one inverter, and the complement through two inverters, so ``up`` and ``upb`` (``dn`` and
-``dnb``) switch together.
+Each ``b`` node drives its outputs through two paths. The true output goes through an always-on pass gate
+and one inverter, and the complement through two inverters. ``up`` and ``upb`` drive the lvt pfet switches
+of both pumps (15 fF of gates and 5 fF of wire each), ``dn`` and ``dnb`` their nfet switches (5 fF and
+5 fF), so the up side's output stages are about twice as wide. The last stages are skewed so that each
+switch pair makes before it breaks. ``up`` and ``upb`` fall fast and rise slowly and cross near 0.4 V,
+where both pfet switches conduct, and ``dn`` and ``dnb`` cross near 1.3 V (ss, in the pump bench).
+
+The reset delay (later ``b`` to ``rst``) is about 130 ps at tt and 180 ps at ss. The later pulse, read
+between the crossings of its switch pair, is then 250 ps at tt and 335 ps at ss, and the switch that
+carries the current is fully on (within 10 % of its rail) for 280 to 290 ps of it at ss. A shorter reset,
+with a later pulse of 278 ps at ss, left ``up`` at 85 % of the supply in the later pulse and raised the
+pumps' fitted mismatch, so the reset is not shorter. There is no dead zone.
 
 The early bit comes from a NAND latch on the two input pins that records which clock rose first. If
 ``ck_fb`` is still high from an earlier edge when ``ck_ref`` rises, the latch already holds the feedback
@@ -94,10 +104,10 @@ figure is an estimate and was not simulated with ``cp_prop``.
      - feedback clock from the divider chain
    * - ``up``, ``upb``
      - output
-     - pump up and its complement, 5 fF each
+     - pump up and its complement, 15 fF of switch gates and 5 fF of wire each
    * - ``dn``, ``dnb``
      - output
-     - pump down and its complement, 5 fF each
+     - pump down and its complement, 5 fF of switch gates and 5 fF of wire each
    * - ``early``
      - output
      - 1 when the ``ck_fb`` edge came before the ``ck_ref`` edge, updated once a cycle after the
@@ -109,8 +119,8 @@ figure is an estimate and was not simulated with ``cp_prop``.
      - supply
      -
 
-Both clock pins see the same gate load. ``ck_fb`` drives a dummy inverter that matches the ``ck_ref``
-input buffer, and each latch output carries an equal inverter. The cell has 75 MOSFETs, one
+Both clock pins see the same gate load. ``ck_fb``'s first inverter drives a twin of the ``ck_ref`` buffer's
+second stage, and each latch output carries an equal inverter. The cell has 85 MOSFETs, one
 res_high_po resistor and one MIM capacitor.
 
 Benches
@@ -127,13 +137,16 @@ sine drive carry the suffix ``_sine``.
 ``benches/pfd.sp`` drives both clocks from 100 ps edge sources through ``sky130_fd_sc_hd__inv_2``. After a
 warm-up cycle the feedback edge steps through -500, -50, -5, 0, 5, 50 and 500 ps, one offset a cycle.
 The offset is the ``ck_fb`` edge minus the ``ck_ref`` edge at the pins, so a positive offset should give
-a positive net width (``up`` minus ``dn``) and ``early`` = 0.
+a positive net width (``up`` minus ``dn``) and ``early`` = 0. The outputs carry 20 fF (``up``, ``upb``) and
+10 fF (``dn``, ``dnb``) for the pumps' switch gates and wire. Each pulse is read between the crossings of
+its output and complement, where its pump switch pair steers, since the skewed stages make the half-supply
+crossings of each output differ from that instant by 50 to 80 ps.
 
 Results
 -------
 
-The figures come from the schematics (with junction areas) through the sign-off tool's designer mode,
-one run per bench and corner.
+The figures come from the schematics (with junction areas), one run per bench and corner. The reference
+buffer's figures come from ``signoff sim`` runs of its bench at commit 0c79cd9.
 
 .. list-table:: refbuf, square drive
    :header-rows: 1
@@ -143,37 +156,37 @@ one run per bench and corner.
      - ss
      - ff
    * - rising-edge charge ``q_rise_fc`` (fC)
-     - 49.9
-     - 46.7
-     - 51.6
+     - 47.1
+     - 44.1
+     - 48.7
    * - falling-edge charge ``q_fall_fc`` (fC)
-     - 0.51
-     - 0.16
-     - 1.04
+     - 0.50
+     - 0.14
+     - 1.03
    * - ``fall_share``
-     - 0.010
+     - 0.011
      - 0.003
-     - 0.020
+     - 0.021
    * - quiet current (uA)
      - 9.3
      - 8.0
      - 10.9
    * - pad to ``ck_ref`` rise / fall delay (ps)
-     - 237 / 224
-     - 304 / 312
-     - 189 / 165
+     - 232 / 219
+     - 298 / 305
+     - 185 / 162
    * - ``ck_ref`` 20-80 % rise / fall (ps)
-     - 111 / 123
-     - 126 / 175
-     - 101 / 89
+     - 103 / 116
+     - 117 / 165
+     - 93 / 84
    * - ``ck_ref`` duty cycle (%)
      - 49.9
      - 50.1
      - 49.8
    * - rail power (uW)
-     - 25.7
-     - 21.5
-     - 30.3
+     - 25.4
+     - 21.0
+     - 29.8
 
 .. list-table:: refbuf, sine drive
    :header-rows: 1
@@ -183,35 +196,35 @@ one run per bench and corner.
      - ss
      - ff
    * - ``q_rise_fc_sine`` (fC)
-     - 48.3
-     - 46.7
-     - 49.9
+     - 45.6
+     - 44.1
+     - 47.0
    * - ``q_fall_fc_sine`` (fC)
-     - -0.32
-     - -0.43
-     - 0.00
+     - -0.34
+     - -0.45
+     - -0.01
    * - ``fall_share_sine``
      - -0.007
-     - -0.009
+     - -0.010
      - 0.000
    * - pad to ``ck_ref`` rise / fall delay (ps)
-     - 618 / 280
-     - 700 / 478
-     - 487 / 79
+     - 613 / 275
+     - 694 / 472
+     - 482 / 76
    * - ``ck_ref`` 20-80 % rise / fall (ps)
-     - 112 / 123
-     - 130 / 177
-     - 101 / 91
+     - 104 / 116
+     - 122 / 168
+     - 93 / 86
    * - ``ck_ref`` duty cycle (%)
      - 46.6
      - 47.8
      - 45.9
    * - rail power (uW)
-     - 21.3
-     - 18.4
-     - 25.2
+     - 20.8
+     - 18.0
+     - 24.7
 
-The falling edge takes at most 2.0 % of the rising edge's charge in these runs. A negative charge
+The falling edge takes at most 2.1 % of the rising edge's charge in these runs. A negative charge
 means that the edge window drew less than the quiet current.
 
 .. list-table:: pfd
@@ -222,73 +235,80 @@ means that the edge window drew less than the quiet current.
      - ss
      - ff
    * - net width at -500 ps (ps)
-     - -501.2
-     - -503.9
-     - -499.6
+     - -512.8
+     - -516.3
+     - -509.9
    * - net width at -50 ps (ps)
-     - -51.2
-     - -52.8
-     - -50.1
+     - -63.3
+     - -66.6
+     - -60.3
    * - net width at -5 ps (ps)
-     - -5.4
-     - -6.4
-     - -4.6
+     - -18.9
+     - -22.1
+     - -16.0
    * - net width at 0 ps (ps)
-     - -1.2
-     - -2.2
-     - -0.4
+     - -14.5
+     - -17.7
+     - -11.6
    * - net width at +5 ps (ps)
-     - 3.4
-     - 2.5
-     - 4.2
+     - -10.0
+     - -13.2
+     - -7.1
    * - net width at +50 ps (ps)
-     - 48.3
-     - 47.8
-     - 49.0
+     - 37.7
+     - 33.1
+     - 41.5
    * - net width at +500 ps (ps)
-     - 498.3
-     - 498.6
-     - 498.9
-   * - ``early`` at -500, -50, -5 ps
-     - 1 1 1
-     - 1 1 1
-     - 1 1 1
-   * - ``early`` at 0, +5, +50, +500 ps
-     - 0 0 0 0
-     - 0 0 0 0
-     - 0 0 0 0
+     - 494.4
+     - 489.8
+     - 498.5
+   * - ``early`` at -500, -50, -5, 0 ps
+     - 1 1 1 1
+     - 1 1 1 1
+     - 1 1 1 1
+   * - ``early`` at +5, +50, +500 ps
+     - 0 0 0
+     - 0 0 0
+     - 0 0 0
    * - ``up`` / ``dn`` pulse at 0 ps (ps)
-     - 274 / 275
-     - 359 / 362
-     - 213 / 214
+     - 247 / 261
+     - 336 / 354
+     - 189 / 200
    * - reset delay, ``b_dn`` to ``rst`` (ps)
-     - 147
-     - 196
-     - 113
-   * - ``upb`` minus ``up``, set / reset edge (ps)
-     - 1.0 / 5.4
-     - -2.3 / 13.3
-     - 1.4 / 6.4
-   * - ``dnb`` minus ``dn``, set edge (ps)
-     - 1.1
-     - -2.3
-     - 1.5
+     - 142
+     - 194
+     - 109
+   * - ``upb`` minus ``up`` at half supply, set / reset edge (ps)
+     - -58 / 73
+     - -66 / 74
+     - -55 / 79
+   * - ``dnb`` minus ``dn`` at half supply, set edge (ps)
+     - 49
+     - 78
+     - 36
    * - ``dac_pulse`` width (ps)
-     - 1030
-     - 1483
-     - 719
+     - 1028
+     - 1479
+     - 718
    * - ``ck_ref`` to ``dac_pulse`` delay (ps)
-     - 174
-     - 237
-     - 135
+     - 191
+     - 263
+     - 147
    * - ``ck_ref`` to ``early`` delay (ps)
-     - 1187
-     - 1687
-     - 841
+     - 1201
+     - 1708
+     - 852
    * - power (uW)
-     - 69
-     - 67
-     - 72
+     - 94
+     - 90
+     - 99
+
+The PFD figures are hand runs of ``benches/pfd.sp`` at commit 0c79cd9 with the sign-off tool's corner
+headers, since the bench is not in the configuration. At zero offset the net width is -14.5 ps at tt, where
+it was -1.2 ps with the earlier output stages and 5 fF loads. The skewed stages move the switch pairs'
+crossings, and the ``dn`` pair now steers 14.5 ps longer than the ``up`` pair at zero offset. The loop locks where the charge balances, so this is a static phase offset, which the model's fits carry.
+``early`` now reads 1 at exactly 0 ps, so the arbiter's decision point moved by less than 5 ps. The power
+rose from 69 to 94 uW at tt with the wider output stages and the core's clock buffers.
 
 Design notes
 ------------
@@ -304,6 +324,20 @@ Design notes
 - That latch then read ``early`` = 1 at +5 ps, because only the reference-side output drove the flop.
   An equal inverter on each latch output fixed it.
 - The first DAC pulse RC (20 um of res_high_po) gave 1.39 ns at tt. It is now 11 um, for 1.03 ns.
+- In the pump bench, where ``ck_ref`` comes from the reference buffer with 20 fF of wire and ``ck_fb``
+  from a kit buffer with 10 fF, the later pulse was about 233 ps wide when ``up`` was later and 273 ps
+  when ``dn`` was (tt), and the net width stepped by 11 to 15 ps across the point where the edges meet.
+  The pumps read that step as up/down mismatch. Three things caused it. The NOR's single pfet stack gave
+  a reset delay 17 ps longer when ``b_up`` fell last. The ``up`` outputs carry twice the load of the
+  ``dn`` outputs from the same drivers, so ``up`` rose in 100 ps and did not reach the rail in a later
+  pulse. The later side's ``b`` node, discharged by the slower ``ck_ref`` edge through 0.84 um devices,
+  had not settled when ``rst`` came, so it recharged sooner than the earlier side's. The symmetric NOR,
+  the core's own clock buffers, ``b`` pull-downs and pull-ups at 1.68 um and output stages sized to
+  their loads remove the step. Of the three, the ``b`` nodes' settling mattered most: with it, the net
+  width at tt followed the offset within 3.2 ps from -400 to +400 ps.
+- The output stages then crossed near mid-rail, where both switches of a pump's pair are nearly off.
+  The pumps' switch nodes jumped by up to 195 mV at each edge, and ``cp_prop``'s currents read 2.8 %
+  apart at ss. The skewed last stages fixed that (see the pumps' note).
 
 Open items
 ----------
@@ -314,3 +348,7 @@ Open items
   bottom plate is on the pad side, and the filter capacitor's on ``vss``.
 - No mismatch run, no crossing run (slow and cold, fast and hot at low supply) and no layout yet. The
   early bit's offset at 5 ps relies on the latch symmetry, so a mismatch run should check it.
+- The PFD's own offset between its pins depends on the edges that drive them. In the pump bench the
+  net width at zero offset, read between the switch pairs' crossings, is about -28 ps at tt and -39 ps
+  at ss, from the reference buffer's slower edge and the up side's heavier outputs. The loop locks where the charge
+  balances, so this is a static phase offset of the loop.
