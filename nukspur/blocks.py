@@ -302,6 +302,8 @@ xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 * The whole deck's operating point fails gmin and source stepping without a guess for the bias, and the
 * transient start then moves the chain's first edges. With the idle counter's twin on I it failed with the guess
 * too, at ss; a 1 Tohm shunt on every node lets true gmin stepping converge (first edge at 14.69 ns, as before).
+* With the PFD of skewed output stages every step fails again at ss and ff, and the operating point comes from
+* ngspice's transient start, which can move the chain's first edges by whole input periods.
 .nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
 .option rshunt=1e12
 ccml vbn_cml 0 200f

@@ -364,6 +364,8 @@ xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
 * The whole deck's operating point fails gmin and source stepping without a guess for the bias, and the
 * transient start then moves the chain's first edges. With the idle counter's twin on I it failed with the guess
 * too, at ss; a 1 Tohm shunt on every node lets true gmin stepping converge (first edge at 14.69 ns, as before).
+* With the PFD of skewed output stages every step fails again at ss and ff, and the operating point comes from
+* ngspice's transient start, which can move the chain's first edges by whole input periods.
 .nodeset v(xbias.nb)=0.74 v(xbias.pb)=0.61 v(xbias.kick)=0 v(vbn_cml)=1.1
 .option rshunt=1e12
 ccml vbn_cml 0 200f
@@ -390,7 +392,7 @@ xpfd ck_ref ck_fb vdd up upb dn dnb early dac_pulse vdd 0 pfd
 .param tin=@TIN@
 .control
 set num_threads=1
-tran 5p 18.5n 0 5p
+tran 5p 21n 0 5p
 let half = @VDD@/2
 meas tran t_fb when v(ck_fb)=half rise=1 td=10n
 meas tran t_fb_fall when v(ck_fb)=half fall=1 td=t_fb
@@ -430,11 +432,11 @@ def chain(folder, root, vdd):
         cpu += used
     (first, second), (t1, t2) = runs, [1 / rate for rate in CHAIN_RATES]
     y1, y2 = figure(first, "t_fb", "chain") - 1e-9, figure(second, "t_fb", "chain") - 1e-9
-    # The chain's start can take one input period more in one run than in the other, so the two counts are
+    # The chain's start can take up to two input periods more in one run than in the other, so the two counts are
     # taken together, as the pair whose delays agree. A count off by one in both moves them apart by t1 - t2.
     most = int(y1 / t1)
     pairs = [(abs((y1 - m1 * t1) - (y2 - m2 * t2)), m1, m2) for m1 in range(most - 3, most + 1)
-             for m2 in (m1 - 1, m1, m1 + 1) if 0 < y1 - m1 * t1 < 2 * t1 and 0 < y2 - m2 * t2 < 2 * t2]
+             for m2 in range(m1 - 2, m1 + 3) if 0 < y1 - m1 * t1 < 2 * t1 and 0 < y2 - m2 * t2 < 2 * t2]
     if not pairs:
         raise FitError(f"the chain's runs give no delay under two input periods ({y1 * 1e9:.3f} and "
                        f"{y2 * 1e9:.3f} ns)")
