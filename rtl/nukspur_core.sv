@@ -20,6 +20,7 @@ module nukspur_core #(
   logic [25:0] fcw;
   logic        apply_ref;
   logic        apply_next;
+  logic        apply_ahead;
   logic        load_fb;
   logic        cal_dither_fb;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -57,6 +58,7 @@ module nukspur_core #(
     .fcw       (fcw),
     .apply_ref  (apply_ref),
     .apply_next (apply_next),
+    .apply_ahead (apply_ahead),
     .load_fb    (load_fb)
   );
 
@@ -89,6 +91,7 @@ module nukspur_core #(
     .step_in       (fcw[19:0]),
     .apply         (apply_ref),
     .apply_next    (apply_next),
+    .apply_ahead   (apply_ahead),
     .reload_next   (1'b0),
     .reload_offset (20'd0),
     .amp           (amp),

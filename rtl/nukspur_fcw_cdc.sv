@@ -12,6 +12,7 @@ module nukspur_fcw_cdc #(
   output logic [25:0] fcw,        // held from the write to the next accepted write
   output logic        apply_ref,  // ck_ref cycle before the agreed rising edge
   output logic        apply_next, // ck_ref cycle before apply_ref
+  output logic        apply_ahead, // ck_ref cycle before apply_next
   output logic        load_fb     // ck_fb cycle before the agreed falling edge
 );
 
@@ -43,6 +44,7 @@ module nukspur_fcw_cdc #(
 
   assign apply_ref  = stage[2];
   assign apply_next = stage[1];
+  assign apply_ahead = stage[0];
 
   // The request leaves on the falling edge of ck_ref. In lock every falling ck_fb edge lies
   // 0.4 to 1.8 ns after a rising ck_ref edge, so the first synchroniser flop samples it at

@@ -248,6 +248,7 @@ module nukspur_logic #(
   logic [3:0]  mash_mod;
   logic        apply_ref;
   logic        apply_next;
+  logic        apply_ahead;
   logic        load_fb;
   logic        cal_dither_fb;
   logic [19:0] mash_phase;
@@ -265,6 +266,7 @@ module nukspur_logic #(
     .fcw       (fcw),
     .apply_ref  (apply_ref),
     .apply_next (apply_next),
+    .apply_ahead (apply_ahead),
     .load_fb    (load_fb)
   );
 
@@ -340,6 +342,7 @@ module nukspur_logic #(
     .step_in       (fcw[19:0]),
     .apply         (apply_ref),
     .apply_next    (apply_next),
+    .apply_ahead   (apply_ahead),
     .reload_next   (reload_next),
     .reload_offset (reload_offset),
     .amp           (cancel_on ? amp[11:6] : 6'd0),

@@ -33,10 +33,13 @@ module nukspur_mash #(
     return t;
   endfunction
 
+  localparam logic [40:0]        WORD_SEED_NEXT    = word_lfsr_step(WORD_SEED);
+  localparam logic signed [22:0] DITHER_STEP_RESET = $signed({22'b0, BIT_SEED[29]}) - $signed({22'b0, BIT_SEED[30]})
+                                                   + $signed({2'b0, WORD_SEED_NEXT[FRAC-1:0]})
+                                                   - $signed({2'b0, WORD_SEED[FRAC-1:0]});
+
   logic [25:0]          fcw_held;
   logic [25:0]          fcw_now;
-  logic [4:0]           n_int;
-  logic [FRAC-1:0]      x;
   logic                 running;
   logic                 active;
   logic [30:0]          bit_lfsr;
@@ -45,15 +48,22 @@ module nukspur_mash #(
   logic                 dither_bit, dither_bit_prev;      // the previous values are read by the testbench
   logic [FRAC-1:0]      dither_word, dither_word_prev;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [FRAC-1:0]      acc1;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [FRAC-1:0]      acc1;        // the top bit and acc2's fraction are read by the testbench
   logic signed [FRAC+3:0] acc2;      // leaves [0, 1) in lock
+  /* verilator lint_on UNUSEDSIGNAL */
   logic signed [FRAC+3:0] acc2_next;
-  logic signed [6:0]    c1, q2, carry2, c2, c2_prev;
-  logic signed [7:0]    n_free, n_limited, n_next;
+  logic signed [6:0]    c2, c2_prev;
+  logic signed [7:0]    n_next;
+
+  typedef struct packed {
+    logic signed [7:0] n_next;
+    logic signed [6:0] c2;
+    logic        [3:0] residue;   // acc2's new integer part
+  } ratio_t;
 
   // INPUT WORD
   assign fcw_now = load ? fcw : fcw_held;
-  assign {n_int, x} = fcw_now;
   assign active = running || load;
 
   // DITHER
@@ -68,48 +78,59 @@ module nukspur_mash #(
   // acc1 before the first sum rather than after it, which leaves carry2 = acc2's integer part
   // less c1 plus the carry q2 of that sum.
   logic [FRAC-1:0]         acc1_after, acc2_after;      // fraction parts after this cycle
-  logic [FRAC-1:0]         acc1_next, acc2_low_next;    // held while inactive
+  logic [19:0]             acc1_next;                   // held while inactive
   /* verilator lint_off UNUSEDSIGNAL */
   logic [30:0]             bit_lfsr_next;
-  logic [40:0]             word_lfsr_next;
+  logic [40:0]             word_lfsr_next, word_lfsr_after;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic                    next_bit_held, next_bit_load;
-  logic [FRAC-1:0]         next_word_held, next_word_load;
+  logic signed [1:0]       bit_step;                    // next dither bit less this one
+  logic signed [22:0]      dither_step;                 // both dithers' first differences
+  logic signed [22:0]      dither_step_next;
   logic signed [23:0]      ahead1_held, ahead1_load, ahead2_held, ahead2_load;
   logic [FRAC-1:0]         lead1_held, lead1_load, lead2_held, lead2_load;
   logic signed [2:0]       lead_c1_held, lead_c1_load, lead_q2_held, lead_q2_load;
 
   assign acc1_after = load ? lead1_load : lead1_held;
   assign acc2_after = load ? lead2_load : lead2_held;
-  assign c1         = 7'(load ? lead_c1_load : lead_c1_held);
-  assign q2         = 7'(load ? lead_q2_load : lead_q2_held);
-  assign carry2     = 7'($signed(acc2[FRAC+3:FRAC])) - c1 + q2;
+  assign acc1_next  = active ? acc1_after[19:0] : acc1[19:0];
 
-  assign acc1_next     = active ? acc1_after : acc1;
-  assign acc2_low_next = active ? acc2_after : acc2[FRAC-1:0];
+  // The next cycle's dither, as the DITHER section forms it from the stepped LFSRs. Its first
+  // difference is registered a cycle ahead from the LFSRs' next states.
+  assign bit_lfsr_next    = bit_lfsr_step(bit_lfsr);
+  assign word_lfsr_next   = word_lfsr_step(word_lfsr);
+  assign word_lfsr_after  = word_lfsr_step(word_lfsr_next);
+  assign bit_step         = $signed({1'b0, bit_lfsr[29]}) - $signed({1'b0, bit_lfsr[30]});
+  assign dither_step_next = $signed({22'b0, bit_lfsr[28]}) - $signed({22'b0, bit_lfsr[29]})
+                          + $signed({2'b0, word_lfsr_after[FRAC-1:0]}) - $signed({2'b0, word_lfsr_next[FRAC-1:0]});
 
-  // The next cycle's dither, as the DITHER section forms it from the stepped LFSRs. Held: no
-  // load, so the next cycle is active exactly when this one is. Load: the next cycle is active.
-  assign bit_lfsr_next  = bit_lfsr_step(bit_lfsr);
-  assign word_lfsr_next = word_lfsr_step(word_lfsr);
-  assign next_bit_held  = active && bit_lfsr_next[30];
-  assign next_bit_load  = bit_lfsr_next[30];
-  assign next_word_held = active ? word_lfsr_next[FRAC-1:0] : '0;
-  assign next_word_load = word_lfsr_next[FRAC-1:0];
-
-  assign ahead1_held = $signed({3'b0, acc1_next}) + $signed({3'b0, x})
-                     + $signed({23'b0, next_bit_held}) - $signed({23'b0, dither_bit});
-  assign ahead1_load = $signed({3'b0, acc1_next}) + $signed({3'b0, fcw[FRAC-1:0]})
-                     + $signed({23'b0, next_bit_load}) - $signed({23'b0, dither_bit});
-  assign ahead2_held = $signed({3'b0, acc2_low_next}) + $signed({3'b0, acc1_next}) + $signed({3'b0, x})
-                     + $signed({23'b0, next_bit_held}) - $signed({23'b0, dither_bit})
-                     + $signed({3'b0, next_word_held}) - $signed({3'b0, dither_word});
-  assign ahead2_load = $signed({3'b0, acc2_low_next}) + $signed({3'b0, acc1_next}) + $signed({3'b0, fcw[FRAC-1:0]})
-                     + $signed({23'b0, next_bit_load}) - $signed({23'b0, dither_bit})
-                     + $signed({3'b0, next_word_load}) - $signed({3'b0, dither_word});
+  // Every sum is taken from registers and the load or running flag only selects among them.
+  // A load never follows a load, because the handshake waits for the acknowledge, so the sums
+  // for a load in the next cycle assume none in this one. Before the first load acc1 and acc2
+  // are zero and no dither has entered, so those sums reduce to the FCW and the next dither.
+  always_comb begin
+    if (load) begin
+      ahead1_held = $signed({3'b0, lead1_load}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
+      ahead2_held = $signed({3'b0, lead2_load}) + $signed({3'b0, lead1_load})
+                  + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
+    end else begin
+      ahead1_held = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(bit_step);
+      ahead2_held = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
+                  + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(dither_step);
+    end
+    if (running) begin
+      ahead1_load = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
+      ahead2_load = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
+                  + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
+    end else begin
+      ahead1_load = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]});
+      ahead2_load = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]})
+                  + $signed({3'b0, word_lfsr_next[FRAC-1:0]});
+    end
+  end
 
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) begin
+      dither_step  <= DITHER_STEP_RESET;
       lead1_held   <= '0;
       lead1_load   <= '0;
       lead2_held   <= '0;
@@ -119,6 +140,7 @@ module nukspur_mash #(
       lead_q2_held <= '0;
       lead_q2_load <= '0;
     end else begin
+      dither_step  <= dither_step_next;
       lead1_held   <= ahead1_held[FRAC-1:0];
       lead1_load   <= ahead1_load[FRAC-1:0];
       lead2_held   <= ahead2_held[FRAC-1:0];
@@ -133,16 +155,37 @@ module nukspur_mash #(
   // snapshot's path to ck_ref starts at a flop.
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) phase <= '0;
-    else        phase <= acc1_next[19:0] - 20'(dither_bit);
+    else        phase <= acc1_next - 20'(dither_bit);
 
   // RATIO
   // In lock N is held inside N_LOW to N_HIGH. The second carry takes the difference and acc2
   // keeps what was not carried, so the mean stays exact. The limit assumes FCW in 46.0 to 48.0.
-  assign n_free    = $signed({3'b0, n_int}) + $signed({{4{acc2[FRAC+3]}}, acc2[FRAC+3:FRAC]}) + q2 - c2_prev;
-  assign n_limited = (n_free < LOW) ? LOW : (n_free > HIGH) ? HIGH : n_free;
-  assign n_next    = !active ? $signed({3'b0, n_int}) : cal_dither ? n_free : n_limited;
-  assign c2        = carry2 + 7'(n_next - n_free);
-  assign acc2_next = {4'(n_free - n_next), acc2_after};
+  // The ratio is worked out for a load and without one, and the load picks the result.
+  function automatic ratio_t ratio(input logic [4:0] whole, input logic signed [6:0] carry1,
+                                   input logic signed [6:0] carry_q2, input logic on,
+                                   input logic signed [3:0] acc2_whole, input logic signed [6:0] carry2_prev,
+                                   input logic free_run);
+    logic signed [7:0] free;
+    logic signed [7:0] limited;
+    ratio_t            result;
+    free           = $signed({3'b0, whole}) + 8'(acc2_whole) + 8'(carry_q2) - 8'(carry2_prev);
+    limited        = (free < LOW) ? LOW : (free > HIGH) ? HIGH : free;
+    result.n_next  = !on ? $signed({3'b0, whole}) : free_run ? free : limited;
+    result.c2      = 7'(acc2_whole) - carry1 + carry_q2 + 7'(result.n_next - free);
+    result.residue = 4'(free - result.n_next);
+    return result;
+  endfunction
+
+  ratio_t ratio_load, ratio_held, ratio_now;
+
+  assign ratio_load = ratio(fcw[25:21], 7'(lead_c1_load), 7'(lead_q2_load), 1'b1,
+                            acc2[FRAC+3:FRAC], c2_prev, cal_dither);
+  assign ratio_held = ratio(fcw_held[25:21], 7'(lead_c1_held), 7'(lead_q2_held), running,
+                            acc2[FRAC+3:FRAC], c2_prev, cal_dither);
+  assign ratio_now  = load ? ratio_load : ratio_held;
+  assign n_next     = ratio_now.n_next;
+  assign c2         = ratio_now.c2;
+  assign acc2_next  = {ratio_now.residue, acc2_after};
 
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) begin

@@ -5,7 +5,8 @@ module nukspur_pattern (
   input  logic [19:0] step_in,   // FCW fraction, 2^-20 units
   input  logic        apply,
   input  logic        apply_next,    // apply in the next cycle
-  input  logic        reload_next,   // reload in the next cycle
+  input  logic        apply_ahead,   // apply in two cycles
+  input  logic        reload_next,   // reload, taken into phase two cycles later
   input  logic [19:0] reload_offset,
   input  logic [5:0]  amp,
   input  logic [7:0]  theta,     // 2 pi / 256 units
@@ -34,50 +35,63 @@ module nukspur_pattern (
 
   logic [19:0]         step;
   logic [19:0]         step_now;
-  logic [19:0]         step_then;
-  logic [19:0]         phase_next;     // phase after this cycle, registered a cycle ahead
-  logic [19:0]         phase_then;
+  logic [19:0]         reload_term;
+  logic [19:0]         phase_next;     // phase after this cycle
+  logic [19:0]         phase_ahead;    // phase after the next cycle
+  logic [19:0]         phase_ahead_then;
   logic                running;
   logic                active;
   logic                active_then;
+  logic                active_after;
   logic [7:0]          index;
   logic [TABLE_BITS:0] entry;
+  logic                entry_negative;
   logic [20:0]         product;
   logic [5:0]          magnitude;
-  logic                negative;
 
   // PHASE ACCUMULATOR
   // The unsigned fraction is added. Modulo 2^20 it equals the signed fraction in (-1/2, 1/2].
-  // The accumulator runs one cycle ahead of phase, from the apply and reload of the next cycle,
-  // so that no adder of the phase lies in front of the table.
-  assign active      = running || apply;
-  assign step_now    = apply ? step_in : step;
-  assign active_then = active || apply_next;
-  assign step_then   = apply_next ? step_in : step_now;
-  assign phase_then  = active_then ? phase_next + step_then + (reload_next ? reload_offset : 20'd0)
-                                   : phase_next;
+  // The accumulator runs two cycles ahead of phase, from the FCW handshake's stages, so that the
+  // table is read from a register and the product has a cycle of its own. A reload is known
+  // only a cycle ahead, so its offset reaches phase one cycle after reload_next, and it is added
+  // only in a cycle where the accumulator runs, as before.
+  assign active       = running || apply;
+  assign step_now     = apply ? step_in : step;
+  assign active_then  = active || apply_next;
+  assign active_after = active_then || apply_ahead;
+  assign reload_term  = (reload_next && active_then) ? reload_offset : 20'd0;
+
+  always_comb
+    if (!active_after)                         phase_ahead_then = phase_ahead;
+    else if (apply || apply_next || apply_ahead) phase_ahead_then = phase_ahead + step_in + reload_term;
+    else                                       phase_ahead_then = phase_ahead + step + reload_term;
 
   // TABLE AND SCALING
-  // The code is computed from phase_next so that the registered code and phase belong together.
-  assign index     = phase_next[19:12] + theta;
-  assign entry     = sine_table[index];
+  // The entry is read a cycle before the code from the phase that the code belongs to, so theta
+  // reaches the code a cycle after it changes and amp in the same cycle.
+  assign index     = phase_ahead[19:12] + theta;
   assign product   = 21'(amp) * 21'(entry) + 21'(1 << (TABLE_BITS - 1));
   assign magnitude = 6'(product >> TABLE_BITS);
-  assign negative  = index[7] && (magnitude != '0);
 
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
-      step       <= '0;
-      phase      <= '0;
-      phase_next <= '0;
-      running    <= 1'b0;
-      dac        <= '0;
+      step           <= '0;
+      phase          <= '0;
+      phase_next     <= '0;
+      phase_ahead    <= '0;
+      running        <= 1'b0;
+      entry          <= '0;
+      entry_negative <= 1'b0;
+      dac            <= '0;
     end else begin
-      step       <= step_now;
-      phase      <= phase_next;
-      phase_next <= phase_then;
-      running    <= active;
-      dac        <= {negative, magnitude};
+      step           <= step_now;
+      phase          <= phase_next;
+      phase_next     <= phase_ahead;
+      phase_ahead    <= phase_ahead_then;
+      running        <= active;
+      entry          <= sine_table[index];
+      entry_negative <= index[7];
+      dac            <= {entry_negative && magnitude != '0, magnitude};
     end
 
 endmodule

@@ -162,12 +162,15 @@ module tb_logic;
 
   // DAC CODE
   // The reference rounds A sin in real arithmetic, away from the table.
+  // The code takes amp at its own edge and theta at the edge before, where the table was read.
   logic [5:0] amp_at_edge;
   logic [7:0] theta_at_edge;
+  logic [7:0] theta_at_table;
 
   always @(posedge ck_ref) begin
-    amp_at_edge   = amp;
-    theta_at_edge = theta;
+    amp_at_edge    = amp;
+    theta_at_edge  = theta_at_table;
+    theta_at_table = theta;
   end
 
   function automatic logic [6:0] dac_reference(input logic [19:0] phase, input logic [5:0] a,
