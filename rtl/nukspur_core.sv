@@ -95,6 +95,7 @@ module nukspur_core #(
     .reload_next   (1'b0),
     .reload_offset (20'd0),
     .amp           (amp),
+    .amp_on        (1'b1),
     .theta         (theta),
     .dac           (dac),
     .phase         (pattern_phase)

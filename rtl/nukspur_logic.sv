@@ -345,7 +345,8 @@ module nukspur_logic #(
     .apply_ahead   (apply_ahead),
     .reload_next   (reload_next),
     .reload_offset (reload_offset),
-    .amp           (cancel_on ? amp[11:6] : 6'd0),
+    .amp           (amp[11:6]),
+    .amp_on        (cancel_on),
     .theta         (theta[15:8]),
     .dac           (dac),
     .phase         (pattern_phase)

@@ -78,7 +78,6 @@ module nukspur_mash #(
   // acc1 before the first sum rather than after it, which leaves carry2 = acc2's integer part
   // less c1 plus the carry q2 of that sum.
   logic [FRAC-1:0]         acc1_after, acc2_after;      // fraction parts after this cycle
-  logic [19:0]             acc1_next;                   // held while inactive
   /* verilator lint_off UNUSEDSIGNAL */
   logic [30:0]             bit_lfsr_next;
   logic [40:0]             word_lfsr_next, word_lfsr_after;
@@ -92,7 +91,6 @@ module nukspur_mash #(
 
   assign acc1_after = load ? lead1_load : lead1_held;
   assign acc2_after = load ? lead2_load : lead2_held;
-  assign acc1_next  = active ? acc1_after[19:0] : acc1[19:0];
 
   // The next cycle's dither, as the DITHER section forms it from the stepped LFSRs. Its first
   // difference is registered a cycle ahead from the LFSRs' next states.
@@ -107,26 +105,33 @@ module nukspur_mash #(
   // A load never follows a load, because the handshake waits for the acknowledge, so the sums
   // for a load in the next cycle assume none in this one. Before the first load acc1 and acc2
   // are zero and no dither has entered, so those sums reduce to the FCW and the next dither.
-  always_comb begin
-    if (load) begin
-      ahead1_held = $signed({3'b0, lead1_load}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
-      ahead2_held = $signed({3'b0, lead2_load}) + $signed({3'b0, lead1_load})
-                  + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
-    end else begin
-      ahead1_held = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(bit_step);
-      ahead2_held = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
-                  + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(dither_step);
-    end
-    if (running) begin
-      ahead1_load = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
-      ahead2_load = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
-                  + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
-    end else begin
-      ahead1_load = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]});
-      ahead2_load = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]})
-                  + $signed({3'b0, word_lfsr_next[FRAC-1:0]});
-    end
-  end
+  logic signed [23:0] sum1_after_load, sum1_held, sum1_running, sum1_first;
+  logic signed [23:0] sum2_after_load, sum2_held, sum2_running, sum2_first;
+
+  assign sum1_after_load = $signed({3'b0, lead1_load}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
+  assign sum1_held       = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(bit_step);
+  assign sum1_running    = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
+  assign sum1_first      = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]});
+  assign sum2_after_load = $signed({3'b0, lead2_load}) + $signed({3'b0, lead1_load})
+                         + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
+  assign sum2_held       = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
+                         + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(dither_step);
+  assign sum2_running    = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
+                         + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
+  assign sum2_first      = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]})
+                         + $signed({3'b0, word_lfsr_next[FRAC-1:0]});
+
+  // The selects are written as gates, because synthesis merges adders in front of a
+  // multiplexer into one adder with multiplexed operands, which puts the load back in front.
+  function automatic logic signed [23:0] pick(input logic choose_first, input logic signed [23:0] first,
+                                              input logic signed [23:0] second);
+    return (first & {24{choose_first}}) | (second & {24{!choose_first}});
+  endfunction
+
+  assign ahead1_held = pick(load, sum1_after_load, sum1_held);
+  assign ahead2_held = pick(load, sum2_after_load, sum2_held);
+  assign ahead1_load = pick(running, sum1_running, sum1_first);
+  assign ahead2_load = pick(running, sum2_running, sum2_first);
 
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) begin
@@ -152,10 +157,16 @@ module nukspur_mash #(
     end
 
   // phase is registered from the values acc1 and dither_bit_prev take next, so that the
-  // snapshot's path to ck_ref starts at a flop.
+  // snapshot's path to ck_ref starts at a flop. Before the first load both are zero.
+  logic [19:0] phase_after_load, phase_held, phase_next;
+
+  assign phase_after_load = lead1_load[19:0] - 20'(bit_lfsr[30]);
+  assign phase_held       = lead1_held[19:0] - 20'(bit_lfsr[30]);
+  assign phase_next       = 20'(pick(load, 24'(phase_after_load), pick(running, 24'(phase_held), 24'(acc1[19:0]))));
+
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) phase <= '0;
-    else        phase <= acc1_next - 20'(dither_bit);
+    else        phase <= phase_next;
 
   // RATIO
   // In lock N is held inside N_LOW to N_HIGH. The second carry takes the difference and acc2
@@ -182,7 +193,7 @@ module nukspur_mash #(
                             acc2[FRAC+3:FRAC], c2_prev, cal_dither);
   assign ratio_held = ratio(fcw_held[25:21], 7'(lead_c1_held), 7'(lead_q2_held), running,
                             acc2[FRAC+3:FRAC], c2_prev, cal_dither);
-  assign ratio_now  = load ? ratio_load : ratio_held;
+  assign ratio_now  = ratio_t'(19'(pick(load, 24'(ratio_load), 24'(ratio_held))));
   assign n_next     = ratio_now.n_next;
   assign c2         = ratio_now.c2;
   assign acc2_next  = {ratio_now.residue, acc2_after};

@@ -9,6 +9,7 @@ module nukspur_pattern (
   input  logic        reload_next,   // reload, taken into phase two cycles later
   input  logic [19:0] reload_offset,
   input  logic [5:0]  amp,
+  input  logic        amp_on,    // amp counts, else the code is zero
   input  logic [7:0]  theta,     // 2 pi / 256 units
   output logic [6:0]  dac,       // sign (1 sinks), magnitude
   output logic [19:0] phase      // phi_R,frac behind the code in dac
@@ -61,14 +62,22 @@ module nukspur_pattern (
   assign active_after = active_then || apply_ahead;
   assign reload_term  = (reload_next && active_then) ? reload_offset : 20'd0;
 
-  always_comb
-    if (!active_after)                         phase_ahead_then = phase_ahead;
-    else if (apply || apply_next || apply_ahead) phase_ahead_then = phase_ahead + step_in + reload_term;
-    else                                       phase_ahead_then = phase_ahead + step + reload_term;
+  // Both sums are formed and the apply flags pick one. The pick is written as gates, because
+  // synthesis merges adders in front of a multiplexer into one with multiplexed operands.
+  logic [19:0] sum_new_step, sum_old_step;
+  logic        new_step;
+
+  assign new_step     = apply || apply_next || apply_ahead;
+  assign sum_new_step = phase_ahead + step_in + reload_term;
+  assign sum_old_step = phase_ahead + step + reload_term;
+  assign phase_ahead_then = (sum_new_step & {20{active_after && new_step}})
+                          | (sum_old_step & {20{active_after && !new_step}})
+                          | (phase_ahead  & {20{!active_after}});
 
   // TABLE AND SCALING
   // The entry is read a cycle before the code from the phase that the code belongs to, so theta
-  // reaches the code a cycle after it changes and amp in the same cycle.
+  // reaches the code a cycle after it changes and amp in the same cycle. amp_on low gives the
+  // code of a zero amplitude, and is applied after the product to keep its decode off that path.
   assign index     = phase_ahead[19:12] + theta;
   assign product   = 21'(amp) * 21'(entry) + 21'(1 << (TABLE_BITS - 1));
   assign magnitude = 6'(product >> TABLE_BITS);
@@ -91,7 +100,7 @@ module nukspur_pattern (
       running        <= active;
       entry          <= sine_table[index];
       entry_negative <= index[7];
-      dac            <= {entry_negative && magnitude != '0, magnitude};
+      dac            <= amp_on ? {entry_negative && magnitude != '0, magnitude} : 7'd0;
     end
 
 endmodule
