@@ -166,7 +166,8 @@ module nukspur_cancel #(
   logic [26:0] partial;
   logic [3:0]  step;
 
-  assign partial = product[42:16] + (multiplier[0] ? {1'b0, multiplicand} : 27'd0);
+  nukspur_sum #(.WIDTH(27), .TERMS(2)) u_partial (
+    .a(product[42:16]), .b(multiplier[0] ? {1'b0, multiplicand} : 27'd0), .c('0), .d('0), .sum(partial));
 
   // STORED ENTRIES
   // Each entry holds A and theta referred to F = 0 and FCW = 0, so a hop multiplies by |H| and
@@ -181,6 +182,11 @@ module nukspur_cancel #(
   logic [3:0]  entry_valid;
   logic [15:0] rescaled_amp;
   logic [11:0] normal_amp;
+
+  logic [15:0] applied_theta;
+
+  nukspur_sum #(.WIDTH(16), .TERMS(3)) u_applied_theta (
+    .a(entry_theta[entry]), .b(psi_signed), .c(rotation), .d('0), .sum(applied_theta));
 
   assign rescaled_amp = product[27:12];
   assign normal_amp   = product[27:16];
@@ -312,7 +318,7 @@ module nukspur_cancel #(
 
         APPLY: begin
           job   <= QUIET;
-          theta <= entry_theta[entry] + psi_signed + rotation;
+          theta <= applied_theta;
           if (rescaled_amp > 16'(AMP_MAX)) begin
             amp     <= AMP_MAX;
             cal_sat <= index < quiet_index;

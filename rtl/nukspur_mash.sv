@@ -98,8 +98,13 @@ module nukspur_mash #(
   assign word_lfsr_next   = word_lfsr_step(word_lfsr);
   assign word_lfsr_after  = word_lfsr_step(word_lfsr_next);
   assign bit_step         = $signed({1'b0, bit_lfsr[29]}) - $signed({1'b0, bit_lfsr[30]});
-  assign dither_step_next = $signed({22'b0, bit_lfsr[28]}) - $signed({22'b0, bit_lfsr[29]})
-                          + $signed({2'b0, word_lfsr_after[FRAC-1:0]}) - $signed({2'b0, word_lfsr_next[FRAC-1:0]});
+
+  // The differences are written as sums with inverted words, x - y = x + ~y + 1, so that the
+  // block holds one adder.
+  nukspur_sum #(.WIDTH(23)) u_dither_step (
+    .a($signed({22'b0, bit_lfsr[28]})), .b($signed({22'b0, !bit_lfsr[29]})),
+    .c($signed({2'b0, word_lfsr_after[FRAC-1:0]})), .d(~$signed({2'b0, word_lfsr_next[FRAC-1:0]})),
+    .sum(dither_step_next));
 
   // Every sum is taken from registers and the load or running flag only selects among them.
   // A load never follows a load, because the handshake waits for the acknowledge, so the sums
@@ -108,18 +113,32 @@ module nukspur_mash #(
   logic signed [23:0] sum1_after_load, sum1_held, sum1_running, sum1_first;
   logic signed [23:0] sum2_after_load, sum2_held, sum2_running, sum2_first;
 
-  assign sum1_after_load = $signed({3'b0, lead1_load}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
-  assign sum1_held       = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(bit_step);
-  assign sum1_running    = $signed({3'b0, lead1_held}) + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(bit_step);
-  assign sum1_first      = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]});
-  assign sum2_after_load = $signed({3'b0, lead2_load}) + $signed({3'b0, lead1_load})
-                         + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
-  assign sum2_held       = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
-                         + $signed({3'b0, fcw_held[FRAC-1:0]}) + 24'(dither_step);
-  assign sum2_running    = $signed({3'b0, lead2_held}) + $signed({3'b0, lead1_held})
-                         + $signed({3'b0, fcw[FRAC-1:0]}) + 24'(dither_step);
-  assign sum2_first      = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]})
-                         + $signed({3'b0, word_lfsr_next[FRAC-1:0]});
+  // Each sum is its own block in synthesis. Mapped together, they shared terms and came out
+  // about twice as deep as one alone.
+  logic signed [23:0] fcw_word, fcw_held_word;
+
+  assign fcw_word      = $signed({3'b0, fcw[FRAC-1:0]});
+  assign fcw_held_word = $signed({3'b0, fcw_held[FRAC-1:0]});
+
+  nukspur_sum #(.TERMS(3)) u_sum1_after_load (
+    .a(fcw_word), .b($signed({3'b0, lead1_load})), .c(24'(bit_step)), .d('0), .sum(sum1_after_load));
+  nukspur_sum #(.TERMS(3)) u_sum1_held (
+    .a(fcw_held_word), .b($signed({3'b0, lead1_held})), .c(24'(bit_step)), .d('0), .sum(sum1_held));
+  nukspur_sum #(.TERMS(3)) u_sum1_running (
+    .a(fcw_word), .b($signed({3'b0, lead1_held})), .c(24'(bit_step)), .d('0), .sum(sum1_running));
+  nukspur_sum #(.TERMS(4)) u_sum2_after_load (
+    .a(fcw_word), .b($signed({3'b0, lead1_load})), .c($signed({3'b0, lead2_load})), .d(24'(dither_step)),
+    .sum(sum2_after_load));
+  nukspur_sum #(.TERMS(4)) u_sum2_held (
+    .a(fcw_held_word), .b($signed({3'b0, lead1_held})), .c($signed({3'b0, lead2_held})), .d(24'(dither_step)),
+    .sum(sum2_held));
+  nukspur_sum #(.TERMS(4)) u_sum2_running (
+    .a(fcw_word), .b($signed({3'b0, lead1_held})), .c($signed({3'b0, lead2_held})), .d(24'(dither_step)),
+    .sum(sum2_running));
+
+  assign sum1_first = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]});
+  assign sum2_first = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]})
+                    + $signed({3'b0, word_lfsr_next[FRAC-1:0]});
 
   // The selects are written as gates, because synthesis merges adders in front of a
   // multiplexer into one adder with multiplexed operands, which puts the load back in front.

@@ -68,8 +68,10 @@ module nukspur_pattern (
   logic        new_step;
 
   assign new_step     = apply || apply_next || apply_ahead;
-  assign sum_new_step = phase_ahead + step_in + reload_term;
-  assign sum_old_step = phase_ahead + step + reload_term;
+  nukspur_sum #(.WIDTH(20), .TERMS(3)) u_sum_new_step (
+    .a(phase_ahead), .b(step_in), .c(reload_term), .d('0), .sum(sum_new_step));
+  nukspur_sum #(.WIDTH(20), .TERMS(3)) u_sum_old_step (
+    .a(phase_ahead), .b(step), .c(reload_term), .d('0), .sum(sum_old_step));
   assign phase_ahead_then = (sum_new_step & {20{active_after && new_step}})
                           | (sum_old_step & {20{active_after && !new_step}})
                           | (phase_ahead  & {20{!active_after}});
