@@ -23,11 +23,11 @@ export ADDER_MAP_FILE :=
 export SYNTH_HIERARCHICAL      = 1
 export SYNTH_MINIMUM_KEEP_SIZE = 1000
 
-# Two-stage and wide cells (and-or, maj3, xor3, four inputs) are three to five times slower
-# than inverting gates at ss_n40C_1v60, while ABC maps with the typical library, so they are
-# kept out of the mapping and the repair.
-DONT_USE_FAMILIES = a2111o a2111oi a311o a311oi a41o a41oi and4 and4b and4bb maj3 nand4 nand4b \
-                    nand4bb nor4 nor4b nor4bb o2111a o2111ai o311a o311ai o41a o41ai or4 or4b or4bb \
+# At ss_n40C_1v60 the two-stage and wide cells (maj3, xor3, the three- and four-input AND and OR
+# gates and the wide AND-OR gates) are up to five times slower than inverting gates, while ABC
+# maps with the typical library, so they are kept out of the mapping and the repair.
+DONT_USE_FAMILIES = a2111o a2111oi a311o a311oi a41o a41oi and3 and3b and4 and4b and4bb maj3 nand4 nand4b \
+                    nand4bb nor4 nor4b nor4bb o2111a o2111ai o311a o311ai o41a o41ai or3 or3b or4 or4b or4bb \
                     xnor3 xor3
 export DONT_USE_CELLS += $(foreach family,$(DONT_USE_FAMILIES),$(shell sed -nE \
   's/^ *cell *\( *"?(sky130_fd_sc_hd__$(family)_[0-9]+)"? *\).*/\1/p' $(PLATFORM_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib))
@@ -42,7 +42,7 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.45
+export PLACE_DENSITY     = 0.60
 
 # TIMING REPAIR
 export SETUP_SLACK_MARGIN = 0.05
@@ -51,6 +51,9 @@ export TNS_END_PERCENT    = 10
 # Global routing's own repair took 21 of 85 minutes and gained 0.2 ns in the run of 1ed4a44, so it
 # is skipped. Placement and the clock tree keep theirs.
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# ROUTING
+export FASTROUTE_TCL = $(NUKSPUR_FLOW)/fastroute.tcl
 
 # HOOKS
 export PRE_FLOORPLAN_TCL   = $(NUKSPUR_FLOW)/keep_delay_lines.tcl

@@ -72,6 +72,12 @@ set_max_delay 4.0 -ignore_clock_latency -from [get_cells {u_fcw.request_launch* 
 # was written, and the FCW is held until then, so it gets two ck_fb periods.
 set_max_delay 16.0 -ignore_clock_latency -from [get_cells u_fcw.fcw*] -to [get_clocks ck_fb]
 
+# The MASH adds the FCW to its dither differences a cycle before its sums use it. In lock the first
+# falling ck_fb edge that can see the request comes 10.4 ns or more after the FCW was written, so
+# those registers get one ck_fb period.
+set_max_delay 8.0 -ignore_clock_latency -from [get_cells u_fcw.fcw*] \
+  -to [get_cells {u_mash/fcw_step* u_mash/held_step* u_mash/fcw_first*}]
+
 # Level synchronisers for the calibration dither and the slip toggle
 set_max_delay 8.0 -ignore_clock_latency -from [get_clocks ck_ref] \
   -to [get_pins {u_cal_sync.chain[0]*/D u_slip_sync.chain[0]*/D}]

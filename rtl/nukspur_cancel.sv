@@ -184,7 +184,11 @@ module nukspur_cancel #(
   logic [11:0] normal_amp;
 
   logic [15:0] applied_theta;
+  logic [15:0] applied_theta_held;
 
+  // θ for APPLY is summed every cycle and registered, so APPLY takes the sum of the cycle before.
+  // Its terms stand still through the 32 multiplier steps before it, unless the bus writes the
+  // same entry in the last of them.
   nukspur_sum #(.WIDTH(16), .TERMS(3)) u_applied_theta (
     .a(entry_theta[entry]), .b(psi_signed), .c(rotation), .d('0), .sum(applied_theta));
 
@@ -234,13 +238,24 @@ module nukspur_cancel #(
   // A and theta step only where their sums stand four standard deviations of noise alone, 4 sqrt(N)
   // for N = 2^(8 + block_log2) samples. With no line to cancel, the sign-LMS otherwise walks A off
   // zero on the MASH's noise, and the DAC's own line then exceeds the one it was to cancel.
-  logic signed [24:0] amp_band;
+  logic signed [24:0] amp_band, amp_band_low;
   logic               amp_heard;
   logic [15:0]        theta_move;
 
-  assign amp_band   = (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
-  assign amp_heard  = sine_sum > amp_band || sine_sum < -amp_band;
-  assign theta_move = (cosine_sum > amp_band) ? theta_step : (cosine_sum < -amp_band) ? -theta_step : 16'd0;
+  assign amp_heard  = sine_sum > amp_band || sine_sum < amp_band_low;
+  assign theta_move = (cosine_sum > amp_band) ? theta_step : (cosine_sum < amp_band_low) ? -theta_step : 16'd0;
+
+  // The band is registered from the block size, so a write of the size reaches it a cycle later.
+  always_ff @(posedge ck_ref or negedge rst_n)
+    if (!rst_n) begin
+      amp_band           <= '0;
+      amp_band_low       <= '0;
+      applied_theta_held <= '0;
+    end else begin
+      amp_band           <= (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
+      amp_band_low       <= -((block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1]);
+      applied_theta_held <= applied_theta;
+    end
 
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
@@ -318,7 +333,7 @@ module nukspur_cancel #(
 
         APPLY: begin
           job   <= QUIET;
-          theta <= applied_theta;
+          theta <= applied_theta_held;
           if (rescaled_amp > 16'(AMP_MAX)) begin
             amp     <= AMP_MAX;
             cal_sat <= index < quiet_index;

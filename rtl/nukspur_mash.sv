@@ -33,11 +33,6 @@ module nukspur_mash #(
     return t;
   endfunction
 
-  localparam logic [40:0]        WORD_SEED_NEXT    = word_lfsr_step(WORD_SEED);
-  localparam logic signed [22:0] DITHER_STEP_RESET = $signed({22'b0, BIT_SEED[29]}) - $signed({22'b0, BIT_SEED[30]})
-                                                   + $signed({2'b0, WORD_SEED_NEXT[FRAC-1:0]})
-                                                   - $signed({2'b0, WORD_SEED[FRAC-1:0]});
-
   logic [25:0]          fcw_held;
   logic [25:0]          fcw_now;
   logic                 running;
@@ -80,11 +75,14 @@ module nukspur_mash #(
   logic [FRAC-1:0]         acc1_after, acc2_after;      // fraction parts after this cycle
   /* verilator lint_off UNUSEDSIGNAL */
   logic [30:0]             bit_lfsr_next;
-  logic [40:0]             word_lfsr_next, word_lfsr_after;
+  logic [40:0]             word_lfsr_next, word_lfsr_after, word_lfsr_later;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [1:0]       bit_step;                    // next dither bit less this one
-  logic signed [22:0]      dither_step;                 // both dithers' first differences
-  logic signed [22:0]      dither_step_next;
+  logic signed [1:0]       bit_step_next;               // the next cycle's dither bit less its predecessor
+  logic signed [22:0]      dither_step_ahead;           // both dithers' first differences, next cycle
+  logic signed [22:0]      dither_step_later;
+  logic signed [23:0]      fcw_step1, fcw_step2;        // FCW fraction plus this cycle's differences
+  logic signed [23:0]      held_step1, held_step2;      // the same with the held FCW
+  logic signed [23:0]      fcw_first1, fcw_first2;      // FCW fraction plus this cycle's next dither
   logic signed [23:0]      ahead1_held, ahead1_load, ahead2_held, ahead2_load;
   logic [FRAC-1:0]         lead1_held, lead1_load, lead2_held, lead2_load;
   logic signed [2:0]       lead_c1_held, lead_c1_load, lead_q2_held, lead_q2_load;
@@ -92,53 +90,88 @@ module nukspur_mash #(
   assign acc1_after = load ? lead1_load : lead1_held;
   assign acc2_after = load ? lead2_load : lead2_held;
 
-  // The next cycle's dither, as the DITHER section forms it from the stepped LFSRs. Its first
-  // difference is registered a cycle ahead from the LFSRs' next states.
-  assign bit_lfsr_next    = bit_lfsr_step(bit_lfsr);
-  assign word_lfsr_next   = word_lfsr_step(word_lfsr);
-  assign word_lfsr_after  = word_lfsr_step(word_lfsr_next);
-  assign bit_step         = $signed({1'b0, bit_lfsr[29]}) - $signed({1'b0, bit_lfsr[30]});
+  // The dither, as the DITHER section forms it from the stepped LFSRs. Its first differences
+  // are registered two cycles ahead and added to the FCW and the held FCW a cycle ahead, so
+  // that each lead sum below adds two or three registers.
+  assign bit_lfsr_next   = bit_lfsr_step(bit_lfsr);
+  assign word_lfsr_next  = word_lfsr_step(word_lfsr);
+  assign word_lfsr_after = word_lfsr_step(word_lfsr_next);
+  assign word_lfsr_later = word_lfsr_step(word_lfsr_after);
+  assign bit_step_next   = $signed({1'b0, bit_lfsr[28]}) - $signed({1'b0, bit_lfsr[29]});
 
   // The differences are written as sums with inverted words, x - y = x + ~y + 1, so that the
   // block holds one adder.
   nukspur_sum #(.WIDTH(23)) u_dither_step (
-    .a($signed({22'b0, bit_lfsr[28]})), .b($signed({22'b0, !bit_lfsr[29]})),
-    .c($signed({2'b0, word_lfsr_after[FRAC-1:0]})), .d(~$signed({2'b0, word_lfsr_next[FRAC-1:0]})),
-    .sum(dither_step_next));
+    .a($signed({22'b0, bit_lfsr[27]})), .b($signed({22'b0, !bit_lfsr[28]})),
+    .c($signed({2'b0, word_lfsr_later[FRAC-1:0]})), .d(~$signed({2'b0, word_lfsr_after[FRAC-1:0]})),
+    .sum(dither_step_later));
+
+  // The FCW is read here a cycle before the sums use it. It was written at least 9 ns before
+  // the first falling ck_fb edge that can see the request in lock, and the constraints bound
+  // its path to these registers by 8 ns.
+  logic signed [23:0] fcw_step1_next, fcw_step2_next, held_step1_next, held_step2_next;
+  logic signed [23:0] fcw_first1_next, fcw_first2_next;
+
+  nukspur_sum #(.TERMS(2)) u_fcw_step1 (
+    .a($signed({3'b0, fcw[FRAC-1:0]})), .b(24'(bit_step_next)), .c('0), .d('0), .sum(fcw_step1_next));
+  nukspur_sum #(.TERMS(2)) u_fcw_step2 (
+    .a($signed({3'b0, fcw[FRAC-1:0]})), .b(24'(dither_step_ahead)), .c('0), .d('0), .sum(fcw_step2_next));
+  nukspur_sum #(.TERMS(2)) u_held_step1 (
+    .a($signed({3'b0, fcw_now[FRAC-1:0]})), .b(24'(bit_step_next)), .c('0), .d('0), .sum(held_step1_next));
+  nukspur_sum #(.TERMS(2)) u_held_step2 (
+    .a($signed({3'b0, fcw_now[FRAC-1:0]})), .b(24'(dither_step_ahead)), .c('0), .d('0), .sum(held_step2_next));
+  nukspur_sum #(.TERMS(2)) u_fcw_first1 (
+    .a($signed({3'b0, fcw[FRAC-1:0]})), .b($signed({23'b0, bit_lfsr[28]})), .c('0), .d('0), .sum(fcw_first1_next));
+  nukspur_sum #(.TERMS(3)) u_fcw_first2 (
+    .a($signed({3'b0, fcw[FRAC-1:0]})), .b($signed({23'b0, bit_lfsr[28]})),
+    .c($signed({3'b0, word_lfsr_after[FRAC-1:0]})), .d('0), .sum(fcw_first2_next));
+
+  always_ff @(negedge ck_fb or negedge rst_n)
+    if (!rst_n) begin
+      dither_step_ahead <= '0;
+      fcw_step1         <= '0;
+      fcw_step2         <= '0;
+      held_step1        <= '0;
+      held_step2        <= '0;
+      fcw_first1        <= '0;
+      fcw_first2        <= '0;
+    end else begin
+      dither_step_ahead <= dither_step_later;
+      fcw_step1         <= fcw_step1_next;
+      fcw_step2         <= fcw_step2_next;
+      held_step1        <= held_step1_next;
+      held_step2        <= held_step2_next;
+      fcw_first1        <= fcw_first1_next;
+      fcw_first2        <= fcw_first2_next;
+    end
 
   // Every sum is taken from registers and the load or running flag only selects among them.
   // A load never follows a load, because the handshake waits for the acknowledge, so the sums
   // for a load in the next cycle assume none in this one. Before the first load acc1 and acc2
   // are zero and no dither has entered, so those sums reduce to the FCW and the next dither.
-  logic signed [23:0] sum1_after_load, sum1_held, sum1_running, sum1_first;
-  logic signed [23:0] sum2_after_load, sum2_held, sum2_running, sum2_first;
+  // The registers above are not read before the first load, which comes many cycles after
+  // reset, so their reset values do not matter.
+  logic signed [23:0] sum1_after_load, sum1_held, sum1_running;
+  logic signed [23:0] sum2_after_load, sum2_held, sum2_running;
 
   // Each sum is its own block in synthesis. Mapped together, they shared terms and came out
   // about twice as deep as one alone.
-  logic signed [23:0] fcw_word, fcw_held_word;
-
-  assign fcw_word      = $signed({3'b0, fcw[FRAC-1:0]});
-  assign fcw_held_word = $signed({3'b0, fcw_held[FRAC-1:0]});
-
-  nukspur_sum #(.TERMS(3)) u_sum1_after_load (
-    .a(fcw_word), .b($signed({3'b0, lead1_load})), .c(24'(bit_step)), .d('0), .sum(sum1_after_load));
-  nukspur_sum #(.TERMS(3)) u_sum1_held (
-    .a(fcw_held_word), .b($signed({3'b0, lead1_held})), .c(24'(bit_step)), .d('0), .sum(sum1_held));
-  nukspur_sum #(.TERMS(3)) u_sum1_running (
-    .a(fcw_word), .b($signed({3'b0, lead1_held})), .c(24'(bit_step)), .d('0), .sum(sum1_running));
-  nukspur_sum #(.TERMS(4)) u_sum2_after_load (
-    .a(fcw_word), .b($signed({3'b0, lead1_load})), .c($signed({3'b0, lead2_load})), .d(24'(dither_step)),
+  nukspur_sum #(.TERMS(2)) u_sum1_after_load (
+    .a(fcw_step1), .b($signed({3'b0, lead1_load})), .c('0), .d('0), .sum(sum1_after_load));
+  nukspur_sum #(.TERMS(2)) u_sum1_held (
+    .a(held_step1), .b($signed({3'b0, lead1_held})), .c('0), .d('0), .sum(sum1_held));
+  nukspur_sum #(.TERMS(2)) u_sum1_running (
+    .a(fcw_step1), .b($signed({3'b0, lead1_held})), .c('0), .d('0), .sum(sum1_running));
+  nukspur_sum #(.TERMS(3)) u_sum2_after_load (
+    .a(fcw_step2), .b($signed({3'b0, lead1_load})), .c($signed({3'b0, lead2_load})), .d('0),
     .sum(sum2_after_load));
-  nukspur_sum #(.TERMS(4)) u_sum2_held (
-    .a(fcw_held_word), .b($signed({3'b0, lead1_held})), .c($signed({3'b0, lead2_held})), .d(24'(dither_step)),
+  nukspur_sum #(.TERMS(3)) u_sum2_held (
+    .a(held_step2), .b($signed({3'b0, lead1_held})), .c($signed({3'b0, lead2_held})), .d('0),
     .sum(sum2_held));
-  nukspur_sum #(.TERMS(4)) u_sum2_running (
-    .a(fcw_word), .b($signed({3'b0, lead1_held})), .c($signed({3'b0, lead2_held})), .d(24'(dither_step)),
+  nukspur_sum #(.TERMS(3)) u_sum2_running (
+    .a(fcw_step2), .b($signed({3'b0, lead1_held})), .c($signed({3'b0, lead2_held})), .d('0),
     .sum(sum2_running));
 
-  assign sum1_first = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]});
-  assign sum2_first = $signed({3'b0, fcw[FRAC-1:0]}) + $signed({23'b0, bit_lfsr[29]})
-                    + $signed({3'b0, word_lfsr_next[FRAC-1:0]});
 
   // The selects are written as gates, because synthesis merges adders in front of a
   // multiplexer into one adder with multiplexed operands, which puts the load back in front.
@@ -149,12 +182,11 @@ module nukspur_mash #(
 
   assign ahead1_held = pick(load, sum1_after_load, sum1_held);
   assign ahead2_held = pick(load, sum2_after_load, sum2_held);
-  assign ahead1_load = pick(running, sum1_running, sum1_first);
-  assign ahead2_load = pick(running, sum2_running, sum2_first);
+  assign ahead1_load = pick(running, sum1_running, fcw_first1);
+  assign ahead2_load = pick(running, sum2_running, fcw_first2);
 
   always_ff @(negedge ck_fb or negedge rst_n)
     if (!rst_n) begin
-      dither_step  <= DITHER_STEP_RESET;
       lead1_held   <= '0;
       lead1_load   <= '0;
       lead2_held   <= '0;
@@ -164,7 +196,6 @@ module nukspur_mash #(
       lead_q2_held <= '0;
       lead_q2_load <= '0;
     end else begin
-      dither_step  <= dither_step_next;
       lead1_held   <= ahead1_held[FRAC-1:0];
       lead1_load   <= ahead1_load[FRAC-1:0];
       lead2_held   <= ahead2_held[FRAC-1:0];
@@ -179,8 +210,10 @@ module nukspur_mash #(
   // snapshot's path to ck_ref starts at a flop. Before the first load both are zero.
   logic [19:0] phase_after_load, phase_held, phase_next;
 
-  assign phase_after_load = lead1_load[19:0] - 20'(bit_lfsr[30]);
-  assign phase_held       = lead1_held[19:0] - 20'(bit_lfsr[30]);
+  nukspur_sum #(.WIDTH(20), .TERMS(2)) u_phase_after_load (
+    .a(lead1_load[19:0]), .b({20{bit_lfsr[30]}}), .c('0), .d('0), .sum(phase_after_load));
+  nukspur_sum #(.WIDTH(20), .TERMS(2)) u_phase_held (
+    .a(lead1_held[19:0]), .b({20{bit_lfsr[30]}}), .c('0), .d('0), .sum(phase_held));
   assign phase_next       = 20'(pick(load, 24'(phase_after_load), pick(running, 24'(phase_held), 24'(acc1[19:0]))));
 
   always_ff @(negedge ck_fb or negedge rst_n)
@@ -196,13 +229,27 @@ module nukspur_mash #(
                                    input logic signed [3:0] acc2_whole, input logic signed [6:0] carry2_prev,
                                    input logic free_run);
     logic signed [7:0] free;
-    logic signed [7:0] limited;
     ratio_t            result;
-    free           = $signed({3'b0, whole}) + 8'(acc2_whole) + 8'(carry_q2) - 8'(carry2_prev);
-    limited        = (free < LOW) ? LOW : (free > HIGH) ? HIGH : free;
-    result.n_next  = !on ? $signed({3'b0, whole}) : free_run ? free : limited;
-    result.c2      = 7'(acc2_whole) - carry1 + carry_q2 + 7'(result.n_next - free);
-    result.residue = 4'(free - result.n_next);
+    // c2 is the second carry plus N less N before the limit. The terms of acc2 and q2 cancel in
+    // the limited cases, so every candidate is a short sum of registers.
+    free = $signed({3'b0, whole}) + 8'(acc2_whole) + 8'(carry_q2) - 8'(carry2_prev);
+    if (!on) begin
+      result.n_next  = $signed({3'b0, whole});
+      result.c2      = carry2_prev - carry1;
+      result.residue = 4'(acc2_whole + 4'(carry_q2) - 4'(carry2_prev));
+    end else if (free_run || (free >= LOW && free <= HIGH)) begin
+      result.n_next  = free;
+      result.c2      = 7'(acc2_whole) - carry1 + carry_q2;
+      result.residue = '0;
+    end else if (free < LOW) begin
+      result.n_next  = LOW;
+      result.c2      = 7'(LOW) - 7'(whole) - carry1 + carry2_prev;
+      result.residue = 4'(free - LOW);
+    end else begin
+      result.n_next  = HIGH;
+      result.c2      = 7'(HIGH) - 7'(whole) - carry1 + carry2_prev;
+      result.residue = 4'(free - HIGH);
+    end
     return result;
   endfunction
 

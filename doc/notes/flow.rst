@@ -51,6 +51,23 @@ cancellation engine, the MASH, the pattern, the band search, the registers and t
 the handshakes and the synchronisers stay flat, because the constraints and ``keep_delay_lines.tcl`` name their
 cells with dots. That hook stops the flow if it does not find the 32 cells of the ``fb_toggle`` line.
 
+Inside a kept block ABC still maps every adder together with the rest. The MASH's six candidate sums shared
+terms and came out about twice as deep as one such sum mapped alone. After synthesis, at the slow corner with
+ideal clocks, the sum of the first lead, the FCW and the bit dither's difference took 11.5 ns from its register in
+the MASH, where a three-operand 21-bit sum mapped on its own took 5.7 ns. Each long sum is therefore an instance of ``nukspur_sum``, which
+carries ``keep_hierarchy`` and is mapped as a block of its own. That holds the MASH's candidates and the dither
+difference, the pattern's two accumulator sums, and the cancellation engine's θ on a rescale and its serial
+multiplier's partial sum.
+
+Yosys also merges adders that feed a multiplexer into one adder with multiplexed operands, which puts the select
+back in front of the sum. The MASH and the pattern therefore pick among their sums with AND and OR gates.
+
+ABC maps with the typical library, where two-stage and wide cells (the AND-OR families, ``maj3``, ``xor3``,
+``xnor3`` and four-input gates) look fast. At ``ss_n40C_1v60`` they are three to five times slower than inverting
+gates of the same function (``maj3_1`` 1.0 ns, ``or3_1`` 0.9 ns, ``nand2_1`` 0.1 to 0.3 ns on the critical paths).
+Those families are left out of the mapping and the repair (``DONT_USE_FAMILIES`` in ``config.mk``), which took
+about 1 ns off the MASH and the pattern after synthesis.
+
 Cells after synthesis, by block, in the run of commit 1ed4a44 (12,379 in all, before the flow's repair):
 
 .. list-table::
@@ -88,21 +105,32 @@ largest single items are the rescale table, the sine table and the duplicated MA
 Pipelining
 ----------
 
-The first run of the flow found the slow corner short by 16 to 19 ns. The long paths were cut as below, each
-without a change in what the loop sees. ``tb_core_match`` compares the core's ``mod`` and ``dac`` with the recorded
-sequence cycle for cycle, and ``tb_logic`` checks every DAC code against its phase and the MASH's mean.
+The first run of the flow found the slow corner short by 16 to 19 ns. The long paths were cut as below.
+``tb_core_match`` compares the core's ``mod`` and ``dac`` with the recorded sequence cycle for cycle, and
+``tb_logic`` checks every DAC code against its phase and the MASH's mean.
 
-- The pattern's accumulator runs one cycle ahead of ``phase``, from the apply and reload of the next cycle
-  (``apply_next`` is the FCW handshake's ``stage[1]``, ``reload_next`` the reload's condition). The code is then
-  computed from a register, and no phase adder lies before the table.
+- The pattern's accumulator runs two cycles ahead of ``phase``, from the FCW handshake's stages (``apply_ahead``
+  is ``stage[0]``, ``apply_next`` is ``stage[1]``). Its two candidate sums, with the stored step and with the new
+  one, are formed from registers and the apply flags pick one. The index add and the 256-entry table take one
+  cycle into a registered entry, and the product with A the next. θ therefore reaches the code one cycle after
+  it changes, and the reload's difference reaches ``phase`` one cycle after ``reload_next``. Both were a cycle
+  earlier before. In ``tb_core_match`` one code of 2,000 moved (``doc/notes/logic.rst``, Verification), and the
+  recorded sequence was taken again.
 - The reload offset, snapshot less mark, is registered every cycle and read with ``reload_next``. The snapshot
   stands still for the cycle that computes it, because the acknowledge reaches ``ack_ref`` two flops after the
   snapshot was taken, and the mark's next value is used.
-- The MASH forms both sums a cycle ahead, once for a load in the next cycle and once without, and the load picks
-  one. The second sum takes acc1 before the first sum, so it adds acc2's fraction, acc1, the FCW fraction and the
-  first differences of both dithers. With its carry q2, the second carry becomes acc2's integer part less c1 plus
-  q2, and N before the limit is the integer part of the FCW plus acc2's integer part plus q2 less the last c2.
-  Only the ratio logic then follows the load. ``phase`` is registered.
+- The MASH forms its sums a cycle ahead, for a load in the next cycle and without one. Every candidate is a sum of
+  two or three registers: the leads and a register that holds the FCW (or the held FCW) plus the first
+  differences of both dithers. Those differences are registered two cycles ahead from the LFSRs, and the FCW is
+  added to them a cycle ahead, under an 8 ns bound from the FCW register (in lock the first ``ck_fb`` edge that
+  can see the request comes 10.4 ns or more after the write). The load or the running flag only picks a
+  candidate, and the ratio is worked out for both values of the load. A load never follows a load, and acc1 and
+  acc2 are zero before the first one, so the candidates for those cases reduce to the FCW and the next dither.
+  ``phase`` is registered.
+- The cancellation engine's θ for a rescale is summed every cycle into a register that APPLY reads, and the LMS
+  dead band is registered from the block size. A bus write of the same stored entry in the last multiplier step
+  of a rescale, or of the block size in the cycle before a block ends, now takes effect a cycle later. Neither
+  write is made while those run.
 - The cancellation engine registers the channel's terms in two steps after the FCW (offset sign, table index,
   entry, rotation index, then the table outputs and the signed rotation). The rescale and the calibration read
   them many cycles after a write. The serial multiplier shifts its operand instead of indexing it by the step.

@@ -35,6 +35,9 @@ Modules
    * - ``nukspur_reset_sync``
      - any, either edge
      - reset with asynchronous assertion and synchronous release
+   * - ``nukspur_sum``
+     - none
+     - sum of two to four words, kept as a block of its own in synthesis
 
 .. list-table:: Ports of ``nukspur_core``
    :header-rows: 1
@@ -74,7 +77,7 @@ Modules
    * - ``theta[7:0]``
      - in
      - ``ck_ref``
-     - pattern phase θ, 1/256 of a turn
+     - pattern phase θ, 1/256 of a turn, seen by ``dac`` one cycle after ``amp``
    * - ``cal_dither``
      - in
      - ``ck_ref``
@@ -269,9 +272,16 @@ The index is the top 8 bits of φR,frac plus θ. The code is::
    dac[6]   = index[7] and dac[5:0] ≠ 0
 
 Fourteen bits are the fewest for which this matches round(A·sin) exactly at all 64 amplitudes and 256 indices.
-The index truncates φR,frac, which shifts the pattern by half a table step, a constant that θ absorbs. The code is
-computed from the next value of the accumulator, so after each rising edge the ``dac`` register holds the code of
-the φR,frac value that the accumulator then holds. ``cp_prop`` latches the code on the falling edge.
+The index truncates φR,frac, which shifts the pattern by half a table step, a constant that θ absorbs. After each
+rising edge the ``dac`` register holds the code of the φR,frac value that ``phase`` then holds. ``cp_prop`` latches
+the code on the falling edge.
+
+The accumulator runs two cycles ahead of ``phase``, and the table entry is registered a cycle before the code, so
+the index add and the table take one cycle and the product the next. The entry is read with θ as it stood on the
+earlier edge, while A enters the product on the code's own edge. A change of θ therefore reaches ``dac`` one
+reference cycle later than a change of A. Before this pipeline both reached it on the same edge. The ``amp``
+gating of the full logic (``cancel_on``) is applied to the code after the product, which gives the same zero code
+as a zero amplitude.
 
 FCW handshake
 -------------
@@ -279,7 +289,8 @@ FCW handshake
 A write is taken on a rising ``ck_ref`` edge r0 where ``fcw_write`` is high and ``fcw_busy`` is low. The agreed
 cycle is the third rising edge after it:
 
-- The pattern's accumulator adds the new fraction first at r3.
+- The pattern's accumulator adds the new fraction first at r3. It runs two cycles ahead of φR,frac, so it reads
+  the handshake's first stage (``apply_ahead``), set on the edge after r0.
 - The MASH adds the new FCW/2 first at the falling ``ck_fb`` edge that follows r3, inside the same reference cycle.
   By the falling edge of ``ck_ref`` after r3 both accumulators hold the new cycle's values.
 - The request toggle is copied on the falling edge of ``ck_ref`` after r0 and passes a two-flop synchroniser on
@@ -301,12 +312,16 @@ Constraints for the flow
 ------------------------
 
 - ``ck_fb`` is its own clock at 8 ns, and every flop on it is clocked by its falling edge. The MASH forms both
-  sums a cycle ahead, once with a load and once without, so only the ratio logic follows the load; the lead sums
-  still take about 15 ns at the slow corner (``doc/notes/flow.rst``). ``mod`` leaves on the falling edge.
+  sums a cycle ahead, once for a load in the next cycle and once without. Each candidate is a sum of two or three
+  registers (the lead sums, and the FCW or the held FCW plus the dithers' first differences, added a cycle ahead),
+  and the load or the running flag only picks one, so no adder follows the load. The ratio is worked out for both values of the load
+  in the same way. A load never follows a load, because the handshake waits for the acknowledge, and before the
+  first load acc1 and acc2 are zero, which the candidates use. ``mod`` leaves on the falling edge.
 - ``u_fcw.request_launch`` is launched on the falling edge of ``ck_ref`` and caught by a synchroniser. The path is
   asynchronous.
-- ``u_fcw.fcw`` into the ``ck_fb`` domain is held for at least two ``ck_fb`` cycles before the load and needs no
-  single-cycle timing.
+- ``u_fcw.fcw`` into the ``ck_fb`` domain is held for at least two ``ck_fb`` cycles before the load. The MASH's
+  registers that add it to the dither a cycle ahead get one ``ck_fb`` period, because in lock the first falling
+  ``ck_fb`` edge that can see the request comes 10.4 ns or more after the write.
 - The first flops of ``u_request_sync``, ``u_ack_sync``, ``u_ready_sync`` and ``u_cal_sync`` are synchronisers.
 
 d_cosim link
@@ -426,7 +441,7 @@ and ends with ``N passed, N failed``. It exits with status 1 under ``vvp -N`` wh
      - 837,618 reference cycles, across 15 writes
    * - sine table against 2^14 times the magnitude of sin, rounded
      - 256 entries
-   * - DAC code against round(A sin) in real arithmetic
+   * - DAC code against round(A sin) in real arithmetic, with A of the code's edge and θ of the edge before
      - 855,953 cycles, all 64 amplitudes at all 256 indices
    * - FCW lands in both domains in the reference cycle of the third edge after the write
      - 14 writes in lock
@@ -810,7 +825,9 @@ The reload uses a second toggle handshake with the same timing as the FCW's. In 
 the dither bit) is snapped on the falling ``ck_fb`` edge of the third reference cycle after the request, and the
 pattern's phase is marked on that cycle's rising edge, where the two belong to the same cycle. When the
 acknowledge returns, the pattern adds the difference once. Only the difference is carried, so the acknowledge's
-own delay needs no correction.
+own delay needs no correction. The reload is known one cycle ahead (``reload_next``) and the accumulator runs two
+cycles ahead of φR,frac, so the difference reaches ``phase`` and ``dac`` one reference cycle later than it did
+before the pipeline.
 
 Cancellation engine
 ~~~~~~~~~~~~~~~~~~~
@@ -823,13 +840,15 @@ A is 12 bits with 6 fraction bits and θ 16 bits in 2^-16 turns. The pattern tak
   θ. An A that would pass zero turns θ by half a turn. The two cycles of ``vcmp``'s synchroniser turn the
   correlation by 2·F of a turn, which ψ must absorb once the model's table replaces this one.
 - Dead band. A steps only when the sine sum leaves ±4·√N for a block of N = 2^(8+b) cycles, four standard
-  deviations of noise alone (64·2^(b/2), with 91 for odd b), and θ only when the cosine sum does.
+  deviations of noise alone (64·2^(b/2), with 91 for odd b), and θ only when the cosine sum does. The band is
+  registered from b, so a write of b reaches it a cycle later.
 - Threshold servo. The same block sums ``vcmp`` and moves the 10-bit threshold {``vpre``, ``vfine``} by one fine
   step when the sum leaves ±2^(4+b), which is 1/16 of the block.
 - Stored phasors. At the end of a calibration A·(1/\|H\|) and θ − ψ − rotation are stored for the channel's parity and
   sign. The rotation is 2π·FCW·f_REF·τ_d, so a rescale adds the rotation of the new FCW and the difference is
   2π·Δf_VCO·τ_d. The rescale gives A = \|H\|·A_stored and θ = θ_stored + ψ + rotation. One serial 26 by 16 multiplier
-  does the products, so a rescale takes 34 cycles.
+  does the products, so a rescale takes 34 cycles. θ for the rescale is summed every cycle into a register that
+  the last step reads, so a bus write of the same entry in the cycle before that step is not seen.
 - cal_sat. A rescale or an LMS step that asks for more than 63 63/64 LSB clamps A there, and raises ``cal_sat`` only
   when the \|F\| index is below QUIET (1/4 by default). A new calibration, a rescale within range or a write of AMP
   clears it.
@@ -919,7 +938,10 @@ reset on. The run gave ``unknown_outputs = 0``. A scratch copy in which TRIM had
 ``tests/rtl/tb_core_match.sv`` compares ``mod`` and ``dac`` of ``nukspur_core`` over 2,000 ``ck_fb`` cycles from
 reset (an FCW write, a change of A and θ, a hop and ``cal_dither``) with ``tests/cases/core_sequence.txt``. That
 file was recorded with ``+record=`` from the logic of commit fe1216d, before the rename and the reload ports. All
-2,000 cycles match. One changed code in a copy of the file made the bench fail.
+2,000 cycles match. One changed code in a copy of the file made the bench fail. With θ reaching the code a cycle
+later, exactly one recorded code changed: at ``ck_fb`` cycle 802, the first code after A and θ change together,
+the code is 15 (A = 23 with the old θ = 0) where it was 87. The file was recorded again, and that line is its only
+difference.
 
 Commands and results:
 
