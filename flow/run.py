@@ -17,8 +17,10 @@ class FlowError(Exception):
 
 
 def stage_run_folder(run):
-    if run.exists():
-        shutil.rmtree(run)
+    # Only what this script makes is removed, because the sign-off keeps its command log in the same folder.
+    shutil.rmtree(run / "src", ignore_errors=True)
+    shutil.rmtree(run / "work", ignore_errors=True)
+    (run / "flow.log").unlink(missing_ok=True)
     source = run / "src"
     source.mkdir(parents=True)
     shutil.copytree(ROOT / "rtl", source / "rtl", ignore=shutil.ignore_patterns("cosim"))
