@@ -144,8 +144,9 @@ alone, 1,182 of its 2,000 ratios differed. ``tb_logic``'s MASH window does not, 
 Results
 -------
 
-The figures below come from one run of the flow on commit 1ed4a44 (``NUM_CORES = 3``, on a shared machine),
-read from its reports. They are the flow's own timing with the parasitics each stage estimates, not sign-off's.
+The figures below come from one run of the flow on commit a4e5e30 (``NUM_CORES = 3``, on a shared machine with a
+load average near 10), read from its reports. They are the flow's own timing with the parasitics each stage
+estimates, not sign-off's.
 
 .. list-table::
    :header-rows: 1
@@ -153,48 +154,77 @@ read from its reports. They are the flow's own timing with the parasitics each s
    * - Stage
      - Worst setup slack, slow
      - Total negative slack
-     - Worst path
+     - Worst paths
    * - placement
-     - -8.16 ns
-     - -640 ns
-     - MASH lead sums (``ck_fb``); pattern code -6.85 ns (``ck_ref``)
+     - -1.37 ns
+     - -29.4 ns
+     - MASH dither difference (LFSR to ``dither_step_ahead``); ``reg_addr`` to ``reg_rdata`` -0.45 ns;
+       cancellation engine -0.11 ns
    * - clock tree, after repair
+     - -2.42 ns
+     - -45.5 ns
+     - ``pumps_armed`` (falling ``ck_ref``) to ``cp_en``; ``mod`` output -1.27 ns; MASH dither difference -1.04 ns
+   * - global route (no repair)
+     - -2.51 ns
+     - -140 ns
+     -
+
+The finished run gave no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
+-2.305 ns at the slow corner and 1.137 ns at the fast one; worst hold slack 0.400 ns slow and 0.108 ns fast;
+16,802 cells after synthesis and 18,533 in the layout without fill and taps. Detailed routing met 6,344
+violations after its first pass and none after its sixth. The steps' logs add up to 1,277 s elapsed and 3,080 s
+of CPU. The whole bench took 35 minutes of wall time and 3,868 s of CPU, measured around the sign-off's command.
+
+After the clock tree the worst paths are no longer the MASH's or the pattern's sums but the ports:
+
+- ``cp_en`` leaves ``pumps_armed`` on the falling ``ck_ref`` edge, so it has half a period less the 2 ns output
+  delay, and the ``ck_ref`` tree's latency (about 2.5 ns at the slow corner, with the delay buffers that clock
+  tree synthesis added) counts against that budget.
+- ``reg_rdata`` follows ``reg_addr`` through the read multiplexers in the same cycle (2 ns in, 2 ns out), and a
+  hold buffer of 1.6 ns on ``reg_addr`` lies on the shared part of that path.
+- ``mod`` leaves on the falling ``ck_fb`` edge for the divider's rising edge. The constraints' ``ck_fb`` waveform
+  is the default half period, so that path gets 4 ns less the 1 ns output delay.
+- The MASH's dither difference (three steps of the word LFSR and a 23-bit sum in one cycle) remains at about
+  -1 ns. It can take a further register stage, because the LFSRs run free.
+
+The sign-off counts port budgets from the mean clock arrival at the registers, which these constraints do not do
+yet. No ``-waveform`` was set for ``ck_fb``, because its high time was not confirmed here (the logic notes' bench
+uses 0.85 to 1.3 ns).
+
+Earlier runs, for comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Placement
+     - After the clock tree
+     - Final, slow
+     - Elapsed
+   * - 1ed4a44 (flat adders, MASH sums behind the load)
+     - -8.16 ns
      - -7.81 ns
-     - -715 ns
-     - MASH lead sums
-   * - global route, after repair
-     - -8.42 ns
-     - -849 ns
-     - MASH lead sums; pattern code -6.94 ns; snapshot to reload offset -0.35 ns
+     - -7.816 ns
+     - 85 min
+   * - e1e19d3 (kept sums, stopped in detailed routing)
+     - -3.36 ns
+     - -3.00 ns
+     -
+     -
 
-Detailed routing started with 7,387 DRC violations and reached none after about 36 minutes. The finished run
-(``flow/run.py``) gave: no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
--7.816 ns at the slow corner and 1.065 ns at the fast one; worst hold slack 0.359 ns slow and 0.106 ns fast;
-12,379 cells after synthesis and 14,596 in the layout without fill and taps; 5,112 s elapsed and 8,872 s of CPU
-over the steps.
-
-Hold was met at the fast corner at every stage (worst 0.10 ns after global route). The asynchronous inputs and
-reset recovery were met (0.76 ns), and so were all crossings but the snapshot's 10 ns bound, which missed by
-0.35 ns after global route. The first run, on the flat synthesis of commit c5fa230, stood at -18.9 ns at
-placement and -19.6 ns in global route.
-
-Two paths are left, and neither can be cut by a register without changing behaviour:
-
-- The pattern's code must follow ``amp`` and ``theta`` in the same cycle, so the theta add, the sine table and
-  the 6 by 15 bit product share one ``ck_ref`` cycle. With one cycle of latency from ``amp`` and ``theta`` to the
-  code, the table and the product could take a cycle each, with the accumulator two cycles ahead.
-- The MASH's lead sums take the load decode, the select of acc1 and acc2, a five-operand 21-bit sum and its
-  carries, about 15 ns at the slow corner against 7.5 ns. Closing 8 ns needs the low halves of both sums a
-  further cycle ahead, with three candidates (no load, a load in the next cycle, a load in the one after).
-
-The routed layout of that run is in ``doc/plots/logic_layout.png`` (diffusion, poly and metal only). The die is
-553 by 553 um.
-
-Global routing with its timing repair took 21 minutes of the run and gained 0.2 ns. While the slack is this far
-from zero, most of the flow's time goes into that repair.
+The run of e1e19d3 left the MASH's four-operand sums at -3.4 ns; registering the FCW with the dither differences
+a cycle ahead (a4e5e30) made them three-operand sums and took them off the list. The routed layout in
+``doc/plots/logic_layout.png`` is still that of 1ed4a44 (diffusion, poly and metal only, 553 by 553 um).
 
 Flow bench
 ----------
+
+Placement keeps a density of 0.60 at 35 % utilisation. Global routing runs without its own timing repair
+(``SKIP_INCREMENTAL_REPAIR = 1``), which in the run of 1ed4a44 took 21 of 85 minutes for 0.2 ns, and with
+``flow/fastroute.tcl``, which offers it less of met1 and met2 so that more wires go to met3 and met4.
+Placement and the clock tree keep their repair. The ``flow`` bench of ``signoff/nukspur.toml`` runs the script
+once (``no_corners``) with a limit of 90 minutes.
+
 
 ``python3 flow/run.py [RUN_FOLDER]`` runs the flow in ``RUN_FOLDER`` (default ``$SIGNOFF_DIR``, or
 ``/tmp/flow/run``), which must lie outside the sources or in ``build/``, and prints:
@@ -232,3 +262,18 @@ Design failures met
 - The first hierarchical cell count read the first block's line of ``synth_stat.txt``. The script now reads the
   total under "design hierarchy".
 - The run script refused the sign-off's own bench folder, which lies in ``build/``. It now accepts ``build/``.
+- The MASH's sums, written as one sum per branch of a load select, came out as one adder with the load in front
+  of it, because Yosys merges adders that feed a multiplexer. The selects are now AND and OR gates.
+- Mapped together inside the MASH, its candidate sums came out about twice as deep as one sum alone. Each long sum
+  is now a ``nukspur_sum`` block with ``keep_hierarchy``.
+- ABC, mapping with the typical library, built the sums from ``maj3``, ``or3`` and wide AND-OR cells, which are
+  three to five times slower than inverting gates at the slow corner. Those families are kept out of the flow.
+- The code path of the pattern started at the sequencer's state decode, because the full logic gated ``amp`` with
+  ``cancel_on`` before the product. The gate now acts on the code after the product.
+- The first run with the kept sums met 9,568 violations after the first pass of detailed routing, 5,529 of them
+  shorts on met1, while global routing used 42 % of met1 and under 7 % of met3 and met4. The global router's
+  adjustment of met1 and met2 was raised (``flow/fastroute.tcl``), and the place density went back to 0.60, since
+  0.45 had lengthened the wires without fewer violations.
+- The first ``signoff sim`` of the bench ended in an error after the flow had finished, because the script
+  removed its whole run folder at the start, and with it the log that the sign-off keeps there. The script now
+  removes only its own ``src``, ``work`` and ``flow.log``.

@@ -459,9 +459,10 @@ Commands, from the project root:
 - ``python3 scripts/mash_tones.py`` prints the lock-mode table above; ``--sweep`` compares dither sizes,
   ``--mismatch`` sets the pump mismatch and ``--record`` the record length.
 
-The stock OpenROAD flow has run on the pipelined logic (``doc/notes/flow.rst``). It routes clean with hold met,
-but setup misses by 7.8 ns at the slow corner, in the MASH's lead sums and in the pattern's code, whose theta add,
-sine table and product still share one ``ck_ref`` cycle because the code follows AMP and THETA in that cycle.
+The stock OpenROAD flow has run on the pipelined logic (``doc/notes/flow.rst``). At commit a4e5e30 it routes
+clean with hold met, and setup misses by 2.3 ns at the slow corner, in output ports timed against the clock
+tree's latency and in the MASH's dither difference. The MASH's sums and the pattern's code are no longer the
+worst paths.
 
 Failure notes
 -------------
@@ -958,5 +959,6 @@ Not done
   the lock window and the 32-cycle persistence are set from the architecture and the stand-ins above.
 - The rescale table is the continuous-time guide, not the fitted per-cycle model.
 - P_r and P_f are not separated (see "Cancellation engine").
-- The stock OpenROAD flow misses setup by 7.8 ns at the slow corner, and no bench of the sign-off runs it.
+- The stock OpenROAD flow misses setup by 2.3 ns at the slow corner (commit a4e5e30), in output ports and the
+  MASH's dither difference. The ``flow`` bench of the sign-off runs it.
 - ``lf`` has no fine trim input and the pumps no trim input yet.
