@@ -302,7 +302,9 @@ within ±0.45 ns of the rising ``ck_ref`` edges and the falling edges 0.85 to 1.
 samples 0.4 to 1.75 ns after the rising ``ck_ref`` edge, at least 3.2 ns from the request's change. A hop must
 therefore write the FCW while the loop is still locked to the old channel, and change the band and preset only after
 ``fcw_busy`` falls. A write made out of lock can land a cycle apart in the two domains. That leaves a fixed offset
-between φR,frac and 2·acc1, which every later write in lock keeps and calibration absorbs into θ.
+between φR,frac and 2·acc1, which every later write in lock keeps and calibration absorbs into θ. The MASH also
+adds the FCW to its dither a cycle before its sums use it. Out of lock, a request seen less than 8 ns after the
+write could add the old fraction once, which leaves an offset of the same kind.
 
 ``fcw_busy`` stays high until the acknowledge toggle returns through a synchroniser on ``ck_ref``, at most
 6 reference cycles in the bench. A write while it is high is ignored, and so is a write before the ``ck_fb`` domain
