@@ -178,8 +178,10 @@ of CPU. The whole bench took 35 minutes of wall time and 3,868 s of CPU, measure
 After the clock tree the worst paths are no longer the MASH's or the pattern's sums but the ports:
 
 - ``cp_en`` leaves ``pumps_armed`` on the falling ``ck_ref`` edge, so it has half a period less the 2 ns output
-  delay, and the ``ck_ref`` tree's latency (about 2.5 ns at the slow corner, with the delay buffers that clock
-  tree synthesis added) counts against that budget.
+  delay, and the ``ck_ref`` tree's latency (about 2.5 ns at the slow corner) counts against that budget. Clock
+  tree synthesis balanced the main tree against the branch behind the lock detector's delay line
+  (``CTS-0033``, 44 delay buffers), which is late by design. ``-delay_buffer_derate 0`` in ``CTS_ARGS`` would
+  leave those buffers out. It has not been tried.
 - ``reg_rdata`` follows ``reg_addr`` through the read multiplexers in the same cycle (2 ns in, 2 ns out), and a
   hold buffer of 1.6 ns on ``reg_addr`` lies on the shared part of that path.
 - ``mod`` leaves on the falling ``ck_fb`` edge for the divider's rising edge. The constraints' ``ck_fb`` waveform
