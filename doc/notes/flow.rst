@@ -167,7 +167,8 @@ estimates, not sign-off's.
    * - global route (no repair)
      - -2.51 ns
      - -140 ns
-     -
+     - ``cp_en``; MASH dither difference -1.94 ns; pattern accumulator from the reload's decode
+       (``u_phase.toggle`` to ``phase_ahead``) -1.44 ns
 
 The finished run gave no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
 -2.305 ns at the slow corner and 1.137 ns at the fast one; worst hold slack 0.400 ns slow and 0.108 ns fast;
@@ -187,7 +188,9 @@ After the clock tree the worst paths are no longer the MASH's or the pattern's s
 - ``mod`` leaves on the falling ``ck_fb`` edge for the divider's rising edge. The constraints' ``ck_fb`` waveform
   is the default half period, so that path gets 4 ns less the 1 ns output delay.
 - The MASH's dither difference (three steps of the word LFSR and a 23-bit sum in one cycle) remains at about
-  -1 ns. It can take a further register stage, because the LFSRs run free.
+  -1 to -2 ns. It can take a further register stage, because the LFSRs run free.
+- The pattern's accumulator still decodes ``reload_next`` in front of its sums (-1.44 ns after global routing).
+  Forming the sums with and without the offset and picking one afterwards would take the decode off the path.
 
 The sign-off counts port budgets from the mean clock arrival at the registers, which these constraints do not do
 yet. No ``-waveform`` was set for ``ck_fb``, because its high time was not confirmed here (the logic notes' bench
