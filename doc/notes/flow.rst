@@ -176,7 +176,12 @@ The finished run gave no DRC violation, unrouted net or antenna violation (``vio
 violations after its first pass and none after its sixth. The steps' logs add up to 1,277 s elapsed and 3,080 s
 of CPU. The whole bench took 35 minutes of wall time and 3,868 s of CPU, measured around the sign-off's command.
 
-After the clock tree the worst paths are no longer the MASH's or the pattern's sums but the ports:
+The final report's worst paths at the slow corner are ``cp_en`` -2.31 ns, ``reg_addr`` to ``reg_rdata`` -2.03 ns,
+``mod`` -1.16 ns, the MASH's dither difference -0.98 ns and its ratio (``fcw_held`` to ``c2_prev``) -0.98 ns.
+The same commit run again as the sign-off's bench (with the script's fix of 7797bff) gave the same figures in
+34 minutes. Between the steps the flow spends about 25 s each outside their logged time, about 8 minutes in all
+on the loaded machine. After the clock tree the worst paths are no longer the MASH's or the pattern's sums but
+the ports:
 
 - ``cp_en`` leaves ``pumps_armed`` on the falling ``ck_ref`` edge, so it has half a period less the 2 ns output
   delay, and the ``ck_ref`` tree's latency (about 2.5 ns at the slow corner) counts against that budget. Clock
