@@ -166,7 +166,8 @@ module nukspur_cancel #(
   logic [26:0] partial;
   logic [3:0]  step;
 
-  assign partial = product[42:16] + (multiplier[0] ? {1'b0, multiplicand} : 27'd0);
+  nukspur_sum #(.WIDTH(27), .TERMS(2)) u_partial (
+    .a(product[42:16]), .b(multiplier[0] ? {1'b0, multiplicand} : 27'd0), .c('0), .d('0), .sum(partial));
 
   // STORED ENTRIES
   // Each entry holds A and theta referred to F = 0 and FCW = 0, so a hop multiplies by |H| and
@@ -181,6 +182,15 @@ module nukspur_cancel #(
   logic [3:0]  entry_valid;
   logic [15:0] rescaled_amp;
   logic [11:0] normal_amp;
+
+  logic [15:0] applied_theta;
+  logic [15:0] applied_theta_held;
+
+  // θ for APPLY is summed every cycle and registered, so APPLY takes the sum of the cycle before.
+  // Its terms stand still through the 32 multiplier steps before it, unless the bus writes the
+  // same entry in the last of them.
+  nukspur_sum #(.WIDTH(16), .TERMS(3)) u_applied_theta (
+    .a(entry_theta[entry]), .b(psi_signed), .c(rotation), .d('0), .sum(applied_theta));
 
   assign rescaled_amp = product[27:12];
   assign normal_amp   = product[27:16];
@@ -228,13 +238,24 @@ module nukspur_cancel #(
   // A and theta step only where their sums stand four standard deviations of noise alone, 4 sqrt(N)
   // for N = 2^(8 + block_log2) samples. With no line to cancel, the sign-LMS otherwise walks A off
   // zero on the MASH's noise, and the DAC's own line then exceeds the one it was to cancel.
-  logic signed [24:0] amp_band;
+  logic signed [24:0] amp_band, amp_band_low;
   logic               amp_heard;
   logic [15:0]        theta_move;
 
-  assign amp_band   = (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
-  assign amp_heard  = sine_sum > amp_band || sine_sum < -amp_band;
-  assign theta_move = (cosine_sum > amp_band) ? theta_step : (cosine_sum < -amp_band) ? -theta_step : 16'd0;
+  assign amp_heard  = sine_sum > amp_band || sine_sum < amp_band_low;
+  assign theta_move = (cosine_sum > amp_band) ? theta_step : (cosine_sum < amp_band_low) ? -theta_step : 16'd0;
+
+  // The band is registered from the block size, so a write of the size reaches it a cycle later.
+  always_ff @(posedge ck_ref or negedge rst_n)
+    if (!rst_n) begin
+      amp_band           <= '0;
+      amp_band_low       <= '0;
+      applied_theta_held <= '0;
+    end else begin
+      amp_band           <= (block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1];
+      amp_band_low       <= -((block_log2[0] ? 25'sd91 : 25'sd64) <<< block_log2[3:1]);
+      applied_theta_held <= applied_theta;
+    end
 
   always_ff @(posedge ck_ref or negedge rst_n)
     if (!rst_n) begin
@@ -312,7 +333,7 @@ module nukspur_cancel #(
 
         APPLY: begin
           job   <= QUIET;
-          theta <= entry_theta[entry] + psi_signed + rotation;
+          theta <= applied_theta_held;
           if (rescaled_amp > 16'(AMP_MAX)) begin
             amp     <= AMP_MAX;
             cal_sat <= index < quiet_index;

@@ -51,6 +51,23 @@ cancellation engine, the MASH, the pattern, the band search, the registers and t
 the handshakes and the synchronisers stay flat, because the constraints and ``keep_delay_lines.tcl`` name their
 cells with dots. That hook stops the flow if it does not find the 32 cells of the ``fb_toggle`` line.
 
+Inside a kept block ABC still maps every adder together with the rest. The MASH's six candidate sums shared
+terms and came out about twice as deep as one such sum mapped alone. After synthesis, at the slow corner with
+ideal clocks, the sum of the first lead, the FCW and the bit dither's difference took 11.5 ns from its register in
+the MASH, where a three-operand 21-bit sum mapped on its own took 5.7 ns. Each long sum is therefore an instance of ``nukspur_sum``, which
+carries ``keep_hierarchy`` and is mapped as a block of its own. That holds the MASH's candidates and the dither
+difference, the pattern's two accumulator sums, and the cancellation engine's θ on a rescale and its serial
+multiplier's partial sum.
+
+Yosys also merges adders that feed a multiplexer into one adder with multiplexed operands, which puts the select
+back in front of the sum. The MASH and the pattern therefore pick among their sums with AND and OR gates.
+
+ABC maps with the typical library, where two-stage and wide cells (the AND-OR families, ``maj3``, ``xor3``,
+``xnor3`` and four-input gates) look fast. At ``ss_n40C_1v60`` they are three to five times slower than inverting
+gates of the same function (``maj3_1`` 1.0 ns, ``or3_1`` 0.9 ns, ``nand2_1`` 0.1 to 0.3 ns on the critical paths).
+Those families are left out of the mapping and the repair (``DONT_USE_FAMILIES`` in ``config.mk``), which took
+about 1 ns off the MASH and the pattern after synthesis.
+
 Cells after synthesis, by block, in the run of commit 1ed4a44 (12,379 in all, before the flow's repair):
 
 .. list-table::
@@ -88,21 +105,32 @@ largest single items are the rescale table, the sine table and the duplicated MA
 Pipelining
 ----------
 
-The first run of the flow found the slow corner short by 16 to 19 ns. The long paths were cut as below, each
-without a change in what the loop sees. ``tb_core_match`` compares the core's ``mod`` and ``dac`` with the recorded
-sequence cycle for cycle, and ``tb_logic`` checks every DAC code against its phase and the MASH's mean.
+The first run of the flow found the slow corner short by 16 to 19 ns. The long paths were cut as below.
+``tb_core_match`` compares the core's ``mod`` and ``dac`` with the recorded sequence cycle for cycle, and
+``tb_logic`` checks every DAC code against its phase and the MASH's mean.
 
-- The pattern's accumulator runs one cycle ahead of ``phase``, from the apply and reload of the next cycle
-  (``apply_next`` is the FCW handshake's ``stage[1]``, ``reload_next`` the reload's condition). The code is then
-  computed from a register, and no phase adder lies before the table.
+- The pattern's accumulator runs two cycles ahead of ``phase``, from the FCW handshake's stages (``apply_ahead``
+  is ``stage[0]``, ``apply_next`` is ``stage[1]``). Its two candidate sums, with the stored step and with the new
+  one, are formed from registers and the apply flags pick one. The index add and the 256-entry table take one
+  cycle into a registered entry, and the product with A the next. θ therefore reaches the code one cycle after
+  it changes, and the reload's difference reaches ``phase`` one cycle after ``reload_next``. Both were a cycle
+  earlier before. In ``tb_core_match`` one code of 2,000 moved (``doc/notes/logic.rst``, Verification), and the
+  recorded sequence was taken again.
 - The reload offset, snapshot less mark, is registered every cycle and read with ``reload_next``. The snapshot
   stands still for the cycle that computes it, because the acknowledge reaches ``ack_ref`` two flops after the
   snapshot was taken, and the mark's next value is used.
-- The MASH forms both sums a cycle ahead, once for a load in the next cycle and once without, and the load picks
-  one. The second sum takes acc1 before the first sum, so it adds acc2's fraction, acc1, the FCW fraction and the
-  first differences of both dithers. With its carry q2, the second carry becomes acc2's integer part less c1 plus
-  q2, and N before the limit is the integer part of the FCW plus acc2's integer part plus q2 less the last c2.
-  Only the ratio logic then follows the load. ``phase`` is registered.
+- The MASH forms its sums a cycle ahead, for a load in the next cycle and without one. Every candidate is a sum of
+  two or three registers: the leads and a register that holds the FCW (or the held FCW) plus the first
+  differences of both dithers. Those differences are registered two cycles ahead from the LFSRs, and the FCW is
+  added to them a cycle ahead, under an 8 ns bound from the FCW register (in lock the first ``ck_fb`` edge that
+  can see the request comes 10.4 ns or more after the write). The load or the running flag only picks a
+  candidate, and the ratio is worked out for both values of the load. A load never follows a load, and acc1 and
+  acc2 are zero before the first one, so the candidates for those cases reduce to the FCW and the next dither.
+  ``phase`` is registered.
+- The cancellation engine's θ for a rescale is summed every cycle into a register that APPLY reads, and the LMS
+  dead band is registered from the block size. A bus write of the same stored entry in the last multiplier step
+  of a rescale, or of the block size in the cycle before a block ends, now takes effect a cycle later. Neither
+  write is made while those run.
 - The cancellation engine registers the channel's terms in two steps after the FCW (offset sign, table index,
   entry, rotation index, then the table outputs and the signed rotation). The rescale and the calibration read
   them many cycles after a write. The serial multiplier shifts its operand instead of indexing it by the step.
@@ -116,8 +144,9 @@ alone, 1,182 of its 2,000 ratios differed. ``tb_logic``'s MASH window does not, 
 Results
 -------
 
-The figures below come from one run of the flow on commit 1ed4a44 (``NUM_CORES = 3``, on a shared machine),
-read from its reports. They are the flow's own timing with the parasitics each stage estimates, not sign-off's.
+The figures below come from one run of the flow on commit a4e5e30 (``NUM_CORES = 3``, on a shared machine with a
+load average near 10), read from its reports. They are the flow's own timing with the parasitics each stage
+estimates, not sign-off's.
 
 .. list-table::
    :header-rows: 1
@@ -125,48 +154,87 @@ read from its reports. They are the flow's own timing with the parasitics each s
    * - Stage
      - Worst setup slack, slow
      - Total negative slack
-     - Worst path
+     - Worst paths
    * - placement
-     - -8.16 ns
-     - -640 ns
-     - MASH lead sums (``ck_fb``); pattern code -6.85 ns (``ck_ref``)
+     - -1.37 ns
+     - -29.4 ns
+     - MASH dither difference (LFSR to ``dither_step_ahead``); ``reg_addr`` to ``reg_rdata`` -0.45 ns;
+       cancellation engine -0.11 ns
    * - clock tree, after repair
+     - -2.42 ns
+     - -45.5 ns
+     - ``pumps_armed`` (falling ``ck_ref``) to ``cp_en``; ``mod`` output -1.27 ns; MASH dither difference -1.04 ns
+   * - global route (no repair)
+     - -2.51 ns
+     - -140 ns
+     - ``cp_en``; MASH dither difference -1.94 ns; pattern accumulator from the reload's decode
+       (``u_phase.toggle`` to ``phase_ahead``) -1.44 ns
+
+The finished run gave no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
+-2.305 ns at the slow corner and 1.137 ns at the fast one; worst hold slack 0.400 ns slow and 0.108 ns fast;
+16,802 cells after synthesis and 18,533 in the layout without fill and taps. Detailed routing met 6,344
+violations after its first pass and none after its sixth. The steps' logs add up to 1,277 s elapsed and 3,080 s
+of CPU. The whole bench took 35 minutes of wall time and 3,868 s of CPU, measured around the sign-off's command.
+
+The final report's worst paths at the slow corner are ``cp_en`` -2.31 ns, ``reg_addr`` to ``reg_rdata`` -2.03 ns,
+``mod`` -1.16 ns, the MASH's dither difference -0.98 ns and its ratio (``fcw_held`` to ``c2_prev``) -0.98 ns.
+The same commit run again as the sign-off's bench (with the script's fix of 7797bff) gave the same figures in
+34 minutes. Between the steps the flow spends about 25 s each outside their logged time, about 8 minutes in all
+on the loaded machine. After the clock tree the worst paths are no longer the MASH's or the pattern's sums but
+the ports:
+
+- ``cp_en`` leaves ``pumps_armed`` on the falling ``ck_ref`` edge, so it has half a period less the 2 ns output
+  delay, and the ``ck_ref`` tree's latency (about 2.5 ns at the slow corner) counts against that budget. Clock
+  tree synthesis balanced the main tree against the branch behind the lock detector's delay line
+  (``CTS-0033``, 44 delay buffers), which is late by design. ``-delay_buffer_derate 0`` in ``CTS_ARGS`` would
+  leave those buffers out. It has not been tried.
+- ``reg_rdata`` follows ``reg_addr`` through the read multiplexers in the same cycle (2 ns in, 2 ns out), and a
+  hold buffer of 1.6 ns on ``reg_addr`` lies on the shared part of that path.
+- ``mod`` leaves on the falling ``ck_fb`` edge for the divider's rising edge. The constraints' ``ck_fb`` waveform
+  is the default half period, so that path gets 4 ns less the 1 ns output delay.
+- The MASH's dither difference (three steps of the word LFSR and a 23-bit sum in one cycle) remains at about
+  -1 to -2 ns. It can take a further register stage, because the LFSRs run free.
+- The pattern's accumulator still decodes ``reload_next`` in front of its sums (-1.44 ns after global routing).
+  Forming the sums with and without the offset and picking one afterwards would take the decode off the path.
+
+The sign-off counts port budgets from the mean clock arrival at the registers, which these constraints do not do
+yet. No ``-waveform`` was set for ``ck_fb``, because its high time was not confirmed here (the logic notes' bench
+uses 0.85 to 1.3 ns).
+
+Earlier runs, for comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Placement
+     - After the clock tree
+     - Final, slow
+     - Elapsed
+   * - 1ed4a44 (flat adders, MASH sums behind the load)
+     - -8.16 ns
      - -7.81 ns
-     - -715 ns
-     - MASH lead sums
-   * - global route, after repair
-     - -8.42 ns
-     - -849 ns
-     - MASH lead sums; pattern code -6.94 ns; snapshot to reload offset -0.35 ns
+     - -7.816 ns
+     - 85 min
+   * - e1e19d3 (kept sums, stopped in detailed routing)
+     - -3.36 ns
+     - -3.00 ns
+     -
+     -
 
-Detailed routing started with 7,387 DRC violations and reached none after about 36 minutes. The finished run
-(``flow/run.py``) gave: no DRC violation, unrouted net or antenna violation (``violations = 0``); worst setup slack
--7.816 ns at the slow corner and 1.065 ns at the fast one; worst hold slack 0.359 ns slow and 0.106 ns fast;
-12,379 cells after synthesis and 14,596 in the layout without fill and taps; 5,112 s elapsed and 8,872 s of CPU
-over the steps.
-
-Hold was met at the fast corner at every stage (worst 0.10 ns after global route). The asynchronous inputs and
-reset recovery were met (0.76 ns), and so were all crossings but the snapshot's 10 ns bound, which missed by
-0.35 ns after global route. The first run, on the flat synthesis of commit c5fa230, stood at -18.9 ns at
-placement and -19.6 ns in global route.
-
-Two paths are left, and neither can be cut by a register without changing behaviour:
-
-- The pattern's code must follow ``amp`` and ``theta`` in the same cycle, so the theta add, the sine table and
-  the 6 by 15 bit product share one ``ck_ref`` cycle. With one cycle of latency from ``amp`` and ``theta`` to the
-  code, the table and the product could take a cycle each, with the accumulator two cycles ahead.
-- The MASH's lead sums take the load decode, the select of acc1 and acc2, a five-operand 21-bit sum and its
-  carries, about 15 ns at the slow corner against 7.5 ns. Closing 8 ns needs the low halves of both sums a
-  further cycle ahead, with three candidates (no load, a load in the next cycle, a load in the one after).
-
-The routed layout of that run is in ``doc/plots/logic_layout.png`` (diffusion, poly and metal only). The die is
-553 by 553 um.
-
-Global routing with its timing repair took 21 minutes of the run and gained 0.2 ns. While the slack is this far
-from zero, most of the flow's time goes into that repair.
+The run of e1e19d3 left the MASH's four-operand sums at -3.4 ns; registering the FCW with the dither differences
+a cycle ahead (a4e5e30) made them three-operand sums and took them off the list. The routed layout in
+``doc/plots/logic_layout.png`` is still that of 1ed4a44 (diffusion, poly and metal only, 553 by 553 um).
 
 Flow bench
 ----------
+
+Placement keeps a density of 0.60 at 35 % utilisation. Global routing runs without its own timing repair
+(``SKIP_INCREMENTAL_REPAIR = 1``), which in the run of 1ed4a44 took 21 of 85 minutes for 0.2 ns, and with
+``flow/fastroute.tcl``, which offers it less of met1 and met2 so that more wires go to met3 and met4.
+Placement and the clock tree keep their repair. The ``flow`` bench of ``signoff/nukspur.toml`` runs the script
+once (``no_corners``) with a limit of 90 minutes.
+
 
 ``python3 flow/run.py [RUN_FOLDER]`` runs the flow in ``RUN_FOLDER`` (default ``$SIGNOFF_DIR``, or
 ``/tmp/flow/run``), which must lie outside the sources or in ``build/``, and prints:
@@ -204,3 +272,18 @@ Design failures met
 - The first hierarchical cell count read the first block's line of ``synth_stat.txt``. The script now reads the
   total under "design hierarchy".
 - The run script refused the sign-off's own bench folder, which lies in ``build/``. It now accepts ``build/``.
+- The MASH's sums, written as one sum per branch of a load select, came out as one adder with the load in front
+  of it, because Yosys merges adders that feed a multiplexer. The selects are now AND and OR gates.
+- Mapped together inside the MASH, its candidate sums came out about twice as deep as one sum alone. Each long sum
+  is now a ``nukspur_sum`` block with ``keep_hierarchy``.
+- ABC, mapping with the typical library, built the sums from ``maj3``, ``or3`` and wide AND-OR cells, which are
+  three to five times slower than inverting gates at the slow corner. Those families are kept out of the flow.
+- The code path of the pattern started at the sequencer's state decode, because the full logic gated ``amp`` with
+  ``cancel_on`` before the product. The gate now acts on the code after the product.
+- The first run with the kept sums met 9,568 violations after the first pass of detailed routing, 5,529 of them
+  shorts on met1, while global routing used 42 % of met1 and under 7 % of met3 and met4. The global router's
+  adjustment of met1 and met2 was raised (``flow/fastroute.tcl``), and the place density went back to 0.60, since
+  0.45 had lengthened the wires without fewer violations.
+- The first ``signoff sim`` of the bench ended in an error after the flow had finished, because the script
+  removed its whole run folder at the start, and with it the log that the sign-off keeps there. The script now
+  removes only its own ``src``, ``work`` and ``flow.log``.
