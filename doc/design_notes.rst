@@ -533,3 +533,12 @@ Q leading I at the lane taps
    PFD error peaks at 42.9 ps and the model's at 31.7 ps, the model correcting faster. The model's oscillator
    takes its whole gain at once, as the settling run's did before its fix at ff (above), which would make it
    correct faster; this is not yet built into the model, so the row stands pending at ss.
+
+Model's chain runs with the new PFD
+   With the load twins and the PFD of skewed output stages, every operating-point step of the model's chain decks
+   failed at ss and ff, and ngspice's transient start then moved the chain's first edges. At ss the run at
+   2.25 GHz put its second counted edge at 17.5 ns, so the fall of ``ck_fb`` came after the 18.5 ns stop, and the
+   two rates' counts lay two input periods apart, which the fit did not pair. A 1 Tohm shunt alone no longer
+   converged, and spice3's fixed gmin steps converged in one run and failed in the next. The decks now run to 21 ns
+   and the fit pairs counts up to two periods apart; the chain fits then passed at ss and ff (by hand, from the
+   decks of 357e8af), and the loop bench printed the model's agreement at every corner (``signoff sim`` of 3b4d110).
