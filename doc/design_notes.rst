@@ -541,4 +541,4 @@ Model's chain runs with the new PFD
    two rates' counts lay two input periods apart, which the fit did not pair. A 1 Tohm shunt alone no longer
    converged, and spice3's fixed gmin steps converged in one run and failed in the next. The decks now run to 21 ns
    and the fit pairs counts up to two periods apart; the chain fits then passed at ss and ff (by hand, from the
-   decks of 357e8af), and the loop bench printed the model's agreement at every corner (``signoff sim`` of 3b4d110).
+   decks of 357e8af), and the loop bench printed the model's agreement at ss and ff (``signoff sim`` of 3b4d110).
