@@ -30,13 +30,14 @@ at each corner, whose spur figures are lines resolved above their noise floor or
 random-jitter estimates at every corner and takes the MASH's term from the logic's own MASH. The bias starts from
 power-up in its own bench, the pumps are benched over the control range with the PFD, the chain and the
 reference buffer are also judged at the crossings of the range, and the spacing meter reads the lane taps in a
-20-sample mismatch bench. The logic's stock OpenROAD flow runs from `flow/`, but it takes 85 minutes and misses
-setup at the slow corner, so no bench of the sign-off runs it. What is not met stands in `signoff/pending`.
+20-sample mismatch bench. The logic goes through the stock OpenROAD flow on sky130hd in the sign-off's `flow`
+bench, where it routes clean and meets hold but misses setup at the slow corner. What is not met stands in
+`signoff/pending`.
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit 63ff54f (`signoff run signoff/nukspur.toml`,
-46 minutes for the whole job on eight cores), read from its report and its benches' logs, at the corners of the
+Every figure below comes from one clean-clone `.ci/run` of commit 90e3c4d (`signoff run signoff/nukspur.toml`,
+74 minutes for the whole job on eight cores), read from its report and its benches' logs, at the corners of the
 locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C,
 low), and at the crossings where a row names one. That run ended `SIGNOFF OPEN`: every row that failed stands in
 `signoff/pending`. Schematic means the hand-written cells with junction areas and stated wire loads; every bench
@@ -51,60 +52,61 @@ oscillator's simulated impulse sensitivity.
 | Least band overlap (share of a step) | ≥ 0.3334 | 0.776 | 0.393 | 0.898 | osc, schematic |
 | Least reach either side of 0.9 V (share of a step) | ≥ 0.6 (own row) | 0.877 | 0.624 | 0.897 | osc, schematic |
 | K_vi, K_vp on the band nearest 4.7 GHz (MHz/V) | K_vp 80 ±20 % | 77.1, 80.4 | 66.9, 69.6 | 68.2, 71.1 | osc, schematic |
-| Phase error held, last 128 cycles (ps) | ≤ 20 | 16.77 | 12.02 | withheld (−21.8) | loop, settling run agreed by transistors |
-| Frequency error, last 128 cycles (ppm) | ≤ 10 | 1.76 ± 1.64 | 0.49 ± 1.18 | withheld (0.33 ± 1.66) | loop, settling run agreed by transistors |
-| Largest transistor edge from the settling run's, 20 cycles (ps) | ≤ 10 (bench) | 6.63 | 7.48 | 12.17 | loop, transistors against settling run |
+| Phase error held, last 128 cycles (ps) | ≤ 20 | 0.52 | 10.56 | 6.56 | loop, settling run agreed by transistors |
+| Frequency error, last 128 cycles (ppm) | ≤ 10 | 0.31 ± 1.40 | 0.33 ± 1.12 | 0.13 ± 1.66 | loop, settling run agreed by transistors |
+| Largest transistor edge from the settling run's, 20 cycles (ps) | ≤ 10 (bench) | 5.55 | 6.54 | 5.11 | loop, transistors against settling run |
 | Transistor periods counted wrong, of 21 | 0 (own row) | 0 | 0 | 0 | loop, transistors |
 | V_int moves with the PFD's summed error | 1 (own row) | 1 | 1 | 1 | loop, transistors |
-| Model against transistors after the step (% of 50 ps) | ≤ 20 | 9.78 | 15.03 | not printed | loop, model against transistors |
-| Loop and spine power (mW) | ≤ 90 at tt | 36.69 | 31.23 | 42.76 | loop, transistors, and spine run |
-| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.089 | 1.698 | 1.948 | model |
-| Phase margin (deg) | ≥ 55 | 58.8 | 59.6 | 56.0 | model |
-| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.52 | not printed (6.51 to 10 ppm) | 6.11 | model |
-| Hop relock with stored codes (µs) | ≤ 3 | 2.73 | 5.69 (2.81 to 10 ppm) | 2.48 | model |
-| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | < −49.81 (bound) | −51.28 | < −51.00 (bound) | model |
-| One DAC LSB alone at f_REF/64 (dBc) | | −63.87 | −63.67 | −64.72 | model |
-| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.471 | 0.615 | 0.347 | budget (estimate) |
-| Random and MASH jitter (ps rms) | ≤ 1.5 (stretch) | 5.94 | 4.31 | 6.10 | budget (estimate) |
-| In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | | −103.0 | −100.1 | −105.4 | budget (estimate) |
-| Spacing error at the lane taps, nominal (ps) | ≤ 3 | 5.68 | 8.11 | 3.76 | quad, extracted divider, schematic spine |
-| Duty error at the lane taps, nominal (%) | ≤ 2 | 0.11 | 1.77 | 0.24 | quad, extracted divider, schematic spine |
-| Spacing error, 19 of 20 mismatch samples (ps) | ≤ 3 (mean + 3σ) | 7.77 to 14.53 | | | quad, extracted divider, schematic spine |
-| Duty error, the same samples (%) | ≤ 2 (mean + 3σ) | 1.13 to 2.76 | | | quad, extracted divider, schematic spine |
-| Integral pump's mismatch over V_int with the PFD (%) | ≤ 1.5 | 4.58 | 7.95 | 2.28 | pump, schematic |
+| Model against transistors after the step (% of 50 ps) | ≤ 20 | 13.60 | 28.08 | 11.18 | loop, model against transistors |
+| Loop and spine power (mW) | ≤ 90 at tt | 39.52 | 33.42 | 46.32 | loop, transistors, and spine run |
+| Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.078 | 1.671 | 1.941 | model |
+| Phase margin (deg) | ≥ 55 | 58.7 | 59.6 | 55.7 | model |
+| Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.52 | 6.52 | 6.11 | model |
+| Hop relock with stored codes (µs) | ≤ 3 | 2.81 | 2.81 | 2.48 | model |
+| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | < −49.85 (bound) | < −51.40 (bound) | < −51.05 (bound) | model |
+| One DAC LSB alone at f_REF/64 (dBc) | | −63.84 | −63.65 | −64.68 | model |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.472 | 0.621 | 0.351 | budget (estimate) |
+| Random and MASH jitter (ps rms) | ≤ 1.5 (stretch) | 5.90 | 4.25 | 6.06 | budget (estimate) |
+| In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | | −102.6 | −99.7 | −105.0 | budget (estimate) |
+| Spacing error at the lane taps, nominal (ps) | ≤ 3 | 0.37 | 0.67 | 0.21 | quad, extracted divider, schematic spine |
+| Duty error at the lane taps, nominal (%) | ≤ 2 | 0.96 | 0.73 | 0.93 | quad, extracted divider, schematic spine |
+| Spacing error, 19 of 20 mismatch samples (ps) | ≤ 3 (mean + 3σ) | 3.69 to 13.60 | | | quad, extracted divider, schematic spine |
+| Duty error, the same samples (%) | ≤ 2 (mean + 3σ) | 1.87 to 4.09 | | | quad, extracted divider, schematic spine |
+| Logic flow: violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, −2.305, 0.108 | | | flow, slow and fast Liberty |
+| Pumps' mismatch over V_int with the PFD (%) | ≤ 1.5 | 0.95 | 3.77 (run failed) | 2.20 | pump, schematic |
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.010 | 0.003 | 0.020 | refbuf, schematic |
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
-| Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 148 | 47 | 206 | chain, schematic |
-| Bias start, supply at 95 % to CML current within 1 % (ns) | ≤ 500 (own row) | 208 | 316 | 190 | bias, schematic |
+| Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 147 | 47 | 207 | chain, schematic |
+| Bias start, supply at 95 % to CML current within 1 % (ns) | ≤ 500 (own row) | 221 | 325 | 192 | bias, schematic |
 | Logic bench cases failed | 0 | 0 | | | logic, model at tt |
 | Logic outputs unknown after reset | 0 | 0 | | | reset, Icarus |
 
-At the crossings of the range the chain counts every ratio with 4.7 ps of slack at ss and −40 °C and 172 ps at ff,
-125 °C and 1.71 V, the reference buffer's fall share reads 0.010 and 0.017, and the bias starts in 224 and 418 ns.
-The jitter budget's aim for the filtered bias lines, random jitter at most 0.6 ps at tt, is met (0.471 ps). The
-bias's share through both pumps reads −105.2 dBc/Hz in band at tt against the pumps' own −107.8 dBc/Hz, so it
-still lies above them, not well under as aimed; the total in band is −103.0 dBc/Hz. The MASH's own term in the
-budget is within 2 % of the model's record of the same MASH at every corner.
+At the crossings of the range the chain counts every ratio with 6.6 ps of slack at ss and −40 °C and 172 ps at ff,
+125 °C and 1.71 V, the reference buffer's fall share reads 0.010 and 0.018, and the bias starts in 194 and 415 ns.
+The jitter budget's aim for the filtered bias lines, random jitter at most 0.6 ps at tt, is met (0.472 ps). In band
+at tt the pumps' own share, −104.3 dBc/Hz, now lies above the bias's −108.5 dBc/Hz, and the total is −102.6 dBc/Hz.
+The MASH's own term in the budget is within 2 % of the model's record of the same MASH at every corner.
 
 What is not met, each with its reason in `signoff/pending`:
 
-- **Lock at ff.** The settling run holds −21.8 ps there, and its 20 transistor cycles stay within 12.2 ps of it
-  against the bench's 10 ps, so the phase and frequency are withheld, and the model's agreement run is not
-  printed at ff. The cause of the ff parting is not found.
-- **Model at ss.** The model's phase error in lock sits at −14 to −22 ps on 46 + 1/64 at ss, so the cold start
-  holds 10 ppm after 6.51 µs but never the 20 ps bound before its window ends, and the hop holds it only from
-  5.69 µs.
-- **Pump mismatch** of `cp_int` with the PFD, 2.3 to 7.9 %, after four recorded attempts.
-- **Quadrature spacing** at the lane taps, and the duty cycle over the mismatch samples: in lock the idle counter
-  loads Q less than the running first cell loads I. One mismatch sample's operating point did not converge and
-  timed out; with a starting guess at the divider's outputs (clean-clone run of 86765a7) that sample reads
-  9.19 ps and 2.34 %, and sample 11 times out instead.
-- **Total jitter** with the MASH's quantization, 4.3 to 6.1 ps against the 1.5 ps stretch row.
-- **The logic's flow**, which no bench of the sign-off runs (85 minutes on three cores; setup −7.8 ns slow).
-- Calibration is worse than the DAC off on some channels: by up to 1.05 and 4.19 dB on resolved lines at tt and
-  ss (`spur_cal_gain_min_db`; at ff every resolved line improves by 1.15 dB or more), and by up to 3.13, 4.19
-  and 3.96 dB at tt, ss and ff counting bounds (`spur_cal_excess_db`), on lines at the MASH's level near
-  −50 dBc, where the coupling alone reads −96.2, −93.9 and −98.3 dBc.
+- **Model against transistors at ss**, 28.1 %: the model's oscillator takes its whole gain at once, while the
+  transistor tank takes 10 to 13 % of a control step over about 19 ns through its varactors' gate-bias taps. The
+  settling run's fitted oscillator carries that lag, and with it the transistor cycles agree within 5.1 to 6.5 ps
+  at every corner; the model does not carry it yet.
+- **Pump mismatch** at ss (3.77 %) and ff (2.20 %) in `cp_int`, met at tt (0.95 %), after eight recorded attempts.
+  In this run the ss pump deck also stopped on a divide in its far-cycle slope, so the row gave no value there.
+- **Quadrature spacing and duty over the mismatch samples**: with the load twins the nominal spacing is 0.21 to
+  0.67 ps, but the samples read 3.69 to 13.60 ps and 1.87 to 4.09 %, and sample 1 timed out in its operating
+  point, so neither row has a value.
+- **Total jitter** with the MASH's quantization, 4.2 to 6.1 ps against the 1.5 ps stretch row.
+- **Logic setup** at the slow corner, −2.305 ns, on output paths timed from the `ck_ref` tree's latency and the
+  MASH's dither difference. The flow routes with no violation and meets hold.
+
+Calibration is no worse than the DAC off on any channel at any corner: each calibrated record is paired with a
+repeat that withholds the DAC's charge from the record stage on, and `spur_cal_excess_db` reads 0.00 at tt, ss
+and ff, where the LMS leaves A at 0 on every channel with the fitted coupling. Every printed spur figure is a line
+resolved 10 dB above its floor or a marked bound; the worst channels stay bounds near −50 dBc, so the −60 dBc aim
+is not shown, and the MASH's own lines stay above the −55 dBc aim.
 
 The lock plot (`doc/plots/lock.png`, drawn by `scripts/plot_lock.py` from this run's tt loop folder) shows the
 settling run and the transistor cycles on one time axis, and `doc/plots/phase_noise_tt.png`
@@ -200,7 +202,9 @@ it read 5.6 ps against the 1 ps allowed, for a 10 % saving of CPU, so bypass is 
 
 ## Simulation time
 
-Wall time of each bench in the clean-clone `.ci/run` of commit 63ff54f, read from its files' times, with the
+The clean-clone `.ci/run` of commit 90e3c4d took 74 minutes with the logic's flow bench beside the others; the
+flow's steps there took about 35 minutes on three cores. Wall time of each bench in the clean-clone `.ci/run` of
+commit 63ff54f, read from its files' times, with the
 benches sharing eight cores (one thread a run), and CPU time where the bench prints it. The whole job took 46
 minutes: 4.6 for the build and tests, 36 for the specification's runs, 6 for the planted faults.
 
