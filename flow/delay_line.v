@@ -1,0 +1,30 @@
+// Eight stages of the lock detector's delay cell as the flow maps them, into one flop's clock.
+module delay_line (input a, input d, output q);
+  wire [8:0] n;
+  assign n[0] = a;
+  wire m0;
+  sky130_fd_sc_hd__clkinv_1 u_invert_0 (.A(n[0]), .Y(m0));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_0 (.A(m0), .X(n[1]));
+  wire m1;
+  sky130_fd_sc_hd__clkinv_1 u_invert_1 (.A(n[1]), .Y(m1));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_1 (.A(m1), .X(n[2]));
+  wire m2;
+  sky130_fd_sc_hd__clkinv_1 u_invert_2 (.A(n[2]), .Y(m2));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_2 (.A(m2), .X(n[3]));
+  wire m3;
+  sky130_fd_sc_hd__clkinv_1 u_invert_3 (.A(n[3]), .Y(m3));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_3 (.A(m3), .X(n[4]));
+  wire m4;
+  sky130_fd_sc_hd__clkinv_1 u_invert_4 (.A(n[4]), .Y(m4));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_4 (.A(m4), .X(n[5]));
+  wire m5;
+  sky130_fd_sc_hd__clkinv_1 u_invert_5 (.A(n[5]), .Y(m5));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_5 (.A(m5), .X(n[6]));
+  wire m6;
+  sky130_fd_sc_hd__clkinv_1 u_invert_6 (.A(n[6]), .Y(m6));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_6 (.A(m6), .X(n[7]));
+  wire m7;
+  sky130_fd_sc_hd__clkinv_1 u_invert_7 (.A(n[7]), .Y(m7));
+  sky130_fd_sc_hd__clkbuf_1 u_hold_7 (.A(m7), .X(n[8]));
+  sky130_fd_sc_hd__dfxtp_1 u_sample (.CLK(n[8]), .D(d), .Q(q));
+endmodule
