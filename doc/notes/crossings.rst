@@ -47,6 +47,14 @@ for ff, the transistor files too):
 - ss at -40 C and 1.71 V, resistors and capacitors low;
 - ff at 125 C and 1.71 V, resistors and capacitors high.
 
+The chain works in both of those cases. It stops dividing as asked at ss, 125 C and 1.71 V with resistors and
+capacitors low, the ss corner with its passives moved: the chain bench at 4.8 GHz, from the decks of
+``signoff sim signoff/nukspur.toml chain --corner ss`` at commit c28ebea with the kit's resistor and capacitor files
+swapped to low, counts 8 of its 21 periods one short of the ratio asked, with -169 ps of slack on the first cell's
+modulus input and 162 uA of CML current from the bias (5.5 minutes of CPU). The loop can't lock at that crossing.
+The cause has not been traced past the slack and no mend has been tried. It stands as a listed miss
+(``crossing_passives`` in the pending list), and no row of the sign-off runs it.
+
 A crossing row names its corner (``corners = ["ss"]``) and its move (``at``). ``signoff sim`` at a
 corner ran every row's move there, whatever the row's corners: the chain at ff also ran at ff with
 -40 C, and the divider at ss also ran at ss with 125 C, 1.71 V and 136 uA. We could not check whether

@@ -811,9 +811,31 @@ Lock detection
 The phase window uses two delay lines of ``nukspur_delay_cell``. A toggle flop on the rising ``ck_fb`` edge is
 sampled at the rising edge of ``ck_ref`` delayed by D, once directly and once through a delay of 2·D. The two
 samples differ exactly when one feedback edge falls within ±D of the reference edge. D is 8 cells, ±1.0 ns with the
-simulation's 125 ps a cell. The flow must keep the cells and set D in 0.8 to 1.2 ns at every corner, because the
-MASH alone moves the edges by up to ±425 ps. Lock is declared after four 32-cycle windows in a row in which every
-reference edge had its feedback edge.
+RTL simulation's 125 ps a cell. The MASH alone moves the edges by up to ±425 ps. Lock is declared after four 32-cycle
+windows in a row in which every reference edge had its feedback edge.
+
+On the kit's cells that the flow places for a stage (``clkinv_1`` and ``clkbuf_1``) D is not held to a band over the
+corners. OpenSTA times the eight stages alone, without wire, as below (``sta -no_init -exit flow/delay_line.tcl``,
+commit c28ebea). Clock tree synthesis also takes the buffers out of the ``ck_ref`` line, and the window on the
+routed netlist is not timed by any bench.
+
+.. list-table:: delay line D on the kit's Liberty, rising and falling input (ns)
+   :header-rows: 1
+
+   * - Liberty
+     - D
+   * - tt_025C_1v80
+     - 0.947, 0.963
+   * - ss_n40C_1v76
+     - 1.441, 1.476
+   * - ss_n40C_1v60 (the flow's slow corner)
+     - 1.893, 1.946
+   * - ss_100C_1v60
+     - 1.739, 1.760
+   * - ff_n40C_1v95 (the flow's fast corner)
+     - 0.627, 0.642
+   * - ff_100C_1v95
+     - 0.664, 0.663
 
 The feedback count is a binary counter on the falling ``ck_fb`` edge, registered Gray-coded and sampled on the
 falling ``ck_ref`` edge, then decoded. At lock the difference of this count and a reference count is stored, and

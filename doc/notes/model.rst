@@ -177,6 +177,12 @@ alignment no cold start railed V_int in the runs below.
 At ss the phase bound is not held, because the model carries the 35 ps balance of the lock run's channel (design
 notes). The bench took 482, 483 and 508 s of CPU at tt, ss and ff.
 
+The hop's figures take the model's preset, one pole of 63 ns, which the circuit does not have. The sequencer
+presets V_int for 20 cycles through the ladder, with the comparator's reference capacitor on the tap and
+``cp_int``'s replica filter (2 pF behind 200 kOhm) on V_int, and on that path the hop fails the 3 us limit at tt
+and ss and stands at the limit at ff. The row stays listed (``hop_preset_settling``) until the preset path is
+mended.
+
 Spur sweep after calibration
 ----------------------------
 

@@ -64,7 +64,7 @@ impulse sensitivity.
 | Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.196 | 1.765 † | 2.036 | model |
 | Phase margin (deg) | ≥ 55 | 58.13 | 59.17 † | 55.78 | model |
 | Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.60 | 6.76 † | 6.11 | model |
-| Hop relock with stored codes (µs) | ≤ 3 | 2.81 | 2.89 † | 2.48 | model |
+| Hop relock with stored codes (µs) | ≤ 3 | fails on the preset path as built; 2.81 on a one-pole preset | fails on the preset path as built; 2.89 † on a one-pole preset | at the limit on the preset path as built; 2.48 on a one-pole preset | model, with a one-pole 63 ns preset that the circuit does not have |
 | Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | < −49.47 (bound) | < −50.96 (bound) † | < −50.70 (bound) | model |
 | One DAC LSB alone at f_REF/64 (dBc) | | −63.45 | −63.20 † | −64.29 | model |
 | Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.474 | 0.624 | 0.351 | budget (estimate) |
@@ -90,7 +90,11 @@ At the crossings of the range (same run) the chain counts every ratio with 7.8 p
 172 ps at ff, 125 °C and 1.71 V, the counter counts right at both, the reference buffer's fall share reads 0.010
 and 0.018, the bias starts in 215 and 415 ns, and the pumps read 0.99 % and 1.99 %, the second a miss in
 `cp_prop`. The comparator gives no crossing at some codes at ss and −40 °C, and at ff, 125 °C and 1.71 V its
-offset reads 0.75 mV and its hysteresis 3.05 mV, a miss. In band at tt the total is −102.8 dBc/Hz.
+offset reads 0.75 mV and its hysteresis 3.05 mV, a miss. With the passives against the transistors, the chain stops
+dividing as asked at ss, 125 °C and 1.71 V with resistors and capacitors low: its bench counts 8 of 21 periods one
+short, with −169 ps of slack (schematic, decks of `signoff sim` at commit c28ebea with the kit's resistor and
+capacitor files swapped), so the loop can't lock there. That case is a
+listed miss, and no row of the sign-off runs it. In band at tt the total is −102.8 dBc/Hz.
 
 What is not met, each with its reason in `signoff/pending`:
 
@@ -102,6 +106,15 @@ What is not met, each with its reason in `signoff/pending`:
   apparent hysteresis at one code, a band in which the bit seems not to be monotonic in V_int.
 - **Pump mismatch at ff, 125 °C and 1.71 V**, 1.99 % in `cp_prop` at 1.35 V. The row is met at tt, ss and ff
   after a ninth attempt on `cp_int`'s switches.
+- **Hop relock on the preset path as built.** The model's figures (2.81, 2.89 and 2.48 µs) take a one-pole 63 ns
+  preset. The sequencer presets V_int for 20 cycles through the ladder, with `cp_int`'s filter and the comparator's
+  reference capacitor behind it, and on that path the hop fails the 3 µs limit at tt and ss and stands at the
+  limit at ff.
+- **The chain at ss, 125 °C and 1.71 V with resistors and capacitors low**, where it counts 8 of 21 periods one
+  short (−169 ps of slack).
+- **The lock window's width on the flow's cells.** D times at 0.95 ns at tt_025C_1v80, 1.44 to 1.48 ns at
+  ss_n40C_1v76 and 0.63 to 0.66 ns at ff on the cells alone (`flow/delay_line.tcl`, commit c28ebea), not in a band,
+  and the window on the routed netlist is not timed by any bench.
 - **Total jitter** with the MASH's quantization, 4.4 to 6.2 ps against the 1.5 ps stretch row.
 - **Logic setup** at the slow corner, −2.305 ns, on output paths timed from the `ck_ref` tree's latency, which
   clock tree synthesis balances against the lock detector's delay line. The flow routes with no violation and

@@ -206,6 +206,10 @@ and the FCW reaches the MASH and the pattern through start or hop.
 | [7:4] | R/W | s: a step is 2^s/64 LSB in A and 2^(s+2)·2^-16 turn in θ (reset 2) |
 | [15:8] | R/W | blocks per calibration, 0 runs one (reset 64) |
 
+One calibration moves A by at most blocks × 2^s/64 LSB from where it starts, 4 LSB at the reset values. A
+calibration reaches the DAC's full range (63 63/64 LSB) and can raise `cal_sat` only where that product passes 64,
+for example 0x1487 (20 blocks in 4 LSB steps) followed by 0x0C68 for the fine steps (see Calibration).
+
 **QUIET (0x0B)**, reset 0x0020
 
 | Bits | Access | Meaning |
@@ -281,8 +285,11 @@ Software writes FCW_LOW and FCW_HIGH and then sets CONTROL.start, which is taken
    4 cycles until the lock window sees it. After 63 steps the loop closes regardless.
 6. Close (5) turns the pumps on at the next falling `ck_ref` edge and enables lock detection. `locked` rises after four
    32-cycle windows in a row in which every reference edge had its feedback edge within ±D. D is 8 delay cells,
-   1.0 ns in simulation, and the flow must keep it within 0.8 to 1.2 ns at every corner, because the MASH alone
-   moves the edges by up to ±425 ps.
+   1.0 ns in the RTL simulation. The MASH alone moves the edges by up to ±425 ps. On the cells that the flow places
+   for a stage (`clkinv_1` and `clkbuf_1`) the line times at 0.95 to 0.96 ns at tt_025C_1v80, 1.44 to 1.48 ns at
+   ss_n40C_1v76, 1.89 to 1.95 ns at ss_n40C_1v60 (the flow's slow Liberty) and 0.63 to 0.66 ns at ff_n40C_1v95 and
+   ff_100C_1v95, so D is not held to any band over the corners (`flow/delay_line.tcl`, OpenSTA on the kit's Liberty,
+   cells alone without wire, `sta -no_init -exit flow/delay_line.tcl` at commit c28ebea). The window on the routed netlist is not timed by any bench.
 7. Reload (6) reloads φR,frac from 2·acc1 through a second handshake, because the search and the alignment moved the
    oscillator's phase by whole cycles that the pattern never saw.
 8. SAR (7), on a channel's first lock, captures V_int's code in 6 steps of 32 cycles (16 to settle the ladder, then a
@@ -311,7 +318,14 @@ the sine and cosine of the pattern's index turned back by the loop's phase. Each
 A and one of θ against the sign of each sum. A and θ step only where \|F\| is below 1/32, and above it they hold. The
 same block moves the 10-bit threshold {`vpre`, `vfine`} by one fine step when the comparator's balance leaves
 1/16 of the block. After the last block the phasor is referred to F = 0 and stored in the entry of the channel's
-parity and sign. With the reset values a calibration runs 64 blocks of 4,096 cycles (2.6 ms).
+parity and sign. With the reset values a calibration runs 64 blocks of 4,096 cycles (2.6 ms) in steps of 1/16 LSB,
+so one calibration moves A by at most 4 LSB of the DAC's 63 and can't clamp A or raise `cal_sat` from A = 0. To reach
+the DAC's full range, software runs a coarse calibration with larger steps and then a fine one, as the logic bench
+does around the model: LMS = 0x1487 (20 blocks of 32,768 cycles in 4 LSB steps, up to 80 LSB), then LMS = 0x0C68
+(12 blocks of 65,536 cycles in 1 LSB steps). With that sequence its case of a coupling beyond the DAC's range
+(`lms_over_range`) clamps A and raises `cal_sat`. The control bench (`tb_control`) reaches 29 LSB against a 30 LSB
+coupling with 0x2862 (40 blocks of 1,024 cycles in 1 LSB steps) and then 0x1056 (16 blocks of 16,384 cycles in
+1/2 LSB steps), and raises `cal_sat` against 90 LSB with 0x5062 (80 blocks of 1,024 cycles in 1 LSB steps).
 
 Software calibrates one channel of each integer parity and each sign of the offset, near the spur's peak, and the
 rescale serves the rest. Loss of lock, start or hop ends a calibration without storing. When an LMS step or a
@@ -350,7 +364,7 @@ only where 20 reference cycles with every block on transistors agree with it wit
 | Model against transistors after a 50 ps step (%) | ≤ 20 | 13.43 | 5.39 † | 10.49 | loop, model against transistors | met |
 | Loop plus spine power (mW) | ≤ 90 at tt | 39.52 | 33.42 | 46.32 | loop, transistors, and spine run | met |
 | Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.60 | 6.76 † | 6.11 | model | met |
-| Hop relock with stored codes (µs) | ≤ 3 | 2.81 | 2.89 † | 2.48 | model | met |
+| Hop relock with stored codes (µs) | ≤ 3 | fails on the circuit's preset path; 2.81 on a one-pole preset | fails on the circuit's preset path; 2.89 † on a one-pole preset | at the limit on the circuit's preset path; 2.48 on a one-pole preset | model with a one-pole 63 ns preset that the circuit does not have | not met |
 | Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | < −49.47 | < −50.96 † | < −50.70 | model, bounds | met |
 | Same, stretch | ≤ −45 | < −49.47 | < −50.96 † | < −50.70 | model, bounds | stretch, met |
 | One DAC LSB alone at f_REF/64 (dBc) | no row | −63.45 | −63.20 † | −64.29 | model | |
@@ -382,7 +396,11 @@ At the crossings of the range (own rows, same run) the chain counts every ratio 
 −40 °C and 172 ps at ff, 125 °C and 1.71 V, the counter counts right at both, the reference buffer's fall share
 reads 0.010 and 0.018, the bias starts in 215 and 415 ns, and the pumps read 0.99 % and 1.99 % (a miss). The
 comparator gives no crossing at some codes at ss and −40 °C, and reads 0.75 mV of offset and 3.05 mV of
-hysteresis (a miss) at ff, 125 °C and 1.71 V.
+hysteresis (a miss) at ff, 125 °C and 1.71 V. With the passives against the transistors, the chain stops dividing as
+asked at ss, 125 °C and 1.71 V with resistors and capacitors low: its bench counts 8 of 21 periods one short, with
+−169 ps of slack on the first cell's modulus input (schematic, decks of `signoff sim` at commit c28ebea with the
+kit's resistor and capacitor files swapped), so the loop can't lock there. That case is a listed miss, and no row of
+the sign-off runs it.
 
 The status column follows the pending list (`signoff/pending`), which holds each open row with its reason:
 
@@ -392,6 +410,10 @@ The status column follows the pending list (`signoff/pending`), which holds each
   and shows a band of about 3.4 mV in which its bit seems not to be monotonic in V_int at tt and at the fast-hot
   crossing.
 - The proportional pump's mismatch reads 1.99 % at ff, 125 °C and 1.71 V.
+- The hop relock row is met only on the model's one-pole preset. The sequencer presets V_int for 20 cycles
+  through the ladder, with `cp_int`'s filter and the comparator's reference capacitor behind it, and on that path
+  the hop fails the 3 µs limit at tt and ss and stands at the limit at ff.
+- The chain stops dividing as asked at ss, 125 °C and 1.71 V with resistors and capacitors low.
 - The logic's flow routes clean and meets hold but misses setup at the slow corner on output paths timed from the
   `ck_ref` tree's latency.
 
