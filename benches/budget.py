@@ -466,7 +466,7 @@ def main():
     osc, cpu["oscillator"] = oscillator(folder, f_target, 1 / f_target / rig.POINTS_PER_CYCLE)
     blocks, cpu["filter"] = fit.lf_values(folder, vdd)
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
-    pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], osc["vcm"], buffer)
+    pumped, cpu["pumps"] = fit.pumps(folder, vdd, osc["preset_vint"], buffer)
     blocks |= pumped
     # The running oscillator and the idle pump load V_prop beside C_p, as in the model.
     load, cpu["load"] = prop_load(folder, vdd, osc, f_target, blocks["r_p"], blocks["c_p"])

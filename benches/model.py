@@ -255,6 +255,8 @@ def main():
     slope = blocks["i_i_up"] if blocks["q_i_zero"] < 0 else blocks["i_i_dn"]
     print(f"fit_pump_balance_ps = {-blocks['q_i_zero'] / slope * 1e12:.2f}")
     print(f"fit_dac_lsb_fc = {blocks['dac_lsb'] * 1e15:.4g}")
+    print(f"fit_dac_lsb_sink_fc = {blocks['dac_lsb_sink'] * 1e15:.4g}")
+    print(f"fit_dac_offset_sink_fc = {blocks['dac_offset_sink'] * 1e15:.4g}")
     print(f"fit_ci_pf = {blocks['c_i'] * 1e12:.4g}")
     print(f"fit_rp_kohm = {blocks['r_p'] / 1e3:.4g}")
     print(f"fit_cp_pf = {blocks['c_p'] * 1e12:.4g}")

@@ -60,7 +60,9 @@ module nukspur_analog (
   real c_i        = 3.3e-12;
   real r_p        = 20e3;
   real c_p        = 1.2e-12;
-  real dac_lsb    = 63e-18;    // C
+  real dac_lsb    = 63e-18;    // C a code, sourcing
+  real dac_lsb_sink = 63e-18;  // C a code, sinking
+  real dac_offset_sink = 0.0;  // C, a sinking code's charge at magnitude 0, against code 0
   real t_d        = 0.3e-9;    // DAC pulse after the ck_ref edge
   real dac_width  = 1e-9;
   real t_reset    = 150e-12;   // PFD reset delay
@@ -251,8 +253,8 @@ module nukspur_analog (
 
   function automatic real dac_charge(logic [6:0] code);
     real q;
-    q = real'(code[5:0]) * dac_lsb;
-    return code[6] ? -q : q;
+    q = real'(code[5:0]);
+    return code[6] ? dac_offset_sink - q * dac_lsb_sink : q * dac_lsb;
   endfunction
 
   function automatic real ref_edge(int k);
@@ -391,6 +393,8 @@ module nukspur_analog (
     read_real("r_p", r_p);
     read_real("c_p", c_p);
     read_real("dac_lsb", dac_lsb);
+    read_real("dac_lsb_sink", dac_lsb_sink);
+    read_real("dac_offset_sink", dac_offset_sink);
     read_real("t_d", t_d);
     read_real("dac_width", dac_width);
     read_real("t_reset", t_reset);

@@ -352,15 +352,19 @@ module nukspur_logic_tb;
   task automatic case_phase_reload();
     bit          done;
     int          cycles, equal, differ, codes_differ;
-    real         dac_lsb_saved;
+    real         dac_lsb_saved, dac_lsb_sink_saved, dac_offset_sink_saved;
     logic [15:0] theta_saved;
     start_channel(47.0 + 1.0 / 64.0, 3'd3, done, cycles);
     equal        = 0;
     differ       = 0;
     codes_differ = 0;
     if (done) begin
-      dac_lsb_saved     = u_analog.dac_lsb;
-      u_analog.dac_lsb  = 0.0;
+      dac_lsb_saved            = u_analog.dac_lsb;
+      dac_lsb_sink_saved       = u_analog.dac_lsb_sink;
+      dac_offset_sink_saved    = u_analog.dac_offset_sink;
+      u_analog.dac_lsb         = 0.0;
+      u_analog.dac_lsb_sink    = 0.0;
+      u_analog.dac_offset_sink = 0.0;
       read(THETA, theta_saved);
       write(AMP, 16'(63 << 6));
       write(THETA, 16'd0);
@@ -375,7 +379,9 @@ module nukspur_logic_tb;
       write(AMP, 16'd0);
       write(THETA, theta_saved);
       repeat (4) @(posedge ck_ref);
-      u_analog.dac_lsb = dac_lsb_saved;
+      u_analog.dac_lsb         = dac_lsb_saved;
+      u_analog.dac_lsb_sink    = dac_lsb_sink_saved;
+      u_analog.dac_offset_sink = dac_offset_sink_saved;
     end
     $display("phase_reload_codes_differ = %0d", codes_differ);
     result("phase_reload", done && differ == 0 && equal == 2000,

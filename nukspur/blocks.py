@@ -313,7 +313,8 @@ def model_params(blocks, osc, edges):
     params |= {"slow_int": f"{osc['beta_i']:.6e}", "slow_int_tau": f"{osc['tau_i']:.6e}",
                "slow_prop": f"{osc['beta_p']:.6e}", "slow_prop_tau": f"{osc['tau_p']:.6e}"}
     params |= {key: f"{blocks[key]:.6e}" for key in
-               ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "r_p", "dac_lsb", "t_reset", "fb_high", "preset_tau")}
+               ("i_i_up", "i_i_dn", "i_p_up", "i_p_dn", "r_p", "dac_lsb", "dac_lsb_sink", "dac_offset_sink", "t_reset",
+                "fb_high", "preset_tau")}
     params |= {"c_i": f"{blocks['c_i']:.6e}", "c_p": f"{blocks['c_p'] + blocks['c_p_load']:.6e}"}
     params |= {"t_d": f"{blocks['t_dac']:.6e}", "dac_width": f"{blocks['dac_width']:.6e}",
                "t_div": f"{blocks['t_qdiv'] + blocks['t_div']:.6e}"}
@@ -587,7 +588,9 @@ def fit_blocks(folder, vdd, osc, f_target):
     buffer, cpu["refbuf"] = fit.refbuf(folder, vdd)
     loaded, cpu["refbuf_loaded"] = loaded_reference(folder, vdd, osc["preset_vint"])
     blocks["c_p_load"], cpu["load"] = prop_load(folder, vdd, osc, f_target, blocks["r_p"], blocks["c_p"])
-    table, blocks["dac_lsb"], cpu["pumps"] = fit.pumps_over_vint(folder, vdd, osc["vcm"], loaded)
+    table, cpu["pumps"] = fit.pumps_over_vint(folder, vdd, loaded)
+    dac_fit, cpu["dac"] = fit.dac(folder)
+    blocks |= dac_fit
     blocks |= fit.pump_point(table, osc["preset_vint"]) | {"pump_table": table}
     for path in ("i", "p"):
         blocks[f"q_{path}_residue"] = max(found[f"q_{path}_residue"] for _, found in table)

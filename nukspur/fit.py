@@ -184,31 +184,11 @@ quit
 .end
 """
 
-DAC_DECK = """DAC of the model: charge per pulse at full scale, with the output at V_cm
-.option method=trap
-vdd vdd 0 {vdd}
-xbias vbn_cml vbn_cp vbp_cp vcm vdd 0 bias
-ccml vbn_cml 0 200f
-cwn vbn_cp 0 100f
-cwp vbp_cp 0 100f
-
-* A 1 ns pulse 0.3 ns after each ck_ref edge; the sign turns to sink at 227 ns, while ck_ref is low.
-vck ck 0 pulse(0 {vdd} 100n 50p 50p 4.95n 10n)
-vpl pl 0 pulse(0 {vdd} 100.3n 50p 50p 0.95n 10n)
-vmag mag 0 {vdd}
-vsg sg 0 pwl(0 0 227n 0 227.05n {vdd})
-vdac_out od 0 @VCM@
-xdac 0 {vdd} 0 {vdd} pl ck mag mag mag mag mag mag sg od vbn_cp vbp_cp vdd 0 cp_prop
-
-.control
-set num_threads=1
-tran 20p 290n 0 50p
-meas tran q_source integ i(vdac_out) from=150n to=190n
-meas tran q_sink integ i(vdac_out) from=250n to=290n
-quit
-.endc
-.end
-"""
+# The DAC is fitted on the sign-off's own bench (benches/dac.sp), which runs a copy of the loop's drive at each
+# code beside a twin at code 0 and prints each code's charge against the twin's (dq_fc_*).
+DAC_BENCH = Path(__file__).resolve().parent.parent / "benches" / "dac.sp"
+DAC_CODES = {"p63": (0, 63), "sign": (1, 0), "m1": (1, 1), "m32": (1, 32), "m63": (1, 63)}
+DAC_RESIDUE = 1.0                    # LSB, largest rms misfit of the sinking line
 
 
 def pump_edges(vdd, edges):
@@ -232,10 +212,9 @@ def charge_fit(offsets, charges):
     return zero, up, down, float(np.sqrt(np.mean((charges - matrix @ [zero, up, down]) ** 2)))
 
 
-def pumps(folder, vdd, vint, vcm, edges, name="pumps", dac=True):
+def pumps(folder, vdd, vint, edges, name="pumps"):
     """Pump currents (A) and charge at zero offset (C) of each pump, fitted on PFD cycles with the integral output at
-    vint, the proportional one in the filter and ck_ref's edges from the reference buffer's run (edges); and, where
-    dac is set, the DAC's LSB (C) with its output at vcm."""
+    vint, the proportional one in the filter and ck_ref's edges from the reference buffer's run (edges)."""
     ref, fb, cycles = pump_edges(vdd, edges)
     tstop = PUMP_FIRST + cycles * 10e-9
     path = write(folder, name, PUMP_DECK, {"REF": ref, "FB": fb, "VINT": f"{vint:.6f}",
@@ -262,13 +241,36 @@ def pumps(folder, vdd, vint, vcm, edges, name="pumps", dac=True):
             raise FitError(f"the {'integral' if pump == 'i' else 'proportional'} pump's fitted currents are "
                            f"{up * 1e6:.2f} and {down * 1e6:.2f} uA")
         found |= {f"i_{pump}_up": up, f"i_{pump}_dn": down, f"q_{pump}_zero": zero, f"q_{pump}_residue": residue}
-    if not dac:
-        return found, cpu
+    return found, cpu
 
-    values, used = run(write(folder, "dac", DAC_DECK, {"VCM": f"{vcm:.6f}"}))
-    # Four pulses at +63 less four at -63
-    found["dac_lsb"] = (figure(values, "q_source", "dac") - figure(values, "q_sink", "dac")) / (4 * 126)
-    return found, cpu + used
+
+def dac_signs(charges):
+    """Each sign's slope (C a code) and the sinking side's charge at magnitude 0 (C), from charges against code 0
+    (C) keyed by (sign, magnitude) as in DAC_CODES. The sourcing side is taken through code 0 itself."""
+    missing = [code for code in DAC_CODES.values() if code not in charges]
+    if missing:
+        raise FitError(f"the DAC bench gave no charge for codes {missing}")
+    if not all(np.isfinite(value) for value in charges.values()):
+        raise FitError("the DAC bench gave a charge that is not a number")
+    source = charges[(0, 63)] / 63
+    magnitudes = np.array([magnitude for sign, magnitude in charges if sign == 1], dtype=float)
+    sunk = np.array([charges[(1, int(magnitude))] for magnitude in magnitudes])
+    matrix = np.stack([np.ones_like(magnitudes), -magnitudes], axis=1)
+    (offset, sink), *_ = np.linalg.lstsq(matrix, sunk, rcond=None)
+    if not (source > 0 and sink > 0):
+        raise FitError(f"the DAC's slopes are {source * 1e18:.2f} aC sourcing and {sink * 1e18:.2f} aC sinking a code; "
+                       "a sign is swapped")
+    residue = float(np.sqrt(np.mean((sunk - matrix @ [offset, sink]) ** 2))) / source
+    if residue > DAC_RESIDUE:
+        raise FitError(f"the sinking codes lie {residue:.2f} LSB rms off a line")
+    return {"dac_lsb": source, "dac_lsb_sink": sink, "dac_offset_sink": offset}
+
+
+def dac(folder):
+    """The DAC's fit of dac_signs from the DAC bench's deck at the corner, and the CPU time (s)."""
+    values, used = run(write(folder, "dac", DAC_BENCH.read_text()))
+    charges = {code: figure(values, f"dq_fc_{name}", "dac") * 1e-15 for name, code in DAC_CODES.items()}
+    return dac_signs(charges), used
 
 
 # PUMPS OVER V_INT
@@ -278,15 +280,14 @@ PUMP_VINTS = (0.45, 0.9, 1.35)
 PUMP_KEYS = ("i_i_up", "i_i_dn", "q_i_zero", "i_p_up", "i_p_dn", "q_p_zero")
 
 
-def pumps_over_vint(folder, vdd, vcm, edges, vints=PUMP_VINTS):
-    """The pump fit at each of vints (a list of (vint, fit) pairs, rising), the DAC's LSB (C) and the CPU time (s)."""
-    table, cpu, lsb = [], 0.0, None
+def pumps_over_vint(folder, vdd, edges, vints=PUMP_VINTS):
+    """The pump fit at each of vints (a list of (vint, fit) pairs, rising) and the CPU time (s)."""
+    table, cpu = [], 0.0
     for vint in vints:
-        found, used = pumps(folder, vdd, vint, vcm, edges, name=f"pumps_{vint * 100:03.0f}", dac=lsb is None)
-        lsb = found.pop("dac_lsb", lsb)
+        found, used = pumps(folder, vdd, vint, edges, name=f"pumps_{vint * 100:03.0f}")
         table.append((vint, found))
         cpu += used
-    return table, lsb, cpu
+    return table, cpu
 
 
 def pump_point(table, vint):

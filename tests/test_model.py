@@ -115,6 +115,34 @@ def test_pump_point_refuses_unordered_voltages():
         fit.pump_point([table[1], table[0], table[2]], 0.9)
 
 
+# DAC
+def dac_charges(source, sink, offset):
+    return {(sign, magnitude): (offset - magnitude * sink) if sign else magnitude * source
+            for sign, magnitude in fit.DAC_CODES.values()}
+
+
+def test_dac_fit_recovers_each_sign():
+    found = fit.dac_signs(dac_charges(20e-18, 18e-18, -0.5e-18))
+    assert found["dac_lsb"] == pytest.approx(20e-18, rel=1e-9)
+    assert found["dac_lsb_sink"] == pytest.approx(18e-18, rel=1e-9)
+    assert found["dac_offset_sink"] == pytest.approx(-0.5e-18, abs=1e-24)
+
+
+def test_dac_fit_refuses_a_swapped_sign():
+    with pytest.raises(fit.FitError, match="swapped"):
+        fit.dac_signs(dac_charges(20e-18, -20e-18, 0.0))
+
+
+def test_dac_fit_refuses_a_garbled_bench():
+    charges = dac_charges(20e-18, 20e-18, 0.0)
+    with pytest.raises(fit.FitError, match="off a line"):
+        fit.dac_signs(charges | {(1, 32): charges[(1, 63)]})
+    with pytest.raises(fit.FitError, match="no charge"):
+        fit.dac_signs({code: value for code, value in charges.items() if code != (1, 1)})
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.dac_signs(charges | {(1, 1): float("nan")})
+
+
 # CLOSED LOOP IN VERILATOR
 def built_model(tmp_path):
     """The model's binary, an oscillator of 32 bands about the channel, and its band parameters."""
