@@ -113,9 +113,10 @@ XP0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.5
 XPC3 sn p0 vdd vdd sky130_fd_pr__pfet_01v8 W=2.12 L=1 as=0.61 ad=0.61 ps=4.82 pd=4.82 $ returns the standing current that XNC sinks
 
 * SIGN STEERING
-* lvt, since the diodes sit about 0.8 V below vdd; the 1 uA of full scale drops a few mV across each
-XS1 mag sg ms vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XS2 mag sgn mn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* lvt nfets, since the diodes sit about 0.7 V above vss. lvt pfets here passed no more than 20 nA at ss and
+* -40 C, where the diodes stand 1 V below vdd.
+XS1 mag sgn ms vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS2 mag sg mn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * PULSE STEERING
 * The pulse gates each mirror's output at out and parks it on dum between pulses. Both outputs switch on
