@@ -75,10 +75,11 @@ XPP pulsen dac_pulse vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.24 ad=0.
 XPN pulsen dac_pulse vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DAC MAGNITUDE
-* unit W=0.42 L=4 at about 15 nA, fed by a reference diode cut to W=1.2 into 148 units, so that
-* one code gives about 0.019 fC (the model's fit at tt) and one LSB of the pattern stays under
-* -62 dBc at the outputs. A pulse cut to a third gave a like mean step, but code 1 then delivered
-* 0.008 fC and the two signs differed by 30 %, because the sign mirrors do not settle in 0.35 ns.
+* unit W=0.42 L=4 at about 20 nA, fed by a reference diode cut to W=1.2 into 148 units, so that
+* one code gives 0.0205 fC at tt (dac bench, schematic, signoff sim of 7dd635d) and one LSB of the
+* pattern gives -60.2 to -67.5 dBc at the outputs (model bench at tt, ss and ff, same commit). A pulse
+* cut to a third gave a like mean step, but code 1 then delivered 0.008 fC and the two signs differed
+* by 30 %, because the sign mirrors do not settle in 0.35 ns.
 XQB qn vbp_cp vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1 as=0.35 ad=0.35 ps=2.98 pd=2.98
 XQD qn qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=148 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XQ0 mag qn u0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -103,8 +104,8 @@ XQS ms qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.4
 XPD ms ms vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XPC1 sp ms vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XQT sp qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XQR mn qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPE mn mn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XQR mn qn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=48 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ the sinking diode's standing current, as XQS
+XPE mn mn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twin of XPD
 XPC2 nm mn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XND nm nm vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNC sn nm vss vss sky130_fd_pr__nfet_01v8 W=1.06 L=1 as=0.31 ad=0.31 ps=2.7 pd=2.7 $ 6 % over its diode, since the sinking side fell 4 to 11 % short of the sourcing one at codes 32 and 63

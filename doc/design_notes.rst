@@ -214,8 +214,8 @@ Static phase error at ss
 
 DAC LSB read during the pumps' recovery
    The DAC's charge was read in the same deck as the pumps' long pulses and shared their bias, so it was read while
-   the bias lines recovered and gave 0.074 fC a code at tt, where the DAC bench gives 0.062 fC. It now has its own
-   deck with the output at V_cm and gives 0.066 fC.
+   the bias lines recovered and gave 0.074 fC a code at tt, where the DAC bench gave 0.062 fC. The model now takes
+   each sign's slope from the ``dac`` bench, which holds the output at V_cm.
 
 Cold starts rail V_int in the model
    After the band search the sequencer closed the loop at whatever phase the feedback edge had, and it released

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it at the worst
 corner and reported only faults they could show. A second reading of the plan and the specification added the cases
-marked S1 to S6. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the
-covering test belongs to later work, the row says so and names its key in ``signoff/pending``.
+marked S1 to S6, and the block benches the case marked B1. Each row gives the failing case, its severity, the fix,
+and the test or run that covers it. Where the covering test belongs to later work, the row says so and names its key
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +230,7 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - The DAC code changed inside its pulse at the slow corner.
      - minor
      - ``cp_prop`` latches the code on the falling edge of ``ck_ref``.
-     - Bench ``dac`` (run outside CI).
+     - Not covered now. Bench ``dac`` holds each code from the operating point.
    * - M4
      - ``ck_fb``'s period falls to 9.17 ns at N = 22 and 4.8 GHz.
      - minor
@@ -287,3 +288,9 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Keep a running difference of reference and feedback counts from the moment of lock, and clear ``locked``
        when it persistently differs by one.
      - ``nukspur_lock_detect``; ``tb_control`` drops lock 73 cycles into a 1 % error.
+   * - B1
+     - The DAC's sign alone moved 29 LSB at tt, through its load on ``ck_ref`` and its steering.
+     - serious
+     - ``ck_ref`` drives one fixed-load inverter, both outputs switch in every cycle, and each bit drives its switch
+       through two inverters.
+     - Row ``dac_sign_charge`` (bench ``dac``).

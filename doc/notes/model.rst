@@ -34,6 +34,13 @@ the rest of the charge at zero offset to every PFD packet (``q_i_off``, ``q_p_of
 use the mean of the two slopes. The offset at which the integral pump's charge crosses zero is the loop's static
 phase error without the MASH's spread, and the bench prints it as ``fit_pump_balance_ps``.
 
+The DAC is fitted on the sign-off's own ``dac`` bench, which reads the sign alone and codes +63, -1, -32 and -63
+against code 0 with the loop's drive (Bias, pumps and loop filter, "DAC against code 0"). The sourcing slope
+(``dac_lsb``) comes from codes 0 and +63. A least-squares line over the sinking codes gives their slope
+(``dac_lsb_sink``) and their charge at magnitude 0 (``dac_offset_sink``), and the model's packet is
+``dac_offset_sink`` less the magnitude times ``dac_lsb_sink`` for a sinking code. The bench prints the three as
+``fit_dac_lsb_fc``, ``fit_dac_lsb_sink_fc`` and ``fit_dac_offset_sink_fc``.
+
 Oscillator's slow share
 -----------------------
 
@@ -400,8 +407,9 @@ The DAC's own line set the size instead. With the DAC at 0.066 fC an LSB (tt), o
 made -53.2 dBc at the quadrature outputs on its own, read as the difference of two 1 ms runs with A = 1 and A = 0,
 which holds no MASH noise. The sign-LMS left A at 0.5 to 2.5 LSB on noise, so calibration added a line of -45 to
 -53 dBc. The reference diode of the DAC's magnitude is now cut from W = 8 to W = 1.2 (``cells/cp_prop.spice``),
-which takes the fitted LSB to about 0.019 fC at tt, and the bench prints the one-LSB line as ``dac_lsb_dbc``. A
-pulse cut to a third gave a like mean step in ``benches/dac.sp``, but code 1 then delivered 0.008 fC against
+which takes the LSB of the sourcing codes to 0.0205 fC at tt (``dac`` bench, schematic, ``signoff sim`` of
+7dd635d), and the bench prints the one-LSB line as ``dac_lsb_dbc``. A pulse cut to a third gave a like mean step in
+the earlier DAC deck, but code 1 then delivered 0.008 fC against
 0.022 fC for the mean, and source and sink differed by 30 %, because the sign mirrors do not settle within
 0.35 ns, so the width stays at 1 ns. The standing current through the sign mirrors keeps its 1 uA (48 units).
 

@@ -55,18 +55,22 @@ the charge of the common node. This only happens during acquisition.
 Cancellation DAC
 ----------------
 
-The DAC in ``cp_prop`` is a binary nfet array of units (W=0.42 L=4, 67.6 nA) whose bias diode is 148 units fed
-by a copy of the reference diode, so the DAC also scales as vdd/R_b. Each bit has a source switch sized with its
-weight. The summed current runs through a pfet mirror, which gives a sourcing copy, and through a second nfet
-mirror, which gives a sinking copy. A standing 1 uA runs through both mirrors and is taken out again at each
-output, so that a small code does not wait for a mirror to leave cut-off.
+The DAC in ``cp_prop`` is a binary nfet array of units (W=0.42 L=4, about 20 nA at tt) whose bias diode is 148
+units fed by a copy of the reference diode, so the DAC also scales as vdd/R_b. Each bit has a source switch sized
+with its weight. The sign steers the summed current into one of two pfet diodes. The first one's copy is the
+sourcing output, and the second one's copy feeds an nfet mirror that gives the sinking output. Each diode carries
+a standing 1 uA, which is taken out again at its output, so that a small code does not wait for a mirror to leave
+cut-off. The sinking output is 6 % over its diode, because its two mirrors fell 4 to 11 % short of the sourcing
+copy at codes 32 and 63.
 
-The sign selects one of the two copies and sends the other to the dummy node. A pulse-gated switch pair then
-sends the selected copy to ``out`` while ``dac_pulse`` is high. The same pulse switches toggle on every cycle
-whatever the sign, so their injected charge does not depend on the code.
+Each output has a pulse-gated switch pair that sends it to ``out`` while ``dac_pulse`` is high and to the dummy
+node otherwise. Both pairs toggle on every cycle, and each sees its own output whatever the sign, so their
+channel charge and the charge shared across the dummy node's offset do not depend on the code.
 
-The code is latched while ``ck_ref`` is low. The magnitude bits are held on the switch gates by single nfet pass
-devices, and the sign by a clocked inverter followed by an inverter. The logic writes the code after the rising
+The code is latched while ``ck_ref`` is low. Each magnitude bit is held behind a single nfet pass device and
+drives its switch through two inverters, and the sign is held by a clocked inverter followed by an inverter.
+``ck_ref`` drives one inverter, whose only load is a second one, and the latches take their clocks from the
+second and a third. No load on ``ck_ref`` then follows the code. The logic writes the code after the rising
 edge of ``ck_ref``, so the DAC pulse that follows the next rising edge uses it, and the code cannot change
 inside a pulse. The hold is dynamic and lasts 5 ns.
 
@@ -132,7 +136,7 @@ Cell     Transistors   Parts
 ======== ============= =======================================================================================
 bias     25            beta multiplier 4, start-up 3, CML reference 2, V/R 9, vcm 7
 cp_int   31            sources 2, switches 4, dummy amplifier 5, replica 4, replica amplifier 16
-cp_prop  59            pump 11, latches 16, DAC array 14, mirrors 10, steering 8
+cp_prop  87            pump 11, clock and latches 44, DAC array 14, mirrors 12, steering 6
 lf       67            ladder drivers 24, fine drivers 16, preset 4, comparator 11, output inverters 4, latch 8
 ======== ============= =======================================================================================
 
@@ -144,8 +148,8 @@ for ``vbn_cml`` and 0.9 V for the pump references) and loads ``vcm`` with the re
 table come from the first static pump bench on the first cut's ``cp_int`` (no replica loop). It held each output
 at 0.45, 0.9 and 1.35 V and switched up and dn on for 0.4 us each through kit inverters, then drove both pumps into
 the real filter with matched 300 ps up and dn pulses every 10 ns. The PFD-driven bench that replaced it is
-described under "Pump mismatch over V_int" below. The DAC bench holds
-each code for six reference cycles and integrates the current into ``vprop`` over the last four pulses. The
+described under "Pump mismatch over V_int" below. The DAC rows come from an earlier deck, which held
+each code for six reference cycles and integrated the current into ``vprop`` over the last four pulses. The
 filter bench presets ``vint`` to codes 8, 32 and 56 for 2 us each (0.6 us in the table's runs), then ramps it
 past the tap at about 0.1 mV a comparator cycle, up and then down, with the fine code at 8. That step is the resolution of the threshold figures, which
 include ``ref``'s own place at fine code 8 (2.6, 0 and -2.6 mV at tt from the formula above).
@@ -320,6 +324,10 @@ met, and 0.99 % at ss and -40 C. At ff, 125 C and 1.71 V ``cp_prop`` reads 2.01 
 ``pump_mismatch_fast_hot``, while ``cp_int`` reads 0.21 % or less there. The currents alone of ``cp_prop`` part
 by 0.52 % at most at that crossing, so most of its figure comes from the cycles near zero offset.
 
+On the ``cp_prop`` of 7dd635d, whose DAC outputs both sit on their pulse switches in every cycle, the bench reads
+0.62 % at tt, 1.16 % at ss and 1.36 % at ff, 1.13 % at ss and -40 C (``cp_int``) and 2.16 % at ff, 125 C and
+1.71 V (``cp_prop``, 2.02 to 2.16 % over V_int, its currents alone within 0.60 %), from ``signoff sim``.
+
 Before the lag, the bench read 0.95 % at tt, 3.77 % at ss and 2.20 % at ff (commit 0c79cd9), against 4.58, 7.95
 and 2.28 % for the first cut of ``cp_int`` with the earlier PFD (clean-clone run of 63ff54f). At ss its offsets
 then ran from -452 to +348 ps, and the same cells read 1.56 % once they were centred (Design notes, "Pump bench's
@@ -433,6 +441,35 @@ Attempts on the row, each judged with this bench (worst fit at tt, ss and ff unl
    before. The sweeps were hand runs of the sign-off's own decks with the cell edited, and the kept cell was then
    run through ``signoff sim``.
 
+DAC against code 0
+------------------
+
+The ``dac`` bench runs six copies of the loop's drive of ``cp_prop`` side by side. Each copy has its own bias,
+reference buffer (a square through 50 ohm, 100 ps edges), PFD, ``cp_int`` with V_int held at 0.9 V, ``ck_fb``
+from a kit buffer aligned to ``ck_ref``, kit buffers on the code and the loop level's wire loads, and V_prop is
+held at V_cm by a source. A twin holds code 0, and the others hold +63, the sign alone, -1, -32 and -63, each
+from the operating point. The twin's charge is taken from each copy's cycle by cycle, because a picosecond of
+drift in the reference buffer's edge moves the proportional pump's charge by about 0.2 fC (ten LSB). The mean
+over the fourth to the seventh cycle is each code's charge. The LSB is that of codes 0 to +63, and each
+sinking code's error is its charge in LSB less its expected -k. Row ``dac_sign_charge`` holds the worst of
+|error| less 5 % of k to 0.5 LSB. A run takes 2.8 to 3.5 minutes of CPU.
+
+The figures below are errors in LSB from ``signoff sim signoff/nukspur.toml dac`` (schematic) on the cell of
+7dd635d, and on the cell of 082e351 before the fix below, where the crossings were not run.
+
+=================== ========== ======== ======== ======== ======== ============ ==============
+Corner              LSB (fC)   sign     -1       -32      -63      row (LSB)    082e351 row
+=================== ========== ======== ======== ======== ======== ============ ==============
+tt                  0.02049    +0.15    +0.09    -1.21    -1.92    0.147        29.0
+ss                  0.02375    -0.15    -0.21    -1.38    -1.90    0.157        19.3
+ff                  0.01822    +0.35    +0.30    -0.62    -1.00    0.345        31.2
+ss, -40 C           0.02193    -0.01    -0.01    -0.54    -0.96    0.006
+ff, 125 C, 1.71 V   0.01992    -0.04    -0.07    -0.83    -1.17    0.037
+=================== ========== ======== ======== ======== ======== ============ ==============
+
+Codes -32 and -63 read 1.5 to 4.3 % over their magnitude at every corner. Part of that is the sourcing side's
+own bow, since code +32 read 32.8 LSB at tt in a hand run of the bench's deck on an intermediate cell.
+
 Design failures
 ---------------
 
@@ -462,6 +499,15 @@ DAC code 1 delivered no charge
 DAC bit 5 short by 18 %
    The unit devices are in weak inversion, so the drop across a shared-size source switch cut the 2 uA bit by
    18 %. The switches now scale with the bit.
+
+DAC sign added charge of its own
+   The sign alone read +29, +19 and +31 LSB against code 0 at tt, ss and ff in the ``dac`` bench, and every
+   sinking code was off by as much. The sign latch's clocked inverter hung on ``ck_ref`` with a channel that
+   follows the stored bit, so ``ck_ref`` rose 1.6 ps earlier with the sign set and the proportional pump's up
+   pulse gave 0.46 fC more at tt. The sign also chose which mirror output sat on the pulse switches, and the
+   magnitude latches' pass devices kicked the units at each closing into the mirror the sign had chosen.
+   ``ck_ref`` now drives one inverter with a fixed load, the sign steers the current between two diodes while
+   both outputs stay on their pulse switches, and each bit drives its switch through two inverters.
 
 Comparator offset from kickback on the tap
    The comparator showed 4 mV of hysteresis and lost its decisions at codes 32 and 56. The tail edge kicked the
@@ -513,15 +559,19 @@ Dummy node left behind within a cycle
 Not yet done
 ------------
 
-- ``pump_mismatch_fast_hot`` is missed by ``cp_prop`` (2.01 % at 1.35 V). ``pump_mismatch`` is met at every
+- ``pump_mismatch_fast_hot`` is missed by ``cp_prop`` (2.16 % at 1.35 V on the cell of 7dd635d). ``pump_mismatch`` is met at every
   corner only through attempt 9's switch sizes, which trade the cycles near zero against the long pulses. The
   dynamic cause in ``cp_int`` was not traced.
-- The loop bench has not run on attempt 9's cells. The model and budget benches have (attempt 9).
+- The loop bench has not run on attempt 9's cells. The model and budget benches have (attempt 9). On the
+  ``cp_prop`` of 7dd635d the model bench has run, and the loop, budget and bias benches have not.
 - Each PFD cycle's charge depended on the cycle before by a few percent in the earlier runs (opposite order of
   the offsets, by hand). The dummy node's slow return is one path of that memory. The order test was not
   repeated on the present cells.
 - No mismatch runs, so the comparator's offset below is the systematic part only.
-- The settling of a DAC code step after a code change was not measured. The benches hold each code for six
-  cycles.
-- The crossings of corners (slow and cold, fast and hot at low supply) were run for the pump bench alone.
+- A code step kicks the DAC units' common gate: one copy stepped from 0 to +63 moved it by 24 mV, and the charge
+  of the sign alone after a step from +63 had not settled after 11 cycles (earlier cell, a version of the
+  ``dac`` bench that stepped one copy through the codes). The ``dac`` bench holds each code from the operating
+  point, and the model takes each code's settled charge.
+- The crossings of corners (slow and cold, fast and hot at low supply) were run for the pump and ``dac`` benches
+  alone.
 - The filter bench's ramp rows have no result at ss, because the preset there is about 10 mV low.

@@ -43,6 +43,9 @@ read from its report and its benches' logs, at the corners of the locked limits:
 That run stopped at ss in the model bench and in the loop bench's agreement, on a chain deck that ended before
 `ck_fb` fell. Commit cd30dc7 runs that deck to 26 ns, and the ss figures of those two benches come from
 `signoff sim` of cd30dc7 (marked †). Every other row that failed in that run stands in `signoff/pending`.
+Figures marked ‡ come from `signoff sim` of 7dd635d, whose `cp_prop` no longer lets the DAC's sign add charge of its
+own: the pump and DAC benches, and the model's spur and one-LSB figures. The same model runs read the bandwidth,
+phase margin, cold start and hop within 0.01 MHz, 0.1 deg and 0.01 µs of the rows below.
 Schematic means the hand-written cells with junction areas and stated wire loads; every bench of the loop
 simulates the drawn divider from its extraction. Model means the real-number model with its blocks fitted on the
 schematics at the corner. Random jitter is an estimate from `.noise` device noise and the oscillator's simulated
@@ -65,8 +68,8 @@ impulse sensitivity.
 | Phase margin (deg) | ≥ 55 | 58.13 | 59.17 † | 55.78 | model |
 | Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.60 | 6.76 † | 6.11 | model |
 | Hop relock with stored codes (µs) | ≤ 3 | 2.81 | 2.89 † | 2.48 | model |
-| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | < −49.47 (bound) | < −50.96 (bound) † | < −50.70 (bound) | model |
-| One DAC LSB alone at f_REF/64 (dBc) | | −63.45 | −63.20 † | −64.29 | model |
+| Worst spur after calibration (dBc) | ≤ −42 (−45 stretch) | < −49.49 (bound) ‡ | < −50.98 (bound) ‡ | < −50.72 (bound) ‡ | model |
+| One DAC LSB alone at f_REF/64 (dBc) | | −63.19 ‡ | −60.16 ‡ | −67.54 ‡ | model |
 | Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 (1.2 stretch) | 0.474 | 0.624 | 0.351 | budget (estimate) |
 | Random and MASH jitter (ps rms) | ≤ 1.5 (stretch) | 6.06 | 4.35 | 6.22 | budget (estimate) |
 | In-band phase noise, 10 kHz to 1 MHz (dBc/Hz) | | −102.8 | −99.8 | −105.1 | budget (estimate) |
@@ -75,7 +78,8 @@ impulse sensitivity.
 | Spacing error, 20 mismatch samples (ps) | ≤ 3 (mean + 3σ) | 14.71 (4.69 to 12.97) | | | quad, extracted divider, schematic spine |
 | Duty error, the same samples (%) | ≤ 2 (mean + 3σ) | 4.35 (1.79 to 3.82) | | | quad, extracted divider, schematic spine |
 | Logic flow: violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, −2.305, 0.108 | | | flow, slow and fast Liberty |
-| Pumps' mismatch over V_int with the PFD (%) | ≤ 1.5 (own row) | 0.74 | 1.25 | 1.30 | pump, schematic |
+| Pumps' mismatch over V_int with the PFD (%) | ≤ 1.5 (own row) | 0.62 ‡ | 1.16 ‡ | 1.36 ‡ | pump, schematic |
+| DAC sign's own charge, worst of the sign alone and codes −1, −32, −63 (LSB) | ≤ 0.5 (own row) | 0.147 ‡ | 0.157 ‡ | 0.345 ‡ | dac, schematic |
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.011 | 0.003 | 0.021 | refbuf, schematic |
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic |
 | Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 147 | 50 | 206 | chain, schematic |
@@ -88,8 +92,8 @@ impulse sensitivity.
 
 At the crossings of the range (same run) the chain counts every ratio with 7.8 ps of slack at ss and −40 °C and
 172 ps at ff, 125 °C and 1.71 V, the counter counts right at both, the reference buffer's fall share reads 0.010
-and 0.018, the bias starts in 215 and 415 ns, and the pumps read 0.99 % and 1.99 %, the second a miss in
-`cp_prop`. The comparator gives no crossing at some codes at ss and −40 °C, and at ff, 125 °C and 1.71 V its
+and 0.018, and the bias starts in 215 and 415 ns. The pumps read 1.13 % and 2.16 % ‡, the second a miss in
+`cp_prop`, and the DAC's row reads 0.006 and 0.037 LSB ‡. The comparator gives no crossing at some codes at ss and −40 °C, and at ff, 125 °C and 1.71 V its
 offset reads 0.75 mV and its hysteresis 3.05 mV, a miss. In band at tt the total is −102.8 dBc/Hz.
 
 What is not met, each with its reason in `signoff/pending`:
@@ -100,7 +104,7 @@ What is not met, each with its reason in `signoff/pending`:
 - **The loop filter's comparator**: at ss it gives no crossing at any of the three codes, and at ss and −40 °C
   its latch does not evaluate at the ladder's low end. At tt and at ff, 125 °C and 1.71 V it reads over 3 mV of
   apparent hysteresis at one code, a band in which the bit seems not to be monotonic in V_int.
-- **Pump mismatch at ff, 125 °C and 1.71 V**, 1.99 % in `cp_prop` at 1.35 V. The row is met at tt, ss and ff
+- **Pump mismatch at ff, 125 °C and 1.71 V**, 2.16 % ‡ in `cp_prop` at 1.35 V. The row is met at tt, ss and ff
   after a ninth attempt on `cp_int`'s switches.
 - **Total jitter** with the MASH's quantization, 4.4 to 6.2 ps against the 1.5 ps stretch row.
 - **Logic setup** at the slow corner, −2.305 ns, on output paths timed from the `ck_ref` tree's latency, which

@@ -329,7 +329,10 @@ to state 0.
 Every row of the specification and of the project's own configuration is listed. Each figure comes from the
 clean-clone `.ci/run` of commit b600089 (`signoff run signoff/nukspur.toml`), except the model's ss figures and the
 model's agreement at ss, which come from `signoff sim` of commit cd30dc7 (marked †), because that run's chain deck
-ended before `ck_fb` fell at ss. Schematic means the hand-written cells with junction areas and stated wire loads,
+ended before `ck_fb` fell at ss. Figures marked ‡ come from `signoff sim` of commit 7dd635d, whose `cp_prop` no
+longer lets the DAC's sign add charge of its own: the pump and DAC benches, and the model's spur and one-LSB
+figures. The same model runs read the bandwidth, phase margin, cold start and hop within 0.01 MHz, 0.1 deg and
+0.01 µs of the rows below. Schematic means the hand-written cells with junction areas and stated wire loads,
 and every bench of the loop simulates the drawn divider from its extraction. Model means the real-number model
 with its blocks fitted on the schematics at the corner. The divider's own quadrature row is on its extraction
 (`signoff/qdiv.toml`, run of 63ff54f: 0.429, 0.575 and 0.371 ps at tt, ss and ff, 0.806 ps at ss and −40 °C). The
@@ -351,9 +354,9 @@ only where 20 reference cycles with every block on transistors agree with it wit
 | Loop plus spine power (mW) | ≤ 90 at tt | 39.52 | 33.42 | 46.32 | loop, transistors, and spine run | met |
 | Cold start to lock, 10 ppm and 20 ps (µs) | ≤ 10 | 6.60 | 6.76 † | 6.11 | model | met |
 | Hop relock with stored codes (µs) | ≤ 3 | 2.81 | 2.89 † | 2.48 | model | met |
-| Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | < −49.47 | < −50.96 † | < −50.70 | model, bounds | met |
-| Same, stretch | ≤ −45 | < −49.47 | < −50.96 † | < −50.70 | model, bounds | stretch, met |
-| One DAC LSB alone at f_REF/64 (dBc) | no row | −63.45 | −63.20 † | −64.29 | model | |
+| Worst fundamental fractional spur after calibration (dBc) | ≤ −42 | < −49.49 ‡ | < −50.98 ‡ | < −50.72 ‡ | model, bounds | met |
+| Same, stretch | ≤ −45 | < −49.49 ‡ | < −50.98 ‡ | < −50.72 ‡ | model, bounds | stretch, met |
+| One DAC LSB alone at f_REF/64 (dBc) | no row | −63.19 ‡ | −60.16 ‡ | −67.54 ‡ | model | |
 | Closed-loop bandwidth (MHz) | 1.4 to 2.6 | 2.196 | 1.765 † | 2.036 | model | met |
 | Phase margin (deg) | ≥ 55 | 58.13 | 59.17 † | 55.78 | model | met |
 | Random jitter, 10 kHz to 50 MHz (ps rms) | ≤ 1.5 | 0.474 | 0.624 | 0.351 | budget, schematic, estimate from device noise | met |
@@ -364,7 +367,8 @@ only where 20 reference cycles with every block on transistors agree with it wit
 | Same, 20 mismatch samples at tt (ps) | ≤ 3, mean + 3σ | 14.71 | | | quad, extracted divider, schematic spine | not met |
 | Duty-cycle error at the lane taps, nominal (%) | ≤ 2 | 0.94 | 0.91 | 0.93 | quad, extracted divider, schematic spine | met |
 | Same, 20 mismatch samples at tt (%) | ≤ 2, mean + 3σ | 4.35 | | | quad, extracted divider, schematic spine | not met |
-| Pumps' mismatch with the PFD over V_int (%) | ≤ 1.5 (own row) | 0.74 | 1.25 | 1.30 | pump, schematic | met |
+| Pumps' mismatch with the PFD over V_int (%) | ≤ 1.5 (own row) | 0.62 ‡ | 1.16 ‡ | 1.36 ‡ | pump, schematic | met |
+| DAC sign's own charge, worst of the sign alone and codes −1, −32, −63 (LSB) | ≤ 0.5 (own row) | 0.147 ‡ | 0.157 ‡ | 0.345 ‡ | dac, schematic | met |
 | Buffer's falling-edge rail charge (share of rising) | ≤ 0.35 (own row) | 0.011 | 0.003 | 0.021 | refbuf, schematic | met |
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic | met |
 | Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 147 | 50 | 206 | chain, schematic | met |
@@ -380,7 +384,8 @@ only where 20 reference cycles with every block on transistors agree with it wit
 
 At the crossings of the range (own rows, same run) the chain counts every ratio with 7.8 ps of slack at ss and
 −40 °C and 172 ps at ff, 125 °C and 1.71 V, the counter counts right at both, the reference buffer's fall share
-reads 0.010 and 0.018, the bias starts in 215 and 415 ns, and the pumps read 0.99 % and 1.99 % (a miss). The
+reads 0.010 and 0.018, and the bias starts in 215 and 415 ns. The pumps read 1.13 % and 2.16 % ‡ (a miss), and
+the DAC's row reads 0.006 and 0.037 LSB ‡. The
 comparator gives no crossing at some codes at ss and −40 °C, and reads 0.75 mV of offset and 3.05 mV of
 hysteresis (a miss) at ff, 125 °C and 1.71 V.
 
@@ -391,7 +396,7 @@ The status column follows the pending list (`signoff/pending`), which holds each
 - The filter's comparator does not evaluate at the ladder's low end at ss and −40 °C, gives no crossing at ss,
   and shows a band of about 3.4 mV in which its bit seems not to be monotonic in V_int at tt and at the fast-hot
   crossing.
-- The proportional pump's mismatch reads 1.99 % at ff, 125 °C and 1.71 V.
+- The proportional pump's mismatch reads 2.16 % ‡ at ff, 125 °C and 1.71 V.
 - The logic's flow routes clean and meets hold but misses setup at the slow corner on output paths timed from the
   `ck_ref` tree's latency.
 
