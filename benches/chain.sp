@@ -26,7 +26,13 @@ rtn stn tn 150
 
 * DIVIDERS
 xq tp tn i ib q qb vbn vddq 0 qdiv
-xchain i ib q qb m0 m1 m2 m3 ck_fb vbn vddc 0 chain
+xchain i ib q qb m0 m1 m2 m3 0 ck_fb cnt0 cnt1 cnt2 cnt3 cnt4 vbn vddc 0 chain
+* Each count bit carries the loop level's stub and a kit buffer's input, and bit 4 two buffers.
+ccnt0 cnt0 0 4f
+ccnt1 cnt1 0 4f
+ccnt2 cnt2 0 4f
+ccnt3 cnt3 0 4f
+ccnt4 cnt4 0 7f
 
 * PHASE DETECTOR AS THE LOAD ON CK_FB
 vref refs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)

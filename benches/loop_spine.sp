@@ -27,7 +27,13 @@ cwi i 0 3f
 cwib ib 0 3f
 cwq q 0 3f
 cwqb qb 0 3f
-xchain i ib q qb 0 0 0 0 ck_fb vbn_cml vdd 0 chain
+xchain i ib q qb 0 0 0 0 0 ck_fb cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd 0 chain
+* Each count bit carries the loop level's stub and a kit buffer's input, and bit 4 two buffers.
+ccnt0 cnt0 0 4f
+ccnt1 cnt1 0 4f
+ccnt2 cnt2 0 4f
+ccnt3 cnt3 0 4f
+ccnt4 cnt4 0 7f
 cwfb ck_fb 0 15f
 
 * SPINE AND LANE SAMPLERS

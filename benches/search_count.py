@@ -22,8 +22,11 @@ POINTS = {"low": (18, 0.76), "high": (12, 0.60)}
 # The logic's band search gates the counter for 48 reference cycles and reads six cycles after the close.
 GATE_CYCLES = 48
 READ_CYCLES = 6
-WANT_OPEN = 12e-9              # mid-period; the gate opens on the next rising edge of ck_ref
+WANT_OPEN = 2.5e-9             # mid-period; the gate opens on the next rising edge of ck_ref, near 7 ns
 START_RUN = 1.1e-9
+# The tank and Q run from about 2 ns. The count is judged on the run's own tank edges, so the count runs take
+# T_VCO/30 rather than the loop's T_VCO/40 to hold their CPU, and their tank runs about 0.2 % slower.
+COUNT_POINTS = 30
 APERTURE = 30e-12              # a q edge this close before a handover may count either way, as in the divcnt bench
 COUNT_WRAP = 8192              # the logic's 13-bit count
 
@@ -125,7 +128,7 @@ def measure(table, vdd):
             "window_ns": (tog_off - tog_on) * 1e9, "gate_after_ck_ref_ps": (en_on - ref_open) * 1e12,
             "close_after_ck_ref_ps": (en_off - ref_close) * 1e12, "count_expected": sure,
             "count_either_way": either, "count_read": count, "count_wraps": wraps, "q_slip_ps": slip * 1e12,
-            "count_errors": errors}
+            "count_errors": errors, "time_points": len(time)}
 
 
 def main():
@@ -145,7 +148,7 @@ def main():
                 for key, (band, vint) in POINTS.items()]
     for key, path, (values, used, _) in zip(POINTS, searches, run_decks(searches)):
         cpu += used
-        tmax[key] = 1 / tank_frequency(values) / POINTS_PER_CYCLE
+        tmax[key] = 1 / tank_frequency(values) / COUNT_POINTS
         guesses[key] = nodeset_lines(oscillator_guess(path.with_suffix(".log")))
         print(f"{key}_search_tank_ghz = {tank_frequency(values) / 1e9:.4f}")
 

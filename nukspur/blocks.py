@@ -372,7 +372,7 @@ vm0 m0 0 pwl(@M0@)
 vm1 m1 0 pwl(@M1@)
 vm2 m2 0 pwl(@M2@)
 vm3 m3 0 pwl(@M3@)
-xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd 0 chain
+xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 0 ck_fb cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd 0 chain
 
 * PFD AS LOAD
 * ck_ref rises 200 ps before each feedback edge, as the reference leads it at the loop's close.

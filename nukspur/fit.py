@@ -389,7 +389,7 @@ vm0 m0 0 {vdd}
 vm1 m1 0 {vdd}
 vm2 m2 0 {vdd}
 vm3 m3 0 0
-xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 ck_fb vbn_cml vdd 0 chain
+xchain ck_in ck_inb ck_q ck_qb m0 m1 m2 m3 0 ck_fb cnt0 cnt1 cnt2 cnt3 cnt4 vbn_cml vdd 0 chain
 
 * PFD AS LOAD
 * ck_ref leads the second ck_fb edge by a few hundred ps.

@@ -43,7 +43,18 @@ alogic [d_ck_ref d_ck_in d_rst d_ck_fb] [d_fb d_mod3 d_mod2 d_mod1 d_mod0 d_dac6
 aout [d_fb d_mod0 d_mod1 d_mod2 d_mod3 d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_dac6]
 + [standin_fb mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6] logic_out
 
-* The fine threshold is tied to code 8, the middle of its range.
+* The fine threshold is tied to code 8, the middle of its range, and the counter's gate cnt_en_l is tied low.
 xloop ref_in ck_ref ck_fb ck_in ck_inb ck_q ck_qb
 + mod_l0 mod_l1 mod_l2 mod_l3 dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 dac_l6
-+ b0 b1 b2 b3 b4 0 0 0 0 0 0 0 0 0 0 vdd cp_en_l early vcmp vint vprop tp tn vdd vdd_osc 0 nukspur_loop
++ b0 b1 b2 b3 b4 0 0 0 0 0 0 0 0 0 0 vdd cp_en_l 0 early vcmp
++ ck_cnt cnt_low0 cnt_low1 cnt_low2 cnt_low3 cnt_low4 vint vprop tp tn vdd vdd_osc 0 nukspur_loop
+
+* COUNTER PINS
+* The loop is in lock, so the band search's gate stays closed. Each counter pin carries a kit flop's clock or
+* data input at the logic, 1.8 to 2.0 fF in the typical Liberty.
+cck_cnt ck_cnt 0 2f
+clow0 cnt_low0 0 2f
+clow1 cnt_low1 0 2f
+clow2 cnt_low2 0 2f
+clow3 cnt_low3 0 2f
+clow4 cnt_low4 0 2f
