@@ -214,6 +214,12 @@ covering test belongs to later work, the row says so and names its key in ``sign
      - Bench ``budget`` prints ``inband_dbc_hz`` with ``inband_bias_dbc_hz`` and ``inband_pump_dbc_hz``. In the
        clean-clone run of 90e3c4d the bias reads -108.5 dBc/Hz in band at tt, under the pumps' own -104.3, and
        random jitter met its 0.6 ps aim at tt (0.472 ps, estimate from device noise).
+   * - R25
+     - The macro had no ``cnt_en``, ``ck_cnt`` or ``cnt_low`` pins, so the band search counted nothing and
+       ended on band 0.
+     - serious
+     - ``divcnt`` counts freely on ``cnt_en_l``, and kit buffers carry its bits out.
+     - Bench ``search_count``, own row at tt.
    * - M1
      - The MASH 1-1 error at the PFD was given as +-850 ps; it is one divider-input period, +-425 ps.
      - minor

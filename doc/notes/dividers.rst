@@ -193,6 +193,12 @@ but that shift. Four TSPC toggle stages follow as a ripple counter (``c1`` to ``
 weak keeper (L = 4) so that the bits hold after the gate closes. The logic reads ``c4..c0`` as the
 count modulo 32 and counts the wraps itself.
 
+In the chain level ``rst`` is tied low, because the logic takes differences of the count and never
+clears it. ``en`` comes from the macro's pin ``cnt_en_l`` through a kit buffer at the logic's edge,
+and the counter twin on ``i`` takes the same gate, so that I and Q carry the same load while the
+search counts as well as in lock. Kit buffers beside the counter drive ``c4`` to the pin ``ck_cnt``
+and ``c0`` to ``c4`` to ``cnt_low0`` to ``cnt_low4``, each on 150 um of wire to the logic's edge.
+
 =========  ===============================================================
 Port       Function
 =========  ===============================================================
@@ -393,6 +399,49 @@ budgets are 12 mW for ``qdiv``, 4 mW for the chain and 2 mW for ``divcnt``. Whil
 converter's pair tail now takes four units of the bias diode instead of two, about 0.2 mA more at tt
 from the tail ratio (not simulated apart).
 
+Counter through the macro's pins
+--------------------------------
+
+Bench ``search_count`` reads the count through the macro, as the logic does. It runs the whole loop
+(``nukspur_loop``, every block on transistors, the divider extracted) twice side by side, on band 18 at
+0.76 V and on band 12 at 0.60 V, with the pumps off and V_int held by its initial condition. The bias
+and the operating point start as in the loop bench. A flop on ``ck_ref`` with the logic's 500 ps
+clock-to-output drives ``cnt_en_l`` high for 48 reference cycles. Six cycles after the close the bench
+joins the falls of ``ck_cnt`` to the change of ``cnt_low0`` to ``cnt_low4``. The expected count is every
+second rising crossing of the tank inside the counter's window, laid from the last ``q`` rise before the
+gate, with the edge next to each handover allowed either way as in the counter's own bench. Each pin
+carries 2 fF for the logic's input.
+
+.. list-table:: Count through the pins, 480 ns gate (``search_count``, ``signoff sim`` of commit da9010a, tt, schematic, divider extracted)
+   :header-rows: 1
+
+   * - Case
+     - Tank (GHz)
+     - Tank edges, sure and either way
+     - Count read
+     - ``count_errors``
+     - ``q`` off the tank's edges (ps)
+     - CPU (s)
+   * - band 18, 0.76 V
+     - 4.5927
+     - 1101 + 2
+     - 1102
+     - 0
+     - 2.4
+     - 1,574
+   * - band 12, 0.60 V
+     - 4.7951
+     - 1150 + 2
+     - 1150
+     - 0
+     - 2.3
+     - 1,856
+
+The count runs take T_VCO/30, so their tank runs about 0.15 % slower than at the loop's T_VCO/40, and
+the expectation follows the run's own tank. The bench took 3,511 s of CPU in all on a shared machine,
+20 to 22 ms a time point. A run of the same tree at T_VCO/40 with the gate opening at 17 ns read 1105
+and 1153 against 1103 + 2 and 1151 + 2, with no error, in 3,932 s.
+
 Return to the loop
 ------------------
 
@@ -522,6 +571,12 @@ Design failures
   the converter and the latch lags the flop by more than a Q period at ss. The master now keeps its
   own state from ``run`` falling, the latch closes on ``late`` about 1 ns later, and the tails switch
   off on ``late2``.
+- The chain level tied the counter's gate to ``vss`` and its clear to ``vdd`` and left its bits
+  unconnected, and the macro had no ``cnt_en``, ``ck_cnt`` or ``cnt_low`` pins. The logic joined to
+  the macro would have read a count of zero on every trial and ended its search on band 0. The model
+  and the logic bench gave the logic a counter of their own, and the counter's bench drove the cell
+  alone, so no bench saw it. The gate now comes in on ``cnt_en_l`` through a kit buffer, the clear is
+  tied low, kit buffers carry the bits out, and bench ``search_count`` reads them through the pins.
 
 Testbench failures
 ------------------

@@ -23,17 +23,18 @@ that carries the four phases to four lane taps. The quadrature divider is drawn 
 extraction, and simulated from its extraction in every bench of the loop. The 2/3 chain's first cell has its own
 modulus loop, the MASH runs on the falling edge of `ck_fb` with a whole-word second-stage dither in lock, and the
 loop bench judges the settling run only where 20 cycles with every block on transistors agree with it, at tt, ss
-and ff. The whole logic (registers, sequencer with a phase-aligned close, band search, lock detection, sign-LMS
-with a dead band and the hop rescale) runs around a real-number model of the loop, fitted to the transistor blocks
-at each corner, whose spur figures are lines resolved above their noise floor or bounds. The jitter budget
-(`nukspur/budget.py`, bench `budget`) turns `.noise` and the oscillator's simulated impulse sensitivity into
-random-jitter estimates at every corner and takes the MASH's term from the logic's own MASH. The bias starts from
-power-up in its own bench, the pumps are benched over the control range with the PFD, the pumps, the chain, the
-band search's counter and the reference buffer are also judged at the crossings of the range, and the spacing
-meter reads the lane taps in a 20-sample mismatch bench. The logic goes through the stock OpenROAD flow on
-sky130hd in the sign-off's `flow` bench, where it routes clean and meets hold but misses setup at the slow corner.
-Its final netlist passes the logic bench's 13 cases in a functional gate-level run. What is not met stands in
-`signoff/pending`.
+and ff. The band search's counter `divcnt` counts the Q phase while the macro's `cnt_en_l` is high, and its bits
+reach the logic on `ck_cnt` and `cnt_low0` to `cnt_low4`. The whole logic (registers, sequencer with a phase-aligned
+close, band search, lock detection, sign-LMS with a dead band and the hop rescale) runs around a real-number model
+of the loop, fitted to the transistor blocks at each corner, whose spur figures are lines resolved above their noise
+floor or bounds. The jitter budget (`nukspur/budget.py`, bench `budget`) turns `.noise` and the oscillator's
+simulated impulse sensitivity into random-jitter estimates at every corner and takes the MASH's term from the
+logic's own MASH. The bias starts from power-up in its own bench, the pumps are benched over the control range with
+the PFD, the pumps, the chain, the band search's counter and the reference buffer are also judged at the crossings
+of the range, and the spacing meter reads the lane taps in a 20-sample mismatch bench. The logic goes through the
+stock OpenROAD flow on sky130hd in the sign-off's `flow` bench, where it routes clean and meets hold but misses
+setup at the slow corner. Its final netlist passes the logic bench's 13 cases in a functional gate-level run. What
+is not met stands in `signoff/pending`.
 
 ## Results
 
@@ -275,6 +276,9 @@ stays off in every transistor run. The clean-clone run of b262f45 took 101 minut
 passed its 90 minutes in the start run's operating point, and the quadrature bench timed out at ff; the design
 notes give both fixes.
 
+The band search's count bench (`search_count`), added after those runs, took 3,511 s of CPU at tt in two
+processes (`signoff sim` of da9010a on a shared machine), above the 2,500 s it was aimed at.
+
 ## Commands
 
 | What | Command |
@@ -284,6 +288,7 @@ notes give both fixes.
 | Whole sign-off | `signoff run signoff/nukspur.toml` |
 | The chain at 4.8 GHz with the PFD as load | `make chain` |
 | The counter at a corner and both crossing moves | `signoff sim signoff/nukspur.toml divcnt --corner ss` |
+| The band search's count through the macro's pins, whole loop at tt | `signoff sim signoff/nukspur.toml search_count --corner tt` |
 | Transistor cycles with and without device bypass | `make loop-bypass` |
 | The settling run with every block on transistors (hours) | `make loop-full` |
 | The real-number model at a corner | `signoff sim signoff/nukspur.toml model --corner tt` |

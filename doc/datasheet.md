@@ -42,10 +42,10 @@ from its extraction in every bench of the loop. The other figures below are sche
 
 ### Analog macro
 
-The IP `nukspur` is the closed loop `nukspur_loop` and the clock spine `spine`. The loop holds every analog block
-and a kit buffer (sky130_fd_sc_hd__buf_2) on each of the logic's fast outputs (`cp_en`, `mod`, `dac`). The
-pins below are the loop's, and the lane taps are listed with the quadrature outputs. Index 0 of every bus is its
-LSB.
+The IP `nukspur` is the closed loop `nukspur_loop` and the clock spine `spine`. The loop holds every analog block,
+a kit buffer (sky130_fd_sc_hd__buf_2) on each of the logic's fast outputs (`cp_en`, `cnt_en`, `mod`, `dac`) and one
+on each of the counter's outputs to the logic. The pins below are the loop's, and the lane taps are listed with the
+quadrature outputs. Index 0 of every bus is its LSB.
 
 | Pin | Direction | Width | Domain | Meaning |
 |---|---|---|---|---|
@@ -60,6 +60,9 @@ LSB.
 | `fine0` to `fine3` | in | 4 | `ck_ref`, slow | comparator threshold above the ladder, 1/16 of a ladder step a code |
 | `preset` | in | 1 | `ck_ref` | connects V_int to the ladder |
 | `cp_en_l` | in | 1 | falling `ck_ref` | enables both pumps, and low holds the PFD in reset |
+| `cnt_en_l` | in | 1 | `ck_ref` | gate of `divcnt` and of its twin on I, 1 counts the Q phase's rising edges |
+| `ck_cnt` | out | 1 | | `divcnt` bit 4, which falls on every wrap of the count |
+| `cnt_low0` to `cnt_low4` | out | 5 | `ck_cnt` | `divcnt` bits 0 to 4, steady while the gate is closed and never cleared |
 | `early` | out | 1 | `ck_ref` | 1 when the `ck_fb` edge came before the `ck_ref` edge, updated once a cycle |
 | `vcmp` | out | 1 | `ck_ref` | latch comparator, 1 when V_int is above the threshold, clocked once a cycle |
 | `vint`, `vprop` | analog | 1 each | | integral and proportional control nodes |
@@ -68,9 +71,9 @@ LSB.
 | `vdd_osc` | supply | | | shared rail of the oscillator and the reference buffer, fed through `rrail` (1 Ω) in every bench |
 | `vss` | ground | | | |
 
-The prescaler `divcnt` sits inside the chain with its gate closed, so the macro has no `ck_cnt` or `cnt_low` pins
-yet, and the loop bench finds the band and preset on the transistor oscillator instead. The bank, ladder and fine
-codes come straight from the bench's sources. The pumps have no trim input yet, so `pump_trim` drives nothing.
+The loop bench finds the band and preset on the transistor oscillator rather than through the band search, and the
+bank, ladder and fine codes come straight from the bench's sources. The pumps have no trim input yet, so
+`pump_trim` drives nothing.
 
 ### Quadrature outputs and lane taps
 
@@ -329,12 +332,13 @@ to state 0.
 Every row of the specification and of the project's own configuration is listed. Each figure comes from the
 clean-clone `.ci/run` of commit b600089 (`signoff run signoff/nukspur.toml`), except the model's ss figures and the
 model's agreement at ss, which come from `signoff sim` of commit cd30dc7 (marked †), because that run's chain deck
-ended before `ck_fb` fell at ss. Schematic means the hand-written cells with junction areas and stated wire loads,
-and every bench of the loop simulates the drawn divider from its extraction. Model means the real-number model
-with its blocks fitted on the schematics at the corner. The divider's own quadrature row is on its extraction
-(`signoff/qdiv.toml`, run of 63ff54f: 0.429, 0.575 and 0.371 ps at tt, ss and ff, 0.806 ps at ss and −40 °C). The
-loop rows take the two-run form. The settling run (fitted oscillator and dividers) gives the figure, which stands
-only where 20 reference cycles with every block on transistors agree with it within 10 ps.
+ended before `ck_fb` fell at ss, and the count through the macro's pins, from `signoff sim` of commit da9010a
+(marked ‡). Schematic means the hand-written cells with junction areas and stated wire loads, and every bench of the
+loop simulates the drawn divider from its extraction. Model means the real-number model with its blocks fitted on
+the schematics at the corner. The divider's own quadrature row is on its extraction (`signoff/qdiv.toml`, run of
+63ff54f: 0.429, 0.575 and 0.371 ps at tt, ss and ff, 0.806 ps at ss and −40 °C). The loop rows take the two-run
+form. The settling run (fitted oscillator and dividers) gives the figure, which stands only where 20 reference
+cycles with every block on transistors agree with it within 10 ps.
 
 | Parameter | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -369,6 +373,7 @@ only where 20 reference cycles with every block on transistors agree with it wit
 | Chain periods counted wrong, of 21 at 4.8 GHz | 0 (own row) | 0 | 0 | 0 | chain, schematic | met |
 | Chain slack on the first cell's modulus input (ps) | ≥ 0 (own row) | 147 | 50 | 206 | chain, schematic | met |
 | Band search counter, counts off the tank's grid | 0 (own row) | 0 | 0 | 0 | divcnt, schematic | met |
+| Band search count through the macro's pins, counts off the tank's edges | 0 (own row, tt) | 0 ‡ | | | search_count, schematic | met |
 | Comparator hysteresis, codes 8, 32 and 56 (mV) | ≤ 0.83 (own row) | 3.38 | no crossing | 0.09 | lf, schematic | not met at tt and ss |
 | Comparator offset, the same codes (mV) | ≤ 3.3 (own row) | 0.50 | no crossing | 0.69 | lf, schematic | not met at ss |
 | Bias start to 1 % of the CML current (ns) | ≤ 500 (own row) | 208 | 325 | 192 | bias, schematic | met |
