@@ -15,7 +15,7 @@ from nukspur.waves import WaveError, crossings, read_table  # noqa: E402
 
 # OPERATING POINTS
 # Band and V_int near each end of the range at tt. The loop's search deck gave 4.610 GHz on band 18 and
-# 4.824 GHz on band 12 at 0.9 V, and 77 and 78 MHz/V below it.
+# 4.824 GHz on band 12 at 0.9 V, and moved by about 70 and 77 MHz/V below it.
 POINTS = {"low": (18, 0.76), "high": (12, 0.60)}
 
 # GATE
@@ -25,7 +25,7 @@ READ_CYCLES = 6
 WANT_OPEN = 2.5e-9             # mid-period; the gate opens on the next rising edge of ck_ref, near 7 ns
 START_RUN = 1.1e-9
 # The tank and Q run from about 2 ns. The count is judged on the run's own tank edges, so the count runs take
-# T_VCO/30 rather than the loop's T_VCO/40 to hold their CPU, and their tank runs about 0.2 % slower.
+# T_VCO/30 rather than the loop's T_VCO/40 to hold their CPU, and their tank runs about 0.15 % slower.
 COUNT_POINTS = 30
 APERTURE = 30e-12              # a q edge this close before a handover may count either way, as in the divcnt bench
 COUNT_WRAP = 8192              # the logic's 13-bit count
