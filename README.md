@@ -295,6 +295,10 @@ notes give both fixes.
 
 The band search's count bench (`search_count`), added after those runs, took 3,511 s of CPU at tt in two
 processes (`signoff sim` of da9010a on a shared machine), above the 2,500 s it was aimed at.
+The clean-clone `.ci/run` of ab250a7, with the counter's pins, the mended `cp_prop` and the `dac` and
+`search_count` benches, took 88.6 minutes on eight cores and 31,080 s of CPU (user and system), and ended SIGNOFF
+OPEN for the loop, with only rows of the pending list open, and SIGNOFF PASS for the drawn divider. Its two
+`search_count` runs finished last.
 
 ## Commands
 
